@@ -1,0 +1,195 @@
+pelmdll bias testbench
+* ==============================================================================
+* bias.sp    Pump and line references, start-up and vmid
+* ==============================================================================
+
+.include ../cells/bias.sp
+.include ../cells/loopcap.sp
+
+.param cwire=0.15f
+
+* At ss -40 C the off devices leak under 0.1 fA, which leaves the stack and
+* switch nodes of the powered-down block floating, and the operating point
+* fails. A 10 GOhm shunt on every node defines them and draws under 75 pA.
+.options method=trap rshunt=1e10
+
+* ==============================================================================
+* Drivers
+* ==============================================================================
+
+.subckt drv vdd vss in out
+Np1  mid  in   vdd  vdd  pmos_lvt l=20n nfin=2 nf=1  $ 2 fins: logic-like first stage
+Nn1  mid  in   vss  vss  nmos_lvt l=20n nfin=2 nf=1  $ 2 fins: matches the pmos
+Np2  out  mid  vdd  vdd  pmos_lvt l=20n nfin=2 nf=1  $ 2 fins: 30 ps edges into the ref route at tt
+Nn2  out  mid  vss  vss  nmos_lvt l=20n nfin=2 nf=1  $ 2 fins: matches the pmos
+Cw_mid mid vss {cwire}
+.ends drv
+
+* ==============================================================================
+* Supplies
+* ==============================================================================
+* The block has its own supply source, so its current is read apart from the
+* drivers and loads.
+
+Vdd       vdd       0         {vdd}
+Vddbias   vddbias   0         {vdd}
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+* The route load sets 30 ps edges at the block at tt
+Vrefin    refin     0         pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+Xref      vdd 0 refin ref drv
+Croute    ref       0         4f
+
+Vpdin     pdin      0         pwl(0 {vdd} 20n {vdd} 20.05n 0)
+Xpd       vdd 0 pdin pd drv
+
+* Preset event after start-up, with the loop capacitor charged to 0.45 V
+Vpresetin presetin  0         pwl(0 0 560n 0 560.05n {vdd} 568n {vdd} 568.05n 0)
+Xpreset   vdd 0 presetin preset drv
+
+* ==============================================================================
+* Block and loads
+* ==============================================================================
+
+Xdut      vddbias 0 ref pd icp iline vmid bias
+
+* A diode nmos stands in for the pump's icp input
+Vicp      icp       icpload   0
+Nicpload  icpload   icpload   0    0   nmos_lvt l=20n nfin=8 nf=1  $ 8 fins: pump input diode
+Viline    iline     ilineload 0
+Nlineload ilineload ilineload 0    0   nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: line input diode
+
+* Loop capacitor and its preset switch on vmid
+Xloop     vdd 0 vctrl vmid preset loopcap
+.ic v(vctrl)=0.45
+
+* ==============================================================================
+* Run
+* ==============================================================================
+
+.tran 2p 600n 0 2p
+
+.control
+set noaskquit
+run
+
+* ---- Windows -----------------------------------------------------------------
+* The forty reference cycles that set the final values end at the preset
+* event, because the event moves vmid and with it icp.
+
+let tpd     = 20n
+let tevent  = 560n
+let tstart  = tevent - 160n
+let tstop   = 600n
+
+let icpv    = i(vicp)
+let ilinev  = i(viline)
+let supply  = -i(vddbias)
+
+let icp_mean    = -1
+let iline_mean  = -1
+let vmid_mean   = -1
+let supply_mean = -1
+let pd_icp      = -1
+let pd_iline    = -1
+meas tran icp_mean    avg icpv    from=$&tstart to=$&tevent > /dev/null
+meas tran iline_mean  avg ilinev  from=$&tstart to=$&tevent > /dev/null
+meas tran vmid_mean   avg v(vmid) from=$&tstart to=$&tevent > /dev/null
+meas tran supply_mean avg supply  from=$&tstart to=$&tevent > /dev/null
+meas tran pd_icp      avg icpv    from=5n to=19n > /dev/null
+meas tran pd_iline    avg ilinev  from=5n to=19n > /dev/null
+
+* ---- Ripple ------------------------------------------------------------------
+* Peak-to-peak over the last cycle before the event, of icp averaged over 50 ps.
+* The average removes the solver's one-picosecond spikes at the phase edges,
+* which no pump input could follow.
+
+let ripple_max = -1
+let ripple_min = 1
+let cycle0     = tevent - 4n
+let slot       = 0
+while slot < 159
+  let slot_start = cycle0 + slot * 25p
+  let slot_stop  = slot_start + 50p
+  let slot_avg   = -1
+  meas tran slot_avg avg icpv from=$&slot_start to=$&slot_stop > /dev/null
+  if slot_avg > ripple_max
+    let ripple_max = slot_avg
+  end
+  if slot_avg < ripple_min
+    let ripple_min = slot_avg
+  end
+  let slot = slot + 1
+end
+
+* ---- Start-up ----------------------------------------------------------------
+* Last exit from the 1% band before the preset event
+
+let tsettle = -1
+let icperr  = abs(icpv - icp_mean) / abs(icp_mean) * (time lt tevent)
+meas tran tsettle when icperr=0.01 cross=LAST > /dev/null
+
+* ---- Preset event ------------------------------------------------------------
+* Last exit from the 5 mV band after the event. A step that stays inside the
+* band counts as restored at once.
+
+let vmid_dev = -1
+let vmiderr  = abs(v(vmid) - vmid_mean) * (time gt tevent)
+meas tran vmid_dev max vmiderr from=$&tevent to=$&tstop > /dev/null
+
+let trestore = -1
+if vmid_dev > 0.005
+  meas tran trestore when vmiderr=0.005 cross=LAST > /dev/null
+end
+
+* ---- Figures -----------------------------------------------------------------
+
+if icp_mean > 0 and ripple_min > 0 and iline_mean > 0 and vmid_mean > 0 and supply_mean > 0
+  let icp_ua         = icp_mean * 1e6
+  let iline_ua       = iline_mean * 1e6
+  let vmid_v         = vmid_mean
+  let icp_ripple_pct = (ripple_max - ripple_min) / icp_mean * 100
+  let bias_supply_ua = supply_mean * 1e6
+  print icp_ua iline_ua vmid_v icp_ripple_pct bias_supply_ua
+else
+  echo error: a final-value measure failed
+end
+
+if tsettle > tpd
+  let startup_ns = (tsettle - tpd) * 1e9
+  print startup_ns
+else
+  echo error: icp never reached its final value
+end
+
+if pd_icp > -1 and pd_iline > -1
+  let pd_icp_na   = abs(pd_icp) * 1e9
+  let pd_iline_na = abs(pd_iline) * 1e9
+  print pd_icp_na pd_iline_na
+else
+  echo error: a power-down measure failed
+end
+
+if vmid_dev > 0
+  let vmid_step_mv = vmid_dev * 1e3
+  print vmid_step_mv
+  if vmid_dev le 0.005
+    let vmid_restore_ns = 0
+    print vmid_restore_ns
+  else
+    if trestore > tevent
+      let vmid_restore_ns = (trestore - tevent) * 1e9
+      print vmid_restore_ns
+    else
+      echo error: vmid did not return within 5 mV
+    end
+  end
+else
+  echo error: the preset measure failed
+end
+.endc
+
+.end

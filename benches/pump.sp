@@ -1,0 +1,125 @@
+pelmdll pump testbench
+* ==============================================================================
+* pump.sp    DC sweeps of the gain-boosted charge pump
+* ==============================================================================
+
+.include ../cells/pump.sp
+
+.param cwire=0.15f
+.param up_on=1 dn_on=0
+
+.options method=trap rshunt=1e12
+
+* ---- Supplies ----------------------------------------------------------------
+
+* The drivers have a supply of their own, so that Vdd carries the pump alone.
+Vdd       vdd       0        {vdd}
+Vdrv      vdrv      0        {vdd}
+Vmid      vmid      0        {vdd/2}
+
+* Ideal 10 uA in place of the bias block's nominal icp output
+Iicp      0         icp      10u
+
+* The sweep source stands in for the loop capacitor and the line.
+Vctl      vctrl     0        0.35
+
+* ---- Switch drivers ----------------------------------------------------------
+
+* Each input is held by an inverter pair from a static level, as the PFD's
+* output stage would hold it.
+.subckt drv vdd vss in out
+Np1   mid  in   vdd  vdd  pmos_lvt l=20n nfin=2 nf=1  $ 2 fins: light first stage
+Nn1   mid  in   vss  vss  nmos_lvt l=20n nfin=2 nf=1  $ 2 fins: as Np1
+Np2   out  mid  vdd  vdd  pmos_lvt l=20n nfin=4 nf=1  $ 4 fins: as the PFD's output stage
+Nn2   out  mid  vss  vss  nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: as Np2
+Cw_mid mid vss {cwire}
+.ends drv
+
+Vsup      sup       0        {vdd*up_on}
+Vsupb     supb      0        {vdd*(1-up_on)}
+Vsdn      sdn       0        {vdd*dn_on}
+Vsdnb     sdnb      0        {vdd*(1-dn_on)}
+
+Xup       vdrv 0 sup   up    drv
+Xupb      vdrv 0 supb  upb   drv
+Xdn       vdrv 0 sdn   dn    drv
+Xdnb      vdrv 0 sdnb  dnb   drv
+
+* ---- Device under test -------------------------------------------------------
+
+Xdut      vdd 0 up upb dn dnb icp vmid vctrl  pump
+
+* Newton starts from these nodes, and rshunt above gives every node a 1 TOhm
+* path to ground. Without both, some mismatch draws fail to find the operating
+* point of the mirror branch at -40 C. The shunts move the currents by less
+* than 1 pA.
+.nodeset v(icp)=0.28 v(xdut.vbp)={vdd-0.30} v(xdut.vgp)={vdd-0.30}
++ v(xdut.xup)={vdd-0.08} v(xdut.xmp)={vdd-0.08} v(xdut.gup)={vdd-0.25}
++ v(xdut.gmp)={vdd-0.25} v(xdut.sup)={vdd-0.45} v(xdut.xdn)=0.09
++ v(xdut.xmn)=0.09 v(xdut.gdn)=0.29 v(xdut.gmn)=0.29 v(xdut.sdn)=0.45
++ v(xdut.dump)=0.35
+
+* ---- Sweeps and figures ------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+let kt4_mv = 4*8.617333e-2*($temp + 273.15)
+
+* up on, current into vctrl
+dc Vctl 0.25 0.45 0.0025
+let win    = (v(vctrl) ge 0.2999) and (v(vctrl) le 0.4001)
+let off    = 1 - win
+let iup    = i(Vctl)
+let sup_up = vecmax(-i(Vdd)*win)
+let x_up_mv = 1e3*vecmin(v(vdd) - v(xdut.xup) + off)
+let casc_up_margin_mv = 1e3*vecmin(v(xdut.xup) - v(xdut.yup) + off) - kt4_mv
+let boost_out = vecmin(v(xdut.gup) - v(xdut.sup) + off)
+let boost_ref = vecmin(v(xdut.gmp) - v(xdut.sup) + off)
+let boost_up_margin_mv = 1e3*(boost_out + boost_ref - abs(boost_out - boost_ref))/2 - 100
+set upplot = $curplot
+
+* down on, current out of vctrl
+alterparam up_on=0
+alterparam dn_on=1
+reset
+dc Vctl 0.25 0.45 0.0025
+let win    = (v(vctrl) ge 0.2999) and (v(vctrl) le 0.4001)
+let off    = 1 - win
+let idn    = -i(Vctl)
+let sup_dn = vecmax(-i(Vdd)*win)
+let x_dn_mv = 1e3*vecmin(v(xdut.xdn) + off)
+let casc_dn_margin_mv = 1e3*vecmin(v(xdut.ydn) - v(xdut.xdn) + off) - kt4_mv
+let boost_out = vecmin(v(xdut.sdn) - v(xdut.gdn) + off)
+let boost_ref = vecmin(v(xdut.sdn) - v(xdut.gmn) + off)
+let boost_dn_margin_mv = 1e3*(boost_out + boost_ref - abs(boost_out - boost_ref))/2 - 100
+
+* table for the post step
+let iup = {$upplot}.iup
+wrdata pump.dat iup idn
+
+* own check, under names the post step does not use
+let vc  = v(vctrl)
+let lo  = 20
+let mid = 40
+let hi  = 60
+let deck_mismatch_pct = vecmax(200*abs(iup - idn)/(iup + idn)*win)
+let deck_rout_up_mohm = 1e-6*(vc[hi] - vc[lo])/(iup[lo] - iup[hi])
+let deck_rout_dn_mohm = 1e-6*(vc[hi] - vc[lo])/(idn[hi] - idn[lo])
+let deck_iup_ua = 1e6*iup[mid]
+let deck_idn_ua = 1e6*idn[mid]
+
+let x_up_mv            = {$upplot}.x_up_mv
+let casc_up_margin_mv  = {$upplot}.casc_up_margin_mv
+let boost_up_margin_mv = {$upplot}.boost_up_margin_mv
+let sup_up             = {$upplot}.sup_up
+let pump_supply_ua     = 1e6*(sup_up + sup_dn + abs(sup_up - sup_dn))/2
+
+print x_up_mv x_dn_mv
+print casc_up_margin_mv casc_dn_margin_mv
+print boost_up_margin_mv boost_dn_margin_mv
+print pump_supply_ua
+print deck_mismatch_pct deck_rout_up_mohm deck_rout_dn_mohm deck_iup_ua deck_idn_ua
+.endc
+
+.end

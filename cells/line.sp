@@ -1,0 +1,443 @@
+* ------------------------------------------------------------------------------
+* line.sp    Injection mux, starved delay line and band decoder
+* ------------------------------------------------------------------------------
+
+.subckt line vdd vss ref vctrl iline band0 band1 band2 band3 win ld inj clk fb
++ refpd hit tap
+
+* ==============================================================================
+* Gates
+* ==============================================================================
+
+.subckt line_inv vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=2        $ minimum fins, logic load only
+Nn y a vss vss nmos_lvt l=20n nfin=2        $ matches the pmos strength
+.ends line_inv
+
+.subckt line_invw vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1        $ one fin, a slow delay stage on purpose
+Nn y a vss vss nmos_lvt l=20n nfin=1        $ one fin, a slow delay stage on purpose
+.ends line_invw
+
+.subckt line_inv4 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=4        $ drives a fanout of several gates
+Nn y a vss vss nmos_lvt l=20n nfin=4        $ matches the pmos strength
+.ends line_inv4
+
+.subckt line_nand2 vdd vss a b y
+Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nna y a mid vss nmos_lvt l=20n nfin=2       $ stack of two, minimum fins
+Nnb mid b vss vss nmos_lvt l=20n nfin=2     $ stack of two, minimum fins
+Cw_mid mid vss {cwire}
+.ends line_nand2
+
+.subckt line_nand2f vdd vss a b y
+Npa y a vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
+Npb y b vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
+Nna y a mid vss nmos_lvt l=20n nfin=4       $ stack of two at twice the fins
+Nnb mid b vss vss nmos_lvt l=20n nfin=4     $ stack of two at twice the fins
+Cw_mid mid vss {cwire}
+.ends line_nand2f
+
+.subckt line_nand3f vdd vss a b c y
+Npa y a vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
+Npb y b vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
+Npc y c vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
+Nna y a m1 vss nmos_lvt l=20n nfin=6        $ stack of three at three times the fins
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=6       $ stack of three at three times the fins
+Nnc m2 c vss vss nmos_lvt l=20n nfin=6      $ stack of three at three times the fins
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+.ends line_nand3f
+
+.subckt line_nand3 vdd vss a b c y
+Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nna y a m1 vss nmos_lvt l=20n nfin=2        $ static decode, speed not needed
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Nnc m2 c vss vss nmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+.ends line_nand3
+
+.subckt line_nand4 vdd vss a b c d y
+Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npd y d vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nna y a m1 vss nmos_lvt l=20n nfin=2        $ static decode, speed not needed
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Nnc m2 c m3 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Nnd m3 d vss vss nmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m3 m3 vss {cwire}
+.ends line_nand4
+
+.subckt line_nor2 vdd vss a b y
+Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ stack of two, minimum fins
+Npb y b m vdd pmos_lvt l=20n nfin=2         $ stack of two, minimum fins
+Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m m vss {cwire}
+.ends line_nor2
+
+.subckt line_nor2f vdd vss a b y
+Npa m a vdd vdd pmos_lvt l=20n nfin=4       $ stacked pull-up sized up, it opens the window
+Npb y b m vdd pmos_lvt l=20n nfin=4         $ stacked pull-up sized up, it opens the window
+Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m m vss {cwire}
+.ends line_nor2f
+
+.subckt line_nor3 vdd vss a b c y
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Npc y c m2 vdd pmos_lvt l=20n nfin=2        $ static decode, speed not needed
+Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+.ends line_nor3
+
+.subckt line_nor4 vdd vss a b c d y
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Npc m3 c m2 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
+Npd y d m3 vdd pmos_lvt l=20n nfin=2        $ static decode, speed not needed
+Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnd y d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m3 m3 vss {cwire}
+.ends line_nor4
+
+* y = !(a & b | c)
+.subckt line_aoi21 vdd vss a b c y
+Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npb m b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npc y c m vdd pmos_lvt l=20n nfin=2         $ minimum fins
+Nna y a n vss nmos_lvt l=20n nfin=2         $ minimum fins
+Nnb n b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m m vss {cwire}
+Cw_n n vss {cwire}
+.ends line_aoi21
+
+* y = !((a | b) & c)
+.subckt line_oai21 vdd vss a b c y
+Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Npb y b m vdd pmos_lvt l=20n nfin=2         $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nna y a n vss nmos_lvt l=20n nfin=2         $ minimum fins
+Nnb y b n vss nmos_lvt l=20n nfin=2         $ minimum fins
+Nnc n c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Cw_m m vss {cwire}
+Cw_n n vss {cwire}
+.ends line_oai21
+
+* Static latch, transparent while en is high
+.subckt line_latch vdd vss d en enb q qb
+Nnt d en a vss nmos_lvt l=20n nfin=2        $ input gate, minimum fins
+Npt d enb a vdd pmos_lvt l=20n nfin=2       $ input gate, minimum fins
+Npi qb a vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Nni qb a vss vss nmos_lvt l=20n nfin=2      $ minimum fins
+Npo q qb vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Nno q qb vss vss nmos_lvt l=20n nfin=2      $ minimum fins
+Nnf q enb a vss nmos_lvt l=20n nfin=1       $ weak keeper, overridden by the input gate
+Npf q en a vdd pmos_lvt l=20n nfin=1        $ weak keeper, overridden by the input gate
+Cw_a a vss {cwire}
+.ends line_latch
+
+* TSPC flip-flop, rising edge, q follows d
+.subckt line_tspc vdd vss d ck q
+Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Np2 x ck n1 vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nn1 x d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=2      $ precharge, minimum fins
+Nn2 y x n2 vss nmos_lvt l=20n nfin=2        $ minimum fins
+Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2     $ minimum fins
+Np4 qb y vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Nn4 qb ck n3 vss nmos_lvt l=20n nfin=2      $ minimum fins
+Nn5 n3 y vss vss nmos_lvt l=20n nfin=2      $ minimum fins
+Np5 q qb vdd vdd pmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Nn6 q qb vss vss nmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Cw_n1 n1 vss {cwire}
+Cw_x x vss {cwire}
+Cw_y y vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_qb qb vss {cwire}
+.ends line_tspc
+
+* ==============================================================================
+* Band segments
+* ==============================================================================
+* A segment is an nmos switch in series with its capacitor, so that an off
+* segment loads the stage with the switch's own drain only. The node behind an
+* off switch floats; the benches run with rshunt for the operating point.
+
+.subckt line_seg y on vss c=0.1f
+Ns y on m vss nmos_lvt l=20n nfin=1         $ one fin, its channel is already a band step
+Cs m vss {c*cscale}
+Cw_m m vss {cwire}
+.ends line_seg
+
+* Starved inverter, the delay element of the ring
+.subckt line_cell vdd vss a y vbp vbn
+Nps sp vbp vdd vdd pmos_lvt l=20n nfin=16   $ starving source, half the bias diode
+Npi y a sp vdd pmos_lvt l=20n nfin=4        $ four fins, stays out of the starving source's way
+Nni y a sn vss nmos_lvt l=20n nfin=4        $ four fins, stays out of the starving source's way
+Nns sn vbn vss vss nmos_lvt l=20n nfin=16   $ starving sink, half the bias diode
+Cw_sp sp vss {cwire}
+Cw_sn sn vss {cwire}
+.ends line_cell
+
+* Segment caps grow by the band step of 9.5%; the three smallest steps are
+* taken on fewer stages, because one switch alone already adds more.
+.subckt line_stage4 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
++ on11 on12 on13 on14 on15
+xcell vdd vss a y vbp vbn line_cell
+xs1  y on1  vss line_seg c=0.303f
+xs2  y on2  vss line_seg c=0.260f
+xs3  y on3  vss line_seg c=0.222f
+xs4  y on4  vss line_seg c=0.186f
+xs5  y on5  vss line_seg c=0.154f
+xs6  y on6  vss line_seg c=0.124f
+xs7  y on7  vss line_seg c=0.097f
+xs8  y on8  vss line_seg c=0.073f
+xs9  y on9  vss line_seg c=0.050f
+xs10 y on10 vss line_seg c=0.030f
+xs11 y on11 vss line_seg c=0.044f
+xs12 y on12 vss line_seg c=0.024f
+xs13 y on13 vss line_seg c=0.044f
+xs14 y on14 vss line_seg c=0.024f
+xs15 y on15 vss line_seg c=0.054f
+.ends line_stage4
+
+.subckt line_stage5 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
++ on11 on12 on13 on14
+xcell vdd vss a y vbp vbn line_cell
+xs1  y on1  vss line_seg c=0.303f
+xs2  y on2  vss line_seg c=0.260f
+xs3  y on3  vss line_seg c=0.222f
+xs4  y on4  vss line_seg c=0.186f
+xs5  y on5  vss line_seg c=0.154f
+xs6  y on6  vss line_seg c=0.124f
+xs7  y on7  vss line_seg c=0.097f
+xs8  y on8  vss line_seg c=0.073f
+xs9  y on9  vss line_seg c=0.050f
+xs10 y on10 vss line_seg c=0.030f
+xs11 y on11 vss line_seg c=0.044f
+xs12 y on12 vss line_seg c=0.024f
+xs13 y on13 vss line_seg c=0.044f
+xs14 y on14 vss line_seg c=0.024f
+.ends line_stage5
+
+.subckt line_stage6 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
++ on11 on12
+xcell vdd vss a y vbp vbn line_cell
+xs1  y on1  vss line_seg c=0.303f
+xs2  y on2  vss line_seg c=0.260f
+xs3  y on3  vss line_seg c=0.222f
+xs4  y on4  vss line_seg c=0.186f
+xs5  y on5  vss line_seg c=0.154f
+xs6  y on6  vss line_seg c=0.124f
+xs7  y on7  vss line_seg c=0.097f
+xs8  y on8  vss line_seg c=0.073f
+xs9  y on9  vss line_seg c=0.050f
+xs10 y on10 vss line_seg c=0.030f
+xs11 y on11 vss line_seg c=0.044f
+xs12 y on12 vss line_seg c=0.024f
+.ends line_stage6
+
+.subckt line_stage7 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
+xcell vdd vss a y vbp vbn line_cell
+xs1  y on1  vss line_seg c=0.303f
+xs2  y on2  vss line_seg c=0.260f
+xs3  y on3  vss line_seg c=0.222f
+xs4  y on4  vss line_seg c=0.186f
+xs5  y on5  vss line_seg c=0.154f
+xs6  y on6  vss line_seg c=0.124f
+xs7  y on7  vss line_seg c=0.097f
+xs8  y on8  vss line_seg c=0.073f
+xs9  y on9  vss line_seg c=0.050f
+xs10 y on10 vss line_seg c=0.030f
+.ends line_stage7
+
+* ==============================================================================
+* Starving bias
+* ==============================================================================
+* Stage current = fixed part mirrored from iline + a degenerated vctrl part.
+* The resistor sets the vctrl part so that k_line comes near 1.3 /V.
+
+Nil iline iline vss vss nmos_lvt l=20n nfin=4    $ input diode, fixed by the bias block's output
+Nfix vbp iline vss vss nmos_lvt l=20n nfin=8     $ 2 x iline, the fixed share
+Nvc vbp vctrl dg vss nmos_lvt l=20n nfin=16      $ wide, so the resistor sets the slope
+Rdg dg vss {5k*rscale}
+Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=32       $ diode, twice each starving source
+Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=32       $ copies the stage current to the nmos side
+Nnd vbn vbn vss vss nmos_lvt l=20n nfin=32       $ diode, twice each starving sink
+Cw_dg dg vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_vbn vbn vss {cwire}
+
+* ==============================================================================
+* Reference receiver and matched PFD reference
+* ==============================================================================
+
+xrcv1 vdd vss ref refb line_inv
+xrcv2 vdd vss refb refr line_inv4
+xrpd1 vdd vss refr vdd rpdb line_nand2
+xrpd2 vdd vss rpdb refpd line_inv
+Cw_refb refb vss {cwire}
+Cw_refr refr vss {cwire}
+Cw_rpdb rpdb vss {cwire}
+
+* ==============================================================================
+* Injection mux
+* ==============================================================================
+* inj is taken only while win is low, so a change never cuts a window short.
+* Both mux inputs pass a three-input gate with the signal at the same place
+* in the stack, so ref and lo see the same delay to clk.
+
+xwinb vdd vss win winb line_inv
+xinjl vdd vss inj winb win injl injlb line_latch
+xselb vdd vss win injl selb line_nand2
+xmuxa vdd vss refr win injl muxa line_nand3f
+xmuxb vdd vss lo selb vdd muxb line_nand3f
+xmuxo vdd vss muxa muxb clk line_nand2f
+Cw_winb winb vss {cwire}
+Cw_injl injl vss {cwire}
+Cw_injlb injlb vss {cwire}
+Cw_selb selb vss {cwire}
+Cw_muxa muxa vss {cwire}
+Cw_muxb muxb vss {cwire}
+
+* ==============================================================================
+* Delay line
+* ==============================================================================
+
+xst1 vdd vss clk s1 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xst2 vdd vss s1 s2 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xst3 vdd vss s2 s3 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xst4 vdd vss s3 s4 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xst5 vdd vss s4 s5 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 line_stage5
+xst6 vdd vss s5 s6 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ line_stage6
+xst7 vdd vss s6 lo vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 line_stage7
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
+Cw_s5 s5 vss {cwire}
+Cw_s6 s6 vss {cwire}
+Cw_lo lo vss {cwire}
+
+* ==============================================================================
+* Window tap, feedback gate and in-window sampler
+* ==============================================================================
+* The tap pulse is high from s1's rise, six stages before the line's own edge,
+* until the mux answers that edge. The counter's gating and the mux inputs
+* delay it by about two stages, which centres win on the own edge.
+* When ref is early the mux answers at the window's opening and the window
+* closes before the own edge. fb is therefore gated by win stretched by about
+* 80 ps, so the PFD sees the own edge in every window; the stretch ends well
+* before the next own edge.
+
+xs1b  vdd vss s1 s1b line_inv
+xtapn vdd vss s1b clk tapn line_nor2f
+xtapb vdd vss tapn tapb line_inv
+xtapo vdd vss tapb tap line_inv4
+xwd1  vdd vss win wd1 line_invw
+xwd2  vdd vss wd1 wd2 line_invw
+xwd3  vdd vss wd2 windb line_invw
+xfbg  vdd vss winb windb fbgate line_nand2
+xfbn  vdd vss lo fbgate fbn line_nand2
+xfbo  vdd vss fbn fb line_inv
+xhit  vdd vss win refpd hit line_tspc
+Cw_s1b s1b vss {cwire}
+Cw_tapn tapn vss {cwire}
+Cw_tapb tapb vss {cwire}
+Cw_fbn fbn vss {cwire}
+Cw_wd1 wd1 vss {cwire}
+Cw_wd2 wd2 vss {cwire}
+Cw_windb windb vss {cwire}
+Cd_wd1 wd1 vss {3f*cscale}
+Cd_wd2 wd2 vss {3f*cscale}
+Cd_windb windb vss {3f*cscale}
+Cw_fbgate fbgate vss {cwire}
+
+* ==============================================================================
+* Band latches and segment decoder
+* ==============================================================================
+* on_k closes segment k while the code is below k, so code 0 is slowest.
+* Segment 8 takes b3b straight from its latch.
+
+xldb vdd vss ld ldb line_inv
+xbl0 vdd vss band0 ld ldb b0 b0b line_latch
+xbl1 vdd vss band1 ld ldb b1 b1b line_latch
+xbl2 vdd vss band2 ld ldb b2 b2b line_latch
+xbl3 vdd vss band3 ld ldb b3 b3b line_latch
+
+xon2  vdd vss b3 b2 b1 on2 line_nor3
+xon4  vdd vss b3 b2 on4 line_nor2
+xon6  vdd vss b2 b1 b3 on6 line_aoi21
+xon10 vdd vss b2 b1 b3 on10 line_oai21
+xon12 vdd vss b3 b2 on12 line_nand2
+xon14 vdd vss b3 b2 b1 on14 line_nand3
+xt2   vdd vss on2 t2 line_inv
+xt4   vdd vss on4 t4 line_inv
+xt6   vdd vss on6 t6 line_inv
+xt10  vdd vss on10 t10 line_inv
+xt12  vdd vss on12 t12 line_inv
+xt14  vdd vss on14 t14 line_inv
+xon1  vdd vss b3 b2 b1 b0 on1 line_nor4
+xon3  vdd vss t2 b0 t4 on3 line_aoi21
+xon5  vdd vss t4 b0 t6 on5 line_aoi21
+xon7  vdd vss t6 b0 b3 on7 line_aoi21
+xon9  vdd vss b3 b0 t10 on9 line_aoi21
+xon11 vdd vss t10 b0 t12 on11 line_aoi21
+xon13 vdd vss t12 b0 t14 on13 line_aoi21
+xon15 vdd vss b3 b2 b1 b0 on15 line_nand4
+Cw_ldb ldb vss {cwire}
+Cw_b0 b0 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_b0b b0b vss {cwire}
+Cw_b1b b1b vss {cwire}
+Cw_b2b b2b vss {cwire}
+Cw_b3b b3b vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_t4 t4 vss {cwire}
+Cw_t6 t6 vss {cwire}
+Cw_t10 t10 vss {cwire}
+Cw_t12 t12 vss {cwire}
+Cw_t14 t14 vss {cwire}
+Cw_on1 on1 vss {cwire}
+Cw_on2 on2 vss {cwire}
+Cw_on3 on3 vss {cwire}
+Cw_on4 on4 vss {cwire}
+Cw_on5 on5 vss {cwire}
+Cw_on6 on6 vss {cwire}
+Cw_on7 on7 vss {cwire}
+Cw_on9 on9 vss {cwire}
+Cw_on10 on10 vss {cwire}
+Cw_on11 on11 vss {cwire}
+Cw_on12 on12 vss {cwire}
+Cw_on13 on13 vss {cwire}
+Cw_on14 on14 vss {cwire}
+Cw_on15 on15 vss {cwire}
+
+.ends line

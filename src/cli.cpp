@@ -1,0 +1,287 @@
+// ==============================================================================
+// cli.cpp    Command line of pelmeas
+// ==============================================================================
+
+#include "cli.hpp"
+
+#include "line.hpp"
+#include "loop.hpp"
+#include "pump.hpp"
+#include "table.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+
+namespace {
+
+const char* const usage =
+    "usage: pelmeas line [FILE]\n"
+    "       pelmeas pump [FILE] [--lo V] [--hi V]\n"
+    "       pelmeas pick [FILE] --freq HZ --error-ps E\n"
+    "       pelmeas loop [FILE] --ratio N --vdd V [--close T] [--errors OUT]\n"
+    "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
+
+// Raised for a wrong command line, reported without a file name
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ---- Arguments ---------------------------------------------------------------
+
+struct Arguments {
+    std::string                        command;
+    std::string                        file;
+    std::map<std::string, std::string> options;
+
+    bool has(const std::string& name) const
+    {
+        return options.count(name) > 0;
+    }
+
+    double number(const std::string& name) const
+    {
+        auto found = options.find(name);
+        if (found == options.end())
+            throw UsageError(name + " is required");
+        const std::string& text = found->second;
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (text.empty() || end != text.c_str() + text.size() || !std::isfinite(value))
+            throw UsageError(name + ": '" + text + "' is not a number");
+        return value;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+};
+
+Arguments parse_arguments(int argc, const char* const* argv,
+                          const std::set<std::string>& allowed)
+{
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int index = 2; index < argc; ++index) {
+        std::string word = argv[index];
+        if (word.rfind("--", 0) != 0) {
+            if (!arguments.file.empty())
+                throw UsageError("more than one FILE given");
+            arguments.file = word;
+            continue;
+        }
+
+        std::string name = word, value;
+        std::size_t equals = word.find('=');
+        if (equals != std::string::npos) {
+            name  = word.substr(0, equals);
+            value = word.substr(equals + 1);
+        } else if (index + 1 < argc) {
+            value = argv[++index];
+        } else {
+            throw UsageError(name + " needs a value");
+        }
+        if (!allowed.count(name))
+            throw UsageError("unknown option " + name + " for " + arguments.command);
+        arguments.options[name] = value;
+    }
+
+    if (arguments.file.empty()) {
+        const char* directory = std::getenv("SIGNOFF_DIR");
+        if (!directory || !*directory)
+            throw UsageError("no FILE given and SIGNOFF_DIR is not set");
+        arguments.file = std::string(directory) + "/" + arguments.command + ".dat";
+    }
+    return arguments;
+}
+
+// ---- Figures -----------------------------------------------------------------
+
+class Report {
+public:
+    Report(std::ostream& out, std::ostream& err) : out_(out), err_(err) {}
+
+    void figure(const std::string& name, double value)
+    {
+        if (!std::isfinite(value)) {
+            err_ << "pelmeas: " << name << " is not finite, not printed\n";
+            return;
+        }
+        char text[64];
+        std::snprintf(text, sizeof text, "%.6g", value);
+        out_ << name << " = " << text << "\n";
+    }
+
+    void figure(const std::string& name, const std::optional<double>& value,
+                const std::string& reason)
+    {
+        if (value)
+            figure(name, *value);
+        else
+            err_ << "pelmeas: no " << name << ": " << reason << "\n";
+    }
+
+private:
+    std::ostream& out_;
+    std::ostream& err_;
+};
+
+// ---- Subcommands -------------------------------------------------------------
+
+void run_line(const Arguments& arguments, Report& report)
+{
+    LineFigures figures = measure_line(read_line_table(read_table(arguments.file)));
+    report.figure("fmin_ghz", figures.fmin / 1e9);
+    report.figure("fmax_ghz", figures.fmax / 1e9);
+    report.figure("overlap_pct", figures.overlap_pct,
+                  "no band meets 2.5 to 4.5 GHz");
+    report.figure("ftop_ghz", figures.ftop / 1e9);
+    report.figure("kline_min_per_v", figures.kline_min);
+    report.figure("kline_max_per_v", figures.kline_max);
+    report.figure("span_min_pct", figures.span_min_pct);
+    report.figure("span_max_pct", figures.span_max_pct);
+}
+
+void run_pump(const Arguments& arguments, Report& report)
+{
+    PumpWindow window;
+    window.low  = arguments.number("--lo", window.low);
+    window.high = arguments.number("--hi", window.high);
+
+    PumpFigures figures = measure_pump(read_table(arguments.file), window);
+    report.figure("mismatch_pct", figures.mismatch_pct);
+    report.figure("rout_up_mohm", figures.rout_up / 1e6);
+    report.figure("rout_dn_mohm", figures.rout_down / 1e6);
+    report.figure("iup_ua", figures.iup_mid * 1e6);
+    report.figure("idn_ua", figures.idn_mid * 1e6);
+}
+
+void run_pick(const Arguments& arguments, Report& report)
+{
+    double target   = arguments.number("--freq");
+    double error_ps = arguments.number("--error-ps");
+    if (!(target > 0))
+        throw UsageError("--freq must be positive");
+
+    BandPick pick = pick_band(read_line_table(read_table(arguments.file), true),
+                              target, error_ps);
+    report.figure("band", pick.band);
+    report.figure("vlock_v", pick.vlock);
+    report.figure("vpreset_v", pick.vpreset);
+}
+
+void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
+{
+    LoopSettings settings;
+    double ratio        = arguments.number("--ratio");
+    settings.vdd        = arguments.number("--vdd");
+    settings.close_time = arguments.number("--close", 0.0);
+    if (ratio != std::floor(ratio) || ratio < 2 || ratio > 1000)
+        throw UsageError("--ratio must be a whole number from 2 to 1000");
+    settings.ratio = static_cast<int>(ratio);
+    if (!(settings.vdd > 0))
+        throw UsageError("--vdd must be positive");
+
+    LoopFigures figures = measure_loop(read_table(arguments.file), settings);
+    if (arguments.has("--errors"))
+        write_errors(arguments.options.at("--errors"), figures.errors);
+
+    // Phase error and lock
+    report.figure("start_error_ps", figures.start_error * 1e12);
+    report.figure("cycles", figures.errors.size());
+    report.figure("locked", figures.lock_time ? 1 : 0);
+    if (figures.lock_time)
+        report.figure("lock_ns", *figures.lock_time * 1e9);
+    else
+        err << "pelmeas: not locked: " << figures.lock_note << "\n";
+
+    // Periods
+    const std::string miscount = "the settled span does not hold "
+                               + std::to_string(settings.ratio)
+                               + " mx periods in every cycle";
+    report.figure("count_ok", figures.count_ok ? 1 : 0);
+    report.figure("periods_min", figures.periods_min);
+    report.figure("periods_max", figures.periods_max);
+    auto scaled = [](const std::optional<double>& value, double factor) {
+        return value ? std::optional<double>(*value * factor) : std::nullopt;
+    };
+    std::optional<double> spe;
+    if (figures.spe_signed)
+        spe = std::fabs(*figures.spe_signed);
+    report.figure("spe_ps", scaled(spe, 1e12), miscount);
+    report.figure("spe_signed_ps", scaled(figures.spe_signed, 1e12), miscount);
+    report.figure("dj_pp_ps", scaled(figures.dj_pp, 1e12), miscount);
+    report.figure("freq_ghz", scaled(figures.frequency, 1e-9), miscount);
+
+    // Injection window
+    const std::string no_window = "no complete window in the settled span";
+    const std::string no_edge   = "no line edge inside any window";
+    if (figures.windows > 0)
+        report.figure("win_misses", figures.window_misses);
+    report.figure("win_width_frac", figures.width_mean, no_window);
+    report.figure("win_centre_frac", figures.centre_mean,
+                  figures.windows ? no_edge : no_window);
+    report.figure("win_width_worst_frac", figures.width_worst, no_window);
+    report.figure("win_centre_worst_frac", figures.centre_worst,
+                  figures.windows ? no_edge : no_window);
+
+    // Sampler and supply
+    report.figure("hit_in_lock", figures.hit_in_lock ? 1 : 0);
+    report.figure("hit_min_v", figures.hit_min);
+    report.figure("power_mw", figures.power * 1e3);
+}
+
+}  // namespace
+
+// ---- Entry -------------------------------------------------------------------
+
+int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostream& err)
+{
+    if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
+        out << usage;
+        return 0;
+    }
+    if (argc < 2) {
+        err << usage;
+        return 2;
+    }
+
+    const std::map<std::string, std::set<std::string>> allowed = {
+        {"line", {}},
+        {"pump", {"--lo", "--hi"}},
+        {"pick", {"--freq", "--error-ps"}},
+        {"loop", {"--ratio", "--vdd", "--close", "--errors"}},
+    };
+    std::string command = argv[1];
+    if (!allowed.count(command)) {
+        err << "pelmeas: unknown subcommand '" << command << "'\n" << usage;
+        return 2;
+    }
+
+    Arguments arguments;
+    try {
+        arguments = parse_arguments(argc, argv, allowed.at(command));
+        Report report(out, err);
+        if (command == "line")
+            run_line(arguments, report);
+        else if (command == "pump")
+            run_pump(arguments, report);
+        else if (command == "pick")
+            run_pick(arguments, report);
+        else
+            run_loop(arguments, report, err);
+    } catch (const UsageError& error) {
+        err << "pelmeas: " << error.what() << "\n";
+        return 2;
+    } catch (const std::exception& error) {
+        err << "pelmeas: " << arguments.file << ": " << error.what() << "\n";
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,243 @@
+// ==============================================================================
+// loop.cpp    Lock, static phase error and jitter of the transistor loop
+// ==============================================================================
+
+#include "loop.hpp"
+
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace {
+
+constexpr double      lock_tolerance  = 5e-12;  // s
+constexpr std::size_t settled_errors  = 8;
+constexpr std::size_t minimum_edges   = 10;
+constexpr std::size_t settled_cycles  = 8;
+constexpr double      window_nominal  = 0.375;  // of the output period
+
+struct Waveforms {
+    std::vector<double> output;     // mx rising
+    std::vector<double> reference;  // refpd rising
+    std::vector<double> feedback;   // fb rising
+    std::vector<double> window_open;
+    std::vector<double> window_close;
+    std::vector<double> line_edge;  // lo rising
+};
+
+// ---- Phase error and lock ----------------------------------------------------
+
+void measure_errors(const Waveforms& waves, const LoopSettings& settings,
+                    LoopFigures& figures)
+{
+    for (double edge : waves.feedback) {
+        if (edge <= settings.close_time)
+            continue;
+        double reference = waves.reference[nearest_index(waves.reference, edge)];
+        figures.errors.push_back({reference, edge - reference});
+    }
+    if (figures.errors.size() < minimum_edges)
+        throw MeasureError(std::to_string(figures.errors.size())
+                           + " rising fb crossings after the close at "
+                           + format_number(settings.close_time * 1e9) + " ns, "
+                           + std::to_string(minimum_edges) + " needed");
+
+    const std::vector<PhaseError>& errors = figures.errors;
+    figures.start_error = std::fabs(errors.front().error);
+
+    std::size_t first_settled = errors.size();
+    while (first_settled > 0 && std::fabs(errors[first_settled - 1].error) <= lock_tolerance)
+        --first_settled;
+    std::size_t settled = errors.size() - first_settled;
+
+    if (settled >= settled_errors)
+        figures.lock_time = errors[first_settled].reference_time
+                          - errors.front().reference_time;
+    else if (settled == 0)
+        figures.lock_note = "the last phase error, "
+                          + format_number(errors.back().error * 1e12)
+                          + " ps, is outside 5 ps";
+    else
+        figures.lock_note = "only the last " + std::to_string(settled)
+                          + " phase errors are within 5 ps, "
+                          + std::to_string(settled_errors) + " needed";
+}
+
+// ---- Periods over the settled span -------------------------------------------
+
+// Index of the injected mx edge at each reference edge of the span
+std::vector<std::size_t> injected_edges(const Waveforms& waves,
+                                        const std::vector<double>& span)
+{
+    if (waves.output.empty())
+        throw MeasureError("no rising mx crossing");
+    std::vector<std::size_t> injected;
+    for (double reference : span)
+        injected.push_back(nearest_index(waves.output, reference));
+    if (injected.back() == injected.front())
+        throw MeasureError("no mx period in the settled span");
+    return injected;
+}
+
+double mean_period(const Waveforms& waves, const std::vector<std::size_t>& injected)
+{
+    return (waves.output[injected.back()] - waves.output[injected.front()])
+         / (injected.back() - injected.front());
+}
+
+void measure_periods(const Waveforms& waves, const std::vector<double>& span,
+                     const std::vector<std::size_t>& injected,
+                     const LoopSettings& settings, LoopFigures& figures)
+{
+    std::vector<int> counts;
+    for (std::size_t cycle = 0; cycle < settled_cycles; ++cycle)
+        counts.push_back(static_cast<int>(injected[cycle + 1] - injected[cycle]));
+    figures.periods_min = *std::min_element(counts.begin(), counts.end());
+    figures.periods_max = *std::max_element(counts.begin(), counts.end());
+    figures.count_ok = figures.periods_min == settings.ratio
+                    && figures.periods_max == settings.ratio;
+    if (!figures.count_ok)
+        return;
+
+    // Period j of every cycle, the last one ending at the injected edge
+    const int ratio = settings.ratio;
+    std::vector<double> average(ratio, 0.0);
+    double offset_sum = 0;
+    for (std::size_t cycle = 0; cycle < settled_cycles; ++cycle) {
+        double others = 0;
+        for (int j = 0; j < ratio; ++j) {
+            std::size_t edge = injected[cycle] + j;
+            double period = waves.output[edge + 1] - waves.output[edge];
+            average[j] += period / settled_cycles;
+            if (j < ratio - 1)
+                others += period / (ratio - 1);
+            else
+                offset_sum += period - others;
+        }
+    }
+
+    figures.spe_signed = offset_sum / settled_cycles;
+    figures.dj_pp = *std::max_element(average.begin(), average.end())
+                  - *std::min_element(average.begin(), average.end());
+    double reference_period = (span.back() - span.front()) / settled_cycles;
+    figures.frequency = ratio / reference_period;
+}
+
+// ---- Injection window --------------------------------------------------------
+
+void measure_window(const Waveforms& waves, const std::vector<double>& span,
+                    double mean_period, LoopFigures& figures)
+{
+    std::vector<double> widths, centres;
+    for (double open : waves.window_open) {
+        if (open < span.front() || open >= span.back())
+            continue;
+        auto close = std::upper_bound(waves.window_close.begin(),
+                                      waves.window_close.end(), open);
+        if (close == waves.window_close.end())
+            continue;
+
+        ++figures.windows;
+        widths.push_back((*close - open) / mean_period);
+
+        auto own = std::lower_bound(waves.line_edge.begin(), waves.line_edge.end(), open);
+        if (own == waves.line_edge.end() || *own > *close) {
+            ++figures.window_misses;
+            continue;
+        }
+        centres.push_back(((open + *close) / 2 - *own) / mean_period);
+    }
+
+    auto mean = [](const std::vector<double>& values) {
+        double sum = 0;
+        for (double value : values)
+            sum += value;
+        return sum / values.size();
+    };
+    auto worst = [](const std::vector<double>& values, double nominal) {
+        double found = values.front();
+        for (double value : values)
+            if (std::fabs(value - nominal) > std::fabs(found - nominal))
+                found = value;
+        return found;
+    };
+
+    if (!widths.empty()) {
+        figures.width_mean  = mean(widths);
+        figures.width_worst = worst(widths, window_nominal);
+    }
+    if (!centres.empty()) {
+        figures.centre_mean  = mean(centres);
+        figures.centre_worst = worst(centres, 0.0);
+    }
+}
+
+}  // namespace
+
+// ---- Loop figures ------------------------------------------------------------
+
+LoopFigures measure_loop(const Table& table, const LoopSettings& settings)
+{
+    const std::vector<double>& time   = table.scale();
+    const std::vector<double>& output = table.column("mx");
+    const std::vector<double>& refpd  = table.column("refpd");
+    const std::vector<double>& fb     = table.column("fb");
+    const std::vector<double>& win    = table.column("win");
+    const std::vector<double>& lo     = table.column("lo");
+    const std::vector<double>& hit    = table.column("hit");
+    const std::vector<double>& ivdd   = table.column("ivdd");
+    require_increasing(time, "time");
+    if (settings.ratio < 2)
+        throw MeasureError("ratio " + std::to_string(settings.ratio) + " is below 2");
+    if (!(settings.vdd > 0))
+        throw MeasureError("vdd " + format_number(settings.vdd) + " V is not positive");
+
+    const double threshold = settings.vdd / 2;
+    Waveforms waves;
+    waves.output       = crossings(time, output, threshold, Edge::rising);
+    waves.reference    = crossings(time, refpd, threshold, Edge::rising);
+    waves.feedback     = crossings(time, fb, threshold, Edge::rising);
+    waves.window_open  = crossings(time, win, threshold, Edge::rising);
+    waves.window_close = crossings(time, win, threshold, Edge::falling);
+    waves.line_edge    = crossings(time, lo, threshold, Edge::rising);
+    if (waves.reference.empty())
+        throw MeasureError("no rising refpd crossing");
+
+    LoopFigures figures;
+    measure_errors(waves, settings, figures);
+
+    // The settled span is the last eight reference cycles
+    if (waves.reference.size() < settled_cycles + 1)
+        throw MeasureError(std::to_string(waves.reference.size())
+                           + " rising refpd crossings, "
+                           + std::to_string(settled_cycles + 1)
+                           + " needed for the settled span");
+    std::vector<double> span(waves.reference.end() - (settled_cycles + 1),
+                             waves.reference.end());
+
+    std::vector<std::size_t> injected = injected_edges(waves, span);
+    measure_periods(waves, span, injected, settings, figures);
+    measure_window(waves, span, mean_period(waves, injected), figures);
+
+    figures.hit_min     = minimum(time, hit, span.front(), span.back());
+    figures.hit_in_lock = figures.hit_min > threshold;
+
+    double charge = integral(time, ivdd, span.front(), span.back());
+    figures.power = settings.vdd * charge / (span.back() - span.front());
+    return figures;
+}
+
+// ---- Error trace -------------------------------------------------------------
+
+void write_errors(const std::string& path, const std::vector<PhaseError>& errors)
+{
+    Table table;
+    table.names = {"time", "error"};
+    table.columns.assign(2, {});
+    for (const PhaseError& error : errors) {
+        table.columns[0].push_back(error.reference_time);
+        table.columns[1].push_back(error.error);
+    }
+    write_table(path, table);
+}

@@ -1,0 +1,50 @@
+// ==============================================================================
+// loop.hpp    Lock, static phase error and jitter of the transistor loop
+// ==============================================================================
+
+#pragma once
+
+#include "table.hpp"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+struct LoopSettings {
+    int    ratio      = 0;
+    double vdd        = 0;
+    double close_time = 0;  // s
+};
+
+struct PhaseError {
+    double reference_time;  // s, rising refpd crossing
+    double error;           // s, positive when the line is late
+};
+
+struct LoopFigures {
+    std::vector<PhaseError> errors;
+    double                  start_error = 0;
+    std::optional<double>   lock_time;
+    std::string             lock_note;
+
+    bool                    count_ok    = false;
+    int                     periods_min = 0;
+    int                     periods_max = 0;
+    std::optional<double>   spe_signed;
+    std::optional<double>   dj_pp;
+    std::optional<double>   frequency;
+
+    int                     windows       = 0;
+    int                     window_misses = 0;
+    std::optional<double>   width_mean;    // of the mean mx period
+    std::optional<double>   width_worst;
+    std::optional<double>   centre_mean;
+    std::optional<double>   centre_worst;
+
+    bool                    hit_in_lock = false;
+    double                  hit_min     = 0;
+    double                  power       = 0;  // W
+};
+
+LoopFigures measure_loop(const Table& table, const LoopSettings& settings);
+void        write_errors(const std::string& path, const std::vector<PhaseError>& errors);
