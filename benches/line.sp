@@ -24,6 +24,7 @@ Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out mid vss vss nmos_lvt l=20n nfin=2
+Cw_mid mid vss {cwire}
 .ends driver
 
 vsup vdd 0 {vdd}
