@@ -96,13 +96,13 @@ let levels[3] = supply
 let results = vector(64)
 let row = 0
 while row < 64
-  let band = row - 16*floor(row/16)
+  let code = row - 16*floor(row/16)
   let level = levels[floor(row/16)]
-  let bit0 = supply*(band - 2*floor(band/2))
-  let bit1 = supply*(floor(band/2) - 2*floor(band/4))
-  let bit2 = supply*(floor(band/4) - 2*floor(band/8))
-  let bit3 = supply*floor(band/8)
-  let hold = 3*tb0/rstep^band
+  let bit0 = supply*(code - 2*floor(code/2))
+  let bit1 = supply*(floor(code/2) - 2*floor(code/4))
+  let bit2 = supply*(floor(code/4) - 2*floor(code/8))
+  let bit3 = supply*floor(code/8)
+  let hold = 3*tb0/rstep^code
   let stop = 1e-9 + hold
   let from = 1e-9 + hold/3
   alter vctrl dc = $&level
@@ -132,6 +132,8 @@ while row < 64
   let vctrl[row] = const.levels[floor(row/16)]
   let row = row + 1
 end
+* A name first made before any run lives in the constant plot and hides a
+* later vector of the same name, so the table's names are used only here.
 set wr_vecnames
 set wr_singlescale
 wrdata line.dat band vctrl freq
