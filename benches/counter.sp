@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------------------
 * ck runs at 8 GHz, 1.1 times the line's fastest band at vdd, with the line
 * tap's duty of 3/8. The ratio starts at N = 18 and is changed to N = 16
-* after the third window; it must take effect at a load instant only.
+* after the third window; it must take effect at a load instant only. rst
+* rises at 0.17 ns, after power-up, and falls at 0.47 ns.
 
 .include ../cells/counter.sp
 .include ../cells/line.sp
@@ -24,7 +25,7 @@ Cw_mid mid vss {cwire}
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vckin ckin 0 pulse(0 {vdd} 0.5n {tr} {tr} {duty*tck-tr} {tck})
-vrstin rstin 0 pwl(0 {vdd} 0.45n {vdd} 0.47n 0)
+vrstin rstin 0 pwl(0 0 0.15n 0 0.17n {vdd} 0.45n {vdd} 0.47n 0)
 vr0in r0in 0 pwl(0 0 9n 0 9.02n {vdd})
 vr1in r1in 0 pwl(0 0 9n 0 9.02n {vdd})
 vr2in r2in 0 pwl(0 {vdd} 9n {vdd} 9.02n 0)

@@ -113,7 +113,6 @@ let level = vector(3)
 let k = 0
 while k < 3
   let from = 3e-9*k + 1.5e-9
-  let freq[k] = 0
   meas tran ta when v(xtop.clk)=$&half rise=1 from=$&from
   meas tran tb when v(xtop.clk)=$&half rise=4 from=$&from
   let stop = from + 1.4e-9
@@ -140,12 +139,18 @@ EOF
     } > "line$band.sp"
 }
 
-# frequency of band B at 0.35 V, appending its rows to line.dat
+# Frequencies of band B at the three vctrl levels, appended to line.rows
 measure_band() {
     local band=$1
     [ -f "line$band.sp" ] && return 0
     line_deck "$band"
-    ngspice -b "line$band.sp" > "line$band.log" 2>&1 || { echo "loop: ngspice failed on band $band, see line$band.log" >&2; exit 1; }
+    # ngspice can stop on a time step too small in these decks; one retry with
+    # a smaller largest step is made before the run counts as failed.
+    if ! ngspice -b "line$band.sp" > "line$band.log" 2>&1; then
+        sed -i 's/^\.tran 1p 9n 0 2p uic$/.tran 1p 9n 0 1.5p uic/' "line$band.sp"
+        rm -f band.dat
+        ngspice -b "line$band.sp" > "line$band.log" 2>&1 || { echo "loop: ngspice failed on band $band, see line$band.log" >&2; exit 1; }
+    fi
     [ -s band.dat ] || { echo "loop: band $band wrote no data, see line$band.log" >&2; exit 1; }
     awk -v band="$band" 'NR > 1 { print band, $2, $3 }' band.dat >> line.rows
     rm -f band.dat

@@ -8,7 +8,7 @@ pelmdll pump testbench
 .param cwire=0.15f
 .param up_on=1 dn_on=0
 
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e10
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -49,10 +49,11 @@ Xdnb      vdrv 0 sdnb  dnb   drv
 
 Xdut      vdd 0 up upb dn dnb icp vmid vctrl  pump
 
-* Newton starts from these nodes, and rshunt above gives every node a 1 TOhm
-* path to ground. Without both, some mismatch draws fail to find the operating
-* point of the mirror branch at -40 C. The shunts move the currents by less
-* than 1 pA.
+* Newton starts from these nodes, and rshunt above gives every node, the
+* models' internal thermal nodes included, a 10 GOhm path to ground. Without
+* both, some mismatch draws leave the matrix singular at those thermal nodes or
+* fail to find the operating point of the mirror branch at -40 C. The shunts
+* move the measured currents by less than 0.1 nA.
 .nodeset v(icp)=0.28 v(xdut.vbp)={vdd-0.30} v(xdut.vgp)={vdd-0.30}
 + v(xdut.xup)={vdd-0.08} v(xdut.xmp)={vdd-0.08} v(xdut.gup)={vdd-0.25}
 + v(xdut.gmp)={vdd-0.25} v(xdut.sup)={vdd-0.45} v(xdut.xdn)=0.09
@@ -99,6 +100,7 @@ let iup = {$upplot}.iup
 wrdata pump.dat iup idn
 
 * own check, under names the post step does not use
+* (points 20, 40 and 60 are vctrl 0.30, 0.35 and 0.40 V)
 let vc  = v(vctrl)
 let lo  = 20
 let mid = 40

@@ -88,24 +88,44 @@ Cw_n2 n2 vss {cwire}
 Cw_n3 n3 vss {cwire}
 .ends count_tspc
 
+* TSPC flip-flop with q held low while rstb is low
+.subckt count_tspcr vdd vss d ck rstb q qb
+Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Np2 x ck n1 vdd pmos_lvt l=20n nfin=2       $ minimum fins
+Nn1 x d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=2      $ precharge, minimum fins
+Nn2 y x n2 vss nmos_lvt l=20n nfin=2        $ minimum fins
+Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2     $ minimum fins
+Np4 qb y vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
+Nn4 qb ck n3 vss nmos_lvt l=20n nfin=3      $ stack of three, one fin more
+Nn5 n3 y n4 vss nmos_lvt l=20n nfin=3       $ stack of three, one fin more
+Nnr n4 rstb vss vss nmos_lvt l=20n nfin=3   $ cuts the pull-down during reset
+Npr qb rstb vdd vdd pmos_lvt l=20n nfin=2   $ holds qb high, so q is low, during reset
+Np5 q qb vdd vdd pmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Nn6 q qb vss vss nmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Cw_n1 n1 vss {cwire}
+Cw_x x vss {cwire}
+Cw_y y vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_n4 n4 vss {cwire}
+.ends count_tspcr
+
 * ==============================================================================
 * Restart and ratio
 * ==============================================================================
-* rst holds win and ld high, so the mux passes ref and the codes load. Its
-* rising edge, two gates late so that the zeroed inputs are already there,
-* clocks both flop groups, which clears q2 and the count without a ck edge
-* even from power-up. The first ck edge after release reloads the count, which
+* rst holds win and ld high, so the mux passes ref and the codes load, and
+* holds q2 and the count at zero inside their flops, whatever state they
+* powered up in. The first ck edge after release reloads the count, which
 * puts the first window on the Nth edge of the line.
 
 xrstb vdd vss rst rstb count_inv
-xrstd vdd vss rstb rstd count_inv
 xckb  vdd vss ck ckb count_inv
 xldb  vdd vss ld ldb count_inv
 xrl0  vdd vss r0 ld ldb rl0 rl0b count_latch
 xrl1  vdd vss r1 ld ldb rl1 rl1b count_latch
 xrl2  vdd vss r2 ld ldb rl2 rl2b count_latch
 Cw_rstb rstb vss {cwire}
-Cw_rstd rstd vss {cwire}
 Cw_ckb ckb vss {cwire}
 Cw_ldb ldb vss {cwire}
 Cw_rl0 rl0 vss {cwire}
@@ -120,11 +140,7 @@ Cw_rl2b rl2b vss {cwire}
 * ==============================================================================
 
 xq2d vdd vss q2 rst q2d count_nor2
-xckqn vdd vss ck rstd ckqn count_nor2
-xckq vdd vss ckqn ckq count_inv
-xq2  vdd vss q2d ckq q2 q2b count_tspc
-Cw_ckqn ckqn vss {cwire}
-Cw_ckq ckq vss {cwire}
+xq2  vdd vss q2d ck rstb q2 q2b count_tspcr
 Cw_q2d q2d vss {cwire}
 Cw_q2 q2 vss {cwire}
 Cw_q2b q2b vss {cwire}
@@ -135,14 +151,10 @@ Cw_q2b q2b vss {cwire}
 * Down counter from L = N/2 - 1 = r + 4 to 0, so L3 = r2, L2 = !r2, L1 = r1,
 * L0 = r0. Codes 5 to 7 are not decoded, the controller refuses them.
 
-xcksn vdd vss q2 rstd cksn count_nor2
-xcks vdd vss cksn cks count_inv
-xs0  vdd vss n0 cks s0 s0b count_tspc
-xs1  vdd vss n1 cks s1 s1b count_tspc
-xs2  vdd vss n2 cks s2 s2b count_tspc
-xs3  vdd vss n3 cks s3 s3b count_tspc
-Cw_cksn cksn vss {cwire}
-Cw_cks cks vss {cwire}
+xs0  vdd vss n0 q2 rstb s0 s0b count_tspcr
+xs1  vdd vss n1 q2 rstb s1 s1b count_tspcr
+xs2  vdd vss n2 q2 rstb s2 s2b count_tspcr
+xs3  vdd vss n3 q2 rstb s3 s3b count_tspcr
 
 * zero detect
 xa01  vdd vss s0 s1 a01 count_nor2

@@ -351,17 +351,15 @@ Cw_lo lo vss {cwire}
 * until the mux answers that edge. The counter's gating and the mux inputs
 * delay it by about two stages, which centres win on the own edge.
 * When ref is early the mux answers at the window's opening and the window
-* closes before the own edge. fb is therefore gated by win stretched by about
-* 80 ps, so the PFD sees the own edge in every window; the stretch ends well
-* before the next own edge.
+* closes just after the own edge. fb is therefore gated by win stretched by
+* one slow inverter, so that the PFD sees that edge. A longer stretch caught
+* the next own edge after a late reference, and the PFD took it for a new fb.
 
 xs1b  vdd vss s1 s1b line_inv
 xtapn vdd vss s1b clk tapn line_nor2f
 xtapb vdd vss tapn tapb line_inv
 xtapo vdd vss tapb tap line_inv4
-xwd1  vdd vss win wd1 line_invw
-xwd2  vdd vss wd1 wd2 line_invw
-xwd3  vdd vss wd2 windb line_invw
+xwd1  vdd vss win windb line_invw
 xfbg  vdd vss winb windb fbgate line_nand2
 xfbn  vdd vss lo fbgate fbn line_nand2
 xfbo  vdd vss fbn fb line_inv
@@ -370,11 +368,7 @@ Cw_s1b s1b vss {cwire}
 Cw_tapn tapn vss {cwire}
 Cw_tapb tapb vss {cwire}
 Cw_fbn fbn vss {cwire}
-Cw_wd1 wd1 vss {cwire}
-Cw_wd2 wd2 vss {cwire}
 Cw_windb windb vss {cwire}
-Cd_wd1 wd1 vss {3f*cscale}
-Cd_wd2 wd2 vss {3f*cscale}
 Cd_windb windb vss {3f*cscale}
 Cw_fbgate fbgate vss {cwire}
 

@@ -71,7 +71,7 @@ Nmn10   mn9    icp    vss    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Nmn1
 
 * ---- Up source ---------------------------------------------------------------
 
-Nup1    xup    vgp    up1    vdd  pmos_lvt l=20n nfin=4  nf=64  $ 256 fins: 2560 in the stack for 0.2 mV sigma at gm/I 20
+Nup1    xup    vgp    up1    vdd  pmos_lvt l=20n nfin=4  nf=64  $ 256 fins: 2560 in the stack, 0.2 mV sigma
 Nup2    up1    vgp    up2    vdd  pmos_lvt l=20n nfin=4  nf=64  $ as Nup1
 Nup3    up2    vgp    up3    vdd  pmos_lvt l=20n nfin=4  nf=64  $ as Nup1
 Nup4    up3    vgp    up4    vdd  pmos_lvt l=20n nfin=4  nf=64  $ as Nup1
@@ -87,7 +87,7 @@ Nupd    dump   up     yup    vdd  pmos_lvt l=20n nfin=4  nf=16  $ as Nupo
 
 * ---- Down source -------------------------------------------------------------
 
-Ndn1    xdn    icp    dn1    vss  nmos_lvt l=20n nfin=4  nf=64  $ 256 fins: 2560 in the stack for 0.2 mV sigma at gm/I 20
+Ndn1    xdn    icp    dn1    vss  nmos_lvt l=20n nfin=4  nf=64  $ 256 fins: 2560 in the stack, 0.2 mV sigma
 Ndn2    dn1    icp    dn2    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
 Ndn3    dn2    icp    dn3    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
 Ndn4    dn3    icp    dn4    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
@@ -98,7 +98,7 @@ Ndn8    dn7    icp    dn8    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
 Ndn9    dn8    icp    dn9    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
 Ndn10   dn9    icp    vss    vss  nmos_lvt l=20n nfin=4  nf=64  $ as Ndn1
 Ndnc    ydn    gdn    xdn    vss  nmos_lvt l=20n nfin=4  nf=64  $ 256 fins: low vgs leaves 100 mV on the booster
-Ndno    vctrl  dn     ydn    vss  nmos_lvt l=20n nfin=4  nf=12  $ 48 fins: 18 mV at ss, vctrl 0.3 V, and injection balance
+Ndno    vctrl  dn     ydn    vss  nmos_lvt l=20n nfin=4  nf=12  $ 48 fins: 12 mV at ss, vctrl 0.3 V, and injection balance
 Ndnd    dump   dnb    ydn    vss  nmos_lvt l=20n nfin=4  nf=12  $ as Ndno
 
 * ---- Up boosters -------------------------------------------------------------
@@ -301,9 +301,9 @@ Nlmn20  lmn19  icp    vss    vss  nmos_lvt l=20n nfin=4  nf=8   $ as Nlmn1
 
 * The follower must carry a whole Icp while one source is steered to vctrl
 * and the other to dump.
-Nfa     fm     vctrl  ft     vss  nmos_lvt l=20n nfin=4  nf=24  $ 96 fins: weak inversion keeps the tail above 80 mV
+Nfa     fm     vctrl  ft     vss  nmos_lvt l=20n nfin=4  nf=24  $ 96 fins: weak inversion, for tail headroom at vctrl 0.3 V
 Nfb     dump   dump   ft     vss  nmos_lvt l=20n nfin=4  nf=24  $ as Nfa
-Nfma    fm     fm     vdd    vdd  pmos_lvt l=20n nfin=4  nf=8   $ 32 fins: 45 uA within the headroom at vctrl 0.4 V
+Nfma    fm     fm     vdd    vdd  pmos_lvt l=20n nfin=4  nf=8   $ 32 fins: sources 45 uA with dump at 0.4 V
 Nfmb    dump   fm     vdd    vdd  pmos_lvt l=20n nfin=4  nf=8   $ as Nfma
 Nft1    ft     icp    ft1    vss  nmos_lvt l=20n nfin=4  nf=16  $ 64 fins: about 54 uA
 Nft2    ft1    icp    vss    vss  nmos_lvt l=20n nfin=4  nf=16  $ as Nft1

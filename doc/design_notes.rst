@@ -13,7 +13,28 @@ their timing sets the window and could only be judged on transistors. The
 bias and then the pump were swapped for transistors, and the loop was closed
 again after each swap with ``dev/run_standin.sh``. The runs are listed below.
 
-STANDIN_RUNS
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Run
+     - Stand-ins
+     - Result at tt, N = 18, band 11
+   * - 1
+     - pump, bias
+     - Made with the deck of ``dev/loop_standin.sp`` before the script
+       existed. After fix 2.7 the loop locked: the phase error went 80, 87,
+       46, -19, -19, -7.6, -2.2 and -0.3 ps and settled at 0.8 ps. Static
+       phase error 2.3 ps, deterministic jitter 2.3 ps, window 0.38 T wide
+       and centred 0.016 T after the own edge.
+   * - 2
+     - pump
+     - Locked within 5 ps by 53 ns, but the first window came 27 periods
+       after release instead of 18, which showed failure 2.10.
+   * - 3
+     - none
+     - The loop bench, ``benches/loop.sh``, which picks its own band; its
+       figures are in the README.
 
 2 Design failures
 =================
@@ -92,16 +113,109 @@ and win enters the mux in a three-input gate instead of a gate and an
 inverter. The mux's line input passes a matching three-input gate, so ref and
 lo see the same delay to the output.
 
-2.9 Repeat of a PWL source
---------------------------
+2.9 Band changes inside one transient
+-------------------------------------
 
-The line bench repeats its band schedule with PWL r=0. A step at the repeat
-point, and later the stop time placed exactly on a repeat point, both ended
-the run with 'timestep too small'. The codes now ramp back to band 0 inside
-each pass, and the run stops 10 ps short of the last pass's end.
+The first line bench stepped the band code through one long transient per
+vctrl, and runs stopped with 'timestep too small' at band changes, under
+trap and gear alike, at different codes from run to run. The band changes
+were the common factor. The bench now runs each band and vctrl as a
+transient of its own from power-up.
 
-3 Known limitation
-==================
+2.10 Count not cleared from power-up
+------------------------------------
+
+After the fix of 2.6 the count still cleared only on a ck edge during rst,
+and the ring in DLL mode gives at most one such edge per reference period.
+From a power-up the TSPC outputs came up high, the count started from 15,
+and the first window came about 27 line periods after release instead of 18.
+The rising edge of rst, delayed by two gates, now clocks q2 and the count.
+This cleared the count in a development run of the counter alone, but the
+counter bench still puts the first window on the 30th edge: after power-up
+q2 comes up high, cks is already high, and the rising edge of rst gives the
+count no edge. The fix, a reset device inside each TSPC flop that holds q
+low while rst is high, is not made yet and stands in signoff/pending. The
+loop bench runs with the counter as it is.
+
+2.11 Bench drivers with a bare inner node
+-----------------------------------------
+
+The inverter pairs that drive the benches' inputs had no capacitance on
+their inner node, and runs stopped with 'timestep too small' at that node
+when an ideal edge arrived. Every driver's inner node now carries the wire
+load.
+
+2.12 Constant-plot names in ngspice control
+-------------------------------------------
+
+A control variable made before the first run lives in ngspice's constant
+plot and hides a later vector of the same name in another plot. The line
+bench used band both as its loop variable and as a column of its table, and
+wrdata then refused the table. The loop variable is now code.
+
+2.13 Bias
+---------
+
+The beta multiplier of the bias first gave 82 uA instead of 20 uA, because
+its core ran in moderate inversion and not in the weak inversion its 4 kOhm
+resistor was sized for; a sweep over corners set the resistor to 11.7 kOhm.
+A 50 kOhm, 0.2 pF filter inside the pump reference's loop put a pole near
+its crossover and made icp overshoot by 50% at start-up; two 300 kOhm,
+20 fF sections outside the loop replaced it. An off 16-fin pmos stack leaked
+34 nA at ss 125 C in power-down; clamps on the stack midpoints cut this
+below 1 pA. A pd-gated vmid divider let vmid drift by 25 to 60 mV, which its
+0.36 us time constant carried into start-up, so the divider stays on in
+power-down.
+
+2.14 Pump
+---------
+
+The first booster tail carried no more than the two booster loads, so the
+replica starved and x sat near the rail, with about 8 uA out; every bias
+current is now a unit copy of icp from a 10-device stack, three units for a
+tail and one for a load. An x reference built from a gate-voltage difference
+put x 140 to 260 mV off; the replica's gate now sits on the rail, so x is the
+difference of the replica's and booster's vgs. One-fin boosters left their
+tail in triode at 125 C, with a booster gain of about 4 and 1.5 MOhm out;
+longer, wider booster stacks and cascodes of 256 and 768 fins in weak
+inversion keep 100 mV on the booster. A 25 uA dump follower could not take a
+whole Icp, so dump sat near 0.65 V; its tail is now 54 uA. The first
+mismatch draws gave about 2% sigma, set by 32 and 64-fin boosters and
+160-fin loads; larger stacks brought it to 1.0 to 1.55%. Some draws left the
+matrix singular at the models' thermal nodes; the pump bench sets rshunt and
+a nodeset on 14 nodes, and pivtol was rejected because it gave wrong sweeps
+that still converged.
+
+2.15 PFD
+--------
+
+With coincident edges the classic 4-input NAND reset was about 2 ps slower
+than with one late edge, because two stacked inputs switched at once; the
+reset now comes from the buffered outputs through a mirrored NAND2, which
+cut the gain error to 0.03 ps. upb lagged up by up to 3.4 ps until the pass
+gate on up was cut to one fin and the inverter on upb raised to three. A
+shared ref driver for five PFD inputs in the bench gave 6 ps of gain error,
+so each input now has its own driver. The operating point of the PFD bench
+failed at ff, and a supply ramp of 100 ps at the start of the run replaced
+it.
+
+2.16 Measurement code
+---------------------
+
+Tests that compared printed text broke where a value fell on a rounding
+boundary; they now read each line as name = number and compare with a
+tolerance. A test bug that skipped band pairs with only one band inside
+2.5 to 4.5 GHz survived the first tests, and a case with the narrowest pair
+across 4.5 GHz was added.
+
+3 Known limitations
+===================
+
+The loop bench at ff stopped in its line measurement of band 12 with
+ngspice's 'timestep too small' at a bias node, with no figure for the loop at
+that corner. Such stops were met at band changes, at bench drivers and here,
+in decks that hold the whole line with its floating segment nodes. The cause
+is not found yet.
 
 The window's closing edge is derived from the mux output. When ref is late,
 the ring waits for it, and the window stays open until it comes. The sampler

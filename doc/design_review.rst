@@ -131,7 +131,9 @@ The table lists the findings of the review of the plan.
      - minor
      - rst holds win high, so the ring passes ref, and the counter restarts
        on the first line edge after release.
-     - loop bench (start_error_ps from a restart)
+     - counter bench (first_window_edge): the first window still falls on
+       edge 30, not 18, after power-up, because the count does not clear
+       when q2 comes up high; pending with a reset inside the flops
 
 3 Cases of the second review
 ============================

@@ -30,7 +30,83 @@ C++17 measurement code in `src/` with its known-answer tests in `tests/`.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table lists every row of the specification's locked limits with the
+figure of its run. "CI" is the whole `signoff run` of `.ci/run` on a clean
+clone on 2026-12-21 (commit named in the closing note of that submission);
+block figures marked "sim" come from `signoff sim signoff/pelmdll.toml BENCH
+--corner C` runs of the same day. Every figure is from the schematic
+(transistors with 0.15 fF on each local net); no figure comes from a model
+yet, and nothing is extracted, because no analog block is drawn on ASAP7.
+
+| Row | Limit | tt | ss | ff | Source, run | State |
+|---|---|---|---|---|---|---|
+| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.137 | 1.135 | 1.189 | schematic, CI line bench | met |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.743 | 5.559 | 5.933 | schematic, CI line bench | met |
+| band_overlap (line.overlap_pct) | at least 10% | 40.2 | 2.7 | 55.4 | schematic, CI line bench | pending: ss misses |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | PUMP_TT | PUMP_SS | PUMP_FF | schematic, CI pump bench | PUMP_STATE |
+| pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
+| static_phase_error (loop.spe_ps) | at most 5 ps | SPE_TT | SPE_SS | SPE_FF | schematic, CI loop bench, N = 18 only | SPE_STATE |
+| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | DJ_TT | DJ_SS | DJ_FF | schematic, CI loop bench, N = 18 only | DJ_STATE |
+| relock | at most 200 ns | | | | model not built | pending |
+| cold_start | at most 3 us | | | | model not built | pending |
+| random_jitter (ss only) | at most 4 ps | | | | model not built | pending |
+| power (tt only) | at most 6 mW | POWER_TT | | | schematic, CI loop bench | POWER_STATE |
+| bandwidth_low | at least 10 MHz | | | | model not built | pending |
+| bandwidth_high | at most 20 MHz | | | | model not built | pending |
+| lock_typical (tt only) | at most 100 ns | LOCK_TT | | | schematic, CI loop bench | LOCKT_STATE |
+| lock | at most 100 ns | LOCK_TT | LOCK_SS | LOCK_FF | schematic, CI loop bench | LOCK_STATE |
+| lock_start_error | at least 30 ps | START_TT | START_SS | START_FF | schematic, CI loop bench | START_STATE |
+| model_agreement | at most 20% | | | | model not built | pending |
+| range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
+| pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
+| static_phase_error_wire2x, deterministic_jitter_wire2x | as above | | | | bench loop2x not built | pending |
+| logic_bench, logic_bench_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | | | | controller not built | pending |
+| flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
+| relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | model not built | stretch, not run |
+
+The loop bench also prints the window and the sampler of the line at each
+corner. The table below gives them with the CPU time of the transistor loop
+run itself (DR-15), on one thread while other runs shared the machine.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+LOOP_EXTRA
+
+Each block also has a bench of its own. These benches carry no row of the
+specification, so `signoff run` does not run them; their figures come from
+`signoff sim` runs.
+
+| Block | Figure | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| pfd | reset delay `reset_ps` (30 to 40 ps) | 34.9 | 47.3 | 26.7 | sim |
+| pfd | first up pulse, fb 300 ps late at enable, `late_fb_first_up_ps` | 335.1 | 347.3 | 327.0 | sim |
+| pump | output resistance up, down `rout_up_mohm`, `rout_dn_mohm` | 6.22, 5.35 | | | sim, tt |
+| pump | node x from its rail, up and down `x_up_mv`, `x_dn_mv` | 79.3, 93.7 | | | sim, tt |
+| loopcap | preset switch leakage `leak_na` | 0.045 | 0.330 | 0.061 | sim |
+| loopcap | preset settling `preset_ns` | 5.0 | 6.9 | 3.3 | sim |
+| bias | pump reference `icp_ua` | 10.10 | 11.29 | 8.58 | sim |
+| bias | line reference `iline_ua` | 20.01 | 21.77 | 20.69 | sim |
+| bias | start-up after pd `startup_ns` | 81.1 | 95.1 | 57.1 | sim |
+| buffer | edge at the 100 fF spine `rise_ps` | 11.7 | 20.7 | 6.8 | sim |
+| buffer | buffer and spine power `buffer_power_uw` | 290 | 297 | 281 | sim |
+| counter | window periods at N = 18, then 16 after a change at ld | 18, 18, 18, 16 | | | sim, tt, 8 GHz ck |
+| counter | window width `win_width_frac` | 0.387 | | | sim, tt |
+| counter | first window after restart `first_window_edge` (18 wanted) | 30.1 | | | sim, tt; pending restart_clear |
+| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.92 | 0.86 to 1.26 | 1.97 to 2.42 | CI line bench |
+
+### What was not run
+
+- The model, the controller, the doubled-wire runs, the mismatch run, the
+  flow and the planted faults do not exist yet and stand in
+  `signoff/pending`.
+- The loop runs N = 18 only; N = 10 is not run.
+- The block benches of the PFD, loopcap, bias, buffer and counter are not
+  part of `signoff run`, and the counter's and pump's were run at tt only
+  by `signoff sim`.
+- No bench has been run at the crossings of the ranges (ss cold, ff hot at
+  low supply, passives at the opposite end), apart from the runs listed in
+  `doc/design_notes.rst`.
+
 
 ## 3 Set-up and use
 
