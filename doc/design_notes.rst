@@ -10,8 +10,9 @@ for the pump and the bias (``dev/standin_pump.sp``, ``dev/standin_bias.sp``)
 and transistors for the other five blocks, whose first cuts were ready by
 then. No behavioural stand-in was built for the line and counter, because
 their timing sets the window and could only be judged on transistors. The
-bias and then the pump were swapped for transistors, and the loop was closed
-again after each swap with ``dev/run_standin.sh``. The runs are listed below.
+bias and then the pump were swapped for transistors, and the loop was run
+again after each swap. With the transistor pump it does not lock yet
+(Section 3). The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ again after each swap with ``dev/run_standin.sh``. The runs are listed below.
        after release instead of 18, which showed failure 2.10.
    * - 3
      - none
-     - The loop bench, ``benches/loop.sh``, which picks its own band; its
-       figures are in the README.
+     - The loop bench, ``benches/loop.sh``, which picks its own band. Not
+       locked at any corner; its figures are in the README.
 
 2 Design failures
 =================
@@ -99,10 +100,12 @@ and rst clears it.
 The window closes a fixed delay after the mux output rises. When ref was
 early and the mux answered at the window's opening, the window closed 9 ps
 after the own edge, fb became a runt, and the PFD paired each fb with the
-previous reference edge. vctrl then ran to the supply. fb is now gated by win
-stretched by about 80 ps (three one-fin inverters on 3 fF each), so the PFD
-sees the own edge in every window, and the stretch still ends long before the
-next own edge.
+previous reference edge. vctrl then ran to the supply. fb was first gated by
+win stretched by about 80 ps. In the whole loop that stretch caught the
+line's next own edge after a late reference, when the ring had waited for
+ref and the window closed only after the injected edge, and the PFD took it
+for a second fb in the same reference period. The stretch is now one slow
+inverter on 3 fF.
 
 2.8 Window centred late
 -----------------------
@@ -128,14 +131,14 @@ transient of its own from power-up.
 After the fix of 2.6 the count still cleared only on a ck edge during rst,
 and the ring in DLL mode gives at most one such edge per reference period.
 From a power-up the TSPC outputs came up high, the count started from 15,
-and the first window came about 27 line periods after release instead of 18.
-The rising edge of rst, delayed by two gates, now clocks q2 and the count.
-This cleared the count in a development run of the counter alone, but the
-counter bench still puts the first window on the 30th edge: after power-up
-q2 comes up high, cks is already high, and the rising edge of rst gives the
-count no edge. The fix, a reset device inside each TSPC flop that holds q
-low while rst is high, is not made yet and stands in signoff/pending. The
-loop bench runs with the counter as it is.
+and the first window came 27 to 30 line periods after release instead of 18.
+A second attempt clocked q2 and the count on the rising edge of rst, which
+failed when q2 came up high and cks was already high. The /2 flop and the
+four count flops now have a reset inside: while rst is high a pmos holds qb
+high and an nmos cuts the pull-down, so q stays low whatever state the flop
+powered up in, and the counter bench then puts the first window on the
+18th edge. The loop still put its first window about 3 periods early with
+this counter (Section 3), so the count was not the only fault.
 
 2.11 Bench drivers with a bare inner node
 -----------------------------------------
@@ -211,11 +214,20 @@ across 4.5 GHz was added.
 3 Known limitations
 ===================
 
-The loop bench at ff stopped in its line measurement of band 12 with
-ngspice's 'timestep too small' at a bias node, with no figure for the loop at
-that corner. Such stops were met at band changes, at bench drivers and here,
-in decks that hold the whole line with its floating segment nodes. The cause
-is not found yet.
+The whole transistor loop does not lock yet. In the last CI run the first
+injection after restart came about three line periods early at tt (651 ps)
+and ss, and the loop had not settled within 107 ns at any corner; at ff the
+window grew to more than a period. The counter bench, driven by an ideal
+clock, puts its first window on the 18th edge, so the fault lies in the
+restart of the ring with the counter, and it is not found yet.
+
+The line bench's power-up transients stopped with ngspice's 'timestep too
+small' at a band driver, once of 64 at tt and 35 times at ff in the last CI
+run, although the same bench ran all 192 transients in the run before it.
+Such stops were also met at band changes and in the loop bench's line
+measurement, in decks that hold the whole line with its floating segment
+nodes. The cause is not found yet; the loop bench retries a stopped line
+measurement once with a smaller step.
 
 The window's closing edge is derived from the mux output. When ref is late,
 the ring waits for it, and the window stays open until it comes. The sampler

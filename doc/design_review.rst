@@ -131,9 +131,7 @@ The table lists the findings of the review of the plan.
      - minor
      - rst holds win high, so the ring passes ref, and the counter restarts
        on the first line edge after release.
-     - counter bench (first_window_edge): the first window still falls on
-       edge 30, not 18, after power-up, because the count does not clear
-       when q2 comes up high; pending with a reset inside the flops
+     - counter bench (first_window_edge) and loop bench (start_error_ps)
 
 3 Cases of the second review
 ============================

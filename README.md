@@ -30,32 +30,37 @@ C++17 measurement code in `src/` with its known-answer tests in `tests/`.
 
 ## 2 Results
 
+The loop has locked so far only with a behavioural stand-in for the pump and
+the other six blocks as transistors (`doc/design_notes.rst`, Section 1). The whole transistor
+loop does not lock yet: after restart its first injection comes about three
+line periods early, and the error has not settled within the 107 ns run.
+
 The table lists every row of the specification's locked limits with the
 figure of its run. "CI" is the whole `signoff run` of `.ci/run` on a clean
-clone on 2026-12-21 (commit named in the closing note of that submission);
-block figures marked "sim" come from `signoff sim signoff/pelmdll.toml BENCH
---corner C` runs of the same day. Every figure is from the schematic
+clone of commit f3824dd on 2026-12-21; "CI-1" is the same run on the earlier
+commit 4b12f4c, whose line differed only in the fb gate's stretch and whose
+counter lacked the reset inside its flops. Every figure is from the schematic
 (transistors with 0.15 fF on each local net); no figure comes from a model
 yet, and nothing is extracted, because no analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
-| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.137 | 1.135 | 1.189 | schematic, CI line bench | met |
-| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.743 | 5.559 | 5.933 | schematic, CI line bench | met |
-| band_overlap (line.overlap_pct) | at least 10% | 40.2 | 2.7 | 55.4 | schematic, CI line bench | pending: ss misses |
-| pump_mismatch (pump.mismatch_pct) | at most 4% | PUMP_TT | PUMP_SS | PUMP_FF | schematic, CI pump bench | PUMP_STATE |
+| range_low (line.fmin_ghz) | at most 2.5 GHz | stopped (CI-1: 1.137) | 1.135 | stopped (CI-1: 1.189) | schematic, CI line bench | pending: ngspice stops at tt and ff |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | stopped (CI-1: 5.743) | 5.559 | stopped (CI-1: 5.933) | schematic, CI line bench | pending: as above |
+| band_overlap (line.overlap_pct) | at least 10% | stopped (CI-1: 40.2) | 2.6 | stopped (CI-1: 55.4) | schematic, CI line bench | pending: ss misses |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.119 | schematic, CI pump bench | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
-| static_phase_error (loop.spe_ps) | at most 5 ps | SPE_TT | SPE_SS | SPE_FF | schematic, CI loop bench, N = 18 only | SPE_STATE |
-| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | DJ_TT | DJ_SS | DJ_FF | schematic, CI loop bench, N = 18 only | DJ_STATE |
+| static_phase_error (loop.spe_ps) | at most 5 ps | 29.4 | 6.0 | 163.9 | schematic, CI loop bench, N = 18, not locked | pending |
+| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 30.0 | 6.6 | 164.8 | schematic, CI loop bench, N = 18, not locked | pending |
 | relock | at most 200 ns | | | | model not built | pending |
 | cold_start | at most 3 us | | | | model not built | pending |
 | random_jitter (ss only) | at most 4 ps | | | | model not built | pending |
-| power (tt only) | at most 6 mW | POWER_TT | | | schematic, CI loop bench | POWER_STATE |
+| power (tt only) | at most 6 mW | 0.642 | | | schematic, CI loop bench, loop not locked | met |
 | bandwidth_low | at least 10 MHz | | | | model not built | pending |
 | bandwidth_high | at most 20 MHz | | | | model not built | pending |
-| lock_typical (tt only) | at most 100 ns | LOCK_TT | | | schematic, CI loop bench | LOCKT_STATE |
-| lock | at most 100 ns | LOCK_TT | LOCK_SS | LOCK_FF | schematic, CI loop bench | LOCK_STATE |
-| lock_start_error | at least 30 ps | START_TT | START_SS | START_FF | schematic, CI loop bench | START_STATE |
+| lock_typical (tt only) | at most 100 ns | not locked | | | schematic, CI loop bench | pending |
+| lock | at most 100 ns | not locked | not locked | not locked | schematic, CI loop bench | pending |
+| lock_start_error (loop.start_error_ps) | at least 30 ps | 651 | 280 | 1053 | schematic, CI loop bench | met, but set by the early first window, not by the vctrl preset |
 | model_agreement | at most 20% | | | | model not built | pending |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
@@ -64,13 +69,19 @@ yet, and nothing is extracted, because no analog block is drawn on ASAP7.
 | flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
 | relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | model not built | stretch, not run |
 
-The loop bench also prints the window and the sampler of the line at each
-corner. The table below gives them with the CPU time of the transistor loop
-run itself (DR-15), on one thread while other runs shared the machine.
+The loop bench also prints the window and the sampler of the line, and the
+CPU time of the transistor loop run itself (DR-15), on one thread while
+other runs shared the machine. The table gives them from the same CI run;
+the loop was not settled, so the window figures are not those of lock.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-LOOP_EXTRA
+| band picked for 4.5 GHz | 13 | 13 | 13 | CI loop bench |
+| window width `win_width_frac` (3/8 wanted) | 0.268 | 0.418 | 1.112 | CI loop bench |
+| window centre `win_centre_frac` (0 wanted) | -0.041 | 0.097 | 0.353 | CI loop bench |
+| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | 1 | CI loop bench |
+| N = 18 periods between injections `count_ok` | 1 | 1 | 1 | CI loop bench |
+| CPU time of the 107 ns transistor loop `cpu_s` | 1708 | 1671 | 1767 | CI loop bench |
 
 Each block also has a bench of its own. These benches carry no row of the
 specification, so `signoff run` does not run them; their figures come from
@@ -80,8 +91,9 @@ specification, so `signoff run` does not run them; their figures come from
 |---|---|---|---|---|---|
 | pfd | reset delay `reset_ps` (30 to 40 ps) | 34.9 | 47.3 | 26.7 | sim |
 | pfd | first up pulse, fb 300 ps late at enable, `late_fb_first_up_ps` | 335.1 | 347.3 | 327.0 | sim |
-| pump | output resistance up, down `rout_up_mohm`, `rout_dn_mohm` | 6.22, 5.35 | | | sim, tt |
-| pump | node x from its rail, up and down `x_up_mv`, `x_dn_mv` | 79.3, 93.7 | | | sim, tt |
+| pump | output resistance up, down `rout_up_mohm`, `rout_dn_mohm` | 6.25, 5.31 | 3.28, 3.07 | 3.14, 9.79 | sim |
+| pump | node x from its rail, up and down `x_up_mv`, `x_dn_mv` | 79.5, 93.5 | 101.7, 120.4 | 64.9, 74.1 | sim |
+| pump | cascode margin up, down, Vds magnitude less 4kT/q, in mV | 108.4, 95.9 | 13.2, 30.0 | 182.9, 140.6 | sim |
 | loopcap | preset switch leakage `leak_na` | 0.045 | 0.330 | 0.061 | sim |
 | loopcap | preset settling `preset_ns` | 5.0 | 6.9 | 3.3 | sim |
 | bias | pump reference `icp_ua` | 10.10 | 11.29 | 8.58 | sim |
@@ -90,9 +102,9 @@ specification, so `signoff run` does not run them; their figures come from
 | buffer | edge at the 100 fF spine `rise_ps` | 11.7 | 20.7 | 6.8 | sim |
 | buffer | buffer and spine power `buffer_power_uw` | 290 | 297 | 281 | sim |
 | counter | window periods at N = 18, then 16 after a change at ld | 18, 18, 18, 16 | | | sim, tt, 8 GHz ck |
-| counter | window width `win_width_frac` | 0.387 | | | sim, tt |
-| counter | first window after restart `first_window_edge` (18 wanted) | 30.1 | | | sim, tt; pending restart_clear |
-| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.92 | 0.86 to 1.26 | 1.97 to 2.42 | CI line bench |
+| counter | window width `win_width_frac` | 0.378 | | | sim, tt |
+| counter | first window after restart `first_window_edge` (18 wanted) | 18.1 | | | sim, tt |
+| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.92 | 0.86 to 1.26 | 1.97 to 2.42 | CI-1 line bench |
 
 ### What was not run
 
@@ -100,9 +112,10 @@ specification, so `signoff run` does not run them; their figures come from
   flow and the planted faults do not exist yet and stand in
   `signoff/pending`.
 - The loop runs N = 18 only; N = 10 is not run.
+- The changes made after the last CI run touch only documents and the
+  pending list.
 - The block benches of the PFD, loopcap, bias, buffer and counter are not
-  part of `signoff run`, and the counter's and pump's were run at tt only
-  by `signoff sim`.
+  part of `signoff run`; the counter's was run at tt only, by `signoff sim`.
 - No bench has been run at the crossings of the ranges (ss cold, ff hot at
   low supply, passives at the opposite end), apart from the runs listed in
   `doc/design_notes.rst`.
