@@ -218,8 +218,15 @@ The whole transistor loop does not lock yet. In the last CI run the first
 injection after restart came about three line periods early at tt (651 ps)
 and ss, and the loop had not settled within 107 ns at any corner; at ff the
 window grew to more than a period. The counter bench, driven by an ideal
-clock, puts its first window on the 18th edge, so the fault lies in the
-restart of the ring with the counter, and it is not found yet.
+clock, puts its first window on the 18th edge. The first lead is the ring's
+speed: after release at tt it ran with 185 ps periods (5.4 GHz) at a vctrl
+of 0.356 V, while the bench's own line measurement had given 4.42 GHz for
+band 13 at 0.35 V, so the 18 counted periods ended about 650 ps before the
+reference edge. The two decks start the bias differently: the loop deck
+presets vmid to vdd/2, while the line measurement and the line bench start
+vmid from 0 V, and the line reference's start-up device takes its gate from
+vmid. The line tables may therefore have been measured with the line
+reference not yet running. This is not checked yet.
 
 The line bench's power-up transients stopped with ngspice's 'timestep too
 small' at a band driver, once of 64 at tt and 35 times at ff in the last CI
