@@ -8,10 +8,7 @@ pelmdll bias testbench
 
 .param cwire=0.15f
 
-* At ss -40 C the off devices leak under 0.1 fA, which leaves the stack and
-* switch nodes of the powered-down block floating, and the operating point
-* fails. A 10 GOhm shunt on every node defines them and draws under 75 pA.
-.options method=trap rshunt=1e10
+.options method=trap
 
 * ==============================================================================
 * Drivers
@@ -29,10 +26,12 @@ Cw_mid mid vss {cwire}
 * Supplies
 * ==============================================================================
 * The block has its own supply source, so its current is read apart from the
-* drivers and loads.
+* drivers and loads. Both supplies ramp from 0 V as at power-up, and under uic
+* every node starts at 0 V. vmid and the pump reference's filter node follow
+* the ramp on their split capacitors, so neither takes an .ic.
 
-Vdd       vdd       0         {vdd}
-Vddbias   vddbias   0         {vdd}
+Vdd       vdd       0         pwl(0 0 150p {vdd})
+Vddbias   vddbias   0         pwl(0 0 150p {vdd})
 
 * ==============================================================================
 * Stimulus
@@ -43,7 +42,7 @@ Vrefin    refin     0         pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Xref      vdd 0 refin ref drv
 Croute    ref       0         4f
 
-Vpdin     pdin      0         pwl(0 {vdd} 20n {vdd} 20.05n 0)
+Vpdin     pdin      0         pwl(0 0 150p {vdd} 20n {vdd} 20.05n 0)
 Xpd       vdd 0 pdin pd drv
 
 * Preset event after start-up, with the loop capacitor charged to 0.45 V
@@ -62,7 +61,9 @@ Nicpload  icpload   icpload   0    0   nmos_lvt l=20n nfin=8 nf=1  $ 8 fins: pum
 Viline    iline     ilineload 0
 Nlineload ilineload ilineload 0    0   nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: line input diode
 
-* Loop capacitor and its preset switch on vmid
+* Loop capacitor and its preset switch on vmid. The capacitor returns to
+* ground, so vctrl can take an .ic. The preset switch's pmos takes about 4 mV
+* of it while its gate rises with the supply ramp.
 Xloop     vdd 0 vctrl vmid preset loopcap
 .ic v(vctrl)=0.45
 
@@ -70,7 +71,10 @@ Xloop     vdd 0 vctrl vmid preset loopcap
 * Run
 * ==============================================================================
 
-.tran 2p 600n 0 2p
+.save v(vmid) v(xdut.startgate) i(vicp) i(viline) i(vddbias)
+.save @n.xdut.nstart2[ids] @n.xdut.nstartoff[ids]
+.save @n.xdut.nout2[ideff] @n.xdut.nline1[ideff]
+.tran 2p 600n 0 2p uic
 
 .control
 set noaskquit
@@ -85,9 +89,23 @@ let tevent  = 560n
 let tstart  = tevent - 160n
 let tstop   = 600n
 
-let icpv    = i(vicp)
-let ilinev  = i(viline)
-let supply  = -i(vddbias)
+* ngspice can stop a transient early and still exit 0, and an average over a
+* window past the end reads 0 without an error.
+let tend = time[length(time) - 1]
+if tend < tstop - 1p
+  echo error: the transient stopped at $&tend s
+end
+
+let icpv      = i(vicp)
+let ilinev    = i(viline)
+let supply    = -i(vddbias)
+let startup   = @n.xdut.nstart2[ids] + @n.xdut.nstartoff[ids]
+let startgate = v(xdut.startgate)
+
+* In power-down the loads' nodes still discharge the charge that the supply
+* ramp coupled onto them, so the block's own drain currents are read there.
+let icpdrain   = -@n.xdut.nout2[ideff]
+let ilinedrain = -@n.xdut.nline1[ideff]
 
 let icp_mean    = -1
 let iline_mean  = -1
@@ -95,12 +113,16 @@ let vmid_mean   = -1
 let supply_mean = -1
 let pd_icp      = -1
 let pd_iline    = -1
-meas tran icp_mean    avg icpv    from=$&tstart to=$&tevent > /dev/null
-meas tran iline_mean  avg ilinev  from=$&tstart to=$&tevent > /dev/null
-meas tran vmid_mean   avg v(vmid) from=$&tstart to=$&tevent > /dev/null
-meas tran supply_mean avg supply  from=$&tstart to=$&tevent > /dev/null
-meas tran pd_icp      avg icpv    from=5n to=19n > /dev/null
-meas tran pd_iline    avg ilinev  from=5n to=19n > /dev/null
+let leak_mean   = -1
+let gate_mean   = -1
+meas tran icp_mean    avg icpv       from=$&tstart to=$&tevent > /dev/null
+meas tran iline_mean  avg ilinev     from=$&tstart to=$&tevent > /dev/null
+meas tran vmid_mean   avg v(vmid)    from=$&tstart to=$&tevent > /dev/null
+meas tran supply_mean avg supply     from=$&tstart to=$&tevent > /dev/null
+meas tran leak_mean   avg startup    from=$&tstart to=$&tevent > /dev/null
+meas tran gate_mean   avg startgate  from=$&tstart to=$&tevent > /dev/null
+meas tran pd_icp      avg icpdrain   from=5n to=19n > /dev/null
+meas tran pd_iline    avg ilinedrain from=5n to=19n > /dev/null
 
 * ---- Ripple ------------------------------------------------------------------
 * Peak-to-peak over the last cycle before the event, of icp averaged over 50 ps.
@@ -163,6 +185,14 @@ if tsettle > tpd
   print startup_ns
 else
   echo error: icp never reached its final value
+end
+
+if gate_mean > 0
+  let startup_leak_na = abs(leak_mean) * 1e9
+  let startup_gate_mv = gate_mean * 1e3
+  print startup_leak_na startup_gate_mv
+else
+  echo error: a start-up measure failed
 end
 
 if pd_icp > -1 and pd_iline > -1

@@ -13,42 +13,57 @@
 .include ../cells/bias.sp
 
 .param cwire=0.15f
-.options method=trap rshunt=1e10
+.options method=trap
 
 * ==============================================================================
 * Drivers
 * ==============================================================================
 
 .subckt driver vdd vss in out
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1     $ logic-like input, minimum fins
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2 nf=1     $ logic-like input, minimum fins
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=2 nf=1    $ static inputs only, minimum fins
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2 nf=1    $ static inputs only, minimum fins
 Cw_mid mid vss {cwire}
 .ends driver
 
-vsup vdd 0 {vdd}
+* Every transient starts with all nodes at 0 V and ramps the supply. The band
+* bits follow the same ramp, as a gain of 0 or 1 on it, so that no input
+* stands above a rail that is still rising.
 
-vbit0 in0 0 0
-vbit1 in1 0 0
-vbit2 in2 0 0
-vbit3 in3 0 0
-vlow low 0 0
-vhigh high 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 150p {vdd})
 
-xdb0 vdd 0 in0 band0 driver
-xdb1 vdd 0 in1 band1 driver
-xdb2 vdd 0 in2 band2 driver
-xdb3 vdd 0 in3 band3 driver
-xdld vdd 0 high ld driver
-xdinj vdd 0 low inj driver
-xdref vdd 0 low ref driver
-xdrst vdd 0 low rst driver
-xdr0 vdd 0 low r0 driver
-xdr1 vdd 0 low r1 driver
-xdr2 vdd 0 high r2 driver
-xdpd vdd 0 low pd driver
-xden vdd 0 low en driver
+ebit0 in0 0 vdd 0 0
+ebit1 in1 0 vdd 0 0
+ebit2 in2 0 vdd 0 0
+ebit3 in3 0 vdd 0 0
+
+xdb0  vdd 0 in0 band0 driver
+xdb1  vdd 0 in1 band1 driver
+xdb2  vdd 0 in2 band2 driver
+xdb3  vdd 0 in3 band3 driver
+xdld  vdd 0 vdd ld    driver
+xdinj vdd 0 0   inj   driver
+xdref vdd 0 0   ref   driver
+xdrst vdd 0 0   rst   driver
+xdr0  vdd 0 0   r0    driver
+xdr1  vdd 0 0   r1    driver
+xdr2  vdd 0 vdd r2    driver
+xdpd  vdd 0 0   pd    driver
+xden  vdd 0 0   en    driver
+Cw_band0 band0 0 {cwire}
+Cw_band1 band1 0 {cwire}
+Cw_band2 band2 0 {cwire}
+Cw_band3 band3 0 {cwire}
+Cw_ld    ld    0 {cwire}
+Cw_inj   inj   0 {cwire}
+Cw_ref   ref   0 {cwire}
+Cw_rst   rst   0 {cwire}
+Cw_r0    r0    0 {cwire}
+Cw_r1    r1    0 {cwire}
+Cw_r2    r2    0 {cwire}
+Cw_pd    pd    0 {cwire}
+Cw_en    en    0 {cwire}
 
 vctrl vctrl 0 0.30
 
@@ -59,29 +74,44 @@ vctrl vctrl 0 0.30
 * line is held high here.
 
 xbias vdd 0 ref pd icp iline vmid bias
-Nicp icp icp 0 0 nmos_lvt l=20n nfin=8
+Nicp icp icp 0 0 nmos_lvt l=20n nfin=8 nf=1       $ sinks icp, whose value does not matter here
 xline vdd 0 ref vctrl iline band0 band1 band2 band3 win ld inj clk fb refpd hit
 + tap line
 xcnt vdd 0 tap r0 r1 r2 rst win ldc tc counter
 xbuf vdd 0 clk spine buffer
 Cspine spine 0 {100f*cscale}
 xpfd vdd 0 refpd fb en up upb dn dnb pfd
-Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2
-Nhitn hitb hit 0 0 nmos_lvt l=20n nfin=2
-
-.ic v(clk)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0
-+ v(xline.s5)={vdd} v(xline.s6)=0 v(xline.lo)={vdd}
-
+Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2 nf=1  $ the controller's synchroniser input
+Nhitn hitb hit 0 0 nmos_lvt l=20n nfin=2 nf=1      $ the controller's synchroniser input
+Cw_icp   icp   0 {cwire}
+Cw_iline iline 0 {cwire}
+Cw_vmid  vmid  0 {cwire}
+Cw_clk   clk   0 {cwire}
+Cw_fb    fb    0 {cwire}
+Cw_refpd refpd 0 {cwire}
+Cw_hit   hit   0 {cwire}
+Cw_hitb  hitb  0 {cwire}
+Cw_win   win   0 {cwire}
+Cw_ldc   ldc   0 {cwire}
+Cw_tap   tap   0 {cwire}
+Cw_tc    tc    0 {cwire}
+Cw_up    up    0 {cwire}
+Cw_upb   upb   0 {cwire}
+Cw_dn    dn    0 {cwire}
+Cw_dnb   dnb   0 {cwire}
 
 * ==============================================================================
 * Measurement
 * ==============================================================================
 * Each band and vctrl gets a transient of its own, started from power-up:
-* 1 ns for the bias and the ring to start, then a hold of three periods of an
-* estimate that falls by the band step from 0.95 ns at band 0. A band change
-* inside one transient stopped trap and gear alike on a time step too small.
-* One period is taken after a third of the hold. A period that does not end
-* inside its hold stays 0 Hz, which the table reader refuses.
+* 1 ns for the supply ramp, the bias and the ring to start, then a hold of
+* three periods of an estimate that falls by the band step from 0.95 ns at
+* band 0. One period is taken after a third of the hold. A period that does
+* not end inside its hold stays 0 Hz, which the table reader refuses.
+* The largest step is 2 ps. At 3 ps about one transient in eight stopped at
+* ff on a time step too small at a counter edge, with no node of the deck
+* floating. A transient that still stops is run again with the step cut by a
+* third, at most twice, and the stop is printed.
 
 .control
 save clk vdd
@@ -98,19 +128,33 @@ let row = 0
 while row < 64
   let code = row - 16*floor(row/16)
   let level = levels[floor(row/16)]
-  let bit0 = supply*(code - 2*floor(code/2))
-  let bit1 = supply*(floor(code/2) - 2*floor(code/4))
-  let bit2 = supply*(floor(code/4) - 2*floor(code/8))
-  let bit3 = supply*floor(code/8)
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8)
   let hold = 3*tb0/rstep^code
   let stop = 1e-9 + hold
   let from = 1e-9 + hold/3
   alter vctrl dc = $&level
-  alter vbit0 dc = $&bit0
-  alter vbit1 dc = $&bit1
-  alter vbit2 dc = $&bit2
-  alter vbit3 dc = $&bit3
-  tran 1p $&stop 0 3p uic
+  alter ebit0 gain = $&bit0
+  alter ebit1 gain = $&bit1
+  alter ebit2 gain = $&bit2
+  alter ebit3 gain = $&bit3
+  let maxstep = 2e-12
+  let tries = 0
+  while tries < 3
+    tran 1p $&stop 0 $&maxstep uic
+    let const.tries = const.tries + 1
+    let tend = time[length(time) - 1]
+    if tend > stop - 1e-13
+      break
+    end
+    echo "line bench: row $&row stopped at $&tend s with a largest step of $&maxstep s"
+    if tries < 3
+      destroy all
+    end
+    let const.maxstep = const.maxstep*2/3
+  end
   let half = supply/2
   meas tran ta when v(clk)=$&half rise=1 from=$&from
   meas tran tb when v(clk)=$&half rise=2 from=$&from

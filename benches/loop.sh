@@ -10,11 +10,14 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 supply=${SIGNOFF_VDD:?}
 measure=$root/build/bin/pelmeas
+
 ratio=18
 reference=250e6
-start_error_ps=45
-close=7e-9
-stop=107e-9
+start_error_ps=40
+settle_cycles=100
+release=1e-9
+close=3e-9
+stop=77e-9
 
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
 cd "$dir"
@@ -34,17 +37,15 @@ Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out mid vss vss nmos_lvt l=20n nfin=2
 Cw_mid mid vss {cwire}
 .ends driver
-vdrv vdrv 0 {vdd}
 vlow low 0 0
-vhigh high 0 {vdd}
 EOF
 }
 
-# Static pin of the controller: driver NAME LEVEL (0 or 1)
+# Static pin of the controller: pin NAME LEVEL (0 or 1)
 pin() {
     local level=low
-    [ "$2" = 1 ] && level=high
-    echo "xd$1 vdrv 0 $level $1 driver"
+    [ "$2" = 1 ] && level=drive
+    echo "xd$1 drive 0 $level $1 driver"
 }
 
 band_pins() {
@@ -57,9 +58,17 @@ ratio_pins() {
     for bit in 0 1 2; do pin "r$bit" $(( (code >> bit) & 1 )); done
 }
 
-ring_start() {
-    echo ".ic v(xtop.clk)=0 v(xtop.xline.s1)={vdd} v(xtop.xline.s2)=0 v(xtop.xline.s3)={vdd}"
-    echo "+ v(xtop.xline.s4)=0 v(xtop.xline.s5)={vdd} v(xtop.xline.s6)=0 v(xtop.xline.lo)={vdd}"
+# Supplies: ramp TIME, or a constant supply where the run starts from an
+# operating point. The drivers have their own source, so that ivdd is the
+# IP's current alone.
+supplies() {
+    if [ "$1" = 0 ]; then
+        echo "vsup vdd 0 {vdd}"
+        echo "vdrive drive 0 {vdd}"
+    else
+        echo "vsup vdd 0 pwl(0 0 $1 {vdd})"
+        echo "vdrive drive 0 pwl(0 0 $1 {vdd})"
+    fi
 }
 
 top() {
@@ -68,8 +77,7 @@ top() {
 .include $netlist
 .include $root/top/pelmdll.sp
 .param cwire=0.15f
-.options method=trap rshunt=1e10
-vsup vdd 0 {vdd}
+.options method=trap
 xtop vdd 0 ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en preset pd clk_out tc hit pelmdll
 Cspine clk_out 0 {100f*cscale}
 Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2
@@ -80,42 +88,61 @@ EOF
     drivers
 }
 
+# CPU seconds of the simulations run so far, into cpu_now. times must run in
+# this shell, not in a subshell, to see its children.
+child_cpu() {
+    times > cpu.times
+    cpu_now=$(awk 'NR == 2 {
+        split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+        printf "%.3f", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' cpu.times)
+}
+
 # ==============================================================================
 # Line at this corner
 # ==============================================================================
 # The ring runs free inside the top level with the pump off, while a source
-# on vctrl steps it through 0.30, 0.35 and 0.40 V. rst holds ld high, so the
-# band latches take the code, and inj stays low, so the mux passes the line.
+# on vctrl steps it through 0.30, 0.35 and 0.40 V. The supply ramps, and the
+# ring starts by itself. rst is high for the first 1.5 ns, so the band
+# latches and the inj latch take their inputs, and then falls, so the
+# counter counts as it does in the loop: a counter held in reset loads the
+# tap differently and left the ring 0.7% slower than in the loop. inj is
+# low, so the mux passes the line throughout. The run uses the loop run's
+# method and step.
 
 line_deck() {
     local band=$1
     {
         echo "* line of band $band at $SIGNOFF_CORNER"
         top
+        supplies 0.5n
         band_pins "$band"
         ratio_pins
         pin inj 0
-        pin rst 1
         pin pump_en 0
         pin pd 0
         pin preset 0
-        echo "xdref vdrv 0 low ref driver"
-        echo "vforce xtop.vctrl 0 pwl(0 0.30 3n 0.30 3.02n 0.35 6n 0.35 6.02n 0.40)"
-        ring_start
-        echo ".options method=gear"
-        echo ".tran 1p 9n 0 2p uic"
+        echo "xdref drive 0 low ref driver"
+        echo "vrstin rstin 0 pwl(0 0 0.5n {vdd} 1.5n {vdd} 1.55n 0)"
+        echo "xdrst drive 0 rstin rst driver"
+        echo "vforce xtop.vctrl 0 pwl(0 0.30 3.5n 0.30 3.52n 0.35 5.5n 0.35 5.52n 0.40)"
+        echo ".save v(xtop.clk) v(vdd)"
+        echo ".tran 1p 7.5n 0 1p uic"
         cat <<'EOF'
 .control
 run
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(v(vdd)) - 1]/2
 let freq = vector(3)
 let level = vector(3)
+let start = vector(3)
+let start[0] = 2.5e-9
+let start[1] = 4.3e-9
+let start[2] = 6.3e-9
 let k = 0
 while k < 3
-  let from = 3e-9*k + 1.5e-9
+  let from = start[k]
   meas tran ta when v(xtop.clk)=$&half rise=1 from=$&from
   meas tran tb when v(xtop.clk)=$&half rise=4 from=$&from
-  let stop = from + 1.4e-9
+  let stop = from + 1.15e-9
   let freq[k] = 0
   if tb < stop
     let freq[k] = 3/(tb - ta)
@@ -139,19 +166,19 @@ EOF
     } > "line$band.sp"
 }
 
+# Runs DECK.sp and requires its data file: simulate DECK DATA WHAT
+simulate() {
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "loop: ngspice failed on $3, see $1.log" >&2; exit 1; }
+    [ -s "$2" ] || { echo "loop: $3 wrote no data, see $1.log" >&2; exit 1; }
+}
+
 # Frequencies of band B at the three vctrl levels, appended to line.rows
 measure_band() {
     local band=$1
     [ -f "line$band.sp" ] && return 0
     line_deck "$band"
-    # ngspice can stop on a time step too small in these decks; one retry with
-    # a smaller largest step is made before the run counts as failed.
-    if ! ngspice -b "line$band.sp" > "line$band.log" 2>&1; then
-        sed -i 's/^\.tran 1p 9n 0 2p uic$/.tran 1p 9n 0 1.5p uic/' "line$band.sp"
-        rm -f band.dat
-        ngspice -b "line$band.sp" > "line$band.log" 2>&1 || { echo "loop: ngspice failed on band $band, see line$band.log" >&2; exit 1; }
-    fi
-    [ -s band.dat ] || { echo "loop: band $band wrote no data, see line$band.log" >&2; exit 1; }
+    rm -f band.dat
+    simulate "line$band" band.dat "band $band"
     awk -v band="$band" 'NR > 1 { print band, $2, $3 }' band.dat >> line.rows
     rm -f band.dat
 }
@@ -160,11 +187,13 @@ mid_frequency() {
     awk -v band="$1" '$1 == band && $2 > 0.349 && $2 < 0.351 { print $3 }' line.rows
 }
 
-rm -f line.rows
-measure_band 10
+# Band 13 carries 4.5 GHz in the band plan. The band that its frequency
+# points to, with that band's two neighbours, completes the table.
+rm -f line.rows line*.sp
+measure_band 13
 target=$(awk -v n=$ratio -v f=$reference 'BEGIN { print n * f }')
-guess=$(awk -v f="$(mid_frequency 10)" -v t="$target" 'BEGIN {
-    b = 10 + log(t / f) / log(1.095); b = int(b + 0.5)
+guess=$(awk -v f="$(mid_frequency 13)" -v t="$target" 'BEGIN {
+    b = 13 + log(t / f) / log(1.095); b = int(b + 0.5)
     if (b < 1) b = 1; if (b > 14) b = 14; print b }')
 for band in $((guess - 1)) "$guess" $((guess + 1)); do measure_band "$band"; done
 { echo "index band vctrl freq"; awk '{ print NR - 1, $0 }' line.rows; } > line.dat
@@ -175,33 +204,135 @@ vpreset=$(awk '$1 == "vpreset_v" { print $3 }' <<< "$pick")
 echo "$pick"
 
 # ==============================================================================
-# Closed loop
+# Bias at this corner
 # ==============================================================================
-# The run starts from preset voltages: vctrl at the picked preset, and vmid
-# and the pump reference's held node at vdd/2, whose bypass and filter would
-# otherwise take microseconds to charge from a power-up. rst holds win high,
-# so the ring passes ref; its release a quarter period after a reference edge
-# starts the ring in phase. pump_en rises on the next
-# falling edge of ref, half a period from both PFD inputs. The first
-# injection is the reference edge at 9 ns.
+# The pump reference settles over about a hundred reference cycles, which the
+# whole top level cannot afford at a 1 ps step. The bias block therefore runs
+# alone from a supply ramp until it has settled, with diodes as the pump's and
+# the line's inputs, and its slow nodes seed the loop's operating point. The
+# run ends 1 ns before a rising reference edge, in the phase where the loop
+# run starts.
+
+slow_nodes="biasn biasp regulated gate gatemid gateout"
 
 {
+    echo "* bias at $SIGNOFF_CORNER"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".param cwire=0.15f"
+    echo ".options method=trap"
+    supplies 1n
+    drivers
+    echo "xbias vdd 0 ref pd icp iline vmid bias"
+    echo "Nicpload icp icp 0 0 nmos_lvt l=20n nfin=8"
+    echo "Nilineload iline iline 0 0 nmos_lvt l=20n nfin=4"
+    echo "vpdin pdin 0 pwl(0 0 1n {vdd} 3n {vdd} 3.05n 0)"
+    echo "xdpd drive 0 pdin pd driver"
+    echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
+    echo "xdref drive 0 refin ref driver"
+    echo ".save v(vdd) $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done) @n.xbias.nout2[ids]"
+    echo ".tran 1p $(( settle_cycles * 4 ))n 0 5p uic"
+    cat <<EOF
+.control
+run
+let icp = abs(@n.xbias.nout2[ids])
+let tend = time[length(time) - 1]
+let late = tend - 40e-9
+let early = late - 40e-9
+meas tran icp_late avg icp from=\$&late to=\$&tend
+meas tran icp_early avg icp from=\$&early to=\$&late
+set wr_vecnames
+wrdata bias.dat $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done)
+let drift = abs(icp_late - icp_early)/icp_late*100
+echo "settled: \$&icp_late \$&drift"
+.endc
+.end
+EOF
+} > bias.sp
+
+simulate bias bias.dat "the bias run"
+
+# icp over its last 40 ns, and its change from the 40 ns before, which must
+# stay below 0.1% for the bias to count as settled
+awk '$1 == "settled:" { found = 1
+        printf "bias_icp_ua = %.4f\nbias_drift_pct = %.4f\n", $2 * 1e6, $3
+        if (!($3 < 0.1)) { print "loop: the bias run has not settled" > "/dev/stderr"; exit 1 } }
+     END { if (!found) { print "loop: the bias run printed no icp" > "/dev/stderr"; exit 1 } }' bias.log
+
+# .ic lines for the slow nodes from the last row of the bias run
+seed=$(awk -v nodes="$slow_nodes" 'END {
+    n = split(nodes, name, " ")
+    for (k = 1; k <= n; ++k) printf ".ic v(xtop.xbias.%s)=%s\n", name[k], $(2*k) }' bias.dat)
+
+# ==============================================================================
+# Closed loop
+# ==============================================================================
+# The run starts from an operating point with the bias's slow nodes held at
+# their settled values and vctrl at the preset. rst holds win and ld high, so
+# the inj latch is open and the mux passes ref. rst falls 50 ps after the
+# rising reference edge at 1 ns, as a flop of the controller clocked by that
+# edge launches it, so the ring takes over from that edge. A release at the
+# edge itself races it in the mux and leaves a runt on clk. pump_en rises on
+# the next falling edge of ref. The first injection is the reference edge at
+# 5 ns.
+
+# Closed-loop deck without its analysis
+loop_circuit() {
     echo "* closed loop at $SIGNOFF_CORNER, N = $ratio, band $band"
     top
+    supplies 0
     band_pins "$band"
     ratio_pins
     pin inj 1
     pin pd 0
     pin preset 0
     echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
-    echo "xdref vdrv 0 refin ref driver"
-    echo "vrstin rstin 0 pwl(0 0 0.3n 0 0.32n {vdd} 5.1n {vdd} 5.12n 0)"
-    echo "xdrst vdrv 0 rstin rst driver"
-    echo "venin enin 0 pwl(0 0 6.98n 0 7n {vdd})"
-    echo "xden vdrv 0 enin pump_en driver"
-    ring_start
-    echo ".ic v(xtop.vctrl)=$vpreset v(xtop.vmid)={vdd/2} v(xtop.xbias.regulated)={vdd/2}"
-    echo ".tran 1p $stop 0 1p uic"
+    echo "xdref drive 0 refin ref driver"
+    echo "vrstin rstin 0 pwl(0 {vdd} 1.05n {vdd} 1.1n 0)"
+    echo "xdrst drive 0 rstin rst driver"
+    echo "venin enin 0 pwl(0 0 3n 0 3.05n {vdd})"
+    echo "xden drive 0 enin pump_en driver"
+    echo ".ic v(xtop.vctrl)=$vpreset"
+    echo "$seed"
+}
+
+# ---- Starting point -----------------------------------------------------------
+# Newton, gmin and source stepping all fail on the whole top level from a
+# cold guess, through the pump's stacks. A first operating point with a
+# 10 GOhm shunt on every node, 35 pA at mid-rail, converges, and its node
+# voltages serve only as the loop run's nodesets. The loop run itself has no
+# shunt and finds its own operating point from them.
+
+{
+    loop_circuit
+    echo ".options rshunt=1e10"
+    echo ".tran 1p 1p"
+    cat <<'EOF'
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata start.dat all
+.endc
+.end
+EOF
+} > start.sp
+
+simulate start start.dat "the starting point"
+
+# Node voltages only: branch currents and the models' internal nodes carry a #
+awk 'NR == 1 { for (k = 2; k <= NF; ++k) name[k] = $k; next }
+     NR == 2 { for (k = 2; k <= NF; ++k) if (name[k] !~ /#/) printf ".nodeset v(%s)=%s\n", name[k], $k }' \
+    start.dat > start.inc
+[ -s start.inc ] || { echo "loop: no node voltage in start.dat" >&2; exit 1; }
+
+# ---- Loop run -----------------------------------------------------------------
+
+{
+    loop_circuit
+    echo ".include start.inc"
+    echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
+    echo ".tran 1p $stop 0 1p"
     cat <<'EOF'
 .control
 run
@@ -213,22 +344,27 @@ let lo = v(xtop.xline.lo)
 let hit = v(hit)
 let vctrl = v(xtop.vctrl)
 let ivdd = -i(vsup)
+let icp = @n.xtop.xpump.nicp1[ids]
 set wr_vecnames
 set wr_singlescale
-wrdata loop.dat mx refpd fb win lo hit vctrl ivdd
+wrdata loop.dat mx refpd fb win lo hit vctrl ivdd icp
 .endc
 .end
 EOF
 } > loop.sp
 
-begin=$(date +%s)
-ngspice -b loop.sp > loop.log 2>&1 || { echo "loop: ngspice failed, see loop.log" >&2; exit 1; }
-seconds=$(( $(date +%s) - begin ))
+child_cpu
+loop_begin=$cpu_now
+simulate loop loop.dat "the loop run"
 
 # ASAP7 runs can abort with exit code 0, so the data must reach the end
 last=$(tail -n 1 loop.dat | awk '{ print $1 }')
 awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' \
     || { echo "loop: the run stopped at $last s of $stop s, see loop.log" >&2; exit 1; }
 
-"$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" --errors errors.dat
-echo "cpu_s = $seconds"
+"$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
+    --release "$release" --preset-freq "$(awk -v t="$target" -v e="$start_error_ps" 'BEGIN { print t * (1 - e / 4000) }')" \
+    --errors errors.dat
+child_cpu
+awk -v begin="$loop_begin" -v now="$cpu_now" 'BEGIN {
+    printf "loop_cpu_s = %.0f\ncpu_s = %.0f\n", now - begin, now }'

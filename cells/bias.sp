@@ -41,11 +41,18 @@ Nmirb1    biasp     biasp     mirmidb   vdd   pmos_lvt l=20n nfin=2 nf=2  $ 4 fi
 Nmirb2    mirmidb   biasp     vdd       vdd   pmos_lvt l=20n nfin=2 nf=2  $ 4 fins: stack for output resistance
 
 * ---- Start-up ----------------------------------------------------------------
-* The device conducts only while biasn sits well below vmid, which is the dead
-* state, and is cut off once the core runs.
+* Rpull lifts startgate while the core is dead, and Nsense, a copy of the
+* core's nmos, pulls it to within 5 mV of vss once the core carries current.
+* The kick does not depend on vmid, so a vmid that starts at the supply cannot
+* hold it on. In power-down the pull-up is cut and startgate sits at vss.
 
 Nstart1   biasp     run       startmid  vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: blocks the path in power-down
-Nstart2   startmid  vmid      biasn     vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: leaks little once biasn is up
+Nstart2   startmid  startgate biasn     vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: full gate drive starts the core
+Nstartoff startmid  pd        biasn     vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: holds the midpoint in power-down
+Nsense    startgate biasn     vss       vss   nmos_lvt l=20n nfin=2 nf=1  $ 2 fins: sinks over five times the pull-up once running
+Npullen   startpull pd        vdd       vdd   pmos_lvt l=20n nfin=1 nf=1  $ 1 fin: switch only
+Rpull     startpull startgate {2meg*rscale}
+Ngateclr  startgate pd        vss       vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: holds the gate low in power-down
 
 * ---- Power-down clamps -------------------------------------------------------
 
@@ -101,10 +108,15 @@ Ndisch    captop    discharge vss       vss   nmos_lvt l=20n nfin=4 nf=1  $ 4 fi
 Cref      captop    vss       {114f*cscale}
 
 * ---- Regulated node ----------------------------------------------------------
-* Cfilter is the dominant pole of the loop. In power-down the node is tied to
-* vmid, so it starts at its working voltage.
+* The filter capacitor is the dominant pole of the loop. It is split between
+* the rails like the vmid bypass, so the node follows vdd/2 through a supply
+* ramp. Returned to vss alone, it would draw its charge from vmid through the
+* precharge switches at power-up, and the divider takes microseconds to restore
+* vmid. In power-down the node is tied to vmid, so it starts at its working
+* voltage.
 
-Cfilter   regulated vss       {6p*cscale}
+Cfilttop  regulated vdd       {3p*cscale}
+Cfiltbot  regulated vss       {3p*cscale}
 Nprecn    regulated pd        vmid      vss   nmos_lvt l=20n nfin=1 nf=1  $ 1 fin: precharge only
 Nprecp    regulated run       vmid      vdd   pmos_lvt l=20n nfin=1 nf=1  $ 1 fin: precharge only
 
@@ -163,6 +175,8 @@ Cw_degen     degen     vss  {cwire}
 Cw_mirmida   mirmida   vss  {cwire}
 Cw_mirmidb   mirmidb   vss  {cwire}
 Cw_startmid  startmid  vss  {cwire}
+Cw_startgate startgate vss  {cwire}
+Cw_startpull startpull vss  {cwire}
 Cw_linemid   linemid   vss  {cwire}
 Cw_refb      refb      vss  {cwire}
 Cw_refd      refd      vss  {cwire}

@@ -10,108 +10,108 @@
 * ==============================================================================
 
 .subckt line_inv vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=2        $ minimum fins, logic load only
-Nn y a vss vss nmos_lvt l=20n nfin=2        $ matches the pmos strength
+Np y a vdd vdd pmos_lvt l=20n nfin=2 nf=1        $ minimum fins, logic load only
+Nn y a vss vss nmos_lvt l=20n nfin=2 nf=1        $ matches the pmos strength
 .ends line_inv
 
 .subckt line_invw vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=1        $ one fin, a slow delay stage on purpose
-Nn y a vss vss nmos_lvt l=20n nfin=1        $ one fin, a slow delay stage on purpose
+Np y a vdd vdd pmos_lvt l=20n nfin=1 nf=1        $ one fin, a slow delay stage on purpose
+Nn y a vss vss nmos_lvt l=20n nfin=1 nf=1        $ one fin, a slow delay stage on purpose
 .ends line_invw
 
 .subckt line_inv4 vdd vss a y
-Np y a vdd vdd pmos_lvt l=20n nfin=4        $ drives a fanout of several gates
-Nn y a vss vss nmos_lvt l=20n nfin=4        $ matches the pmos strength
+Np y a vdd vdd pmos_lvt l=20n nfin=4 nf=1        $ drives a fanout of several gates
+Nn y a vss vss nmos_lvt l=20n nfin=4 nf=1        $ matches the pmos strength
 .ends line_inv4
 
 .subckt line_nand2 vdd vss a b y
-Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Nna y a mid vss nmos_lvt l=20n nfin=2       $ stack of two, minimum fins
-Nnb mid b vss vss nmos_lvt l=20n nfin=2     $ stack of two, minimum fins
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nna y a mid vss nmos_lvt l=20n nfin=2 nf=1       $ stack of two, minimum fins
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 nf=1     $ stack of two, minimum fins
 Cw_mid mid vss {cwire}
 .ends line_nand2
 
 .subckt line_nand2f vdd vss a b y
-Npa y a vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
-Npb y b vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
-Nna y a mid vss nmos_lvt l=20n nfin=4       $ stack of two at twice the fins
-Nnb mid b vss vss nmos_lvt l=20n nfin=4     $ stack of two at twice the fins
+Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Nna y a mid vss nmos_lvt l=20n nfin=4 nf=1       $ stack of two at twice the fins
+Nnb mid b vss vss nmos_lvt l=20n nfin=4 nf=1     $ stack of two at twice the fins
 Cw_mid mid vss {cwire}
 .ends line_nand2f
 
 .subckt line_nand3f vdd vss a b c y
-Npa y a vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
-Npb y b vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
-Npc y c vdd vdd pmos_lvt l=20n nfin=4       $ mux gate inside the ring, kept fast
-Nna y a m1 vss nmos_lvt l=20n nfin=6        $ stack of three at three times the fins
-Nnb m1 b m2 vss nmos_lvt l=20n nfin=6       $ stack of three at three times the fins
-Nnc m2 c vss vss nmos_lvt l=20n nfin=6      $ stack of three at three times the fins
+Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Npc y c vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Nna y a m1 vss nmos_lvt l=20n nfin=6 nf=1        $ stack of three at three times the fins
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 nf=1       $ stack of three at three times the fins
+Nnc m2 c vss vss nmos_lvt l=20n nfin=6 nf=1      $ stack of three at three times the fins
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 .ends line_nand3f
 
 .subckt line_nand3 vdd vss a b c y
-Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Nna y a m1 vss nmos_lvt l=20n nfin=2        $ static decode, speed not needed
-Nnb m1 b m2 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Nnc m2 c vss vss nmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nna y a m1 vss nmos_lvt l=20n nfin=2 nf=1        $ static decode, speed not needed
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Nnc m2 c vss vss nmos_lvt l=20n nfin=2 nf=1      $ static decode, speed not needed
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 .ends line_nand3
 
 .subckt line_nand4 vdd vss a b c d y
-Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npd y d vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Nna y a m1 vss nmos_lvt l=20n nfin=2        $ static decode, speed not needed
-Nnb m1 b m2 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Nnc m2 c m3 vss nmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Nnd m3 d vss vss nmos_lvt l=20n nfin=2      $ static decode, speed not needed
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npd y d vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nna y a m1 vss nmos_lvt l=20n nfin=2 nf=1        $ static decode, speed not needed
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Nnc m2 c m3 vss nmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Nnd m3 d vss vss nmos_lvt l=20n nfin=2 nf=1      $ static decode, speed not needed
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 Cw_m3 m3 vss {cwire}
 .ends line_nand4
 
 .subckt line_nor2 vdd vss a b y
-Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ stack of two, minimum fins
-Npb y b m vdd pmos_lvt l=20n nfin=2         $ stack of two, minimum fins
-Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ stack of two, minimum fins
+Npb y b m vdd pmos_lvt l=20n nfin=2 nf=1         $ stack of two, minimum fins
+Nna y a vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m m vss {cwire}
 .ends line_nor2
 
 .subckt line_nor2f vdd vss a b y
-Npa m a vdd vdd pmos_lvt l=20n nfin=4       $ stacked pull-up sized up, it opens the window
-Npb y b m vdd pmos_lvt l=20n nfin=4         $ stacked pull-up sized up, it opens the window
-Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ stacked pull-up sized up, it opens the window
+Npb y b m vdd pmos_lvt l=20n nfin=4 nf=1         $ stacked pull-up sized up, it opens the window
+Nna y a vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m m vss {cwire}
 .ends line_nor2f
 
 .subckt line_nor3 vdd vss a b c y
-Npa m1 a vdd vdd pmos_lvt l=20n nfin=2      $ static decode, speed not needed
-Npb m2 b m1 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Npc y c m2 vdd pmos_lvt l=20n nfin=2        $ static decode, speed not needed
-Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ static decode, speed not needed
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Npc y c m2 vdd pmos_lvt l=20n nfin=2 nf=1        $ static decode, speed not needed
+Nna y a vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 .ends line_nor3
 
 .subckt line_nor4 vdd vss a b c d y
-Npa m1 a vdd vdd pmos_lvt l=20n nfin=2      $ static decode, speed not needed
-Npb m2 b m1 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Npc m3 c m2 vdd pmos_lvt l=20n nfin=2       $ static decode, speed not needed
-Npd y d m3 vdd pmos_lvt l=20n nfin=2        $ static decode, speed not needed
-Nna y a vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnb y b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnd y d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ static decode, speed not needed
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Npc m3 c m2 vdd pmos_lvt l=20n nfin=2 nf=1       $ static decode, speed not needed
+Npd y d m3 vdd pmos_lvt l=20n nfin=2 nf=1        $ static decode, speed not needed
+Nna y a vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnb y b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnd y d vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 Cw_m3 m3 vss {cwire}
@@ -119,54 +119,54 @@ Cw_m3 m3 vss {cwire}
 
 * y = !(a & b | c)
 .subckt line_aoi21 vdd vss a b c y
-Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npb m b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npc y c m vdd pmos_lvt l=20n nfin=2         $ minimum fins
-Nna y a n vss nmos_lvt l=20n nfin=2         $ minimum fins
-Nnb n b vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Nnc y c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npb m b vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npc y c m vdd pmos_lvt l=20n nfin=2 nf=1         $ minimum fins
+Nna y a n vss nmos_lvt l=20n nfin=2 nf=1         $ minimum fins
+Nnb n b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nnc y c vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m m vss {cwire}
 Cw_n n vss {cwire}
 .ends line_aoi21
 
 * y = !((a | b) & c)
 .subckt line_oai21 vdd vss a b c y
-Npa m a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Npb y b m vdd pmos_lvt l=20n nfin=2         $ minimum fins
-Npc y c vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Nna y a n vss nmos_lvt l=20n nfin=2         $ minimum fins
-Nnb y b n vss nmos_lvt l=20n nfin=2         $ minimum fins
-Nnc n c vss vss nmos_lvt l=20n nfin=2       $ minimum fins
+Npa m a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Npb y b m vdd pmos_lvt l=20n nfin=2 nf=1         $ minimum fins
+Npc y c vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nna y a n vss nmos_lvt l=20n nfin=2 nf=1         $ minimum fins
+Nnb y b n vss nmos_lvt l=20n nfin=2 nf=1         $ minimum fins
+Nnc n c vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
 Cw_m m vss {cwire}
 Cw_n n vss {cwire}
 .ends line_oai21
 
 * Static latch, transparent while en is high
 .subckt line_latch vdd vss d en enb q qb
-Nnt d en a vss nmos_lvt l=20n nfin=2        $ input gate, minimum fins
-Npt d enb a vdd pmos_lvt l=20n nfin=2       $ input gate, minimum fins
-Npi qb a vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
-Nni qb a vss vss nmos_lvt l=20n nfin=2      $ minimum fins
-Npo q qb vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
-Nno q qb vss vss nmos_lvt l=20n nfin=2      $ minimum fins
-Nnf q enb a vss nmos_lvt l=20n nfin=1       $ weak keeper, overridden by the input gate
-Npf q en a vdd pmos_lvt l=20n nfin=1        $ weak keeper, overridden by the input gate
+Nnt d en a vss nmos_lvt l=20n nfin=2 nf=1        $ input gate, minimum fins
+Npt d enb a vdd pmos_lvt l=20n nfin=2 nf=1       $ input gate, minimum fins
+Npi qb a vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Nni qb a vss vss nmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Npo q qb vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Nno q qb vss vss nmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Nnf q enb a vss nmos_lvt l=20n nfin=1 nf=1       $ weak keeper, overridden by the input gate
+Npf q en a vdd pmos_lvt l=20n nfin=1 nf=1        $ weak keeper, overridden by the input gate
 Cw_a a vss {cwire}
 .ends line_latch
 
 * TSPC flip-flop, rising edge, q follows d
 .subckt line_tspc vdd vss d ck q
-Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
-Np2 x ck n1 vdd pmos_lvt l=20n nfin=2       $ minimum fins
-Nn1 x d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
-Np3 y ck vdd vdd pmos_lvt l=20n nfin=2      $ precharge, minimum fins
-Nn2 y x n2 vss nmos_lvt l=20n nfin=2        $ minimum fins
-Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2     $ minimum fins
-Np4 qb y vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
-Nn4 qb ck n3 vss nmos_lvt l=20n nfin=2      $ minimum fins
-Nn5 n3 y vss vss nmos_lvt l=20n nfin=2      $ minimum fins
-Np5 q qb vdd vdd pmos_lvt l=20n nfin=2      $ static output, holds q between edges
-Nn6 q qb vss vss nmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Np2 x ck n1 vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nn1 x d vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ precharge, minimum fins
+Nn2 y x n2 vss nmos_lvt l=20n nfin=2 nf=1        $ minimum fins
+Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2 nf=1     $ minimum fins
+Np4 qb y vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Nn4 qb ck n3 vss nmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Nn5 n3 y vss vss nmos_lvt l=20n nfin=2 nf=1      $ minimum fins
+Np5 q qb vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ static output, holds q between edges
+Nn6 q qb vss vss nmos_lvt l=20n nfin=2 nf=1      $ static output, holds q between edges
 Cw_n1 n1 vss {cwire}
 Cw_x x vss {cwire}
 Cw_y y vss {cwire}
@@ -179,95 +179,93 @@ Cw_qb qb vss {cwire}
 * Band segments
 * ==============================================================================
 * A segment is an nmos switch in series with its capacitor, so that an off
-* segment loads the stage with the switch's own drain only. The node behind an
-* off switch floats; the benches run with rshunt for the operating point.
+* segment loads the stage with the switch's own drain only. The clamp holds an
+* off segment's node at vdd, because a floating node leaves the operating
+* point singular and stops transients. Its drain adds to the segment's
+* capacitance, and the segment values were tuned with it in place.
 
-.subckt line_seg y on vss c=0.1f
-Ns y on m vss nmos_lvt l=20n nfin=1         $ one fin, its channel is already a band step
+.subckt line_seg vdd vss y on c=0.1f
+Ns y on m vss nmos_lvt l=20n nfin=1 nf=1         $ one fin, its channel is already a band step
+Nc m on vdd vdd pmos_lvt l=20n nfin=1 nf=1       $ one fin, holds the node only
 Cs m vss {c*cscale}
 Cw_m m vss {cwire}
 .ends line_seg
 
 * Starved inverter, the delay element of the ring
 .subckt line_cell vdd vss a y vbp vbn
-Nps sp vbp vdd vdd pmos_lvt l=20n nfin=16   $ starving source, half the bias diode
-Npi y a sp vdd pmos_lvt l=20n nfin=4        $ four fins, stays out of the starving source's way
-Nni y a sn vss nmos_lvt l=20n nfin=4        $ four fins, stays out of the starving source's way
-Nns sn vbn vss vss nmos_lvt l=20n nfin=16   $ starving sink, half the bias diode
+Nps sp vbp vdd vdd pmos_lvt l=20n nfin=16 nf=1   $ starving source, half the bias diode
+Npi y a sp vdd pmos_lvt l=20n nfin=4 nf=1        $ four fins, stays out of the starving source's way
+Nni y a sn vss nmos_lvt l=20n nfin=4 nf=1        $ four fins, stays out of the starving source's way
+Nns sn vbn vss vss nmos_lvt l=20n nfin=16 nf=1   $ starving sink, half the bias diode
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
 .ends line_cell
 
-* Segment caps grow by the band step of 9.5%; the three smallest steps are
-* taken on fewer stages, because one switch alone already adds more.
+* Segment k is on below code k and sets the step from band k - 1 to band k,
+* 9.5% in frequency at vctrl 0.35 V and tt. Segments 9 to 15 sit on six, five
+* or four stages, because an empty segment on all seven already adds more
+* than their step.
 .subckt line_stage4 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
 + on11 on12 on13 on14 on15
 xcell vdd vss a y vbp vbn line_cell
-xs1  y on1  vss line_seg c=0.303f
-xs2  y on2  vss line_seg c=0.260f
-xs3  y on3  vss line_seg c=0.222f
-xs4  y on4  vss line_seg c=0.186f
-xs5  y on5  vss line_seg c=0.154f
-xs6  y on6  vss line_seg c=0.124f
-xs7  y on7  vss line_seg c=0.097f
-xs8  y on8  vss line_seg c=0.073f
-xs9  y on9  vss line_seg c=0.050f
-xs10 y on10 vss line_seg c=0.030f
-xs11 y on11 vss line_seg c=0.044f
-xs12 y on12 vss line_seg c=0.024f
-xs13 y on13 vss line_seg c=0.044f
-xs14 y on14 vss line_seg c=0.024f
-xs15 y on15 vss line_seg c=0.054f
+xs1  vdd vss y on1  line_seg c=0.224f
+xs2  vdd vss y on2  line_seg c=0.187f
+xs3  vdd vss y on3  line_seg c=0.153f
+xs4  vdd vss y on4  line_seg c=0.121f
+xs5  vdd vss y on5  line_seg c=0.093f
+xs6  vdd vss y on6  line_seg c=0.067f
+xs7  vdd vss y on7  line_seg c=0.045f
+xs8  vdd vss y on8  line_seg c=0.025f
+xs9  vdd vss y on9  line_seg c=0.045f
+xs10 vdd vss y on10 line_seg c=0.027f
+xs11 vdd vss y on11 line_seg c=0.050f
+xs12 vdd vss y on12 line_seg c=0.033f
+xs13 vdd vss y on13 line_seg c=0.078f
+xs14 vdd vss y on14 line_seg c=0.066f
+xs15 vdd vss y on15 line_seg c=0.062f
 .ends line_stage4
 
 .subckt line_stage5 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
-+ on11 on12 on13 on14
++ on11 on12
 xcell vdd vss a y vbp vbn line_cell
-xs1  y on1  vss line_seg c=0.303f
-xs2  y on2  vss line_seg c=0.260f
-xs3  y on3  vss line_seg c=0.222f
-xs4  y on4  vss line_seg c=0.186f
-xs5  y on5  vss line_seg c=0.154f
-xs6  y on6  vss line_seg c=0.124f
-xs7  y on7  vss line_seg c=0.097f
-xs8  y on8  vss line_seg c=0.073f
-xs9  y on9  vss line_seg c=0.050f
-xs10 y on10 vss line_seg c=0.030f
-xs11 y on11 vss line_seg c=0.044f
-xs12 y on12 vss line_seg c=0.024f
-xs13 y on13 vss line_seg c=0.044f
-xs14 y on14 vss line_seg c=0.024f
+xs1  vdd vss y on1  line_seg c=0.224f
+xs2  vdd vss y on2  line_seg c=0.187f
+xs3  vdd vss y on3  line_seg c=0.153f
+xs4  vdd vss y on4  line_seg c=0.121f
+xs5  vdd vss y on5  line_seg c=0.093f
+xs6  vdd vss y on6  line_seg c=0.067f
+xs7  vdd vss y on7  line_seg c=0.045f
+xs8  vdd vss y on8  line_seg c=0.025f
+xs9  vdd vss y on9  line_seg c=0.045f
+xs10 vdd vss y on10 line_seg c=0.027f
+xs11 vdd vss y on11 line_seg c=0.050f
+xs12 vdd vss y on12 line_seg c=0.033f
 .ends line_stage5
 
 .subckt line_stage6 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
-+ on11 on12
 xcell vdd vss a y vbp vbn line_cell
-xs1  y on1  vss line_seg c=0.303f
-xs2  y on2  vss line_seg c=0.260f
-xs3  y on3  vss line_seg c=0.222f
-xs4  y on4  vss line_seg c=0.186f
-xs5  y on5  vss line_seg c=0.154f
-xs6  y on6  vss line_seg c=0.124f
-xs7  y on7  vss line_seg c=0.097f
-xs8  y on8  vss line_seg c=0.073f
-xs9  y on9  vss line_seg c=0.050f
-xs10 y on10 vss line_seg c=0.030f
-xs11 y on11 vss line_seg c=0.044f
-xs12 y on12 vss line_seg c=0.024f
+xs1  vdd vss y on1  line_seg c=0.224f
+xs2  vdd vss y on2  line_seg c=0.187f
+xs3  vdd vss y on3  line_seg c=0.153f
+xs4  vdd vss y on4  line_seg c=0.121f
+xs5  vdd vss y on5  line_seg c=0.093f
+xs6  vdd vss y on6  line_seg c=0.067f
+xs7  vdd vss y on7  line_seg c=0.045f
+xs8  vdd vss y on8  line_seg c=0.025f
+xs9  vdd vss y on9  line_seg c=0.045f
+xs10 vdd vss y on10 line_seg c=0.027f
 .ends line_stage6
 
-.subckt line_stage7 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
+.subckt line_stage7 vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8
 xcell vdd vss a y vbp vbn line_cell
-xs1  y on1  vss line_seg c=0.303f
-xs2  y on2  vss line_seg c=0.260f
-xs3  y on3  vss line_seg c=0.222f
-xs4  y on4  vss line_seg c=0.186f
-xs5  y on5  vss line_seg c=0.154f
-xs6  y on6  vss line_seg c=0.124f
-xs7  y on7  vss line_seg c=0.097f
-xs8  y on8  vss line_seg c=0.073f
-xs9  y on9  vss line_seg c=0.050f
-xs10 y on10 vss line_seg c=0.030f
+xs1  vdd vss y on1  line_seg c=0.224f
+xs2  vdd vss y on2  line_seg c=0.187f
+xs3  vdd vss y on3  line_seg c=0.153f
+xs4  vdd vss y on4  line_seg c=0.121f
+xs5  vdd vss y on5  line_seg c=0.093f
+xs6  vdd vss y on6  line_seg c=0.067f
+xs7  vdd vss y on7  line_seg c=0.045f
+xs8  vdd vss y on8  line_seg c=0.025f
 .ends line_stage7
 
 * ==============================================================================
@@ -276,13 +274,13 @@ xs10 y on10 vss line_seg c=0.030f
 * Stage current = fixed part mirrored from iline + a degenerated vctrl part.
 * The resistor sets the vctrl part so that k_line comes near 1.3 /V.
 
-Nil iline iline vss vss nmos_lvt l=20n nfin=4    $ input diode, fixed by the bias block's output
-Nfix vbp iline vss vss nmos_lvt l=20n nfin=8     $ 2 x iline, the fixed share
-Nvc vbp vctrl dg vss nmos_lvt l=20n nfin=16      $ wide, so the resistor sets the slope
+Nil iline iline vss vss nmos_lvt l=20n nfin=4 nf=1    $ input diode, fixed by the bias block's output
+Nfix vbp iline vss vss nmos_lvt l=20n nfin=8 nf=1     $ 2 x iline, the fixed share
+Nvc vbp vctrl dg vss nmos_lvt l=20n nfin=16 nf=1      $ wide, so the resistor sets the slope
 Rdg dg vss {5k*rscale}
-Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=32       $ diode, twice each starving source
-Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=32       $ copies the stage current to the nmos side
-Nnd vbn vbn vss vss nmos_lvt l=20n nfin=32       $ diode, twice each starving sink
+Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=32 nf=1       $ diode, twice each starving source
+Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=32 nf=1       $ copies the stage current to the nmos side
+Nnd vbn vbn vss vss nmos_lvt l=20n nfin=32 nf=1       $ diode, twice each starving sink
 Cw_dg dg vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
@@ -302,17 +300,24 @@ Cw_rpdb rpdb vss {cwire}
 * ==============================================================================
 * Injection mux
 * ==============================================================================
-* inj is taken only while win is low, so a change never cuts a window short.
+* inj is taken while win is low, so a change never cuts a window short. It is
+* also taken while ld is high, because restart holds win and ld high together
+* and the latch must not keep its power-up state then. In normal operation ld
+* rises only as the window closes, so it never opens the latch inside one.
 * Both mux inputs pass a three-input gate with the signal at the same place
 * in the stack, so ref and lo see the same delay to clk.
 
 xwinb vdd vss win winb line_inv
-xinjl vdd vss inj winb win injl injlb line_latch
+xinjen vdd vss win ldb injen line_nand2
+xinjeb vdd vss injen injenb line_inv
+xinjl vdd vss inj injen injenb injl injlb line_latch
 xselb vdd vss win injl selb line_nand2
 xmuxa vdd vss refr win injl muxa line_nand3f
 xmuxb vdd vss lo selb vdd muxb line_nand3f
 xmuxo vdd vss muxa muxb clk line_nand2f
 Cw_winb winb vss {cwire}
+Cw_injen injen vss {cwire}
+Cw_injenb injenb vss {cwire}
 Cw_injl injl vss {cwire}
 Cw_injlb injlb vss {cwire}
 Cw_selb selb vss {cwire}
@@ -332,10 +337,9 @@ xst3 vdd vss s2 s3 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
 xst4 vdd vss s3 s4 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
 + on13 on14 on15 line_stage4
 xst5 vdd vss s4 s5 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
-+ on13 on14 line_stage5
-xst6 vdd vss s5 s6 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
-+ line_stage6
-xst7 vdd vss s6 lo vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 line_stage7
++ line_stage5
+xst6 vdd vss s5 s6 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 line_stage6
+xst7 vdd vss s6 lo vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b line_stage7
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}

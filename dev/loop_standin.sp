@@ -1,5 +1,5 @@
 * Development loop: transistor blocks, with the stand-ins STANDINS
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/line.sp
 .include ../cells/counter.sp
 .include ../cells/pfd.sp
@@ -26,6 +26,8 @@ vpre preset 0 0
 vpd pd 0 0
 xtop vdd 0 ref r0 r1 r2 b0 b1 b2 b3 inj rst en preset pd clkout tc hit pelmdll
 Cspine clkout 0 {100f*cscale}
+* The .ic on vmid and regulated below is wrong under uic, because the supply
+* starts at 0 V (design notes, failure 2.21). The deck is kept as it was run.
 .ic v(xtop.vctrl)=0.36 v(xtop.vmid)={vdd/2} v(xtop.xbias.regulated)={vdd/2} v(xtop.clk)=0 v(xtop.xline.s1)={vdd} v(xtop.xline.s2)=0 v(xtop.xline.s3)={vdd}
 + v(xtop.xline.s4)=0 v(xtop.xline.s5)={vdd} v(xtop.xline.s6)=0 v(xtop.xline.lo)={vdd}
 .tran 1p 75n 0 1p uic

@@ -23,7 +23,7 @@ done
 awk -v inc="$includes" -v names="${names% }" '
     /^\.include \.\.\/cells\// { next }
     /STANDIN_INCLUDES/ { printf "%s", inc; next }
-    { gsub("STANDINS", names); gsub("\\.\\./top/", "'"$root"'/top/"); print }
+    { gsub("STANDINS", names); gsub("PDK_ROOT", ENVIRON["PDK_ROOT"]); gsub("\\.\\./top/", "'"$root"'/top/"); print }
 ' "$root/dev/loop_standin.sp" > loop.sp
 ngspice -b loop.sp > loop.log 2>&1
 sed -i '1s/hitv/hit /' loop_standin.dat

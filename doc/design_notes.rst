@@ -35,7 +35,14 @@ again after each swap. With the transistor pump it does not lock yet
    * - 3
      - none
      - The loop bench, ``benches/loop.sh``, which picks its own band. Not
-       locked at any corner; its figures are in the README.
+       locked at any corner, because of failure 2.21.
+   * - 4
+     - none
+     - The loop bench after failures 2.17 to 2.25, run by hand at tt and ss
+       with band 13. Locked at both: the errors at tt went 37.5, 27.9, 15.6,
+       10.4, 5.9, 2.9 and 1.2 ps and settled at -0.9 ps, lock 20 ns. At ff
+       the first operating point did not converge (2.23). Its figures are in
+       the README.
 
 2 Design failures
 =================
@@ -211,34 +218,139 @@ tolerance. A test bug that skipped band pairs with only one band inside
 2.5 to 4.5 GHz survived the first tests, and a case with the narrowest pair
 across 4.5 GHz was added.
 
+2.17 Start-up device gated by vmid
+----------------------------------
+
+The line reference's start-up device took its gate from vmid and conducted
+whenever biasn sat more than a threshold below vmid. It leaked 0.5 nA at tt,
+3.3 nA at ss and 30 nA at ff, 125 C and 0.665 V into the core, and with vmid
+at the supply it carried 0.98 uA and raised iline by 50%. Its gate now sits
+on a node that a 2 MOhm resistor lifts while the core is dead and a two-fin
+copy of the core's nmos pulls to vss once the core carries current. The
+start-up path now carries under 5 pA at every corner and at both crossings.
+
+2.18 vmid pulled low by the filter capacitor at power-up
+--------------------------------------------------------
+
+With a supply ramp, the 6 pF filter capacitor of the pump reference started
+at 0 V and charged from vmid through the precharge switches, which pulled
+vmid from 0.350 to 0.318 V at tt. The divider restores vmid with a time
+constant of about 0.45 us, and icp overshot to 26 uA. The capacitor is now
+split between the rails, like the vmid bypass, so the regulated node follows
+vdd/2 through a ramp.
+
+2.19 Power-down currents read through diode loads
+-------------------------------------------------
+
+After a supply ramp the bias bench's diode loads discharge the charge that
+the ramp coupled onto them, and the current falls roughly as 1/t, so the
+power-down window read 0.29 nA instead of the block's 0.3 pA. The bench now
+reads the output devices' own drain currents.
+
+2.20 Averages past the end of a run
+-----------------------------------
+
+An ``avg`` measure over a window past the end of a run returns 0 without an
+error. Only a ``when`` measure keeps its old value, so a sentinel cannot catch
+a run that stopped early. The bias bench now checks that its transient
+reached its stop time, as the loop bench already did.
+
+2.21 Loop deck started vmid at the supply
+-----------------------------------------
+
+The loop deck ran under uic with an .ic of vdd/2 on vmid, the middle of a
+10 pF divider from vdd. The supply itself started at 0 V, so its step carried
+vmid to 0.70 V, the line reference's start-up device stayed on and the ring
+ran 20% fast, which put the first injection 651 ps early. No loop deck now
+sets an .ic on a node that a capacitor couples to a supply. The line decks
+ramp the supply, and the loop run starts from an operating point (2.22).
+
+2.22 Pump reference not settled at the close
+--------------------------------------------
+
+The pump reference takes 55 to 100 ns after pd falls to settle within 1%, and
+the first loop closed 7 ns after power-up. The whole top level costs about
+14 s of CPU a nanosecond at a 1 ps step even while the ring only follows ref,
+and 5.7 s at a 5 ps step, so waiting for the bias in the loop run would
+double its cost. The bias block now runs alone for 400 ns from a supply ramp,
+with diodes as the pump's and the line's inputs, and its six slow nodes hold
+the loop run's operating point. The loop run prints icp before the close and
+over the settled span.
+
+2.23 Operating point of the whole top level
+-------------------------------------------
+
+Newton, gmin stepping and source stepping failed on the whole top level from
+a cold guess, and the failure went with the pump: without it, source stepping
+converged. A first operating point with a 10 GOhm shunt on every node, 35 pA
+at mid-rail, converges. Its node voltages are written out and serve only as
+the nodesets of the loop run, which has no shunt and finds its own operating
+point from them by source stepping. A nodeset taken with another vctrl than
+the run's failed, so both runs take the same .ic lines.
+
+At ff, -40 C, neither operating point converges, even with the shunt at
+10 MOhm or 1 GOhm, with gmin raised, or under gear. The top level without
+the line converges, and so does the line with the bias alone, while the line
+with the bias and the counter, or with the bias, PFD, pump and loop
+capacitor, does not. Holding the two TSPC nodes that float while their clock
+rests (the hit sampler's and the counter's load flop's) did not help. The
+cause is not found yet, so the loop bench gives no figure at ff.
+
+2.24 Line table measured in other conditions than the loop
+----------------------------------------------------------
+
+With the first start repaired, the ring ran 1.15% faster after release than
+the loop bench's own line table predicted at the same band and vctrl, so a
+preset meant to give 45 ps gave a first error of -2 ps. The table was taken
+with gear at a 2 ps step and with the counter held in reset. Trap at 1 ps
+made the ring 0.44% faster, and a counting counter, whose flops load the tap
+differently from flops held in reset, 0.7% more. The table is now taken with
+the loop run's method and step and with the counter counting, and the ring's
+first free-running period after release agrees with it within 0.1% at tt.
+
+2.25 Runt on clk at restart
+---------------------------
+
+rst released together with the rising reference edge left a 36 ps runt on
+clk. While win is high the mux passes ref, and win reaches the mux output
+through one gate on the ref side and two on the line side, so a window that
+closes while ref is still rising lets clk fall for a moment. rst now falls
+50 ps after the reference edge, as a flop of the controller clocked by that
+edge launches it, which puts the release after the ref edge has passed the
+mux and before the line's answer. The mux itself still has this static
+hazard whenever win falls on a rising ref.
+
+2.26 Floating segment nodes
+---------------------------
+
+The node behind an off segment switch was held only by rshunt, which left
+the operating point singular and stopped line transients on a time step too
+small. Each segment now has a one-fin pmos from its node to vdd, gated by the
+segment's own select, so an off segment's node sits at vdd and no line deck
+needs rshunt. The clamp's drain adds to the segment's capacitance.
+
+2.27 inj latch kept its power-up state during restart
+-----------------------------------------------------
+
+The inj latch was transparent only while win was low, and rst holds win high,
+so through a restart the latch kept whatever state it powered up in, and
+with that state low the mux let the ring run free instead of passing ref.
+The latch is now also transparent while ld is high, which rst holds too. In
+operation ld rises only as a window closes, so a change of inj still cannot
+cut a window short.
+
 3 Known limitations
 ===================
 
-The whole transistor loop does not lock yet. In the last CI run the first
-injection after restart came about three line periods early at tt (651 ps)
-and ss, and the loop had not settled within 107 ns at any corner; at ff the
-window grew to more than a period. The counter bench, driven by an ideal
-clock, puts its first window on the 18th edge. The first lead is the ring's
-speed: after release at tt it ran with 185 ps periods (5.4 GHz) at a vctrl
-of 0.356 V, while the bench's own line measurement had given 4.42 GHz for
-band 13 at 0.35 V, so the 18 counted periods ended about 650 ps before the
-reference edge. The two decks start the bias differently: the loop deck
-presets vmid to vdd/2, while the line measurement and the line bench start
-vmid from 0 V, and the line reference's start-up device takes its gate from
-vmid. The line tables may therefore have been measured with the line
-reference not yet running. This is not checked yet.
+The loop locks at tt and ss at N = 18 from the bench's start state. At ff
+its first operating point does not converge (2.23), and N = 10 is not run.
+At ss the first error after release is 19.3 ps, short of the 30 ps that the
+lock run must start from, although the ring's free-running period agrees
+with the line table within 0.01%.
 
-The line bench's power-up transients stopped with ngspice's 'timestep too
-small' at a band driver, once of 64 at tt and 35 times at ff in the last CI
-run, although the same bench ran all 192 transients in the run before it.
-Such stops were also met at band changes and in the loop bench's line
-measurement, in decks that hold the whole line with its floating segment
-nodes. The cause is not found yet; the loop bench retries a stopped line
-measurement once with a smaller step.
-
-The window's closing edge is derived from the mux output. When ref is late,
-the ring waits for it, and the window stays open until it comes. The sampler
-hit then reads 1 for any late reference, so it cannot tell a late reference
-outside the nominal window from one inside it. In lock hit is correct. The
-lock detector of the controller will need a late-side check, for example a
-copy of the own edge delayed by three stages of the line.
+The mux makes a short period on clk when rst is released while ref is high
+(2.25): 86 ps at tt, none at ss. The window still closes on the mux output,
+so a late reference holds the ring and hit cannot tell a late reference
+outside the nominal window from one inside it. k_line still follows the
+spread of thresholds and resistors. These are open items in
+``signoff/pending``.

@@ -194,3 +194,98 @@ state of the part it concerns.
      - Rule for the controller: on loss of lock, turn injection and pump
        off, preset vctrl and close again with a restart and the timeout.
      - pending: controller and logic bench, outages of 1 to 8 cycles
+
+4 Findings of the review of the first transistor loop
+=====================================================
+
+The first transistor loop was reviewed from its netlists, benches, results
+and notes. The table lists each finding with the run that shows its fix, or
+the part that will. "Loop bench, tt" is the run of ``benches/loop.sh`` at the
+typical corner named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-18
+     - The loop deck set vmid to vdd/2 by .ic under uic, the supply step
+       carried it to 0.70 V, the start-up device stayed on and the ring ran
+       20% fast.
+     - serious
+     - No .ic on a node that a capacitor couples to a supply. The loop run
+       starts from an operating point seeded by a settled bias run, the line
+       decks ramp their supply, and the start-up device is turned off by a
+       copy of the core once it runs.
+     - loop bench, tt (first_period_error_pct, vctrl_lock_v); bias bench
+       (startup_leak_na) at tt, ss and ff
+   * - DR-19
+     - The window closes on the mux output, so a late or missing reference
+       holds the ring and is never clipped.
+     - serious
+     - Not fixed yet. Both window edges are to come from line taps.
+     - pending: window bench (row hit_late_side in signoff/pending)
+   * - DR-20
+     - k_line follows threshold, temperature and resistor spread, so G
+       leaves its window.
+     - serious
+     - Not fixed yet. The fixed share of the stage current is to be a
+       replica of the vctrl converter.
+     - pending: line bench at every corner and the model's bandwidth rows
+   * - DR-21
+     - Floating segment nodes and zero-state starts stop line and loop
+       transients.
+     - serious
+     - Each off segment's node is clamped to vdd by a one-fin pmos gated by
+       the segment's own select. The line bench ramps its supply and has no
+       rshunt. The loop bench's first operating point still needs a shunt
+       (design notes, 2.23).
+     - line bench at tt, ss and ff; a band change at ld inside one
+       transient is pending
+   * - DR-22
+     - The loop bench costs about 1,700 s of CPU a corner.
+     - serious
+     - The loop decks save only the vectors used, the line table takes
+       three bands, the pump reference settles in a run of the bias alone,
+       and the run stops at 77 ns. The loop bench prints loop_cpu_s and
+       cpu_s. The other benches do not print their CPU time yet.
+     - loop bench, tt; CPU of the other benches pending
+   * - DR-23
+     - vctrl leaks about 20 nA against a 5 nA budget.
+     - minor
+     - Not measured yet.
+     - pending: a leakage bench at every corner
+   * - DR-24
+     - The PFD reset delay is 47 ps at ss and 27 ps at ff.
+     - minor
+     - Not fixed yet.
+     - pending: pfd bench at every corner
+   * - DR-25
+     - The up cascode has 13 mV over 4kT/q at ss.
+     - minor
+     - Not fixed yet.
+     - pending: pump bench at the crossings and pump_mc
+   * - DR-26
+     - The counter was checked only at tt with an ideal clock.
+     - minor
+     - Not checked yet.
+     - pending: counter bench at every corner from the line's tap
+   * - DR-27
+     - rst was released at a fixed time, and the inj latch kept its
+       power-up state during restart.
+     - minor
+     - rst falls 50 ps after a rising reference edge, as a flop of the
+       controller launches it, and the inj latch is also transparent while
+       ld is high, which rst holds. The mux still makes a short period at
+       the release (restart_min_period_ps).
+     - loop bench, tt; the runt is an open item (restart_runt)
+   * - DR-28
+     - The loop closed before the pump reference had settled.
+     - minor
+     - The bias settles in a 400 ns run of its own, and its slow nodes hold
+       the loop run's operating point.
+     - loop bench, tt (icp_close_ua, icp_settled_ua and the error trace)

@@ -24,6 +24,7 @@ const char* const usage =
     "       pelmeas pump [FILE] [--lo V] [--hi V]\n"
     "       pelmeas pick [FILE] --freq HZ --error-ps E\n"
     "       pelmeas loop [FILE] --ratio N --vdd V [--close T] [--errors OUT]\n"
+    "                    [--release T [--preset-freq HZ]]\n"
     "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
 
 // Raised for a wrong command line, reported without a file name
@@ -182,6 +183,15 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
     double ratio        = arguments.number("--ratio");
     settings.vdd        = arguments.number("--vdd");
     settings.close_time = arguments.number("--close", 0.0);
+    if (arguments.has("--release"))
+        settings.release_time = arguments.number("--release");
+    if (arguments.has("--preset-freq")) {
+        if (!settings.release_time)
+            throw UsageError("--preset-freq needs --release");
+        settings.preset_frequency = arguments.number("--preset-freq");
+        if (!(*settings.preset_frequency > 0))
+            throw UsageError("--preset-freq must be positive");
+    }
     if (ratio != std::floor(ratio) || ratio < 2 || ratio > 1000)
         throw UsageError("--ratio must be a whole number from 2 to 1000");
     settings.ratio = static_cast<int>(ratio);
@@ -235,6 +245,18 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
     report.figure("hit_in_lock", figures.hit_in_lock ? 1 : 0);
     report.figure("hit_min_v", figures.hit_min);
     report.figure("power_mw", figures.power * 1e3);
+
+    // Start state
+    if (figures.icp_close)
+        report.figure("icp_close_ua", *figures.icp_close * 1e6);
+    report.figure("icp_settled_ua", figures.icp_settled.value() * 1e6);
+    report.figure("vctrl_lock_v", figures.vctrl_settled);
+    if (settings.release_time) {
+        report.figure("first_period_ps", figures.first_period.value() * 1e12);
+        report.figure("restart_min_period_ps", figures.restart_min_period.value() * 1e12);
+    }
+    if (settings.preset_frequency)
+        report.figure("first_period_error_pct", figures.first_period_error.value() * 100);
 }
 
 }  // namespace
@@ -256,7 +278,7 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
         {"line", {}},
         {"pump", {"--lo", "--hi"}},
         {"pick", {"--freq", "--error-ps"}},
-        {"loop", {"--ratio", "--vdd", "--close", "--errors"}},
+        {"loop", {"--ratio", "--vdd", "--close", "--errors", "--release", "--preset-freq"}},
     };
     std::string command = argv[1];
     if (!allowed.count(command)) {

@@ -124,6 +124,42 @@ void measure_periods(const Waveforms& waves, const std::vector<double>& span,
     figures.frequency = ratio / reference_period;
 }
 
+// ---- Free-running ring after release -----------------------------------------
+
+// Mean period of the ring over the second half of its edges between release
+// and the first injection, which is left out with half a nominal period of
+// margin. The first periods after release carry the mux's handover, so the
+// shortest period of the whole stretch is kept apart.
+void measure_first_period(const Waveforms& waves, const LoopSettings& settings,
+                          LoopFigures& figures)
+{
+    if (!settings.release_time)
+        return;
+    const double release   = *settings.release_time;
+    const double injection = figures.errors.front().reference_time;
+    if (!(release < injection))
+        throw MeasureError("release at " + format_number(release * 1e9)
+                           + " ns is not before the first injection");
+
+    const double nominal = (injection - release) / settings.ratio;
+    std::vector<double> edges;
+    for (double edge : waves.output)
+        if (edge > release && edge < injection - nominal / 2)
+            edges.push_back(edge);
+    if (edges.size() < 3)
+        throw MeasureError(std::to_string(edges.size())
+                           + " free-running mx edges between release and the first injection, 3 needed");
+
+    const std::size_t half = edges.size() / 2;
+    figures.first_period = (edges.back() - edges[half]) / (edges.size() - 1 - half);
+    double shortest = edges[1] - edges[0];
+    for (std::size_t k = 1; k + 1 < edges.size(); ++k)
+        shortest = std::min(shortest, edges[k + 1] - edges[k]);
+    figures.restart_min_period = shortest;
+    if (settings.preset_frequency)
+        figures.first_period_error = *figures.first_period * *settings.preset_frequency - 1;
+}
+
 // ---- Injection window --------------------------------------------------------
 
 void measure_window(const Waveforms& waves, const std::vector<double>& span,
@@ -188,6 +224,9 @@ LoopFigures measure_loop(const Table& table, const LoopSettings& settings)
     const std::vector<double>& hit    = table.column("hit");
     const std::vector<double>& ivdd   = table.column("ivdd");
     require_increasing(time, "time");
+    if (settings.preset_frequency && !(*settings.preset_frequency > 0))
+        throw MeasureError("preset frequency " + format_number(*settings.preset_frequency)
+                           + " Hz is not positive");
     if (settings.ratio < 2)
         throw MeasureError("ratio " + std::to_string(settings.ratio) + " is below 2");
     if (!(settings.vdd > 0))
@@ -206,6 +245,7 @@ LoopFigures measure_loop(const Table& table, const LoopSettings& settings)
 
     LoopFigures figures;
     measure_errors(waves, settings, figures);
+    measure_first_period(waves, settings, figures);
 
     // The settled span is the last eight reference cycles
     if (waves.reference.size() < settled_cycles + 1)
@@ -225,6 +265,19 @@ LoopFigures measure_loop(const Table& table, const LoopSettings& settings)
 
     double charge = integral(time, ivdd, span.front(), span.back());
     figures.power = settings.vdd * charge / (span.back() - span.front());
+
+    const std::vector<double>& vctrl = table.column("vctrl");
+    figures.vctrl_settled = integral(time, vctrl, span.front(), span.back())
+                          / (span.back() - span.front());
+
+    // Pump reference current before the close, where the run has a close, and
+    // in the settled span
+    const std::vector<double>& icp = table.column("icp");
+    if (settings.close_time > time.front())
+        figures.icp_close = std::fabs(integral(time, icp, time.front(), settings.close_time))
+                          / (settings.close_time - time.front());
+    figures.icp_settled = std::fabs(integral(time, icp, span.front(), span.back()))
+                        / (span.back() - span.front());
     return figures;
 }
 

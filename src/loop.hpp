@@ -14,6 +14,10 @@ struct LoopSettings {
     int    ratio      = 0;
     double vdd        = 0;
     double close_time = 0;  // s
+
+    // Free-running ring between the counter's release and the first injection
+    std::optional<double> release_time;      // s
+    std::optional<double> preset_frequency;  // Hz, the line table's at the preset
 };
 
 struct PhaseError {
@@ -44,6 +48,13 @@ struct LoopFigures {
     bool                    hit_in_lock = false;
     double                  hit_min     = 0;
     double                  power       = 0;  // W
+
+    std::optional<double>   first_period;        // s
+    std::optional<double>   first_period_error;  // share, positive when slower
+    std::optional<double>   restart_min_period;  // s, release to first injection
+    std::optional<double>   icp_close;           // A, before the close
+    std::optional<double>   icp_settled;         // A, over the settled span
+    double                  vctrl_settled = 0;   // V, over the settled span
 };
 
 LoopFigures measure_loop(const Table& table, const LoopSettings& settings);

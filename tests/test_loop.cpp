@@ -171,6 +171,23 @@ Table build(const Scenario& scenario)
     ivdd.point(81e-9, 5e-3);
     ivdd.point(stop_time, 5e-3);
 
+    // Pump reference current 10 uA on average over the first nanosecond and
+    // 12 uA over the settled span
+    Pwl icp;
+    icp.point(0, 8e-6);
+    icp.point(1e-9, 12e-6);
+    icp.point(2e-9, 10e-6);
+    icp.point(60e-9, 10e-6);
+    icp.point(61e-9, 12e-6);
+    icp.point(stop_time, 12e-6);
+
+    // vctrl 0.40 V early and 0.35 V from 62 ns, inside the settled span
+    Pwl vctrl;
+    vctrl.point(0, 0.40);
+    vctrl.point(61e-9, 0.40);
+    vctrl.point(62e-9, 0.35);
+    vctrl.point(stop_time, 0.35);
+
     Pwl hit;
     hit.point(0, vdd);
     hit.point(scenario.hit_dip - 100 * ps, vdd);
@@ -185,6 +202,8 @@ Table build(const Scenario& scenario)
         {"win", logic(win_rises, win_falls)},
         {"lo", logic(lo_rises, lo_falls)},
         {"ivdd", ivdd},
+        {"icp", icp},
+        {"vctrl", vctrl},
     };
     if (!scenario.drop_hit)
         signals.emplace_back("hit", hit);
@@ -255,6 +274,35 @@ void test_loop(Check& check)
     check.truth("hit before the span ignored", loop.hit_in_lock);
     check.near("hit min", loop.hit_min, vdd, 1e-12);
     check.near("power", loop.power * 1e3, 3.609375, 1e-9);
+    check.near("icp before the close", loop.icp_close.value_or(0) / 1e-6, 10, 1e-6);
+    check.near("icp settled", loop.icp_settled.value_or(0) / 1e-6, 12, 1e-6);
+    check.near("vctrl settled", loop.vctrl_settled, 0.35, 1e-9);
+    check.truth("no first period without release", !loop.first_period.has_value());
+
+    // ---- Free-running ring between release and the first injection -------------
+    // The first injection is at reference edge 2. Periods 5 to 8 of cycle 1,
+    // the second half of its free-running edges, add up to 1601 ps, its
+    // shortest is period 1 at 396 ps, and its 395 ps injected period falls in
+    // the margin.
+    LoopSettings released = settings(9e-9);
+    released.release_time     = reference_edge(1);
+    released.preset_frequency = 2.55e9;
+    LoopFigures free_run = measure_loop(build(nominal), released);
+    check.near("first period", free_run.first_period.value_or(0) / ps, 400.25, 1e-6);
+    check.near("first period error slow", free_run.first_period_error.value_or(0) * 100,
+               2.06375, 1e-6);
+    check.near("restart shortest period", free_run.restart_min_period.value_or(0) / ps,
+               396, 1e-6);
+    released.preset_frequency = 2.45e9;
+    check.near("first period error fast",
+               measure_loop(build(nominal), released).first_period_error.value_or(0) * 100,
+               -1.93875, 1e-6);
+
+    // An extra edge 250 ps after edge 4 of cycle 1 leaves a 152 ps period
+    Scenario runt;
+    runt.extra_cycle = 1;
+    check.near("restart runt", measure_loop(build(runt), released).restart_min_period.value_or(0) / ps,
+               152, 1e-6);
 
     // ---- Line early ------------------------------------------------------------
     Scenario early;
@@ -350,6 +398,21 @@ void test_loop(Check& check)
     check.fails("unsorted time", [&] { measure_loop(swapped, settings()); },
                 "time does not increase");
 
+    LoopSettings late_release = settings(9e-9);
+    late_release.release_time = reference_edge(2) + 1e-9;
+    check.fails("release after the first injection",
+                [&] { measure_loop(build(nominal), late_release); },
+                "is not before the first injection");
+    LoopSettings short_release = settings(9e-9);
+    short_release.release_time = reference_edge(2) - 0.7e-9;
+    check.fails("too few free-running edges",
+                [&] { measure_loop(build(nominal), short_release); },
+                "1 free-running mx edges");
+    Table no_icp = build(nominal);
+    *std::find(no_icp.names.begin(), no_icp.names.end(), "icp") = "icq";
+    check.fails("missing icp", [&] { measure_loop(no_icp, settings()); },
+                "missing column 'icp'");
+
     // ---- Error trace -----------------------------------------------------------
     write_errors(check.work_path("errors.dat"), loop.errors);
     Table trace = read_table(check.work_path("errors.dat"));
@@ -373,10 +436,11 @@ void test_loop(Check& check)
         {"win_width_frac", 0.3765625},   {"win_centre_frac", 0.0015625},
         {"win_width_worst_frac", 0.4125}, {"win_centre_worst_frac", 0.025},
         {"hit_in_lock", 1},              {"hit_min_v", 0.7},
-        {"power_mw", 3.609375},
+        {"power_mw", 3.609375},          {"icp_close_ua", 10},
+        {"icp_settled_ua", 12},          {"vctrl_lock_v", 0.35},
     };
     check.truth("loop stdout well formed", printed.well_formed);
-    check.equal("loop figure count", printed.figures.size(), 19);
+    check.equal("loop figure count", printed.figures.size(), 22);
     for (const auto& figure : expected)
         check.near(figure.first, printed.figures[figure.first],
                    figure.second, 1e-5 * std::max(1.0, std::fabs(figure.second)));
@@ -389,4 +453,18 @@ void test_loop(Check& check)
     check.truth("printed no lock time", unlocked.figures.count("lock_ns") == 0);
     check.truth("printed reason for no lock", unlocked.err.find("not locked") != std::string::npos);
     check.truth("printed figures without lock", unlocked.figures.count("spe_ps") == 1);
+    check.truth("no icp before a close at the start", unlocked.figures.count("icp_close_ua") == 0);
+
+    Outcome free_printed = run_command({"loop", run_file, "--ratio", "10", "--vdd", "0.7",
+                                        "--close", "9e-9", "--release", "6e-9",
+                                        "--preset-freq", "2.45e9"});
+    check.near("printed first period", free_printed.figures["first_period_ps"], 400.25, 1e-4);
+    check.near("printed first period error", free_printed.figures["first_period_error_pct"],
+               -1.93875, 1e-5);
+    check.near("printed restart shortest period",
+               free_printed.figures["restart_min_period_ps"], 396, 1e-4);
+    Outcome no_release = run_command({"loop", run_file, "--ratio", "10", "--vdd", "0.7",
+                                      "--preset-freq", "2.5e9"});
+    check.truth("preset frequency needs release",
+                no_release.err.find("--preset-freq needs --release") != std::string::npos);
 }

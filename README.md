@@ -30,37 +30,40 @@ C++17 measurement code in `src/` with its known-answer tests in `tests/`.
 
 ## 2 Results
 
-The loop has locked so far only with a behavioural stand-in for the pump and
-the other six blocks as transistors (`doc/design_notes.rst`, Section 1). The whole transistor
-loop does not lock yet: after restart its first injection comes about three
-line periods early, and the error has not settled within the 107 ns run.
+The whole transistor loop locks at the typical and slow corners at N = 18.
+From a first error of 37.5 ps at tt the error falls by 0.26 to 0.65 a cycle
+and stays within 5 ps from 20 ns after the first injection, settling at
+-0.9 ps. At ff the bench's first operating point of the whole top level does
+not converge yet, so ff gives no loop figure (`doc/design_notes.rst`,
+failure 2.23).
 
 The table lists every row of the specification's locked limits with the
-figure of its run. "CI" is the whole `signoff run` of `.ci/run` on a clean
-clone of commit f3824dd on 2026-12-21; "CI-1" is the same run on the earlier
-commit 4b12f4c, whose line differed only in the fb gate's stretch and whose
-counter lacked the reset inside its flops. Every figure is from the schematic
-(transistors with 0.15 fF on each local net); no figure comes from a model
+figure of its run. "Loop, hand" is `benches/loop.sh` run by hand at that
+corner on 2026-12-22 with the cells and script of this commit, with the
+kit's models and the corner's parameters, one thread each, while other runs
+shared the machine. "Line, sim" is `signoff sim signoff/pelmdll.toml line`
+at that corner on the same day. Every figure is from the schematic
+(transistors with 0.15 fF on each local net). No figure comes from a model
 yet, and nothing is extracted, because no analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
-| range_low (line.fmin_ghz) | at most 2.5 GHz | stopped (CI-1: 1.137) | 1.135 | stopped (CI-1: 1.189) | schematic, CI line bench | pending: ngspice stops at tt and ff |
-| range_high (line.fmax_ghz) | at least 4.5 GHz | stopped (CI-1: 5.743) | 5.559 | stopped (CI-1: 5.933) | schematic, CI line bench | pending: as above |
-| band_overlap (line.overlap_pct) | at least 10% | stopped (CI-1: 40.2) | 2.6 | stopped (CI-1: 55.4) | schematic, CI line bench | pending: ss misses |
-| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.119 | schematic, CI pump bench | met |
+| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.25 | | | schematic, line, sim at tt | pending: ss and ff not yet run with the clamped segments |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.78 | | | schematic, line, sim at tt | pending: as above |
+| band_overlap (line.overlap_pct) | at least 10% | 41.6 | | | schematic, line, sim at tt | pending: as above; ss gave 2.6% before (DR-20) |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.119 | schematic, CI of commit f3824dd (pump unchanged since) | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
-| static_phase_error (loop.spe_ps) | at most 5 ps | 29.4 | 6.0 | 163.9 | schematic, CI loop bench, N = 18, not locked | pending |
-| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 30.0 | 6.6 | 164.8 | schematic, CI loop bench, N = 18, not locked | pending |
+| static_phase_error (loop.spe_ps) | at most 5 ps | 2.47 | 0.53 | no value | schematic, loop, hand, N = 18 | pending: ff |
+| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 4.58 | 0.61 | no value | schematic, loop, hand, N = 18 | pending: ff |
 | relock | at most 200 ns | | | | model not built | pending |
 | cold_start | at most 3 us | | | | model not built | pending |
 | random_jitter (ss only) | at most 4 ps | | | | model not built | pending |
-| power (tt only) | at most 6 mW | 0.642 | | | schematic, CI loop bench, loop not locked | met |
+| power (tt only) | at most 6 mW | 0.585 | | | schematic, loop, hand, in lock | met |
 | bandwidth_low | at least 10 MHz | | | | model not built | pending |
 | bandwidth_high | at most 20 MHz | | | | model not built | pending |
-| lock_typical (tt only) | at most 100 ns | not locked | | | schematic, CI loop bench | pending |
-| lock | at most 100 ns | not locked | not locked | not locked | schematic, CI loop bench | pending |
-| lock_start_error (loop.start_error_ps) | at least 30 ps | 651 | 280 | 1053 | schematic, CI loop bench | met, but set by the early first window, not by the vctrl preset |
+| lock_typical (tt only) | at most 100 ns | 20.0 | | | schematic, loop, hand | met |
+| lock | at most 100 ns | 20.0 | 24.0 | no value | schematic, loop, hand | pending: ff |
+| lock_start_error (loop.start_error_ps) | at least 30 ps | 37.5 | 19.3 | no value | schematic, loop, hand | pending: ss, ff |
 | model_agreement | at most 20% | | | | model not built | pending |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
@@ -69,23 +72,31 @@ yet, and nothing is extracted, because no analog block is drawn on ASAP7.
 | flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
 | relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | model not built | stretch, not run |
 
-The loop bench also prints the window and the sampler of the line, and the
-CPU time of the transistor loop run itself (DR-15), on one thread while
-other runs shared the machine. The table gives them from the same CI run;
-the loop was not settled, so the window figures are not those of lock.
+The loop bench also prints its start state, the window and the sampler, and
+its CPU time. The table gives them from the same runs. `loop_cpu_s` is the
+transistor loop run alone (77 ns at tt, with the committed script, and 97 ns
+at ss, with the script before its stop was shortened), `cpu_s` the whole
+bench with its line table, bias run and starting point.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| band picked for 4.5 GHz | 13 | 13 | 13 | CI loop bench |
-| window width `win_width_frac` (3/8 wanted) | 0.268 | 0.418 | 1.112 | CI loop bench |
-| window centre `win_centre_frac` (0 wanted) | -0.041 | 0.097 | 0.353 | CI loop bench |
-| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | 1 | CI loop bench |
-| N = 18 periods between injections `count_ok` | 1 | 1 | 1 | CI loop bench |
-| CPU time of the 107 ns transistor loop `cpu_s` | 1708 | 1671 | 1767 | CI loop bench |
+| Figure | tt | ss | Run |
+|---|---|---|---|
+| band picked for 4.5 GHz | 13 | 13 | loop, hand |
+| vctrl preset and in lock `vctrl_lock_v`, V | 0.343, 0.350 | 0.339, 0.350 | loop, hand |
+| ring's free-running period after release against the line table `first_period_error_pct` | +0.02 | +0.001 | loop, hand |
+| shortest clk period between release and first injection `restart_min_period_ps` | 85.6 | 206.5 | loop, hand |
+| icp before the close and in lock `icp_close_ua`, `icp_settled_ua` | 10.08, 10.08 | 11.25, 11.25 | loop, hand |
+| window width `win_width_frac` (3/8 wanted) | 0.375 | 0.384 | loop, hand |
+| window centre `win_centre_frac` (0 wanted) | 0.024 | 0.088 | loop, hand |
+| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | loop, hand |
+| N = 18 periods between injections `count_ok` | 1 | 1 | loop, hand |
+| CPU of the transistor loop run `loop_cpu_s`, s | 1843 | 2255 | loop, hand |
+| CPU of the whole bench `cpu_s`, s | 2471 | 2859 | loop, hand |
 
 Each block also has a bench of its own. These benches carry no row of the
 specification, so `signoff run` does not run them; their figures come from
-`signoff sim` runs.
+`signoff sim` runs. The bias figures are from 2026-12-22, after the start-up
+path was changed (design notes, failure 2.17); the others are from the runs
+of 2026-12-21.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -96,29 +107,31 @@ specification, so `signoff run` does not run them; their figures come from
 | pump | cascode margin up, down, Vds magnitude less 4kT/q, in mV | 108.4, 95.9 | 13.2, 30.0 | 182.9, 140.6 | sim |
 | loopcap | preset switch leakage `leak_na` | 0.045 | 0.330 | 0.061 | sim |
 | loopcap | preset settling `preset_ns` | 5.0 | 6.9 | 3.3 | sim |
-| bias | pump reference `icp_ua` | 10.10 | 11.29 | 8.58 | sim |
-| bias | line reference `iline_ua` | 20.01 | 21.77 | 20.69 | sim |
-| bias | start-up after pd `startup_ns` | 81.1 | 95.1 | 57.1 | sim |
+| bias | pump reference `icp_ua` | 10.10 | 11.28 | 8.57 | sim |
+| bias | line reference `iline_ua` | 20.00 | 21.73 | 20.69 | sim |
+| bias | start-up after pd `startup_ns` | 79.1 | 99.1 | 55.1 | sim |
+| bias | start-up path current in operation `startup_leak_na` | 1.8e-6 | 5.4e-4 | 1.4e-6 | sim |
 | buffer | edge at the 100 fF spine `rise_ps` | 11.7 | 20.7 | 6.8 | sim |
 | buffer | buffer and spine power `buffer_power_uw` | 290 | 297 | 281 | sim |
 | counter | window periods at N = 18, then 16 after a change at ld | 18, 18, 18, 16 | | | sim, tt, 8 GHz ck |
 | counter | window width `win_width_frac` | 0.378 | | | sim, tt |
 | counter | first window after restart `first_window_edge` (18 wanted) | 18.1 | | | sim, tt |
-| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.92 | 0.86 to 1.26 | 1.97 to 2.42 | CI-1 line bench |
 
 ### What was not run
 
 - The model, the controller, the doubled-wire runs, the mismatch run, the
   flow and the planted faults do not exist yet and stand in
   `signoff/pending`.
-- The loop runs N = 18 only; N = 10 is not run.
-- The changes made after the last CI run touch only documents and the
-  pending list.
+- The loop runs N = 18 only; N = 10 is not run. At ff it stops at its first
+  operating point.
+- The pump bench was not rerun after the bias change; its figures are from
+  the CI run of commit f3824dd.
 - The block benches of the PFD, loopcap, bias, buffer and counter are not
   part of `signoff run`; the counter's was run at tt only, by `signoff sim`.
 - No bench has been run at the crossings of the ranges (ss cold, ff hot at
-  low supply, passives at the opposite end), apart from the runs listed in
-  `doc/design_notes.rst`.
+  low supply, passives at the opposite end), apart from the bias bench's
+  start-up, whose core starts at both (design notes, failure 2.17), and the
+  runs listed in `doc/design_notes.rst`.
 
 
 ## 3 Set-up and use
