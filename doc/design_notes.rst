@@ -38,8 +38,8 @@ again after each swap. With the transistor pump it does not lock yet
        locked at any corner, because of failure 2.21.
    * - 4
      - none
-     - The loop bench after failures 2.17 to 2.25, run by hand at tt and ss
-       with band 13. Locked at both: the errors at tt went 37.5, 27.9, 15.6,
+     - The loop bench after failures 2.17 to 2.27, run by hand at tt and ss
+       and in CI, with band 13. Locked at both: the errors at tt went 37.5, 27.9, 15.6,
        10.4, 5.9, 2.9 and 1.2 ps and settled at -0.9 ps, lock 20 ns. At ff
        the first operating point did not converge (2.23). Its figures are in
        the README.

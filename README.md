@@ -30,40 +30,39 @@ C++17 measurement code in `src/` with its known-answer tests in `tests/`.
 
 ## 2 Results
 
-The whole transistor loop locks at the typical and slow corners at N = 18.
-From a first error of 37.5 ps at tt the error falls by 0.26 to 0.65 a cycle
-and stays within 5 ps from 20 ns after the first injection, settling at
--0.9 ps. At ff the bench's first operating point of the whole top level does
+The whole transistor loop locks at the typical and slow corners at N = 18 in
+the CI run below. From a first error of 37.5 ps at tt the error falls by 26
+to 59% a cycle, stays within 5 ps from 20 ns after the first injection and
+settles at -0.9 ps. At ff the bench's first operating point of the whole top level does
 not converge yet, so ff gives no loop figure (`doc/design_notes.rst`,
 failure 2.23).
 
 The table lists every row of the specification's locked limits with the
-figure of its run. "Loop, hand" is `benches/loop.sh` run by hand at that
-corner on 2026-12-22 with the cells and script of this commit, with the
-kit's models and the corner's parameters, one thread each, while other runs
-shared the machine. "Line, sim" is `signoff sim signoff/pelmdll.toml line`
-at that corner on the same day. Every figure is from the schematic
-(transistors with 0.15 fF on each local net). No figure comes from a model
-yet, and nothing is extracted, because no analog block is drawn on ASAP7.
+figure of its run. "CI" is the whole `signoff run` of `.ci/run` on a clean
+clone of commit d691b8d on 2026-12-22, which ended SIGNOFF OPEN. It took
+48 minutes on 8 cores and 185 CPU minutes, while other runs shared the
+machine. Every figure is from the schematic (transistors with 0.15 fF on each
+local net). No figure comes from a model yet, and nothing is extracted,
+because no analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
-| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.25 | | | schematic, line, sim at tt | pending: ss and ff not yet run with the clamped segments |
-| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.78 | | | schematic, line, sim at tt | pending: as above |
-| band_overlap (line.overlap_pct) | at least 10% | 41.6 | | | schematic, line, sim at tt | pending: as above; ss gave 2.6% before (DR-20) |
-| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.119 | schematic, CI of commit f3824dd (pump unchanged since) | met |
+| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.251 | 1.261 | 1.287 | schematic, CI line bench | met |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.779 | 5.569 | 5.968 | schematic, CI line bench | met |
+| band_overlap (line.overlap_pct) | at least 10% | 41.6 | 4.7 | 54.4 | schematic, CI line bench | pending: ss misses (DR-20) |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.118 | schematic, CI pump bench | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
-| static_phase_error (loop.spe_ps) | at most 5 ps | 2.47 | 0.53 | no value | schematic, loop, hand, N = 18 | pending: ff |
-| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 4.58 | 0.61 | no value | schematic, loop, hand, N = 18 | pending: ff |
+| static_phase_error (loop.spe_ps) | at most 5 ps | 2.47 | 0.97 | no value | schematic, CI loop bench, N = 18 | pending: ff |
+| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 4.58 | 1.06 | no value | schematic, CI loop bench, N = 18 | pending: ff |
 | relock | at most 200 ns | | | | model not built | pending |
 | cold_start | at most 3 us | | | | model not built | pending |
 | random_jitter (ss only) | at most 4 ps | | | | model not built | pending |
-| power (tt only) | at most 6 mW | 0.585 | | | schematic, loop, hand, in lock | met |
+| power (tt only) | at most 6 mW | 0.585 | | | schematic, CI loop bench, in lock | met |
 | bandwidth_low | at least 10 MHz | | | | model not built | pending |
 | bandwidth_high | at most 20 MHz | | | | model not built | pending |
-| lock_typical (tt only) | at most 100 ns | 20.0 | | | schematic, loop, hand | met |
-| lock | at most 100 ns | 20.0 | 24.0 | no value | schematic, loop, hand | pending: ff |
-| lock_start_error (loop.start_error_ps) | at least 30 ps | 37.5 | 19.3 | no value | schematic, loop, hand | pending: ss, ff |
+| lock_typical (tt only) | at most 100 ns | 20.0 | | | schematic, CI loop bench | met |
+| lock | at most 100 ns | 20.0 | 24.0 | no value | schematic, CI loop bench | pending: ff |
+| lock_start_error (loop.start_error_ps) | at least 30 ps | 37.5 | 19.3 | no value | schematic, CI loop bench | pending: ss, ff |
 | model_agreement | at most 20% | | | | model not built | pending |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
@@ -73,24 +72,25 @@ yet, and nothing is extracted, because no analog block is drawn on ASAP7.
 | relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | model not built | stretch, not run |
 
 The loop bench also prints its start state, the window and the sampler, and
-its CPU time. The table gives them from the same runs. `loop_cpu_s` is the
-transistor loop run alone (77 ns at tt, with the committed script, and 97 ns
-at ss, with the script before its stop was shortened), `cpu_s` the whole
-bench with its line table, bias run and starting point.
+its CPU time. The table gives them from the same CI run. `loop_cpu_s` is the
+77 ns transistor loop run alone, `cpu_s` the whole bench with its line
+table, bias run and starting point. The CI run spent 2,895 and 2,605 CPU
+seconds on the loop bench at tt and ss, and its ff run stopped at its
+starting point.
 
 | Figure | tt | ss | Run |
 |---|---|---|---|
-| band picked for 4.5 GHz | 13 | 13 | loop, hand |
-| vctrl preset and in lock `vctrl_lock_v`, V | 0.343, 0.350 | 0.339, 0.350 | loop, hand |
-| ring's free-running period after release against the line table `first_period_error_pct` | +0.02 | +0.001 | loop, hand |
-| shortest clk period between release and first injection `restart_min_period_ps` | 85.6 | 206.5 | loop, hand |
-| icp before the close and in lock `icp_close_ua`, `icp_settled_ua` | 10.08, 10.08 | 11.25, 11.25 | loop, hand |
-| window width `win_width_frac` (3/8 wanted) | 0.375 | 0.384 | loop, hand |
-| window centre `win_centre_frac` (0 wanted) | 0.024 | 0.088 | loop, hand |
-| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | loop, hand |
-| N = 18 periods between injections `count_ok` | 1 | 1 | loop, hand |
-| CPU of the transistor loop run `loop_cpu_s`, s | 1843 | 2255 | loop, hand |
-| CPU of the whole bench `cpu_s`, s | 2471 | 2859 | loop, hand |
+| band picked for 4.5 GHz | 13 | 13 | CI loop bench |
+| vctrl preset and in lock `vctrl_lock_v`, V | 0.343, 0.350 | 0.339, 0.350 | CI loop bench |
+| ring's free-running period after release against the line table `first_period_error_pct` | +0.017 | +0.001 | CI loop bench |
+| shortest clk period between release and first injection `restart_min_period_ps` | 85.6 | 206.5 | CI loop bench |
+| icp before the close and in lock `icp_close_ua`, `icp_settled_ua` | 10.08, 10.08 | 11.25, 11.25 | CI loop bench |
+| window width `win_width_frac` (3/8 wanted) | 0.375 | 0.382 | CI loop bench |
+| window centre `win_centre_frac` (0 wanted) | 0.024 | 0.087 | CI loop bench |
+| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | CI loop bench |
+| N = 18 periods between injections `count_ok` | 1 | 1 | CI loop bench |
+| CPU of the transistor loop run `loop_cpu_s`, s | 2240 | 1979 | CI loop bench |
+| CPU of the whole bench `cpu_s`, s | 2895 | 2605 | CI loop bench |
 
 Each block also has a bench of its own. These benches carry no row of the
 specification, so `signoff run` does not run them; their figures come from
@@ -116,6 +116,7 @@ of 2026-12-21.
 | counter | window periods at N = 18, then 16 after a change at ld | 18, 18, 18, 16 | | | sim, tt, 8 GHz ck |
 | counter | window width `win_width_frac` | 0.378 | | | sim, tt |
 | counter | first window after restart `first_window_edge` (18 wanted) | 18.1 | | | sim, tt |
+| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.91 | 0.85 to 1.24 | 1.92 to 2.41 | CI line bench |
 
 ### What was not run
 
@@ -124,8 +125,6 @@ of 2026-12-21.
   `signoff/pending`.
 - The loop runs N = 18 only; N = 10 is not run. At ff it stops at its first
   operating point.
-- The pump bench was not rerun after the bias change; its figures are from
-  the CI run of commit f3824dd.
 - The block benches of the PFD, loopcap, bias, buffer and counter are not
   part of `signoff run`; the counter's was run at tt only, by `signoff sim`.
 - No bench has been run at the crossings of the ranges (ss cold, ff hot at
