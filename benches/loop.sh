@@ -206,7 +206,7 @@ echo "$pick"
 # ==============================================================================
 # Bias at this corner
 # ==============================================================================
-# The pump reference settles over about a hundred reference cycles, which the
+# The pump reference takes 55 to 100 ns to settle after pd falls, which the
 # whole top level cannot afford at a 1 ps step. The bias block therefore runs
 # alone from a supply ramp until it has settled, with diodes as the pump's and
 # the line's inputs, and its slow nodes seed the loop's operating point. The
