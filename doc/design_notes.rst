@@ -73,8 +73,8 @@ only six, five or four of the seven stages, and the measured steps came to
 
 With every segment off, the nodes behind the switches float, and ngspice's
 operating point returned NaN. rshunt of 1e10 Ohm, about 35 pA at 0.35 V,
-is the largest value that converged. It is set in every deck that holds the
-line. Its leakage onto vctrl is negligible against the 5 nA budget.
+is the largest value that converged, and it was set in every deck that held
+the line until the segment nodes were clamped (2.26).
 
 2.4 Operating point of the whole ring
 -------------------------------------
@@ -327,7 +327,16 @@ The node behind an off segment switch was held only by rshunt, which left
 the operating point singular and stopped line transients on a time step too
 small. Each segment now has a one-fin pmos from its node to vdd, gated by the
 segment's own select, so an off segment's node sits at vdd and no line deck
-needs rshunt. The clamp's drain adds to the segment's capacitance.
+needs rshunt.
+
+The segment values already gave steps of 10.0 to 10.6% at tt against the
+planned 9.5%, and the clamp's drain raised them to 10.9%, which left ss with
+almost no overlap. Every segment capacitor was retuned at vctrl 0.35 V and
+tt. Because an empty segment on all seven stages already adds more than the
+steps from segment 9 upward, segments 9 and 10 now sit on six stages, 11 and
+12 on five and 13 to 15 on four. The measured steps at tt are 9.46 to 9.54%.
+At ss the fast bands' spans still fall to 8.9% against steps of 9.2 to 9.4%,
+which is k_line's spread (DR-20), not the band plan.
 
 2.27 inj latch kept its power-up state during restart
 -----------------------------------------------------
@@ -338,6 +347,34 @@ with that state low the mux let the ring run free instead of passing ref.
 The latch is now also transparent while ld is high, which rst holds too. In
 operation ld rises only as a window closes, so a change of inj still cannot
 cut a window short.
+
+2.28 Line bench start state
+---------------------------
+
+The line bench set the ring's nodes by .ic under uic while its supply
+started at 0 V and every source stepped at t = 0. The supply and the band
+bits now ramp together over 150 ps from all-zero nodes with no .ic, and the
+ring starts by itself.
+
+2.29 Line transients stopping at ff
+-----------------------------------
+
+At ff, -40 C, about one line transient in eight stopped on a time step too
+small at a counter clock edge with a 3 ps largest step, always at the same
+row and time. The reported node changed when the deck was reordered, so the
+whole solution failed at once rather than at one floating node. Shunts on
+every node, rshunt of 1e12, gear, KLU, a tighter reltol and a smaller tstep
+did not help, while a 2 ps largest step did. The line bench now runs at
+2 ps, reruns a stopped transient with the step cut by a third at most twice,
+and prints each stop. All 64 ff transients then ran. This may share its
+cause with the loop bench's operating point at ff (2.23).
+
+2.30 Retry counters lost in ngspice control
+-------------------------------------------
+
+A ``let`` made after a tran writes into the tran plot, which ``destroy all``
+removes, so the line bench's reduced step was lost and its retry ran at the
+same step. The counters are now made in the constant plot with ``const.``.
 
 3 Known limitations
 ===================
