@@ -211,7 +211,8 @@ Cw_n3 n3 vss {cwire}
 * Window and load instant
 * ==============================================================================
 * en is taken while ck is low, so win is the ck pulse itself, once every N
-* edges. ld follows one ck cycle later, after the injected edge has passed.
+* edges. ld rises on the ck fall that closes the window, after the injected
+* edge, and stays high for one ck cycle.
 
 xenb vdd vss z q2 rstb enb count_nand3
 xen  vdd vss enb en count_inv
