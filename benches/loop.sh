@@ -201,6 +201,7 @@ for band in $((guess - 1)) "$guess" $((guess + 1)); do measure_band "$band"; don
 pick=$("$measure" pick line.dat --freq "$target" --error-ps "$start_error_ps")
 band=$(awk '$1 == "band" { print $3 }' <<< "$pick")
 vpreset=$(awk '$1 == "vpreset_v" { print $3 }' <<< "$pick")
+preset_frequency=$(awk '$1 == "preset_ghz" { print $3 * 1e9 }' <<< "$pick")
 echo "$pick"
 
 # ==============================================================================
@@ -363,7 +364,7 @@ awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' \
     || { echo "loop: the run stopped at $last s of $stop s, see loop.log" >&2; exit 1; }
 
 "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
-    --release "$release" --preset-freq "$(awk -v t="$target" -v e="$start_error_ps" 'BEGIN { print t * (1 - e / 4000) }')" \
+    --release "$release" --preset-freq "$preset_frequency" \
     --errors errors.dat
 child_cpu
 awk -v begin="$loop_begin" -v now="$cpu_now" 'BEGIN {

@@ -175,6 +175,7 @@ void run_pick(const Arguments& arguments, Report& report)
     report.figure("band", pick.band);
     report.figure("vlock_v", pick.vlock);
     report.figure("vpreset_v", pick.vpreset);
+    report.figure("preset_ghz", pick.preset_frequency * 1e-9);
 }
 
 void run_loop(const Arguments& arguments, Report& report, std::ostream& err)

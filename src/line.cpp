@@ -250,5 +250,6 @@ BandPick pick_band(const LineTable& line, double target, double error_ps)
                            + format_number(preset_frequency / 1e9)
                            + " GHz for the preset");
     pick.vpreset = solution_nearest(preset, pick.vlock);
+    pick.preset_frequency = preset_frequency;
     return pick;
 }

@@ -48,6 +48,7 @@ struct BandPick {
     int    band    = 0;
     double vlock   = 0;
     double vpreset = 0;
+    double preset_frequency = 0;  // Hz, the band's frequency at vpreset
 };
 
 // A partial table may leave bands out; the band pick then looks only at

@@ -183,6 +183,12 @@ void test_line(Check& check)
                9, 0.321900246, 0.314488936);
     check_pick(check, "pick early line", pick_band(line, case_a[8] * 1.040, -40),
                8, 0.380769231, 0.388769231);
+    check.near("preset frequency slow",
+               pick_band(line, case_a[8] * 1.055, 40).preset_frequency / (case_a[8] * 1.055),
+               0.99, 1e-12);
+    check.near("preset frequency fast",
+               pick_band(line, case_a[8] * 1.040, -40).preset_frequency / (case_a[8] * 1.040),
+               1.01, 1e-12);
     check.fails("pick out of range", [&] { pick_band(line, 10e9, 40); }, "no band spans");
 
     // A partial table holds only the bands near the target
@@ -246,4 +252,6 @@ void test_line(Check& check)
     check.near("printed band", picked.figures["band"], 9, 0);
     check.near("printed vlock_v", picked.figures["vlock_v"], 0.3219, 1e-5);
     check.near("printed vpreset_v", picked.figures["vpreset_v"], 0.314489, 1e-5);
+    check.near("printed preset_ghz", picked.figures["preset_ghz"],
+               case_a[8] * 1.055 * 0.99 * 1e-9, 1e-5);
 }
