@@ -35,7 +35,9 @@ TEST_WORK    = $(BUILD)/test
 
 .PHONY: all test check loop clean
 
-all: $(PELMEAS)
+all: $(PELMEAS) model
+
+include src/model/model.mk
 
 $(PELMEAS): $(OBJ)/src/main.o $(MEAS_OBJECTS)
 	@mkdir -p $(@D)
@@ -49,13 +51,13 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Isrc -MMD -MP -c $< -o $@
 
-test: $(TEST_RUNNER)
-	@rm -rf $(TEST_WORK) && mkdir -p $(TEST_WORK)
-	@$(TEST_RUNNER) tests/cases $(TEST_WORK)
+test: $(TEST_RUNNER) model-test
+	@rm -rf $(TEST_WORK)/measure && mkdir -p $(TEST_WORK)/measure
+	@$(TEST_RUNNER) tests/cases $(TEST_WORK)/measure
 
-# Unit tests, then the whole sign-off run
+# Unit tests, the controller's lint and synthesis, then the whole sign-off run
 check:
-	$(MAKE) all test
+	$(MAKE) all test lint synth
 	signoff run signoff/pelmdll.toml
 
 # The closed transistor loop at the typical corner
@@ -65,7 +67,7 @@ loop:
 
 # Only what this Makefile builds is removed, so signoff results under
 # build/signoff survive.
-clean:
+clean: model-clean
 	rm -rf $(OBJ) $(BIN) $(TEST_WORK)
 
 -include $(MEAS_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(OBJ)/src/main.d

@@ -1,0 +1,159 @@
+// ==============================================================================
+// analog.hpp    Event-driven line, counter, PFD and pump
+// ==============================================================================
+
+#pragma once
+
+#include "tables.hpp"
+
+#include <limits>
+#include <utility>
+#include <vector>
+
+struct LoopParameters {
+    double vdd          = 0;
+    double cloop        = 0;       // F
+    double bias_start   = 0;       // s, pd low to valid currents
+    double leakage      = 0;       // A, positive discharges vctrl
+    double reference_hz = 250e6;
+    double pfd_reset    = 35e-12;  // s, overlap of up and down
+    double preset_tau   = 1e-9;    // s, preset switch against the loop capacitor
+};
+
+// Controller outputs as the analog top takes them
+struct Controls {
+    int  ratio   = 0;  // code r, N = 10 + 2 r
+    int  band    = 0;
+    bool inj_en  = false;
+    bool restart = false;
+    bool pump_en = false;
+    bool preset  = false;
+    bool pd      = true;
+};
+
+constexpr int ratio_codes = 5;
+
+int ratio_of_code(int code);
+
+// The 20 ordered changes between the five ratios as one chain from code 0,
+// so that each change starts from the lock of the one before
+std::vector<std::pair<int, int>> ratio_changes();
+
+enum class Injection { injected, early, late, free };
+
+// One count of the counter, ended by its Nth output edge
+struct Cycle {
+    double    time;   // s, the Nth output edge
+    int       ratio;  // N of the count
+    Injection kind;
+};
+
+// Own Nth edge against the nearest rising reference edge
+struct PhaseError {
+    double reference;  // s
+    double own;        // s
+    double error;      // s, own - reference, positive when the line is late
+};
+
+class AnalogLoop {
+public:
+    AnalogLoop(const LineModel& line, const PumpModel& pump, const LoopParameters& parameters);
+
+    // ---- Stimulus --------------------------------------------------------------
+    // step() runs internal events up to limit and returns true after each one,
+    // so the caller can look at tc before going on.
+    bool step(double limit);
+    void reference_edge(bool rising);
+    void apply(const Controls& controls);
+
+    // Starts the ring at the present time as if an injected edge had just
+    // loaded the counter, with every control taken from controls.
+    void start(const Controls& controls);
+    void set_vctrl(double vctrl) { vctrl_ = vctrl; }
+    void set_reference_level(bool high) { reference_high_ = high; }
+    void set_time(double time) { time_ = time; }
+
+    // ---- Outputs ---------------------------------------------------------------
+    double time() const { return time_; }
+    bool   tc() const { return tc_; }
+    bool   hit() const { return hit_; }
+    bool   window_open() const { return window_open_; }
+    double vctrl() const { return vctrl_; }
+    bool   running() const;
+    int    band() const { return band_; }
+    int    ratio() const { return count_; }
+    long   events() const { return events_; }
+
+    const std::vector<Cycle>&      cycles() const { return cycles_; }
+    const std::vector<PhaseError>& errors() const { return errors_; }
+    double shortest_period() const { return shortest_period_; }
+    void   clear_records();
+
+private:
+    enum class Event { none, ring, window_open, own_edge, window_close, pfd_reset, bias, substep };
+
+    struct Plan {
+        double time;
+        Event  event;
+    };
+
+    Plan   plan() const;
+    double frequency() const;
+    double current() const;
+    void   integrate(double until);
+    void   process(Event event);
+
+    void output_edge();
+    void nth_edge(Injection kind);
+    void load();
+    void own_edge();
+    void close_window();
+    void release();
+    void pfd_set(bool up);
+
+    const LineModel& line_;
+    const PumpModel& pump_;
+    LoopParameters   parameters_;
+    Controls         controls_;
+
+    double time_  = 0;
+    double vctrl_ = 0;
+
+    // Bias
+    bool   bias_valid_ = false;
+    double bias_time_  = std::numeric_limits<double>::infinity();
+
+    // Ring and counter
+    bool   restart_held_    = false;
+    bool   release_pending_ = false;
+    double phase_      = 0;  // of the present output period
+    int    edge_index_ = 0;  // output edges since the load
+    int    count_      = 10;
+    int    band_       = 0;
+    bool   tc_         = false;
+
+    // Window of the Nth period, timed on the ring's old phase
+    bool   window_seen_  = false;
+    bool   window_open_  = false;
+    bool   window_gates_ = false;
+    bool   window_done_  = false;  // Nth output edge made
+    bool   own_done_     = false;
+    double offset_       = 0;      // old phase at the Nth output edge
+    bool   inj_latched_  = false;
+
+    // Reference, sampler and PFD
+    bool   reference_high_ = false;
+    double last_rise_      = -std::numeric_limits<double>::infinity();
+    bool   hit_            = false;
+    bool   up_             = false;
+    bool   down_           = false;
+    double reset_time_     = std::numeric_limits<double>::infinity();
+
+    // Records
+    std::vector<Cycle>      cycles_;
+    std::vector<PhaseError> errors_;
+    std::vector<double>     pending_own_;
+    double last_output_    = -std::numeric_limits<double>::infinity();
+    double shortest_period_ = std::numeric_limits<double>::infinity();
+    long   events_ = 0;
+};

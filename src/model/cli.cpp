@@ -1,0 +1,335 @@
+// ==============================================================================
+// cli.cpp    Command line of pelmodel
+// ==============================================================================
+
+#include "cli.hpp"
+
+#include "gain.hpp"
+#include "step.hpp"
+#include "tables.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+
+namespace {
+
+const char* const usage = R"(usage: pelmodel COMMAND [OPTIONS]
+
+Commands
+  step      phase-error response of the closed loop to a step, from lock
+  figures   relock, cold start and bandwidth with the Verilated controller
+  logic     self-checking bench of the controller around the model
+  gain      lock point, loop gain and bandwidth of one band and ratio
+  tables    write synthetic line and pump tables
+  help      this text
+
+Model options (step, figures, logic, gain)
+  --line FILE        line table, columns band vctrl period (s, 0 where the
+                     ring stops, which is an error at 0.25 to 0.45 V)
+  --pump FILE        pump table, columns vctrl iup idn (A, magnitudes)
+  --vdd V            supply; both tables must run from 0 V to vdd
+  --cloop F          loop capacitor
+  --leakage A        constant current off vctrl, positive discharges it
+  --bias-start S     pd low to valid bias (figures and logic only)
+  --ref-hz HZ        reference frequency, 250e6
+  --pfd-reset S      overlap of up and down at each comparison, 35e-12
+  --preset-tau S     time constant of the preset switch, 1e-9
+Table rows whose first character is # are comments. A column may stand
+anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
+
+step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
+  The loop runs at N (10 to 18) and band B with injection and pump on.
+  phase:     vctrl starts at the lock point, the line's own Nth edge E ps
+             late at the first injection.
+  frequency: vctrl starts where N periods last one reference period plus E,
+             and the counter is released on a reference edge, so the first
+             injection sees E.
+  Prints vctrl_start_v, gain, then error_ps_1 to error_ps_K, the line's own
+  Nth edge minus the nearest reference edge at each injection (positive when
+  the line is late), then events.
+
+figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
+  per-ratio and per-change figures behind them, events and cpu_s.
+logic: runs every case, prints failures, cases, events and cpu_s, and names
+  each failed case on stderr.
+gain: --ratio N --band B; prints vctrl_lock_v, kline_per_v, icp_ua, gain, bw_mhz.
+tables: --line OUT --pump OUT [--vdd 0.7] [--kline 1.3] [--band0-hz 1.6e9]
+  [--band-step 1.095] [--current 40e-6]; the line's period is
+  exp(-kline (vctrl - 0.35)) / (band0-hz band-step^band), and each pump side
+  is flat but falls to zero over the last 0.1 V to its rail.
+
+Model choices
+  The ring's rising edges are timed by integrating 1/T(band, vctrl) while
+  the pump and the preset move vctrl. The window is 3T/8 wide on the ring's
+  own phase, centred on its Nth edge; a reference edge inside it replaces
+  that edge, one outside is clipped to the nearer end. hit is the window
+  sampled at every rising reference edge. The PFD is tri-state, takes every
+  rising reference edge and the own Nth edge, and resets both sides
+  --pfd-reset after the second. Preset pulls vctrl to vdd/2 with
+  --preset-tau. pd stops the ring and the pump, and both stay off for
+  --bias-start after pd falls. A zero period stops the ring between its
+  neighbouring rows. restart holds the counter and passes ref to the ring;
+  its release takes effect on a rising reference edge, the one that made
+  it or else the next. Ratio and band are taken at each load instant, the
+  Nth output edge.
+
+Exit status: 0, 1 when figures or logic completed with a failed check, or 2
+on any error.
+)";
+
+constexpr double picoseconds = 1e12;
+
+// ---- Arguments ---------------------------------------------------------------
+
+Arguments parse_arguments(int argc, const char* const* argv, const std::set<std::string>& allowed)
+{
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int index = 2; index < argc; ++index) {
+        std::string word = argv[index];
+        if (word.rfind("--", 0) != 0)
+            throw UsageError("unexpected argument '" + word + "'");
+
+        std::string name = word, value;
+        std::size_t equals = word.find('=');
+        if (equals != std::string::npos) {
+            name  = word.substr(0, equals);
+            value = word.substr(equals + 1);
+        } else if (index + 1 < argc) {
+            value = argv[++index];
+        } else {
+            throw UsageError(name + " needs a value");
+        }
+        if (!allowed.count(name))
+            throw UsageError("unknown option " + name + " for " + arguments.command);
+        if (arguments.has(name))
+            throw UsageError(name + " is given twice");
+        arguments.options[name] = value;
+    }
+    return arguments;
+}
+
+std::set<std::string> with_setup(std::set<std::string> options)
+{
+    options.insert(setup_options.begin(), setup_options.end());
+    return options;
+}
+
+// ---- Commands ----------------------------------------------------------------
+
+int run_gain(const Arguments& arguments, std::ostream& out)
+{
+    ModelSetup setup = load_setup(arguments, false);
+    int ratio = arguments.whole("--ratio", 10, 18);
+    int band  = arguments.whole("--band", 0, model_bands - 1);
+    if (ratio % 2)
+        throw UsageError("--ratio must be 10, 12, 14, 16 or 18");
+
+    LockPoint point = lock_point(setup.line, setup.pump, setup.parameters, band, ratio);
+    Report report(out);
+    report.figure("vctrl_lock_v", point.vctrl);
+    report.figure("kline_per_v", point.kline);
+    report.figure("icp_ua", point.icp * 1e6);
+    report.figure("gain", point.gain);
+    report.figure("bw_mhz", point.bandwidth / 1e6);
+    return 0;
+}
+
+int run_step(const Arguments& arguments, std::ostream& out)
+{
+    ModelSetup setup = load_setup(arguments, false);
+    StepSettings settings;
+    settings.ratio  = arguments.whole("--ratio", 10, 18);
+    settings.band   = arguments.whole("--band", 0, model_bands - 1);
+    settings.cycles = arguments.whole("--cycles", 1, 1000, settings.cycles);
+    settings.error  = arguments.number("--error-ps") / picoseconds;
+    std::string kind = arguments.has("--kind") ? arguments.text("--kind") : "phase";
+    if (settings.ratio % 2)
+        throw UsageError("--ratio must be 10, 12, 14, 16 or 18");
+    if (kind != "phase" && kind != "frequency")
+        throw UsageError("--kind must be phase or frequency");
+    settings.kind = kind == "phase" ? StepKind::phase : StepKind::frequency;
+
+    LockPoint point = lock_point(setup.line, setup.pump, setup.parameters, settings.band,
+                                 settings.ratio);
+    StepResult result = step_response(setup.line, setup.pump, setup.parameters, settings);
+
+    Report report(out);
+    report.figure("vctrl_start_v", result.vctrl_start);
+    report.figure("gain", point.gain);
+    for (std::size_t cycle = 0; cycle < result.errors.size(); ++cycle)
+        report.figure("error_ps_" + std::to_string(cycle + 1),
+                      result.errors[cycle].error * picoseconds);
+    report.figure("events", result.events);
+    return 0;
+}
+
+void write_with_comment(const std::string& path, const Table& table, const std::string& comment)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw MeasureError("cannot write " + path + ": " + std::strerror(errno));
+    std::fprintf(file, "# %s\n", comment.c_str());
+    for (std::size_t index = 0; index < table.names.size(); ++index) {
+        bool last = index + 1 == table.names.size();
+        std::fprintf(file, last ? "%s%s" : "%s%-19s", index ? " " : "", table.names[index].c_str());
+    }
+    std::fputc('\n', file);
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        for (std::size_t index = 0; index < table.columns.size(); ++index)
+            std::fprintf(file, "%s% .12e", index ? " " : "", table.columns[index][row]);
+        std::fputc('\n', file);
+    }
+    if (std::fclose(file) != 0)
+        throw MeasureError("cannot write " + path);
+}
+
+int run_tables(const Arguments& arguments)
+{
+    SyntheticLine line;
+    line.vdd       = arguments.number("--vdd", line.vdd);
+    line.kline     = arguments.number("--kline", line.kline);
+    line.band0_hz  = arguments.number("--band0-hz", line.band0_hz);
+    line.band_step = arguments.number("--band-step", line.band_step);
+    SyntheticPump pump;
+    pump.vdd     = line.vdd;
+    pump.current = arguments.number("--current", pump.current);
+    if (!(line.band0_hz > 0) || !(line.band_step > 0) || !(pump.current > 0))
+        throw UsageError("--band0-hz, --band-step and --current must be positive");
+
+    char settings[200];
+    std::snprintf(settings, sizeof settings,
+                  "--vdd %g --kline %g --band0-hz %g --band-step %g --current %g",
+                  line.vdd, line.kline, line.band0_hz, line.band_step, pump.current);
+    std::string generator = std::string("written by pelmodel tables ") + settings;
+    write_with_comment(arguments.text("--line"), synthetic_line(line),
+                       "Synthetic line table, " + generator);
+    write_with_comment(arguments.text("--pump"), synthetic_pump(pump),
+                       "Synthetic pump table, " + generator);
+    return 0;
+}
+
+}  // namespace
+
+// ==============================================================================
+// Arguments and setup
+// ==============================================================================
+
+std::string Arguments::text(const std::string& name) const
+{
+    auto found = options.find(name);
+    if (found == options.end())
+        throw UsageError(name + " is required");
+    return found->second;
+}
+
+double Arguments::number(const std::string& name) const
+{
+    std::string value = text(name);
+    char* end = nullptr;
+    double parsed = std::strtod(value.c_str(), &end);
+    if (value.empty() || end != value.c_str() + value.size() || !std::isfinite(parsed))
+        throw UsageError(name + ": '" + value + "' is not a number");
+    return parsed;
+}
+
+double Arguments::number(const std::string& name, double fallback) const
+{
+    return has(name) ? number(name) : fallback;
+}
+
+int Arguments::whole(const std::string& name, int low, int high) const
+{
+    double value = number(name);
+    if (value != std::floor(value) || value < low || value > high)
+        throw UsageError(name + " must be a whole number from " + std::to_string(low)
+                         + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+int Arguments::whole(const std::string& name, int low, int high, int fallback) const
+{
+    return has(name) ? whole(name, low, high) : fallback;
+}
+
+void Report::figure(const std::string& name, double value)
+{
+    if (!std::isfinite(value))
+        throw MeasureError(name + " is not finite");
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    out_ << name << " = " << text << "\n";
+}
+
+const std::set<std::string> setup_options = {
+    "--line", "--pump", "--vdd", "--cloop", "--leakage", "--bias-start",
+    "--ref-hz", "--pfd-reset", "--preset-tau",
+};
+
+ModelSetup load_setup(const Arguments& arguments, bool need_bias_start)
+{
+    ModelSetup setup;
+    LoopParameters& parameters = setup.parameters;
+    parameters.vdd          = arguments.number("--vdd");
+    parameters.cloop        = arguments.number("--cloop");
+    parameters.leakage      = arguments.number("--leakage");
+    parameters.bias_start   = need_bias_start ? arguments.number("--bias-start")
+                                              : arguments.number("--bias-start", 0.0);
+    parameters.reference_hz = arguments.number("--ref-hz", parameters.reference_hz);
+    parameters.pfd_reset    = arguments.number("--pfd-reset", parameters.pfd_reset);
+    parameters.preset_tau   = arguments.number("--preset-tau", parameters.preset_tau);
+    if (!(parameters.vdd > 0) || !(parameters.cloop > 0) || !(parameters.reference_hz > 0))
+        throw UsageError("--vdd, --cloop and --ref-hz must be positive");
+    if (parameters.bias_start < 0 || parameters.pfd_reset < 0 || !(parameters.preset_tau > 0))
+        throw UsageError("--bias-start and --pfd-reset must not be negative, "
+                         "and --preset-tau must be positive");
+
+    std::string line = arguments.text("--line");
+    std::string pump = arguments.text("--pump");
+    setup.line = read_line_model(read_model_table(line), parameters.vdd);
+    setup.pump = read_pump_model(read_model_table(pump), parameters.vdd);
+    return setup;
+}
+
+// ==============================================================================
+// Dispatch
+// ==============================================================================
+
+int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostream& err,
+                 const std::map<std::string, Command>& controller_commands)
+{
+    try {
+        if (argc < 2)
+            throw UsageError("no command given");
+        std::string command = argv[1];
+        if (command == "help" || command == "--help" || command == "-h") {
+            out << usage;
+            return 0;
+        }
+
+        if (command == "step")
+            return run_step(parse_arguments(argc, argv, with_setup(
+                {"--ratio", "--band", "--error-ps", "--kind", "--cycles"})), out);
+        if (command == "gain")
+            return run_gain(parse_arguments(argc, argv, with_setup({"--ratio", "--band"})), out);
+        if (command == "tables")
+            return run_tables(parse_arguments(argc, argv, {"--line", "--pump", "--vdd", "--kline",
+                                                           "--band0-hz", "--band-step", "--current"}));
+
+        auto found = controller_commands.find(command);
+        if (found != controller_commands.end())
+            return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
+                                     out, err);
+        if (command == "figures" || command == "logic")
+            throw UsageError(command + " needs the Verilated controller, which this program lacks");
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        err << "pelmodel: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        err << "pelmodel: " << error.what() << "\n";
+        return 2;
+    }
+}

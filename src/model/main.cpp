@@ -1,0 +1,17 @@
+// ==============================================================================
+// main.cpp    Entry point of pelmodel
+// ==============================================================================
+
+#include "cli.hpp"
+#include "figures.hpp"
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, Command> controller_commands = {
+        {"figures", {{}, run_figures}},
+        {"logic",   {{"--shifted-line"}, run_logic}},
+    };
+    return run_pelmodel(argc, argv, std::cout, std::cerr, controller_commands);
+}

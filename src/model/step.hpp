@@ -1,0 +1,31 @@
+// ==============================================================================
+// step.hpp    Phase-error response of the closed loop
+// ==============================================================================
+
+#pragma once
+
+#include "analog.hpp"
+
+#include <vector>
+
+enum class StepKind { phase, frequency };
+
+struct StepSettings {
+    int      ratio  = 18;
+    int      band   = 0;
+    double   error  = 0;   // s, own Nth edge minus reference at the first injection
+    StepKind kind   = StepKind::phase;
+    int      cycles = 10;
+    bool     pump   = true;
+    bool     inject = true;
+};
+
+struct StepResult {
+    double                  vctrl_start = 0;
+    std::vector<PhaseError> errors;
+    std::vector<Cycle>      cycles;
+    long                    events = 0;
+};
+
+StepResult step_response(const LineModel& line, const PumpModel& pump,
+                         const LoopParameters& parameters, const StepSettings& settings);

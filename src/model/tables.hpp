@@ -1,0 +1,70 @@
+// ==============================================================================
+// tables.hpp    Line and pump tables of the loop model
+// ==============================================================================
+
+#pragma once
+
+#include "table.hpp"
+
+#include <array>
+#include <string>
+#include <vector>
+
+constexpr int model_bands = 16;
+
+// Period of the line against vctrl for each band, 0 where the ring stops
+class LineModel {
+public:
+    double period(int band, double vctrl) const;     // s, 0 when stopped
+    double frequency(int band, double vctrl) const;  // Hz, 0 when stopped
+    const std::vector<double>& vctrl(int band) const { return vctrl_[band]; }
+    const std::vector<double>& periods(int band) const { return period_[band]; }
+    double vdd() const { return vdd_; }
+
+    friend LineModel read_line_model(const Table& table, double vdd);
+
+private:
+    std::array<std::vector<double>, model_bands> vctrl_;
+    std::array<std::vector<double>, model_bands> period_;
+    double vdd_ = 0;
+};
+
+class PumpModel {
+public:
+    double up(double vctrl) const;    // A, magnitude
+    double down(double vctrl) const;  // A, magnitude
+    const std::vector<double>& vctrl() const { return vctrl_; }
+
+    friend PumpModel read_pump_model(const Table& table, double vdd);
+
+private:
+    std::vector<double> vctrl_;
+    std::vector<double> up_;
+    std::vector<double> down_;
+};
+
+// Lines whose first character is # are dropped before parsing.
+Table read_model_table(const std::string& path);
+
+LineModel read_line_model(const Table& table, double vdd);
+PumpModel read_pump_model(const Table& table, double vdd);
+
+// ---- Synthetic tables --------------------------------------------------------
+
+struct SyntheticLine {
+    double vdd        = 0.7;
+    double kline      = 1.3;     // 1/V, constant, so T = T_mid exp(-k (vctrl - 0.35))
+    double band0_hz   = 1.6e9;   // band 0 at 0.35 V
+    double band_step  = 1.095;   // frequency ratio of adjacent bands
+    double vctrl_step = 0.05;    // V
+};
+
+struct SyntheticPump {
+    double vdd     = 0.7;
+    double current = 40e-6;  // A, both sides
+    double rolloff = 0.1;    // V from each rail over which a side falls to zero
+    double vctrl_step = 0.05;
+};
+
+Table synthetic_line(const SyntheticLine& line);
+Table synthetic_pump(const SyntheticPump& pump);

@@ -1,0 +1,167 @@
+// ==============================================================================
+// test_cli.cpp    Tests of the pelmodel command line
+// ==============================================================================
+
+#include "check.hpp"
+
+#include "cli.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace {
+
+struct Run {
+    int                           status = 0;
+    std::string                   out;
+    std::string                   err;
+    std::map<std::string, double> figures;
+    bool                          well_formed = true;
+};
+
+Run run(const std::vector<std::string>& words)
+{
+    std::vector<const char*> argv{"pelmodel"};
+    for (const std::string& word : words)
+        argv.push_back(word.c_str());
+    std::ostringstream out, err;
+
+    Run result;
+    result.status = run_pelmodel(static_cast<int>(argv.size()), argv.data(), out, err);
+    result.out = out.str();
+    result.err = err.str();
+
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::size_t equals = line.find(" = ");
+        char* end = nullptr;
+        double value = equals == std::string::npos ? 0 : std::strtod(line.c_str() + equals + 3, &end);
+        if (equals == std::string::npos || line.find(' ') != equals || *end != '\0') {
+            result.well_formed = false;
+            continue;
+        }
+        result.figures[line.substr(0, equals)] = value;
+    }
+    return result;
+}
+
+bool holds(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+std::string contents(const std::string& path)
+{
+    std::ifstream input(path);
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fputs(text.c_str(), file);
+    std::fclose(file);
+}
+
+}  // namespace
+
+void test_cli(Check& check)
+{
+    const std::string line = check.work_path("line.dat");
+    const std::string pump = check.work_path("pump.dat");
+    const std::string slow = check.work_path("line_slow.dat");
+
+    // ---- Synthetic tables, and the project's cases made from them ---------------
+    Run tables = run({"tables", "--line", line, "--pump", pump});
+    check.equal("tables status", tables.status, 0);
+    check.truth("case line table is the generator's",
+                contents(line) == contents(check.case_path("model_line.dat")));
+    check.truth("case pump table is the generator's",
+                contents(pump) == contents(check.case_path("model_pump.dat")));
+    Run shifted = run({"tables", "--line", slow, "--pump", check.work_path("unused.dat"),
+                       "--band0-hz", "0.2e9"});
+    check.equal("shifted tables status", shifted.status, 0);
+    check.truth("case shifted line table is the generator's",
+                contents(slow) == contents(check.case_path("model_line_slow.dat")));
+
+    const std::vector<std::string> model{"--line", line, "--pump", pump, "--vdd", "0.7",
+                                         "--cloop", "0.69e-12", "--leakage", "0"};
+    auto with = [&](std::vector<std::string> words, const std::vector<std::string>& more) {
+        words.insert(words.end(), model.begin(), model.end());
+        words.insert(words.end(), more.begin(), more.end());
+        return words;
+    };
+
+    // ---- Gain of the synthetic line --------------------------------------------
+    // Band 10 runs at 1.6 GHz 1.095^10 = 3.97 GHz at 0.35 V, so N = 16 locks
+    // near 0.35 V with k_line near 1.3 /V.
+    Run gain = run(with({"gain"}, {"--ratio", "16", "--band", "10"}));
+    check.equal("gain status", gain.status, 0);
+    check.truth("gain stdout well formed", gain.well_formed);
+    double vlock = 0.35 + std::log(4e9 / (1.6e9 * std::pow(1.095, 10))) / 1.3;
+    check.near("gain lock vctrl", gain.figures["vctrl_lock_v"], vlock, 2e-4);
+    check.near("gain kline", gain.figures["kline_per_v"], 1.3, 0.01);
+    check.near("gain icp", gain.figures["icp_ua"], 40, 1e-6);
+    check.near("gain", gain.figures["gain"], 0.3014, 0.004);
+
+    // ---- Step ---------------------------------------------------------------------
+    Run step = run(with({"step"}, {"--ratio", "16", "--band", "10", "--error-ps", "30",
+                                   "--kind", "frequency"}));
+    check.equal("step status", step.status, 0);
+    check.truth("step stdout well formed", step.well_formed);
+    check.truth("step prints ten errors", step.figures.count("error_ps_10") == 1
+                                          && step.figures.count("error_ps_11") == 0);
+    check.near("step first error", step.figures["error_ps_1"], 30, 0.05);
+    check.near("step second error", step.figures["error_ps_2"] / step.figures["error_ps_1"],
+               1 - step.figures["gain"], 0.01);
+    check.truth("step stderr quiet", step.err.empty());
+
+    Run late = run(with({"step"}, {"--ratio", "16", "--band", "10", "--error-ps=-30",
+                                   "--cycles", "3"}));
+    check.equal("phase step status", late.status, 0);
+    check.near("phase step first error", late.figures["error_ps_1"], -30, 0.05);
+    check.truth("phase step changes sign", late.figures["error_ps_2"] > 0);
+    check.truth("phase step three errors", late.figures.count("error_ps_3") == 1
+                                           && late.figures.count("error_ps_4") == 0);
+
+    // ---- Errors -------------------------------------------------------------------
+    const std::string garbled = check.work_path("garbled_line.dat");
+    write_text(garbled, "band vctrl period\n0 0.0 1e-9\n0 0.05 one\n");
+    std::vector<std::string> broken = with({"step"}, {"--ratio", "16", "--band", "10", "--error-ps", "30"});
+    broken[2] = garbled;
+    Run bad_table = run(broken);
+    check.equal("garbled table status", bad_table.status, 2);
+    check.truth("garbled table message", holds(bad_table.err, "'one' is not a finite number"));
+    check.truth("garbled table prints no figure", bad_table.out.empty());
+
+    broken[2] = check.work_path("no_such_line.dat");
+    Run missing_file = run(broken);
+    check.equal("missing table status", missing_file.status, 2);
+    check.truth("missing table message", holds(missing_file.err, "cannot open"));
+
+    Run no_cloop = run({"step", "--line", line, "--pump", pump, "--vdd", "0.7", "--leakage", "0",
+                        "--ratio", "16", "--band", "10", "--error-ps", "30"});
+    check.equal("missing option status", no_cloop.status, 2);
+    check.truth("missing option message", holds(no_cloop.err, "--cloop is required"));
+
+    Run odd = run(with({"step"}, {"--ratio", "11", "--band", "10", "--error-ps", "30"}));
+    check.equal("odd ratio status", odd.status, 2);
+    Run unknown = run(with({"step"}, {"--ratio", "16", "--band", "10", "--error-ps", "30", "--gain", "1"}));
+    check.equal("unknown option status", unknown.status, 2);
+    check.truth("unknown option message", holds(unknown.err, "unknown option --gain"));
+    Run no_band = run(with({"step"}, {"--ratio", "18", "--band", "0", "--error-ps", "30"}));
+    check.equal("band out of reach status", no_band.status, 2);
+    check.truth("band out of reach message", holds(no_band.err, "does not reach 4.5 GHz"));
+
+    Run figures = run(with({"figures"}, {"--bias-start", "1e-7"}));
+    check.equal("figures without the controller", figures.status, 2);
+    check.truth("figures message", holds(figures.err, "needs the Verilated controller"));
+    check.equal("no command", run({}).status, 2);
+    check.equal("help", run({"help"}).status, 0);
+}

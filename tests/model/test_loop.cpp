@@ -1,0 +1,426 @@
+// ==============================================================================
+// test_loop.cpp    Tests of the event-driven loop
+// ==============================================================================
+
+#include "check.hpp"
+
+#include "gain.hpp"
+#include "reference.hpp"
+#include "step.hpp"
+
+#include <cmath>
+#include <string>
+
+namespace {
+
+constexpr double reference_hz     = 250e6;
+constexpr double reference_period = 4e-9;
+constexpr double kline            = 1.3;
+constexpr double vdd              = 0.7;
+constexpr double vmid             = 0.35;
+constexpr int    test_band        = 9;
+constexpr double ps               = 1e-12;
+
+// Period linear in vctrl with -(dT/dvctrl)/T = kline at 0.35 V, where band 9
+// runs at 4.5 GHz; the other bands are 9.5% apart.
+LineModel linear_line()
+{
+    Table table;
+    table.names = {"band", "vctrl", "period"};
+    table.columns.assign(3, {});
+    for (int band = 0; band < model_bands; ++band) {
+        double middle = reference_period / 18 * std::pow(1.095, test_band - band);
+        for (int step = 0; step <= 14; ++step) {
+            double vctrl = 0.05 * step;
+            table.columns[0].push_back(band);
+            table.columns[1].push_back(vctrl);
+            table.columns[2].push_back(middle * (1 - kline * (vctrl - vmid)));
+        }
+    }
+    return read_line_model(table, vdd);
+}
+
+PumpModel flat_pump(double up, double down)
+{
+    Table table;
+    table.names = {"vctrl", "iup", "idn"};
+    table.columns = {{0, 0.35, 0.7}, {up, up, up}, {down, down, down}};
+    return read_pump_model(table, vdd);
+}
+
+LoopParameters parameters(double cloop)
+{
+    LoopParameters result;
+    result.vdd          = vdd;
+    result.cloop        = cloop;
+    result.reference_hz = reference_hz;
+    return result;
+}
+
+double line_period()
+{
+    return reference_period / 18;
+}
+
+Controls closed(int ratio_code = 4)
+{
+    Controls controls;
+    controls.ratio   = ratio_code;
+    controls.band    = test_band;
+    controls.inj_en  = true;
+    controls.pump_en = true;
+    controls.pd      = false;
+    return controls;
+}
+
+std::string label(const std::string& base, double value)
+{
+    return base + " " + std::to_string(value);
+}
+
+// ---- Settling ----------------------------------------------------------------
+
+void test_settling(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+
+    struct Case {
+        double cloop;
+        double error;
+    };
+    for (Case item : {Case{0.69e-12, 20 * ps}, Case{0.69e-12, -20 * ps}, Case{1.38e-12, 20 * ps}}) {
+        const double gain = reference_period * kline * 40e-6 / item.cloop;
+        StepSettings settings;
+        settings.ratio  = 18;
+        settings.band   = test_band;
+        settings.error  = item.error;
+        settings.kind   = StepKind::frequency;
+        settings.cycles = 8;
+        StepResult result = step_response(line, pump, parameters(item.cloop), settings);
+
+        std::string name = label("settling G", gain) + " E " + std::to_string(item.error / ps);
+        // The up pulse of a late line starts before its own edge and speeds
+        // the line up for that time, 15 fs at 20 ps.
+        check.near((name + " first error").c_str(), result.errors[0].error / ps, item.error / ps, 0.05);
+        for (int k = 0; k + 1 < settings.cycles; ++k) {
+            double ratio = result.errors[k + 1].error / result.errors[k].error;
+            check.near((name + " ratio " + std::to_string(k + 1)).c_str(), ratio, 1 - gain,
+                       0.01 * (1 - gain));
+        }
+        bool kept = true;
+        for (const PhaseError& error : result.errors)
+            kept = kept && error.error * item.error > 0;
+        check.truth((name + " sign kept").c_str(), kept);
+        check.truth((name + " injected").c_str(), result.cycles[0].kind == Injection::injected);
+    }
+
+    // A phase step from lock is cleared by the injection, and the pump's
+    // answer to it leaves -G E at the next injection.
+    const double gain = reference_period * kline * 40e-6 / 0.69e-12;
+    StepSettings settings;
+    settings.ratio  = 18;
+    settings.band   = test_band;
+    settings.error  = 20 * ps;
+    settings.cycles = 4;
+    StepResult phase = step_response(line, pump, parameters(0.69e-12), settings);
+    check.near("phase step first error", phase.errors[0].error / ps, 20, 0.05);
+    check.near("phase step second over first", phase.errors[1].error / phase.errors[0].error,
+               -gain, 0.01 * gain);
+    check.near("phase step third over second", phase.errors[2].error / phase.errors[1].error,
+               1 - gain, 0.01 * (1 - gain));
+}
+
+// ---- Window clip -------------------------------------------------------------
+
+void test_clip(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+    const double clip = 3 * line_period() / 16;
+
+    for (double error : {100 * ps, -100 * ps}) {
+        StepSettings settings;
+        settings.ratio  = 18;
+        settings.band   = test_band;
+        settings.error  = error;
+        settings.cycles = 4;
+        settings.pump   = false;
+        StepResult result = step_response(line, pump, parameters(0.69e-12), settings);
+
+        double sign = error > 0 ? 1 : -1;
+        std::string name = label("clip", error / ps);
+        check.near((name + " second error").c_str(), result.errors[1].error / ps,
+                   (error - sign * clip) / ps, 0.01);
+        check.near((name + " third error").c_str(), result.errors[2].error / ps,
+                   (error - 2 * sign * clip) / ps, 0.01);
+        check.near((name + " inside the window").c_str(), result.errors[3].error / ps, 0, 0.01);
+
+        Injection outside = error > 0 ? Injection::early : Injection::late;
+        check.truth((name + " first clipped").c_str(), result.cycles[0].kind == outside);
+        check.truth((name + " second clipped").c_str(), result.cycles[1].kind == outside);
+        check.truth((name + " third injected").c_str(), result.cycles[2].kind == Injection::injected);
+
+        // Each count still holds N periods, of which the last is shortened
+        // or stretched by the clip
+        double interval = result.cycles[1].time - result.cycles[0].time;
+        check.near((name + " interval").c_str(), interval / ps,
+                   (18 * line_period() - sign * clip) / ps, 0.01);
+    }
+
+    // Without injection the error stays
+    StepSettings settings;
+    settings.ratio  = 18;
+    settings.band   = test_band;
+    settings.error  = 100 * ps;
+    settings.cycles = 3;
+    settings.pump   = false;
+    settings.inject = false;
+    StepResult free = step_response(line, pump, parameters(0.69e-12), settings);
+    check.near("free ring keeps its error", free.errors[2].error / ps, 100, 0.01);
+    check.truth("free ring not injected", free.cycles[0].kind == Injection::free);
+}
+
+// ---- PFD, pump, leakage and preset --------------------------------------------
+
+// The loop in lock at 4.5 GHz with the first reference edge E before the own edge
+struct Locked {
+    AnalogLoop loop;
+    Reference  reference;
+    double     first_rise;
+
+    Locked(const LineModel& line, const PumpModel& pump, const LoopParameters& parameters,
+           double error, Controls controls = closed())
+        : loop(line, pump, parameters),
+          reference(reference_hz, 18 * line_period() - error, 18 * line_period() - error - 2e-9),
+          first_rise(18 * line_period() - error)
+    {
+        loop.set_vctrl(vmid);
+        loop.start(controls);
+        loop.set_reference_level(reference.level_before_start());
+    }
+
+    void run(double until) { run_open(loop, reference, until); }
+};
+
+void test_pump(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(44e-6, 36e-6);
+    const double cloop = 0.69e-12;
+    const double reset = 35 * ps;
+
+    for (double error : {20 * ps, -20 * ps}) {
+        Locked locked(line, pump, parameters(cloop), error);
+        locked.run(locked.first_rise + 1e-9);
+        double expected = error > 0 ? (44e-6 * (error + reset) - 36e-6 * reset) / cloop
+                                    : (44e-6 * reset - 36e-6 * (-error + reset)) / cloop;
+        std::string name = label("pump charge", error / ps);
+        check.near(name.c_str(), (locked.loop.vctrl() - vmid) * 1e3, expected * 1e3,
+                   0.005 * std::fabs(expected) * 1e3);
+    }
+
+    // Leakage in lock, both signs
+    for (double leakage : {5e-9, -5e-9}) {
+        LoopParameters settings = parameters(cloop);
+        settings.leakage = leakage;
+        Controls controls = closed();
+        controls.pump_en = false;
+        Locked locked(line, pump, settings, 0, controls);
+        locked.run(100e-9);
+        std::string name = label("leakage", leakage);
+        check.near(name.c_str(), (locked.loop.vctrl() - vmid) * 1e3,
+                   -leakage * 100e-9 / cloop * 1e3, 0.01 * std::fabs(leakage) * 100e-9 / cloop * 1e3);
+    }
+
+    // Preset from 0 V with a 1 ns time constant
+    {
+        Controls controls = closed();
+        controls.pump_en = false;
+        controls.preset  = true;
+        Locked locked(line, pump, parameters(cloop), 0, controls);
+        locked.loop.set_vctrl(0);
+        locked.run(1e-9);
+        check.near("preset after one time constant", locked.loop.vctrl(), vmid * (1 - std::exp(-1.0)),
+                   0.01 * vmid);
+        locked.run(10e-9);
+        check.near("preset settled", locked.loop.vctrl(), vmid, 1e-3);
+    }
+}
+
+// ---- Loss of reference -------------------------------------------------------
+
+void test_reference_loss(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+    const double cloop = 0.69e-12;
+
+    // Stuck low after the falling edge at 6 ns. The own edge at 8 ns turns
+    // down on, and nothing turns it off.
+    {
+        Locked locked(line, pump, parameters(cloop), 0);
+        locked.reference.add_outage(6.5e-9, 200e-9);
+        locked.run(8e-9 + 3e-9);
+        check.near("down held for 3 ns", vmid - locked.loop.vctrl(), 40e-6 * 3e-9 / cloop,
+                   0.01 * 40e-6 * 3e-9 / cloop);
+        locked.run(8e-9 + 7e-9);
+        check.near("vctrl at vss within 7 ns", locked.loop.vctrl(), 0, 1e-3);
+    }
+
+    // Stuck high with the pump off: every window opens on a high reference
+    // and shortens the Nth period to 13T/16.
+    {
+        Controls controls = closed();
+        controls.pump_en = false;
+        Locked locked(line, pump, parameters(cloop), 0, controls);
+        locked.reference.add_outage(8.5e-9, 200e-9);
+        locked.run(60e-9);
+        check.near("stuck high shortest period", locked.loop.shortest_period() / ps,
+                   13 * line_period() / 16 / ps, 0.01);
+        check.truth("stuck high clipped", locked.loop.cycles().back().kind == Injection::early);
+    }
+
+    // Stuck low with the pump off stretches the Nth period instead
+    {
+        Controls controls = closed();
+        controls.pump_en = false;
+        Locked locked(line, pump, parameters(cloop), 0, controls);
+        locked.reference.add_outage(6.5e-9, 200e-9);
+        locked.run(60e-9);
+        check.near("stuck low shortest period", locked.loop.shortest_period() / ps,
+                   line_period() / ps, 0.01);
+        const auto& cycles = locked.loop.cycles();
+        check.truth("stuck low clipped", cycles.back().kind == Injection::late);
+        check.near("stuck low count", (cycles.back().time - cycles[cycles.size() - 2].time) / ps,
+                   (18 + 3.0 / 16) * line_period() / ps, 0.01);
+    }
+}
+
+// ---- Bias, counter and restart -----------------------------------------------
+
+void test_counter(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+    LoopParameters settings = parameters(0.69e-12);
+    settings.bias_start = 100e-9;
+
+    Controls controls = closed();
+    controls.inj_en  = false;
+    controls.pump_en = false;
+
+    // Bias start: the ring runs from 100 ns after pd falls
+    {
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        Controls down = controls;
+        down.pd = true;
+        loop.start(down);
+        loop.apply(controls);
+        Reference reference(reference_hz, 1e-9, 0);
+        run_open(loop, reference, 200e-9);
+        check.truth("no count before the bias", !loop.cycles().empty()
+                                                && loop.cycles().front().time > 100e-9);
+        if (!loop.cycles().empty())
+            check.near("first count after the bias", (loop.cycles().front().time - 100e-9) / ps,
+                       18 * line_period() / ps, 0.01);
+    }
+
+    // Ratio and band are taken at the load instant only
+    {
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        loop.start(controls);
+        Reference reference(reference_hz, 1e-9, 0);
+        run_open(loop, reference, 18 * line_period() + 1e-12);
+        run_open(loop, reference, 18 * line_period() + 2e-9);
+        Controls changed = controls;
+        changed.ratio = 0;
+        changed.band  = test_band + 1;
+        loop.apply(changed);
+        run_open(loop, reference, 20e-9);
+
+        const auto& cycles = loop.cycles();
+        check.truth("three counts", cycles.size() >= 3);
+        if (cycles.size() >= 3) {
+            check.equal("count in progress keeps N", cycles[1].ratio, 18);
+            check.equal("next count takes N", cycles[2].ratio, 10);
+            check.near("count in progress keeps the band", (cycles[1].time - cycles[0].time) / ps,
+                       18 * line_period() / ps, 0.01);
+            check.near("next count takes the band", (cycles[2].time - cycles[1].time) / ps,
+                       10 * line_period() / 1.095 / ps, 0.01);
+        }
+    }
+
+    // inj_en is taken only while the window is low
+    {
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        loop.start(controls);
+        Reference reference(reference_hz, 18 * line_period() - 10 * ps, 0);
+        while (!loop.window_open())
+            loop.step(1e-6);
+        Controls enabled = controls;
+        enabled.inj_en = true;
+        loop.apply(enabled);
+        run_open(loop, reference, 10e-9);
+        const auto& cycles = loop.cycles();
+        check.truth("two counts with the change", cycles.size() >= 2);
+        if (cycles.size() >= 2) {
+            check.truth("window open at the change runs free", cycles[0].kind == Injection::free);
+            check.truth("next window injects", cycles[1].kind != Injection::free);
+        }
+    }
+
+    // Restart holds the counter until a rising reference edge
+    for (double release : {5e-9, 6e-9}) {
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        Controls held = controls;
+        held.restart = true;
+        loop.start(held);
+        Reference reference(reference_hz, 1e-9, 0);
+        run_open(loop, reference, release);
+        loop.apply(controls);
+        run_open(loop, reference, 40e-9);
+        double edge = release == 5e-9 ? 5e-9 : 9e-9;
+        std::string name = label("release at", release * 1e9);
+        check.truth((name + " counts").c_str(), !loop.cycles().empty());
+        if (!loop.cycles().empty())
+            check.near(name.c_str(), (loop.cycles().front().time - edge) / ps,
+                       18 * line_period() / ps, 0.01);
+    }
+}
+
+// ---- Lock point of a known table ---------------------------------------------
+
+void test_lock_point(Check& check)
+{
+    const LineModel line = linear_line();
+    LoopParameters settings = parameters(0.69e-12);
+
+    LockPoint point = lock_point(line, flat_pump(38e-6, 42e-6), settings, test_band, 18);
+    check.near("lock vctrl", point.vctrl, vmid, 1e-9);
+    check.near("lock kline", point.kline, kline, 1e-9);
+    check.near("lock icp", point.icp * 1e6, 40, 1e-9);
+    check.near("lock gain", point.gain, reference_period * kline * 40e-6 / 0.69e-12, 1e-9);
+
+    // Band 10 is 9.5% faster, so it locks lower
+    LockPoint faster = lock_point(line, flat_pump(40e-6, 40e-6), settings, test_band + 1, 18);
+    check.near("faster band locks lower", faster.vctrl, vmid - (1.095 - 1) / kline, 1e-9);
+    check.fails("no lock point", [&] { lock_point(line, flat_pump(40e-6, 40e-6), settings, 0, 18); },
+                "does not reach 4.5 GHz");
+}
+
+}  // namespace
+
+void test_loop(Check& check)
+{
+    test_settling(check);
+    test_clip(check);
+    test_pump(check);
+    test_reference_loss(check);
+    test_counter(check);
+    test_lock_point(check);
+}

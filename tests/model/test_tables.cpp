@@ -1,0 +1,153 @@
+// ==============================================================================
+// test_tables.cpp    Tests of the line and pump table readers
+// ==============================================================================
+
+#include "check.hpp"
+
+#include "tables.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace {
+
+constexpr double vdd = 0.7;
+
+Table parse(const std::string& text)
+{
+    std::istringstream input(text);
+    return parse_table(input);
+}
+
+// Rows of every band from 0 to vdd, period 1 ns + band ps - vctrl 100 ps/V
+std::string line_text(int skip_band = -1, double stopped_at = -1)
+{
+    std::string text = "band vctrl period\n";
+    char row[96];
+    for (int band = 0; band < model_bands; ++band) {
+        if (band == skip_band)
+            continue;
+        for (int step = 0; step <= 14; ++step) {
+            double vctrl = 0.05 * step;
+            double period = 1e-9 + band * 1e-12 - 1e-10 * vctrl;
+            if (std::fabs(vctrl - stopped_at) < 1e-9)
+                period = 0;
+            std::snprintf(row, sizeof row, "%d %.3f %.9e\n", band, vctrl, period);
+            text += row;
+        }
+    }
+    return text;
+}
+
+std::string replace(std::string text, const std::string& from, const std::string& to)
+{
+    std::size_t at = text.find(from);
+    if (at != std::string::npos)
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+const std::string pump_text =
+    "vctrl iup idn\n"
+    "0.0 40e-6 0\n"
+    "0.35 40e-6 40e-6\n"
+    "0.7 0 40e-6\n";
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fputs(text.c_str(), file);
+    std::fclose(file);
+}
+
+}  // namespace
+
+void test_tables(Check& check)
+{
+    // ---- Lookup ----------------------------------------------------------------
+    LineModel line = read_line_model(parse(line_text()), vdd);
+    check.near("period at a row", line.period(3, 0.35) * 1e12, 1003 - 35, 1e-9);
+    check.near("period between rows", line.period(3, 0.375) * 1e12, 1003 - 37.5, 1e-9);
+    check.near("period clamped above vdd", line.period(3, 0.9) * 1e12, 1003 - 70, 1e-9);
+    check.near("frequency", line.frequency(0, 0), 1e9, 1e-3);
+
+    PumpModel pump = read_pump_model(parse(pump_text), vdd);
+    check.near("iup between rows", pump.up(0.525) * 1e6, 20, 1e-9);
+    check.near("idn between rows", pump.down(0.175) * 1e6, 20, 1e-9);
+    check.near("iup at 0 V", pump.up(0) * 1e6, 40, 1e-9);
+
+    // A stopped row outside 0.25 to 0.45 V stops the ring on both sides of it
+    LineModel stopped = read_line_model(parse(line_text(-1, 0.1)), vdd);
+    check.near("stopped at the row", stopped.period(2, 0.1), 0, 0);
+    check.near("stopped beside the row", stopped.period(2, 0.12), 0, 0);
+    check.near("running beyond", stopped.period(2, 0.2) * 1e12, 1002 - 20, 1e-9);
+
+    // Extra columns and a column order of the ngspice bench's own choice
+    std::string reordered = "index period vctrl band\n";
+    char row[96];
+    int index = 0;
+    for (int band = 0; band < model_bands; ++band)
+        for (double vctrl : {0.0, 0.35, 0.7}) {
+            std::snprintf(row, sizeof row, "%d %.9e %.3f %d\n", index++, 1e-9 / (band + 1), vctrl, band);
+            reordered += row;
+        }
+    check.near("columns by name", read_line_model(parse(reordered), vdd).period(4, 0.2) * 1e12,
+               200, 1e-9);
+
+    // Comment lines of a file
+    std::string commented = check.work_path("commented_pump.dat");
+    write_text(commented, "# written by a generator\n" + pump_text);
+    check.near("comment lines skipped",
+               read_pump_model(read_model_table(commented), vdd).down(0.7) * 1e6, 40, 1e-9);
+
+    // ---- Garbled line tables ---------------------------------------------------
+    std::string good = line_text();
+    check.fails("line non-numeric",
+                [&] { read_line_model(parse(replace(good, "3 0.350", "3 0.3S0")), vdd); },
+                "is not a finite number");
+    check.fails("line missing column",
+                [&] { read_line_model(parse(replace(good, "period", "freq")), vdd); },
+                "missing column 'period'");
+    check.fails("line non-increasing vctrl",
+                [&] { read_line_model(parse(replace(good, "5 0.400", "5 0.300")), vdd); },
+                "band 5: vctrl does not increase");
+    check.fails("line missing band", [&] { read_line_model(parse(line_text(7)), vdd); },
+                "band 7 is missing");
+    check.fails("line band not a code",
+                [&] { read_line_model(parse(replace(good, "\n15 0.000", "\n16 0.000")), vdd); },
+                "band 16 is not a code");
+    check.fails("line stopped inside the window",
+                [&] { read_line_model(parse(line_text(-1, 0.3)), vdd); },
+                "does not run at vctrl 0.3 V");
+    check.fails("line short of vdd", [&] { read_line_model(parse(good), 0.735); },
+                "below vdd 0.735 V");
+    check.fails("line not from 0 V",
+                [&] { read_line_model(parse(replace(good, "\n0 0.000", "\n0 0.010")), vdd); },
+                "starts at vctrl 0.01 V");
+    check.fails("line negative period",
+                [&] { read_line_model(parse(replace(good, "2 0.100 ", "2 0.100 -")), vdd); },
+                "negative period");
+    check.fails("line wrong value count",
+                [&] { read_line_model(parse(replace(good, "4 0.200", "4")), vdd); },
+                "2 values, expected 3");
+    check.fails("line empty", [&] { read_line_model(parse(""), vdd); }, "empty file");
+    check.fails("line missing file",
+                [&] { read_model_table(check.work_path("no_such_table.dat")); }, "cannot open");
+
+    // ---- Garbled pump tables ---------------------------------------------------
+    check.fails("pump non-numeric",
+                [&] { read_pump_model(parse(replace(pump_text, "40e-6 40e-6", "40e-6 forty")), vdd); },
+                "is not a finite number");
+    check.fails("pump missing column",
+                [&] { read_pump_model(parse(replace(pump_text, "idn", "idown")), vdd); },
+                "missing column 'idn'");
+    check.fails("pump non-increasing vctrl",
+                [&] { read_pump_model(parse(replace(pump_text, "0.35", "0.0")), vdd); },
+                "vctrl does not increase");
+    check.fails("pump negative current",
+                [&] { read_pump_model(parse(replace(pump_text, "0.35 40e-6", "0.35 -40e-6")), vdd); },
+                "negative current");
+    check.fails("pump short of vdd", [&] { read_pump_model(parse(pump_text), 0.735); },
+                "below vdd");
+}
