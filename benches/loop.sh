@@ -13,11 +13,11 @@ measure=$root/build/bin/pelmeas
 
 ratio=18
 reference=250e6
-start_error_ps=40
+start_error_ps=60
 settle_cycles=100
 release=1e-9
 close=3e-9
-stop=77e-9
+stop=69e-9
 
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
 cd "$dir"
@@ -293,39 +293,59 @@ loop_circuit() {
     echo "xdrst drive 0 rstin rst driver"
     echo "venin enin 0 pwl(0 0 3n 0 3.05n {vdd})"
     echo "xden drive 0 enin pump_en driver"
-    echo ".ic v(xtop.vctrl)=$vpreset"
-    echo "$seed"
 }
 
 # ---- Starting point -----------------------------------------------------------
 # Newton, gmin and source stepping all fail on the whole top level from a
-# cold guess, through the pump's stacks. A first operating point with a
-# 10 GOhm shunt on every node, 35 pA at mid-rail, converges, and its node
-# voltages serve only as the loop run's nodesets. The loop run itself has no
-# shunt and finds its own operating point from them.
+# cold guess, through the pump's stacks. An operating point with a 10 GOhm
+# shunt on every node, 35 pA at mid-rail, converges, but at ff it does so
+# only from the same circuit's solution at -20 C, and the shunt-free
+# operating point does not converge at -40 C even from there. The loop run
+# therefore starts from the shunted solution, with every node held at it by
+# .ic while ngspice finds the devices' inner nodes, and released at the
+# first step. It has no shunt.
 
-{
-    loop_circuit
-    echo ".options rshunt=1e10"
-    echo ".tran 1p 1p"
-    cat <<'EOF'
+# Operating point with a 10 GOhm shunt: start_op NAME TEMP NODESETS
+start_op() {
+    {
+        loop_circuit
+        echo ".ic v(xtop.vctrl)=$vpreset"
+        echo "$seed"
+        [ -n "$2" ] && echo ".temp $2"
+        [ -n "$3" ] && echo ".include $3"
+        echo ".options rshunt=1e10"
+        echo ".tran 1p 1p"
+        cat <<EOF
 .control
 run
 set wr_vecnames
 set wr_singlescale
-wrdata start.dat all
+wrdata $1.dat all
 .endc
 .end
 EOF
-} > start.sp
+    } > "$1.sp"
+    simulate "$1" "$1.dat" "the starting point at ${2:-$SIGNOFF_TEMP C}"
+}
 
-simulate start start.dat "the starting point"
+# Node voltages of NAME.dat as KIND lines: node_lines NAME KIND. Branch
+# currents and the models' inner nodes carry a #.
+node_lines() {
+    awk -v kind="$2" 'NR == 1 { for (k = 2; k <= NF; ++k) name[k] = $k; next }
+        NR == 2 { for (k = 2; k <= NF; ++k)
+            if (name[k] !~ /#/ && name[k] != "time") printf "%s v(%s)=%s\n", kind, name[k], $k }' \
+        "$1.dat" > "$1.inc"
+    [ -s "$1.inc" ] || { echo "loop: no node voltage in $1.dat" >&2; exit 1; }
+}
 
-# Node voltages only: branch currents and the models' internal nodes carry a #
-awk 'NR == 1 { for (k = 2; k <= NF; ++k) name[k] = $k; next }
-     NR == 2 { for (k = 2; k <= NF; ++k) if (name[k] !~ /#/) printf ".nodeset v(%s)=%s\n", name[k], $k }' \
-    start.dat > start.inc
-[ -s start.inc ] || { echo "loop: no node voltage in start.dat" >&2; exit 1; }
+if [ "$SIGNOFF_CORNER" = ff ]; then
+    start_op warm -20 ""
+    node_lines warm .nodeset
+    start_op start "" warm.inc
+else
+    start_op start "" ""
+fi
+node_lines start .ic
 
 # ---- Loop run -----------------------------------------------------------------
 
@@ -337,6 +357,7 @@ awk 'NR == 1 { for (k = 2; k <= NF; ++k) name[k] = $k; next }
     cat <<'EOF'
 .control
 run
+inventory
 let mx = v(xtop.clk)
 let refpd = v(xtop.refpd)
 let fb = v(xtop.fb)
@@ -362,6 +383,14 @@ simulate loop loop.dat "the loop run"
 last=$(tail -n 1 loop.dat | awk '{ print $1 }')
 awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' \
     || { echo "loop: the run stopped at $last s of $stop s, see loop.log" >&2; exit 1; }
+
+# Devices of the run, from ngspice's inventory of the flat circuit
+awk '/^Circuit Inventory/ { listing = 1; next }
+     listing && NF == 0 && count > 0 { listing = 0 }
+     listing && /^[A-Za-z0-9_]+: [0-9]+$/ { split($0, part, ": "); count += part[2]
+         if (part[1] ~ /^bsimcmg/) transistors += part[2] }
+     END { if (!(transistors > 0)) { print "loop: no device inventory in loop.log" > "/dev/stderr"; exit 1 }
+           printf "devices = %d\ntransistors = %d\n", count, transistors }' loop.log
 
 "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
     --release "$release" --preset-freq "$preset_frequency" \

@@ -32,14 +32,6 @@ Nnb mid b vss vss nmos_lvt l=20n nfin=2 nf=1     $ stack of two, minimum fins
 Cw_mid mid vss {cwire}
 .ends line_nand2
 
-.subckt line_nand2f vdd vss a b y
-Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
-Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
-Nna y a mid vss nmos_lvt l=20n nfin=4 nf=1       $ stack of two at twice the fins
-Nnb mid b vss vss nmos_lvt l=20n nfin=4 nf=1     $ stack of two at twice the fins
-Cw_mid mid vss {cwire}
-.ends line_nand2f
-
 .subckt line_nand3f vdd vss a b c y
 Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
 Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
@@ -50,6 +42,19 @@ Nnc m2 c vss vss nmos_lvt l=20n nfin=6 nf=1      $ stack of three at three times
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 .ends line_nand3f
+
+* Mux output: y = !(a & b & hold). hold only keeps y high while the mux
+* changes sides, so its pmos is one fin and adds little to the edges of a and b.
+.subckt line_mux_out vdd vss a b hold y
+Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
+Nph y hold vdd vdd pmos_lvt l=20n nfin=1 nf=1    $ one fin: holds a level, times no edge
+Nna y a m1 vss nmos_lvt l=20n nfin=6 nf=1        $ stack of three at three times the fins
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 nf=1       $ stack of three at three times the fins
+Nnh m2 hold vss vss nmos_lvt l=20n nfin=6 nf=1   $ static during an edge, so at the rail end
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+.ends line_mux_out
 
 .subckt line_nand3 vdd vss a b c y
 Npa y a vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ minimum fins
@@ -306,6 +311,12 @@ Cw_rpdb rpdb vss {cwire}
 * rises only as the window closes, so it never opens the latch inside one.
 * Both mux inputs pass a three-input gate with the signal at the same place
 * in the stack, so ref and lo see the same delay to clk.
+* As win falls, the ref side turns off one gate before the line side turns
+* on, so with ref and lo both high clk dropped for a gate delay (an 86 ps
+* period at tt on a restart). The consensus term muxhold = !(ref & lo) holds
+* clk high through the change. It is enabled by win delayed by two
+* inverters, which outlasts the line side's turn-on, and is off outside the
+* window, so the line's own edges never pass it.
 
 xwinb vdd vss win winb line_inv
 xinjen vdd vss win ldb injen line_nand2
@@ -314,7 +325,10 @@ xinjl vdd vss inj injen injenb injl injlb line_latch
 xselb vdd vss win injl selb line_nand2
 xmuxa vdd vss refr win injl muxa line_nand3f
 xmuxb vdd vss lo selb vdd muxb line_nand3f
-xmuxo vdd vss muxa muxb clk line_nand2f
+xwinh1 vdd vss win winhb line_inv
+xwinh2 vdd vss winhb winhold line_inv
+xmuxh vdd vss refr lo winhold muxhold line_nand3
+xmuxo vdd vss muxa muxb muxhold clk line_mux_out
 Cw_winb winb vss {cwire}
 Cw_injen injen vss {cwire}
 Cw_injenb injenb vss {cwire}
@@ -323,6 +337,9 @@ Cw_injlb injlb vss {cwire}
 Cw_selb selb vss {cwire}
 Cw_muxa muxa vss {cwire}
 Cw_muxb muxb vss {cwire}
+Cw_winhb winhb vss {cwire}
+Cw_winhold winhold vss {cwire}
+Cw_muxhold muxhold vss {cwire}
 
 * ==============================================================================
 * Delay line
