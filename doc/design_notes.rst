@@ -391,3 +391,25 @@ so a late reference holds the ring and hit cannot tell a late reference
 outside the nominal window from one inside it. k_line still follows the
 spread of thresholds and resistors. These are open items in
 ``signoff/pending``.
+
+2.31 Shunt-free operating point at ff
+-------------------------------------
+
+At ff (-40 C) the whole top level has no shunt-free operating point that
+ngspice finds, even from the converged solution with a 10 GOhm shunt, while
+the shunted one converges from the same circuit's solution at -20 C. The
+loop run now starts from the shunted solution at every corner, with every
+node held by .ic while ngspice solves the devices' inner nodes, and runs
+without a shunt. At ff it locked in 12 ns (single-bench run of commit
+08306d0).
+
+2.32 Mux consensus term
+-----------------------
+
+The runt on restart (2.25) came from the mux's static hazard. A consensus
+gate !(ref & lo), enabled only by win delayed by two inverters, now holds
+clk high while the mux changes sides. The shortest period after release at
+tt is 223.8 ps. The added load made the ring 0.3 to 0.4% faster in the loop
+than in its line table, so the preset error rose from 40 to 60 ps to keep
+the first error above 30 ps. At ss the loop no longer locks within the 69 ns
+run (last error -6.9 ps, window centre +0.11 T); the cause is not found yet.
