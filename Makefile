@@ -23,7 +23,8 @@ endif
 MEAS_SOURCES = $(filter-out src/main.cpp,$(wildcard src/*.cpp))
 MEAS_OBJECTS = $(MEAS_SOURCES:%.cpp=$(OBJ)/%.o)
 TEST_SOURCES = $(wildcard tests/test_*.cpp)
-TEST_OBJECTS = $(TEST_SOURCES:%.cpp=$(OBJ)/%.o)
+CHECK_OBJECT = $(OBJ)/tests/check.o
+TEST_OBJECTS = $(TEST_SOURCES:%.cpp=$(OBJ)/%.o) $(CHECK_OBJECT)
 
 PELMEAS      = $(BIN)/pelmeas
 TEST_RUNNER  = $(BIN)/pelmeas_tests

@@ -53,7 +53,7 @@ $(PELMODEL): $(MODEL_CONTROLLER_OBJECTS) $(MODEL_OBJECTS) $(OBJ)/src/table.o $(C
 	$(CXX) $(CXXFLAGS) $(MODEL_CONTROLLER_OBJECTS) $(MODEL_OBJECTS) $(OBJ)/src/table.o \
 	    $(CONTROLLER_LIBRARY) $(VERILATED)/libverilated.a -pthread -o $@
 
-$(MODEL_TESTS): $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(OBJ)/src/table.o
+$(MODEL_TESTS): $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(OBJ)/src/table.o $(CHECK_OBJECT)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
