@@ -98,24 +98,49 @@ their own. The crossings are listed below.
      - band search counts
    * - reference count, 3-bit Gray
      - ref to tc
-     - watchdog
+     - watchdog and gap detector
+   * - lock
+     - ref to tc
+     - arms the gap detector
    * - lost
      - tc to ref
      - loss of reference, held until acknowledged
+   * - gap
+     - tc to ref
+     - missing reference edge in lock, held until acknowledged
    * - ack
      - ref to tc
-     - acknowledgement that clears lost
+     - acknowledgement that clears lost and gap
    * - hit
      - analog to ref
      - lock detector
 
-The tc domain arms the watchdog at the first change of the reference count
-after reset. From then on, 8 tc periods without a change raise lost. lost
-drives ref_lost and forces inj_en and pump_en low through a gate after their
-flops, so no reference edge is needed. It stays high until the ref domain has
-seen it and answered with ack, because a short loss would otherwise clear
-before the slower side saw it. A reference that is absent from reset on is
-not flagged, and the ref domain then stays in reset with pd high.
+The tc domain samples the reference count on the falling edge of tc. In
+lock tc rises with the reference edge, so the falling edge lies half a
+reference period from every change of the count, and each tc period sees
+exactly one change. The tc domain arms the watchdog at the first change of
+the reference count after reset. From then on, 8 tc periods without a change
+raise lost. lost drives ref_lost and forces inj_en and pump_en low through a
+gate after their flops, so no reference edge is needed. A reference that is
+absent from reset on is not flagged, and the ref domain then stays in reset
+with pd high.
+
+While lock is flagged, a single tc period without a change raises gap, which
+forces inj_en and pump_en low through the same gate but leaves ref_lost low.
+The loop then runs at the reference rate within its window, so such a period
+can only come from a missing reference edge. In the logic bench at N = 18,
+gap acts 14 ns after the first missed edge, while lost follows after about
+60 ns, because the held down output slows the ring and so stretches the
+watchdog's 8 tc periods. Both lost and gap stay high until the ref domain
+has seen them and answered with ack, because a short loss would otherwise
+clear before the slower side saw it.
+
+The architecture names only the watchdog as the detector of a missing
+reference. The gap detector is added because an outage shorter than the
+watchdog left the loop closed at vctrl near vss, and on the reference's
+return the PFD held its up output on for whole periods while the ring caught
+up, which overshot vctrl to about 0.65 V and gave periods down to 124 ps
+against the 0.97 x 13T/16 bound.
 
 The outputs leave on set edges of ref. restart and pd leave on the rising
 edge, so the counter is released a flop delay after the reference edge that
@@ -189,7 +214,7 @@ drops preset. The first window then falls on the next reference edge. Lock
 is flagged after 8 consecutive hits (Section 6).
 
 The outputs of each state are listed below. inj_en and pump_en are also
-forced low while ref_lost is high.
+forced low while lost or gap is high.
 
 .. list-table::
    :header-rows: 1
@@ -291,21 +316,24 @@ new enable.
 
 Once lock has been flagged, 4 consecutive misses clear it and set lock lost.
 The controller then turns injection and pump off (OPEN), presets vctrl, and
-closes again with a restart and a new timeout. This also covers a reference
-outage shorter than the watchdog, which leaves vctrl near vss.
+closes again with a restart and a new timeout. A reference outage is taken by
+the gap detector before loss of lock can act (Section 4.5).
 
 4.5 Loss of reference
 ---------------------
 
-When lost rises, inj_en and pump_en fall at once from the tc domain, and
-the PFD's held down output has already taken vctrl low. Once the reference
-returns, the ref domain sees lost, keeps injection and pump off, presets
-vctrl and acknowledges (RECOVER). The counter keeps running there so that tc
-can clear lost. The controller then waits PUMP_SETTLE_CYCLES for the pump
-reference, which is clocked by ref, and relocks as on a ratio change, with a
-restart because the loop is open. A calibration cut by the loss starts again
-from ratio 0. If lost is not cleared within LOCK_TIMEOUT_CYCLES, lock timeout
-is set and the loop stays open.
+When gap or lost rises, inj_en and pump_en fall at once from the tc domain,
+and the PFD's held down output has already taken vctrl low. An outage in
+lock raises gap, even when it lasts one reference period, and an outage
+longer than the watchdog raises lost as well. Once the reference returns,
+the ref domain sees gap or lost, keeps injection and pump off, presets vctrl
+and acknowledges (RECOVER). A lock ended this way sets lock lost, and only
+lost sets reference lost. The counter keeps running there so that tc can
+clear gap and lost. The controller then waits PUMP_SETTLE_CYCLES for the
+pump reference, which is clocked by ref, and relocks as on a ratio change,
+with a restart because the loop is open. A calibration cut by the loss
+starts again from ratio 0. If gap and lost are not cleared within
+LOCK_TIMEOUT_CYCLES, lock timeout is set and the loop stays open.
 
 5 Band search
 =============

@@ -413,3 +413,96 @@ tt is 223.8 ps. The added load made the ring 0.3 to 0.4% faster in the loop
 than in its line table, so the preset error rose from 40 to 60 ps to keep
 the first error above 30 ps. At ss the loop no longer locks within the 69 ns
 run (last error -6.9 ps, window centre +0.11 T); the cause is not found yet.
+
+2.33 Overclock after a short reference outage
+---------------------------------------------
+
+The logic bench failed its eight short-outage cases (reference stuck low for
+1 to 8 periods at N = 18), with shortest periods of 124 to 127 ps against
+175.1 ps (0.97 x 13T/16 of the 222.2 ps lock period). The model's trace of
+the 4-period outage is listed below, one row a reference period from the
+first missed edge, with the on-time of each PFD output in that period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 9 9 6 12 38
+
+   * - t (ns)
+     - vctrl (V)
+     - up (ns)
+     - dn (ns)
+     - hit
+     - State
+     - Note
+   * - 0 to 12
+     - 0.378 to 0.000
+     - 0
+     - 4.00
+     - 1
+     - RUN
+     - no reference edge, dn held by the line's own edge
+   * - 16
+     - 0.000
+     - 0.04
+     - 2.24
+     - 0
+     - RUN
+     - reference back, ring at 0.63 of its rate
+   * - 24
+     - 0.003 to 0.018
+     - 0.28
+     - 0.03
+     - 0
+     - RUN
+     - the ring's own edge falls behind by 2 ns a period
+   * - 28 to 32
+     - 0.018 to 0.345
+     - 2.4 to 3.3
+     - 0.03
+     - 0
+     - RUN
+     - up held for most of each period
+   * - 36
+     - 0.345 to 0.526
+     - 3.16
+     - 0.04
+     - 0
+     - RUN
+     - lock flag cleared, shortest period 183 ps
+   * - 40
+     - 0.526 to 0.643
+     - 2.29
+     - 0.03
+     - 0
+     - OPEN
+     - 158 ps
+   * - 44
+     - 0.643 to 0.393
+     - 1.13
+     - 0.04
+     - 0
+     - LOAD
+     - 124 ps, then preset and restart
+
+The watchdog never fired. With vctrl at vss the ring's tc period grew to
+6.3 ns, so the quiet count reached 3 of its 8 tc periods before the
+reference came back. The loop stayed closed, and the ungated PFD saw about
+1.6 reference edges for each edge of the slow ring, so it held up for most
+of every period. The phase that the clipped windows carry over kept up on
+after vctrl had passed its lock point, so vctrl overshot to 0.64 V while the
+early-clipped windows cut each period to 13/16 of an already short period.
+Loss of lock opened the loop only 24 ns after the return, two samples of
+synchroniser and four misses later, when the short periods had been made.
+
+The tc domain now raises gap after one tc period without a reference edge
+while lock is flagged, sampling the reference count on tc's falling edge,
+half a reference period from its changes. gap forces inj_en and pump_en low
+14 ns after the first missed edge. That is before the reference returns
+from an outage of 4 periods or more, and after shorter ones it comes while
+the slow ring's first up pulses are still short. The ref domain takes the
+return as it takes the end of a loss of reference: RECOVER, SETTLE, then a
+close with restart from the preset. vctrl now stays at or below its lock
+value until the preset, and the shortest period over the outage cases is
+179.3 ps, made by the relock from the preset as after a long loss. The case outage_gate (2 periods with the reference
+stuck high) checks the gate time, the absence of pumping before the close
+and the status bits.

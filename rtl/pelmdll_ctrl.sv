@@ -55,6 +55,8 @@ module pelmdll_ctrl #(
     logic               hit_seen;
     logic               lost;
     logic               lost_seen;
+    logic               gap;
+    logic               gap_seen;
     logic               ack;
 
     logic               enable;
@@ -115,9 +117,11 @@ module pelmdll_ctrl #(
         .tc       (tc),
         .rst_n    (rst_n),
         .ref_gray (ref_gray),
+        .locked   (lock),
         .ack      (ack),
         .tc_gray  (tc_gray),
-        .lost     (lost)
+        .lost     (lost),
+        .gap      (gap)
     );
 
     pelmdll_sync #(.WIDTH(TC_BITS)) tc_sync (
@@ -132,6 +136,13 @@ module pelmdll_ctrl #(
         .rst_n (ref_rst_n),
         .in    (lost),
         .out   (lost_seen)
+    );
+
+    pelmdll_sync gap_sync (
+        .clk   (\ref ),
+        .rst_n (ref_rst_n),
+        .in    (gap),
+        .out   (gap_seen)
     );
 
     // hit takes one new value at every reference edge, from the sampler
@@ -229,6 +240,7 @@ module pelmdll_ctrl #(
         .lock             (lock),
         .loss             (loss),
         .lost             (lost_seen),
+        .gap              (gap_seen),
         .ack              (ack),
         .pd               (pd),
         .restart          (restart),
@@ -276,9 +288,9 @@ module pelmdll_ctrl #(
     // ==========================================================================
 
     // The watchdog turns injection and pump off straight from the tc domain,
-    // because the ref domain has no clock while the reference is lost.
-    assign inj_en   = inj_en_ref & ~lost;
-    assign pump_en  = pump_en_ref & ~lost;
+    // because the ref domain has no clock while the reference is missing.
+    assign inj_en   = inj_en_ref & ~lost & ~gap;
+    assign pump_en  = pump_en_ref & ~lost & ~gap;
     assign ref_lost = lost;
 
 endmodule

@@ -48,8 +48,9 @@ module pelmdll_sequencer #(
     input  logic        lock,
     input  logic        loss,
 
-    // Watchdog, synchronised lost and its acknowledgement
+    // Watchdog, synchronised lost and gap and their acknowledgement
     input  logic        lost,
+    input  logic        gap,
     output logic        ack,
 
     // Analog controls
@@ -115,7 +116,10 @@ module pelmdll_sequencer #(
     logic                  dispatch_may_search;
     logic                  same_state_restart;
     logic                  selected_valid;
+    logic                  missing;
     logic [3:0]            selected_code;
+
+    assign missing = lost | gap;
 
     // The search result of this cycle counts as written already
     assign selected_valid = table_write && table_index == ratio_select ? table_valid
@@ -152,8 +156,9 @@ module pelmdll_sequencer #(
             cal_active_next  = 1'b0;
 
         // A calibration cut by a reference loss runs again from its start
-        end else if (lost && state != OFF && state != FAIL && state != RECOVER) begin
+        end else if (missing && state != OFF && state != FAIL && state != RECOVER) begin
             state_next       = RECOVER;
+            set_lock_lost    = lock;
             cal_pending_next = cal_pending | cal_request | cal_active;
             cal_active_next  = 1'b0;
 
@@ -169,7 +174,7 @@ module pelmdll_sequencer #(
                         dispatch = 1'b1;
 
                 RECOVER:
-                    if (!lost)
+                    if (!missing)
                         state_next = SETTLE;
                     else if (timer == TIMEOUT_LAST) begin
                         state_next  = FAIL;
@@ -308,7 +313,7 @@ module pelmdll_sequencer #(
             cal_index    <= cal_index_next;
             retried      <= retried_next;
             search_ratio <= search_ratio_next;
-            ack          <= lost && (state == OFF || state == FAIL || state == RECOVER);
+            ack          <= missing && (state == OFF || state == FAIL || state == RECOVER);
             pd           <= state_next == OFF;
             restart      <= state_next == OFF || state_next == BIAS || state_next == LOAD;
         end

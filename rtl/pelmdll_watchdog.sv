@@ -12,18 +12,22 @@ module pelmdll_watchdog #(
     input  logic                tc,
     input  logic                rst_n,
     input  logic [REF_BITS-1:0] ref_gray,
+    input  logic                locked,
     input  logic                ack,
     output logic [TC_BITS-1:0]  tc_gray,
-    output logic                lost
+    output logic                lost,
+    output logic                gap
 );
 
     localparam int QUIET_BITS = $clog2(QUIET_PERIODS + 1);
     localparam logic [QUIET_BITS-1:0] QUIET_LIMIT = QUIET_BITS'(QUIET_PERIODS);
 
     logic                  tc_rst_n;
+    logic                  tc_fall;
     logic [REF_BITS-1:0]   ref_seen;
     logic [REF_BITS-1:0]   ref_last;
     logic                  ack_seen;
+    logic                  locked_seen;
     logic                  armed;
     logic [QUIET_BITS-1:0] quiet;
     logic [QUIET_BITS-1:0] quiet_next;
@@ -50,18 +54,31 @@ module pelmdll_watchdog #(
     // Reference watchdog
     // ==========================================================================
 
+    // The reference is sampled on the falling edge of tc. In lock tc rises
+    // with the reference edge, so this edge sits half a reference period
+    // away from every change of the count and each tc period sees exactly
+    // one change.
+    assign tc_fall = ~tc;
+
     pelmdll_sync #(.WIDTH(REF_BITS)) ref_sync (
-        .clk   (tc),
+        .clk   (tc_fall),
         .rst_n (tc_rst_n),
         .in    (ref_gray),
         .out   (ref_seen)
     );
 
     pelmdll_sync ack_sync (
-        .clk   (tc),
+        .clk   (tc_fall),
         .rst_n (tc_rst_n),
         .in    (ack),
         .out   (ack_seen)
+    );
+
+    pelmdll_sync locked_sync (
+        .clk   (tc_fall),
+        .rst_n (tc_rst_n),
+        .in    (locked),
+        .out   (locked_seen)
     );
 
     assign changed    = ref_seen != ref_last;
@@ -72,20 +89,27 @@ module pelmdll_watchdog #(
     // would otherwise count that gap as a loss.
     assign silent = armed && quiet_next == QUIET_LIMIT;
 
-    // lost holds until the ref domain acknowledges, so that a short loss is
-    // never missed by the slower side. A silence that goes on wins over the
-    // acknowledgement.
-    always_ff @(posedge tc or negedge tc_rst_n) begin
+    // lost and gap hold until the ref domain acknowledges, so that a short
+    // loss is never missed by the slower side. A silence that goes on wins
+    // over the acknowledgement.
+    //
+    // gap is raised by one tc period without a reference edge while lock is
+    // flagged. The loop then runs at the reference rate, so that period can
+    // only come from a missing edge, and the pump and injection are cut long
+    // before the watchdog's slowed tc periods run out.
+    always_ff @(posedge tc_fall or negedge tc_rst_n) begin
         if (!tc_rst_n) begin
             ref_last <= '0;
             armed    <= 1'b0;
             quiet    <= '0;
             lost     <= 1'b0;
+            gap      <= 1'b0;
         end else begin
             ref_last <= ref_seen;
             armed    <= armed | changed;
             quiet    <= quiet_next;
             lost     <= silent | (lost & ~ack_seen);
+            gap      <= (armed & locked_seen & ~changed) | (gap & ~ack_seen);
         end
     end
 

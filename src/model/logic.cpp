@@ -6,6 +6,7 @@
 
 #include "gain.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <ctime>
 #include <functional>
@@ -20,6 +21,8 @@ constexpr double calibrate_limit = 9e-6;     // s, five searches and the close
 constexpr double return_limit    = 2e-6;     // s, from the reference's return to lock
 constexpr double lost_limit      = 100e-9;   // s, first missed edge to ref_lost
 constexpr double collapse_limit  = 12e-9;    // s, first missed edge to vctrl near vss
+constexpr double gate_limit      = 20e-9;    // s, first missed edge to injection and pump off
+constexpr double overshoot_limit = 0.01;     // V above the lock point or vmid while open
 constexpr double collapse_level  = 0.1;      // V
 constexpr double count_tolerance = 0.12;     // of 6.4 N
 
@@ -34,6 +37,7 @@ constexpr double relock_span     = 600e-9;
 constexpr double settle_span     = 200e-9;
 constexpr double outage_span     = 200e-9;
 constexpr double refusal_span    = 200e-9;
+constexpr double vctrl_step      = 20e-12;
 
 constexpr double window_low  = 0.30;  // V
 constexpr double window_high = 0.40;
@@ -344,6 +348,61 @@ void outage(Case& item, const ModelSetup& setup, int periods, bool stuck_high,
     events += system.events();
 }
 
+// A short outage with ref stuck high, which also clips the first windows
+// early. Injection and pump must fall soon after the first missed edge, and
+// vctrl must not be pumped up before the loop closes again.
+void outage_gate(Case& item, const ModelSetup& setup, int periods, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    double release = start_up(system, 4, false);
+    bool locked = system.run_until([&] { return system.outputs().lock; }, release + coldstart_limit);
+    item.expect("locked before the outage", locked);
+    system.run_until(system.time() + settle_span);
+    const double reference_period = system.reference_period();
+    const double period = reference_period / 18;
+
+    system.clear_records();
+    double edge   = drop_reference(system, periods, true);
+    double missed = edge + reference_period;
+    double back   = missed + periods * reference_period;
+    double lock_vctrl = system.loop().vctrl();
+    double ceiling = std::max(lock_vctrl, setup.parameters.vdd / 2) + overshoot_limit;
+
+    // vctrl is sampled until the loop closes again, or the return limit
+    double peak   = 0;
+    bool   opened = false;
+    while (system.time() < back + return_limit) {
+        system.run_until(system.time() + vctrl_step);
+        peak = std::max(peak, system.loop().vctrl());
+        opened = opened || !system.outputs().controls.pump_en;
+        if (opened && system.outputs().controls.pump_en)
+            break;
+    }
+
+    auto gated = first_change(system, missed, [](const ControllerOutputs& out) {
+        return !out.controls.inj_en && !out.controls.pump_en;
+    });
+    item.expect("injection and pump off within 20 ns", gated && *gated - missed <= gate_limit,
+                gated ? text((*gated - missed) * 1e9) + " ns" : "never");
+    item.expect("vctrl not pumped above the lock point or vmid before the close", peak <= ceiling,
+                text(peak) + " V against " + text(ceiling) + " V");
+
+    system.run_until(back + return_limit + settle_span);
+    double shortest = system.loop().shortest_period();
+    item.expect("no period below 0.97 x 13T/16 of lock", shortest >= shortest_share * period,
+                text(shortest * 1e12) + " ps");
+    Relock found = measure_relock(system, back);
+    item.expect("relock within 2 us of the return", found.time() && *found.time() <= return_limit,
+                relock_seen(found));
+    expect_running(item, system, 4);
+    item.expect("no reference loss declared",
+                !first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; }));
+    int status = system.read(registers::status);
+    item.expect("STATUS lock lost, not reference lost",
+                (status & registers::lock_lost) && !(status & registers::reference_lost), hex(status));
+    events += system.events();
+}
+
 void write_during_search(Case& item, const ModelSetup& setup)
 {
     System system(setup.line, setup.pump, setup.parameters);
@@ -470,6 +529,7 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
                   [&](Case& item) { outage(item, setup, periods, false, shortest, events); });
         shortest_outage = std::min(shortest_outage, shortest);
     }
+    bench.run("outage_gate", [&](Case& item) { outage_gate(item, setup, 2, events); });
 
     bench.run("write_during_search", [&](Case& item) { write_during_search(item, setup); });
     int stored = codes.size() > 1 && codes[1] >= 0 ? codes[1] : 7;
