@@ -115,11 +115,17 @@ their own. The crossings are listed below.
      - analog to ref
      - lock detector
 
-The tc domain samples the reference count on the falling edge of tc. In
-lock tc rises with the reference edge, so the falling edge lies half a
-reference period from every change of the count, and each tc period sees
-exactly one change. The tc domain arms the watchdog at the first change of
-the reference count after reset. From then on, 8 tc periods without a change
+The tc domain samples the reference count on the falling edge of tc. The
+counter cell holds tc high while its half-rate count is zero, from about one
+line period before the Nth edge to about one after it. In lock the falling
+edge of tc therefore comes about one line period (222 ps at N = 18) after
+the reference edge and after the count has changed, so each tc period sees
+exactly one change. The count changes after the reference edge by the ref
+clock tree's insertion and a clock-to-output delay, so that delay, less the
+tc tree's insertion, must stay well under one line period. In the loop model
+tc rises at the Nth edge and falls half a count later, which leaves half a
+reference period. The tc domain arms the watchdog at the first change of the
+reference count after reset. From then on, 8 tc periods without a change
 raise lost. lost drives ref_lost and forces inj_en and pump_en low through a
 gate after their flops, so no reference edge is needed. A reference that is
 absent from reset on is not flagged, and the ref domain then stays in reset

@@ -506,3 +506,10 @@ value until the preset, and the shortest period over the outage cases is
 179.3 ps, made by the relock from the preset as after a long loss. The case outage_gate (2 periods with the reference
 stuck high) checks the gate time, the absence of pumping before the close
 and the status bits.
+
+The detector needs each tc period in lock to hold exactly one change of the
+reference count, so the count is sampled on tc's falling edge. The counter
+cell's tc is high from about one line period before the Nth edge to about
+one after it, while the model's tc rises at the Nth edge and falls half a
+count later. With the model's tc shaped like the cell's for one run, all 43
+cases passed as well.

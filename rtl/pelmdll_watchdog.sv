@@ -54,10 +54,10 @@ module pelmdll_watchdog #(
     // Reference watchdog
     // ==========================================================================
 
-    // The reference is sampled on the falling edge of tc. In lock tc rises
-    // with the reference edge, so this edge sits half a reference period
-    // away from every change of the count and each tc period sees exactly
-    // one change.
+    // The reference count is sampled on the falling edge of tc, which in
+    // lock comes after the count has changed: about one line period after
+    // the reference edge in the counter cell, half a reference period in the
+    // loop model. Each tc period then sees exactly one change.
     assign tc_fall = ~tc;
 
     pelmdll_sync #(.WIDTH(REF_BITS)) ref_sync (
