@@ -495,17 +495,16 @@ Loss of lock opened the loop only 24 ns after the return, two samples of
 synchroniser and four misses later, when the short periods had been made.
 
 The tc domain now raises gap after one tc period without a reference edge
-while lock is flagged, sampling the reference count on tc's falling edge,
-half a reference period from its changes. gap forces inj_en and pump_en low
-14 ns after the first missed edge. That is before the reference returns
-from an outage of 4 periods or more, and after shorter ones it comes while
-the slow ring's first up pulses are still short. The ref domain takes the
-return as it takes the end of a loss of reference: RECOVER, SETTLE, then a
-close with restart from the preset. vctrl now stays at or below its lock
-value until the preset, and the shortest period over the outage cases is
-179.3 ps, made by the relock from the preset as after a long loss. The case outage_gate (2 periods with the reference
-stuck high) checks the gate time, the absence of pumping before the close
-and the status bits.
+while lock is flagged. gap forces inj_en and pump_en low 14 ns after the
+first missed edge. That is before the reference returns from an outage of 4
+periods or more, and after shorter ones it comes while the slow ring's first
+up pulses are still short. The ref domain takes the return as it takes the
+end of a loss of reference: RECOVER, SETTLE, then a close with restart from
+the preset. vctrl now stays at or below its lock value until the preset, and
+the shortest period over the outage cases is 179.3 ps, made by the relock
+from the preset as after a long loss. The logic bench case outage_gate (2
+periods with the reference stuck high) checks the gate time, the absence of
+pumping before the close and the status bits.
 
 The detector needs each tc period in lock to hold exactly one change of the
 reference count, so the count is sampled on tc's falling edge. The counter
