@@ -191,9 +191,11 @@ state of the part it concerns.
      - A reference outage shorter than the watchdog leaves the loop closed at
        vctrl = 0.
      - serious
-     - Rule for the controller: on loss of lock, turn injection and pump
-       off, preset vctrl and close again with a restart and the timeout.
-     - pending: controller and logic bench, outages of 1 to 8 cycles
+     - A gap detector in the tc domain turns injection and pump off one tc
+       period after a missing reference edge in lock, and the return relocks
+       through a preset, a restart and the timeout.
+     - logic bench, cases outage_1 to outage_8 and outage_gate: 0 failures
+       of 43 (signoff sim, commit 0f31010)
 
 4 Findings of the review of the first transistor loop
 =====================================================
