@@ -35,6 +35,8 @@ Xdrv      vdd 0 clkin in drv
 Xdut      vddbuf 0 in out buffer
 Cspine    out       0      {100f*cscale}
 
+.save v(in) v(out) v(vdd) i(vbuf)
+
 .control
 set noaskquit
 tran 0.5p 3.2n 0 0.5p
@@ -72,6 +74,18 @@ if vdd_v > 0 and t_rise > 0 and t_fall > 0 and d_rise > 0 and d_fall > 0 and t_h
   print buffer_power_uw
 else
   echo error: a buffer measure failed
+end
+
+* ---- CPU time ----------------------------------------------------------------
+* rusage in ngspice 45 prints elapsed time only, so the simulator's own CPU
+* time, user and system, is read from its schedstat entry in nanoseconds.
+
+set schedstat = ( `cat /proc/$$/schedstat` )
+if $#schedstat = 3
+  let cpu_s = $schedstat[1] / 1e9
+  print cpu_s
+else
+  echo error: no CPU time could be read from /proc
 end
 .endc
 

@@ -130,7 +130,7 @@ if $#schedstat = 3
   let cpu_s = $schedstat[1] / 1e9
   print cpu_s
 else
-  echo error: the simulator's CPU time could not be read
+  echo error: no CPU time could be read from /proc
 end
 .endc
 
