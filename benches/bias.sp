@@ -71,7 +71,7 @@ Xloop     vdd 0 vctrl vmid preset loopcap
 * Run
 * ==============================================================================
 
-.save v(vmid) v(xdut.startgate) i(vicp) i(viline) i(vddbias)
+.save v(vmid) v(vctrl) v(xdut.startgate) i(vicp) i(viline) i(vddbias)
 .save @n.xdut.nstart2[ids] @n.xdut.nstartoff[ids]
 .save @n.xdut.nout2[ideff] @n.xdut.nline1[ideff]
 .tran 2p 600n 0 2p uic
@@ -115,6 +115,7 @@ let pd_icp      = -1
 let pd_iline    = -1
 let leak_mean   = -1
 let gate_mean   = -1
+let vctrl_ramp  = -1
 meas tran icp_mean    avg icpv       from=$&tstart to=$&tevent > /dev/null
 meas tran iline_mean  avg ilinev     from=$&tstart to=$&tevent > /dev/null
 meas tran vmid_mean   avg v(vmid)    from=$&tstart to=$&tevent > /dev/null
@@ -123,6 +124,8 @@ meas tran leak_mean   avg startup    from=$&tstart to=$&tevent > /dev/null
 meas tran gate_mean   avg startgate  from=$&tstart to=$&tevent > /dev/null
 meas tran pd_icp      avg icpdrain   from=5n to=19n > /dev/null
 meas tran pd_iline    avg ilinedrain from=5n to=19n > /dev/null
+meas tran vctrl_ramp  find v(vctrl)   at=10n > /dev/null
+let vctrl_start = v(vctrl)[0]
 
 * ---- Ripple ------------------------------------------------------------------
 * Peak-to-peak over the last cycle before the event, of icp averaged over 50 ps.
@@ -219,6 +222,26 @@ if vmid_dev > 0
   end
 else
   echo error: the preset measure failed
+end
+
+* Charge that the preset switch moves while the supply ramps with preset low
+if vctrl_ramp > 0 and vctrl_start > 0
+  let vctrl_ramp_mv = (vctrl_ramp - vctrl_start) * 1e3
+  print vctrl_ramp_mv
+else
+  echo error: the ramp measure failed
+end
+
+* ---- CPU time ----------------------------------------------------------------
+* rusage in ngspice 45 prints elapsed time only, so the simulator's own CPU
+* time, user and system, is read from its schedstat entry in nanoseconds.
+
+set schedstat = ( `cat /proc/$$/schedstat` )
+if $#schedstat = 3
+  let cpu_s = $schedstat[1] / 1e9
+  print cpu_s
+else
+  echo error: no CPU time could be read from /proc
 end
 .endc
 
