@@ -62,8 +62,8 @@ Viline    iline     ilineload 0
 Nlineload ilineload ilineload 0    0   nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: line input diode
 
 * Loop capacitor and its preset switch on vmid. The capacitor returns to
-* ground, so vctrl can take an .ic. The preset switch's pmos takes about 4 mV
-* of it while its gate rises with the supply ramp.
+* ground, so vctrl can take an .ic. Preset stays low through the supply ramp,
+* and any charge that the switch passes meanwhile shows in vctrl_ramp_mv.
 Xloop     vdd 0 vctrl vmid preset loopcap
 .ic v(vctrl)=0.45
 

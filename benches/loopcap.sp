@@ -14,7 +14,7 @@ pelmdll loopcap testbench
 .subckt drv vdd vss in out
 Np1  mid  in   vdd  vdd  pmos_lvt l=20n nfin=2 nf=1  $ 2 fins: controller-like first stage
 Nn1  mid  in   vss  vss  nmos_lvt l=20n nfin=2 nf=1  $ 2 fins: matches the pmos
-Np2  out  mid  vdd  vdd  pmos_lvt l=20n nfin=4 nf=1  $ 4 fins: drives 24 switch fins in tens of ps
+Np2  out  mid  vdd  vdd  pmos_lvt l=20n nfin=4 nf=1  $ 4 fins: drives 48 switch fins in tens of ps
 Nn2  out  mid  vss  vss  nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: matches the pmos
 Cw_mid mid vss {cwire}
 .ends drv
