@@ -43,7 +43,13 @@ The table lists the findings of the review of the plan.
        counts code 0 and can stop a step off.
      - serious
      - Fifth count and end-code rule, as in the plan.
-     - pending: controller and logic bench
+     - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
+       (the band found for each ratio locks at 0.30 to 0.40 V) and
+       impossible_search (a target more than half a span beyond code 15 raises
+       the error and leaves the loop open): 0 failures of 43 (signoff sim,
+       commit 1821472), in the model with synthetic tables. Those targets fall
+       on codes 5 to 11, so a count of code 0, an end code that passes and the
+       choice of the nearer code of the pair are pending
    * - DR-3
      - A ratio change mixes the old count with the new band.
      - serious
@@ -56,14 +62,23 @@ The table lists the findings of the review of the plan.
        236 ns.
      - serious
      - A ratio write presets vctrl to vmid, where the band table is searched.
-     - pending: controller and model; the transistor loop starts from a
+     - logic bench, cases relock_n10_n12 to relock_n18_n10 (all 20 ratio
+       changes relock within 200 ns with the stored band): 0 failures of 43
+       (signoff sim, commit 1821472), in the model with synthetic tables. No
+       case reads vctrl at the preset, and the relock on each corner's tables
+       is pending with the model bench. The transistor loop starts from a
        preset vctrl
    * - DR-5
      - A watchdog that samples ref with a clock locked to ref declares loss
        of reference after every lock.
      - serious
      - Gray count of reference edges read in the tc domain.
-     - pending: controller and logic bench
+     - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
+       (STATUS reads lock only at the end, so no loss of reference was
+       declared) and reference_loss_low and reference_loss_high (a real loss
+       raises ref_lost within 100 ns): 0 failures of 43 (signoff sim, commit
+       1821472), with the model's tc. The phase of the counter cell's tc is
+       pending (gap_sample_phase)
    * - DR-6
      - The lock detector sampled an 83 ps window through the controller's
        clock tree.
@@ -88,18 +103,31 @@ The table lists the findings of the review of the plan.
      - Loss of lock armed at the close trips on the plan's own start errors.
      - serious
      - Armed only after lock is flagged; a 1 us lock timeout.
-     - pending: controller and logic bench
+     - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
+       (no loss of lock flagged through the close and acquisition, STATUS
+       reads lock only): 0 failures of 43 (signoff sim, commit 1821472), in
+       the model. No case loses lock by missed hits or lets a close run into
+       the 1 us lock timeout, so the armed detector and the timeout are
+       pending
    * - DR-10
      - Loss of reference runs vctrl to vss; a reference stuck high shortens
        the injected period to 13T/16.
      - minor
      - Behaviour stated; shortest period to be reported.
-     - pending: controller, model and datasheet
+     - logic bench, cases reference_loss_low and reference_loss_high (vctrl
+       below 0.1 V within 12 ns, ref_lost within 100 ns, injection and pump
+       off while lost, relock within 2 us of the return, shortest period
+       179.3 ps against 0.97 x 13T/16 = 175.1 ps): 0 failures of 43 (signoff
+       sim, commit 1821472), in the model with synthetic tables. The
+       datasheet entry is pending
    * - DR-11
      - Reserved ratio codes 5 to 7 were accepted.
      - minor
      - Refused by the controller. The counter does not decode them.
-     - pending: controller and logic bench
+     - logic bench, cases reserved_ratio_5 to reserved_ratio_7 (error raised,
+       ratio output, RATIO and lock kept, error cleared) and registers (a
+       write of 7 is refused): 0 failures of 43; reset bench,
+       readback_errors = 0 (both signoff sim, commit 1821472)
    * - DR-12
      - A change of inj_en inside a window cuts it short.
      - minor
@@ -156,15 +184,24 @@ state of the part it concerns.
      - Rule for the controller: after a reference loss, keep injection and
        pump off, preset vctrl, load the codes, restart the counter on ref,
        then enable.
-     - pending: controller and logic bench
+     - logic bench, cases reference_loss_low, reference_loss_high, outage_1 to
+       outage_8 and outage_gate: 0 failures of 43 (signoff sim, commit
+       1821472), in the model. They check that injection and pump are off
+       while the reference is lost (the two long losses) or fall within 20 ns
+       of the first missed edge (outage_gate), and after the return no period
+       below 0.97 x 13T/16 and a relock within 2 us. No case reads the order
+       of preset, codes, counter restart and enable, and no transistor run
+       covers it, so both are pending
    * - R2-2
      - Ratio and band codes launched from the reference edge can change at
        ld, which follows that edge by one line cycle.
      - serious
      - Rule for the controller: launch ratio and band on ref's falling edge
        and constrain their output delay in the flow.
-     - pending: controller, flow, and a transistor case with one code
-       change at ld
+     - pending: the controller launches ratio and band from flops on ref's
+       falling edge, but no logic bench case checks the launch edge. The
+       flow's output delay and a transistor case with one code change at ld
+       are pending too
    * - R2-3
      - Enabling the PFD just after a reference edge makes it pair fb with
        the next reference edge and pump the wrong way.
@@ -186,7 +223,12 @@ state of the part it concerns.
      - serious
      - Rule for the controller: search first when the valid bit is clear, and
        start the lock timeout on every ratio change.
-     - pending: controller and logic bench
+     - logic bench, cases write_during_search (a write of an unsearched ratio
+       during a search is searched and locks within 3 us) and registers (a
+       valid stored code is used without a search): 0 failures of 43 (signoff
+       sim, commit 1821472), in the model. A change from lock to an unsearched
+       ratio and the lock timeout after a ratio change are checked by no case
+       and stay pending
    * - R2-6
      - A reference outage shorter than the watchdog leaves the loop closed at
        vctrl = 0.
