@@ -512,3 +512,37 @@ cell's tc is high from about one line period before the Nth edge to about
 one after it, while the model's tc rises at the Nth edge and falls half a
 count later. With the model's tc shaped like the cell's for one run, all 43
 cases passed as well.
+
+2.34 Preset switch on during a supply ramp
+------------------------------------------
+
+The preset switch was an nmos gated by preset beside a pmos gated by its
+complement. While the supply ramps with preset low, the pmos gate can rise
+no higher than the supply, which stays below a charged vctrl for part of the
+ramp, so the pmos conducted. In the bias bench, with the loop capacitor at
+0.45 V through the 150 ps ramp, vctrl moved by -3.55 mV at tt, -3.58 mV at
+ss and -3.02 mV at ff (commit 430a717). The pmos and its inverter were
+removed, and the nmos was widened from 24 to 48 fins, which brought the
+shift to -0.60, -0.89 and -0.44 mV (commit 1821472). The rest comes from
+the bench's preset driver, whose output rises to about 0.29 V while the
+supply is still below threshold (tt). With preset held at 0 V by a source,
+vctrl moves by about 1 uV at tt.
+
+The loopcap bench now also presets from 0.1 V above vmid, where the nmos has
+its least gate drive. There the old switch took 8.32 ns at ss, more than the
+two reference periods for which the controller holds preset on a ratio
+change, and the 48-fin nmos takes 7.73 ns. Its off leakage at ss falls from
+0.33 to 0.25 nA, while at tt and ff it doubles to 0.09 and 0.12 nA. Without
+the pmos nothing cancels the channel charge of the nmos at the release, so
+vctrl steps by -0.59 to -1.15 mV when preset falls, against -0.24 to
+-0.51 mV before.
+
+2.35 Floating vctrl nodes in the loopcap sweeps
+-----------------------------------------------
+
+A second preset instance in the loopcap bench left two loop capacitors held
+only by off switches in the leakage sweep. At ff the operating point then
+needed gmin and source stepping, and leak_na read 0.53 to 0.86 nA against
+0.06 nA. Each transient instance's vctrl now has a
+100 GOhm resistor to its start voltage, which carries under 1 pA, and the
+sweep reads the same leakage as the bench with one instance.
