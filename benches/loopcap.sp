@@ -75,7 +75,7 @@ let cloop_pf = abs(imag(i(Vsweep)))/(2*pi*1e6)*1e12
 print cloop_pf
 
 * ---- Preset and release ------------------------------------------------------
-* The preset pulse falls at 30.25 ns, and the release step is read 2 ns later.
+* The preset pulse falls at 30.25 ns, and the release step is read at 32.5 ns.
 
 tran 1p 33n 0 1p
 let tend = time[length(time) - 1]
