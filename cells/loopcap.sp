@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .subckt loopcap vdd vss vctrl vmid preset
+* vdd stays a port for the top level's instance, though no device uses it
 
 * ---- Loop capacitor ----------------------------------------------------------
 
