@@ -62,8 +62,10 @@ Viline    iline     ilineload 0
 Nlineload ilineload ilineload 0    0   nmos_lvt l=20n nfin=4 nf=1  $ 4 fins: line input diode
 
 * Loop capacitor and its preset switch on vmid. The capacitor returns to
-* ground, so vctrl can take an .ic. Preset stays low through the supply ramp,
-* and any charge that the switch passes meanwhile shows in vctrl_ramp_mv.
+* ground, so vctrl can take an .ic. Preset is driven low through the supply
+* ramp, and vctrl_ramp_mv shows the charge that the switch passes meanwhile.
+* The driver's output still rises to about 0.29 V while the supply is below
+* threshold.
 Xloop     vdd 0 vctrl vmid preset loopcap
 .ic v(vctrl)=0.45
 
@@ -224,7 +226,9 @@ else
   echo error: the preset measure failed
 end
 
-* Charge that the preset switch moves while the supply ramps with preset low
+* Charge that the preset switch moves while the supply ramps with preset low.
+* It is read from the first point, because under uic the first step already
+* charges the switch's own capacitance from vctrl.
 if vctrl_ramp > 0 and vctrl_start > 0
   let vctrl_ramp_mv = (vctrl_ramp - vctrl_start) * 1e3
   print vctrl_ramp_mv
