@@ -65,9 +65,9 @@ The table lists the findings of the review of the plan.
      - logic bench, cases relock_n10_n12 to relock_n18_n10 (all 20 ratio
        changes relock within 200 ns with the stored band): 0 failures of 43
        (signoff sim, commit 1821472), in the model with synthetic tables. No
-       case reads vctrl at the preset, and the relock on each corner's tables
-       is pending with the model bench. The transistor loop starts from a
-       preset vctrl
+       relock case reads vctrl at the preset, and the relock on each corner's
+       tables is pending with the model bench. The transistor loop starts
+       from a preset vctrl
    * - DR-5
      - A watchdog that samples ref with a clock locked to ref declares loss
        of reference after every lock.
