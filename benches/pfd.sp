@@ -90,6 +90,7 @@ Xslowl    vdd 0 ups upbs dns dnbs load
 
 .control
 set noaskquit
+save vdd upc dnc upl dne enable ups dns upbs dnbs
 tran 1p 16n 0 1p
 
 let vdd_v = -1
@@ -155,6 +156,11 @@ if w_ups > 0 and w_dns > 0
 else
   echo error: no pulse after enable
 end
+
+* CPU seconds of this ngspice process, user and system, from the kernel's
+* count for it (the parent of the shell that runs this line). The control
+* language splits words at commas and drops quotes, hence the Q delimiter.
+shell cat /proc/self/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f14-15 | tr Q + | bc | numfmt --to-unit=100 --round=nearest --format=%.2f | sed s/^/cpu_s=/
 .endc
 
 .end

@@ -31,7 +31,7 @@ Nupclr_n1   upclr      uparm   upclr_s1   vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 
 Nupclr_n2   upclr_s1   resetn  vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: latch, not timing critical
 Nupn_p1     upn        upseen  vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
 Nupn_p2     upn        uparm   vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
-Nupn_p3     upn        resetn  vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
+Nupn_p3     upn        resetn  vdd        vdd  pmos_lvt l=20n nfin=8  nf=1  $ 8 fins: the reset pulls upn up
 Nupn_n1     upn        upseen  upn_s1     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
 Nupn_n2     upn_s1     uparm   upn_s2     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
 Nupn_n3     upn_s2     resetn  vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
@@ -52,10 +52,10 @@ Ndnclr_n1   dnclr      dnarm   dnclr_s1   vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 
 Ndnclr_n2   dnclr_s1   resetn  vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: latch, not timing critical
 Ndnn_p1     dnn        dnseen  vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
 Ndnn_p2     dnn        dnarm   vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
-Ndnn_p3     dnn        resetn  vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: fast release at reset
-Ndnn_n1     dnn        dnseen  dnn_s1     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
-Ndnn_n2     dnn_s1     dnarm   dnn_s2     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
-Ndnn_n3     dnn_s2     resetn  vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: upn settles well before the reset
+Ndnn_p3     dnn        resetn  vdd        vdd  pmos_lvt l=20n nfin=8  nf=1  $ 8 fins: the reset pulls dnn up
+Ndnn_n1     dnn        dnseen  dnn_s1     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: dnn settles well before the reset
+Ndnn_n2     dnn_s1     dnarm   dnn_s2     vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: dnn settles well before the reset
+Ndnn_n3     dnn_s2     resetn  vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: dnn settles well before the reset
 
 * ---- Reset -------------------------------------------------------------------
 
@@ -66,20 +66,28 @@ Ndnn_n3     dnn_s2     resetn  vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 
 
 Nboth_p1    bothn      upbuf   vdd        vdd  pmos_lvt l=20n nfin=1  nf=1  $ 1 fin: weak, so the pull-down is not held back
 Nboth_p2    bothn      dnbuf   vdd        vdd  pmos_lvt l=20n nfin=1  nf=1  $ 1 fin: weak, so the pull-down is not held back
-Nbotha_n1   bothn      upbuf   botha_s1   vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: half of the mirrored stack
-Nbotha_n2   botha_s1   dnbuf   vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: half of the mirrored stack
-Nbothb_n1   bothn      dnbuf   bothb_s1   vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: half of the mirrored stack
-Nbothb_n2   bothb_s1   upbuf   vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: half of the mirrored stack
-Ndelay1_p   delay1     bothn   vdd        vdd  pmos_lvt l=20n nfin=2  nf=1  $ 2 fins: two stages set the 35 ps reset
-Ndelay1_n   delay1     bothn   vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: two stages set the 35 ps reset
-Ndelay2_p   delay2     delay1  vdd        vdd  pmos_lvt l=20n nfin=2  nf=1  $ 2 fins: two stages set the 35 ps reset
-Ndelay2_n   delay2     delay1  vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: two stages set the 35 ps reset
-Nreset_p1   reset      delay2  vdd        vdd  pmos_lvt l=20n nfin=2  nf=1  $ 2 fins: balances the stack
-Nreset_p2   reset      en      vdd        vdd  pmos_lvt l=20n nfin=2  nf=1  $ 2 fins: balances the stack
-Nreset_n1   reset      delay2  reset_s1   vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: stack of two
-Nreset_n2   reset_s1   en      vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: stack of two
-Nresetn_p   resetn     reset   vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: drives eight gate inputs
-Nresetn_n   resetn     reset   vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: drives eight gate inputs
+Nbotha_n1   bothn      upbuf   botha_s1   vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: half of the mirrored stack
+Nbotha_n2   botha_s1   dnbuf   vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: half of the mirrored stack
+Nbothb_n1   bothn      dnbuf   bothb_s1   vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: half of the mirrored stack
+Nbothb_n2   bothb_s1   upbuf   vss        vss  nmos_lvt l=20n nfin=4  nf=1  $ 4 fins: half of the mirrored stack
+
+* Most of the reset delay is the rise of delay, whose pull-up is starved by a
+* pmos held at 0.4 vdd below vdd. At that low drive the device is faster hot
+* than cold, which offsets the slow hot corner and the fast cold one that the
+* rest of the loop follows. Only the assertion is starved, the release is not.
+
+Rstarve_top vdd        vstarve {80k*rscale}
+Rstarve_bot vstarve    vss     {120k*rscale}
+Cstarve     vstarve    vdd     {5f*cscale}
+Nstarve     delay_s    vstarve vdd        vdd  pmos_lvt l=20n nfin=12 nf=1  $ 12 fins: sets the starved rise near 20 ps
+Ndelay_p    delay      bothn   delay_s    vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: switch only, the starving pmos limits
+Ndelay_n    delay      bothn   vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: release, not timed
+Nenb_p      enb        en      vdd        vdd  pmos_lvt l=20n nfin=2  nf=1  $ 2 fins: static enable
+Nenb_n      enb        en      vss        vss  nmos_lvt l=20n nfin=2  nf=1  $ 2 fins: static enable
+Nresetn_p1  resetn_s1  delay   vdd        vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: release, not timed
+Nresetn_p2  resetn     enb     resetn_s1  vdd  pmos_lvt l=20n nfin=4  nf=1  $ 4 fins: release, not timed
+Nresetn_n1  resetn     delay   vss        vss  nmos_lvt l=20n nfin=8  nf=1  $ 8 fins: drives eight gate inputs
+Nresetn_n2  resetn     enb     vss        vss  nmos_lvt l=20n nfin=8  nf=1  $ 8 fins: drives eight gate inputs
 
 * ---- Up outputs --------------------------------------------------------------
 
@@ -119,10 +127,11 @@ Cw_dnarm      dnarm      vss  {cwire}
 Cw_dnclr      dnclr      vss  {cwire}
 Cw_dnn        dnn        vss  {cwire}
 Cw_bothn      bothn      vss  {cwire}
-Cw_reset      reset      vss  {cwire}
 Cw_resetn     resetn     vss  {cwire}
-Cw_delay1     delay1     vss  {cwire}
-Cw_delay2     delay2     vss  {cwire}
+Cw_delay      delay      vss  {cwire}
+Cw_delay_s    delay_s    vss  {cwire}
+Cw_enb        enb        vss  {cwire}
+Cw_vstarve    vstarve    vss  {cwire}
 Cw_uppass     uppass     vss  {cwire}
 Cw_upbuf      upbuf      vss  {cwire}
 Cw_dnpass     dnpass     vss  {cwire}
@@ -139,6 +148,6 @@ Cw_dnn_s1     dnn_s1     vss  {cwire}
 Cw_dnn_s2     dnn_s2     vss  {cwire}
 Cw_botha_s1   botha_s1   vss  {cwire}
 Cw_bothb_s1   bothb_s1   vss  {cwire}
-Cw_reset_s1   reset_s1   vss  {cwire}
+Cw_resetn_s1  resetn_s1  vss  {cwire}
 
 .ends pfd
