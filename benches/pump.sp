@@ -8,7 +8,7 @@ pelmdll pump testbench
 .param cwire=0.15f
 .param up_on=1 dn_on=0
 
-.options method=trap rshunt=1e10
+.options method=trap
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -49,11 +49,8 @@ Xdnb      vdrv 0 sdnb  dnb   drv
 
 Xdut      vdd 0 up upb dn dnb icp vmid vctrl  pump
 
-* Newton starts from these nodes, and rshunt above gives every node, the
-* models' internal thermal nodes included, a 10 GOhm path to ground. Without
-* both, some mismatch draws leave the matrix singular at those thermal nodes or
-* fail to find the operating point of the mirror branch at -40 C. The shunts
-* move the measured currents by less than 0.1 nA.
+* Newton starts from these nodes. Without them the operating point of the
+* mirror branch is not found at -40 C.
 .nodeset v(icp)=0.28 v(xdut.vbp)={vdd-0.30} v(xdut.vgp)={vdd-0.30}
 + v(xdut.xup)={vdd-0.08} v(xdut.xmp)={vdd-0.08} v(xdut.gup)={vdd-0.25}
 + v(xdut.gmp)={vdd-0.25} v(xdut.sup)={vdd-0.45} v(xdut.xdn)=0.09
@@ -65,6 +62,7 @@ Xdut      vdd 0 up upb dn dnb icp vmid vctrl  pump
 .control
 set wr_singlescale
 set wr_vecnames
+save vdd vctrl vdd#branch vctl#branch xdut.xup xdut.yup xdut.gup xdut.gmp xdut.sup xdut.xdn xdut.ydn xdut.gdn xdut.gmn xdut.sdn
 let kt4_mv = 4*8.617333e-2*($temp + 273.15)
 
 * up on, current into vctrl
@@ -122,6 +120,11 @@ print casc_up_margin_mv casc_dn_margin_mv
 print boost_up_margin_mv boost_dn_margin_mv
 print pump_supply_ua
 print deck_mismatch_pct deck_rout_up_mohm deck_rout_dn_mohm deck_iup_ua deck_idn_ua
+
+* CPU seconds of this ngspice process, user and system, from the kernel's
+* count for it (the parent of the shell that runs this line). The control
+* language splits words at commas and drops quotes, hence the Q delimiter.
+shell cat /proc/self/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f14-15 | tr Q + | bc | numfmt --to-unit=100 --round=nearest --format=%.2f | sed s/^/cpu_s=/
 .endc
 
 .end
