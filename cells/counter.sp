@@ -88,8 +88,8 @@ Cw_n2 n2 vss {cwire}
 Cw_n3 n3 vss {cwire}
 .ends count_tspc
 
-* TSPC flip-flop with q held low while rstb is low
-.subckt count_tspcr vdd vss d ck rstb q qb
+* TSPC flip-flop with q held low while rstb is low, nout fins at q
+.subckt count_tspcr vdd vss d ck rstb q qb nout=2
 Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2      $ minimum fins
 Np2 x ck n1 vdd pmos_lvt l=20n nfin=2       $ minimum fins
 Nn1 x d vss vss nmos_lvt l=20n nfin=2       $ minimum fins
@@ -101,8 +101,8 @@ Nn4 qb ck n3 vss nmos_lvt l=20n nfin=3      $ stack of three, one fin more
 Nn5 n3 y n4 vss nmos_lvt l=20n nfin=3       $ stack of three, one fin more
 Nnr n4 rstb vss vss nmos_lvt l=20n nfin=3   $ cuts the pull-down during reset
 Npr qb rstb vdd vdd pmos_lvt l=20n nfin=2   $ holds qb high, so q is low, during reset
-Np5 q qb vdd vdd pmos_lvt l=20n nfin=2      $ static output, holds q between edges
-Nn6 q qb vss vss nmos_lvt l=20n nfin=2      $ static output, holds q between edges
+Np5 q qb vdd vdd pmos_lvt l=20n nfin={nout} $ static output, holds q between edges
+Nn6 q qb vss vss nmos_lvt l=20n nfin={nout} $ static output, holds q between edges
 Cw_n1 n1 vss {cwire}
 Cw_x x vss {cwire}
 Cw_y y vss {cwire}
@@ -139,8 +139,11 @@ Cw_rl2b rl2b vss {cwire}
 * Divide by 2 at full rate
 * ==============================================================================
 
+* q2 clocks the four count flops and feeds en. With a 2-fin output its edge
+* was so slow at ss that en reached the window latch after the ck edge it
+* must precede, and no window opened at 7.5 GHz, so it has 6 fins.
 xq2d vdd vss q2 rst q2d count_nor2
-xq2  vdd vss q2d ck rstb q2 q2b count_tspcr
+xq2  vdd vss q2d ck rstb q2 q2b count_tspcr nout=6
 Cw_q2d q2d vss {cwire}
 Cw_q2 q2 vss {cwire}
 Cw_q2b q2b vss {cwire}
