@@ -310,7 +310,7 @@ Nft2    ft1    icp    vss    vss  nmos_lvt l=20n nfin=4  nf=16  $ as Nft1
 
 * The follower is too slow to hold dump through a 40 ps pulse, and the
 * steered sources then carry dump's error into vctrl at each switch. Without
-* Cdump that left a net up charge in every comparison (design notes, 2.36).
+* Cdump that left a net up charge in every comparison (design notes, 2.40).
 Cdump   dump   vss    {0.3p*cscale}                                 $ 40 uA for 40 ps moves dump by 5 mV
 
 * ---- Wire load ---------------------------------------------------------------

@@ -546,3 +546,110 @@ needed gmin and source stepping, and leak_na read 0.53 to 0.86 nA against
 0.06 nA. Each transient instance's vctrl now has a
 100 GOhm resistor to its start voltage, which carries under 1 pA, and the
 sweep reads the same leakage as the bench with one instance.
+
+2.36 PFD reset delay over corners
+---------------------------------
+
+The reset delay was a chain of seven full-swing gates, from the buffered
+outputs through the reset NAND, two inverters, the enable gate and its
+inverter to the output latches. It followed that logic from the slow hot
+corner to the fast cold one, 47.3 ps at ss and 26.7 ps at ff against 30 to
+40 ps, and no count of such gates fits both ends, because their ratio of
+1.77 exceeds the 1.33 that the range allows.
+
+Most of the delay now comes from the rise of one node whose pull-up is
+starved by a 12-fin pmos with its gate 0.4 vdd below vdd, set by an 80 and
+120 kOhm divider (3.5 uA). At 0.27 to 0.29 V of gate drive this device
+carries more current at 125 C than at -40 C, so the starved share is
+shorter at ss than at ff and offsets the rest of the loop. That rest was cut
+to four fast gates: the mirrored NAND at 4 fins, the enable merged into one
+NOR2 with 8-fin pull-downs, and 8-fin reset pmos in the output latches. Only
+the assertion is starved, so the release is as fast as before. The pfd
+bench then gave the figures below (single-bench runs of commit 33e706f), with
+pump_en gating and the late-fb case as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset_ps, old chain
+     - 34.9
+     - 47.3
+     - 26.7
+   * - reset_ps, starved rise
+     - 35.0
+     - 36.8
+     - 33.3
+   * - gain_err_ps, starved rise
+     - -0.20
+     - -0.28
+     - -0.11
+
+The offset relies on temperature, so it works against the crossings. A deck
+with the coincident case alone gave 75.2 ps at ss, -40 C and 27.1 ps at ff,
+125 C (0.665 V), where the old chain gave 39.9 and 34.7 ps. A parallel
+unstarved path that capped the delay brought ss at -40 C only to 58 ps and
+shortened ff by 1.2 ps, so it was not kept.
+
+2.37 Counter bench at an ideal 8 GHz clock
+------------------------------------------
+
+The counter bench clocked the counter from an ideal 8 GHz pulse and set .ic
+on the ring's nodes under uic while its supply stepped from 0 V. At ss no
+window came at all, although ss's own band 15 at vdd runs at 6.1 GHz, and at
+ff the run stopped on a time step too small at a driver's inner node 3.6 ns
+in. The bench now ramps the supply and every input from all-zero nodes over
+150 ps with no .ic, and clocks the counter from the line's own tap at band
+15 and vctrl at vdd. Extra current into iline drives the same ring faster,
+so the bench can count above band 15.
+
+2.38 Pump operating point without rshunt
+----------------------------------------
+
+With rshunt removed, the pump bench's first Newton solve fails at every
+corner and ngspice's gmin stepping finds the operating point. At ff the
+first gmin step reports a singular matrix at one device's thermal node,
+which carries no conductance of its own because the models set shmod = 0,
+and the stepping then completes. No circuit node floats. Without the
+10 GOhm shunts, pump_mismatch moved from 0.0816 to 0.0823% at tt, 0.1393
+to 0.1400% at ss and 0.1176 to 0.1190% at ff, and no margin moved by more
+than 0.3 mV. The mismatch draws of note 2.14 have not been run without rshunt,
+because the mismatch bench is not built yet.
+
+2.39 Counter window lost at speed
+---------------------------------
+
+At ss, with the tap driven to 7.55 GHz by extra iline, the count still ran
+(tc every ten taps at N = 10) but win never rose. en, which is z and q2,
+must reach the window latch while ck is low, before the ck edge that opens
+the window. q2's 2-fin output drove the clocks of the four count flops and
+two gates, about 44 fins, and its slow edge delayed z and en past that ck
+edge, so the latch saw en only after it had closed. In hand runs of the
+counter bench the last level that divided at ss was 7.39 GHz against the
+6.73 GHz required there. q2 now has a 6-fin output, and the same hand run
+opened every window at 7.55 GHz. The count flops keep their 2-fin outputs,
+because they run at half rate.
+
+Hand runs of the counter bench at the crossings gave the figures below,
+with every level divided at both ratios.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 C, 0.665 V, passives 0.8
+     - ff, 125 C, 0.665 V, passives 1.2
+   * - Band 15 at vdd (f15_ghz)
+     - 6.89 GHz
+     - 6.85 GHz
+   * - Required (required_ghz)
+     - 7.58 GHz
+     - 7.54 GHz
+   * - Highest divided (fmax_div_ghz)
+     - 8.77 GHz
+     - 9.75 GHz
