@@ -257,10 +257,17 @@ if tap3_ghz > 0
 end
 print divided0 divided1 divided2 divided3
 
-* CPU seconds of this ngspice process, user and system, from the kernel's
-* count for it (the parent of the shell that runs this line). The control
-* language splits words at commas and drops quotes, hence the Q delimiter.
-shell cat /proc/self/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f4 | xargs -I P cat /proc/P/stat | tr [:blank:] Q | cut -dQ -f14-15 | tr Q + | bc | numfmt --to-unit=100 --round=nearest --format=%.2f | sed s/^/cpu_s=/
+* ---- CPU time ----------------------------------------------------------------
+* rusage in ngspice 45 prints elapsed time only, so the simulator's own CPU
+* time, user and system, is read from its schedstat entry in nanoseconds.
+
+set schedstat = ( `cat /proc/$$/schedstat` )
+if $#schedstat = 3
+  let cpu_s = $schedstat[1] / 1e9
+  print cpu_s
+else
+  echo error: no CPU time could be read from /proc
+end
 .endc
 
 .end

@@ -296,8 +296,9 @@ typical corner named in the README.
      - The loop decks save only the vectors used, the line table takes
        three bands, the pump reference settles in a run of the bias alone,
        and the run stops at 77 ns. The loop bench prints loop_cpu_s and
-       cpu_s. The other benches do not print their CPU time yet.
-     - loop bench, tt; CPU of the other benches pending
+       cpu_s, and the block benches print cpu_s, apart from the line bench.
+     - loop bench, tt; pfd, counter, pump, bias, buffer and loopcap benches
+       at tt, ss and ff; the line bench's CPU time pending
    * - DR-23
      - vctrl leaks about 20 nA against a 5 nA budget.
      - minor
@@ -306,8 +307,11 @@ typical corner named in the README.
    * - DR-24
      - The PFD reset delay is 47 ps at ss and 27 ps at ff.
      - minor
-     - Not fixed yet.
-     - pending: pfd bench at every corner
+     - Most of the delay is the rise of one node through a pmos at low gate
+       drive, which runs faster hot, so it cancels the spread of the other
+       gates (design notes, 2.36). 35.0, 36.8 and 33.3 ps at tt, ss and ff.
+       The crossings still leave the range (pfd_reset_crossings).
+     - pfd bench at tt, ss and ff (signoff sim, commit a154680)
    * - DR-25
      - The up cascode has 13 mV over 4kT/q at ss.
      - minor
@@ -316,8 +320,13 @@ typical corner named in the README.
    * - DR-26
      - The counter was checked only at tt with an ideal clock.
      - minor
-     - Not checked yet.
-     - pending: counter bench at every corner from the line's tap
+     - The counter bench clocks the counter from the line's own tap at band
+       15 and vdd, with iline raised to run faster, at N = 18 and 10. q2's
+       output stage went from 2 to 6 fins, because its slow edge lost the
+       window above 7.5 GHz at ss (design notes, 2.39). The highest input
+       divided over the 1.1 x band-15 frequency is 1.26, 1.12 and 1.38 at
+       tt, ss and ff.
+     - counter bench at tt, ss and ff (signoff sim, commit 2f7394d)
    * - DR-27
      - rst was released at a fixed time, and the inj latch kept its
        power-up state during restart.
