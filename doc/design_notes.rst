@@ -653,3 +653,50 @@ with every level divided at both ratios.
    * - Highest divided (fmax_div_ghz)
      - 8.77 GHz
      - 9.75 GHz
+
+2.40 Static phase offset of the PFD and pump
+--------------------------------------------
+
+At ss the loop bench did not lock in 69 ns, and a 100 ns run of the same
+deck did not lock either. Its phase error fell from 22 ps to -11.5 ps in two
+cycles and then crept towards about -5 ps, so it never stayed within 5 ps
+for eight cycles. A run with the mux of before its consensus term behaved
+the same way, so the mux was not the cause.
+
+A PFD and pump deck with vctrl held at the lock point, whose net charge over
+one comparison was read at two input offsets, put the loop's zero at -2.7
+ps at tt, -5.8 ps at ss and -1.5 ps at ff. The pump gave a net up charge with
+equal up and down pulses from ideal drivers, and the charge grew with the
+size of either output switch, but dummy switches with complementary gates
+did not remove it. With dump held by an ideal source it fell from 0.107 fC
+to -0.027 fC at tt. The dump follower cannot hold dump through a 40 ps
+pulse, and the steered sources carry dump's error into vctrl at each
+switch.
+
+A 0.3 pF reservoir on dump (Cdump) holds it within about 5 mV through a
+pulse. The offset bench (benches/offset.sp) now gives the zero at each
+corner, from copies of the PFD and pump at 0 and -5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset bench, ps
+     - tt
+     - ss
+     - ff
+   * - before, without Cdump
+     - -2.70
+     - -5.82
+     - -1.48
+   * - Cdump, PFD of before its reset change
+     - -0.30
+     - -1.03
+     - -0.04
+   * - Cdump and the PFD of design notes 2.36
+     - +1.41
+     - +0.69
+     - +1.89
+
+The first row comes from the same two copies run by hand with the cells of
+commit 43621fc, the second from the offset bench at commit fcd3bd9 and the
+third from the offset bench at commit 3d0dff6, both by signoff sim.
