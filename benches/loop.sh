@@ -20,43 +20,14 @@ close=3e-9
 stop=69e-9
 
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
+bench=loop
+source "$root/benches/common.sh"
 cd "$dir"
-printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+spice_init
 
 # ==============================================================================
 # Deck parts
 # ==============================================================================
-
-# Inverter pair that gives every input a real edge and source impedance
-drivers() {
-    cat <<'EOF'
-.subckt driver vdd vss in out
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cw_mid mid vss {cwire}
-.ends driver
-vlow low 0 0
-EOF
-}
-
-# Static pin of the controller: pin NAME LEVEL (0 or 1)
-pin() {
-    local level=low
-    [ "$2" = 1 ] && level=drive
-    echo "xd$1 drive 0 $level $1 driver"
-}
-
-band_pins() {
-    local band=$1 bit
-    for bit in 0 1 2 3; do pin "band$bit" $(( (band >> bit) & 1 )); done
-}
-
-ratio_pins() {
-    local code=$(( (ratio - 10) / 2 )) bit
-    for bit in 0 1 2; do pin "r$bit" $(( (code >> bit) & 1 )); done
-}
 
 # Supplies: ramp TIME, or a constant supply where the run starts from an
 # operating point. The drivers have their own source, so that ivdd is the
@@ -88,15 +59,6 @@ EOF
     drivers
 }
 
-# CPU seconds of the simulations run so far, into cpu_now. times must run in
-# this shell, not in a subshell, to see its children.
-child_cpu() {
-    times > cpu.times
-    cpu_now=$(awk 'NR == 2 {
-        split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-        printf "%.3f", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' cpu.times)
-}
-
 # ==============================================================================
 # Line at this corner
 # ==============================================================================
@@ -116,7 +78,7 @@ line_deck() {
         top
         supplies 0.5n
         band_pins "$band"
-        ratio_pins
+        ratio_pins "$ratio"
         pin inj 0
         pin pump_en 0
         pin pd 0
@@ -164,12 +126,6 @@ wrdata band.dat vctrl freq
 .end
 EOF
     } > "line$band.sp"
-}
-
-# Runs DECK.sp and requires its data file: simulate DECK DATA WHAT
-simulate() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "loop: ngspice failed on $3, see $1.log" >&2; exit 1; }
-    [ -s "$2" ] || { echo "loop: $3 wrote no data, see $1.log" >&2; exit 1; }
 }
 
 # Frequencies of band B at the three vctrl levels, appended to line.rows
@@ -283,7 +239,7 @@ loop_circuit() {
     top
     supplies 0
     band_pins "$band"
-    ratio_pins
+    ratio_pins "$ratio"
     pin inj 1
     pin pd 0
     pin preset 0
@@ -379,10 +335,7 @@ child_cpu
 loop_begin=$cpu_now
 simulate loop loop.dat "the loop run"
 
-# ASAP7 runs can abort with exit code 0, so the data must reach the end
-last=$(tail -n 1 loop.dat | awk '{ print $1 }')
-awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' \
-    || { echo "loop: the run stopped at $last s of $stop s, see loop.log" >&2; exit 1; }
+reached_end loop.dat "$stop" "the loop run"
 
 # Devices of the run, from ngspice's inventory of the flat circuit
 awk '/^Circuit Inventory/ { listing = 1; next }
