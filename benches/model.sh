@@ -242,11 +242,14 @@ measure_band() {
 }
 
 # Runs band B at SCALE, with the step cut by a third after each stop, at
-# most twice: run_band B SCALE
+# most twice: run_band B SCALE. A cut step stays cut for the later bands,
+# because at ff every band stopped at 4 ps and ran at 2.7 ps.
+step_cap=4e-12
 run_band() {
     local band=$1 stop step tries
     plan_band "$2"
     read -r stop step < line.run
+    step=$(awk -v s="$step" -v cap="$step_cap" 'BEGIN { print (s < cap ? s : cap) }')
     for tries in 1 2 3; do
         line_deck "$band" "$stop" "$step" "$(cat line.pwl)"
         rm -f clk.dat
@@ -254,8 +257,9 @@ run_band() {
             && awk -v stop="$stop" 'END { exit !($1 >= 0.999 * stop) }' clk.dat; then
             return 0
         fi
-        echo "model: band $band stopped with a largest step of $step s, see line$band.log" >&2
+        echo "model: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
         step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 2 / 3 }')
+        step_cap=$step
     done
     echo "model: band $band did not run to its end, see line$band.log" >&2
     exit 1

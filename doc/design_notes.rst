@@ -700,3 +700,65 @@ corner, from copies of the PFD and pump at 0 and -5 ps.
 The first row comes from the same two copies run by hand with the cells of
 commit 43621fc, the second from the offset bench at commit fcd3bd9 and the
 third from the offset bench at commit 3d0dff6, both by signoff sim.
+
+2.41 Line table steps in the model bench
+----------------------------------------
+
+The model bench first sized the largest step of each line transient as a
+fiftieth of the band's shortest period, 16 ps at band 0. That run stopped at
+tt on a time step too small in the supply ramp, at the inner node of a
+static pin driver, and so did runs at 8 ps. With the drivers replaced by
+ideal sources the stop moved to the line's bias nodes (vbp, iline).
+Trapezoidal damping (xmu 0.4) did not help, and a step held to 4 ps over the
+first 0.8 ns only moved the stop to just after that time. 4 ps ran at tt
+and ss, while at ff every band stopped at 4 ps and ran at 2.7 ps. The bench
+now caps the step at 4 ps, reruns a stopped band with the step cut by a
+third, at most twice, and keeps the cut step for the later bands. The
+bench then took 1,292, 1,269 and 2,031 CPU seconds at tt, ss and ff, almost
+all of it in the line table, against the 15 minutes planned for it.
+
+2.42 Loop bandwidth outside 10 to 20 MHz
+----------------------------------------
+
+The model bench gives the bandwidths below at each ratio's searched band,
+against 10 to 20 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - N = 10
+     - N = 12
+     - N = 14
+     - N = 16
+     - N = 18
+   * - tt
+     - 21.5 MHz
+     - 20.3 MHz
+     - 20.0 MHz
+     - 18.3 MHz
+     - 17.0 MHz
+   * - ss
+     - 11.2 MHz
+     - 10.5 MHz
+     - 10.2 MHz
+     - 9.1 MHz
+     - 9.0 MHz
+   * - ff
+     - 31.4 MHz
+     - 30.2 MHz
+     - 29.5 MHz
+     - 26.9 MHz
+     - 26.9 MHz
+
+The pump and the loop capacitor behave as planned. Both pump sides agree
+within 0.1% at 0.35 V, and T_ref Icp / C_loop is 0.233 at tt, 0.218 at ss
+and 0.243 at ff, where the switched-capacitor reference makes it nearly
+constant. The spread therefore comes from the line alone. The gains give
+k_line = 1.49 to 1.79 /V at tt, 0.93 to 1.13 /V at ss and 2.02 to 2.24 /V
+at ff at the lock points, against 1.3 /V within 15%, and k_line is highest
+in the slow bands. The fixed share of the stage current is still a
+beta-multiplier copy and not a replica of the vctrl converter (design
+review, finding DR-20), and that replica is the fix. The model's checks and
+the limits stay as they are.
