@@ -302,8 +302,13 @@ typical corner named in the README.
    * - DR-23
      - vctrl leaks about 20 nA against a 5 nA budget.
      - minor
-     - Not measured yet.
-     - pending: a leakage bench at every corner
+     - Measured by the model bench on the pump, the loop capacitor and the
+       preset switch with the pump off and preset low: 0.056, -0.012 and
+       0.076 nA at tt, ss (125 C) and ff, positive discharging vctrl. The
+       line's gate is left out, and its share was under 0.2 pA in a run that
+       held it.
+     - model bench at tt, ss and ff (signoff sim, commits 672c0e2 and
+       f871f2a)
    * - DR-24
      - The PFD reset delay is 47 ps at ss and 27 ps at ff.
      - minor
