@@ -6,18 +6,18 @@ set -euo pipefail
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
-header=${SIGNOFF_HEADER:?}
-netlist=${SIGNOFF_NETLIST:?}
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 supply=${SIGNOFF_VDD:?}
 measure=$root/build/bin/pelmeas
 
-ratio=18
+ratios="18 10"
 reference=250e6
 start_error_ps=60
 settle_cycles=100
 release=1e-9
 close=3e-9
-stop=69e-9
+stop=85e-9
 
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
 bench=loop
@@ -68,8 +68,9 @@ EOF
 # latches and the inj latch take their inputs, and then falls, so the
 # counter counts as it does in the loop: a counter held in reset loads the
 # tap differently and left the ring 0.7% slower than in the loop. inj is
-# low, so the mux passes the line throughout. The run uses the loop run's
-# method and step.
+# low, so the mux passes the line throughout. Two periods must fit in the
+# last 1.15 ns of each level, so bands down to 1.74 GHz are read. The run
+# uses the loop run's method and step.
 
 line_deck() {
     local band=$1
@@ -102,12 +103,14 @@ let start[2] = 6.3e-9
 let k = 0
 while k < 3
   let from = start[k]
+  let ta = 0
+  let tb = 0
   meas tran ta when v(xtop.clk)=$&half rise=1 from=$&from
-  meas tran tb when v(xtop.clk)=$&half rise=4 from=$&from
+  meas tran tb when v(xtop.clk)=$&half rise=3 from=$&from
   let stop = from + 1.15e-9
   let freq[k] = 0
-  if tb < stop
-    let freq[k] = 3/(tb - ta)
+  if ta > from and tb > ta and tb < stop
+    let freq[k] = 2/(tb - ta)
   end
   let level[k] = 0.30 + 0.05*k
   let k = k + 1
@@ -143,22 +146,26 @@ mid_frequency() {
     awk -v band="$1" '$1 == band && $2 > 0.349 && $2 < 0.351 { print $3 }' line.rows
 }
 
-# Band 13 carries 4.5 GHz in the band plan. The band that its frequency
-# points to, with that band's two neighbours, completes the table.
-rm -f line.rows line*.sp
-measure_band 13
-target=$(awk -v n=$ratio -v f=$reference 'BEGIN { print n * f }')
-guess=$(awk -v f="$(mid_frequency 13)" -v t="$target" 'BEGIN {
-    b = 13 + log(t / f) / log(1.095); b = int(b + 0.5)
-    if (b < 1) b = 1; if (b > 14) b = 14; print b }')
-for band in $((guess - 1)) "$guess" $((guess + 1)); do measure_band "$band"; done
-{ echo "index band vctrl freq"; awk '{ print NR - 1, $0 }' line.rows; } > line.dat
+# Line table of the ratio in this folder, and the band and preset picked
+# from it. Band 13 carries 4.5 GHz in the band plan, and its frequency at
+# 0.35 V, taken at N = 18, points to the band of each ratio. That band and
+# its two neighbours make the ratio's own table, because the counter's ratio
+# loads the tap.
+line_table() {
+    local target guess
+    target=$(awk -v n="$ratio" -v f=$reference 'BEGIN { print n * f }')
+    guess=$(awk -v f="$band13_hz" -v t="$target" 'BEGIN {
+        b = 13 + log(t / f) / log(1.095); b = int(b + 0.5)
+        if (b < 1) b = 1; if (b > 14) b = 14; print b }')
+    for band in $((guess - 1)) "$guess" $((guess + 1)); do measure_band "$band"; done
+    { echo "index band vctrl freq"; awk '{ print NR - 1, $0 }' line.rows; } > line.dat
 
-pick=$("$measure" pick line.dat --freq "$target" --error-ps "$start_error_ps")
-band=$(awk '$1 == "band" { print $3 }' <<< "$pick")
-vpreset=$(awk '$1 == "vpreset_v" { print $3 }' <<< "$pick")
-preset_frequency=$(awk '$1 == "preset_ghz" { print $3 * 1e9 }' <<< "$pick")
-echo "$pick"
+    pick=$("$measure" pick line.dat --freq "$target" --error-ps "$start_error_ps")
+    band=$(awk '$1 == "band" { print $3 }' <<< "$pick")
+    vpreset=$(awk '$1 == "vpreset_v" { print $3 }' <<< "$pick")
+    preset_frequency=$(awk '$1 == "preset_ghz" { print $3 * 1e9 }' <<< "$pick")
+    echo "$pick"
+}
 
 # ==============================================================================
 # Bias at this corner
@@ -294,23 +301,15 @@ node_lines() {
     [ -s "$1.inc" ] || { echo "loop: no node voltage in $1.dat" >&2; exit 1; }
 }
 
-if [ "$SIGNOFF_CORNER" = ff ]; then
-    start_op warm -20 ""
-    node_lines warm .nodeset
-    start_op start "" warm.inc
-else
-    start_op start "" ""
-fi
-node_lines start .ic
-
 # ---- Loop run -----------------------------------------------------------------
 
-{
-    loop_circuit
-    echo ".include start.inc"
-    echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
-    echo ".tran 1p $stop 0 1p"
-    cat <<'EOF'
+loop_deck() {
+    {
+        loop_circuit
+        echo ".include start.inc"
+        echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
+        echo ".tran 1p $stop 0 1p"
+        cat <<'EOF'
 .control
 run
 inventory
@@ -329,14 +328,68 @@ wrdata loop.dat mx refpd fb win lo hit vctrl ivdd icp
 .endc
 .end
 EOF
-} > loop.sp
+    } > loop.sp
+}
 
-child_cpu
-loop_begin=$cpu_now
-simulate loop loop.dat "the loop run"
+# Starting point, loop run and its figures, in this folder at this ratio
+close_loop() {
+    if [ "$SIGNOFF_CORNER" = ff ]; then
+        start_op warm -20 ""
+        node_lines warm .nodeset
+        start_op start "" warm.inc
+    else
+        start_op start "" ""
+    fi
+    node_lines start .ic
+    loop_deck
 
-reached_end loop.dat "$stop" "the loop run"
+    child_cpu
+    local begin=$cpu_now
+    simulate loop loop.dat "the loop run"
+    child_cpu
+    loop_cpu=$(awk -v begin="$begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
+    reached_end loop.dat "$stop" "the run at N = $ratio"
 
+    "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
+        --release "$release" --preset-freq "$preset_frequency" \
+        --errors errors.dat > figures.txt \
+        || { echo "loop: pelmeas failed on the run at N = $ratio" >&2; exit 1; }
+    echo "loop_cpu_s = $loop_cpu" >> figures.txt
+}
+
+# ==============================================================================
+# Both ratios
+# ==============================================================================
+# Each ratio runs in a folder of its own, side by side with the other. Its
+# figures carry the suffix _nN, and the rows take the worst of the two: the
+# largest static phase error, jitter and lock time, and the smallest start
+# error. Power is the specification's at 4.5 GHz, so N = 18.
+
+# Band 13 at N = 18 points to the band of each ratio
+rm -rf n[0-9]*
+mkdir -p n18
+cp .spiceinit n18/
+cd n18
+ratio=18
+measure_band 13
+band13_hz=$(mid_frequency 13)
+[ -n "$band13_hz" ] || { echo "loop: band 13 gave no frequency at 0.35 V" >&2; exit 1; }
+cd ..
+
+declare -A job
+for ratio in $ratios; do
+    mkdir -p "n$ratio"
+    cp .spiceinit "n$ratio/"
+    ( cd "n$ratio" && line_table > pick.txt && close_loop ) &
+    job[$ratio]=$!
+done
+for ratio in $ratios; do
+    wait "${job[$ratio]}" || { echo "loop: the run at N = $ratio failed" >&2; exit 1; }
+    awk -v suffix="_n$ratio" '{ $1 = $1 suffix; print }' "n$ratio/pick.txt"
+    awk -v suffix="_n$ratio" '{ $1 = $1 suffix; print }' "n$ratio/figures.txt"
+done
+
+cd n18
 # Devices of the run, from ngspice's inventory of the flat circuit
 awk '/^Circuit Inventory/ { listing = 1; next }
      listing && NF == 0 && count > 0 { listing = 0 }
@@ -344,10 +397,30 @@ awk '/^Circuit Inventory/ { listing = 1; next }
          if (part[1] ~ /^bsimcmg/) transistors += part[2] }
      END { if (!(transistors > 0)) { print "loop: no device inventory in loop.log" > "/dev/stderr"; exit 1 }
            printf "devices = %d\ntransistors = %d\n", count, transistors }' loop.log
+cd ..
 
-"$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
-    --release "$release" --preset-freq "$preset_frequency" \
-    --errors errors.dat
+worst() {
+    local name=$1 pick=$2 ratio value all=""
+    for ratio in $ratios; do
+        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "n$ratio/figures.txt")
+        if [ -z "$value" ]; then
+            echo "loop: N = $ratio printed no $name" >&2
+            return 0
+        fi
+        all="$all $value"
+    done
+    awk -v name="$name" -v pick="$pick" -v all="$all" 'BEGIN {
+        n = split(all, value, " "); best = value[1]
+        for (k = 2; k <= n; ++k)
+            if ((pick == "max" && value[k] > best) || (pick == "min" && value[k] < best)) best = value[k]
+        printf "%s = %s\n", name, best }'
+}
+
+worst spe_ps max
+worst dj_pp_ps max
+worst lock_ns max
+worst start_error_ps min
+awk '$1 == "power_mw" { print }' n18/figures.txt
+
 child_cpu
-awk -v begin="$loop_begin" -v now="$cpu_now" 'BEGIN {
-    printf "loop_cpu_s = %.0f\ncpu_s = %.0f\n", now - begin, now }'
+echo "cpu_s = ${cpu_now%.*}"

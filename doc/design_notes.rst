@@ -762,3 +762,26 @@ in the slow bands. The fixed share of the stage current is still a
 beta-multiplier copy and not a replica of the vctrl converter (design
 review, finding DR-20), and that replica is the fix. The model's checks and
 the limits stay as they are.
+
+2.43 Line table of the loop bench at N = 10
+-------------------------------------------
+
+The loop bench's first run at N = 10 at ss stopped at its band pick, because
+band 6 read 0 Hz at 0.30 V. Each level of the table's transient took four
+rising edges inside 1.15 ns, which fits a 2.6 GHz ring and not the 2.3 GHz
+of band 6 at ss. A failed measure also kept the value of the level before.
+The table now takes two periods, three rising edges, in the same 1.15 ns, so
+bands down to 1.74 GHz are read, and each level clears its measures first
+and requires both edges inside its window.
+
+2.44 Loop at ss without its lock
+--------------------------------
+
+With the offset of 2.40 removed the loop at ss and N = 18 settled towards
+-0.8 ps, but its errors stayed within 5 ps only from 49 ns, 44 ns after the
+first injection, so the bench needs eight more reference cycles after that
+to show lock. The 69 ns run was too short for it, and the run now stops at
+85 ns. The errors of that run (signoff sim at ss, N = 18 alone, 100 ns, the
+cells of commit 3d0dff6) were 34.9, 54.4, 62.6, 58.2, 42.1, 16.7, -8.7,
+-10.3, -8.3, -6.6, -5.2 and -4.2 ps at the first twelve injections, and its
+static phase error 1.82 ps.

@@ -295,7 +295,8 @@ typical corner named in the README.
      - serious
      - The loop decks save only the vectors used, the line table takes
        three bands, the pump reference settles in a run of the bias alone,
-       and the run stops at 77 ns. The loop bench prints loop_cpu_s and
+       and the run stops at 85 ns, with N = 18 and 10 side by side. The
+       loop bench prints loop_cpu_s for each ratio and
        cpu_s, and the block benches print cpu_s, apart from the line bench.
      - loop bench, tt; pfd, counter, pump, bias, buffer and loopcap benches
        at tt, ss and ff; the line bench's CPU time pending
