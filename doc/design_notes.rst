@@ -782,6 +782,6 @@ With the offset of 2.40 removed the loop at ss and N = 18 settled towards
 first injection, so the bench needs eight more reference cycles after that
 to show lock. The 69 ns run was too short for it, and the run now stops at
 85 ns. The errors of that run (signoff sim at ss, N = 18 alone, 100 ns, the
-cells of commit 3d0dff6) were 34.9, 54.4, 62.6, 58.2, 42.1, 16.7, -8.7,
+cells of commit 3d0dff6 with the counter of commit 1749336) were 34.9, 54.4, 62.6, 58.2, 42.1, 16.7, -8.7,
 -10.3, -8.3, -6.6, -5.2 and -4.2 ps at the first twelve injections, and its
 static phase error 1.82 ps.
