@@ -521,9 +521,9 @@ complement. While the supply ramps with preset low, the pmos gate can rise
 no higher than the supply, which stays below a charged vctrl for part of the
 ramp, so the pmos conducted. In the bias bench, with the loop capacitor at
 0.45 V through the 150 ps ramp, vctrl moved by -3.55 mV at tt, -3.58 mV at
-ss and -3.02 mV at ff (commit 430a717). The pmos and its inverter were
+ss and -3.02 mV at ff (commit b662d3d). The pmos and its inverter were
 removed, and the nmos was widened from 24 to 48 fins, which brought the
-shift to -0.60, -0.89 and -0.44 mV (commit 1821472). The rest comes from
+shift to -0.60, -0.89 and -0.44 mV (commit 05a933e). The rest comes from
 the bench's preset driver, whose output rises to about 0.29 V while the
 supply is still below threshold (tt). With preset held at 0 V by a source,
 vctrl moves by about 1 uV at tt.
@@ -565,7 +565,7 @@ shorter at ss than at ff and offsets the rest of the loop. That rest was cut
 to four fast gates: the mirrored NAND at 4 fins, the enable merged into one
 NOR2 with 8-fin pull-downs, and 8-fin reset pmos in the output latches. Only
 the assertion is starved, so the release is as fast as before. The pfd
-bench then gave the figures below (single-bench runs of commit 33e706f), with
+bench then gave the figures below (single-bench runs of commit a154680), with
 pump_en gating and the late-fb case as before.
 
 .. list-table::

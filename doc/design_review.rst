@@ -47,7 +47,7 @@ The table lists the findings of the review of the plan.
        (the band found for each ratio locks at 0.30 to 0.40 V) and
        impossible_search (a target more than half a span beyond code 15 raises
        the error and leaves the loop open): 0 failures of 43 (signoff sim,
-       commit 1821472), in the model with synthetic tables. Those targets fall
+       commit 05a933e), in the model with synthetic tables. Those targets fall
        on codes 5 to 11, so a count of code 0, an end code that passes and the
        choice of the nearer code of the pair are pending
    * - DR-3
@@ -64,7 +64,7 @@ The table lists the findings of the review of the plan.
      - A ratio write presets vctrl to vmid, where the band table is searched.
      - logic bench, cases relock_n10_n12 to relock_n18_n10 (all 20 ratio
        changes relock within 200 ns with the stored band): 0 failures of 43
-       (signoff sim, commit 1821472), in the model with synthetic tables. No
+       (signoff sim, commit 05a933e), in the model with synthetic tables. No
        relock case reads vctrl at the preset, and the relock on each corner's
        tables is pending with the model bench. The transistor loop starts
        from a preset vctrl
@@ -77,7 +77,7 @@ The table lists the findings of the review of the plan.
        (STATUS reads lock only at the end, so no loss of reference was
        declared) and reference_loss_low and reference_loss_high (a real loss
        raises ref_lost within 100 ns): 0 failures of 43 (signoff sim, commit
-       1821472), with the model's tc. The phase of the counter cell's tc is
+       05a933e), with the model's tc. The phase of the counter cell's tc is
        pending (gap_sample_phase)
    * - DR-6
      - The lock detector sampled an 83 ps window through the controller's
@@ -105,7 +105,7 @@ The table lists the findings of the review of the plan.
      - Armed only after lock is flagged; a 1 us lock timeout.
      - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
        (no loss of lock flagged through the close and acquisition, STATUS
-       reads lock only): 0 failures of 43 (signoff sim, commit 1821472), in
+       reads lock only): 0 failures of 43 (signoff sim, commit 05a933e), in
        the model. No case loses lock by missed hits or lets a close run into
        the 1 us lock timeout, so the armed detector and the timeout are
        pending
@@ -118,7 +118,7 @@ The table lists the findings of the review of the plan.
        below 0.1 V within 12 ns, ref_lost within 100 ns, injection and pump
        off while lost, relock within 2 us of the return, shortest period
        179.3 ps against 0.97 x 13T/16 = 175.1 ps): 0 failures of 43 (signoff
-       sim, commit 1821472), in the model with synthetic tables. The
+       sim, commit 05a933e), in the model with synthetic tables. The
        datasheet entry is pending
    * - DR-11
      - Reserved ratio codes 5 to 7 were accepted.
@@ -127,7 +127,7 @@ The table lists the findings of the review of the plan.
      - logic bench, cases reserved_ratio_5 to reserved_ratio_7 (error raised,
        ratio output, RATIO and lock kept, error cleared) and registers (a
        write of 7 is refused): 0 failures of 43; reset bench,
-       readback_errors = 0 (both signoff sim, commit 1821472)
+       readback_errors = 0 (both signoff sim, commit 05a933e)
    * - DR-12
      - A change of inj_en inside a window cuts it short.
      - minor
@@ -186,7 +186,7 @@ state of the part it concerns.
        then enable.
      - logic bench, cases reference_loss_low, reference_loss_high, outage_1 to
        outage_8 and outage_gate: 0 failures of 43 (signoff sim, commit
-       1821472), in the model. They check that injection and pump are off
+       05a933e), in the model. They check that injection and pump are off
        while the reference is lost (the two long losses) or fall within 20 ns
        of the first missed edge (outage_gate), and after the return no period
        below 0.97 x 13T/16 and a relock within 2 us. No case reads the order
@@ -226,7 +226,7 @@ state of the part it concerns.
      - logic bench, cases write_during_search (a write of an unsearched ratio
        during a search is searched and locks within 3 us) and registers (a
        valid stored code is used without a search): 0 failures of 43 (signoff
-       sim, commit 1821472), in the model. A change from lock to an unsearched
+       sim, commit 05a933e), in the model. A change from lock to an unsearched
        ratio and the lock timeout after a ratio change are checked by no case
        and stay pending
    * - R2-6
