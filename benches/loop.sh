@@ -68,9 +68,10 @@ EOF
 # latches and the inj latch take their inputs, and then falls, so the
 # counter counts as it does in the loop: a counter held in reset loads the
 # tap differently and left the ring 0.7% slower than in the loop. inj is
-# low, so the mux passes the line throughout. Two periods must fit in the
-# last 1.15 ns of each level, so bands down to 1.74 GHz are read. The run
-# uses the loop run's method and step.
+# low, so the mux passes the line throughout. Each level holds for 2.4 ns,
+# and the first rising edge after its last 1.6 ns with the two periods that
+# follow must fit in them, so bands down to 1.9 GHz are read. The run uses
+# the loop run's method and step.
 
 line_deck() {
     local band=$1
@@ -87,9 +88,9 @@ line_deck() {
         echo "xdref drive 0 low ref driver"
         echo "vrstin rstin 0 pwl(0 0 0.5n {vdd} 1.5n {vdd} 1.55n 0)"
         echo "xdrst drive 0 rstin rst driver"
-        echo "vforce xtop.vctrl 0 pwl(0 0.30 3.5n 0.30 3.52n 0.35 5.5n 0.35 5.52n 0.40)"
+        echo "vforce xtop.vctrl 0 pwl(0 0.30 4.1n 0.30 4.12n 0.35 6.5n 0.35 6.52n 0.40)"
         echo ".save v(xtop.clk) v(vdd)"
-        echo ".tran 1p 7.5n 0 1p uic"
+        echo ".tran 1p 8.9n 0 1p uic"
         cat <<'EOF'
 .control
 run
@@ -97,9 +98,9 @@ let half = v(vdd)[length(v(vdd)) - 1]/2
 let freq = vector(3)
 let level = vector(3)
 let start = vector(3)
-let start[0] = 2.5e-9
-let start[1] = 4.3e-9
-let start[2] = 6.3e-9
+let start[0] = 2.4e-9
+let start[1] = 4.8e-9
+let start[2] = 7.2e-9
 let k = 0
 while k < 3
   let from = start[k]
@@ -107,7 +108,7 @@ while k < 3
   let tb = 0
   meas tran ta when v(xtop.clk)=$&half rise=1 from=$&from
   meas tran tb when v(xtop.clk)=$&half rise=3 from=$&from
-  let stop = from + 1.15e-9
+  let stop = from + 1.6e-9
   let freq[k] = 0
   if ta > from and tb > ta and tb < stop
     let freq[k] = 2/(tb - ta)
@@ -380,7 +381,7 @@ declare -A job
 for ratio in $ratios; do
     mkdir -p "n$ratio"
     cp .spiceinit "n$ratio/"
-    ( cd "n$ratio" && line_table > pick.txt && close_loop ) &
+    ( cd "n$ratio"; line_table > pick.txt; close_loop ) &
     job[$ratio]=$!
 done
 for ratio in $ratios; do

@@ -767,12 +767,17 @@ the limits stay as they are.
 -------------------------------------------
 
 The loop bench's first run at N = 10 at ss stopped at its band pick, because
-band 6 read 0 Hz at 0.30 V. Each level of the table's transient took four
-rising edges inside 1.15 ns, which fits a 2.6 GHz ring and not the 2.3 GHz
-of band 6 at ss. A failed measure also kept the value of the level before.
-The table now takes two periods, three rising edges, in the same 1.15 ns, so
-bands down to 1.74 GHz are read, and each level clears its measures first
-and requires both edges inside its window.
+band 6 read 0 Hz at 0.30 V, and the CI run of commit 7cf442e stopped the
+same way at ff on band 7. Each level of the table's transient must hold the
+first rising edge after the start of its window and the edges that follow
+it, so the window must be longer than one period more than it measures. The
+1.15 ns window fitted no ring below about 2.6 GHz. A failed measure also
+kept the value of the level before, and the failed pick went unnoticed
+because the ratio's steps ran as one && list, in which bash does not stop on
+an error. Each level now holds for 2.4 ns with a 1.6 ns window and two
+periods, which reads bands down to 1.9 GHz, each level clears its measures
+first and requires both edges inside its window, and the steps of a ratio
+run as separate commands.
 
 2.44 Loop at ss without its lock
 --------------------------------
@@ -785,3 +790,15 @@ to show lock. The 69 ns run was too short for it, and the run now stops at
 cells of commit 3d0dff6 with the counter of commit 1749336) were 34.9, 54.4, 62.6, 58.2, 42.1, 16.7, -8.7,
 -10.3, -8.3, -6.6, -5.2 and -4.2 ps at the first twelve injections, and its
 static phase error 1.82 ps.
+
+2.45 Loop at N = 10 at tt
+-------------------------
+
+In the CI run of commit 7cf442e the loop at N = 10 locked at ss (28 ns, static
+phase error 4.64 ps, deterministic jitter 4.75 ps) but not at tt. At tt its
+first free-running period after the release was 20.9% short of the line
+table's, the shortest period between the release and the first injection
+was 88.6 ps, a runt, and the window measured 3.7 T wide. vctrl then ran to
+vdd and the error stayed at -1384 ps. The runt at the release is the open
+item restart_runt, and at N = 10 and tt it upsets the counter's first count.
+No fix has been tried yet.

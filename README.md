@@ -25,8 +25,16 @@ sets the delay of the line. The loop is first order.
 ```
 
 The seven blocks are hand-written SPICE subcircuits in `cells/`, one a file,
-and `top/pelmdll.sp` instantiates them. The benches are in `benches/`, the
-C++17 measurement code in `src/` with its known-answer tests in `tests/`.
+and `top/pelmdll.sp` instantiates them. The controller is synthesisable
+SystemVerilog in `rtl/` (`doc/controller.rst`): it powers the bias up,
+searches the band for each ratio, closes the loop on a reference edge,
+detects lock, loss of lock and loss of reference, and holds the register
+block. The loop model `pelmodel` in `src/model/` is an event-driven C++17
+simulator of reference edges, line edges, the window, PFD pulses and pump
+charge around the Verilated controller, fed with line and pump tables
+measured by ngspice at each corner. The benches are in `benches/`, and the
+C++17 measurement code `pelmeas` is in `src/`, with the known-answer tests
+of both in `tests/`.
 
 ## 2 Results
 
@@ -136,7 +144,8 @@ of 2026-12-21.
 ## 3 Set-up and use
 
 The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, g++
-and make, and the sign-off tool `signoff`. signoff judges every figure against
+and make, Verilator, Yosys with its built-in read_slang, Icarus Verilog, and
+the sign-off tool `signoff`, which the project needs but does not provide. signoff judges every figure against
 the specification's limits; only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
@@ -145,7 +154,7 @@ The two commands below do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make loop` | builds the measurement code and runs the closed transistor loop at the typical corner, printing its figures |
-| `make check` | builds, runs the known-answer tests (`make test`) and then `signoff run signoff/pelmdll.toml` whole |
+| `make check` | builds, runs the known-answer tests (`make test`), lints and synthesises the controller (`make lint synth`) and then runs `signoff run signoff/pelmdll.toml` whole |
 
 `.ci/run` installs what is missing, checks the kit and the tools, runs
 `make check` and prints `signoff/pending`.
@@ -156,8 +165,9 @@ The two commands below do all the set-up on a fresh machine.
 |---|---|
 | `cells/` | pfd, pump, loopcap, line, counter, bias, buffer |
 | `top/pelmdll.sp` | top level, included by the benches |
-| `benches/` | block benches (plain ngspice decks) and the loop bench `loop.sh` |
-| `src/`, `tests/` | measurement code `pelmeas` and its known-answer tests |
+| `rtl/` | controller, one SystemVerilog module a file, with its lint and synthesis scripts |
+| `benches/` | block benches (plain ngspice decks), the command benches `model.sh`, `loop.sh`, `logic.sh` and `reset.sh`, and their shared shell parts `common.sh` |
+| `src/`, `src/model/`, `tests/` | measurement code `pelmeas`, loop model `pelmodel`, and their known-answer tests |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
-| `doc/` | design review, design notes, attempt records |
+| `doc/` | controller, design review, design notes, attempt records (`doc/attempts/`) |
 | `dev/` | behavioural stand-ins used only while closing the first loop |
