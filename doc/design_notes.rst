@@ -800,5 +800,6 @@ first free-running period after the release was 20.9% short of the line
 table's, the shortest period between the release and the first injection
 was 88.6 ps, a runt, and the window measured 3.7 T wide. vctrl then ran to
 vdd and the error stayed at -1384 ps. The runt at the release is the open
-item restart_runt, and at N = 10 and tt it upsets the counter's first count.
+item restart_runt. That it upsets the counter's first count is likely but
+was not read from the run, whose saved vectors do not include the counter.
 No fix has been tried yet.

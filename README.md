@@ -38,107 +38,105 @@ of both in `tests/`.
 
 ## 2 Results
 
-The whole transistor loop locks at the typical and slow corners at N = 18 in
-the CI run below. From a first error of 37.5 ps at tt the error falls by 26
-to 59% a cycle, stays within 5 ps from 20 ns after the first injection and
-settles at -0.9 ps. At ff the bench's first operating point of the whole top level does
-not converge yet, so ff gives no loop figure (`doc/design_notes.rst`,
-failure 2.23).
+The whole transistor loop locks at N = 18 at tt, ss and ff, and at N = 10 at
+ss, in the CI run below. At N = 10 and tt it does not lock: after a runt of
+88.6 ps at the counter's release the window came out 3.7 T wide and vctrl
+ran to vdd (design notes, 2.45). At ff the N = 10 run of that CI stopped at its band pick, on a
+fault of the bench's line table that is now mended (design notes, 2.43).
 
-The table lists every row of the specification's locked limits with the
-figure of its run. "CI" is the whole `signoff run` of `.ci/run` on a clean
-clone of commit d691b8d on 2026-12-22, which ended SIGNOFF OPEN. It took
-48 minutes on 8 cores and 185 CPU minutes, while other runs shared the
-machine. Every figure is from the schematic (transistors with 0.15 fF on each
-local net). No figure comes from a model yet, and nothing is extracted,
-because no analog block is drawn on ASAP7.
+The table lists every row of the specification's locked limits. "CI" is
+the whole `signoff run` of `.ci/run` on a clean clone of commit 7cf442e on
+2026-12-22, which ended SIGNOFF FAIL: the line bench ran past its default
+30 minutes while the two loop ratios and the model shared the machine, and
+the pending list did not yet hold the N = 10 rows. Its loop, model, pump and
+logic figures are complete. The line figures are from the CI run of commit
+LINE_RUN. The loop rows take the worst of N = 18 and N = 10. Figures marked
+"schematic" come from transistors with 0.15 fF on each local net, "model"
+from pelmodel with tables measured by ngspice at that corner. Nothing is
+extracted, because no analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
-| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.251 | 1.261 | 1.287 | schematic, CI line bench | met |
-| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.779 | 5.569 | 5.968 | schematic, CI line bench | met |
-| band_overlap (line.overlap_pct) | at least 10% | 41.6 | 4.7 | 54.4 | schematic, CI line bench | pending: ss misses (DR-20) |
-| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.139 | 0.118 | schematic, CI pump bench | met |
+| range_low (line.fmin_ghz) | at most 2.5 GHz | LINE_FMIN | schematic, CI line bench | LINE_FMIN_STATE |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | LINE_FMAX | schematic, CI line bench | LINE_FMAX_STATE |
+| band_overlap (line.overlap_pct) | at least 10% | LINE_OVERLAP | schematic, CI line bench | pending: ss misses (DR-20) |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.140 | 0.119 | schematic, CI pump bench | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
-| static_phase_error (loop.spe_ps) | at most 5 ps | 2.47 | 0.97 | no value | schematic, CI loop bench, N = 18 | pending: ff |
-| deterministic_jitter (loop.dj_pp_ps) | at most 8 ps | 4.58 | 1.06 | no value | schematic, CI loop bench, N = 18 | pending: ff |
-| relock | at most 200 ns | | | | model not built | pending |
-| cold_start | at most 3 us | | | | model not built | pending |
-| random_jitter (ss only) | at most 4 ps | | | | model not built | pending |
-| power (tt only) | at most 6 mW | 0.585 | | | schematic, CI loop bench, in lock | met |
-| bandwidth_low | at least 10 MHz | | | | model not built | pending |
-| bandwidth_high | at most 20 MHz | | | | model not built | pending |
-| lock_typical (tt only) | at most 100 ns | 20.0 | | | schematic, CI loop bench | met |
-| lock | at most 100 ns | 20.0 | 24.0 | no value | schematic, CI loop bench | pending: ff |
-| lock_start_error (loop.start_error_ps) | at least 30 ps | 37.5 | 19.3 | no value | schematic, CI loop bench | pending: ss, ff |
-| model_agreement | at most 20% | | | | model not built | pending |
+| static_phase_error (loop.spe_ps), N = 18 / 10 | at most 5 ps | 3.51 / no lock | 1.05 / 4.64 | 3.50 / no value | schematic, CI loop bench | pending: N = 10 at tt |
+| deterministic_jitter (loop.dj_pp_ps), N = 18 / 10 | at most 8 ps | 5.33 / 1380 | 1.18 / 4.75 | 4.04 / no value | schematic, CI loop bench | pending: N = 10 at tt |
+| relock (model.relock_ns) | at most 200 ns | 96 | 96 | 96 | model, CI model bench | met |
+| cold_start (model.coldstart_us) | at most 3 us | 1.93 | 1.93 | 1.92 | model, CI model bench | met |
+| random_jitter (ss only) | at most 4 ps | | | | model, estimate not built | pending |
+| power (loop.power_mw, tt only) | at most 6 mW | 0.594 | | | schematic, CI loop bench, N = 18 in lock | met |
+| bandwidth_low (model.bw_min_mhz) | at least 10 MHz | 16.97 | 8.99 | 26.90 | model, CI model bench | pending: ss misses (DR-20) |
+| bandwidth_high (model.bw_max_mhz) | at most 20 MHz | 21.63 | 11.18 | 31.39 | model, CI model bench | pending: tt and ff miss (DR-20) |
+| lock_typical (tt only), N = 18 / 10 | at most 100 ns | 20.0 / no lock | | | schematic, CI loop bench | pending: N = 10 at tt |
+| lock (loop.lock_ns), N = 18 / 10 | at most 100 ns | 20.0 / no lock | 44.0 / 28.0 | 12.0 / no value | schematic, CI loop bench | pending: N = 10 at tt |
+| lock_start_error (loop.start_error_ps), N = 18 / 10 | at least 30 ps | 39.2 / 480 | 34.9 / 65.1 | 35.8 / no value | schematic, CI loop bench | met where measured |
+| model_agreement | at most 20% | | | | loop bench does not run the model yet | pending |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
 | static_phase_error_wire2x, deterministic_jitter_wire2x | as above | | | | bench loop2x not built | pending |
-| logic_bench, logic_bench_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | | | | controller not built | pending |
+| logic_bench, logic_bench_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0, 43, 0 | | | logic and reset benches, CI | met |
 | flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
-| relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | model not built | stretch, not run |
+| relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | not printed yet | stretch, not run |
 
-The loop bench also prints its start state, the window and the sampler, and
-its CPU time. The table gives them from the same CI run. `loop_cpu_s` is the
-77 ns transistor loop run alone, `cpu_s` the whole bench with its line
-table, bias run and starting point. The CI run spent 2,895 and 2,605 CPU
-seconds on the loop bench at tt and ss, and its ff run stopped at its
-starting point.
+The loop bench also prints its start state, the window and the sampler for
+each ratio. The table gives them from the same CI run at N = 18, where the
+loop locks at every corner. The loop bench runs both ratios side by side
+after one bias run, each from a line table of three bands around its own
+band and a preset 60 ps from lock, for 85 ns.
 
-| Figure | tt | ss | Run |
+| Figure, N = 18 | tt | ss | ff |
 |---|---|---|---|
-| band picked for 4.5 GHz | 13 | 13 | CI loop bench |
-| vctrl preset and in lock `vctrl_lock_v`, V | 0.343, 0.350 | 0.339, 0.350 | CI loop bench |
-| ring's free-running period after release against the line table `first_period_error_pct` | +0.017 | +0.001 | CI loop bench |
-| shortest clk period between release and first injection `restart_min_period_ps` | 85.6 | 206.5 | CI loop bench |
-| icp before the close and in lock `icp_close_ua`, `icp_settled_ua` | 10.08, 10.08 | 11.25, 11.25 | CI loop bench |
-| window width `win_width_frac` (3/8 wanted) | 0.375 | 0.382 | CI loop bench |
-| window centre `win_centre_frac` (0 wanted) | 0.024 | 0.087 | CI loop bench |
-| hit high over the last 8 cycles `hit_in_lock` | 1 | 1 | CI loop bench |
-| N = 18 periods between injections `count_ok` | 1 | 1 | CI loop bench |
-| CPU of the transistor loop run `loop_cpu_s`, s | 2240 | 1979 | CI loop bench |
-| CPU of the whole bench `cpu_s`, s | 2895 | 2605 | CI loop bench |
+| band picked for 4.5 GHz | 13 | 13 | 13 |
+| vctrl preset and in lock, V | 0.360, 0.367 | 0.367, 0.379 | 0.355, 0.359 |
+| first free-running period after release against the line table, % | -0.42 | -0.32 | -0.57 |
+| shortest period between release and first injection, ps | 223.8 | 214.7 | 224.3 |
+| transistor loop run alone `loop_cpu_s`, s | 1686 | 1655 | 1812 |
 
-Each block also has a bench of its own. These benches carry no row of the
-specification, so `signoff run` does not run them; their figures come from
-`signoff sim` runs. The bias figures are from 2026-12-22, after the start-up
-path was changed (design notes, failure 2.17); the others are from the runs
-of 2026-12-21.
+The model bench measures the line over 16 bands from 0 V to vdd in 50 mV
+steps, the pump, the bias start-up and the leakage on vctrl at its corner,
+and then runs pelmodel. The whole leakage on vctrl with the pump off is
+0.056, -0.012 and 0.076 nA at tt, ss and ff (signoff sim runs of commits
+672c0e2 and f871f2a), against 5 nA.
+
+Each bench prints its CPU seconds. In the CI run above the loop bench took
+4,506 s at tt and 4,503 s at ss (both ratios with their tables and the bias
+run), the model bench 1,261, 1,196 and 1,356 s at tt, ss and ff, the pump
+bench about 5 s a corner and the logic and reset benches under 1 s. The
+whole CI run is therefore about 5 CPU-hours, above the 3 CPU-hours aimed
+at; on 8 cores it took CI_WALL.
+
+Each block also has a bench of its own, which carries no row of the
+specification and so is not part of `signoff run`. Their figures come from
+`signoff sim` runs at the commit named.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| pfd | reset delay `reset_ps` (30 to 40 ps) | 34.9 | 47.3 | 26.7 | sim |
-| pfd | first up pulse, fb 300 ps late at enable, `late_fb_first_up_ps` | 335.1 | 347.3 | 327.0 | sim |
-| pump | output resistance up, down `rout_up_mohm`, `rout_dn_mohm` | 6.25, 5.31 | 3.28, 3.07 | 3.14, 9.79 | sim |
-| pump | node x from its rail, up and down `x_up_mv`, `x_dn_mv` | 79.5, 93.5 | 101.7, 120.4 | 64.9, 74.1 | sim |
-| pump | cascode margin up, down, Vds magnitude less 4kT/q, in mV | 108.4, 95.9 | 13.2, 30.0 | 182.9, 140.6 | sim |
-| loopcap | preset switch leakage `leak_na` | 0.045 | 0.330 | 0.061 | sim |
-| loopcap | preset settling `preset_ns` | 5.0 | 6.9 | 3.3 | sim |
-| bias | pump reference `icp_ua` | 10.10 | 11.28 | 8.57 | sim |
-| bias | line reference `iline_ua` | 20.00 | 21.73 | 20.69 | sim |
-| bias | start-up after pd `startup_ns` | 79.1 | 99.1 | 55.1 | sim |
-| bias | start-up path current in operation `startup_leak_na` | 1.8e-6 | 5.4e-4 | 1.4e-6 | sim |
-| buffer | edge at the 100 fF spine `rise_ps` | 11.7 | 20.7 | 6.8 | sim |
-| buffer | buffer and spine power `buffer_power_uw` | 290 | 297 | 281 | sim |
-| counter | window periods at N = 18, then 16 after a change at ld | 18, 18, 18, 16 | | | sim, tt, 8 GHz ck |
-| counter | window width `win_width_frac` | 0.378 | | | sim, tt |
-| counter | first window after restart `first_window_edge` (18 wanted) | 18.1 | | | sim, tt |
-| line | k_line over bands `kline_min_per_v` to `kline_max_per_v` | 1.43 to 1.91 | 0.85 to 1.24 | 1.92 to 2.41 | CI line bench |
+| pfd | reset delay `reset_ps` (30 to 40 ps) | 35.0 | 36.8 | 33.3 | a154680 |
+| pfd | first up pulse, fb 300 ps late at enable, `late_fb_first_up_ps` | 334.9 | 336.8 | 333.3 | a154680 |
+| offset | zero of the PFD and pump's net charge, fb minus ref, `offset_ps` | +1.41 | +0.69 | +1.89 | 3d0dff6 |
+| pump | output resistance up, down, MOhm | 6.22, 5.35 | 3.26, 3.09 | 3.11, 9.90 | f3dc976 |
+| pump | cascode margin up, down, Vds less 4kT/q, mV | 108.7, 95.8 | 13.4, 29.8 | 183.2, 140.5 | f3dc976 |
+| loopcap | preset switch leakage `leak_na` | 0.089 | 0.250 | 0.121 | 05a933e |
+| loopcap | preset settling from below and above vmid, ns | 4.60, 4.92 | 6.35, 7.73 | 3.05, 2.85 | 05a933e |
+| bias | pump reference `icp_ua`, line reference `iline_ua` | 10.10, 20.00 | 11.28, 21.73 | 8.57, 20.69 | b662d3d |
+| bias | vctrl shift over the supply ramp `vctrl_ramp_mv` | -0.60 | -0.89 | -0.44 | 05a933e |
+| counter | band 15 at vdd, and the highest input divided at N = 18 and 10, GHz | 7.12, 9.88 | 6.12, 7.55 | 8.17, 12.41 | 2f7394d |
+| line | k_line over the bands, /V | 1.43 to 1.91 | 0.85 to 1.24 | 1.92 to 2.41 | CI of 8b3ae6f |
 
 ### What was not run
 
-- The model, the controller, the doubled-wire runs, the mismatch run, the
-  flow and the planted faults do not exist yet and stand in
-  `signoff/pending`.
-- The loop runs N = 18 only; N = 10 is not run. At ff it stops at its first
-  operating point.
-- The block benches of the PFD, loopcap, bias, buffer and counter are not
-  part of `signoff run`; the counter's was run at tt only, by `signoff sim`.
-- No bench has been run at the crossings of the ranges (ss cold, ff hot at
-  low supply, passives at the opposite end), apart from the bias bench's
-  start-up, whose core starts at both (design notes, failure 2.17), and the
-  runs listed in `doc/design_notes.rst`.
+- The doubled-wire runs, the mismatch run, the random-jitter estimate, the
+  flow and the planted faults are not built and stand in
+  `signoff/pending`, as does the model comparison of the loop bench.
+- The loop at N = 10 has not run at ff since its line table was mended.
+- The like-converter line of branch line-dr20, which meets band_overlap at
+  every corner (`doc/attempts/band_overlap.rst`), is not merged, so its
+  figures are not in the table.
+- No bench has been run at the crossings of the ranges, apart from the hand
+  runs named in `doc/design_notes.rst`.
 
 
 ## 3 Set-up and use
