@@ -49,17 +49,18 @@ the whole `signoff run` of `.ci/run` on a clean clone of commit 7cf442e on
 2026-12-22, which ended SIGNOFF FAIL: the line bench ran past its default
 30 minutes while the two loop ratios and the model shared the machine, and
 the pending list did not yet hold the N = 10 rows. Its loop, model, pump and
-logic figures are complete. The line figures are from the CI run of commit
-LINE_RUN. The loop rows take the worst of N = 18 and N = 10. Figures marked
+logic figures are complete apart from N = 10 at ff. The line figures, which
+the line bench also prints as k_line, are from the CI run of commit
+16589a2. The loop rows take the worst of N = 18 and N = 10. Figures marked
 "schematic" come from transistors with 0.15 fF on each local net, "model"
 from pelmodel with tables measured by ngspice at that corner. Nothing is
 extracted, because no analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
-| range_low (line.fmin_ghz) | at most 2.5 GHz | LINE_FMIN | schematic, CI line bench | LINE_FMIN_STATE |
-| range_high (line.fmax_ghz) | at least 4.5 GHz | LINE_FMAX | schematic, CI line bench | LINE_FMAX_STATE |
-| band_overlap (line.overlap_pct) | at least 10% | LINE_OVERLAP | schematic, CI line bench | pending: ss misses (DR-20) |
+| range_low (line.fmin_ghz) | at most 2.5 GHz | 1.239 | 1.250 | 1.274 | schematic, CI line bench | met |
+| range_high (line.fmax_ghz) | at least 4.5 GHz | 5.568 | 5.372 | 5.753 | schematic, CI line bench | met |
+| band_overlap (line.overlap_pct) | at least 10% | 40.5 | 6.8 | 55.8 | schematic, CI line bench | pending: ss misses (DR-20) |
 | pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.140 | 0.119 | schematic, CI pump bench | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
 | static_phase_error (loop.spe_ps), N = 18 / 10 | at most 5 ps | 3.51 / no lock | 1.05 / 4.64 | 3.50 / no value | schematic, CI loop bench | pending: N = 10 at tt |
@@ -124,7 +125,7 @@ specification and so is not part of `signoff run`. Their figures come from
 | bias | pump reference `icp_ua`, line reference `iline_ua` | 10.10, 20.00 | 11.28, 21.73 | 8.57, 20.69 | b662d3d |
 | bias | vctrl shift over the supply ramp `vctrl_ramp_mv` | -0.60 | -0.89 | -0.44 | 05a933e |
 | counter | band 15 at vdd, and the highest input divided at N = 18 and 10, GHz | 7.12, 9.88 | 6.12, 7.55 | 8.17, 12.41 | 2f7394d |
-| line | k_line over the bands, /V | 1.43 to 1.91 | 0.85 to 1.24 | 1.92 to 2.41 | CI of 8b3ae6f |
+| line | k_line over the bands, /V | 1.43 to 1.90 | 0.85 to 1.23 | 1.93 to 2.41 | CI of 16589a2 |
 
 ### What was not run
 
