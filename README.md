@@ -49,9 +49,8 @@ the whole `signoff run` of `.ci/run` on a clean clone of commit 7cf442e on
 2026-12-22, which ended SIGNOFF FAIL: the line bench ran past its default
 30 minutes while the two loop ratios and the model shared the machine, and
 the pending list did not yet hold the N = 10 rows. Its loop, model, pump and
-logic figures are complete apart from N = 10 at ff. The line figures, which
-the line bench also prints as k_line, are from the CI run of commit
-16589a2. The loop rows take the worst of N = 18 and N = 10. Figures marked
+logic figures are complete apart from N = 10 at ff. The line figures, k_line
+included, are from the CI run of commit 16589a2. The loop rows take the worst of N = 18 and N = 10. Figures marked
 "schematic" come from transistors with 0.15 fF on each local net, "model"
 from pelmodel with tables measured by ngspice at that corner. Nothing is
 extracted, because no analog block is drawn on ASAP7.
