@@ -802,4 +802,9 @@ was 88.6 ps, a runt, and the window measured 3.7 T wide. vctrl then ran to
 vdd and the error stayed at -1384 ps. The runt at the release is the open
 item restart_runt. That it upsets the counter's first count is likely but
 was not read from the run, whose saved vectors do not include the counter.
-No fix has been tried yet.
+In the CI run of commit 16589a2, whose line table reads the bands over
+longer windows (design notes, 2.43), the preset at N = 10 and tt came out at
+0.3286 V against 0.3257 V. There was no runt, the shortest period before the
+first injection was 405.1 ps, and the loop locked in 16 ns with a static
+phase error of 3.79 ps. The restart therefore still depends on the start
+state, and no fix has been tried yet.

@@ -38,62 +38,65 @@ of both in `tests/`.
 
 ## 2 Results
 
-The whole transistor loop locks at N = 18 at tt, ss and ff, and at N = 10 at
-ss, in the CI run below. At N = 10 and tt it does not lock: after a runt of
-88.6 ps at the counter's release the window came out 3.7 T wide and vctrl
-ran to vdd (design notes, 2.45). At ff the N = 10 run of that CI stopped at its band pick, on a
-fault of the bench's line table that is now mended (design notes, 2.43).
+The whole transistor loop locks at N = 18 and N = 10 at tt, ss and ff in the
+CI run below. In an earlier CI run (commit 7cf442e) the loop at N = 10 and
+tt did not lock, after a runt of 88.6 ps at the counter's release from a
+preset 2.9 mV lower, so the restart still depends on its start state (design
+notes, 2.45).
 
-The table lists every row of the specification's locked limits. "CI" is
-the whole `signoff run` of `.ci/run` on a clean clone of commit 7cf442e on
-2026-12-22, which ended SIGNOFF FAIL: the line bench ran past its default
-30 minutes while the two loop ratios and the model shared the machine, and
-the pending list did not yet hold the N = 10 rows. Its loop, model, pump and
-logic figures are complete apart from N = 10 at ff. The line figures, k_line
-included, are from the CI run of commit 16589a2. The loop rows take the worst of N = 18 and N = 10. Figures marked
-"schematic" come from transistors with 0.15 fF on each local net, "model"
-from pelmodel with tables measured by ngspice at that corner. Nothing is
-extracted, because no analog block is drawn on ASAP7.
+The table lists every row of the specification's locked limits. "CI" is the
+whole `signoff run` of `.ci/run` on a clean clone of commit 16589a2 on
+2026-12-22. Its verdict was SIGNOFF FAIL only because four pending rows
+(static_phase_error, deterministic_jitter, lock and lock_typical) had
+nothing failing under them, since the N = 10 loop locked at tt in that run.
+The rows were then removed from `signoff/pending`. The loop rows take the
+worst of N = 18 and N = 10. Figures marked "schematic" come from
+transistors with 0.15 fF on each local net, "model" from pelmodel with
+tables measured by ngspice at that corner. Nothing is extracted, because no
+analog block is drawn on ASAP7.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
 | range_low (line.fmin_ghz) | at most 2.5 GHz | 1.239 | 1.250 | 1.274 | schematic, CI line bench | met |
 | range_high (line.fmax_ghz) | at least 4.5 GHz | 5.568 | 5.372 | 5.753 | schematic, CI line bench | met |
 | band_overlap (line.overlap_pct) | at least 10% | 40.5 | 6.8 | 55.8 | schematic, CI line bench | pending: ss misses (DR-20) |
-| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.140 | 0.119 | schematic, CI pump bench | met |
+| pump_mismatch (pump.mismatch_pct) | at most 4% | 0.082 | 0.140 | 0.119 | schematic, CI pump bench of 7cf442e | met |
 | pump_mismatch_mc | at most 4% | | | | bench pump_mc not built | pending |
-| static_phase_error (loop.spe_ps), N = 18 / 10 | at most 5 ps | 3.51 / no lock | 1.05 / 4.64 | 3.50 / no value | schematic, CI loop bench | pending: N = 10 at tt |
-| deterministic_jitter (loop.dj_pp_ps), N = 18 / 10 | at most 8 ps | 5.33 / 1380 | 1.18 / 4.75 | 4.04 / no value | schematic, CI loop bench | pending: N = 10 at tt |
-| relock (model.relock_ns) | at most 200 ns | 96 | 96 | 96 | model, CI model bench | met |
-| cold_start (model.coldstart_us) | at most 3 us | 1.93 | 1.93 | 1.92 | model, CI model bench | met |
+| static_phase_error (loop.spe_ps), N = 18 / 10 | at most 5 ps | 3.51 / 3.79 | 1.01 / 4.63 | 3.50 / 3.11 | schematic, CI loop bench | met |
+| deterministic_jitter (loop.dj_pp_ps), N = 18 / 10 | at most 8 ps | 5.33 / 3.87 | 1.14 / 4.75 | 4.04 / 3.26 | schematic, CI loop bench | met |
+| relock (model.relock_ns) | at most 200 ns | 96 | 96 | 96 | model, CI model bench of 7cf442e | met |
+| cold_start (model.coldstart_us) | at most 3 us | 1.93 | 1.93 | 1.92 | model, CI model bench of 7cf442e | met |
 | random_jitter (ss only) | at most 4 ps | | | | model, estimate not built | pending |
 | power (loop.power_mw, tt only) | at most 6 mW | 0.594 | | | schematic, CI loop bench, N = 18 in lock | met |
-| bandwidth_low (model.bw_min_mhz) | at least 10 MHz | 16.97 | 8.99 | 26.90 | model, CI model bench | pending: ss misses (DR-20) |
-| bandwidth_high (model.bw_max_mhz) | at most 20 MHz | 21.63 | 11.18 | 31.39 | model, CI model bench | pending: tt and ff miss (DR-20) |
-| lock_typical (tt only), N = 18 / 10 | at most 100 ns | 20.0 / no lock | | | schematic, CI loop bench | pending: N = 10 at tt |
-| lock (loop.lock_ns), N = 18 / 10 | at most 100 ns | 20.0 / no lock | 44.0 / 28.0 | 12.0 / no value | schematic, CI loop bench | pending: N = 10 at tt |
-| lock_start_error (loop.start_error_ps), N = 18 / 10 | at least 30 ps | 39.2 / 480 | 34.9 / 65.1 | 35.8 / no value | schematic, CI loop bench | met where measured |
+| bandwidth_low (model.bw_min_mhz) | at least 10 MHz | 16.97 | 8.99 | 26.90 | model, CI model bench of 7cf442e | pending: ss misses (DR-20) |
+| bandwidth_high (model.bw_max_mhz) | at most 20 MHz | 21.63 | 11.18 | 31.39 | model, CI model bench of 7cf442e | pending: tt and ff miss (DR-20) |
+| lock_typical (tt only), N = 18 / 10 | at most 100 ns | 20.0 / 16.0 | | | schematic, CI loop bench | met |
+| lock (loop.lock_ns), N = 18 / 10 | at most 100 ns | 20.0 / 16.0 | 44.0 / 28.0 | 12.0 / 8.0 | schematic, CI loop bench | met |
+| lock_start_error (loop.start_error_ps), N = 18 / 10 | at least 30 ps | 39.3 / 66.9 | 35.2 / 64.2 | 36.0 / 61.5 | schematic, CI loop bench | met |
 | model_agreement | at most 20% | | | | loop bench does not run the model yet | pending |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
 | static_phase_error_wire2x, deterministic_jitter_wire2x | as above | | | | bench loop2x not built | pending |
-| logic_bench, logic_bench_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0, 43, 0 | | | logic and reset benches, CI | met |
+| logic_bench, logic_bench_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0, 43, 0 | | | logic and reset benches, CI of 7cf442e | met |
 | flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
 | relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | not printed yet | stretch, not run |
 
 The loop bench also prints its start state, the window and the sampler for
-each ratio. The table gives them from the same CI run at N = 18, where the
-loop locks at every corner. The loop bench runs both ratios side by side
-after one bias run, each from a line table of three bands around its own
-band and a preset 60 ps from lock, for 85 ns.
+each ratio. The table gives them from the same CI run. The loop bench runs
+both ratios side by side after one bias run, each from a line table of
+three bands around its own band and a preset 60 ps from lock, for 85 ns.
 
-| Figure, N = 18 | tt | ss | ff |
+| Figure, N = 18 / N = 10 | tt | ss | ff |
 |---|---|---|---|
-| band picked for 4.5 GHz | 13 | 13 | 13 |
-| vctrl preset and in lock, V | 0.360, 0.367 | 0.367, 0.379 | 0.355, 0.359 |
-| first free-running period after release against the line table, % | -0.42 | -0.32 | -0.57 |
-| shortest period between release and first injection, ps | 223.8 | 214.7 | 224.3 |
-| transistor loop run alone `loop_cpu_s`, s | 1686 | 1655 | 1812 |
+| band picked | 13 / 7 | 13 / 7 | 13 / 7 |
+| vctrl preset, V | 0.360 / 0.329 | 0.367 / 0.315 | 0.355 / 0.327 |
+| vctrl in lock, V | 0.367 / 0.335 | 0.379 / 0.326 | 0.359 / 0.332 |
+| window width, of the period (3/8 wanted) | 0.379 / 0.384 | 0.389 / 0.385 | 0.382 / 0.388 |
+| window centre, of the period (0 wanted) | 0.030 / -0.069 | 0.098 / -0.034 | -0.014 / -0.094 |
+| first free-running period after release against the line table, % | -0.41 / -0.23 | -0.31 / -0.21 | -0.57 / -0.23 |
+| shortest period between release and first injection, ps | 223.8 / 405.1 | 214.7 / 405.3 | 224.3 / 405.1 |
+| power in lock, mW | 0.594 / 0.444 | 0.601 / 0.448 | 0.601 / 0.450 |
+| transistor loop run alone `loop_cpu_s`, s | 1826 / 1737 | 1742 / 1709 | 1921 / 1813 |
 
 The model bench measures the line over 16 bands from 0 V to vdd in 50 mV
 steps, the pump, the bias start-up and the leakage on vctrl at its corner,
@@ -101,12 +104,12 @@ and then runs pelmodel. The whole leakage on vctrl with the pump off is
 0.056, -0.012 and 0.076 nA at tt, ss and ff (signoff sim runs of commits
 672c0e2 and f871f2a), against 5 nA.
 
-Each bench prints its CPU seconds. In the CI run above the loop bench took
-4,506 s at tt and 4,503 s at ss (both ratios with their tables and the bias
-run), the model bench 1,261, 1,196 and 1,356 s at tt, ss and ff, the pump
-bench about 5 s a corner and the logic and reset benches under 1 s. The
+Each bench prints its CPU seconds. In the CI run of 16589a2 the loop bench
+took 4,812, 4,669 and 5,067 s at tt, ss and ff (both ratios with their
+tables and the bias run), and the model bench 1,102, 1,022 and 1,475 s. The
 whole CI run is therefore about 5 CPU-hours, above the 3 CPU-hours aimed
-at; on 8 cores it took CI_WALL.
+at; on 8 cores it took 52 minutes of wall time, 68 minutes inside CI's two
+hours, while 2 cores would need about 2.5 hours.
 
 Each block also has a bench of its own, which carries no row of the
 specification and so is not part of `signoff run`. Their figures come from
@@ -131,7 +134,6 @@ specification and so is not part of `signoff run`. Their figures come from
 - The doubled-wire runs, the mismatch run, the random-jitter estimate, the
   flow and the planted faults are not built and stand in
   `signoff/pending`, as does the model comparison of the loop bench.
-- The loop at N = 10 has not run at ff since its line table was mended.
 - The like-converter line of branch line-dr20, which meets band_overlap at
   every corner (`doc/attempts/band_overlap.rst`), is not merged, so its
   figures are not in the table.
