@@ -302,43 +302,64 @@ void reserved_ratio(Case& item, System& system, int reserved)
     item.expect("STATUS lock only after the clear", status == registers::locked, hex(status));
 }
 
+// Locks at N = 18, lets the loop settle and drops the reference for the
+// given periods, with ref left at the chosen level
+struct Outage {
+    double edge;    // s, last edge before the outage
+    double missed;  // s, first rising edge missed
+    double back;    // s, first rising edge after the return
+};
+
+Outage lock_and_drop(Case& item, System& system, int periods, bool stuck_high)
+{
+    double release = start_up(system, 4, false);
+    bool locked = system.run_until([&] { return system.outputs().lock; }, release + coldstart_limit);
+    item.expect("locked before the outage", locked);
+    system.run_until(system.time() + settle_span);
+
+    const double reference_period = system.reference_period();
+    system.clear_records();
+    Outage outage;
+    outage.edge   = drop_reference(system, periods, stuck_high);
+    outage.missed = outage.edge + (stuck_high ? reference_period : reference_period / 2);
+    outage.back   = outage.missed + periods * reference_period;
+    return outage;
+}
+
+// Relock after the return, with no runt on the way
+void expect_return(Case& item, System& system, const Outage& outage, double& shortest)
+{
+    const double period = system.reference_period() / 18;
+    system.run_until(outage.back + return_limit + settle_span);
+    shortest = system.loop().shortest_period();
+    item.expect("no period below 0.97 x 13T/16 of lock", shortest >= shortest_share * period,
+                text(shortest * 1e12) + " ps");
+    Relock found = measure_relock(system, outage.back);
+    item.expect("relock within 2 us of the return", found.time() && *found.time() <= return_limit,
+                relock_seen(found));
+    expect_running(item, system, 4);
+}
+
 // Loss of the reference for some periods, then its return
 void outage(Case& item, const ModelSetup& setup, int periods, bool stuck_high,
             double& shortest, long& events)
 {
     System system(setup.line, setup.pump, setup.parameters);
-    double release = start_up(system, 4, false);
-    bool locked = system.run_until([&] { return system.outputs().lock; }, release + coldstart_limit);
-    item.expect("locked before the outage", locked);
-    system.run_until(system.time() + settle_span);
-    const double reference_period = system.reference_period();
-    const double period = reference_period / 18;
-
-    // First rising edge missed, and first rising edge after the return
-    system.clear_records();
-    double edge   = drop_reference(system, periods, stuck_high);
-    double missed = edge + (stuck_high ? reference_period : reference_period / 2);
-    double back   = missed + periods * reference_period;
+    Outage dropped = lock_and_drop(item, system, periods, stuck_high);
+    const double missed = dropped.missed;
 
     if (periods > 8) {
         system.run_until(missed + collapse_limit);
         item.expect("vctrl near vss within 12 ns", system.loop().vctrl() < collapse_level,
                     text(system.loop().vctrl()) + " V");
-        system.run_until(back - system.reference_period() / 4);
+        system.run_until(dropped.back - system.reference_period() / 4);
         auto lost = first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; });
         item.expect("ref_lost within 100 ns", lost && *lost - missed <= lost_limit,
                     lost ? text((*lost - missed) * 1e9) + " ns" : "never");
         const Controls& controls = system.outputs().controls;
         item.expect("injection and pump off while lost", !controls.inj_en && !controls.pump_en);
     }
-    system.run_until(back + return_limit + settle_span);
-    shortest = system.loop().shortest_period();
-    item.expect("no period below 0.97 x 13T/16 of lock", shortest >= shortest_share * period,
-                text(shortest * 1e12) + " ps");
-    Relock found = measure_relock(system, back);
-    item.expect("relock within 2 us of the return", found.time() && *found.time() <= return_limit,
-                relock_seen(found));
-    expect_running(item, system, 4);
+    expect_return(item, system, dropped, shortest);
     if (periods <= 4)
         item.expect("no reference loss declared",
                     !first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; }));
@@ -354,24 +375,15 @@ void outage(Case& item, const ModelSetup& setup, int periods, bool stuck_high,
 void outage_gate(Case& item, const ModelSetup& setup, int periods, long& events)
 {
     System system(setup.line, setup.pump, setup.parameters);
-    double release = start_up(system, 4, false);
-    bool locked = system.run_until([&] { return system.outputs().lock; }, release + coldstart_limit);
-    item.expect("locked before the outage", locked);
-    system.run_until(system.time() + settle_span);
-    const double reference_period = system.reference_period();
-    const double period = reference_period / 18;
-
-    system.clear_records();
-    double edge   = drop_reference(system, periods, true);
-    double missed = edge + reference_period;
-    double back   = missed + periods * reference_period;
+    Outage dropped = lock_and_drop(item, system, periods, true);
+    const double missed = dropped.missed;
     double lock_vctrl = system.loop().vctrl();
     double ceiling = std::max(lock_vctrl, setup.parameters.vdd / 2) + overshoot_limit;
 
     // vctrl is sampled until the loop closes again, or the return limit
     double peak   = 0;
     bool   opened = false;
-    while (system.time() < back + return_limit) {
+    while (system.time() < dropped.back + return_limit) {
         system.run_until(system.time() + vctrl_step);
         peak = std::max(peak, system.loop().vctrl());
         opened = opened || !system.outputs().controls.pump_en;
@@ -387,14 +399,8 @@ void outage_gate(Case& item, const ModelSetup& setup, int periods, long& events)
     item.expect("vctrl not pumped above the lock point or vmid before the close", peak <= ceiling,
                 text(peak) + " V against " + text(ceiling) + " V");
 
-    system.run_until(back + return_limit + settle_span);
-    double shortest = system.loop().shortest_period();
-    item.expect("no period below 0.97 x 13T/16 of lock", shortest >= shortest_share * period,
-                text(shortest * 1e12) + " ps");
-    Relock found = measure_relock(system, back);
-    item.expect("relock within 2 us of the return", found.time() && *found.time() <= return_limit,
-                relock_seen(found));
-    expect_running(item, system, 4);
+    double shortest = 1;
+    expect_return(item, system, dropped, shortest);
     item.expect("no reference loss declared",
                 !first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; }));
     int status = system.read(registers::status);
