@@ -5,6 +5,7 @@
 #include "figures.hpp"
 
 #include "gain.hpp"
+#include "tables.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -25,6 +26,16 @@ constexpr double gate_limit      = 20e-9;    // s, first missed edge to injectio
 constexpr double overshoot_limit = 0.01;     // V above the lock point or vmid while open
 constexpr double collapse_level  = 0.1;      // V
 constexpr double count_tolerance = 0.12;     // of 6.4 N
+constexpr double lock_timeout    = 1e-6;     // s, LOCK_TIMEOUT_CYCLES
+constexpr double timeout_low     = 0.99e-6;  // s, close or change to the lock timeout
+constexpr double timeout_high    = 1.015e-6;
+constexpr double loss_limit      = 60e-9;    // s, disturbance to the lock flag's fall
+constexpr double reclose_limit   = 20e-9;    // s, lock flag's fall or a write to the restart
+constexpr double fail_hold_span  = 2e-6;     // s, watched after a loop is left open
+constexpr double edge_tolerance  = 1e-12;    // s, of a reference edge
+constexpr int    reset_periods   = 4;
+constexpr int    pump_settle     = 100;      // reference periods, PUMP_SETTLE_CYCLES
+constexpr int    load_periods    = 2;        // reference periods of restart at a close
 
 // A relock from the preset overshoots in frequency by up to 2%, as every
 // ratio change does, so the shortest period allowed is 3% below the clip's
@@ -38,6 +49,7 @@ constexpr double settle_span     = 200e-9;
 constexpr double outage_span     = 200e-9;
 constexpr double refusal_span    = 200e-9;
 constexpr double vctrl_step      = 20e-12;
+constexpr double disturbed_vctrl = 0.1;      // V, held until lock falls
 
 constexpr double window_low  = 0.30;  // V
 constexpr double window_high = 0.40;
@@ -112,10 +124,15 @@ std::string ratio_name(int code)
     return "n" + std::to_string(ratio_of_code(code));
 }
 
+bool band_spans(const LineModel& line, const LoopParameters& parameters, int band, int code)
+{
+    auto vctrl = vctrl_for_lock(line, parameters, band, ratio_of_code(code));
+    return vctrl && *vctrl >= window_low && *vctrl <= window_high;
+}
+
 bool band_spans(const ModelSetup& setup, int band, int code)
 {
-    auto vctrl = vctrl_for_lock(setup.line, setup.parameters, band, ratio_of_code(code));
-    return vctrl && *vctrl >= window_low && *vctrl <= window_high;
+    return band_spans(setup.line, setup.parameters, band, code);
 }
 
 std::string relock_seen(const Relock& found)
@@ -131,13 +148,143 @@ bool lock_fell_after(const System& system, double start)
     return false;
 }
 
-std::optional<double> first_change(const System& system, double start,
-                                   const std::function<bool(const ControllerOutputs&)>& test)
+std::optional<OutputChange> first_record(const System& system, double start,
+                                         const std::function<bool(const ControllerOutputs&)>& test)
 {
     for (const OutputChange& change : system.changes())
         if (change.time >= start && test(change.outputs))
-            return change.time;
+            return change;
     return std::nullopt;
+}
+
+std::optional<double> first_change(const System& system, double start,
+                                   const std::function<bool(const ControllerOutputs&)>& test)
+{
+    auto record = first_record(system, start, test);
+    return record ? std::optional<double>(record->time) : std::nullopt;
+}
+
+std::string timeout_span()
+{
+    return text(timeout_low * 1e6) + " to " + text(timeout_high * 1e6) + " us";
+}
+
+std::string moment(std::optional<double> time, double from)
+{
+    return time ? text((*time - from) * 1e9) + " ns" : "never";
+}
+
+// Reference edges lie at a fixed phase of the first rising edge, outages or not
+class EdgeClock {
+public:
+    explicit EdgeClock(const System& system) : period_(system.reference_period())
+    {
+        rise_ = system.next_reference_edge() + (system.next_reference_rising() ? 0 : period_ / 2);
+    }
+
+    bool rising(double time) const { return near(time - rise_); }
+    bool falling(double time) const { return near(time - rise_ - period_ / 2); }
+
+private:
+    bool near(double offset) const { return std::fabs(std::remainder(offset, period_)) < edge_tolerance; }
+
+    double rise_;
+    double period_;
+};
+
+// The project's synthetic line (k_line 1.3 /V unless given, bands 9.5% apart)
+// moved so that the search target of the ratio lies at the given fractional
+// code at vmid, where the search counts
+LineModel line_with_target(const LoopParameters& parameters, int code, double target_code,
+                           double kline = SyntheticLine().kline)
+{
+    SyntheticLine line;
+    line.vdd   = parameters.vdd;
+    line.kline = kline;
+    double target_hz = ratio_of_code(code) * parameters.reference_hz;
+    line.band0_hz = target_hz / std::pow(line.band_step, target_code)
+                  / std::exp(kline * (parameters.vdd / 2 - 0.35));
+    return read_line_model(synthetic_line(line), parameters.vdd);
+}
+
+// Count of tc over 64 reference periods at N = 10, at vmid
+double predicted_count(const LineModel& line, const LoopParameters& parameters, int band)
+{
+    return 64 / parameters.reference_hz * line.frequency(band, parameters.vdd / 2) / 10;
+}
+
+// Trial codes of the first search after start, which begins as restart falls
+// with pd low and ends at the next restart (the close) or error (a failure).
+// Successive trials always differ, so each one is a change of the band output.
+std::vector<int> search_trials(const System& system, double start)
+{
+    auto begun = first_change(system, start, [](const ControllerOutputs& out) {
+        return !out.controls.pd && !out.controls.restart;
+    });
+    std::vector<int> trials;
+    if (!begun)
+        return trials;
+    auto ended = first_change(system, *begun + edge_tolerance, [](const ControllerOutputs& out) {
+        return out.controls.restart || out.error;
+    });
+    for (const OutputChange& change : system.changes()) {
+        if (change.time <= *begun || (ended && change.time >= *ended))
+            continue;
+        if (change.outputs.controls.ratio != 0)
+            continue;
+        if (trials.empty() || trials.back() != change.outputs.controls.band)
+            trials.push_back(change.outputs.controls.band);
+    }
+    return trials;
+}
+
+std::string list(const std::vector<int>& values)
+{
+    std::string result;
+    for (int value : values)
+        result += (result.empty() ? "" : " ") + std::to_string(value);
+    return result.empty() ? "none" : result;
+}
+
+// ratio and band leave on falling edges of ref, restart and pd on rising ones
+void expect_launch_edges(Case& item, const System& system, double start, int least_codes)
+{
+    EdgeClock clock(system);
+    int codes = 0, wrong_codes = 0, wrong_restarts = 0;
+    std::string first_wrong;
+    const ControllerOutputs* before = nullptr;
+    for (const OutputChange& change : system.changes()) {
+        if (change.time < start) {
+            before = &change.outputs;
+            continue;
+        }
+        if (!before) {
+            before = &change.outputs;
+            continue;
+        }
+        const Controls& a = change.outputs.controls;
+        const Controls& b = before->controls;
+        if (a.ratio != b.ratio || a.band != b.band) {
+            ++codes;
+            if (!clock.falling(change.time)) {
+                ++wrong_codes;
+                if (first_wrong.empty())
+                    first_wrong = "codes at " + text(change.time * 1e9) + " ns";
+            }
+        }
+        if ((a.restart != b.restart || a.pd != b.pd) && !clock.rising(change.time)) {
+            ++wrong_restarts;
+            if (first_wrong.empty())
+                first_wrong = "restart or pd at " + text(change.time * 1e9) + " ns";
+        }
+        before = &change.outputs;
+    }
+    item.expect("ratio and band changes on falling edges of ref only", wrong_codes == 0,
+                std::to_string(wrong_codes) + " of " + std::to_string(codes) + ", first " + first_wrong);
+    item.expect("restart and pd changes on rising edges of ref only", wrong_restarts == 0,
+                std::to_string(wrong_restarts) + ", first " + first_wrong);
+    item.expect("at least " + std::to_string(least_codes) + " code changes checked",
+                codes >= least_codes, std::to_string(codes));
 }
 
 // Common end state of a loop that has relocked at the given ratio
@@ -249,12 +396,10 @@ void relock(Case& item, System& system, const std::vector<int>& codes, int from,
                     std::to_string(system.outputs().controls.band));
 }
 
-void impossible_search(Case& item, const ModelSetup& setup, const LineModel& shifted)
+// Checks of a search that failed: error, no lock, loop open at the preset
+void expect_failed_search(Case& item, System& system, const LoopParameters& parameters,
+                          double release, int code)
 {
-    System system(shifted, setup.pump, setup.parameters);
-    double release = start_up(system, 4, false);
-    system.run_until(release + coldstart_span);
-
     auto raised = first_change(system, release, [](const ControllerOutputs& out) { return out.error; });
     item.expect("error flag raised within 3 us",
                 raised && *raised - release <= coldstart_limit,
@@ -266,15 +411,24 @@ void impossible_search(Case& item, const ModelSetup& setup, const LineModel& shi
                       return out.controls.inj_en || out.controls.pump_en;
                   }).has_value();
     item.expect("loop left open", !closed);
-    item.expect("vctrl held at the preset", std::fabs(system.loop().vctrl() - setup.parameters.vdd / 2) < 1e-3,
+    item.expect("vctrl held at the preset", std::fabs(system.loop().vctrl() - parameters.vdd / 2) < 1e-3,
                 text(system.loop().vctrl()) + " V");
 
     int status = system.read(registers::status);
     item.expect("STATUS search error, not busy, no lock",
                 (status & registers::search_error) && !(status & (registers::busy | registers::locked)),
                 hex(status));
-    int entry = system.read(registers::band0 + 4);
-    item.expect("BAND4 not valid", !(entry & registers::band_valid), hex(entry));
+    std::string name = "BAND" + std::to_string(code);
+    int entry = system.read(registers::band0 + code);
+    item.expect(name + " not valid", !(entry & registers::band_valid), hex(entry));
+}
+
+void impossible_search(Case& item, const ModelSetup& setup, const LineModel& shifted)
+{
+    System system(shifted, setup.pump, setup.parameters);
+    double release = start_up(system, 4, false);
+    system.run_until(release + coldstart_span);
+    expect_failed_search(item, system, setup.parameters, release, 4);
 }
 
 void reserved_ratio(Case& item, System& system, int reserved)
@@ -481,6 +635,429 @@ void register_access(Case& item, const ModelSetup& setup, int stored_band)
     item.expect("STATUS lock only", status == registers::locked, hex(status));
 }
 
+// ---- Band search at the end codes and between a pair --------------------------
+
+struct SearchCase {
+    std::string      name;
+    int              code;         // ratio code
+    double           target_code;  // fractional code of the target at vmid
+    std::vector<int> trials;
+    int              band;
+    bool             pass;
+};
+
+std::vector<SearchCase> search_cases()
+{
+    return {
+        // Code 0 is counted whenever the target lies below code 1
+        {"search_code_0_n10",            0,  0.00, {8, 4, 2, 1, 0},  0, true},
+        {"search_below_code_1_n10",      0,  0.75, {8, 4, 2, 1, 0},  1, true},
+        // Within half a span beyond an end code it passes, further it fails
+        {"search_below_code_0_n12",      1, -0.45, {8, 4, 2, 1, 0},  0, true},
+        {"search_past_code_0_n10",       0, -1.20, {8, 4, 2, 1, 0},  0, false},
+        {"search_beyond_code_15_n18",    4, 15.45, {8, 12, 14, 15}, 15, true},
+        {"search_past_code_15_n16",      3, 16.30, {8, 12, 14, 15}, 15, false},
+        // The nearer code of the pair, with the last trial kept or not
+        {"search_nearer_lower_odd_n14",  2,  9.25, {8, 12, 10, 9, 10},  9, true},
+        {"search_nearer_upper_odd_n14",  2,  9.75, {8, 12, 10, 9, 10}, 10, true},
+        {"search_nearer_lower_even_n12", 1,  6.25, {8, 4, 6, 7, 6},     6, true},
+        {"search_nearer_upper_even_n12", 1,  6.75, {8, 4, 6, 7, 6},     7, true},
+        {"search_nearer_upper_n16",      3, 14.75, {8, 12, 14, 15, 14}, 15, true},
+    };
+}
+
+void search_end(Case& item, const ModelSetup& setup, const SearchCase& plan, long& events)
+{
+    LineModel line = line_with_target(setup.parameters, plan.code, plan.target_code);
+    System system(line, setup.pump, setup.parameters);
+    double release = start_up(system, plan.code, false);
+    system.run_until(release + coldstart_span);
+
+    std::vector<int> trials = search_trials(system, release);
+    item.expect("trial codes " + list(plan.trials), trials == plan.trials, list(trials));
+
+    // The last count is that of the last trial
+    double expected = predicted_count(line, setup.parameters, plan.trials.back());
+    int count = system.read(registers::count);
+    item.expect("COUNT of code " + std::to_string(plan.trials.back()) + " near " + text(expected),
+                std::fabs(count - expected) <= 1.5, std::to_string(count));
+
+    if (!plan.pass) {
+        expect_failed_search(item, system, setup.parameters, release, plan.code);
+        events += system.events();
+        return;
+    }
+    Relock found = measure_relock(system, release);
+    item.expect("lock within 3 us", found.time() && *found.time() <= coldstart_limit, relock_seen(found));
+    expect_running(item, system, plan.code);
+    int band = system.outputs().controls.band;
+    item.expect("band " + std::to_string(plan.band), band == plan.band, std::to_string(band));
+    item.expect("band spans the target at 0.30 to 0.40 V",
+                band_spans(line, setup.parameters, band, plan.code), std::to_string(band));
+    int status = system.read(registers::status);
+    item.expect("STATUS lock only", status == registers::locked, hex(status));
+    events += system.events();
+}
+
+// ---- Loss of lock and the lock timeout ------------------------------------------
+
+void lock_at(Case& item, System& system, int code)
+{
+    double release = start_up(system, code, false);
+    bool locked = system.run_until([&] { return system.outputs().lock; }, release + coldstart_limit);
+    item.expect("locked at N = " + std::to_string(ratio_of_code(code)) + " first", locked);
+    system.run_until(system.time() + settle_span);
+}
+
+// A disturbance holds vctrl low, so the ring runs a third slow and the
+// windows miss. It is held only until lock falls, because the preset that
+// follows must act. A slow ring keeps the gap detector quiet, since every tc
+// period then holds a reference edge.
+void lock_loss(Case& item, const ModelSetup& setup, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    lock_at(item, system, 4);
+    system.clear_records();
+    const double pushed = system.time();
+
+    while (system.outputs().lock && system.time() < pushed + loss_limit) {
+        system.loop().set_vctrl(disturbed_vctrl);
+        system.run_until(system.time() + vctrl_step);
+    }
+    auto fell = first_change(system, pushed, [](const ControllerOutputs& out) { return !out.lock; });
+    item.expect("lock flag cleared by the misses within 60 ns", fell.has_value(), "never");
+    if (!fell)
+        return;
+
+    system.run_until(*fell + return_limit);
+    EdgeClock clock(system);
+    auto restarted = first_record(system, *fell, [](const ControllerOutputs& out) { return out.controls.restart; });
+    item.expect("restart within 20 ns of the loss", restarted && restarted->time - *fell <= reclose_limit,
+                restarted ? moment(restarted->time, *fell) : "never");
+    if (restarted) {
+        const Controls& controls = restarted->outputs.controls;
+        item.expect("injection and pump off and preset high at the restart",
+                    !controls.inj_en && !controls.pump_en && controls.preset);
+        item.expect("restart on a rising edge of ref", clock.rising(restarted->time));
+    }
+    auto timed_out = first_change(system, pushed, [](const ControllerOutputs& out) { return out.error; });
+    item.expect("no lock timeout", !timed_out, moment(timed_out, pushed));
+
+    Relock found = measure_relock(system, *fell);
+    item.expect("relock within 1 us of the loss", found.time() && *found.time() <= lock_timeout,
+                relock_seen(found));
+    expect_running(item, system, 4);
+    item.expect("no reference loss declared", !first_change(system, pushed, [](const ControllerOutputs& out) {
+                    return out.ref_lost;
+                }));
+    int status = system.read(registers::status);
+    item.expect("STATUS lock and lock lost only", status == (registers::locked | registers::lock_lost),
+                hex(status));
+    events += system.events();
+}
+
+// Lock timeout from a close or a ratio change made with a wrong stored code.
+// The retry searches the ratio and locks with the code found.
+void expect_retry(Case& item, System& system, const ModelSetup& setup, double closed, int code,
+                  int planted, const std::string& from)
+{
+    auto raised = first_change(system, closed, [](const ControllerOutputs& out) { return out.error; });
+    item.expect("lock timeout " + timeout_span() + " after the " + from,
+                raised && *raised - closed >= timeout_low && *raised - closed <= timeout_high,
+                moment(raised, closed));
+    auto locked = first_change(system, closed, [](const ControllerOutputs& out) { return out.lock; });
+    item.expect("no lock before the timeout", !locked || (raised && *locked > *raised), moment(locked, closed));
+    if (!raised)
+        return;
+
+    auto searched = first_record(system, *raised, [](const ControllerOutputs& out) {
+        return out.controls.ratio == 0 && out.controls.band == 8;
+    });
+    item.expect("a search of N = " + std::to_string(ratio_of_code(code)) + " follows", searched.has_value());
+    if (searched) {
+        const Controls& controls = searched->outputs.controls;
+        item.expect("injection and pump off during the search", !controls.inj_en && !controls.pump_en);
+    }
+
+    system.run_until(*raised + coldstart_span);
+    Relock found = measure_relock(system, *raised);
+    item.expect("lock within 3 us of the timeout", found.time() && *found.time() <= coldstart_limit,
+                relock_seen(found));
+    int status = system.read(registers::status);
+    item.expect("STATUS lock and lock timeout", status == (registers::locked | registers::timeout), hex(status));
+    item.expect("error flag high", system.outputs().error);
+
+    int band = system.outputs().controls.band;
+    item.expect("searched band replaces the planted code " + std::to_string(planted), band != planted,
+                std::to_string(band));
+    item.expect("searched band spans the target", band_spans(setup, band, code), std::to_string(band));
+
+    system.write(registers::control, registers::enable | registers::clear);
+    system.run_until(system.time() + 2 * system.reference_period());
+    expect_running(item, system, code);
+    status = system.read(registers::status);
+    item.expect("STATUS lock only after the clear", status == registers::locked, hex(status));
+}
+
+void close_timeout(Case& item, const ModelSetup& setup, long& events)
+{
+    const int code = 4, planted = 0;
+    System system(setup.line, setup.pump, setup.parameters);
+    double release = system.reset(reset_periods);
+    system.write(registers::band0 + code, registers::band_valid | planted);
+    system.write(registers::ratio, code);
+    system.write(registers::control, registers::enable);
+
+    system.run_until(release + 2 * lock_timeout);
+    auto closed = first_record(system, release, [](const ControllerOutputs& out) {
+        return !out.controls.pd && !out.controls.restart;
+    });
+    item.expect("loop closed with the stored code", closed.has_value());
+    if (!closed)
+        return;
+    const Controls& at_close = closed->outputs.controls;
+    item.expect("planted band " + std::to_string(planted) + " at the close",
+                at_close.band == planted && at_close.ratio == code, std::to_string(at_close.band));
+    expect_retry(item, system, setup, closed->time, code, planted, "close");
+    events += system.events();
+}
+
+void change_timeout(Case& item, const ModelSetup& setup, long& events)
+{
+    const int from = 0, code = 4, planted = 0;
+    System system(setup.line, setup.pump, setup.parameters);
+    lock_at(item, system, from);
+    system.write(registers::band0 + code, registers::band_valid | planted);
+    system.clear_records();
+    double written = system.write(registers::ratio, code);
+    system.run_until(written + 2 * lock_timeout);
+    item.expect("lock flag cleared by the write", lock_fell_after(system, written));
+    auto switched = first_change(system, written, [&](const ControllerOutputs& out) {
+        return out.controls.ratio == code && out.controls.band == planted;
+    });
+    item.expect("ratio and planted band on the outputs within 20 ns of the write",
+                switched && *switched - written <= reclose_limit, moment(switched, written));
+    expect_retry(item, system, setup, written, code, planted, "ratio change");
+    events += system.events();
+}
+
+// A line whose gain has collapsed: the search passes, but the nearest code is
+// 3.7% off and vctrl moves the ring by 1% at most, so neither close can lock.
+// The second timeout leaves the loop open until a RATIO write.
+void double_timeout(Case& item, const ModelSetup& setup, long& events)
+{
+    const int code = 4;
+    LineModel line = line_with_target(setup.parameters, code, 9.4, 0.03);
+    System system(line, setup.pump, setup.parameters);
+    double release = start_up(system, code, false);
+    system.run_until(release + 3 * coldstart_span);
+
+    // A close is a fall of restart after a rise. restart is high from reset,
+    // and its first fall starts the search.
+    std::vector<double> closes;
+    bool restart = true, raised_again = false;
+    for (const OutputChange& change : system.changes()) {
+        bool now = change.outputs.controls.restart;
+        if (change.time > release && now && !restart)
+            raised_again = true;
+        if (change.time > release && !now && restart && raised_again) {
+            closes.push_back(change.time);
+            raised_again = false;
+        }
+        restart = now;
+    }
+    item.expect("two closes", closes.size() == 2, std::to_string(closes.size()));
+    item.expect("never locked", !first_change(system, release, [](const ControllerOutputs& out) { return out.lock; }));
+    if (closes.size() != 2)
+        return;
+
+    auto raised = first_change(system, closes[0], [](const ControllerOutputs& out) { return out.error; });
+    item.expect("first lock timeout " + timeout_span() + " after the close",
+                raised && *raised - closes[0] >= timeout_low && *raised - closes[0] <= timeout_high,
+                moment(raised, closes[0]));
+    auto enabled = first_change(system, closes[1], [](const ControllerOutputs& out) {
+        return out.controls.inj_en && out.controls.pump_en;
+    });
+    item.expect("injection and pump on after the second close", enabled.has_value());
+    if (!enabled)
+        return;
+    auto opened = first_change(system, *enabled, [](const ControllerOutputs& out) {
+        return !out.controls.inj_en && !out.controls.pump_en;
+    });
+    item.expect("loop opened " + timeout_span() + " after the second close",
+                opened && *opened - closes[1] >= timeout_low && *opened - closes[1] <= timeout_high,
+                moment(opened, closes[1]));
+    if (opened) {
+        item.expect("left open for 2 us", !first_change(system, *opened, [](const ControllerOutputs& out) {
+                        return out.controls.inj_en || out.controls.pump_en || out.controls.restart;
+                    }) && system.time() >= *opened + fail_hold_span);
+    }
+    const ControllerOutputs& out = system.outputs();
+    item.expect("preset high, injection and pump off", out.controls.preset && !out.controls.inj_en
+                                                          && !out.controls.pump_en);
+    item.expect("error flag high", out.error);
+    int status = system.read(registers::status);
+    item.expect("STATUS lock timeout only, not busy", status == registers::timeout, hex(status));
+    int entry = system.read(registers::band0 + code);
+    item.expect("BAND4 valid from the search", entry & registers::band_valid, hex(entry));
+
+    // A RATIO write closes the loop again
+    system.clear_records();
+    double written = system.write(registers::ratio, code);
+    system.run_until(written + 100e-9);
+    auto again = first_change(system, written, [](const ControllerOutputs& out) { return out.controls.restart; });
+    item.expect("a RATIO write closes the loop again within 20 ns", again && *again - written <= reclose_limit,
+                moment(again, written));
+    events += system.events();
+}
+
+// ---- Ratio change to a band never searched --------------------------------------
+
+void relock_unsearched(Case& item, const ModelSetup& setup, int from, int to, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    lock_at(item, system, from);
+    int entry = system.read(registers::band0 + to);
+    item.expect("BAND" + std::to_string(to) + " not valid before the change", !(entry & registers::band_valid),
+                hex(entry));
+
+    system.clear_records();
+    double written = system.write(registers::ratio, to);
+    system.run_until(written + coldstart_span);
+    item.expect("lock flag cleared by the write", lock_fell_after(system, written));
+
+    auto searched = first_record(system, written, [](const ControllerOutputs& out) {
+        return out.controls.ratio == 0 && out.controls.band == 8;
+    });
+    item.expect("search starts within 20 ns of the write",
+                searched && searched->time - written <= reclose_limit,
+                searched ? text((searched->time - written) * 1e9) + " ns" : "never");
+    if (searched) {
+        const Controls& controls = searched->outputs.controls;
+        item.expect("injection and pump off, preset high during the search",
+                    !controls.inj_en && !controls.pump_en && controls.preset);
+    }
+    std::vector<int> trials = search_trials(system, written);
+    item.expect("five trial codes", trials.size() == 5, list(trials));
+
+    Relock found = measure_relock(system, written);
+    item.expect("lock within 3 us of the write", found.time() && *found.time() <= coldstart_limit,
+                relock_seen(found));
+    expect_running(item, system, to);
+    int band = system.outputs().controls.band;
+    item.expect("band spans the target at 0.30 to 0.40 V", band_spans(setup, band, to), std::to_string(band));
+    int status = system.read(registers::status);
+    item.expect("STATUS lock only", status == registers::locked, hex(status));
+    entry = system.read(registers::band0 + from);
+    item.expect("BAND" + std::to_string(from) + " still valid", entry & registers::band_valid, hex(entry));
+    events += system.events();
+}
+
+// ---- Order of the recovery after a reference loss -------------------------------
+
+// Injection and pump off, preset, codes, counter restart on ref, then enable
+void recover_order(Case& item, const ModelSetup& setup, int periods, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    Outage dropped = lock_and_drop(item, system, periods, false);
+    const double missed = dropped.missed;
+    const double period = system.reference_period();
+    double shortest = 1;
+    expect_return(item, system, dropped, shortest);
+    EdgeClock clock(system);
+
+    auto off = first_change(system, missed, [](const ControllerOutputs& out) {
+        return !out.controls.inj_en && !out.controls.pump_en;
+    });
+    item.expect("injection and pump off within 20 ns", off && *off - missed <= gate_limit, moment(off, missed));
+    auto preset = first_change(system, missed, [](const ControllerOutputs& out) { return out.controls.preset; });
+    item.expect("preset after injection and pump are off", preset && off && *preset >= *off,
+                moment(preset, missed));
+    if (!off || !preset)
+        return;
+    auto restarted = first_change(system, *preset, [](const ControllerOutputs& out) { return out.controls.restart; });
+    item.expect("restart after the preset", restarted && *restarted > *preset, moment(restarted, missed));
+    if (!restarted)
+        return;
+    item.expect("restart after 100 periods of pump settling from the return",
+                *restarted - dropped.back >= pump_settle * period - edge_tolerance,
+                moment(restarted, dropped.back));
+    auto released = first_change(system, *restarted, [](const ControllerOutputs& out) { return !out.controls.restart; });
+    item.expect("counter held for 2 periods", released && std::fabs(*released - *restarted - load_periods * period) < edge_tolerance,
+                moment(released, *restarted));
+    if (!released)
+        return;
+    item.expect("restart raised and released on rising edges of ref",
+                clock.rising(*restarted) && clock.rising(*released));
+    auto enabled = first_record(system, *released, [](const ControllerOutputs& out) {
+        return out.controls.inj_en || out.controls.pump_en;
+    });
+    item.expect("injection and pump on after the release", enabled.has_value());
+    if (!enabled)
+        return;
+    const Controls& on = enabled->outputs.controls;
+    item.expect("injection and pump together with the preset's fall", on.inj_en && on.pump_en && !on.preset);
+    item.expect("enable on the falling edge after the release",
+                std::fabs(enabled->time - *released - period / 2) < edge_tolerance,
+                moment(enabled->time, *released));
+
+    // Held from the first step to the enable
+    int entry = system.read(registers::band0 + 4) & registers::band_code;
+    bool on_early = false, preset_dropped = false, codes_moved = false;
+    int  restart_rises = 0;
+    bool restart_before = false;
+    for (const OutputChange& change : system.changes()) {
+        if (change.time < *off || change.time >= enabled->time) {
+            restart_before = change.outputs.controls.restart;
+            continue;
+        }
+        const Controls& controls = change.outputs.controls;
+        on_early = on_early || controls.inj_en || controls.pump_en;
+        preset_dropped = preset_dropped || (change.time >= *preset && !controls.preset);
+        codes_moved = codes_moved
+                   || (change.time >= *restarted && (controls.ratio != 4 || controls.band != entry));
+        restart_rises += controls.restart && !restart_before;
+        restart_before = controls.restart;
+    }
+    item.expect("injection and pump off until the enable", !on_early);
+    item.expect("preset held until the enable", !preset_dropped);
+    item.expect("codes of RATIO and BAND4 from the restart to the enable", !codes_moved);
+    item.expect("one restart", restart_rises == 1, std::to_string(restart_rises));
+    events += system.events();
+}
+
+// ---- Launch edge of the codes ------------------------------------------------------
+
+// Calibrate-all, ratio changes, a band write while running and an outage.
+// The five searches alone change the codes 25 times.
+void codes_on_falling(Case& item, const ModelSetup& setup, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    double release = start_up(system, 0, true);
+    bool locked = system.run_until([&] { return system.outputs().lock; }, release + calibrate_limit);
+    item.expect("lock after calibrate-all", locked);
+
+    for (int code : {4, 1, 3}) {
+        double written = system.write(registers::ratio, code);
+        system.run_until(written + relock_span);
+        item.expect("locked at N = " + std::to_string(ratio_of_code(code)), system.outputs().lock);
+    }
+
+    // A band write never moves the band of a running loop
+    int band = system.outputs().controls.band;
+    system.write(registers::band0 + 3, registers::band_valid | (band ^ 1));
+    system.run_until(system.time() + settle_span);
+    item.expect("band held through a write of BAND3", system.outputs().controls.band == band,
+                std::to_string(system.outputs().controls.band));
+    system.write(registers::band0 + 3, registers::band_valid | band);
+
+    drop_reference(system, 3, false);
+    system.run_until(system.time() + return_limit);
+    item.expect("locked after an outage", system.outputs().lock);
+    expect_launch_edges(item, system, release, 25);
+    events += system.events();
+}
+
 }  // namespace
 
 // ==============================================================================
@@ -536,6 +1113,19 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
         shortest_outage = std::min(shortest_outage, shortest);
     }
     bench.run("outage_gate", [&](Case& item) { outage_gate(item, setup, 2, events); });
+
+    for (const SearchCase& plan : search_cases())
+        bench.run(plan.name, [&](Case& item) { search_end(item, setup, plan, events); });
+
+    bench.run("lock_loss", [&](Case& item) { lock_loss(item, setup, events); });
+    bench.run("close_timeout", [&](Case& item) { close_timeout(item, setup, events); });
+    bench.run("change_timeout", [&](Case& item) { change_timeout(item, setup, events); });
+    bench.run("double_timeout", [&](Case& item) { double_timeout(item, setup, events); });
+    bench.run("relock_unsearched_n10_n16", [&](Case& item) { relock_unsearched(item, setup, 0, 3, events); });
+    bench.run("relock_unsearched_n18_n12", [&](Case& item) { relock_unsearched(item, setup, 4, 1, events); });
+    bench.run("recover_order_gap", [&](Case& item) { recover_order(item, setup, 2, events); });
+    bench.run("recover_order_lost", [&](Case& item) { recover_order(item, setup, lost_periods, events); });
+    bench.run("codes_on_falling", [&](Case& item) { codes_on_falling(item, setup, events); });
 
     bench.run("write_during_search", [&](Case& item) { write_during_search(item, setup); });
     int stored = codes.size() > 1 && codes[1] >= 0 ? codes[1] : 7;
