@@ -192,15 +192,17 @@ private:
     double period_;
 };
 
-// The project's synthetic line (k_line 1.3 /V unless given, bands 9.5% apart)
-// moved so that the search target of the ratio lies at the given fractional
-// code at vmid, where the search counts
+// The project's synthetic line (k_line 1.3 /V and bands 9.5% apart unless
+// given) moved so that the search target of the ratio lies at the given
+// fractional code at vmid, where the search counts
 LineModel line_with_target(const LoopParameters& parameters, int code, double target_code,
-                           double kline = SyntheticLine().kline)
+                           double kline = SyntheticLine().kline,
+                           double band_step = SyntheticLine().band_step)
 {
     SyntheticLine line;
-    line.vdd   = parameters.vdd;
-    line.kline = kline;
+    line.vdd       = parameters.vdd;
+    line.kline     = kline;
+    line.band_step = band_step;
     double target_hz = ratio_of_code(code) * parameters.reference_hz;
     line.band0_hz = target_hz / std::pow(line.band_step, target_code)
                   / std::exp(kline * (parameters.vdd / 2 - 0.35));
@@ -644,7 +646,20 @@ struct SearchCase {
     std::vector<int> trials;
     int              band;
     bool             pass;
+    double           kline     = SyntheticLine().kline;
+    double           band_step = SyntheticLine().band_step;
 };
+
+// Bands 68/60 apart put the pair at counts of exactly 60 and 68 around the
+// target of 64 at N = 10. The steeper line keeps the slower code's lock
+// point inside 0.30 to 0.40 V.
+constexpr double tie_step  = 68.0 / 60;
+constexpr double tie_kline = 1.6;
+
+double tie_code(int lower)
+{
+    return lower + std::log(64.0 / 60) / std::log(tie_step);
+}
 
 std::vector<SearchCase> search_cases()
 {
@@ -663,12 +678,16 @@ std::vector<SearchCase> search_cases()
         {"search_nearer_lower_even_n12", 1,  6.25, {8, 4, 6, 7, 6},     6, true},
         {"search_nearer_upper_even_n12", 1,  6.75, {8, 4, 6, 7, 6},     7, true},
         {"search_nearer_upper_n16",      3, 14.75, {8, 12, 14, 15, 14}, 15, true},
+        // The slower code on a tie
+        {"search_tie_odd_n10",  0, tie_code(3), {8, 4, 2, 3, 4}, 3, true, tie_kline, tie_step},
+        {"search_tie_even_n10", 0, tie_code(2), {8, 4, 2, 3, 2}, 2, true, tie_kline, tie_step},
     };
 }
 
 void search_end(Case& item, const ModelSetup& setup, const SearchCase& plan, long& events)
 {
-    LineModel line = line_with_target(setup.parameters, plan.code, plan.target_code);
+    LineModel line = line_with_target(setup.parameters, plan.code, plan.target_code, plan.kline,
+                                      plan.band_step);
     System system(line, setup.pump, setup.parameters);
     double release = start_up(system, plan.code, false);
     system.run_until(release + coldstart_span);
