@@ -24,7 +24,9 @@ const char* const usage =
     "       pelmeas pump [FILE] [--lo V] [--hi V]\n"
     "       pelmeas pick [FILE] --freq HZ --error-ps E\n"
     "       pelmeas loop [FILE] --ratio N --vdd V [--close T] [--errors OUT]\n"
-    "                    [--release T [--preset-freq HZ]]\n"
+    "                    [--release T [--preset-freq HZ]] [--until T]\n"
+    "--until T: the figures read the run up to T, and --errors writes every\n"
+    "error of the whole run.\n"
     "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
 
 // Raised for a wrong command line, reported without a file name
@@ -199,9 +201,14 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
     if (!(settings.vdd > 0))
         throw UsageError("--vdd must be positive");
 
-    LoopFigures figures = measure_loop(read_table(arguments.file), settings);
+    if (arguments.has("--until"))
+        settings.until = arguments.number("--until");
+
+    Table table = read_table(arguments.file);
+    LoopFigures figures = measure_loop(table, settings);
     if (arguments.has("--errors"))
-        write_errors(arguments.options.at("--errors"), figures.errors);
+        write_errors(arguments.options.at("--errors"),
+                     settings.until ? phase_errors(table, settings) : figures.errors);
 
     // Phase error and lock
     report.figure("start_error_ps", figures.start_error * 1e12);
@@ -279,7 +286,8 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
         {"line", {}},
         {"pump", {"--lo", "--hi"}},
         {"pick", {"--freq", "--error-ps"}},
-        {"loop", {"--ratio", "--vdd", "--close", "--errors", "--release", "--preset-freq"}},
+        {"loop", {"--ratio", "--vdd", "--close", "--errors", "--release", "--preset-freq",
+                  "--until"}},
     };
     std::string command = argv[1];
     if (!allowed.count(command)) {

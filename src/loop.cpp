@@ -28,15 +28,22 @@ struct Waveforms {
 
 // ---- Phase error and lock ----------------------------------------------------
 
-void measure_errors(const Waveforms& waves, const LoopSettings& settings,
-                    LoopFigures& figures)
+std::vector<PhaseError> pair_edges(const Waveforms& waves, const LoopSettings& settings)
 {
+    std::vector<PhaseError> errors;
     for (double edge : waves.feedback) {
         if (edge <= settings.close_time)
             continue;
         double reference = waves.reference[nearest_index(waves.reference, edge)];
-        figures.errors.push_back({reference, edge - reference});
+        errors.push_back({reference, edge - reference});
     }
+    return errors;
+}
+
+void measure_errors(const Waveforms& waves, const LoopSettings& settings,
+                    LoopFigures& figures)
+{
+    figures.errors = pair_edges(waves, settings);
     if (figures.errors.size() < minimum_edges)
         throw MeasureError(std::to_string(figures.errors.size())
                            + " rising fb crossings after the close at "
@@ -209,12 +216,45 @@ void measure_window(const Waveforms& waves, const std::vector<double>& span,
     }
 }
 
+// Rows up to the time given
+Table rows_until(const Table& table, double until)
+{
+    const std::vector<double>& time = table.scale();
+    std::size_t rows = std::upper_bound(time.begin(), time.end(), until) - time.begin();
+    if (rows < 2)
+        throw MeasureError("no part of the run lies before " + format_number(until * 1e9) + " ns");
+    Table part;
+    part.names = table.names;
+    for (const std::vector<double>& column : table.columns)
+        part.columns.emplace_back(column.begin(), column.begin() + rows);
+    return part;
+}
+
 }  // namespace
 
 // ---- Loop figures ------------------------------------------------------------
 
-LoopFigures measure_loop(const Table& table, const LoopSettings& settings)
+std::vector<PhaseError> phase_errors(const Table& table, const LoopSettings& settings)
 {
+    if (!(settings.vdd > 0))
+        throw MeasureError("vdd " + format_number(settings.vdd) + " V is not positive");
+    const std::vector<double>& time = table.scale();
+    require_increasing(time, "time");
+    Waveforms waves;
+    waves.reference = crossings(time, table.column("refpd"), settings.vdd / 2, Edge::rising);
+    waves.feedback  = crossings(time, table.column("fb"), settings.vdd / 2, Edge::rising);
+    if (waves.reference.empty())
+        throw MeasureError("no rising refpd crossing");
+    return pair_edges(waves, settings);
+}
+
+LoopFigures measure_loop(const Table& whole, const LoopSettings& settings)
+{
+    require_increasing(whole.scale(), "time");
+    Table part;
+    if (settings.until)
+        part = rows_until(whole, *settings.until);
+    const Table& table = settings.until ? part : whole;
     const std::vector<double>& time   = table.scale();
     const std::vector<double>& output = table.column("mx");
     const std::vector<double>& refpd  = table.column("refpd");

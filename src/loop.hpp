@@ -18,6 +18,9 @@ struct LoopSettings {
     // Free-running ring between the counter's release and the first injection
     std::optional<double> release_time;      // s
     std::optional<double> preset_frequency;  // Hz, the line table's at the preset
+
+    // End of the part of the run that the figures read, before a later step
+    std::optional<double> until;  // s
 };
 
 struct PhaseError {
@@ -58,4 +61,8 @@ struct LoopFigures {
 };
 
 LoopFigures measure_loop(const Table& table, const LoopSettings& settings);
+
+// fb minus the nearest refpd at every rising fb crossing after the close,
+// over the whole run
+std::vector<PhaseError> phase_errors(const Table& table, const LoopSettings& settings);
 void        write_errors(const std::string& path, const std::vector<PhaseError>& errors);

@@ -254,6 +254,27 @@ void test_loop(Check& check)
     check.truth("locked", loop.lock_time.has_value());
     check.near("lock time", loop.lock_time.value_or(0) / 1e-9, 24, 1e-6);
 
+    // ---- A phase step after lock, read apart ------------------------------------
+    // Errors settle as in the nominal run, and the reference then comes 30 ps
+    // early at edge 20. The figures read the run up to 1 ns before that edge,
+    // while the errors run to the end.
+    Scenario stepped;
+    stepped.phase_error = [](int k) {
+        return k < 20 ? 40 * ps * std::pow(0.7, k) : 30 * ps * std::pow(0.5, k - 20); };
+    Table stepped_run = build(stepped);
+    LoopSettings before_step = settings();
+    before_step.until = reference_edge(20) - 1e-9;
+    LoopFigures until = measure_loop(stepped_run, before_step);
+    check.truth("step unread: not locked", !measure_loop(stepped_run, settings()).lock_time);
+    check.near("step read apart: lock time", until.lock_time.value_or(0) / 1e-9, 24, 1e-6);
+    check.equal("step read apart: cycles", until.errors.size(), 20);
+    std::vector<PhaseError> all = phase_errors(stepped_run, before_step);
+    check.equal("step errors over the whole run", all.size(), 25);
+    check.near("step first error", all[20].error / ps, 30, 1e-6);
+    check.near("step second error", all[21].error / ps, 15, 1e-6);
+    before_step.until = 0.5e-9;
+    check.fails("nothing before until", [&] { measure_loop(stepped_run, before_step); }, "no part of the run");
+
     // ---- Periods, static phase error and jitter -------------------------------
     check.truth("count ok", loop.count_ok);
     check.equal("periods min", loop.periods_min, 10);

@@ -38,14 +38,17 @@ Model options (step, figures, logic, gain)
   --preset-tau S     time constant of the preset switch, 1e-9
 Table rows whose first character is # are comments. A column may stand
 anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
+step and gain need only the rows of their own band.
 
 step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
+      [--vctrl-start V, with --kind frequency in place of --error-ps]
   The loop runs at N (10 to 18) and band B with injection and pump on.
   phase:     vctrl starts at the lock point, the line's own Nth edge E ps
              late at the first injection.
   frequency: vctrl starts where N periods last one reference period plus E,
              and the counter is released on a reference edge, so the first
-             injection sees E.
+             injection sees E. --vctrl-start V in place of --error-ps starts
+             vctrl at V instead.
   Prints vctrl_start_v, gain, then error_ps_1 to error_ps_K, the line's own
   Nth edge minus the nearest reference edge at each injection (positive when
   the line is late), then events.
@@ -121,9 +124,9 @@ std::set<std::string> with_setup(std::set<std::string> options)
 
 int run_gain(const Arguments& arguments, std::ostream& out)
 {
-    ModelSetup setup = load_setup(arguments, false);
     int ratio = arguments.whole("--ratio", 10, 18);
     int band  = arguments.whole("--band", 0, model_bands - 1);
+    ModelSetup setup = load_setup(arguments, false, band);
     if (ratio % 2)
         throw UsageError("--ratio must be 10, 12, 14, 16 or 18");
 
@@ -139,18 +142,26 @@ int run_gain(const Arguments& arguments, std::ostream& out)
 
 int run_step(const Arguments& arguments, std::ostream& out)
 {
-    ModelSetup setup = load_setup(arguments, false);
     StepSettings settings;
     settings.ratio  = arguments.whole("--ratio", 10, 18);
     settings.band   = arguments.whole("--band", 0, model_bands - 1);
+    ModelSetup setup = load_setup(arguments, false, settings.band);
     settings.cycles = arguments.whole("--cycles", 1, 1000, settings.cycles);
-    settings.error  = arguments.number("--error-ps") / picoseconds;
     std::string kind = arguments.has("--kind") ? arguments.text("--kind") : "phase";
     if (settings.ratio % 2)
         throw UsageError("--ratio must be 10, 12, 14, 16 or 18");
     if (kind != "phase" && kind != "frequency")
         throw UsageError("--kind must be phase or frequency");
     settings.kind = kind == "phase" ? StepKind::phase : StepKind::frequency;
+    if (arguments.has("--vctrl-start")) {
+        if (settings.kind != StepKind::frequency || arguments.has("--error-ps"))
+            throw UsageError("--vctrl-start takes --kind frequency and no --error-ps");
+        settings.vctrl = arguments.number("--vctrl-start");
+        if (!(settings.vctrl >= 0 && settings.vctrl <= setup.parameters.vdd))
+            throw UsageError("--vctrl-start must lie from 0 V to vdd");
+    } else {
+        settings.error = arguments.number("--error-ps") / picoseconds;
+    }
 
     LockPoint point = lock_point(setup.line, setup.pump, setup.parameters, settings.band,
                                  settings.ratio);
@@ -268,7 +279,7 @@ const std::set<std::string> setup_options = {
     "--ref-hz", "--pfd-reset", "--preset-tau",
 };
 
-ModelSetup load_setup(const Arguments& arguments, bool need_bias_start)
+ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only_band)
 {
     ModelSetup setup;
     LoopParameters& parameters = setup.parameters;
@@ -288,7 +299,7 @@ ModelSetup load_setup(const Arguments& arguments, bool need_bias_start)
 
     std::string line = arguments.text("--line");
     std::string pump = arguments.text("--pump");
-    setup.line = read_line_model(read_model_table(line), parameters.vdd);
+    setup.line = read_line_model(read_model_table(line), parameters.vdd, only_band);
     setup.pump = read_pump_model(read_model_table(pump), parameters.vdd);
     return setup;
 }
@@ -311,7 +322,8 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
 
         if (command == "step")
             return run_step(parse_arguments(argc, argv, with_setup(
-                {"--ratio", "--band", "--error-ps", "--kind", "--cycles"})), out);
+                {"--ratio", "--band", "--error-ps", "--vctrl-start", "--kind",
+                 "--cycles"})), out);
         if (command == "gain")
             return run_gain(parse_arguments(argc, argv, with_setup({"--ratio", "--band"})), out);
         if (command == "tables")

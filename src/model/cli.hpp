@@ -49,7 +49,7 @@ struct ModelSetup {
 };
 
 extern const std::set<std::string> setup_options;
-ModelSetup load_setup(const Arguments& arguments, bool need_bias_start);
+ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only_band = -1);
 
 // Commands that need the Verilated controller are handed in by the
 // program's main, so that the known-answer tests link without it.

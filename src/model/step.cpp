@@ -34,7 +34,9 @@ StepResult step_response(const LineModel& line, const PumpModel& pump,
     // A frequency step starts N periods that last a reference period plus E
     StepResult result;
     result.vctrl_start = lock;
-    if (settings.kind == StepKind::frequency) {
+    if (settings.kind == StepKind::frequency && settings.vctrl >= 0) {
+        result.vctrl_start = settings.vctrl;
+    } else if (settings.kind == StepKind::frequency) {
         double period = (reference_period + settings.error) / settings.ratio;
         auto found = vctrl_for_period(line, settings.band, period, lock);
         if (!found)

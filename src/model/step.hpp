@@ -14,6 +14,7 @@ struct StepSettings {
     int      ratio  = 18;
     int      band   = 0;
     double   error  = 0;   // s, own Nth edge minus reference at the first injection
+    double   vctrl  = -1;  // V, start of a frequency step given by vctrl instead of error
     StepKind kind   = StepKind::phase;
     int      cycles = 10;
     bool     pump   = true;

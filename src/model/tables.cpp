@@ -112,7 +112,7 @@ Table read_model_table(const std::string& path)
     }
 }
 
-LineModel read_line_model(const Table& table, double vdd)
+LineModel read_line_model(const Table& table, double vdd, int only_band)
 {
     require_vdd(vdd);
     const std::vector<double>& codes  = named_column(table, "band", "line table");
@@ -141,6 +141,8 @@ LineModel read_line_model(const Table& table, double vdd)
     }
 
     for (int band = 0; band < model_bands; ++band) {
+        if (line.vctrl_[band].empty() && only_band >= 0 && band != only_band)
+            continue;
         if (line.vctrl_[band].empty())
             throw MeasureError("line table: " + band_label(band) + " is missing");
         require_span(line.vctrl_[band], vdd, "line table: " + band_label(band));
@@ -185,6 +187,8 @@ double LineModel::period(int band, double vctrl) const
 {
     const std::vector<double>& grid = vctrl_[band];
     const std::vector<double>& values = period_[band];
+    if (grid.empty())
+        throw MeasureError("line table: " + band_label(band) + " is missing");
     std::size_t index = segment(grid, vctrl);
 
     // A stopped row at either end of the segment stops the ring.

@@ -21,7 +21,7 @@ public:
     const std::vector<double>& periods(int band) const { return period_[band]; }
     double vdd() const { return vdd_; }
 
-    friend LineModel read_line_model(const Table& table, double vdd);
+    friend LineModel read_line_model(const Table& table, double vdd, int only_band);
 
 private:
     std::array<std::vector<double>, model_bands> vctrl_;
@@ -46,7 +46,8 @@ private:
 // Lines whose first character is # are dropped before parsing.
 Table read_model_table(const std::string& path);
 
-LineModel read_line_model(const Table& table, double vdd);
+// With only_band from 0 to 15, the table may hold that band alone
+LineModel read_line_model(const Table& table, double vdd, int only_band = -1);
 PumpModel read_pump_model(const Table& table, double vdd);
 
 // ---- Synthetic tables --------------------------------------------------------

@@ -122,6 +122,33 @@ void test_cli(Check& check)
                1 - step.figures["gain"], 0.01);
     check.truth("step stderr quiet", step.err.empty());
 
+    // The same step given by its start vctrl, from a table of band 10 alone
+    const std::string band10 = check.work_path("band10_line.dat");
+    {
+        std::ifstream full(line);
+        std::ofstream part(band10);
+        std::string text;
+        while (std::getline(full, text)) {
+            std::istringstream fields(text);
+            double band = -1;
+            if (!(fields >> band) || band == 10)
+                part << text << "\n";
+        }
+    }
+    std::string start = format_number(step.figures["vctrl_start_v"]);
+    std::vector<std::string> by_vctrl = with({"step"}, {"--ratio", "16", "--band", "10", "--kind",
+                                                        "frequency", "--vctrl-start", start});
+    by_vctrl[2] = band10;
+    Run given = run(by_vctrl);
+    check.equal("step by vctrl status", given.status, 0);
+    check.near("step by vctrl first error", given.figures["error_ps_1"], 30, 0.05);
+    check.near("step by vctrl second error", given.figures["error_ps_2"], step.figures["error_ps_2"], 0.01);
+    Run vctrl_phase = run(with({"step"}, {"--ratio", "16", "--band", "10", "--vctrl-start", "0.3"}));
+    check.equal("step by vctrl needs frequency", vctrl_phase.status, 2);
+    Run vctrl_high = run(with({"step"}, {"--ratio", "16", "--band", "10", "--kind", "frequency",
+                                         "--vctrl-start", "0.8"}));
+    check.equal("step by vctrl above vdd", vctrl_high.status, 2);
+
     Run late = run(with({"step"}, {"--ratio", "16", "--band", "10", "--error-ps=-30",
                                    "--cycles", "3"}));
     check.equal("phase step status", late.status, 0);

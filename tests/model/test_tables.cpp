@@ -95,6 +95,20 @@ void test_tables(Check& check)
     check.near("columns by name", read_line_model(parse(reordered), vdd).period(4, 0.2) * 1e12,
                200, 1e-9);
 
+    // One band alone, which step and gain accept
+    std::string one_band = "band vctrl period\n";
+    for (int step = 0; step <= 14; ++step) {
+        std::snprintf(row, sizeof row, "7 %.3f %.9e\n", 0.05 * step, 1e-9 - 1e-10 * 0.05 * step);
+        one_band += row;
+    }
+    LineModel alone = read_line_model(parse(one_band), vdd, 7);
+    check.near("one band alone", alone.period(7, 0.35) * 1e12, 1000 - 35, 1e-9);
+    check.fails("one band, another asked", [&] { alone.period(6, 0.35); }, "band 6 is missing");
+    check.fails("one band where every band is needed", [&] { read_line_model(parse(one_band), vdd); },
+                "band 0 is missing");
+    check.fails("one band, not the one named", [&] { read_line_model(parse(one_band), vdd, 8); },
+                "band 8 is missing");
+
     // Comment lines of a file
     std::string commented = check.work_path("commented_pump.dat");
     write_text(commented, "# written by a generator\n" + pump_text);
