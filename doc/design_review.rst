@@ -47,9 +47,10 @@ The table lists the findings of the review of the plan.
        (the band found for each ratio locks at 0.30 to 0.40 V) and
        impossible_search (a target more than half a span beyond code 15 raises
        the error and leaves the loop open): 0 failures of 43 (signoff sim,
-       commit 05a933e), in the model with synthetic tables. Those targets fall
-       on codes 5 to 11, so a count of code 0, an end code that passes and the
-       choice of the nearer code of the pair are pending
+       commit 05a933e), in the model with synthetic tables; cases search_*
+       (targets at code 0, within and just past half a span beyond codes 0
+       and 15, the nearer code of the pair and the slower code on a tie): 0
+       failures of 65 (signoff sim, commit 931de68)
    * - DR-3
      - A ratio change mixes the old count with the new band.
      - serious
@@ -106,9 +107,10 @@ The table lists the findings of the review of the plan.
      - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
        (no loss of lock flagged through the close and acquisition, STATUS
        reads lock only): 0 failures of 43 (signoff sim, commit 05a933e), in
-       the model. No case loses lock by missed hits or lets a close run into
-       the 1 us lock timeout, so the armed detector and the timeout are
-       pending
+       the model; cases lock_loss (lock lost by missed hits, then a restart
+       and relock), close_timeout, change_timeout and double_timeout (the
+       timeout 1 us after a close or a ratio write): 0 failures of 65
+       (signoff sim, commit 931de68)
    * - DR-10
      - Loss of reference runs vctrl to vss; a reference stuck high shortens
        the injected period to 13T/16.
@@ -189,19 +191,21 @@ state of the part it concerns.
        05a933e), in the model. They check that injection and pump are off
        while the reference is lost (the two long losses) or fall within 20 ns
        of the first missed edge (outage_gate), and after the return no period
-       below 0.97 x 13T/16 and a relock within 2 us. No case reads the order
-       of preset, codes, counter restart and enable, and no transistor run
-       covers it, so both are pending
+       below 0.97 x 13T/16 and a relock within 2 us. Cases recover_order_gap
+       and recover_order_lost read the order of injection and pump off,
+       preset, codes, counter restart and enable: 0 failures of 65 (signoff
+       sim, commit 931de68). No transistor run covers the order, and no case
+       runs into the lock timeout in RECOVER, so both are pending
    * - R2-2
      - Ratio and band codes launched from the reference edge can change at
        ld, which follows that edge by one line cycle.
      - serious
      - Rule for the controller: launch ratio and band on ref's falling edge
        and constrain their output delay in the flow.
-     - pending: the controller launches ratio and band from flops on ref's
-       falling edge, but no logic bench case checks the launch edge. The
-       flow's output delay and a transistor case with one code change at ld
-       are pending too
+     - logic bench, case codes_on_falling (28 ratio and band changes, each
+       on a falling edge of ref): 0 failures of 65 (signoff sim, commit
+       931de68). The flow's output delay and a transistor case with one code
+       change at ld are pending
    * - R2-3
      - Enabling the PFD just after a reference edge makes it pair fb with
        the next reference edge and pump the wrong way.
@@ -226,9 +230,10 @@ state of the part it concerns.
      - logic bench, cases write_during_search (a write of an unsearched ratio
        during a search is searched and locks within 3 us) and registers (a
        valid stored code is used without a search): 0 failures of 43 (signoff
-       sim, commit 05a933e), in the model. A change from lock to an unsearched
-       ratio and the lock timeout after a ratio change are checked by no case
-       and stay pending
+       sim, commit 05a933e), in the model; cases relock_unsearched_n10_n16
+       and relock_unsearched_n18_n12 (from lock to an unsearched ratio, a
+       search and lock within 3 us) and change_timeout: 0 failures of 65
+       (signoff sim, commit 931de68)
    * - R2-6
      - A reference outage shorter than the watchdog leaves the loop closed at
        vctrl = 0.
