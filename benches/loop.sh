@@ -19,9 +19,20 @@ release=1e-9
 close=3e-9
 stop=85e-9
 
+# Phase step of the model comparison at N = 18: the reference edge at
+# step_edge comes step_ps early, and the run goes on for ten cycles
+step_ratio=18
+step_ps=30
+large_step_ps=60
+step_edge=89e-9
+step_stop=126e-9
+
+model=$root/build/bin/pelmodel
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
+[ -x "$model" ] || { echo "loop: $model is not built" >&2; exit 2; }
 bench=loop
 source "$root/benches/common.sh"
+source "$root/benches/tables.sh"
 cd "$dir"
 spice_init
 
@@ -190,12 +201,13 @@ slow_nodes="biasn biasp regulated gate gatemid gateout"
     drivers
     echo "xbias vdd 0 ref pd icp iline vmid bias"
     echo "Nicpload icp icp 0 0 nmos_lvt l=20n nfin=8"
-    echo "Nilineload iline iline 0 0 nmos_lvt l=20n nfin=4"
+    echo "viline iline ilineload 0"
+    echo "Nilineload ilineload ilineload 0 0 nmos_lvt l=20n nfin=4"
     echo "vpdin pdin 0 pwl(0 0 1n {vdd} 3n {vdd} 3.05n 0)"
     echo "xdpd drive 0 pdin pd driver"
     echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
     echo "xdref drive 0 refin ref driver"
-    echo ".save v(vdd) $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done) @n.xbias.nout2[ids]"
+    echo ".save v(vdd) $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done) @n.xbias.nout2[ids] i(viline)"
     echo ".tran 1p $(( settle_cycles * 4 ))n 0 5p uic"
     cat <<EOF
 .control
@@ -206,10 +218,11 @@ let late = tend - 40e-9
 let early = late - 40e-9
 meas tran icp_late avg icp from=\$&late to=\$&tend
 meas tran icp_early avg icp from=\$&early to=\$&late
+meas tran iline_late avg i(viline) from=\$&late to=\$&tend
 set wr_vecnames
 wrdata bias.dat $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done)
 let drift = abs(icp_late - icp_early)/icp_late*100
-echo "settled: \$&icp_late \$&drift"
+echo "settled: \$&icp_late \$&drift \$&iline_late"
 .endc
 .end
 EOF
@@ -218,11 +231,15 @@ EOF
 simulate bias bias.dat "the bias run"
 
 # icp over its last 40 ns, and its change from the 40 ns before, which must
-# stay below 0.1% for the bias to count as settled
+# stay below 0.1% for the bias to count as settled. iline feeds the model's
+# line table.
 awk '$1 == "settled:" { found = 1
-        printf "bias_icp_ua = %.4f\nbias_drift_pct = %.4f\n", $2 * 1e6, $3
-        if (!($3 < 0.1)) { print "loop: the bias run has not settled" > "/dev/stderr"; exit 1 } }
-     END { if (!found) { print "loop: the bias run printed no icp" > "/dev/stderr"; exit 1 } }' bias.log
+        printf "bias_icp_ua = %.4f\nbias_drift_pct = %.4f\nbias_iline_ua = %.4f\n", $2 * 1e6, $3, $4 * 1e6
+        if (!($3 < 0.1)) { print "loop: the bias run has not settled" > "/dev/stderr"; exit 1 }
+        if (!($4 > 0)) { print "loop: the bias run gave no iline" > "/dev/stderr"; exit 1 } }
+     END { if (!found) { print "loop: the bias run printed no icp" > "/dev/stderr"; exit 1 } }' bias.log > bias.out
+cat bias.out
+iline=$(awk '$1 == "bias_iline_ua" { print $3 * 1e-6 }' bias.out)
 
 # .ic lines for the slow nodes from the last row of the bias run
 seed=$(awk -v nodes="$slow_nodes" 'END {
@@ -239,7 +256,9 @@ seed=$(awk -v nodes="$slow_nodes" 'END {
 # edge launches it, so the ring takes over from that edge. A release at the
 # edge itself races it in the mux and leaves a runt on clk. pump_en rises on
 # the next falling edge of ref. The first injection is the reference edge at
-# 5 ns.
+# 5 ns. At N = 18 the reference edge at step_edge and all after it come
+# step_ps early, a switch between two sources while both are low, and the
+# run goes on for ten cycles after it.
 
 # Closed-loop deck without its analysis
 loop_circuit() {
@@ -251,7 +270,14 @@ loop_circuit() {
     pin inj 1
     pin pd 0
     pin preset 0
-    echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
+    if [ "$ratio" = "$step_ratio" ]; then
+        awk -v edge="$step_edge" -v early="$step_ps" 'BEGIN {
+            printf "vrefa refa 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)\n"
+            printf "vrefb refb 0 pulse(0 {vdd} %.6g 50p 50p 1.95n 4n)\n", 1e-9 - early * 1e-12
+            printf "brefin refin 0 v = time < %.6g ? v(refa) : v(refb)\n", edge - 0.5e-9 }'
+    else
+        echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
+    fi
     echo "xdref drive 0 refin ref driver"
     echo "vrstin rstin 0 pwl(0 {vdd} 1.05n {vdd} 1.1n 0)"
     echo "xdrst drive 0 rstin rst driver"
@@ -309,7 +335,7 @@ loop_deck() {
         loop_circuit
         echo ".include start.inc"
         echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
-        echo ".tran 1p $stop 0 1p"
+        echo ".tran 1p $run_stop 0 1p"
         cat <<'EOF'
 .control
 run
@@ -342,6 +368,12 @@ close_loop() {
         start_op start "" ""
     fi
     node_lines start .ic
+    run_stop=$stop
+    local until=()
+    if [ "$ratio" = "$step_ratio" ]; then
+        run_stop=$step_stop
+        until=(--until "$(awk -v t="$step_edge" 'BEGIN { print t - 1e-9 }')")
+    fi
     loop_deck
 
     child_cpu
@@ -349,13 +381,83 @@ close_loop() {
     simulate loop loop.dat "the loop run"
     child_cpu
     loop_cpu=$(awk -v begin="$begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
-    reached_end loop.dat "$stop" "the run at N = $ratio"
+    reached_end loop.dat "$run_stop" "the run at N = $ratio"
 
     "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
-        --release "$release" --preset-freq "$preset_frequency" \
+        --release "$release" --preset-freq "$preset_frequency" "${until[@]}" \
         --errors errors.dat > figures.txt \
         || { echo "loop: pelmeas failed on the run at N = $ratio" >&2; exit 1; }
     echo "loop_cpu_s = $loop_cpu" >> figures.txt
+}
+
+# ==============================================================================
+# Model beside the transistors
+# ==============================================================================
+# The model's tables of this corner are measured as the model bench measures
+# them, but for the run's own band: the line alone with its loads from 0 to
+# vdd with the bias run's iline, and the pump and the vctrl leakage with the
+# icp that the pump drew before the close in this run. The model then takes
+# the same phase step from lock, and model_error_pct is the largest
+# difference of the two responses over ten cycles, over the step. The
+# transistor errors are taken from the mean of the four errors before the
+# step, so that the static phase error does not count as a difference. The
+# larger step, outside the window, is run in the model only and recorded in
+# step.txt beside the other. After a phase step the injection takes out the
+# phase, and the pump's charge leaves a frequency error, so the second error
+# is -G times the first in both.
+
+model_step() {
+    local icp mid leakage cloop common
+    icp=$(awk '$1 == "icp_close_ua" { print $3 * 1e-6 }' figures.txt)
+    mid=$(mid_frequency "$band")
+    [ -n "$icp" ] && [ -n "$mid" ] || { echo "loop: no icp before the close or no band $band at 0.35 V" >&2; exit 1; }
+
+    # The estimate of each level follows the generic shape through this
+    # band's period at 0.35 V, 1.3 times longer, which covers the band's
+    # slower ends at every corner
+    table_levels
+    table_generic
+    awk -v f="$mid" '{ x = $1 > 0.2 ? $1 - 0.2 : 0
+        printf "%s %.4g\n", $1, 1.3 / f * exp(-1.3 * (x - 0.15)) }' line.generic > line.estimate
+    table_line_start
+    table_band "$band" "$iline"
+    table_pump "$icp"
+    table_leakage "$icp" "0.30 0.35 0.40"
+    leakage=$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)
+    cloop=$(awk '$1 == "cloop_f" { print $3 }' leakage.out)
+
+    common=(--line line.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
+            --ratio "$ratio" --band "$band" --kind phase --cycles 10)
+    "$model" step "${common[@]}" --error-ps "$step_ps" > step.out \
+        || { echo "loop: pelmodel step failed at N = $ratio" >&2; exit 1; }
+    "$model" step "${common[@]}" --error-ps "$large_step_ps" > large.out \
+        || { echo "loop: pelmodel step of the larger step failed at N = $ratio" >&2; exit 1; }
+
+    awk -v edge="$step_edge" -v step="$step_ps" -v large="$large_step_ps" '
+        FILENAME == "step.out" && $1 ~ /^error_ps_/ { k = substr($1, 10) + 0; model[k] = $3; next }
+        FILENAME == "step.out" && $1 == "gain" { gain = $3; next }
+        FILENAME == "large.out" && $1 ~ /^error_ps_/ { k = substr($1, 10) + 0; wide[k] = $3; next }
+        FILENAME == "errors.dat" && FNR > 1 {
+            if ($1 < edge - 0.5e-9) { before[++early] = $2 * 1e12 }
+            else if (late < 10) late_error[++late] = $2 * 1e12 }
+        END {
+            if (early < 4 || late < 10 || !(10 in model) || !(10 in wide)) {
+                printf "loop: the step comparison has %d errors before the step, %d after, or no model errors\n",
+                    early, late > "/dev/stderr"; exit 1 }
+            base = (before[early] + before[early - 1] + before[early - 2] + before[early - 3]) / 4
+            print "# phase step of " step " ps at N = 18, errors in ps" > "step.txt"
+            print "cycle transistor model difference larger_step_model" > "step.txt"
+            for (k = 1; k <= 10; ++k) {
+                own = late_error[k] - base; difference = own - model[k]
+                if (difference < 0) difference = -difference
+                if (difference > worst) { worst = difference; at = k }
+                printf "%d %.3f %.3f %.3f %.3f\n", k, own, model[k], difference, wide[k] > "step.txt" }
+            printf "step_ps = %s\nstep_base_ps = %.3f\nmodel_error_pct = %.2f\nmodel_error_cycle = %d\n",
+                step, base, 100 * worst / step, at
+            printf "gain_model = %.4f\n", gain
+            printf "gain_transistor = %.4f\n", -(late_error[2] - base) / (late_error[1] - base)
+            printf "large_step_ps = %s\nlarge_error_ps_2 = %.3f\nlarge_error_ps_10 = %.3f\n",
+                large, wide[2], wide[10] }' step.out large.out errors.dat > model.txt
 }
 
 # ==============================================================================
@@ -381,7 +483,12 @@ declare -A job
 for ratio in $ratios; do
     mkdir -p "n$ratio"
     cp .spiceinit "n$ratio/"
-    ( cd "n$ratio"; line_table > pick.txt; close_loop ) &
+    (
+        cd "n$ratio"
+        line_table > pick.txt
+        close_loop
+        if [ "$ratio" = "$step_ratio" ]; then model_step; fi
+    ) &
     job[$ratio]=$!
 done
 for ratio in $ratios; do
@@ -422,6 +529,7 @@ worst dj_pp_ps max
 worst lock_ns max
 worst start_error_ps min
 awk '$1 == "power_mw" { print }' n18/figures.txt
+cat "n$step_ratio/model.txt"
 
 child_cpu
 echo "cpu_s = ${cpu_now%.*}"

@@ -808,3 +808,26 @@ longer windows (design notes, 2.43), the preset at N = 10 and tt came out at
 first injection was 405.1 ps, and the loop locked in 16 ns with a static
 phase error of 3.79 ps. The restart therefore still depends on the start
 state, and no fix has been tried yet.
+
+2.46 Model against the transistor loop from its start
+------------------------------------------------------
+
+The first comparison of the model with the transistor loop took the loop
+run's own start, a preset vctrl released on a reference edge, as the step.
+pelmodel's frequency step from the same first error, with the model bench's
+tables of the CI run of commit 16589a2, differed from the transistor errors
+of that run by 17% of the first error at tt and N = 18, 27% at tt and
+N = 10, and 116% at ss and N = 18. Started from the same vctrl instead, the
+model's first error was 70 to 94 ps where the transistors gave 35 to 67 ps.
+Two things that the model leaves out set the loop's first cycles. The
+ring's first periods after the release differ from its settled periods
+(restart_runt), and the line alone, as the model's table measures it, runs
+about 1% away from the line in the whole top level, which is 40 ps over 18
+periods. A step from the release therefore measures the restart more than
+the loop. The loop bench now moves the reference 30 ps early at 89 ns at
+N = 18, after lock, runs ten more cycles, and compares the response with
+the model's phase step from lock, which needs neither the start nor the
+absolute lock point.
+In the signoff sim run at tt (commit 4ed99b0 with this bench) the two
+responses differed by at most 0.58 ps, 1.9% of the step, and the second
+errors gave a loop gain of 0.367 on transistors against the model's 0.343.
