@@ -831,3 +831,20 @@ absolute lock point.
 In the signoff sim run at tt (commit 4ed99b0 with this bench) the two
 responses differed by at most 0.58 ps, 1.9% of the step, and the second
 errors gave a loop gain of 0.367 on transistors against the model's 0.343.
+
+2.47 Model against the transistor loop at ss
+--------------------------------------------
+
+In the signoff sim run at ss of commit dd5c32e the loop's response to the
+30 ps phase step differed from the model's by 11.8 ps at the second cycle,
+39.4% of the step, while the cycles after it agreed within 2.5 ps. The
+transistors' second error was +6.0 ps where the model gave -5.8 ps, so the
+first injection after the step took out only about 21 ps of the 30 ps.
+The window at ss is centred 0.098 T, 21.8 ps, after the own edge and is
+0.389 T wide, so it opens about 21 ps before the own edge, and a reference
+30 ps early is clipped at the opening. The model's window is centred on the
+own edge and takes the whole step. At tt (centre 0.030 T) and ff
+(-0.014 T) the step falls inside the window and the two agree within 2%.
+The remedy is the window of DR-19, timed from line taps and centred at
+every corner, or a model window placed where the line puts it. Neither is
+built yet.

@@ -1,0 +1,34 @@
+Attempts on model_agreement at ss
+=================================
+
+The row asks that the model's phase errors over ten reference cycles after
+a step differ from the transistor loop's by at most 20% of the initial
+error. The table below gives each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - 1
+     - The loop run's own start, a preset vctrl released on a reference
+       edge, taken as the step, with pelmodel's frequency step from the same
+       first error and the model bench's tables (design notes, 2.46).
+     - 17% at tt and N = 18, 27% at tt and N = 10, 116% at ss and N = 18,
+       from the errors and tables of the CI run of commit 16589a2 by hand
+     - Missed at tt and ss. The first cycles after the release follow the
+       restart, which the model leaves out, so the bench does not use this
+       step.
+   * - 2
+     - A 30 ps phase step of the reference at 89 ns at N = 18, after lock,
+       and pelmodel's phase step from lock with tables of the run's own band
+       measured in the loop bench (commit dd5c32e).
+     - 1.94% at tt, 39.39% at ss and 1.44% at ff (signoff sim runs of
+       commit dd5c32e)
+     - Met at tt and ff. At ss the window is centred 0.098 T late, so the
+       early reference is clipped at its opening and the second error is
+       +6.0 ps against the model's -5.8 ps (design notes, 2.47). The model's
+       window is centred on the own edge.
