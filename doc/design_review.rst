@@ -220,7 +220,12 @@ state of the part it concerns.
      - Rule for the model bench: extract G from the transistor loop's
        successive errors and hold it within 20% of the model's and inside
        0.222 to 0.395.
-     - pending: model
+     - loop bench: a 30 ps phase step at N = 18 after lock, with the
+       model's step from tables of the same band, prints gain_transistor
+       and gain_model: 0.367 and 0.343 at tt, 0.488 and 0.504 at ff, and at
+       ss the clipped first injection gives -0.201 against 0.186 (signoff
+       sim runs of commit dd5c32e, design notes 2.47). No check holds the
+       rule yet (model_gain_check)
    * - R2-5
      - A ratio change to a band that was never searched can stay unlocked
        with no error.
@@ -352,4 +357,7 @@ typical corner named in the README.
      - minor
      - The bias settles in a 400 ns run of its own, and its slow nodes hold
        the loop run's operating point.
-     - loop bench, tt (icp_close_ua, icp_settled_ua and the error trace)
+     - loop bench, tt (icp_close_ua, icp_settled_ua and the error trace);
+       the errors after the phase step fall by the model's G within 7% at
+       tt and 4% at ff, and not at ss (model_agreement, signoff sim runs of
+       commit dd5c32e)

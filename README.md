@@ -73,11 +73,11 @@ analog block is drawn on ASAP7.
 | lock_typical (tt only), N = 18 / 10 | at most 100 ns | 20.0 / 16.0 | | | schematic, CI loop bench | met |
 | lock (loop.lock_ns), N = 18 / 10 | at most 100 ns | 20.0 / 16.0 | 44.0 / 28.0 | 12.0 / 8.0 | schematic, CI loop bench | met |
 | lock_start_error (loop.start_error_ps), N = 18 / 10 | at least 30 ps | 39.3 / 66.9 | 35.2 / 64.2 | 36.0 / 61.5 | schematic, CI loop bench | met |
-| model_agreement | at most 20% | | | | loop bench does not run the model yet | pending |
+| model_agreement (loop.model_error_pct), N = 18 | at most 20% | 1.94 | 39.39 | 1.44 | schematic and model, signoff sim runs of dd5c32e | pending: ss misses (design notes, 2.47) |
 | range_low_wire2x, range_high_wire2x, band_overlap_wire2x | as above | | | | bench line2x not built | pending |
 | pump_mismatch_wire2x | at most 4% | | | | bench pump2x not built | pending |
 | static_phase_error_wire2x, deterministic_jitter_wire2x | as above | | | | bench loop2x not built | pending |
-| logic_bench, logic_bench_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0, 43, 0 | | | logic and reset benches, CI of 7cf442e | met |
+| logic_bench, logic_bench_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0, 65, 0 | | | logic bench, signoff sim of 931de68; reset bench, CI of 7cf442e | met |
 | flow_setup_slack, flow_hold_slack, flow_route | 0 ns, 0 ns, 0 | | | | flow not built | pending |
 | relock_stretch, random_jitter_stretch | 100 ns, 3 ps | | | | not printed yet | stretch, not run |
 
@@ -85,6 +85,22 @@ The loop bench also prints its start state, the window and the sampler for
 each ratio. The table gives them from the same CI run. The loop bench runs
 both ratios side by side after one bias run, each from a line table of
 three bands around its own band and a preset 60 ps from lock, for 85 ns.
+At N = 18 the reference then comes 30 ps early from 89 ns on, and the run
+goes on to 126 ns. The bench measures the line alone at that band from 0 V
+to vdd, the pump and the leakage on vctrl as the model bench does, runs
+pelmodel's phase step from them, and prints the largest difference of the
+two responses over ten cycles as model_error_pct. A 60 ps step, outside the
+window, runs in the model only and is recorded in the run's `step.txt`.
+
+The model comparison below comes from signoff sim runs of commit dd5c32e at
+each corner. G is the fall of the second error against the first.
+
+| Figure, N = 18, 30 ps step | tt | ss | ff |
+|---|---|---|---|
+| largest difference, % of the step | 1.94 | 39.39 | 1.44 |
+| second error, transistors / model, ps | -10.85 / -10.27 | +6.00 / -5.82 | -14.41 / -14.62 |
+| G, transistors / model | 0.367 / 0.343 | -0.201 / 0.186 | 0.488 / 0.504 |
+| loop bench `cpu_s`, s | 5922 | 6062 | 6598 |
 
 | Figure, N = 18 / N = 10 | tt | ss | ff |
 |---|---|---|---|
@@ -133,10 +149,13 @@ specification and so is not part of `signoff run`. Their figures come from
 
 - The doubled-wire runs, the mismatch run, the random-jitter estimate, the
   flow and the planted faults are not built and stand in
-  `signoff/pending`, as does the model comparison of the loop bench.
-- The like-converter line of branch line-dr20, which meets band_overlap at
-  every corner (`doc/attempts/band_overlap.rst`), is not merged, so its
-  figures are not in the table.
+  `signoff/pending`.
+- The model comparison runs at N = 18 only, and the larger step in the
+  model only.
+- The like-converter lines of branches line-dr20 and line-dr20b, the second
+  of which meets band_overlap at every corner and the bandwidth rows at tt
+  and ss (`doc/attempts/`), are not merged, because the loop bench has not
+  been run with them, so their figures are not in the table.
 - No bench has been run at the crossings of the ranges, apart from the hand
   runs named in `doc/design_notes.rst`.
 
@@ -166,7 +185,7 @@ The two commands below do all the set-up on a fresh machine.
 | `cells/` | pfd, pump, loopcap, line, counter, bias, buffer |
 | `top/pelmdll.sp` | top level, included by the benches |
 | `rtl/` | controller, one SystemVerilog module a file, with its lint and synthesis scripts |
-| `benches/` | block benches (plain ngspice decks), the command benches `model.sh`, `loop.sh`, `logic.sh` and `reset.sh`, and their shared shell parts `common.sh` |
+| `benches/` | block benches (plain ngspice decks), the command benches `model.sh`, `loop.sh`, `logic.sh` and `reset.sh`, and their shared shell parts `common.sh` and `tables.sh` |
 | `src/`, `src/model/`, `tests/` | measurement code `pelmeas`, loop model `pelmodel`, and their known-answer tests |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
 | `doc/` | controller, design review, design notes, attempt records (`doc/attempts/`) |
