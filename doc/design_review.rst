@@ -281,8 +281,15 @@ typical corner named in the README.
      - The window closes on the mux output, so a late or missing reference
        holds the ring and is never clipped.
      - serious
-     - Not fixed yet. Both window edges are to come from line taps.
-     - pending: window bench (row hit_late_side in signoff/pending)
+     - Not merged yet. On branch window-dr19 both window edges come from a
+       replica of four line stages driven from s6, with the ring's cell,
+       band segments and starving bias, so a late reference is clipped at
+       the window's end and a lost one leaves the ring, counter and tc
+       running. Its window bench gives widths of 0.344 to 0.383 T and
+       centres within 0.044 T at bands 0, 8 and 15 at tt, ss and ff, but the
+       loop and model benches have not run with it.
+     - pending: window bench on the main branch (row hit_late_side in
+       signoff/pending)
    * - DR-20
      - k_line follows threshold, temperature and resistor spread, so G
        leaves its window.
