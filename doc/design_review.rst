@@ -286,8 +286,9 @@ typical corner named in the README.
        band segments and starving bias, so a late reference is clipped at
        the window's end and a lost one leaves the ring, counter and tc
        running. Its window bench gives widths of 0.344 to 0.383 T and
-       centres within 0.044 T at bands 0, 8 and 15 at tt, ss and ff, but the
-       loop and model benches have not run with it.
+       centres within 0.044 T at bands 0, 8 and 15 at tt, ss and ff
+       (signoff sim runs of that branch's commits 6427fa2, c056317 and
+       f696e2f), but the loop and model benches have not run with it.
      - pending: window bench on the main branch (row hit_late_side in
        signoff/pending)
    * - DR-20
