@@ -250,10 +250,11 @@ std::vector<PhaseError> phase_errors(const Table& table, const LoopSettings& set
 
 LoopFigures measure_loop(const Table& whole, const LoopSettings& settings)
 {
-    require_increasing(whole.scale(), "time");
     Table part;
-    if (settings.until)
+    if (settings.until) {
+        require_increasing(whole.scale(), "time");
         part = rows_until(whole, *settings.until);
+    }
     const Table& table = settings.until ? part : whole;
     const std::vector<double>& time   = table.scale();
     const std::vector<double>& output = table.column("mx");
