@@ -454,8 +454,13 @@ model_step() {
                 printf "%d %.3f %.3f %.3f %.3f\n", k, own, model[k], difference, wide[k] > "step.txt" }
             printf "step_ps = %s\nstep_base_ps = %.3f\nmodel_error_pct = %.2f\nmodel_error_cycle = %d\n",
                 step, base, 100 * worst / step, at
+            transistor = -(late_error[2] - base) / (late_error[1] - base)
             printf "gain_model = %.4f\n", gain
-            printf "gain_transistor = %.4f\n", -(late_error[2] - base) / (late_error[1] - base)
+            printf "gain_transistor = %.4f\n", transistor
+            if (!(gain > 0)) { print "loop: the model gave no loop gain" > "/dev/stderr"; exit 1 }
+            difference = transistor - gain
+            if (difference < 0) difference = -difference
+            printf "model_gain_error_pct = %.2f\n", 100 * difference / gain
             printf "large_step_ps = %s\nlarge_error_ps_2 = %.3f\nlarge_error_ps_10 = %.3f\n",
                 large, wide[2], wide[10] }' step.out large.out errors.dat > model.txt
 }

@@ -369,3 +369,79 @@ typical corner named in the README.
        the errors after the phase step fall by the model's G within 7% at
        tt and 4% at ff, and not at ss (model_agreement, signoff sim runs of
        commit dd5c32e)
+
+5 Findings of the review of the corners loop
+============================================
+
+The loop with the controller, the model and three corners was reviewed from
+its cells, benches, controller, model and notes, with a rerun of the whole
+CI. The table lists each finding with the run that shows its fix, or the
+part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-29
+     - The sequencer holds inj_en low through restart, while the cells and
+       the model let the mux pass ref then, so every close from LOAD starts
+       at an arbitrary ring phase.
+     - serious
+     - Not fixed yet. One table of every controller output in every
+       sequencer state, followed by the RTL, the cells and the model.
+     - pending: a logic case on the table, and the lock run on the
+       controller's timeline
+   * - DR-30
+     - The model's window is fixed at 13/16 to 19/16 of the ring's phase,
+       while the cells close it on the mux output and centre it up to
+       0.097 T late.
+     - serious
+     - Both window edges from line taps (DR-19), and the model's window
+       width and centre taken from the cells at each corner.
+     - pending: window bench on the main branch, the fitted model window
+       and a transistor deck with the reference held low
+   * - DR-31
+     - The transistor lock starts from a vctrl and band that the bench
+       picks, not from the controller's close at vmid with the searched band.
+     - serious
+     - Not fixed yet. The lock run is to start from the loopcap's preset
+       and the searched band, on the controller's own timeline.
+     - pending: loop bench start_error_ps and lock_ns from that start
+   * - DR-32
+     - model_agreement reads 100 times the difference of the loop gains, so
+       it passes a transistor G from 0.14 to 0.54 against the model's 0.34.
+     - serious
+     - The locked row model_gain holds the two gains within 20%. The loop
+       bench prints model_gain_error_pct from the same phase step.
+     - loop bench at tt, ss and ff (model_gain_error_pct)
+   * - DR-33
+     - The loop bench takes 5,522 to 6,050 CPU seconds a corner.
+     - serious
+     - Not fixed yet. The settling run from the close with the line and
+       counter fitted at the corner, and ten reference cycles on transistors
+       started in lock, take the place of the whole transistor lock in CI.
+     - pending: cpu_s of every bench and their sum (bench_cpu)
+   * - DR-34
+     - Records cite branches and commits that are not in the repository.
+     - minor
+     - An attempt that is not merged is kept as a patch beside its record
+       under doc/attempts/, and records cite commits of the main branch.
+     - the attempt records and the README
+   * - DR-35
+     - The model bench prints line_slope_faults and line_order_faults but
+       does not stop on them.
+     - minor
+     - Not fixed yet. The model is to refuse a line table that does not
+       fall with vctrl or whose bands are out of order.
+     - pending: a known-answer test with such a table
+   * - DR-36
+     - The model's preset time constant is 1 ns at every corner.
+     - minor
+     - Not fixed yet. preset_tau is to be fitted from the loopcap at the
+       corner.
+     - pending: the model bench's preset_tau_ns
