@@ -306,8 +306,10 @@ typical corner named in the README.
        the segment's own select. The line bench ramps its supply and has no
        rshunt. The loop bench's first operating point still needs a shunt
        (design notes, 2.23).
-     - line bench at tt, ss and ff; a band change at ld inside one
-       transient is pending
+     - line bench at tt, ss and ff; bandstep bench, band 7 to 8 and back
+       at ld inside one transient at N = 18: the period holds within
+       0.003% until ld and then steps by -8.5% and +9.4% (signoff sim at
+       tt of the commit that adds the bench)
    * - DR-22
      - The loop bench costs about 1,700 s of CPU a corner.
      - serious
