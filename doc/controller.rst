@@ -215,12 +215,24 @@ and the controller waits BIAS_SETTLE_CYCLES with preset high and the counter
 held. It then searches the band of the selected ratio (Section 5), unless
 that entry is already valid. To close the loop it raises restart for two
 cycles with the ratio and band of the entry on the outputs, releases restart
-on a rising edge, and half a period later raises inj_en and pump_en and
-drops preset. The first window then falls on the next reference edge. Lock
-is flagged after 8 consecutive hits (Section 6).
+on a rising edge, and half a period later raises pump_en and drops preset.
+The first window then falls on the next reference edge. Lock is flagged
+after 8 consecutive hits (Section 6).
+
+The close follows one rule in the RTL, the cells and the model: inj_en is
+high whenever restart is, from the falling edge after restart rises. The
+line's inj latch is open while restart holds win and ld high, so the mux
+passes ref and the held ring follows each reference edge. The counter is
+then released on a reference edge that the ring has just taken, and the
+first own edge comes N periods of the line later. inj_en falls on the rising
+edge that starts a search, so a search never runs injected, and otherwise
+on the falling edge.
 
 The outputs of each state are listed below. inj_en and pump_en are also
-forced low while lost or gap is high.
+forced low while lost or gap is high. The logic bench checks the rule of
+the first four columns at every output change in the cases
+codes_on_falling (OFF, BIAS, SEARCH, LOAD, RUN, SWITCH, RECOVER and
+SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
 
 .. list-table::
    :header-rows: 1
@@ -237,14 +249,14 @@ forced low while lost or gap is high.
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - 0
      - selected ratio and its stored code
    * - BIAS
      - 0
      - 1
      - 1
-     - 0
+     - 1
      - 0
      - selected ratio and its stored code
    * - SEARCH
@@ -258,7 +270,7 @@ forced low while lost or gap is high.
      - 0
      - 1
      - 1
-     - 0
+     - 1
      - 0
      - selected ratio and its stored code
    * - RUN

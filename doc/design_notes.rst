@@ -848,3 +848,23 @@ own edge and takes the whole step. At tt (centre 0.030 T) and ff
 The remedy is the window of DR-19, timed from line taps and centred at
 every corner, or a model window placed where the line puts it. Neither is
 built yet.
+
+2.50 Restart with injection off
+-------------------------------
+
+The sequencer held inj_en low through LOAD, while restart held the counter.
+In the line, restart holds win and ld high, so the inj latch was open and
+took inj = 0, the mux passed the line's own edge, and the ring ran free
+through the restart. The counter was then released at an arbitrary ring
+phase, so the first own edge could fall anywhere in one output period. The
+loop bench tied inj high and the model let the ring follow ref whenever
+restart was held, so neither saw it.
+
+inj_en is now high whenever restart is, from the falling edge after restart
+rises, and falls on the rising edge that starts a search. The model's ring
+follows ref during restart only while its inj latch is high, and runs free
+and uncounted otherwise. The logic bench checks the rule at every output
+change in three cases that together pass through every state, and the
+model's known-answer tests hold a restarted ring with injection on to the
+reference period and with it off to the line period (make test and the
+logic bench at commit of this change: 0 failures of 65 cases).

@@ -394,10 +394,14 @@ part that will.
        the model let the mux pass ref then, so every close from LOAD starts
        at an arbitrary ring phase.
      - serious
-     - Not fixed yet. One table of every controller output in every
-       sequencer state, followed by the RTL, the cells and the model.
-     - pending: a logic case on the table, and the lock run on the
-       controller's timeline
+     - inj_en is high whenever restart is, in one table of every
+       controller output in every sequencer state (controller description,
+       Section 4.1), followed by the RTL and the model. The cells pass ref
+       while restart and inj are high (design notes, 2.50).
+     - logic bench, the close rule checked at every output change in cases
+       codes_on_falling, lock_loss and impossible_search: 0 failures of 65;
+       model known-answer tests of a held ring with and without injection;
+       the lock run on the controller's timeline is pending
    * - DR-30
      - The model's window is fixed at 13/16 to 19/16 of the ring's phase,
        while the cells close it on the mux output and centre it up to

@@ -115,6 +115,8 @@ module pelmdll_sequencer #(
     logic                  dispatch;
     logic                  dispatch_may_search;
     logic                  same_state_restart;
+    logic                  inj_late;
+    logic                  inj_allowed;
     logic                  selected_valid;
     logic                  missing;
     logic [3:0]            selected_code;
@@ -305,6 +307,7 @@ module pelmdll_sequencer #(
             ack          <= 1'b0;
             pd           <= 1'b1;
             restart      <= 1'b1;
+            inj_allowed  <= 1'b1;
         end else begin
             state        <= state_next;
             timer        <= timer_restart ? '0 : (&timer ? timer : timer + 1'b1);
@@ -316,6 +319,7 @@ module pelmdll_sequencer #(
             ack          <= missing && (state == OFF || state == FAIL || state == RECOVER);
             pd           <= state_next == OFF;
             restart      <= state_next == OFF || state_next == BIAS || state_next == LOAD;
+            inj_allowed  <= state_next != SEARCH;
         end
     end
 
@@ -330,13 +334,13 @@ module pelmdll_sequencer #(
     // while the loop runs, so a band register write waits for the next close.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            inj_en  <= 1'b0;
+            inj_late <= 1'b1;
             pump_en <= 1'b0;
             preset  <= 1'b1;
             ratio   <= '0;
             band    <= '0;
         end else begin
-            inj_en  <= state == RUN || state == SWITCH;
+            inj_late <= restart || state == RUN || state == SWITCH;
             pump_en <= state == RUN;
             preset  <= state != RUN;
             if (state == SEARCH) begin
@@ -348,6 +352,13 @@ module pelmdll_sequencer #(
             end
         end
     end
+
+    // inj_en is high whenever restart is, so the line's mux passes ref while
+    // the counter is held and the ring leaves restart in step with the
+    // reference edge that releases it. It leaves on the falling edge as the
+    // other controls do, except into a search, where it falls on the rising
+    // edge that releases the counter, so a search never starts injected.
+    assign inj_en = inj_late & inj_allowed;
 
     // ==========================================================================
     // Search, lock detector and status

@@ -74,9 +74,10 @@ AnalogLoop::AnalogLoop(const LineModel& line, const PumpModel& pump,
 // State
 // ==============================================================================
 
+// A held counter with the mux on the line leaves the ring free, uncounted.
 bool AnalogLoop::running() const
 {
-    return bias_valid_ && !controls_.pd && !restart_held_;
+    return bias_valid_ && !controls_.pd && (!restart_held_ || !inj_latched_);
 }
 
 double AnalogLoop::frequency() const
@@ -230,6 +231,8 @@ void AnalogLoop::output_edge()
 {
     shortest_period_ = std::min(shortest_period_, time_ - last_output_);
     last_output_ = time_;
+    if (restart_held_)
+        return;
 
     ++edge_index_;
     if (edge_index_ >= count_) {
@@ -330,13 +333,16 @@ void AnalogLoop::reference_edge(bool rising)
     hit_ = window_open_;
     pfd_set(true);
 
-    // A held counter leaves the mux on ref, so the ring follows it.
+    // A held counter with injection on leaves the mux on ref, so the ring
+    // follows it.
     if (restart_held_) {
-        if (bias_valid_ && !controls_.pd) {
-            shortest_period_ = std::min(shortest_period_, time_ - last_output_);
-            last_output_ = time_;
+        if (inj_latched_) {
+            if (bias_valid_ && !controls_.pd) {
+                shortest_period_ = std::min(shortest_period_, time_ - last_output_);
+                last_output_ = time_;
+            }
+            phase_ = 0;
         }
-        phase_ = 0;
         if (release_pending_)
             release();
         return;

@@ -398,6 +398,47 @@ void relock(Case& item, System& system, const std::vector<int>& codes, int from,
                     std::to_string(system.outputs().controls.band));
 }
 
+// The loop is closed once the pump runs, or once the mux takes ref outside a
+// restart
+bool closed_loop(const Controls& controls)
+{
+    return controls.pump_en || (controls.inj_en && !controls.restart);
+}
+
+// Close rule of every state, from time from: from half a period after
+// restart rises until it falls, inj_en is high, so the mux passes ref, and
+// the pump is off with the preset on. Outside a restart the pump never runs
+// with the preset on.
+void expect_close_rule(Case& item, const System& system, double from)
+{
+    const double half = system.reference_period() / 2;
+    double rose = -1;
+    int restarts = 0, broken = 0;
+    std::string first;
+    for (const OutputChange& change : system.changes()) {
+        if (change.time < from)
+            continue;
+        const Controls& controls = change.outputs.controls;
+        if (controls.restart && rose < 0) {
+            rose = change.time;
+            ++restarts;
+        } else if (!controls.restart) {
+            rose = -1;
+        }
+        bool settled = rose >= 0 && change.time - rose >= half - edge_tolerance;
+        bool good = controls.restart
+                  ? !controls.pump_en && controls.preset && (!settled || controls.inj_en)
+                  : !(controls.pump_en && controls.preset);
+        if (!good && broken++ == 0)
+            first = text(change.time * 1e9) + " ns (restart " + std::to_string(controls.restart)
+                  + ", inj_en " + std::to_string(controls.inj_en) + ", pump_en "
+                  + std::to_string(controls.pump_en) + ", preset " + std::to_string(controls.preset) + ")";
+    }
+    item.expect("close rule held at every output change", broken == 0,
+                std::to_string(broken) + " changes, first at " + first);
+    item.expect("at least one restart", restarts > 0, std::to_string(restarts));
+}
+
 // Checks of a search that failed: error, no lock, loop open at the preset
 void expect_failed_search(Case& item, System& system, const LoopParameters& parameters,
                           double release, int code)
@@ -410,7 +451,7 @@ void expect_failed_search(Case& item, System& system, const LoopParameters& para
     item.expect("never locked", !first_change(system, release,
                                               [](const ControllerOutputs& out) { return out.lock; }));
     bool closed = first_change(system, release, [](const ControllerOutputs& out) {
-                      return out.controls.inj_en || out.controls.pump_en;
+                      return closed_loop(out.controls);
                   }).has_value();
     item.expect("loop left open", !closed);
     item.expect("vctrl held at the preset", std::fabs(system.loop().vctrl() - parameters.vdd / 2) < 1e-3,
@@ -431,6 +472,7 @@ void impossible_search(Case& item, const ModelSetup& setup, const LineModel& shi
     double release = start_up(system, 4, false);
     system.run_until(release + coldstart_span);
     expect_failed_search(item, system, setup.parameters, release, 4);
+    expect_close_rule(item, system, release);
 }
 
 void reserved_ratio(Case& item, System& system, int reserved)
@@ -772,6 +814,7 @@ void lock_loss(Case& item, const ModelSetup& setup, long& events)
     int status = system.read(registers::status);
     item.expect("STATUS lock and lock lost only", status == (registers::locked | registers::lock_lost),
                 hex(status));
+    expect_close_rule(item, system, pushed);
     events += system.events();
 }
 
@@ -1008,8 +1051,12 @@ void recover_order(Case& item, const ModelSetup& setup, int periods, long& event
         return;
     item.expect("restart raised and released on rising edges of ref",
                 clock.rising(*restarted) && clock.rising(*released));
+    auto injected = first_change(system, *restarted, [](const ControllerOutputs& out) { return out.controls.inj_en; });
+    item.expect("injection on half a period after the restart",
+                injected && std::fabs(*injected - *restarted - period / 2) < edge_tolerance,
+                moment(injected, *restarted));
     auto enabled = first_record(system, *released, [](const ControllerOutputs& out) {
-        return out.controls.inj_en || out.controls.pump_en;
+        return out.controls.pump_en;
     });
     item.expect("injection and pump on after the release", enabled.has_value());
     if (!enabled)
@@ -1031,14 +1078,14 @@ void recover_order(Case& item, const ModelSetup& setup, int periods, long& event
             continue;
         }
         const Controls& controls = change.outputs.controls;
-        on_early = on_early || controls.inj_en || controls.pump_en;
+        on_early = on_early || controls.pump_en || (controls.inj_en && change.time < *restarted);
         preset_dropped = preset_dropped || (change.time >= *preset && !controls.preset);
         codes_moved = codes_moved
                    || (change.time >= *restarted && (controls.ratio != 4 || controls.band != entry));
         restart_rises += controls.restart && !restart_before;
         restart_before = controls.restart;
     }
-    item.expect("injection and pump off until the enable", !on_early);
+    item.expect("pump off until the enable, injection off until the restart", !on_early);
     item.expect("preset held until the enable", !preset_dropped);
     item.expect("codes of RATIO and BAND4 from the restart to the enable", !codes_moved);
     item.expect("one restart", restart_rises == 1, std::to_string(restart_rises));
@@ -1074,6 +1121,7 @@ void codes_on_falling(Case& item, const ModelSetup& setup, long& events)
     system.run_until(system.time() + return_limit);
     item.expect("locked after an outage", system.outputs().lock);
     expect_launch_edges(item, system, release, 25);
+    expect_close_rule(item, system, release);
     events += system.events();
 }
 

@@ -373,6 +373,23 @@ void test_counter(Check& check)
         }
     }
 
+    // A held counter with injection on leaves the mux on ref, so the ring
+    // makes one edge a reference period; with injection off it runs free
+    for (bool injected : {true, false}) {
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        Controls held = controls;
+        held.restart = true;
+        held.inj_en  = injected;
+        loop.start(held);
+        Reference reference(reference_hz, 1e-9, 0);
+        run_open(loop, reference, 20e-9);
+        double expected = injected ? 1 / reference_hz : line_period();
+        check.near(injected ? "held ring follows ref" : "held ring runs free without injection",
+                   loop.shortest_period() / ps, expected / ps, 0.01);
+        check.truth("no count while held", loop.cycles().empty());
+    }
+
     // Restart holds the counter until a rising reference edge
     for (double release : {5e-9, 6e-9}) {
         AnalogLoop loop(line, pump, settings);
