@@ -867,4 +867,4 @@ and uncounted otherwise. The logic bench checks the rule at every output
 change in three cases that together pass through every state, and the
 model's known-answer tests hold a restarted ring with injection on to the
 reference period and with it off to the line period (make test and the
-logic bench at commit of this change: 0 failures of 65 cases).
+logic bench run by hand at commit 8c01df2: 0 failures of 65 cases).
