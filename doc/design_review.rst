@@ -448,6 +448,7 @@ part that will.
    * - DR-36
      - The model's preset time constant is 1 ns at every corner.
      - minor
-     - Not fixed yet. preset_tau is to be fitted from the loopcap at the
-       corner.
-     - pending: the model bench's preset_tau_ns
+     - The model bench presets the loop capacitor from 0.1 V above vmid
+       at its corner and gives the model the time to 1/e of that error
+       (0.27 ns at tt in a hand run of the same deck).
+     - model bench at tt, ss and ff (preset_tau_ns)
