@@ -124,18 +124,8 @@ table_line_start
 cp line.generic line.estimate
 for band in $(seq 0 15); do table_band "$band" "$iline"; done
 
-# ---- Table checks ------------------------------------------------------------
-# Reported, not enforced: the period must fall as vctrl rises, and each band
-# must be faster than the band below at every level where both run.
-awk 'NR <= 2 { next }
-     { band = $1; level = $2; period = $3
-       if (band == lastband && period > 0 && lastperiod > 0 && period >= lastperiod) ++slope
-       if (band > 0 && period > 0 && (band - 1, level) in table && table[band - 1, level] > 0 \
-           && period >= table[band - 1, level]) ++order
-       if (period == 0) ++stopped
-       table[band, level] = period; lastband = band; lastperiod = period }
-     END { printf "line_slope_faults = %d\nline_order_faults = %d\nline_stopped_points = %d\n",
-               slope, order, stopped }' line.tab
+# The model refuses a table whose period does not fall with vctrl or whose
+# bands are out of order, so the bench stops on either.
 
 # ==============================================================================
 # Pump table

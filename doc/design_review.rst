@@ -442,9 +442,12 @@ part that will.
      - The model bench prints line_slope_faults and line_order_faults but
        does not stop on them.
      - minor
-     - Not fixed yet. The model is to refuse a line table that does not
-       fall with vctrl or whose bands are out of order.
-     - pending: a known-answer test with such a table
+     - The model refuses a line table whose period does not fall with
+       vctrl, flat included, or whose band is not faster than the band below
+       at a level where both run, and the model and loop benches stop on it.
+     - known-answer tests line period rising with vctrl, line period flat
+       with vctrl, line band slower than the band below and line one band
+       alone, rising (make test)
    * - DR-36
      - The model's preset time constant is 1 ns at every corner.
      - minor

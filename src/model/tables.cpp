@@ -112,6 +112,38 @@ Table read_model_table(const std::string& path)
     }
 }
 
+// Where two rows run, the period must fall as vctrl rises, and each band
+// must be faster than the band below at the same vctrl. A table that breaks
+// either would let the loop or the band search run the wrong way.
+namespace {
+
+void check_line_shape(const LineModel& line)
+{
+    for (int band = 0; band < model_bands; ++band) {
+        const std::vector<double>& grid = line.vctrl(band);
+        const std::vector<double>& values = line.periods(band);
+        for (std::size_t row = 1; row < grid.size(); ++row)
+            if (values[row] > 0 && values[row - 1] > 0 && !(values[row] < values[row - 1]))
+                throw MeasureError("line table: " + band_label(band)
+                                   + ": the period does not fall from vctrl "
+                                   + format_number(grid[row - 1]) + " to " + format_number(grid[row])
+                                   + " V");
+        if (band == 0 || line.vctrl(band - 1).empty() || grid.empty())
+            continue;
+        for (std::size_t row = 0; row < grid.size(); ++row) {
+            if (!(values[row] > 0))
+                continue;
+            double below = line.period(band - 1, grid[row]);
+            if (below > 0 && !(values[row] < below))
+                throw MeasureError("line table: " + band_label(band) + " is not faster than "
+                                   + band_label(band - 1) + " at vctrl "
+                                   + format_number(grid[row]) + " V");
+        }
+    }
+}
+
+}  // namespace
+
 LineModel read_line_model(const Table& table, double vdd, int only_band)
 {
     require_vdd(vdd);
@@ -155,6 +187,7 @@ LineModel read_line_model(const Table& table, double vdd, int only_band)
                                    + " V, inside 0.25 to 0.45 V");
         }
     }
+    check_line_shape(line);
     return line;
 }
 

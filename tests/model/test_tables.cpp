@@ -20,7 +20,7 @@ Table parse(const std::string& text)
     return parse_table(input);
 }
 
-// Rows of every band from 0 to vdd, period 1 ns + band ps - vctrl 100 ps/V
+// Rows of every band from 0 to vdd, period 1 ns - band ps - vctrl 100 ps/V
 std::string line_text(int skip_band = -1, double stopped_at = -1)
 {
     std::string text = "band vctrl period\n";
@@ -30,7 +30,7 @@ std::string line_text(int skip_band = -1, double stopped_at = -1)
             continue;
         for (int step = 0; step <= 14; ++step) {
             double vctrl = 0.05 * step;
-            double period = 1e-9 + band * 1e-12 - 1e-10 * vctrl;
+            double period = 1e-9 - band * 1e-12 - 1e-10 * vctrl;
             if (std::fabs(vctrl - stopped_at) < 1e-9)
                 period = 0;
             std::snprintf(row, sizeof row, "%d %.3f %.9e\n", band, vctrl, period);
@@ -67,9 +67,9 @@ void test_tables(Check& check)
 {
     // ---- Lookup ----------------------------------------------------------------
     LineModel line = read_line_model(parse(line_text()), vdd);
-    check.near("period at a row", line.period(3, 0.35) * 1e12, 1003 - 35, 1e-9);
-    check.near("period between rows", line.period(3, 0.375) * 1e12, 1003 - 37.5, 1e-9);
-    check.near("period clamped above vdd", line.period(3, 0.9) * 1e12, 1003 - 70, 1e-9);
+    check.near("period at a row", line.period(3, 0.35) * 1e12, 997 - 35, 1e-9);
+    check.near("period between rows", line.period(3, 0.375) * 1e12, 997 - 37.5, 1e-9);
+    check.near("period clamped above vdd", line.period(3, 0.9) * 1e12, 997 - 70, 1e-9);
     check.near("frequency", line.frequency(0, 0), 1e9, 1e-3);
 
     PumpModel pump = read_pump_model(parse(pump_text), vdd);
@@ -81,7 +81,7 @@ void test_tables(Check& check)
     LineModel stopped = read_line_model(parse(line_text(-1, 0.1)), vdd);
     check.near("stopped at the row", stopped.period(2, 0.1), 0, 0);
     check.near("stopped beside the row", stopped.period(2, 0.12), 0, 0);
-    check.near("running beyond", stopped.period(2, 0.2) * 1e12, 1002 - 20, 1e-9);
+    check.near("running beyond", stopped.period(2, 0.2) * 1e12, 998 - 20, 1e-9);
 
     // Extra columns and a column order of the ngspice bench's own choice
     std::string reordered = "index period vctrl band\n";
@@ -89,11 +89,12 @@ void test_tables(Check& check)
     int index = 0;
     for (int band = 0; band < model_bands; ++band)
         for (double vctrl : {0.0, 0.35, 0.7}) {
-            std::snprintf(row, sizeof row, "%d %.9e %.3f %d\n", index++, 1e-9 / (band + 1), vctrl, band);
+            std::snprintf(row, sizeof row, "%d %.9e %.3f %d\n", index++,
+                          1e-9 / (band + 1) * (1 - 0.1 * vctrl), vctrl, band);
             reordered += row;
         }
     check.near("columns by name", read_line_model(parse(reordered), vdd).period(4, 0.2) * 1e12,
-               200, 1e-9);
+               200 * 0.98, 1e-9);
 
     // One band alone, which step and gain accept
     std::string one_band = "band vctrl period\n";
@@ -145,6 +146,18 @@ void test_tables(Check& check)
     check.fails("line wrong value count",
                 [&] { read_line_model(parse(replace(good, "4 0.200", "4")), vdd); },
                 "2 values, expected 3");
+    check.fails("line period rising with vctrl",
+                [&] { read_line_model(parse(replace(good, "6 0.450 9.49", "6 0.450 9.58")), vdd); },
+                "band 6: the period does not fall from vctrl 0.4 to 0.45 V");
+    check.fails("line period flat with vctrl",
+                [&] { read_line_model(parse(replace(good, "6 0.450 9.49", "6 0.450 9.54")), vdd); },
+                "band 6: the period does not fall from vctrl 0.4 to 0.45 V");
+    check.fails("line band slower than the band below",
+                [&] { read_line_model(parse(replace(good, "9 0.350 9.56", "9 0.350 9.58")), vdd); },
+                "band 9 is not faster than band 8 at vctrl 0.35 V");
+    check.fails("line one band alone, rising",
+                [&] { read_line_model(parse(replace(one_band, "7 0.350 9.65", "7 0.350 9.75")), vdd, 7); },
+                "band 7: the period does not fall from vctrl 0.3 to 0.35 V");
     check.fails("line empty", [&] { read_line_model(parse(""), vdd); }, "empty file");
     check.fails("line missing file",
                 [&] { read_model_table(check.work_path("no_such_table.dat")); }, "cannot open");
