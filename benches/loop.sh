@@ -402,9 +402,10 @@ close_loop() {
 # transistor errors are taken from the mean of the four errors before the
 # step, so that the static phase error does not count as a difference. The
 # larger step, outside the window, is run in the model only and recorded in
-# step.txt beside the other. After a phase step the injection takes out the
-# phase, and the pump's charge leaves a frequency error, so the second error
-# is -G times the first in both.
+# step.txt beside the other. The model's window takes the width and centre
+# that the run measured before the step. After a phase step the injection
+# takes out the phase, and the pump's charge leaves a frequency error, so the
+# second error is -G times the first in both.
 
 model_step() {
     local icp mid leakage cloop common
@@ -426,8 +427,17 @@ model_step() {
     leakage=$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)
     cloop=$(awk '$1 == "cloop_f" { print $3 }' leakage.out)
 
+    # The model's window is the one this run measured
+    local width centre
+    width=$(awk '$1 == "win_width_frac" { print $3 }' figures.txt)
+    centre=$(awk '$1 == "win_centre_frac" { print $3 }' figures.txt)
+    [ -n "$width" ] && [ -n "$centre" ] || { echo "loop: the run at N = $ratio measured no window" >&2; exit 1; }
+    echo "model_window_width_frac = $width" > window.txt
+    echo "model_window_centre_frac = $centre" >> window.txt
+
     common=(--line line.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
-            --ratio "$ratio" --band "$band" --kind phase --cycles 10)
+            --ratio "$ratio" --band "$band" --kind phase --cycles 10
+            --window-width "$width" --window-centre "$centre")
     "$model" step "${common[@]}" --error-ps "$step_ps" > step.out \
         || { echo "loop: pelmodel step failed at N = $ratio" >&2; exit 1; }
     "$model" step "${common[@]}" --error-ps "$large_step_ps" > large.out \
@@ -534,7 +544,7 @@ worst dj_pp_ps max
 worst lock_ns max
 worst start_error_ps min
 awk '$1 == "power_mw" { print }' n18/figures.txt
-cat "n$step_ratio/model.txt"
+cat "n$step_ratio/model.txt" "n$step_ratio/window.txt"
 
 child_cpu
 echo "cpu_s = ${cpu_now%.*}"

@@ -12,8 +12,6 @@ namespace {
 constexpr double infinity = std::numeric_limits<double>::infinity();
 
 // Window on the ring's phase, 3T/8 wide and centred on the own Nth edge
-constexpr double window_opens  = 13.0 / 16;
-constexpr double window_closes = 19.0 / 16;
 
 // Integration steps while the pump or the preset moves vctrl
 constexpr double longest_substep = 20e-12;  // s
@@ -56,7 +54,9 @@ std::vector<std::pair<int, int>> ratio_changes()
 
 AnalogLoop::AnalogLoop(const LineModel& line, const PumpModel& pump,
                        const LoopParameters& parameters)
-    : line_(line), pump_(pump), parameters_(parameters)
+    : line_(line), pump_(pump), parameters_(parameters),
+      window_opens_(1 + parameters.window_centre - parameters.window_width / 2),
+      window_closes_(1 + parameters.window_centre + parameters.window_width / 2)
 {
     if (!(parameters.cloop > 0))
         throw MeasureError("cloop " + format_number(parameters.cloop) + " F is not positive");
@@ -68,6 +68,11 @@ AnalogLoop::AnalogLoop(const LineModel& line, const PumpModel& pump,
     if (parameters.bias_start < 0 || parameters.pfd_reset < 0 || !(parameters.preset_tau > 0))
         throw MeasureError("bias start and PFD reset must not be negative, "
                            "and the preset time constant must be positive");
+    if (!(parameters.window_width > 0) || !(parameters.window_width <= 7.0 / 16)
+        || !(std::fabs(parameters.window_centre) < parameters.window_width / 2))
+        throw MeasureError("window width " + format_number(parameters.window_width)
+                           + " T and centre " + format_number(parameters.window_centre)
+                           + " T: the width must lie in (0, 7/16] and hold the own edge");
 }
 
 // ==============================================================================
@@ -123,17 +128,17 @@ AnalogLoop::Plan AnalogLoop::plan() const
         bool nth_period = edge_index_ == count_ - 1 && !window_done_;
         if (nth_period) {
             if (!window_seen_) {
-                consider(at(window_opens), Event::window_open);
+                consider(at(window_opens_), Event::window_open);
             } else {
                 if (!own_done_)
                     consider(at(1), Event::own_edge);
-                consider(at(window_closes), Event::window_close);
+                consider(at(window_closes_), Event::window_close);
             }
         } else {
             if (window_open_) {
                 if (!own_done_ && offset_ < 1)
                     consider(at(1 - offset_), Event::own_edge);
-                consider(at(window_closes - offset_), Event::window_close);
+                consider(at(window_closes_ - offset_), Event::window_close);
             }
             consider(at(1), Event::ring);
         }
@@ -194,7 +199,7 @@ void AnalogLoop::process(Event event)
         phase_ = 0;
         break;
     case Event::window_open:
-        phase_ = window_opens;
+        phase_ = window_opens_;
         window_seen_  = true;
         window_open_  = true;
         window_gates_ = inj_latched_;
@@ -206,7 +211,7 @@ void AnalogLoop::process(Event event)
         own_edge();
         break;
     case Event::window_close:
-        phase_ = window_done_ ? window_closes - offset_ : window_closes;
+        phase_ = window_done_ ? window_closes_ - offset_ : window_closes_;
         close_window();
         break;
     case Event::pfd_reset:

@@ -18,6 +18,8 @@ struct LoopParameters {
     double reference_hz = 250e6;
     double pfd_reset    = 35e-12;  // s, overlap of up and down
     double preset_tau   = 1e-9;    // s, preset switch against the loop capacitor
+    double window_width  = 0.375;  // of the output period
+    double window_centre = 0;      // of the output period, after the own Nth edge
 };
 
 // Controller outputs as the analog top takes them
@@ -124,6 +126,8 @@ private:
     double bias_time_  = std::numeric_limits<double>::infinity();
 
     // Ring and counter
+    double window_opens_;   // ring phase, 1 at the own Nth edge
+    double window_closes_;
     bool   restart_held_    = false;
     bool   release_pending_ = false;
     double phase_      = 0;  // of the present output period

@@ -36,6 +36,8 @@ Model options (step, figures, logic, gain)
   --ref-hz HZ        reference frequency, 250e6
   --pfd-reset S      overlap of up and down at each comparison, 35e-12
   --preset-tau S     time constant of the preset switch, 1e-9
+  --window-width W   injection window, of the output period, 0.375
+  --window-centre C  window centre after the own Nth edge, of the period, 0
 Table rows whose first character is # are comments. A column may stand
 anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
 step and gain need only the rows of their own band.
@@ -66,7 +68,8 @@ tables: --line OUT --pump OUT [--vdd 0.7] [--kline 1.3] [--band0-hz 1.6e9]
 Model choices
   The ring's rising edges are timed by integrating 1/T(band, vctrl) while
   the pump and the preset move vctrl. The window is 3T/8 wide on the ring's
-  own phase, centred on its Nth edge; a reference edge inside it replaces
+  own phase, centred on its Nth edge unless --window-width and
+  --window-centre say otherwise; a reference edge inside it replaces
   that edge, one outside is clipped to the nearer end. hit is the window
   sampled at every rising reference edge. The PFD is tri-state, takes every
   rising reference edge and the own Nth edge, and resets both sides
@@ -276,7 +279,7 @@ void Report::figure(const std::string& name, double value)
 
 const std::set<std::string> setup_options = {
     "--line", "--pump", "--vdd", "--cloop", "--leakage", "--bias-start",
-    "--ref-hz", "--pfd-reset", "--preset-tau",
+    "--ref-hz", "--pfd-reset", "--preset-tau", "--window-width", "--window-centre",
 };
 
 ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only_band)
@@ -291,11 +294,17 @@ ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only
     parameters.reference_hz = arguments.number("--ref-hz", parameters.reference_hz);
     parameters.pfd_reset    = arguments.number("--pfd-reset", parameters.pfd_reset);
     parameters.preset_tau   = arguments.number("--preset-tau", parameters.preset_tau);
+    parameters.window_width  = arguments.number("--window-width", parameters.window_width);
+    parameters.window_centre = arguments.number("--window-centre", parameters.window_centre);
     if (!(parameters.vdd > 0) || !(parameters.cloop > 0) || !(parameters.reference_hz > 0))
         throw UsageError("--vdd, --cloop and --ref-hz must be positive");
     if (parameters.bias_start < 0 || parameters.pfd_reset < 0 || !(parameters.preset_tau > 0))
         throw UsageError("--bias-start and --pfd-reset must not be negative, "
                          "and --preset-tau must be positive");
+    if (!(parameters.window_width > 0) || !(parameters.window_width <= 7.0 / 16)
+        || !(std::fabs(parameters.window_centre) < parameters.window_width / 2))
+        throw UsageError("--window-width must lie in (0, 7/16] and --window-centre within "
+                         "half of it");
 
     std::string line = arguments.text("--line");
     std::string pump = arguments.text("--pump");

@@ -168,6 +168,34 @@ void test_clip(Check& check)
                    (18 * line_period() - sign * clip) / ps, 0.01);
     }
 
+    // A window centred a tenth of a period late clips at 0.1 - 3/16 before
+    // the own edge and at 0.1 + 3/16 after it
+    for (double error : {100 * ps, -100 * ps}) {
+        StepSettings settings;
+        settings.ratio  = 18;
+        settings.band   = test_band;
+        settings.error  = error;
+        settings.cycles = 2;
+        settings.pump   = false;
+        LoopParameters late = parameters(0.69e-12);
+        late.window_centre = 0.1;
+        StepResult result = step_response(line, pump, late, settings);
+        double reach = (error > 0 ? 3.0 / 16 - 0.1 : 3.0 / 16 + 0.1) * line_period();
+        double sign = error > 0 ? 1 : -1;
+        check.near(label("late window clip", error / ps).c_str(), result.errors[1].error / ps,
+                   (error - sign * reach) / ps, 0.01);
+    }
+    check.fails("window wider than 7/16", [&] {
+        LoopParameters wide = parameters(0.69e-12);
+        wide.window_width = 0.45;
+        AnalogLoop loop(line, pump, wide);
+    }, "the width must lie in (0, 7/16]");
+    check.fails("window that misses the own edge", [&] {
+        LoopParameters off = parameters(0.69e-12);
+        off.window_centre = 0.2;
+        AnalogLoop loop(line, pump, off);
+    }, "hold the own edge");
+
     // Without injection the error stays
     StepSettings settings;
     settings.ratio  = 18;
