@@ -65,7 +65,7 @@ Cw_r2    r2    0 {cwire}
 Cw_pd    pd    0 {cwire}
 Cw_en    en    0 {cwire}
 
-vctrl vctrl 0 0.30
+vctrl vctrl 0 pwl(0 0.30 1n 0.30)
 
 * ==============================================================================
 * Line and its loads
@@ -103,11 +103,13 @@ Cw_dnb   dnb   0 {cwire}
 * ==============================================================================
 * Measurement
 * ==============================================================================
-* Each band and vctrl gets a transient of its own, started from power-up:
-* 1 ns for the supply ramp, the bias and the ring to start, then a hold of
-* three periods of an estimate that falls by the band step from 0.95 ns at
-* band 0. One period is taken after a third of the hold. A period that does
-* not end inside its hold stays 0 Hz, which the table reader refuses.
+* Each band gets one transient from power-up, with vctrl stepped through its
+* four levels. The first level starts after 1 ns for the supply ramp, the
+* bias and the ring to start, every later one 0.25 ns after its step, which
+* covers the settling of the starving bias. A level then holds 2.6 periods of
+* an estimate that falls by the band step from 0.95 ns at band 0, and one
+* period is taken after a fifth of the hold. A period that does not end inside
+* its level stays 0 Hz, which the table reader refuses.
 * The largest step is 2 ps. At 3 ps about one transient in eight stopped at
 * ff on a time step too small at a counter edge, with no node of the deck
 * floating. A transient that still stops is run again with the step cut by a
@@ -117,25 +119,36 @@ Cw_dnb   dnb   0 {cwire}
 save clk vdd
 let tb0 = 0.95e-9
 let rstep = 1.095
+let settle = 0.25e-9
 let supply = @vsup[dc]
+let half = supply/2
 let levels = vector(4)
 let levels[0] = 0.30
 let levels[1] = 0.35
 let levels[2] = 0.40
 let levels[3] = supply
+let starts = vector(4)
 let results = vector(64)
-let row = 0
-while row < 64
-  let code = row - 16*floor(row/16)
-  let level = levels[floor(row/16)]
+let code = 0
+while code < 16
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit3 = floor(code/8)
-  let hold = 3*tb0/rstep^code
-  let stop = 1e-9 + hold
-  let from = 1e-9 + hold/3
-  alter vctrl dc = $&level
+  let hold = 2.6*tb0/rstep^code
+  let starts[0] = 1e-9
+  let starts[1] = starts[0] + hold + settle
+  let starts[2] = starts[1] + hold + settle
+  let starts[3] = starts[2] + hold + settle
+  let stop = starts[3] + hold
+  let step1 = starts[1] - settle
+  let step2 = starts[2] - settle
+  let step3 = starts[3] - settle
+  let end1 = step1 + 20e-12
+  let end2 = step2 + 20e-12
+  let end3 = step3 + 20e-12
+  let top = levels[3]
+  alter @vctrl[pwl] = [ 0 0.30 $&step1 0.30 $&end1 0.35 $&step2 0.35 $&end2 0.40 $&step3 0.40 $&end3 $&top ]
   alter ebit0 gain = $&bit0
   alter ebit1 gain = $&bit1
   alter ebit2 gain = $&bit2
@@ -149,22 +162,43 @@ while row < 64
     if tend > stop - 1e-13
       break
     end
-    echo "line bench: row $&row stopped at $&tend s with a largest step of $&maxstep s"
+    echo "line bench: band $&code stopped at $&tend s with a largest step of $&maxstep s"
     if tries < 3
       destroy all
     end
     let const.maxstep = const.maxstep*2/3
   end
-  let half = supply/2
-  meas tran ta when v(clk)=$&half rise=1 from=$&from
-  meas tran tb when v(clk)=$&half rise=2 from=$&from
-  let const.results[row] = 0
-  if tb < stop
-    let const.results[row] = 1/(tb - ta)
+  let level = 0
+  while level < 4
+    let from = starts[level] + hold/5
+    let until = starts[level] + hold
+    let ta = 1
+    let tb = 1
+    meas tran ta when v(clk)=$&half rise=1 from=$&from
+    meas tran tb when v(clk)=$&half rise=2 from=$&from
+    let row = 16*level + code
+    let const.results[row] = 0
+    if tb < until and tb > ta
+      let const.results[row] = 1/(tb - ta)
+    end
+    let level = level + 1
   end
   destroy all
-  let row = row + 1
+  let const.code = const.code + 1
 end
+
+* ---- CPU time ----------------------------------------------------------------
+* rusage in ngspice 45 prints elapsed time only, so the simulator's own CPU
+* time, user and system, is read from its schedstat entry in nanoseconds.
+
+set schedstat = ( `cat /proc/$$/schedstat` )
+if $#schedstat = 3
+  let cpu_s = $schedstat[1] / 1e9
+  print cpu_s
+else
+  echo error: no CPU time could be read from /proc
+end
+
 setplot new
 let index = vector(64)
 setscale index

@@ -276,17 +276,50 @@ xs8  vdd vss y on8  line_seg c=0.025f
 * ==============================================================================
 * Starving bias
 * ==============================================================================
-* Stage current = fixed part mirrored from iline + a degenerated vctrl part.
-* The resistor sets the vctrl part so that k_line comes near 1.3 /V.
+* The stage current is the sum of two like converters, vctrl over R and half
+* of vdd over 1.47 R, so k_line is a ratio of like parts and the spread of
+* thresholds, temperature and R leaves it. The vctrl share saturates at 0.55
+* to 0.62 V, where the amplifier's output meets its tail, and that caps
+* band 15 at vdd. An eighth of iline joins the stage current, so that extra
+* current into iline still drives the ring faster at vdd.
+
+.subckt line_conv vdd vss in tailg out res=10k
+Nt   tail tailg vss vss nmos_lvt l=20n nfin=1 nf=1   $ 5 uA from the 20 uA input diode
+Na   ga in tail vss nmos_lvt l=20n nfin=2 nf=1       $ pair in weak inversion, low input common mode
+Nb   gb s tail vss nmos_lvt l=20n nfin=2 nf=1        $ matches its twin
+Nla  ga gb vdd vdd pmos_lvt l=20n nfin=2 nf=1        $ mirror load, output side
+Nlb  gb gb vdd vdd pmos_lvt l=20n nfin=2 nf=1        $ mirror load, diode side
+Nsrc s ga vdd vdd pmos_lvt l=20n nfin=16 nf=1        $ forces in across R, wide for headroom at 0.40 V
+Ncp  out ga vdd vdd pmos_lvt l=20n nfin=16 nf=1      $ equal copy into the stage diode
+Rs   s vss {res*rscale}
+Cc   ga vdd {4f*cscale}
+Cw_tail tail vss {cwire}
+Cw_ga ga vss {cwire}
+Cw_gb gb vss {cwire}
+Cw_s s vss {cwire}
+.ends line_conv
+
+* ---- Half of vdd ---------------------------------------------------------------
+
+Rhtop vdd vhalf {100k*rscale}
+Rhbot vhalf vss {100k*rscale}
+Cw_vhalf vhalf vss {cwire}
+
+* ---- Converters and the share of iline ---------------------------------------
 
 Nil iline iline vss vss nmos_lvt l=20n nfin=4 nf=1    $ input diode, fixed by the bias block's output
-Nfix vbp iline vss vss nmos_lvt l=20n nfin=8 nf=1     $ 2 x iline, the fixed share
-Nvc vbp vctrl dg vss nmos_lvt l=20n nfin=16 nf=1      $ wide, so the resistor sets the slope
-Rdg dg vss {5k*rscale}
-Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=32 nf=1       $ diode, twice each starving source
-Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=32 nf=1       $ copies the stage current to the nmos side
+xcv vdd vss vctrl iline vbn line_conv res=10k
+xcf vdd vss vhalf iline vbn line_conv res=14.7k
+Nis ishd iline vss vss nmos_lvt l=20n nfin=1 nf=1     $ a quarter of iline
+Nid ishd ishd vdd vdd pmos_lvt l=20n nfin=2 nf=1      $ diode of that quarter
+Nic vbn ishd vdd vdd pmos_lvt l=20n nfin=1 nf=1       $ half of it, an eighth of iline
+Cw_ishd ishd vss {cwire}
+
+* ---- Stage diodes ------------------------------------------------------------
+
 Nnd vbn vbn vss vss nmos_lvt l=20n nfin=32 nf=1       $ diode, twice each starving sink
-Cw_dg dg vss {cwire}
+Nnm vbp vbn vss vss nmos_lvt l=20n nfin=32 nf=1       $ copies the stage current to the pmos side
+Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=32 nf=1       $ diode, twice each starving source
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
 
