@@ -848,3 +848,156 @@ own edge and takes the whole step. At tt (centre 0.030 T) and ff
 The remedy is the window of DR-19, timed from line taps and centred at
 every corner, or a model window placed where the line puts it. Neither is
 built yet.
+
+2.48 Starving bias from like converters
+---------------------------------------
+
+The line's stage current is now the sum of two like converters, each an
+amplifier that forces its input across a resistor through a pmos source, with
+an equal pmos copy into the stage diode. One takes vctrl across 10 kOhm, the
+other half of vdd, from a local divider, across 14.7 kOhm. k_line is then
+about 1/(vctrl + 0.34 vdd) times the share of the period that the stage
+current sets, so the threshold, temperature and resistor spread that made
+DR-20 leave it. The figures below are from signoff sim of the line bench at
+commit 88ca3fe. The k_line columns give all 16 bands, as the bench prints
+them, and the bands whose span meets 2.5 to 4.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 18 18 12 10
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - Overlap (%)
+     - k_line, all bands (/V)
+     - k_line, in range (/V)
+     - Band 15 at vdd (GHz)
+     - CPU (s)
+   * - tt
+     - 1.342
+     - 5.718
+     - 32.76
+     - 1.179 to 1.554
+     - 1.278 to 1.465
+     - 7.330
+     - 797
+   * - ss
+     - 1.090
+     - 4.955
+     - 20.83
+     - 1.050 to 1.479
+     - 1.050 to 1.327
+     - 6.096
+     - 790
+   * - ff
+     - 1.652
+     - 6.548
+     - 43.32
+     - 1.284 to 1.611
+     - 1.405 to 1.565
+     - 8.657
+     - 835
+
+The first cut followed attempt 2 on band_overlap, with equal pmos limiters above
+each 4-fin source and its copy and a third converter, half of vdd across
+7.14 kOhm plus half of iline, setting the limiters' gate. In a DC deck of the
+bias alone the vctrl share reached only 34.1 uA at 0.40 V and tt against
+40 uA, and 24.6 uA against 33.3 uA at ss. vctrl across R leaves vdd - vctrl,
+0.265 V at ss, for the limiter and the source together, and the amplifier's
+output cannot fall below its tail. Sources and limiters of 16 and then 32
+fins moved the knee only to 0.45 to 0.50 V, still set by the headroom and not
+by the third converter, which drew 48 uA to no purpose. The limiters and the
+third converter were therefore removed. A 16-fin source alone stays within
+1% of vctrl/R up to 0.40 V at every corner, and it saturates by itself at an
+equivalent of 0.55 V at ss, 0.59 V at tt and 0.62 V at ff, which is the cap
+on band 15 at vdd.
+
+Without the limiters the counter bench's extra current into iline reached
+only the amplifiers' tails and no longer drove the ring faster. An eighth of
+iline, 2.5 uA of about 61 uA at tt and 0.35 V, now joins the stage current.
+The counter bench (signoff sim at 88ca3fe) divided every level at N = 18
+and 10, up to the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Band 15 at vdd (GHz)
+     - Highest divided (GHz)
+     - Ratio
+     - CPU (s)
+   * - tt
+     - 7.321
+     - 8.854
+     - 1.209
+     - 878
+   * - ss
+     - 6.092
+     - 6.864
+     - 1.127
+     - 1,015
+   * - ff
+     - 8.635
+     - 10.925
+     - 1.265
+     - 788
+
+At ss 200 uA of extra iline raises the ring by only 12.7%, so the bench
+shows the 1.1 times that the counter must divide with 2.4% to spare.
+
+The copy runs about 7% above its source at every corner, because its drain
+sits at the stage diode's 0.28 V while the source's sits at vctrl. The
+offset is alike at every corner and only scales the stage current.
+
+The line bench ran 64 transients, each from power-up. It now runs one a
+band, with vctrl stepped through its four levels and 0.25 ns of settling
+after each step, which the converters need at ss, and prints cpu_s.
+
+k_line still falls in the fast bands, most at ss (1.327 /V at band 8,
+1.050 /V at band 15), because the mux and the unstarved part of each stage
+take a larger share of a short period. The same band also reads about 7%
+lower at ss and 6% higher at ff than at tt. Over the bands in range k_line
+spans 1.050 to 1.565 /V, within 19.7% of 1.31 /V against the 15% aimed at.
+The bias sets one current for every band, so it cannot take out a spread
+that depends on the band.
+
+The model bench on the same commit (signoff sim at each corner) gave the
+loop gains and bandwidths below at each ratio's searched band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 15 15
+
+   * - Corner
+     - bw_min (MHz), N, band, G
+     - bw_max (MHz), N, band, G
+     - Relock (ns)
+     - Cold start (us)
+   * - tt
+     - 13.61, 16, 11, 0.290
+     - 16.26, 10, 6, 0.335
+     - 100
+     - 1.934
+   * - ss
+     - 9.888, 16, 13, 0.220
+     - 13.32, 10, 8, 0.284
+     - 96
+     - 1.930
+   * - ff
+     - 16.39, 16, 9, 0.338
+     - 19.04, 10, 4, 0.380
+     - 84
+     - 1.922
+
+bandwidth_low misses at ss by 1.1%. At N = 16 the band search there picks
+band 13 with lock at 0.367 V, where k_line is lowest, both because the band
+is fast and because k_line falls as vctrl rises. G spans 0.220 to 0.380 over
+ratios and corners, a ratio of 1.73 against the 1.78 that 10 to 20 MHz
+allows, so both rows can hold only with G close to the window's geometric
+centre of 0.296. The present spread is centred on 0.289. Scaled from these
+runs, a fixed share about 2.5% smaller (14.7 to about 15.7 kOhm) would give
+about 10.2 MHz at ss and 19.7 MHz at ff, but the margin at each end stays
+under 2% until the fall of k_line in the fast bands is reduced. The leakage
+on vctrl is 0.016 to 0.101 nA, since vctrl now drives one 2-fin gate.
