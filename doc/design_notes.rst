@@ -1001,6 +1001,7 @@ runs, a fixed share about 2.5% smaller (14.7 to about 15.7 kOhm) would give
 about 10.2 MHz at ss and 19.7 MHz at ff, but the margin at each end stays
 under 2% until the fall of k_line in the fast bands is reduced. The leakage
 on vctrl is 0.016 to 0.101 nA, since vctrl now drives one 2-fin gate.
+
 2.50 Restart with injection off
 -------------------------------
 
