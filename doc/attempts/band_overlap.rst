@@ -29,7 +29,7 @@ exceed the band steps (DR-20). It meets the row at tt and ff.
        minutes a corner and ran into signoff's time-out at tt and ss, the
        band-change check's last fix was not run, the start error at ss fell
        below 30 ps, and band 15 at vdd reached 11.5 GHz at ff, above what
-       the counter bench has shown it divides. Not merged yet.
+       the counter bench has shown it divides. Not merged, and its branch was not kept.
    * - 2
      - Attempt 1 on the present main branch, with a cap on the vctrl share:
        each converter has equal limiters above its source and its copy,
@@ -47,7 +47,7 @@ exceed the band steps (DR-20). It meets the row at tt and ff.
        15 at vdd at least 10% below what the counter divides. The line
        bench still takes about 19 CPU minutes a corner against the 5
        planned, and the loop bench was not run with this line, so its
-       start error at ss is not known. Not merged yet.
+       start error at ss is not known. Not merged, and its branch was not kept.
    * - 3
      - The like converters on the present cells, without the limiters and
        the third converter: each source saturates by itself at 0.55 to
@@ -63,4 +63,4 @@ exceed the band steps (DR-20). It meets the row at tt and ff.
      - Row met at every corner, with range_low and range_high, and the
        counter divides at least 1.127 times band 15 at vdd. k_line lies
        within 19.7% of 1.31 /V over the bands in range, against the 15%
-       aimed at, because it falls in the fast bands. Not merged yet.
+       aimed at, because it falls in the fast bands. Merged into the main branch at commit a9e32cc.

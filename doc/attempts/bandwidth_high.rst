@@ -31,7 +31,7 @@ The table below gives each attempt.
      - Met at tt and ss. At ff the line bench gives k_line of at most
        1.356 /V over the bands in range, against 2.24 /V before, but the
        row at ff stays open until the model bench runs there. The loop bench
-       was not run with this line. Not merged yet.
+       was not run with this line. Not merged, and its branch was not kept.
    * - 3
      - The like converters on the present cells, each source saturating by
        itself, with an eighth of iline in the stage current (attempt 3 of
@@ -42,4 +42,4 @@ The table below gives each attempt.
        CPU seconds
      - Met at every corner, at ff by 4.8%. The same runs miss
        bandwidth_low at ss by 1.1% (attempt 3 there), and centring G
-       would leave about 1.7% here. Not merged yet.
+       would leave about 1.7% here. Merged into the main branch at commit a9e32cc.

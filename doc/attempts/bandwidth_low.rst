@@ -30,7 +30,7 @@ The table below gives each attempt.
        and 1,289 CPU seconds; ff not run
      - Met at ss by 1.8% and at tt, in each case at N = 18, whose band has
        the lowest k_line. ff was not run, nor the loop bench with this
-       line. Not merged yet.
+       line. Not merged, and its branch was not kept.
    * - 3
      - The like converters on the present cells, each source saturating by
        itself, with an eighth of iline in the stage current (attempt 3 of
@@ -44,4 +44,4 @@ The table below gives each attempt.
        window, so both bandwidth rows can hold only with G centred. Scaled
        from these runs, a fixed share about 2.5% smaller (14.7 to about
        15.7 kOhm) would give about 10.2 MHz at ss and 19.7 MHz at ff. That
-       change has not been run. Not merged yet.
+       change has not been run. Merged into the main branch at commit a9e32cc. The row stays pending with three recorded attempts.
