@@ -295,9 +295,15 @@ typical corner named in the README.
      - k_line follows threshold, temperature and resistor spread, so G
        leaves its window.
      - serious
-     - Not fixed yet. The fixed share of the stage current is to be a
-       replica of the vctrl converter.
-     - pending: line bench at every corner and the model's bandwidth rows
+     - The stage current is the sum of two like converters, vctrl across
+       10 kOhm and vdd/2 across 14.7 kOhm, each forced by an amplifier
+       (design notes, 2.48). k_line spans 1.050 to 1.565 /V over the bands
+       in range at tt, ss and ff, and the overlap is 32.8%, 20.8% and
+       43.3%. The model's G spans 0.220 to 0.380, so bandwidth_low misses
+       at ss by 1.1% (three attempts, doc/attempts/bandwidth_low.rst).
+     - line bench (kline_min_per_v, kline_max_per_v, overlap_pct) and model
+       bench (bw_min_mhz, bw_max_mhz) at tt, ss and ff (signoff sim runs of
+       commit 88ca3fe)
    * - DR-21
      - Floating segment nodes and zero-state starts stop line and loop
        transients.
