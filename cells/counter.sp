@@ -21,6 +21,14 @@ Nnb mid b vss vss nmos_lvt l=20n nfin=2     $ stack of two, minimum fins
 Cw_mid mid vss {cwire}
 .ends count_nand2
 
+.subckt count_nand2w vdd vss a b y
+Npa y a vdd vdd pmos_lvt l=20n nfin=6       $ drives the window net
+Npb y b vdd vdd pmos_lvt l=20n nfin=6       $ drives the window net
+Nna y a mid vss nmos_lvt l=20n nfin=9       $ stack of two at three halves the fins
+Nnb mid b vss vss nmos_lvt l=20n nfin=9     $ stack of two at three halves the fins
+Cw_mid mid vss {cwire}
+.ends count_nand2w
+
 .subckt count_nand3 vdd vss a b c y
 Npa y a vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
 Npb y b vdd vdd pmos_lvt l=20n nfin=2       $ minimum fins
@@ -214,14 +222,16 @@ Cw_n3 n3 vss {cwire}
 * Window and load instant
 * ==============================================================================
 * en is taken while ck is low, so win is the ck pulse itself, once every N
-* edges. ld rises on the ck fall that closes the window, after the injected
-* edge, and stays high for one ck cycle.
+* edges. ld rises on the ck fall that closes the window and stays high for one
+* ck cycle. The two gates from ck to win are wide, because their delay does
+* not scale with the line's period and moves the window's centre between the
+* bands.
 
 xenb vdd vss z q2 rstb enb count_nand3
 xen  vdd vss enb en count_inv
 xenl vdd vss en ckb ck enl enlb count_latch
-xwa  vdd vss enl ck wa count_nand2
-xwin vdd vss wa rstb win count_nand2
+xwa  vdd vss enl ck wa count_nand2w
+xwin vdd vss wa rstb win count_nand2w
 xldq vdd vss enl ck ldq ldqb count_tspc
 xldl vdd vss ldq ckb ck ldl ldlb count_latch
 xld  vdd vss ldlb rstb ld count_nand2

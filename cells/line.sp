@@ -92,8 +92,8 @@ Cw_m m vss {cwire}
 .subckt line_nor2f vdd vss a b y
 Npa m a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ stacked pull-up sized up, it opens the window
 Npb y b m vdd pmos_lvt l=20n nfin=4 nf=1         $ stacked pull-up sized up, it opens the window
-Nna y a vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
-Nnb y b vss vss nmos_lvt l=20n nfin=2 nf=1       $ minimum fins
+Nna y a vss vss nmos_lvt l=20n nfin=4 nf=1       $ pull-downs doubled, they close the window
+Nnb y b vss vss nmos_lvt l=20n nfin=4 nf=1       $ pull-downs doubled, they close the window
 Cw_m m vss {cwire}
 .ends line_nor2f
 
@@ -273,6 +273,28 @@ xs7  vdd vss y on7  line_seg c=0.045f
 xs8  vdd vss y on8  line_seg c=0.025f
 .ends line_stage7
 
+* Window replica stage. It carries the segments of stage 5, so that at the
+* middle bands it is no heavier than the average line stage, and an extra
+* segment on the low half of the codes, which holds the window's centre at
+* band 0.
+.subckt line_replica vdd vss a y vbp vbn on1 on2 on3 on4 on5 on6 on7 on8 on9
++ on10 on11 on12
+xcell vdd vss a y vbp vbn line_cell
+xs1   vdd vss y on1  line_seg c=0.224f
+xs2   vdd vss y on2  line_seg c=0.187f
+xs3   vdd vss y on3  line_seg c=0.153f
+xs4   vdd vss y on4  line_seg c=0.121f
+xs5   vdd vss y on5  line_seg c=0.093f
+xs6   vdd vss y on6  line_seg c=0.067f
+xs7   vdd vss y on7  line_seg c=0.045f
+xs8   vdd vss y on8  line_seg c=0.025f
+xs9   vdd vss y on9  line_seg c=0.045f
+xs10  vdd vss y on10 line_seg c=0.027f
+xs11  vdd vss y on11 line_seg c=0.050f
+xs12  vdd vss y on12 line_seg c=0.033f
+xslow vdd vss y on8  line_seg c=1.6f
+.ends line_replica
+
 * ==============================================================================
 * Starving bias
 * ==============================================================================
@@ -309,6 +331,9 @@ Cw_rpdb rpdb vss {cwire}
 * also taken while ld is high, because restart holds win and ld high together
 * and the latch must not keep its power-up state then. In normal operation ld
 * rises only as the window closes, so it never opens the latch inside one.
+* While rst is high the latch follows inj, so with inj high the mux passes
+* ref and the ring waits for each reference edge, and with inj low it passes
+* lo and the ring runs free. The window taps play no part in this.
 * Both mux inputs pass a three-input gate with the signal at the same place
 * in the stack, so ref and lo see the same delay to clk.
 * As win falls, the ref side turns off one gate before the line side turns
@@ -368,30 +393,56 @@ Cw_lo lo vss {cwire}
 * ==============================================================================
 * Window tap, feedback gate and in-window sampler
 * ==============================================================================
-* The tap pulse is high from s1's rise, six stages before the line's own edge,
-* until the mux answers that edge. The counter's gating and the mux inputs
-* delay it by about two stages, which centres win on the own edge.
-* When ref is early the mux answers at the window's opening and the window
-* closes just after the own edge. fb is therefore gated by win stretched by
-* one slow inverter, so that the PFD sees that edge. A longer stretch caught
+* Both edges of the tap pulse come from a replica of four line stages driven
+* from s6, starved by vbp and vbn and loaded by the band segments, so the
+* window follows the line's own edge and never waits for clk. The pulse is
+* high while r2 and r4 are both low. It opens on r4's fall, which comes from
+* s6's rise in the half period before the own edge, and closes on r2's rise,
+* two stages after s6's fall. A reference that comes late or not at all is
+* therefore clipped at the window's end, where the mux takes lo. The tap gate
+* and the counter add a fixed delay that does not scale with the period, so
+* the chain is cut at four stages, its first two carry lighter segments, and
+* tap is driven by two inverters in parallel into the counter's clock net.
+* fb is gated by win stretched by one slow inverter. A longer stretch caught
 * the next own edge after a late reference, and the PFD took it for a new fb.
+* hit is the sampler's bit and refseen, which samples refr as the window
+* closes, so a window without a reference edge clears hit.
 
-xs1b  vdd vss s1 s1b line_inv
-xtapn vdd vss s1b clk tapn line_nor2f
-xtapb vdd vss tapn tapb line_inv
-xtapo vdd vss tapb tap line_inv4
+xrb   vdd vss s6 rb line_inv
+xr1   vdd vss rb r1 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ line_replica
+xr2   vdd vss r1 r2 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ line_replica
+xr3   vdd vss r2 r3 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xr4   vdd vss r3 r4 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
++ on13 on14 on15 line_stage4
+xtapn vdd vss r2 r4 tapn line_nor2f
+xtapb vdd vss tapn tapb line_inv4
+xtapo1 vdd vss tapb tap line_inv4
+xtapo2 vdd vss tapb tap line_inv4
 xwd1  vdd vss win windb line_invw
 xfbg  vdd vss winb windb fbgate line_nand2
 xfbn  vdd vss lo fbgate fbn line_nand2
 xfbo  vdd vss fbn fb line_inv
-xhit  vdd vss win refpd hit line_tspc
-Cw_s1b s1b vss {cwire}
-Cw_tapn tapn vss {cwire}
-Cw_tapb tapb vss {cwire}
-Cw_fbn fbn vss {cwire}
-Cw_windb windb vss {cwire}
-Cd_windb windb vss {3f*cscale}
-Cw_fbgate fbgate vss {cwire}
+xhit  vdd vss win refpd hitq line_tspc
+xseen vdd vss refr winb refseen line_tspc
+xhitn vdd vss hitq refseen hitn line_nand2
+xhito vdd vss hitn hit line_inv
+Cw_rb      rb      vss {cwire}
+Cw_r1      r1      vss {cwire}
+Cw_r2      r2      vss {cwire}
+Cw_r3      r3      vss {cwire}
+Cw_r4      r4      vss {cwire}
+Cw_tapn    tapn    vss {cwire}
+Cw_tapb    tapb    vss {cwire}
+Cw_fbn     fbn     vss {cwire}
+Cw_windb   windb   vss {cwire}
+Cd_windb   windb   vss {3f*cscale}
+Cw_fbgate  fbgate  vss {cwire}
+Cw_hitq    hitq    vss {cwire}
+Cw_refseen refseen vss {cwire}
+Cw_hitn    hitn    vss {cwire}
 
 * ==============================================================================
 * Band latches and segment decoder
