@@ -848,3 +848,114 @@ own edge and takes the whole step. At tt (centre 0.030 T) and ff
 The remedy is the window of DR-19, timed from line taps and centred at
 every corner, or a model window placed where the line puts it. Neither is
 built yet.
+
+2.49 Window timed from a replica of the line
+--------------------------------------------
+
+The tap pulse was nor(s1b, clk), so the window closed only when the mux
+output rose. A late reference held the ring, and a reference that stopped
+low stopped the ring, the counter and tc (design review, findings DR-19 and
+DR-30). Both edges of the tap pulse now come from a replica of four line
+stages driven from s6 by a two-fin inverter, starved by vbp and vbn and
+loaded by the band segments. The pulse is nor(r2, r4). It opens on r4's
+fall, which follows s6's rise in the half period before the own edge, and
+closes on r2's rise, two stages after s6's fall, so neither edge waits for
+clk. At the window's end the mux takes lo, so a late or lost reference is
+clipped there. hit is now the sampler's bit and a second flop that samples
+refr as the window closes, so a window without a reference edge reads 0.
+While rst is high the mux behaves as before: the inj latch follows inj, so
+with inj high the mux passes ref and with inj low the ring runs free. The
+failures met on the way are listed below. The hand runs were a deck of the
+line, counter and loads as in the window bench, free-running at
+vctrl 0.35 V and N = 18.
+
+The fixed delay from the taps to win moved the centre with the band. The
+present cells gave centres of -0.135 T, -0.058 T and +0.050 T at bands 0, 8
+and 15 at tt, because the opening passed four gates after s1 and the
+counter's two, and the close came 48 ps after clk at every band. The first
+replica, four stage-4 copies behind a one-fin inverter with the old tap
+gates, gave -0.021 T, +0.062 T and +0.059 T, with 45 to 51 ps from r4 to
+win. The counter's two gates from ck to win are now 6 and 9 fins wide, the
+tap's second inverter has 4 fins and its last one is doubled, and the nor's
+pull-downs have 4 fins.
+
+A replica of stage-4 copies was heavier than the line at the middle bands,
+because segments 9 to 15, which are on at band 8, sit only on stages 1 to 4.
+The centre at ss band 8 was +0.056 to +0.070 T. r1 and r2 now carry the
+segments of stage 5, which gave +0.009 T there in a hand run. That moved
+band 0 early (-0.054 T at ff with no further change), so r1 and r2 also
+carry a 1.6 fF segment that is on for codes 0 to 7 only.
+
+The load of the replica changed the ring's period. With the s1 tap inverter
+and the tap gate's clk input removed and a one-fin inverter on s6, the ring
+ran 0.6%, 1.0% and 2.0% fast at bands 0, 8 and 15 at tt. The replica's
+input is now a two-fin inverter, the load that the s1 tap inverter was, and
+the window bench's free runs give periods of 730.8, 357.1 and 191.5 ps
+against 730.8, 356.3 and 191.3 ps for the present cells in the hand runs,
+0.2% at most.
+
+The first candidates had no wire load on the replica's nodes. With 0.15 fF
+on rb and r1 to r4, r4's fall came 9 ps later at ss band 15, and the centre
+there went from +0.047 T to +0.090 T in hand runs. The wider counter gates
+and the doubled tap inverter took back 2 ps. ss band 15 still misses by
+0.016 T, because the fixed delay of the tap gate and the counter is slowest
+against the starved stages at ss.
+
+The sampler holds its bit while refpd has no edges, so hit stayed 1 through
+an outage. The second flop clears it at the first window without a
+reference edge.
+
+The window bench first placed its reference edges from a period read in a
+free run, which was 0.5% longer than the ring's period in the injected run,
+so each edge landed 0.09 T later than planned and the case at T/8 late was
+clipped. The bench now reads the period from the first reference edge to
+the first own edge of an injected run. The signoff tool also refuses a
+measure that fails, so the count of fb edges no longer rests on one.
+
+The figures below are from the signoff sim runs of the window bench at
+commit e05a731. Width and centre are in T at vctrl 0.35 V. The offsets of
+the reference edges from their own edges were +0.25 T for the clipped late
+case, -0.39 to -0.42 T for the clipped early case, -0.05 to -0.07 T for the
+centred case after it, and -0.12 T and +0.13 T for the early and late cases
+inside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - width at bands 0, 8, 15
+     - 0.332, 0.336, 0.375
+     - 0.330, 0.336, 0.374
+     - 0.331, 0.337, 0.373
+   * - centre at bands 0, 8, 15
+     - -0.014, +0.007, +0.039
+     - -0.003, +0.027, +0.078
+     - -0.025, -0.009, +0.011
+   * - late_clip, ps
+     - 19.4
+     - 25.4
+     - 15.4
+   * - fb edges a period, centred, early, late
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - hit_early, hit_inside, hit_late
+     - 0, 1, 0
+     - 0, 1, 0
+     - 0, 1, 0
+   * - outage_ring_ok, outage_tc_ok, outage_hit
+     - 1, 1, 0
+     - 1, 1, 0
+     - 1, 1, 0
+   * - cpu_s
+     - 544
+     - 558
+     - 598
+
+The line bench at tt on commit e05a731 gives 1.2408 to 5.6023 GHz with an
+overlap of 42.0%, against 1.239 to 5.568 GHz and 40.5% in the CI run of
+commit 1fb826d, so the band plan moved by 0.6% at most.
