@@ -874,7 +874,7 @@ present cells gave centres of -0.135 T, -0.058 T and +0.050 T at bands 0, 8
 and 15 at tt, because the opening passed four gates after s1 and the
 counter's two, and the close came 48 ps after clk at every band. The first
 replica, four stage-4 copies behind a one-fin inverter with the old tap
-gates, gave -0.021 T, +0.062 T and +0.059 T, with 45 to 51 ps from r4 to
+gates, gave -0.021 T, +0.062 T and +0.059 T, with 39 to 51 ps from r4 to
 win. The counter's two gates from ck to win are now 6 and 9 fins wide, the
 tap's second inverter has 4 fins and its last one is doubled, and the nor's
 pull-downs have 4 fins.
