@@ -281,16 +281,17 @@ typical corner named in the README.
      - The window closes on the mux output, so a late or missing reference
        holds the ring and is never clipped.
      - serious
-     - Not merged yet. On branch window-dr19 both window edges come from a
-       replica of four line stages driven from s6, with the ring's cell,
-       band segments and starving bias, so a late reference is clipped at
-       the window's end and a lost one leaves the ring, counter and tc
-       running. Its window bench gives widths of 0.344 to 0.383 T and
-       centres within 0.044 T at bands 0, 8 and 15 at tt, ss and ff
-       (signoff sim runs of that branch's commits 6427fa2, c056317 and
-       f696e2f), but the loop and model benches have not run with it.
-     - pending: window bench on the main branch (row hit_late_side in
-       signoff/pending)
+     - Both window edges come from a replica of four line stages driven
+       from s6, starved and loaded like the line, so a late reference is
+       clipped at the window's end and a lost one leaves the ring, counter
+       and tc running. hit also needs a reference edge inside the window
+       (design notes, 2.49).
+     - window bench at tt, ss and ff (signoff sim runs of commit 895032d):
+       widths 0.333 to 0.378 T and centres -0.016 to +0.064 T at bands 0, 8
+       and 15, a reference T/4 late clipped 15.5 to 25.4 ps after the own
+       edge, hit 0 early, 1 inside and 0 late, and the ring and tc running
+       with hit 0 through four missing reference periods; the centre at
+       band 15 at ss is open (window_centre)
    * - DR-20
      - k_line follows threshold, temperature and resistor spread, so G
        leaves its window.
@@ -413,10 +414,12 @@ part that will.
        while the cells close it on the mux output and centre it up to
        0.097 T late.
      - serious
-     - Both window edges from line taps (DR-19), and the model's window
-       width and centre taken from the cells at each corner.
-     - pending: window bench on the main branch, the fitted model window
-       and a transistor deck with the reference held low
+     - Both window edges from line taps (DR-19). The model takes a window
+       width and centre, and the loop bench's model step takes those that
+       its own run measured. The model bench still uses the nominal window.
+     - window bench (DR-19); loop bench at tt, ss and ff (model_error_pct,
+       model_gain_error_pct); the model bench's window and a ten-period
+       outage from lock are pending (window_model_bench)
    * - DR-31
      - The transistor lock starts from a vctrl and band that the bench
        picks, not from the controller's close at vmid with the searched band.
