@@ -295,7 +295,9 @@ loop_circuit() {
 # .ic while ngspice finds the devices' inner nodes, and released at the
 # first step. It has no shunt.
 
-# Operating point with a 10 GOhm shunt: start_op NAME TEMP NODESETS
+# Operating point with a 10 GOhm shunt: start_op NAME TEMP NODESETS [try].
+# With try, a run that does not converge returns non-zero instead of
+# stopping the bench.
 start_op() {
     {
         loop_circuit
@@ -315,6 +317,10 @@ wrdata $1.dat all
 .end
 EOF
     } > "$1.sp"
+    if [ "${4:-}" = try ]; then
+        ngspice -b "$1.sp" > "$1.log" 2>&1 && [ -f "$1.dat" ] && [ "$(wc -l < "$1.dat")" -ge 2 ]
+        return
+    fi
     simulate "$1" "$1.dat" "the starting point at ${2:-$SIGNOFF_TEMP C}"
 }
 
@@ -360,12 +366,22 @@ EOF
 
 # Starting point, loop run and its figures, in this folder at this ratio
 close_loop() {
+    # At tt with the window's replica stages the shunted solution stopped at
+    # its first time point, while it converged at 15 and 35 C, and from the
+    # 35 C solution as nodesets at 25 C. A start that fails is therefore
+    # solved again from the solution 10 C warmer.
+    local warmer
     if [ "$SIGNOFF_CORNER" = ff ]; then
         start_op warm -20 ""
         node_lines warm .nodeset
         start_op start "" warm.inc
-    else
-        start_op start "" ""
+    elif ! start_op start "" "" try; then
+        warmer=$(awk '$1 == ".temp" { print $2 + 10 }' "$header")
+        [ -n "$warmer" ] || { echo "loop: no .temp in $header" >&2; exit 1; }
+        echo "loop: no starting point at N = $ratio; solved again from the solution at $warmer C" >&2
+        start_op warm "$warmer" ""
+        node_lines warm .nodeset
+        start_op start "" warm.inc
     fi
     node_lines start .ic
     run_stop=$stop
