@@ -1132,3 +1132,14 @@ change in three cases that together pass through every state, and the
 model's known-answer tests hold a restarted ring with injection on to the
 reference period and with it off to the line period (make test and the
 logic bench run by hand at commit 8c01df2: 0 failures of 65 cases).
+
+2.51 Starting point at tt with the window replica
+-------------------------------------------------
+
+With the window's replica stages in the line (2.49), the loop bench's
+shunted starting point at tt and N = 18 stopped at its first time point,
+with every node at NaN and ngspice naming xtop.xbias.run (whole CI run of
+commit 2ec300e). The same deck run by hand converged at 15 C and at 35 C,
+and at 25 C with the 35 C solution as nodesets, in 1.7 s. The loop bench now
+solves a starting point that fails once more from the solution 10 C warmer,
+as it already did at ff from -20 C (2.31), and says so on its error output.
