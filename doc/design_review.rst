@@ -300,11 +300,12 @@ typical corner named in the README.
        10 kOhm and vdd/2 across 14.7 kOhm, each forced by an amplifier
        (design notes, 2.48). k_line spans 1.050 to 1.565 /V over the bands
        in range at tt, ss and ff, and the overlap is 32.8%, 20.8% and
-       43.3%. The model's G spans 0.220 to 0.380, so bandwidth_low misses
-       at ss by 1.1% (three attempts, doc/attempts/bandwidth_low.rst).
-     - line bench (kline_min_per_v, kline_max_per_v, overlap_pct) and model
-       bench (bw_min_mhz, bw_max_mhz) at tt, ss and ff (signoff sim runs of
-       commit 88ca3fe)
+       43.3%. With the window of DR-19 merged as well the bandwidth is
+       14.3 to 16.5 MHz at tt, 11.6 to 13.8 MHz at ss and 16.8 to 19.2 MHz
+       at ff.
+     - line bench (kline_min_per_v, kline_max_per_v, overlap_pct) at tt, ss
+       and ff (signoff sim runs of commit 88ca3fe); line and model benches
+       (bw_min_mhz, bw_max_mhz) in the CI run of commit 6caa0a1
    * - DR-21
      - Floating segment nodes and zero-state starts stop line and loop
        transients.
@@ -433,7 +434,9 @@ part that will.
      - serious
      - The locked row model_gain holds the two gains within 20%. The loop
        bench prints model_gain_error_pct from the same phase step.
-     - loop bench at tt, ss and ff (model_gain_error_pct)
+     - loop bench at tt, ss and ff (model_gain_error_pct): 30.4%, 31.6%
+       and 2.3% in the CI run of commit 6caa0a1, so the row is pending at
+       tt and ss (doc/attempts/model_gain.rst)
    * - DR-33
      - The loop bench takes 5,522 to 6,050 CPU seconds a corner.
      - serious

@@ -43,3 +43,5 @@ The table below gives each attempt.
      - Met at every corner, at ff by 4.8%. The same runs miss
        bandwidth_low at ss by 1.1% (attempt 3 there), and centring G
        would leave about 1.7% here. Merged into the main branch at commit a9e32cc.
+       The CI run of commit 6caa0a1, with the window of design notes 2.49,
+       gave 16.53, 13.82 and 19.19 MHz at tt, ss and ff.

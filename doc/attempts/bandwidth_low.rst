@@ -44,4 +44,8 @@ The table below gives each attempt.
        window, so both bandwidth rows can hold only with G centred. Scaled
        from these runs, a fixed share about 2.5% smaller (14.7 to about
        15.7 kOhm) would give about 10.2 MHz at ss and 19.7 MHz at ff. That
-       change has not been run. Merged into the main branch at commit a9e32cc. The row stays pending with three recorded attempts.
+       change has not been run. Merged into the main branch at commit a9e32cc. With the window of
+       design notes 2.49 merged as well, the ring runs up to 1% faster
+       and the search picks other bands, and the CI run of commit
+       6caa0a1 gave 14.32 MHz at tt, 11.62 MHz at ss (N = 18) and
+       16.81 MHz at ff, so the row is met.

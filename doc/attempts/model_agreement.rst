@@ -32,3 +32,10 @@ error. The table below gives each attempt.
        early reference is clipped at its opening and the second error is
        +6.0 ps against the model's -5.8 ps (design notes, 2.47). The model's
        window is centred on the own edge.
+   * - 3
+     - The window timed from a replica of four line stages, centred at
+       every corner (design notes, 2.49), and the model's step with the
+       window width and centre that the run measured (commit 5772a96).
+     - CI run of commit 6caa0a1: 7.06% at tt, 13.15% at ss and 3.48% at
+       ff.
+     - Met at every corner.
