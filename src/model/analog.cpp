@@ -11,8 +11,6 @@ namespace {
 
 constexpr double infinity = std::numeric_limits<double>::infinity();
 
-// Window on the ring's phase, 3T/8 wide and centred on the own Nth edge
-
 // Integration steps while the pump or the preset moves vctrl
 constexpr double longest_substep = 20e-12;  // s
 constexpr double largest_move    = 0.5e-3;  // V a step

@@ -112,11 +112,11 @@ Table read_model_table(const std::string& path)
     }
 }
 
+namespace {
+
 // Where two rows run, the period must fall as vctrl rises, and each band
 // must be faster than the band below at the same vctrl. A table that breaks
 // either would let the loop or the band search run the wrong way.
-namespace {
-
 void check_line_shape(const LineModel& line)
 {
     for (int band = 0; band < model_bands; ++band) {

@@ -133,6 +133,18 @@ void test_settling(Check& check)
 
 // ---- Window clip -------------------------------------------------------------
 
+// Phase step at N = 18 with the pump off, so only the injection acts
+StepSettings unpumped_step(double error, int cycles)
+{
+    StepSettings settings;
+    settings.ratio  = 18;
+    settings.band   = test_band;
+    settings.error  = error;
+    settings.cycles = cycles;
+    settings.pump   = false;
+    return settings;
+}
+
 void test_clip(Check& check)
 {
     const LineModel line = linear_line();
@@ -140,13 +152,7 @@ void test_clip(Check& check)
     const double clip = 3 * line_period() / 16;
 
     for (double error : {100 * ps, -100 * ps}) {
-        StepSettings settings;
-        settings.ratio  = 18;
-        settings.band   = test_band;
-        settings.error  = error;
-        settings.cycles = 4;
-        settings.pump   = false;
-        StepResult result = step_response(line, pump, parameters(0.69e-12), settings);
+        StepResult result = step_response(line, pump, parameters(0.69e-12), unpumped_step(error, 4));
 
         double sign = error > 0 ? 1 : -1;
         std::string name = label("clip", error / ps);
@@ -171,15 +177,9 @@ void test_clip(Check& check)
     // A window centred a tenth of a period late clips at 0.1 - 3/16 before
     // the own edge and at 0.1 + 3/16 after it
     for (double error : {100 * ps, -100 * ps}) {
-        StepSettings settings;
-        settings.ratio  = 18;
-        settings.band   = test_band;
-        settings.error  = error;
-        settings.cycles = 2;
-        settings.pump   = false;
         LoopParameters late = parameters(0.69e-12);
         late.window_centre = 0.1;
-        StepResult result = step_response(line, pump, late, settings);
+        StepResult result = step_response(line, pump, late, unpumped_step(error, 2));
         double reach = (error > 0 ? 3.0 / 16 - 0.1 : 3.0 / 16 + 0.1) * line_period();
         double sign = error > 0 ? 1 : -1;
         check.near(label("late window clip", error / ps).c_str(), result.errors[1].error / ps,
@@ -197,12 +197,7 @@ void test_clip(Check& check)
     }, "hold the own edge");
 
     // Without injection the error stays
-    StepSettings settings;
-    settings.ratio  = 18;
-    settings.band   = test_band;
-    settings.error  = 100 * ps;
-    settings.cycles = 3;
-    settings.pump   = false;
+    StepSettings settings = unpumped_step(100 * ps, 3);
     settings.inject = false;
     StepResult free = step_response(line, pump, parameters(0.69e-12), settings);
     check.near("free ring keeps its error", free.errors[2].error / ps, 100, 0.01);
