@@ -19,20 +19,22 @@ const char* const usage = R"(usage: pelmodel COMMAND [OPTIONS]
 
 Commands
   step      phase-error response of the closed loop to a step, from lock
+  close     settling from the controller's close with a stored band
   figures   relock, cold start and bandwidth with the Verilated controller
   logic     self-checking bench of the controller around the model
   gain      lock point, loop gain and bandwidth of one band and ratio
   tables    write synthetic line and pump tables
   help      this text
 
-Model options (step, figures, logic, gain)
+Model options (step, close, figures, logic, gain)
   --line FILE        line table, columns band vctrl period (s, 0 where the
                      ring stops, which is an error at 0.25 to 0.45 V)
   --pump FILE        pump table, columns vctrl iup idn (A, magnitudes)
   --vdd V            supply; both tables must run from 0 V to vdd
   --cloop F          loop capacitor
   --leakage A        constant current off vctrl, positive discharges it
-  --bias-start S     pd low to valid bias (figures and logic only)
+  --bias-start S     pd low to valid bias (figures and logic, and close,
+                     where it is 0 unless given)
   --ref-hz HZ        reference frequency, 250e6
   --pfd-reset S      overlap of up and down at each comparison, 35e-12
   --preset-tau S     time constant of the preset switch, 1e-9
@@ -40,7 +42,7 @@ Model options (step, figures, logic, gain)
   --window-centre C  window centre after the own Nth edge, of the period, 0
 Table rows whose first character is # are comments. A column may stand
 anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
-step and gain need only the rows of their own band.
+step, close and gain need only the rows of their own band.
 
 step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
       [--vctrl-start V, with --kind frequency in place of --error-ps]
@@ -54,6 +56,16 @@ step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
   Prints vctrl_start_v, gain, then error_ps_1 to error_ps_K, the line's own
   Nth edge minus the nearest reference edge at each injection (positive when
   the line is late), then events.
+
+close: --ratio N --band B [--cycles 20]
+  BAND entry (N - 10)/2 holds B and is valid, so the controller skips the
+  search and closes from the preset at vmid. The run ends once the errors
+  asked for are in, lock is flagged and the last 8 errors lie within 5 ps,
+  or 200 reference periods after the close. Prints close_ns from the
+  release of reset, vctrl_close_v, vctrl_lock_v, first_error_ps,
+  start_error_ps (its magnitude), lock_ns and lock_flag_ns from the close,
+  error_ps_1 to error_ps_K as step prints them, events and cpu_s. A missing
+  lock figure or error is named on stderr.
 
 figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
   per-ratio and per-change figures behind them, events and cpu_s.
@@ -81,8 +93,8 @@ Model choices
   it or else the next. Ratio and band are taken at each load instant, the
   Nth output edge.
 
-Exit status: 0, 1 when figures or logic completed with a failed check, or 2
-on any error.
+Exit status: 0, 1 when figures, logic or close completed with a failed
+check, or 2 on any error.
 )";
 
 constexpr double picoseconds = 1e12;
@@ -343,7 +355,7 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
         if (found != controller_commands.end())
             return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
                                      out, err);
-        if (command == "figures" || command == "logic")
+        if (command == "figures" || command == "logic" || command == "close")
             throw UsageError(command + " needs the Verilated controller, which this program lacks");
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {

@@ -23,9 +23,11 @@ std::string ratio_name(int code)
 
 }  // namespace
 
-double start_up(System& system, int ratio_code, bool calibrate)
+double start_up(System& system, int ratio_code, bool calibrate, std::optional<int> band)
 {
     double release = system.reset(reset_periods);
+    if (band)
+        system.write(registers::band0 + ratio_code, registers::band_valid | *band);
     system.write(registers::ratio, ratio_code);
     system.write(registers::control, registers::enable | (calibrate ? registers::calibrate : 0));
     return release;

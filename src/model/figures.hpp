@@ -7,12 +7,15 @@
 #include "cli.hpp"
 #include "system.hpp"
 
+#include <optional>
 #include <utility>
 #include <vector>
 
-// Resets the controller, selects the ratio and enables it, with a
-// calibrate-all where asked. Returns the release of reset.
-double start_up(System& system, int ratio_code, bool calibrate);
+// Resets the controller, stores a valid band entry for the ratio where one is
+// given, selects the ratio and enables it, with a calibrate-all where asked.
+// Returns the release of reset.
+double start_up(System& system, int ratio_code, bool calibrate,
+                std::optional<int> band = std::nullopt);
 
 int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err);
 int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err);

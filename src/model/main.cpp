@@ -3,6 +3,7 @@
 // ==============================================================================
 
 #include "cli.hpp"
+#include "close.hpp"
 #include "figures.hpp"
 
 #include <iostream>
@@ -10,6 +11,7 @@
 int main(int argc, char** argv)
 {
     const std::map<std::string, Command> controller_commands = {
+        {"close",   {{"--ratio", "--band", "--cycles"}, run_close}},
         {"figures", {{}, run_figures}},
         {"logic",   {{"--shifted-line"}, run_logic}},
     };

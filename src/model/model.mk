@@ -11,7 +11,7 @@ CONTROLLER_LIBRARY  = $(VERILATED)/Vpelmdll_ctrl__ALL.a
 
 # The controller's side of the model needs the Verilated headers. The rest
 # builds without them, so the known-answer tests do not wait for the RTL.
-MODEL_CONTROLLER_SOURCES = $(addprefix src/model/,controller.cpp system.cpp figures.cpp logic.cpp main.cpp)
+MODEL_CONTROLLER_SOURCES = $(addprefix src/model/,controller.cpp system.cpp figures.cpp close.cpp logic.cpp main.cpp)
 MODEL_SOURCES            = $(filter-out $(MODEL_CONTROLLER_SOURCES),$(wildcard src/model/*.cpp))
 MODEL_OBJECTS            = $(MODEL_SOURCES:%.cpp=$(OBJ)/%.o)
 MODEL_CONTROLLER_OBJECTS = $(MODEL_CONTROLLER_SOURCES:%.cpp=$(OBJ)/%.o)

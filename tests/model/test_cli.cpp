@@ -189,6 +189,9 @@ void test_cli(Check& check)
     Run figures = run(with({"figures"}, {"--bias-start", "1e-7"}));
     check.equal("figures without the controller", figures.status, 2);
     check.truth("figures message", holds(figures.err, "needs the Verilated controller"));
+    Run close = run(with({"close"}, {"--ratio", "18", "--band", "11"}));
+    check.equal("close without the controller", close.status, 2);
+    check.truth("close message", holds(close.err, "needs the Verilated controller"));
     check.equal("no command", run({}).status, 2);
     check.equal("help", run({"help"}).status, 0);
 }
