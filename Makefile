@@ -55,6 +55,8 @@ $(OBJ)/%.o: %.cpp
 test: $(TEST_RUNNER) model-test
 	@rm -rf $(TEST_WORK)/measure && mkdir -p $(TEST_WORK)/measure
 	@$(TEST_RUNNER) tests/cases $(TEST_WORK)/measure
+	@rm -rf $(TEST_WORK)/close && mkdir -p $(TEST_WORK)/close
+	@bash tests/close_test.sh $(TEST_WORK)/close
 
 # Unit tests, the controller's lint and synthesis, then the whole sign-off run
 check:

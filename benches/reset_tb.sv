@@ -228,7 +228,7 @@ module pelmdll_reset_tb;
         if (pd !== 1'b1)       reset_value_errors++;
         if (preset !== 1'b1)   reset_value_errors++;
         if (restart !== 1'b1)  reset_value_errors++;
-        if (inj_en !== 1'b0)   reset_value_errors++;
+        if (inj_en !== 1'b1)   reset_value_errors++;
         if (pump_en !== 1'b0)  reset_value_errors++;
         if (ratio !== 3'd0)    reset_value_errors++;
         if (band !== 4'd0)     reset_value_errors++;

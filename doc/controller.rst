@@ -73,9 +73,9 @@ the source. Verilator still names it ``ref`` in the C++ model.
      - out
      - reference lost, raised by the watchdog without waiting for ref
 
-Reset puts every output at a defined level: pd, preset and restart high,
-inj_en, pump_en, lock, error and ref_lost low, ratio and band 0, and prdata 0
-while psel is low.
+Reset puts every output at a defined level: pd, preset, restart and inj_en
+high, pump_en, lock, error and ref_lost low, ratio and band 0, and prdata 0
+while psel is low. inj_en is high in reset because restart is (Section 4.1).
 
 2 Clock domains
 ===============

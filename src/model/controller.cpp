@@ -27,6 +27,16 @@ Controller::Controller() : model_(std::make_unique<Model>())
     top.pwrite  = 0;
     top.pwdata  = 0;
     evaluate();
+
+    // Verilator starts every flop at 0, so the reset synchroniser's output is
+    // already low and asserting rst_n would make no edge for the flops behind
+    // it. Two reference cycles with rst_n high raise it first.
+    for (int cycle = 0; cycle < 2; ++cycle) {
+        top.ref = 1;
+        evaluate();
+        top.ref = 0;
+        evaluate();
+    }
 }
 
 Controller::~Controller()

@@ -26,9 +26,10 @@ MODEL_TEST_DIR = $(BUILD)/test/model
 
 model: $(PELMODEL) $(MODEL_TESTS)
 
-model-test: $(MODEL_TESTS)
+model-test: $(MODEL_TESTS) $(PELMODEL)
 	@rm -rf $(MODEL_TEST_DIR) && mkdir -p $(MODEL_TEST_DIR)
 	@$(MODEL_TESTS) tests/cases $(MODEL_TEST_DIR)
+	@bash tests/model/close_test.sh $(PELMODEL) $(MODEL_TEST_DIR)/close
 
 # ==============================================================================
 # Controller
