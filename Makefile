@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 1)
 # Objects compile in parallel to keep make test short. A run that also
 # cleans stays serial, so the clean cannot overtake the build, and so do the
 # sign-off targets, whose output must stream.
-ifeq ($(filter clean check loop,$(MAKECMDGOALS)),)
+ifeq ($(filter clean check loop loop-corners,$(MAKECMDGOALS)),)
 MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
 endif
 
@@ -34,7 +34,7 @@ TEST_WORK    = $(BUILD)/test
 # Targets
 # ==============================================================================
 
-.PHONY: all test check loop clean
+.PHONY: all test check loop loop-corners lock-plot clean
 
 all: $(PELMEAS) model
 
@@ -63,10 +63,19 @@ check:
 	$(MAKE) all test lint synth
 	signoff run signoff/pelmdll.toml
 
-# The closed transistor loop at the typical corner
+# The whole transistor close at the typical corner, at the slow and fast
+# ones, and the lock transient of the typical run
 loop:
 	$(MAKE) all
-	signoff sim signoff/pelmdll.toml loop --corner tt
+	signoff sim signoff/pelmdll.toml close --corner tt --out $(BUILD)/close-tt -j 1
+
+loop-corners:
+	$(MAKE) all
+	signoff sim signoff/pelmdll.toml close --corner ss,ff --out $(BUILD)/close-corners -j 2
+
+lock-plot:
+	@command -v gnuplot > /dev/null || { echo "lock-plot: gnuplot is not installed" >&2; exit 2; }
+	gnuplot -e "run='$(BUILD)/close-tt/spec/close/tt/n18'; out='doc/lock_tt.png'" doc/lock_plot.gp
 
 # Only what this Makefile builds is removed, so signoff results under
 # build/signoff survive.

@@ -471,3 +471,17 @@ refused ratio and its clear). The figures are listed below.
      - rising edges of lock and ref_lost seen, to show how far the run got
    * - cpu_s
      - CPU seconds of the compile and the run
+
+``benches/close.sh`` runs the controller's own cold start at one ratio in
+Icarus with ``benches/close_tb.sv``, on a line given by its period in each
+band at vdd/2, where preset holds vctrl through the search. tc runs at the
+line frequency over N while pd and restart are low, and hit follows inj_en
+and pump_en. The bench prints every change of pd, restart, preset, inj_en,
+pump_en, ratio and band from the release of reset, the searched band, and
+the times of the close and of pump_en. The loop bench replays those pin
+changes in its transistor decks, each a flop's clock-to-output of 50 ps
+after its edge, so that the lock run starts on the controller's own
+timeline. ``tests/close_test.sh`` holds the bench to the band that the
+search's rule gives on a toy line at N = 18 and 10, to the order of the
+close, and to refusing a line file with a band missing, repeated or
+garbled.

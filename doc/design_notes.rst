@@ -1143,3 +1143,70 @@ commit 2ec300e). The same deck run by hand converged at 15 C and at 35 C,
 and at 25 C with the 35 C solution as nodesets, in 1.7 s. The loop bench now
 solves a starting point that fails once more from the solution 10 C warmer,
 as it already did at ff from -20 C (2.31), and says so on its error output.
+
+2.52 Reset state of the controller
+----------------------------------
+
+The close rule (2.50) resets inj_en high, but the controller document still
+gave it low in reset and the Icarus reset test counted a high inj_en as a
+reset error, so the reset bench printed reset_value_errors = 1, a figure
+that no row reads. The document and the test now give inj_en high in reset,
+and the reset bench prints 0.
+
+In the loop model the Verilated controller left every output at 0 until
+the first reference edge. Verilator starts every flop at 0, so the reset
+synchroniser's output was already low and asserting rst_n made no edge for
+the flops behind it. pd was therefore low and the ring ran in band 0 for
+the first 2 ns, which failed a close on a line table of one band. The
+controller now takes two reference cycles with rst_n high before the model
+asserts reset, so reset reaches every flop from the first instant. The
+logic bench gives the same 0 failures of 65 cases before and after.
+
+2.53 Line alone against the ring in the loop
+--------------------------------------------
+
+The model's line table is the line alone with its loads, fed with iline from
+a source and vctrl from a source. In the loop at tt the ring runs faster
+than that table at the same vctrl: the table's lock point in band 13 at
+N = 18 is 0.3387 V, while the transistor loop locked at 0.330 V (CI run of
+commit 6caa0a1). A hand run of the loop deck with the pump off and vctrl
+held at the table's lock point gave a free-running period 1.04% shorter
+than the table's in band 13 at N = 18, and 0.51% shorter in band 6 at
+N = 10. Three such runs in band 6 at 0.3356, 0.3556 and 0.3756 V gave 409.9,
+398.0 and 386.7 ps, a k_line of 1.457 /V against 1.40 to 1.47 /V in the
+table, so the slope agrees and the scale does not. The cause is not found.
+In the loop the line's current comes from the bias block's cascoded output
+and vctrl sits on the loop capacitor, where the table has ideal sources.
+
+A run started at the table's lock point would start 40 ps from lock at
+N = 18, and the model's settling run would start from a first error 40 ps
+off. The split run (benches/loop_split.sh) therefore runs the ring in the
+loop for 4.8 ns with the pump off from the table's lock point, scales the band's table by the ratio
+of the free-running period to the table's, and takes the fitted table's
+lock point as the start of its run from lock and as the model's line. In a
+hand run at tt the fitted start gave a first error of 2.2 ps at N = 18 and
+a free-running period within 0.03% of the reference over N at N = 10.
+
+2.54 Largest step of the loop runs
+----------------------------------
+
+The loop runs took 23 CPU seconds a nanosecond at a largest step of 1 ps.
+At 2 ps the run at N = 10 at tt stopped on a time step too small at
+xtop.xbias.run, at 36.7 ns with trap and at 12.7 ns with gear. At 1.5 ps it
+ran 40 ns at 16.4 s a nanosecond, and its phase errors from the second
+injection on and its injected-period offsets agreed with those of the 1 ps
+run within 0.03 ps (hand runs of the deck of commit 36950d2). At ff the
+free-running run of the split run at N = 10 stopped at 1.5 ps near 4.6 ns,
+with KLU or with abstol at 10 pA as well, and ran at 1.25 ps and at 1 ps.
+The split run therefore tries 1.5, 1.25 and 1 ps in turn. KLU in place of
+Sparse 1.3 saved 7% on the same deck, with mx crossings within 0.005 ps
+over 8 ns, and is taken.
+
+2.55 Starting points of the run from lock
+-----------------------------------------
+
+The shunted starting point of the loop at N = 10 at tt, with vctrl at the
+table's lock point of 0.3556 V, did not converge at 25 C, nor from the
+solutions at 35 C and 45 C as nodesets, and converged from the solution at
+15 C. The split run tries 10, 20 and 30 C warmer and 10 C cooler in turn,
+and says which served on its error output.

@@ -262,6 +262,7 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
     if (settings.release_time) {
         report.figure("first_period_ps", figures.first_period.value() * 1e12);
         report.figure("restart_min_period_ps", figures.restart_min_period.value() * 1e12);
+        report.figure("shortest_period_ps", figures.shortest_period.value() * 1e12);
     }
     if (settings.preset_frequency)
         report.figure("first_period_error_pct", figures.first_period_error.value() * 100);

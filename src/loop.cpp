@@ -163,6 +163,11 @@ void measure_first_period(const Waveforms& waves, const LoopSettings& settings,
     for (std::size_t k = 1; k + 1 < edges.size(); ++k)
         shortest = std::min(shortest, edges[k + 1] - edges[k]);
     figures.restart_min_period = shortest;
+
+    auto after = std::upper_bound(waves.output.begin(), waves.output.end(), release);
+    for (auto edge = after; edge != waves.output.end() && edge + 1 != waves.output.end(); ++edge)
+        shortest = std::min(shortest, *(edge + 1) - *edge);
+    figures.shortest_period = shortest;
     if (settings.preset_frequency)
         figures.first_period_error = *figures.first_period * *settings.preset_frequency - 1;
 }

@@ -55,6 +55,7 @@ struct LoopFigures {
     std::optional<double>   first_period;        // s
     std::optional<double>   first_period_error;  // share, positive when slower
     std::optional<double>   restart_min_period;  // s, release to first injection
+    std::optional<double>   shortest_period;     // s, release to the end of the run
     std::optional<double>   icp_close;           // A, before the close
     std::optional<double>   icp_settled;         // A, over the settled span
     double                  vctrl_settled = 0;   // V, over the settled span

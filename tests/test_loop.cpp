@@ -322,8 +322,11 @@ void test_loop(Check& check)
     // An extra edge 250 ps after edge 4 of cycle 1 leaves a 152 ps period
     Scenario runt;
     runt.extra_cycle = 1;
-    check.near("restart runt", measure_loop(build(runt), released).restart_min_period.value_or(0) / ps,
+    LoopFigures with_runt = measure_loop(build(runt), released);
+    check.near("restart runt", with_runt.restart_min_period.value_or(0) / ps, 152, 1e-6);
+    check.near("runt is the shortest of the run", with_runt.shortest_period.value_or(0) / ps,
                152, 1e-6);
+    check.truth("no shortest period without release", !loop.shortest_period.has_value());
 
     // ---- Line early ------------------------------------------------------------
     Scenario early;

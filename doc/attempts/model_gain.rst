@@ -25,3 +25,22 @@ gives each attempt.
        gave 3.0%.
      - Met at ff, missed at tt and ss. The new window raises the
        transistors' gain at tt and ss, and the cause is not found yet.
+   * - 2
+     - The model's line is fitted to the ring in the loop, whose free-running
+       period at tt is 1.04% shorter than the line alone's in band 13 and
+       0.51% shorter in band 6 (design notes, 2.53), and the run starts from
+       the fitted lock point.
+     - Hand run at tt of the split run (benches/loop_split.sh) with the
+       fitted line and the 30 ps step from settled lock at N = 18: G 0.396 against 0.310 (27.95%),
+       model_error_pct 7.08. In the run from lock at N = 10, the release
+       step of 17.6 ps moved vctrl by 1.067 mV against the model's 1.04 mV,
+       and free runs of the ring in the loop at three levels gave k_line
+       1.457 /V against the table's 1.40 to 1.47 /V, yet the second error
+       fell 3.0 ps beyond what that change of vctrl explains.
+     - Missed at tt. The charge and the static k_line agree, so the extra
+       gain is in the injection itself: the cycle after an injection
+       carries about 0.17 of the error back with the opposite sign, and the
+       ratio of each transistor error to the one before falls from 0.66 to
+       0.44 as the error shrinks (N = 18), where the model's stays near
+       0.69. The model resets the phase fully at every injection.
+
