@@ -409,7 +409,8 @@ part that will.
      - logic bench, the close rule checked at every output change in cases
        codes_on_falling, lock_loss and impossible_search: 0 failures of 65;
        model known-answer tests of a held ring with and without injection;
-       the lock run on the controller's timeline is pending
+       the split run and whole close replay the controller's pins
+       (benches/loop_split.sh), not yet in CI
    * - DR-30
      - The model's window is fixed at 13/16 to 19/16 of the ring's phase,
        while the cells close it on the mux output and centre it up to
@@ -425,9 +426,14 @@ part that will.
      - The transistor lock starts from a vctrl and band that the bench
        picks, not from the controller's close at vmid with the searched band.
      - serious
-     - Not fixed yet. The lock run is to start from the loopcap's preset
-       and the searched band, on the controller's own timeline.
-     - pending: loop bench start_error_ps and lock_ns from that start
+     - The split run and the whole close (benches/loop_split.sh) take the
+       searched band and every pin change from the controller's own cold
+       start in Icarus (benches/close.sh), and pelmodel close starts the
+       Verilated controller from the searched band as a stored entry. The
+       whole close starts vctrl at vmid with preset on.
+     - hand runs at tt: whole close first error 99.6 ps against the model's
+       102.9 ps, lock 32 ns; settling run at N = 10 starts 9.9 ps from lock
+       (README, Section 2). Not yet the CI loop bench (split_run_ci)
    * - DR-32
      - model_agreement reads 100 times the difference of the loop gains, so
        it passes a transistor G from 0.14 to 0.54 against the model's 0.34.
@@ -440,10 +446,12 @@ part that will.
    * - DR-33
      - The loop bench takes 5,522 to 6,050 CPU seconds a corner.
      - serious
-     - Not fixed yet. The settling run from the close with the line and
-       counter fitted at the corner, and ten reference cycles on transistors
-       started in lock, take the place of the whole transistor lock in CI.
-     - pending: cpu_s of every bench and their sum (bench_cpu)
+     - The split run is built (benches/loop_split.sh): the model's settling
+       run from the close with the line fitted to the ring in the loop, and
+       the transistors from the fitted lock point for 13 injections at
+       N = 10 and with the step at N = 18.
+     - hand runs of an earlier form at tt and ss: 2,578 and 2,155 CPU
+       seconds; not yet the CI loop bench (bench_cpu, split_run_ci)
    * - DR-34
      - Records cite branches and commits that are not in the repository.
      - minor

@@ -174,14 +174,63 @@ specification and so is not part of `signoff run`. Their figures come from
 | bandstep | period held until ld, largest change, % | 0.0065 | 0.0075 | 0.021 | 895032d |
 | bandstep | step at ld from band 7 to 8 and back, % | -8.21, +9.00 | -8.61, +9.46 | -7.85, +8.59 | 895032d |
 
+### Split run and whole close
+
+The specification's split run and the whole transistor close from the
+controller's close are built in `benches/loop_split.sh` (benches split and
+close), but `signoff run` still runs the loop bench above. Both start as the
+controller closes. The line alone is measured at vdd/2 in all 16 bands, and
+the controller's own cold start runs on it in Icarus (`benches/close.sh`),
+which gives the searched band and every pin change of the close. The decks
+replay those pins, each 50 ps after its edge. The ring in the loop runs
+faster than the line alone (1.04% in band 13 at tt, design notes, 2.53), so
+a 4.8 ns free run of the loop with the pump off scales the band's table. The
+split run then runs the transistor loop from the fitted lock point with
+preset held low, 13 injections at N = 10 and at N = 18 the 30 ps step at
+the tenth injection, followed for ten cycles. pelmodel's settling run
+(`pelmodel close`) starts the Verilated controller with the searched band
+as a stored entry and gives lock_ns and start_error_ps from the close. The
+whole close runs the transistors from vmid with preset on and every pin as
+the controller drives it, until ten reference cycles past one and a half
+times the model's lock time.
+
+The table gives hand runs on 2026-12-23 of forms of that script before
+commit d1bdeb8: the whole close at tt as it stands but with Sparse 1.3 and
+no fallback of the largest step, and the split run at tt and ss with 14 injections at
+each ratio and the N = 18 step at the first injection. They are not CI
+runs.
+
+| Figure | tt | ss |
+|---|---|---|
+| searched band, N = 18 / 10 | 13 / 6 | 15 / 8 |
+| line fit, free period in the loop over the line alone's, N = 18 / 10 | 0.9896 / 0.9949 | 0.9897 / 0.9953 |
+| settling run (model): first error, ps, N = 18 / 10 | -102.9 / +9.9 | -153.1 / +64.7 |
+| settling run (model): lock, ns, N = 18 / 10 | 44 / 12 | 56 / 32 |
+| run from lock: spe, dj, ps, N = 18 | 3.73, 5.49 | 3.57, 4.36 |
+| run from lock: spe, dj, ps, N = 10 | 3.30, 3.37 | 3.85, 3.94 |
+| whole close at N = 18: first error, lock, spe, dj | 99.6 ps, 32 ns, 3.93 ps, 5.77 ps | not run |
+| whole close at N = 18: shortest period after release, CPU of the run | 216.7 ps, 1,684 s | not run |
+
+The whole close at tt starts 99.6 ps from lock against the model's
+102.9 ps, as the review estimated from vmid, and the transient below comes
+from that run (`doc/lock_plot.gp`, `make lock-plot` after `make loop`).
+At N = 10 at tt vmid lies 1.8 mV from lock, so the settling run starts
+9.9 ps from lock, under the 30 ps of lock_start_error. In the N = 18 step
+at the first injection, model_error_pct read 18.4 at tt and 25.8 at ss,
+against 7.08 for the step from settled lock at tt, so the split run keeps
+the step from settled lock.
+
+![Lock transient of the whole close at tt](doc/lock_tt.png)
+
 ### What was not run
 
 - The doubled-wire runs, the mismatch run, the random-jitter estimate, the
   flow and the planted faults are not built and stand in
   `signoff/pending`.
-- The lock run does not start from the controller's close yet (DR-31), and
-  the split run that would bring the loop bench under 45 CPU-minutes a
-  corner is not built (DR-33). The model bench's own figures still use the
+- The split run and the whole close are built (above) but have not run in
+  CI, and the whole close has not run at ss and ff, so the loop bench of
+  `signoff run` still starts from a picked preset (DR-31) and runs over 45
+  CPU-minutes a corner (DR-33). The model bench's own figures still use the
   nominal window.
 - The model comparison runs at N = 18 only, and the larger step in the
   model only.
@@ -201,8 +250,12 @@ The two commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement code and runs the closed transistor loop at the typical corner, printing its figures |
+| `make loop` | builds the measurement code and the model and runs the whole transistor close at N = 18 from the controller's close at the typical corner (bench close), printing its figures |
 | `make check` | builds, runs the known-answer tests (`make test`), lints and synthesises the controller (`make lint synth`) and then runs `signoff run signoff/pelmdll.toml` whole |
+
+`make loop-corners` runs the same close at ss and ff, and `make lock-plot`
+draws the lock transient of the tt run into `doc/lock_tt.png` with gnuplot,
+which neither CI nor the two commands need.
 
 `.ci/run` installs what is missing, checks the kit and the tools, runs
 `make check` and prints `signoff/pending`.
@@ -214,8 +267,8 @@ The two commands below do all the set-up on a fresh machine.
 | `cells/` | pfd, pump, loopcap, line, counter, bias, buffer |
 | `top/pelmdll.sp` | top level, included by the benches |
 | `rtl/` | controller, one SystemVerilog module a file, with its lint and synthesis scripts |
-| `benches/` | block benches (plain ngspice decks), the command benches `model.sh`, `loop.sh`, `logic.sh` and `reset.sh`, and their shared shell parts `common.sh` and `tables.sh` |
+| `benches/` | block benches (plain ngspice decks), the command benches `model.sh`, `loop.sh`, `loop_split.sh`, `logic.sh` and `reset.sh`, the controller's Icarus close `close.sh` with `close_tb.sv`, and their shared shell parts `common.sh` and `tables.sh` |
 | `src/`, `src/model/`, `tests/` | measurement code `pelmeas`, loop model `pelmodel`, and their known-answer tests |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
-| `doc/` | controller, design review, design notes, attempt records (`doc/attempts/`), the results table of a run (`results.md`) and its generator (`results.sh`) |
+| `doc/` | controller, design review, design notes, attempt records (`doc/attempts/`), the results table of a run (`results.md`) and its generator (`results.sh`), the lock transient of the whole close at tt (`lock_tt.png`) and its gnuplot script (`lock_plot.gp`) |
 | `dev/` | behavioural stand-ins used only while closing the first loop |
