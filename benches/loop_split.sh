@@ -72,7 +72,7 @@ top() {
 .include $netlist
 .include $root/top/pelmdll.sp
 .param cwire=0.15f
-.options method=trap klu
+.options method=trap
 xtop vdd 0 ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en preset pd clk_out tc hit pelmdll
 Cspine clk_out 0 {100f*cscale}
 Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2

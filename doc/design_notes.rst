@@ -1200,7 +1200,9 @@ free-running run of the split run at N = 10 stopped at 1.5 ps near 4.6 ns,
 with KLU or with abstol at 10 pA as well, and ran at 1.25 ps and at 1 ps.
 The split run therefore tries 1.5, 1.25 and 1 ps in turn. KLU in place of
 Sparse 1.3 saved 7% on the same deck, with mx crossings within 0.005 ps
-over 8 ns, and is taken.
+over 8 ns, but in the free-running run it refused the starting point's .ic
+on nodes that have no matrix element, and the ring never started, so KLU is
+not taken.
 
 2.55 Starting points of the run from lock
 -----------------------------------------
