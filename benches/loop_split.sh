@@ -44,7 +44,7 @@ launch=50e-12
 # cycles for the model comparison.
 lock_injections=13
 step_ratio=18
-step_injection=10
+step_injection=11
 step_cycles=10
 step_ps=30
 large_step_ps=60

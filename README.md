@@ -187,7 +187,8 @@ faster than the line alone (1.04% in band 13 at tt, design notes, 2.53), so
 a 4.8 ns free run of the loop with the pump off scales the band's table. The
 split run then runs the transistor loop from the fitted lock point with
 preset held low, 13 injections at N = 10 and at N = 18 the 30 ps step at
-the tenth injection, followed for ten cycles. pelmodel's settling run
+the eleventh injection, followed for ten cycles, because pelmeas needs ten
+errors before the step. pelmodel's settling run
 (`pelmodel close`) starts the Verilated controller with the searched band
 as a stored entry and gives lock_ns and start_error_ps from the close. The
 whole close runs the transistors from vmid with preset on and every pin as
@@ -198,7 +199,9 @@ The table gives hand runs on 2026-12-23 of forms of that script before
 commit d1bdeb8: the whole close at tt as it stands but with Sparse 1.3 and
 no fallback of the largest step, and the split run at tt and ss with 14 injections at
 each ratio and the N = 18 step at the first injection. They are not CI
-runs.
+runs. Hand runs at tt, ss and ff of commit a8a79f8, with the step at the
+tenth injection, stopped in pelmeas at N = 18 with nine errors before the
+step, and the script now steps at the eleventh; it has not run whole since.
 
 | Figure | tt | ss |
 |---|---|---|
