@@ -596,22 +596,20 @@ model_step() {
 one_ratio() {
     controller_close
     band_line
+    starting_point "$vtable" preset=0
+    fit_line
     if [ "$mode" = split ]; then
-        starting_point "$vtable" preset=0
-        fit_line
         split_run
         model_tables
         settling_run
         if [ "$ratio" = "$step_ratio" ]; then model_step; fi
     else
-        starting_point "$vtable" preset=0
-        fit_line
         table_leakage "$icp" "0.30 0.35 0.40"
-        "$model" close --line line_fit.tab --pump pump.tab --vdd "$supply" \
-            --cloop "$(awk '$1 == "cloop_f" { print $3 }' leakage.out)" \
-            --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)" \
-            --ratio "$ratio" --band "$band" --cycles 20 > settle.txt \
-            || { echo "loop: the model's settling run failed at N = $ratio" >&2; exit 1; }
+        common=(--line line_fit.tab --pump pump.tab --vdd "$supply"
+                --cloop "$(awk '$1 == "cloop_f" { print $3 }' leakage.out)"
+                --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)"
+                --ratio "$ratio" --band "$band")
+        settling_run
         close_run
     fi
 }
