@@ -1,8 +1,18 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# loop.sh    Closed transistor loop at one corner
+# loop.sh    Split run and whole close of the loop at one corner
 # ------------------------------------------------------------------------------
 set -euo pipefail
+
+# split: the settling run in the model from the controller's close, and the
+# transistor loop started in lock at N = 18 and 10. close: the whole
+# transistor close at N = 18 from the controller's close.
+mode=${1:-split}
+case "$mode" in
+    split) ratios="18 10" ;;
+    close) ratios="18" ;;
+    *) echo "loop: mode $mode is neither split nor close" >&2; exit 2 ;;
+esac
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
@@ -10,26 +20,45 @@ header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 supply=${SIGNOFF_VDD:?}
 measure=$root/build/bin/pelmeas
+model=$root/build/bin/pelmodel
 
-ratios="18 10"
-reference=250e6
-start_error_ps=60
+reference_hz=250e6
+reference_period=4e-9
 settle_cycles=100
-release=1e-9
-close=3e-9
-stop=85e-9
 
-# Phase step of the model comparison at N = 18: the reference edge at
-# step_edge comes step_ps early, and the run goes on for ten cycles
+# Largest steps of the loop runs, tried in turn while ngspice stops on a time
+# step too small. 1.5 ps gave the phase errors of 1 ps within 0.03 ps from
+# the second injection on, at 0.7 times the CPU time, but stops at
+# xtop.xbias.run at ff within 5 ns. 1.25 ps is not tried, because at ff and
+# N = 18 it stopped only at 64.8 ns (design notes, 2.54 and 2.56).
+largest_steps="1.5p 1p"
+
+# Controller's pins in the decks: the close falls on the reference edge at
+# deck_close, and each pin changes a flop's clock-to-output after its edge
+deck_close=1e-9
+launch=50e-12
+
+# Split run: injections of the run from lock at N = 10, whose last eight
+# cycles are read for the static phase error and the jitter. The runs from
+# lock settled within three injections at every corner, so eleven leave
+# eight settled cycles and one to spare. At N = 18 the
+# eight cycles before the phase step are read, and the reference edge of
+# step_injection and all after it come step_ps early, followed for ten
+# cycles for the model comparison.
+lock_injections=11
 step_ratio=18
+step_injection=11
+step_cycles=10
 step_ps=30
 large_step_ps=60
-step_edge=89e-9
-step_stop=126e-9
 
-model=$root/build/bin/pelmodel
+# Whole close: the run goes on for this many reference cycles past the lock
+# time of the model's settling run, once and a half
+close_extra_cycles=10
+
 [ -x "$measure" ] || { echo "loop: $measure is not built" >&2; exit 2; }
 [ -x "$model" ] || { echo "loop: $model is not built" >&2; exit 2; }
+[ -f "$root/benches/close.sh" ] || { echo "loop: benches/close.sh is missing" >&2; exit 2; }
 bench=loop
 source "$root/benches/common.sh"
 source "$root/benches/tables.sh"
@@ -39,19 +68,6 @@ spice_init
 # ==============================================================================
 # Deck parts
 # ==============================================================================
-
-# Supplies: ramp TIME, or a constant supply where the run starts from an
-# operating point. The drivers have their own source, so that ivdd is the
-# IP's current alone.
-supplies() {
-    if [ "$1" = 0 ]; then
-        echo "vsup vdd 0 {vdd}"
-        echo "vdrive drive 0 {vdd}"
-    else
-        echo "vsup vdd 0 pwl(0 0 $1 {vdd})"
-        echo "vdrive drive 0 pwl(0 0 $1 {vdd})"
-    fi
-}
 
 top() {
     cat <<EOF
@@ -70,113 +86,17 @@ EOF
     drivers
 }
 
-# ==============================================================================
-# Line at this corner
-# ==============================================================================
-# The ring runs free inside the top level with the pump off, while a source
-# on vctrl steps it through 0.30, 0.35 and 0.40 V. The supply ramps, and the
-# ring starts by itself. rst is high for the first 1.5 ns, so the band
-# latches and the inj latch take their inputs, and then falls, so the
-# counter counts as it does in the loop: a counter held in reset loads the
-# tap differently and left the ring 0.7% slower than in the loop. inj is
-# low, so the mux passes the line throughout. Each level holds for 2.4 ns,
-# and the first rising edge after its last 1.6 ns with the two periods that
-# follow must fit in them, so bands down to 1.9 GHz are read. The run uses
-# the loop run's method and step.
-
-line_deck() {
-    local band=$1
-    {
-        echo "* line of band $band at $SIGNOFF_CORNER"
-        top
-        supplies 0.5n
-        band_pins "$band"
-        ratio_pins "$ratio"
-        pin inj 0
-        pin pump_en 0
-        pin pd 0
-        pin preset 0
-        echo "xdref drive 0 low ref driver"
-        echo "vrstin rstin 0 pwl(0 0 0.5n {vdd} 1.5n {vdd} 1.55n 0)"
-        echo "xdrst drive 0 rstin rst driver"
-        echo "vforce xtop.vctrl 0 pwl(0 0.30 4.1n 0.30 4.12n 0.35 6.5n 0.35 6.52n 0.40)"
-        echo ".save v(xtop.clk) v(vdd)"
-        echo ".tran 1p 8.9n 0 1p uic"
-        cat <<'EOF'
-.control
-run
-let half = v(vdd)[length(v(vdd)) - 1]/2
-let freq = vector(3)
-let level = vector(3)
-let start = vector(3)
-let start[0] = 2.4e-9
-let start[1] = 4.8e-9
-let start[2] = 7.2e-9
-let k = 0
-while k < 3
-  let from = start[k]
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(xtop.clk)=$&half rise=1 from=$&from
-  meas tran tb when v(xtop.clk)=$&half rise=3 from=$&from
-  let stop = from + 1.6e-9
-  let freq[k] = 0
-  if ta > from and tb > ta and tb < stop
-    let freq[k] = 2/(tb - ta)
-  end
-  let level[k] = 0.30 + 0.05*k
-  let k = k + 1
-end
-let keepfreq = freq
-let keeplevel = level
-setplot new
-let index = vector(3)
-setscale index
-let freq = tran1.keepfreq
-let vctrl = tran1.keeplevel
-set wr_vecnames
-set wr_singlescale
-wrdata band.dat vctrl freq
-.endc
-.end
-EOF
-    } > "line$band.sp"
-}
-
-# Frequencies of band B at the three vctrl levels, appended to line.rows
-measure_band() {
-    local band=$1
-    [ -f "line$band.sp" ] && return 0
-    line_deck "$band"
-    rm -f band.dat
-    simulate "line$band" band.dat "band $band"
-    awk -v band="$band" 'NR > 1 { print band, $2, $3 }' band.dat >> line.rows
-    rm -f band.dat
-}
-
-mid_frequency() {
-    awk -v band="$1" '$1 == band && $2 > 0.349 && $2 < 0.351 { print $3 }' line.rows
-}
-
-# Line table of the ratio in this folder, and the band and preset picked
-# from it. Band 13 carries 4.5 GHz in the band plan, and its frequency at
-# 0.35 V, taken at N = 18, points to the band of each ratio. That band and
-# its two neighbours make the ratio's own table, because the counter's ratio
-# loads the tap.
-line_table() {
-    local target guess
-    target=$(awk -v n="$ratio" -v f=$reference 'BEGIN { print n * f }')
-    guess=$(awk -v f="$band13_hz" -v t="$target" 'BEGIN {
-        b = 13 + log(t / f) / log(1.095); b = int(b + 0.5)
-        if (b < 1) b = 1; if (b > 14) b = 14; print b }')
-    for band in $((guess - 1)) "$guess" $((guess + 1)); do measure_band "$band"; done
-    { echo "index band vctrl freq"; awk '{ print NR - 1, $0 }' line.rows; } > line.dat
-
-    pick=$("$measure" pick line.dat --freq "$target" --error-ps "$start_error_ps")
-    band=$(awk '$1 == "band" { print $3 }' <<< "$pick")
-    vpreset=$(awk '$1 == "vpreset_v" { print $3 }' <<< "$pick")
-    preset_frequency=$(awk '$1 == "preset_ghz" { print $3 * 1e9 }' <<< "$pick")
-    echo "$pick"
+# Supplies: ramp TIME, or a constant supply where the run starts from an
+# operating point. The drivers have their own source, so that ivdd is the
+# IP's current alone.
+supplies() {
+    if [ "$1" = 0 ]; then
+        echo "vsup vdd 0 {vdd}"
+        echo "vdrive drive 0 {vdd}"
+    else
+        echo "vsup vdd 0 pwl(0 0 $1 {vdd})"
+        echo "vdrive drive 0 pwl(0 0 $1 {vdd})"
+    fi
 }
 
 # ==============================================================================
@@ -207,7 +127,7 @@ slow_nodes="biasn biasp regulated gate gatemid gateout"
     echo "xdpd drive 0 pdin pd driver"
     echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
     echo "xdref drive 0 refin ref driver"
-    echo ".save v(vdd) $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done) @n.xbias.nout2[ids] i(viline)"
+    echo ".save v(vdd) v(vmid) $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done) @n.xbias.nout2[ids] i(viline)"
     echo ".tran 1p $(( settle_cycles * 4 ))n 0 5p uic"
     cat <<EOF
 .control
@@ -219,10 +139,11 @@ let early = late - 40e-9
 meas tran icp_late avg icp from=\$&late to=\$&tend
 meas tran icp_early avg icp from=\$&early to=\$&late
 meas tran iline_late avg i(viline) from=\$&late to=\$&tend
+meas tran vmid_late avg v(vmid) from=\$&late to=\$&tend
 set wr_vecnames
 wrdata bias.dat $(for node in $slow_nodes; do printf 'v(xbias.%s) ' "$node"; done)
 let drift = abs(icp_late - icp_early)/icp_late*100
-echo "settled: \$&icp_late \$&drift \$&iline_late"
+echo "settled: \$&icp_late \$&drift \$&iline_late \$&vmid_late"
 .endc
 .end
 EOF
@@ -232,14 +153,17 @@ simulate bias bias.dat "the bias run"
 
 # icp over its last 40 ns, and its change from the 40 ns before, which must
 # stay below 0.1% for the bias to count as settled. iline feeds the model's
-# line table.
+# line table, icp the model's pump table, and vmid is the preset's level.
 awk '$1 == "settled:" { found = 1
-        printf "bias_icp_ua = %.4f\nbias_drift_pct = %.4f\nbias_iline_ua = %.4f\n", $2 * 1e6, $3, $4 * 1e6
+        printf "bias_icp_ua = %.4f\nbias_drift_pct = %.4f\nbias_iline_ua = %.4f\nbias_vmid_v = %.5f\n", $2 * 1e6, $3, $4 * 1e6, $5
         if (!($3 < 0.1)) { print "loop: the bias run has not settled" > "/dev/stderr"; exit 1 }
-        if (!($4 > 0)) { print "loop: the bias run gave no iline" > "/dev/stderr"; exit 1 } }
+        if (!($4 > 0)) { print "loop: the bias run gave no iline" > "/dev/stderr"; exit 1 }
+        if (!($5 > 0)) { print "loop: the bias run gave no vmid" > "/dev/stderr"; exit 1 } }
      END { if (!found) { print "loop: the bias run printed no icp" > "/dev/stderr"; exit 1 } }' bias.log > bias.out
 cat bias.out
 iline=$(awk '$1 == "bias_iline_ua" { print $3 * 1e-6 }' bias.out)
+icp=$(awk '$1 == "bias_icp_ua" { print $3 * 1e-6 }' bias.out)
+vmid=$(awk '$1 == "bias_vmid_v" { print $3 }' bias.out)
 
 # .ic lines for the slow nodes from the last row of the bias run
 seed=$(awk -v nodes="$slow_nodes" 'END {
@@ -247,42 +171,113 @@ seed=$(awk -v nodes="$slow_nodes" 'END {
     for (k = 1; k <= n; ++k) printf ".ic v(xtop.xbias.%s)=%s\n", name[k], $(2*k) }' bias.dat)
 
 # ==============================================================================
+# Controller's close
+# ==============================================================================
+# The controller searches with preset holding vctrl at vmid, so its Icarus run
+# takes the line alone at vdd/2 in every band, loaded as in the model's tables
+# and counting at N = 18, which both ratios share. It gives the searched band
+# and every pin change of the close.
+
+vmid_line() {
+    levels=$(awk -v v="$supply" 'BEGIN { printf "%.4f", v / 2 }')
+    table_generic
+    cp line.generic line.estimate
+    table_line_start
+    local code
+    for code in $(seq 0 15); do table_band "$code" "$iline"; done
+    { echo "# line alone at vdd/2 at $SIGNOFF_CORNER: band, period (s)"
+      awk 'NR > 2 { print $1, $3 }' line.tab; } > vmid.txt
+}
+
+controller_close() {
+    bash "$root/benches/close.sh" ../search/vmid.txt "$ratio" > close.txt 2> close.err \
+        || { cat close.err >&2; echo "loop: the controller's close failed at N = $ratio" >&2; exit 1; }
+    band=$(awk '$1 == "band_searched" { print $3 }' close.txt)
+    close_ps=$(awk '$1 == "close_ps" { print $3 }' close.txt)
+    pump_ps=$(awk '$1 == "pump_en_ps" { print $3 }' close.txt)
+    [ -n "$band" ] && [ -n "$close_ps" ] && [ -n "$pump_ps" ] \
+        || { echo "loop: the close at N = $ratio gave no band, close or pump_en time" >&2; exit 1; }
+    pump_time=$(awk -v p="$pump_ps" -v c="$close_ps" -v d="$deck_close" -v l="$launch" \
+        'BEGIN { printf "%.6g", (p - c) * 1e-12 + d + l }')
+}
+
+# Driver inputs that replay the pins of close.txt, the close on deck_close and
+# each change a launch delay after its edge. Levels before the deck's start
+# are its initial ones. timeline_pins [PIN=LEVEL ...] holds the pins named.
+timeline_pins() {
+    awk -v closing="$close_ps" -v deck="$deck_close" -v launch="$launch" -v holds="$*" '
+        BEGIN {
+            n = split("pd rst preset inj pump_en r0 r1 r2 band0 band1 band2 band3", pin, " ")
+            count = split(holds, hold, " ")
+            for (k = 1; k <= count; ++k) { split(hold[k], part, "="); held[part[1]] = part[2] } }
+        $1 == "pins" {
+            t = ($2 - closing) * 1e-12 + deck + launch
+            level["pd"] = $3; level["rst"] = $4; level["preset"] = $5
+            level["inj"] = $6; level["pump_en"] = $7
+            for (b = 0; b < 3; ++b) level["r" b] = int($8 / 2 ^ b) % 2
+            for (b = 0; b < 4; ++b) level["band" b] = int($9 / 2 ^ b) % 2
+            for (k = 1; k <= n; ++k) {
+                name = pin[k]
+                if (name in held) level[name] = held[name]
+                if (t <= 0 || !(name in last)) { first[name] = level[name]; last[name] = level[name]; continue }
+                if (level[name] != last[name]) {
+                    wave[name] = wave[name] sprintf(" %.6g %s %.6g %s", t, last[name] ? "{vdd}" : 0,
+                                                    t + 50e-12, level[name] ? "{vdd}" : 0)
+                    last[name] = level[name] } } }
+        END {
+            if (!(1 in pin) || !("pd" in first)) { print "loop: close.txt has no pins lines" > "/dev/stderr"; exit 1 }
+            for (k = 1; k <= n; ++k) {
+                name = pin[k]
+                printf "v%sin %sin 0 pwl(0 %s%s)\n", name, name, first[name] ? "{vdd}" : 0, wave[name]
+                printf "xd%s drive 0 %sin %s driver\n", name, name, name } }' close.txt
+}
+
+# ==============================================================================
+# Line of the searched band
+# ==============================================================================
+# The band's table from 0 V to vdd, the line alone as in the model bench, and
+# its lock point. The estimate of each level follows the generic shape
+# through the band's period at vdd/2, 1.3 times longer, which covers the
+# band's slower ends at every corner.
+
+band_line() {
+    local middle
+    table_levels
+    table_generic
+    middle=$(awk -v band="$band" '$1 == band { print $2 }' ../search/vmid.txt)
+    awk -v p="$middle" '{ x = $1 > 0.2 ? $1 - 0.2 : 0
+        printf "%s %.4g\n", $1, 1.3 * p * exp(-1.3 * (x - 0.15)) }' line.generic > line.estimate
+    table_line_start
+    table_band "$band" "$iline"
+    table_pump "$icp"
+    vtable=$("$model" gain --line line.tab --pump pump.tab --vdd "$supply" --cloop 1e-12 --leakage 0 \
+                 --ratio "$ratio" --band "$band" | awk '$1 == "vctrl_lock_v" { print $3 }')
+    [ -n "$vtable" ] || { echo "loop: band $band of the line table has no lock point at N = $ratio" >&2; exit 1; }
+}
+
+# ==============================================================================
 # Closed loop
 # ==============================================================================
-# The run starts from an operating point with the bias's slow nodes held at
-# their settled values and vctrl at the preset. rst holds win and ld high, so
-# the inj latch is open and the mux passes ref. rst falls 50 ps after the
-# rising reference edge at 1 ns, as a flop of the controller clocked by that
-# edge launches it, so the ring takes over from that edge. A release at the
-# edge itself races it in the mux and leaves a runt on clk. pump_en rises on
-# the next falling edge of ref. The first injection is the reference edge at
-# 5 ns. At N = 18 the reference edge at step_edge and all after it come
-# step_ps early, a switch between two sources while both are low, and the
-# run goes on for ten cycles after it.
+# The deck carries the whole top level with the controller's pins replayed
+# from its close. The run starts from an operating point with the bias's slow
+# nodes at their settled values. restart holds win and ld high, so the inj
+# latch is open and the mux passes ref until the close. The reference of the
+# split run's step switches between two sources while both are low.
 
-# Closed-loop deck without its analysis
 loop_circuit() {
     echo "* closed loop at $SIGNOFF_CORNER, N = $ratio, band $band"
     top
     supplies 0
-    band_pins "$band"
-    ratio_pins "$ratio"
-    pin inj 1
-    pin pd 0
-    pin preset 0
-    if [ "$ratio" = "$step_ratio" ]; then
-        awk -v edge="$step_edge" -v early="$step_ps" 'BEGIN {
+    timeline_pins "$@"
+    if [ "$mode" = split ] && [ "$ratio" = "$step_ratio" ]; then
+        awk -v d="$deck_close" -v t="$reference_period" -v k="$step_injection" -v early="$step_ps" 'BEGIN {
             printf "vrefa refa 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)\n"
             printf "vrefb refb 0 pulse(0 {vdd} %.6g 50p 50p 1.95n 4n)\n", 1e-9 - early * 1e-12
-            printf "brefin refin 0 v = time < %.6g ? v(refa) : v(refb)\n", edge - 0.5e-9 }'
+            printf "brefin refin 0 v = time < %.6g ? v(refa) : v(refb)\n", d + k * t - 0.5e-9 }'
     else
         echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
     fi
     echo "xdref drive 0 refin ref driver"
-    echo "vrstin rstin 0 pwl(0 {vdd} 1.05n {vdd} 1.1n 0)"
-    echo "xdrst drive 0 rstin rst driver"
-    echo "venin enin 0 pwl(0 0 3n 0 3.05n {vdd})"
-    echo "xden drive 0 enin pump_en driver"
 }
 
 # ---- Starting point -----------------------------------------------------------
@@ -290,21 +285,23 @@ loop_circuit() {
 # cold guess, through the pump's stacks. An operating point with a 10 GOhm
 # shunt on every node, 35 pA at mid-rail, converges, but at ff it does so
 # only from the same circuit's solution at -20 C, and the shunt-free
-# operating point does not converge at -40 C even from there. The loop run
+# operating point does not converge at -40 C even from there. The run
 # therefore starts from the shunted solution, with every node held at it by
 # .ic while ngspice finds the devices' inner nodes, and released at the
 # first step. It has no shunt.
 
-# Operating point with a 10 GOhm shunt: start_op NAME TEMP NODESETS [try].
-# With try, a run that does not converge returns non-zero instead of
-# stopping the bench.
+# Operating point with a 10 GOhm shunt: start_op NAME TEMP NODESETS VCTRL
+# [try] [PIN=LEVEL ...]. With try, a run that does not converge returns
+# non-zero instead of stopping the bench.
 start_op() {
+    local name=$1 temperature=$2 nodesets=$3 level=$4 try=$5
+    shift 5
     {
-        loop_circuit
-        echo ".ic v(xtop.vctrl)=$vpreset"
+        loop_circuit "$@"
+        echo ".ic v(xtop.vctrl)=$level"
         echo "$seed"
-        [ -n "$2" ] && echo ".temp $2"
-        [ -n "$3" ] && echo ".include $3"
+        [ -n "$temperature" ] && echo ".temp $temperature"
+        [ -n "$nodesets" ] && echo ".include $nodesets"
         echo ".options rshunt=1e10"
         echo ".tran 1p 1p"
         cat <<EOF
@@ -312,16 +309,16 @@ start_op() {
 run
 set wr_vecnames
 set wr_singlescale
-wrdata $1.dat all
+wrdata $name.dat all
 .endc
 .end
 EOF
-    } > "$1.sp"
-    if [ "${4:-}" = try ]; then
-        ngspice -b "$1.sp" > "$1.log" 2>&1 && [ -f "$1.dat" ] && [ "$(wc -l < "$1.dat")" -ge 2 ]
+    } > "$name.sp"
+    if [ "$try" = try ]; then
+        ngspice -b "$name.sp" > "$name.log" 2>&1 && [ -f "$name.dat" ] && [ "$(wc -l < "$name.dat")" -ge 2 ]
         return
     fi
-    simulate "$1" "$1.dat" "the starting point at ${2:-$SIGNOFF_TEMP C}"
+    simulate "$name" "$name.dat" "the starting point at ${temperature:-$SIGNOFF_TEMP C}"
 }
 
 # Node voltages of NAME.dat as KIND lines: node_lines NAME KIND. Branch
@@ -334,14 +331,96 @@ node_lines() {
     [ -s "$1.inc" ] || { echo "loop: no node voltage in $1.dat" >&2; exit 1; }
 }
 
+# Starting point with vctrl at LEVEL into start.inc: starting_point LEVEL
+# [PIN=LEVEL ...]. A start that fails is solved again with the solution at
+# another temperature as nodesets: 10 C cooler and 10, 20 and 30 C warmer in
+# turn. At ff the first try is 20 C warmer, because the shunted solution at
+# -40 C converges from there alone (design notes, 2.31). At tt with the
+# window's replica stages the solution 10 C warmer served at N = 18 (2.51),
+# and at N = 10 from the fitted lock point neither 25 C, 35 C nor 45 C
+# converged, and 15 C did (2.55).
+starting_point() {
+    local level=$1 nominal offset offsets="-10 10 20 30"
+    shift
+    nominal=$(awk '$1 == ".temp" { print $2 }' "$header")
+    [ -n "$nominal" ] || { echo "loop: no .temp in $header" >&2; exit 1; }
+    if [ "$SIGNOFF_CORNER" = ff ]; then
+        offsets="20 10 30"
+    elif start_op start "" "" "$level" try "$@"; then
+        node_lines start .ic
+        return
+    fi
+    for offset in $offsets; do
+        local warm=$(( nominal + offset ))
+        if start_op warm "$warm" "" "$level" try "$@"; then
+            node_lines warm .nodeset
+            if start_op start "" warm.inc "$level" try "$@"; then
+                node_lines start .ic
+                echo "loop: starting point at N = $ratio solved from the solution at $warm C" >&2
+                return
+            fi
+        fi
+        echo "loop: starting point at N = $ratio not solved from the solution at $warm C" >&2
+    done
+    echo "loop: no starting point at N = $ratio from any temperature tried, see start.log and warm.log" >&2
+    exit 1
+}
+
+# ---- Free-running ring --------------------------------------------------------
+# The line alone runs slower than the ring in the loop, by 1.3% at tt in band
+# 13, so the model's line is fitted to the loop's own ring: a short run from
+# the starting point with the pump off holds vctrl at the table's lock point,
+# and the mean period of clk between 2 ns and the first window scales the
+# band's table. The fitted table's lock point starts the run from lock.
+
+fit_line() {
+    local estimate rises
+    estimate=$(awk -v n="$ratio" -v t="$reference_period" 'BEGIN { print t / n }')
+    rises=$(awk -v e="$estimate" 'BEGIN { print int(2.6e-9 / e / 1.05) + 1 }')
+    free_deck() {
+        loop_circuit preset=0 pump_en=0
+        echo ".include start.inc"
+        echo ".save v(xtop.clk)"
+        echo ".tran 1p 4.8n 0 $1"
+        cat <<EOF
+.control
+run
+let half = $supply/2
+meas tran ta when v(xtop.clk)=\$&half rise=1 from=2n
+meas tran tb when v(xtop.clk)=\$&half rise=$rises from=2n
+let period = (tb - ta)/($rises - 1)
+echo "free_period: \$&period \$&tb"
+wrdata free.dat v(xtop.clk)
+.endc
+.end
+EOF
+    }
+    spice_steps free_deck free 4.8e-9 "the free-running ring"
+    fit=$(awk -v n="$ratio" -v t="$reference_period" '$1 == "free_period:" {
+            if ($3 > 4.8e-9 || !($2 > 0)) exit 1
+            printf "%.6f", $2 * n / t }' free.log) \
+        || { echo "loop: the free-running ring at N = $ratio gave no period before 4.8 ns" >&2; exit 1; }
+    [ -n "$fit" ] || { echo "loop: the free-running ring at N = $ratio printed no period" >&2; exit 1; }
+
+    awk -v fit="$fit" '/^#/ || $1 == "band" { print; next } { printf "%s %s %.6e\n", $1, $2, $3 * fit }' \
+        line.tab > line_fit.tab
+    vlock=$("$model" gain --line line_fit.tab --pump pump.tab --vdd "$supply" --cloop 1e-12 --leakage 0 \
+                --ratio "$ratio" --band "$band" | awk '$1 == "vctrl_lock_v" { print $3 }')
+    [ -n "$vlock" ] || { echo "loop: the fitted line has no lock point at N = $ratio" >&2; exit 1; }
+    printf "band_searched = %s\nvctrl_table_lock_v = %s\nline_fit = %s\nvctrl_start_v = %s\n" \
+        "$band" "$vtable" "$fit" "$vlock" > fit.txt
+}
+
 # ---- Loop run -----------------------------------------------------------------
 
 loop_deck() {
+    local step=$1
+    shift
     {
-        loop_circuit
+        loop_circuit "$@"
         echo ".include start.inc"
         echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
-        echo ".tran 1p $run_stop 0 1p"
+        echo ".tran 1p $run_stop 0 $step"
         cat <<'EOF'
 .control
 run
@@ -361,102 +440,122 @@ wrdata loop.dat mx refpd fb win lo hit vctrl ivdd icp
 .endc
 .end
 EOF
-    } > loop.sp
+    }
 }
 
-# Starting point, loop run and its figures, in this folder at this ratio
-close_loop() {
-    # At tt with the window's replica stages the shunted solution stopped at
-    # its first time point, while it converged at 15 and 35 C, and from the
-    # 35 C solution as nodesets at 25 C. A start that fails is therefore
-    # solved again from the solution 10 C warmer.
-    local warmer
-    if [ "$SIGNOFF_CORNER" = ff ]; then
-        start_op warm -20 ""
-        node_lines warm .nodeset
-        start_op start "" warm.inc
-    elif ! start_op start "" "" try; then
-        warmer=$(awk '$1 == ".temp" { print $2 + 10 }' "$header")
-        [ -n "$warmer" ] || { echo "loop: no .temp in $header" >&2; exit 1; }
-        echo "loop: no starting point at N = $ratio; solved again from the solution at $warmer C" >&2
-        start_op warm "$warmer" ""
-        node_lines warm .nodeset
-        start_op start "" warm.inc
-    fi
-    node_lines start .ic
-    run_stop=$stop
-    local until=()
-    if [ "$ratio" = "$step_ratio" ]; then
-        run_stop=$step_stop
-        until=(--until "$(awk -v t="$step_edge" 'BEGIN { print t - 1e-9 }')")
-    fi
-    loop_deck
+# Writes NAME.sp with FUNCTION STEP [ARGUMENTS] and runs it at each of the
+# largest steps in turn until NAME.dat reaches STOP: spice_steps FUNCTION
+# NAME STOP WHAT [ARGUMENTS]
+spice_steps() {
+    local deck=$1 name=$2 stop=$3 what=$4 step
+    shift 4
+    for step in $largest_steps; do
+        "$deck" "$step" "$@" > "$name.sp"
+        rm -f "$name.dat"
+        if ngspice -b "$name.sp" > "$name.log" 2>&1 && [ -s "$name.dat" ] \
+            && awk -v stop="$stop" 'END { exit !($1 >= 0.999 * stop) }' "$name.dat"; then
+            echo "largest_step_ps = ${step%p}" > "$name.step"
+            return 0
+        fi
+        echo "loop: $what at N = $ratio stopped with a largest step of $step" >&2
+    done
+    echo "loop: $what at N = $ratio did not run to its end, see $name.log" >&2
+    exit 1
+}
 
+# Runs the loop to run_stop and measures it: run_loop PRESET_HZ
+# "PELMEAS OPTIONS" [PIN=LEVEL ...]
+run_loop() {
+    local preset_hz=$1 options=$2
+    shift 2
     child_cpu
     local begin=$cpu_now
-    simulate loop loop.dat "the loop run"
+    spice_steps loop_deck loop "$run_stop" "the loop run" "$@"
     child_cpu
     loop_cpu=$(awk -v begin="$begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
-    reached_end loop.dat "$run_stop" "the run at N = $ratio"
 
-    "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$close" \
-        --release "$release" --preset-freq "$preset_frequency" "${until[@]}" \
-        --errors errors.dat > figures.txt \
+    "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$pump_time" \
+        --release "$(awk -v d="$deck_close" -v l="$launch" 'BEGIN { print d + l }')" \
+        --preset-freq "$preset_hz" $options --errors errors.dat > figures.txt \
         || { echo "loop: pelmeas failed on the run at N = $ratio" >&2; exit 1; }
     echo "loop_cpu_s = $loop_cpu" >> figures.txt
+    cat loop.step >> figures.txt
+}
+
+# Run from lock: the fitted line's lock point, with preset held low because
+# vctrl starts there and not at vmid
+split_run() {
+    local injections=$lock_injections options=""
+    if [ "$ratio" = "$step_ratio" ]; then
+        injections=$(( step_injection + step_cycles - 1 ))
+        step_edge=$(awk -v d="$deck_close" -v k="$step_injection" -v t="$reference_period" \
+            'BEGIN { printf "%.6g", d + k * t }')
+        options="--until $(awk -v e="$step_edge" 'BEGIN { print e - 1e-9 }')"
+    fi
+    run_stop=$(awk -v d="$deck_close" -v k="$injections" -v t="$reference_period" \
+        'BEGIN { printf "%.6g", d + k * t + 1e-9 }')
+    sed "s/^\.ic v(xtop\.vctrl)=.*/.ic v(xtop.vctrl)=$vlock/" start.inc > start_lock.inc
+    grep -q "^\.ic v(xtop\.vctrl)=$vlock" start_lock.inc \
+        || { echo "loop: no vctrl in the starting point at N = $ratio" >&2; exit 1; }
+    mv start_lock.inc start.inc
+    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" "$options" preset=0
+}
+
+# Whole close: vctrl at the bias's vmid with preset on, every pin as the
+# controller drives it, and a stop past the model's lock time
+close_run() {
+    local lock_ns
+    lock_ns=$(awk '$1 == "lock_ns" { print $3 }' settle.txt)
+    run_stop=$(awk -v d="$deck_close" -v lock="$lock_ns" -v t="$reference_period" -v extra="$close_extra_cycles" \
+        'BEGIN { cycles = int(1.5 * lock * 1e-9 / t + 0.999) + extra; printf "%.6g", d + cycles * t + 1e-9 }')
+    starting_point "$vmid"
+    run_loop "$(awk -v n="$ratio" -v t="$reference_period" -v e="$(awk '$1 == "first_error_ps" { print $3 }' settle.txt)" \
+        'BEGIN { print n / (t + e * 1e-12) }')" ""
+    awk 'NR == 1 || NR % 20 == 2 { print $1, $8 }' loop.dat > vctrl.dat
 }
 
 # ==============================================================================
 # Model beside the transistors
 # ==============================================================================
-# The model's tables of this corner are measured as the model bench measures
-# them, but for the run's own band: the line alone with its loads from 0 to
-# vdd with the bias run's iline, and the pump and the vctrl leakage with the
-# icp that the pump drew before the close in this run. The model then takes
-# the same phase step from lock, and model_error_pct is the largest
-# difference of the two responses over ten cycles, over the step. The
-# transistor errors are taken from the mean of the four errors before the
-# step, so that the static phase error does not count as a difference. The
-# larger step, outside the window, is run in the model only and recorded in
-# step.txt beside the other. The model's window takes the width and centre
-# that the run measured before the step. After a phase step the injection
-# takes out the phase, and the pump's charge leaves a frequency error, so the
-# second error is -G times the first in both.
+# The model takes this corner's fitted line, the pump's table with the icp
+# that the pump drew before the close in the transistor run, the leakage on
+# vctrl, and the window that the run measured. Its settling run starts from
+# the controller's close with the searched band, as the whole close does.
 
-model_step() {
-    local icp mid leakage cloop common
-    icp=$(awk '$1 == "icp_close_ua" { print $3 * 1e-6 }' figures.txt)
-    mid=$(mid_frequency "$band")
-    [ -n "$icp" ] && [ -n "$mid" ] || { echo "loop: no icp before the close or no band $band at 0.35 V" >&2; exit 1; }
-
-    # The estimate of each level follows the generic shape through this
-    # band's period at 0.35 V, 1.3 times longer, which covers the band's
-    # slower ends at every corner
-    table_levels
-    table_generic
-    awk -v f="$mid" '{ x = $1 > 0.2 ? $1 - 0.2 : 0
-        printf "%s %.4g\n", $1, 1.3 / f * exp(-1.3 * (x - 0.15)) }' line.generic > line.estimate
-    table_line_start
-    table_band "$band" "$iline"
-    table_pump "$icp"
-    table_leakage "$icp" "0.30 0.35 0.40"
+model_tables() {
+    local width centre
+    icp_run=$(awk '$1 == "icp_close_ua" { print $3 * 1e-6 }' figures.txt)
+    [ -n "$icp_run" ] || { echo "loop: no icp before the close at N = $ratio" >&2; exit 1; }
+    table_pump "$icp_run"
+    table_leakage "$icp_run" "0.30 0.35 0.40"
     leakage=$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)
     cloop=$(awk '$1 == "cloop_f" { print $3 }' leakage.out)
-
-    # The model's window is the one this run measured
-    local width centre
     width=$(awk '$1 == "win_width_frac" { print $3 }' figures.txt)
     centre=$(awk '$1 == "win_centre_frac" { print $3 }' figures.txt)
     [ -n "$width" ] && [ -n "$centre" ] || { echo "loop: the run at N = $ratio measured no window" >&2; exit 1; }
-    echo "model_window_width_frac = $width" > window.txt
-    echo "model_window_centre_frac = $centre" >> window.txt
+    printf "model_window_width_frac = %s\nmodel_window_centre_frac = %s\n" "$width" "$centre" > window.txt
+    common=(--line line_fit.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
+            --ratio "$ratio" --band "$band" --window-width "$width" --window-centre "$centre")
+}
 
-    common=(--line line.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
-            --ratio "$ratio" --band "$band" --kind phase --cycles 10
-            --window-width "$width" --window-centre "$centre")
-    "$model" step "${common[@]}" --error-ps "$step_ps" > step.out \
+# Settling run from the controller's close, into settle.txt
+settling_run() {
+    "$model" close "${common[@]}" --cycles 20 > settle.txt \
+        || { echo "loop: the model's settling run failed at N = $ratio" >&2; exit 1; }
+}
+
+# Phase step of the model comparison, at N = 18. The model takes the same
+# step from lock, and model_error_pct is the largest difference of the two
+# responses over ten cycles, over the step. The transistor errors are taken
+# from the mean of the four errors before the step, so that the static phase
+# error does not count as a difference. The larger step, outside the window,
+# runs in the model only and is recorded in step.txt. After a phase step the
+# injection takes out the phase, and the pump's charge leaves a frequency
+# error, so the second error is -G times the first in both.
+model_step() {
+    "$model" step "${common[@]}" --kind phase --cycles 10 --error-ps "$step_ps" > step.out \
         || { echo "loop: pelmodel step failed at N = $ratio" >&2; exit 1; }
-    "$model" step "${common[@]}" --error-ps "$large_step_ps" > large.out \
+    "$model" step "${common[@]}" --kind phase --cycles 10 --error-ps "$large_step_ps" > large.out \
         || { echo "loop: pelmodel step of the larger step failed at N = $ratio" >&2; exit 1; }
 
     awk -v edge="$step_edge" -v step="$step_ps" -v large="$large_step_ps" '
@@ -492,43 +591,64 @@ model_step() {
 }
 
 # ==============================================================================
-# Both ratios
+# Each ratio
 # ==============================================================================
 # Each ratio runs in a folder of its own, side by side with the other. Its
-# figures carry the suffix _nN, and the rows take the worst of the two: the
-# largest static phase error, jitter and lock time, and the smallest start
-# error. Power is the specification's at 4.5 GHz, so N = 18.
+# figures carry the suffix _nN. The settling run's figures carry settle_ and
+# the transistor run's lock and first error inlock_ in the split run.
 
-# Band 13 at N = 18 points to the band of each ratio
-rm -rf n[0-9]*
-mkdir -p n18
-cp .spiceinit n18/
-cd n18
-ratio=18
-measure_band 13
-band13_hz=$(mid_frequency 13)
-[ -n "$band13_hz" ] || { echo "loop: band 13 gave no frequency at 0.35 V" >&2; exit 1; }
-cd ..
+one_ratio() {
+    controller_close
+    band_line
+    starting_point "$vtable" preset=0
+    fit_line
+    if [ "$mode" = split ]; then
+        split_run
+        model_tables
+        settling_run
+        if [ "$ratio" = "$step_ratio" ]; then model_step; fi
+    else
+        table_leakage "$icp" "0.30 0.35 0.40"
+        common=(--line line_fit.tab --pump pump.tab --vdd "$supply"
+                --cloop "$(awk '$1 == "cloop_f" { print $3 }' leakage.out)"
+                --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)"
+                --ratio "$ratio" --band "$band")
+        settling_run
+        close_run
+    fi
+}
+
+rm -rf n[0-9]* search
+mkdir -p search
+cp .spiceinit search/
+( cd search && ratio=18 && vmid_line )
 
 declare -A job
 for ratio in $ratios; do
     mkdir -p "n$ratio"
     cp .spiceinit "n$ratio/"
-    (
-        cd "n$ratio"
-        line_table > pick.txt
-        close_loop
-        if [ "$ratio" = "$step_ratio" ]; then model_step; fi
-    ) &
+    ( cd "n$ratio" && one_ratio ) &
     job[$ratio]=$!
 done
 for ratio in $ratios; do
     wait "${job[$ratio]}" || { echo "loop: the run at N = $ratio failed" >&2; exit 1; }
-    awk -v suffix="_n$ratio" '{ $1 = $1 suffix; print }' "n$ratio/pick.txt"
-    awk -v suffix="_n$ratio" '{ $1 = $1 suffix; print }' "n$ratio/figures.txt"
 done
 
-cd n18
+# Figures of each ratio
+for ratio in $ratios; do
+    suffix=_n$ratio
+    awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/fit.txt"
+    if [ "$mode" = split ]; then
+        awk -v s="$suffix" '$1 == "start_error_ps" || $1 == "lock_ns" || $1 == "locked" || $1 == "cycles" {
+                $1 = "inlock_" $1 } { $1 = $1 s; print }' "n$ratio/figures.txt"
+    else
+        awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/figures.txt"
+    fi
+    awk -v s="$suffix" '$1 != "events" && $1 != "cpu_s" && $1 !~ /^error_ps_/ {
+            $1 = "settle_" $1 s; print }' "n$ratio/settle.txt"
+done
+
+cd "n${ratios%% *}"
 # Devices of the run, from ngspice's inventory of the flat circuit
 awk '/^Circuit Inventory/ { listing = 1; next }
      listing && NF == 0 && count > 0 { listing = 0 }
@@ -538,29 +658,34 @@ awk '/^Circuit Inventory/ { listing = 1; next }
            printf "devices = %d\ntransistors = %d\n", count, transistors }' loop.log
 cd ..
 
+# Worst of the ratios: worst FILE NAME max|min [PRINTED]
 worst() {
-    local name=$1 pick=$2 ratio value all=""
+    local file=$1 name=$2 pick=$3 printed=${4:-$2} ratio value all=""
     for ratio in $ratios; do
-        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "n$ratio/figures.txt")
+        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "n$ratio/$file")
         if [ -z "$value" ]; then
             echo "loop: N = $ratio printed no $name" >&2
             return 0
         fi
         all="$all $value"
     done
-    awk -v name="$name" -v pick="$pick" -v all="$all" 'BEGIN {
+    awk -v name="$printed" -v pick="$pick" -v all="$all" 'BEGIN {
         n = split(all, value, " "); best = value[1]
         for (k = 2; k <= n; ++k)
             if ((pick == "max" && value[k] > best) || (pick == "min" && value[k] < best)) best = value[k]
         printf "%s = %s\n", name, best }'
 }
 
-worst spe_ps max
-worst dj_pp_ps max
-worst lock_ns max
-worst start_error_ps min
-awk '$1 == "power_mw" { print }' n18/figures.txt
-cat "n$step_ratio/model.txt" "n$step_ratio/window.txt"
+if [ "$mode" = split ]; then
+    # The rows of the transistors come from the run from lock, and lock and
+    # start error from the model's settling run
+    worst figures.txt spe_ps max
+    worst figures.txt dj_pp_ps max
+    worst settle.txt lock_ns max
+    worst settle.txt start_error_ps min
+    awk '$1 == "power_mw" { print }' "n$step_ratio/figures.txt"
+    cat "n$step_ratio/model.txt" "n$step_ratio/window.txt"
+fi
 
 child_cpu
 echo "cpu_s = ${cpu_now%.*}"

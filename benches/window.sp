@@ -26,7 +26,7 @@ pelmdll window testbench
 * Each edge is placed against the own edge that the ring makes after the
 * previous edge: T/4 late, which is clipped, then 0.4 T early, also clipped,
 * then centred, T/8 early and T/8 late. After that the reference stays low for
-* four reference periods.
+* ten reference periods.
 
 .param tref={18*period}
 .param th={tref/2}
@@ -254,7 +254,7 @@ let tr[2] = tr[1] + tref + (late13 - 0.25 - 0.4)*period13
 let tr[3] = tr[2] + tref + (early13 + 0.4)*period13
 let tr[4] = tr[3] + tref - period13/8
 let tr[5] = tr[4] + tref + period13/8
-let stop = tr[5] + 4.6*tref
+let stop = tr[5] + 10.6*tref
 save win clk fb hit tc v(xline.refr) v(xline.lo)
 tran 1p $&stop 0 2p uic
 let tend = time[length(time) - 1]
@@ -335,8 +335,8 @@ let at = stop - 1.1*tref
 let out_tc = -1
 meas tran out_tc when v(tc)=$&half rise=1 from=$&at
 let at = tr[5] + tref/2
-let out_tc3 = -1
-meas tran out_tc3 when v(tc)=$&half rise=3 from=$&at
+let out_tc10 = -1
+meas tran out_tc10 when v(tc)=$&half rise=10 from=$&at
 
 * ---- Figures -----------------------------------------------------------------
 
@@ -406,7 +406,7 @@ if out_hit > -1
     let outage_ring_ok = 1
   end
   let outage_tc_ok = 0
-  if out_tc > 0 and out_tc3 > 0
+  if out_tc > 0 and out_tc10 > 0
     let outage_tc_ok = 1
   end
   print outage_ring_ok outage_tc_ok outage_hit

@@ -1210,5 +1210,29 @@ not taken.
 The shunted starting point of the loop at N = 10 at tt, with vctrl at the
 table's lock point of 0.3556 V, did not converge at 25 C, nor from the
 solutions at 35 C and 45 C as nodesets, and converged from the solution at
-15 C. The split run tries 10, 20 and 30 C warmer and 10 C cooler in turn,
-and says which served on its error output.
+15 C. The split run tried 10, 20 and 30 C warmer and 10 C cooler in turn,
+and in a signoff sim run of the loop bench at tt (the split run of commit
+963e4af run as the loop bench) the nominal try and the failed ones at 35 C
+and 45 C took 213 s of one core's wall time before the try at 15 C. It now tries 10 C cooler first, then 10, 20
+and 30 C warmer, and says on its error output which tries failed and which
+served.
+
+2.56 Time step too small at ff
+------------------------------
+
+In a signoff sim run of the split run as the loop bench at ff (commit
+963e4af), the run from lock at N = 18 stopped on a time step too small at
+xtop.xbias.run at 4.83 ns with a largest step of 1.5 ps and at 64.8 ns with
+1.25 ps, and ran through at 1 ps. The run at 1.25 ps cost about 1,230 CPU
+seconds before it stopped. Hand runs of the same deck at 1.5 ps stopped at
+4.83 ns alike with rshunt at 1 TOhm, abstol at 100 pA, vntol at 10 uV,
+itl4 at 50 and 100, trtol at 1 and 3, and Gear integration, at 4.89 ns with
+cshunt at 10 aF and at 12.8 ns with xmu at 0.3. With 1 fF added on the run
+net, the stop moved to pd, the gate of the inverter that drives it. In the
+saved run up to the stop, the inner drain node of Nrunn, the inverter's off
+device, alternates in sign from one step to the next by about 30 fV. Gear
+integration stops at the same time, so that ringing alone does not explain
+the stop, and its cause is not found.
+The loop bench therefore falls back from 1.5 ps straight to 1 ps, and at
+ff it runs over 45 CPU-minutes (bench_cpu).
+
