@@ -287,12 +287,15 @@ EOF
 # of its 16-fin converter device, which changed the leakage by at most
 # 0.17 pA at tt and ss in runs with the whole line at DC, while at ff
 # ngspice finds no DC operating point of the whole line (its ring) at all.
-# Prints the figures into leakage.out: table_leakage ICP LEVELS
+# vntol is ten times tighter than ngspice's own, because with the default the
+# operating point at 0.35 V came out NaN at ff for one icp (design notes,
+# 2.57). Prints the figures into leakage.out: table_leakage ICP LEVELS
 
 table_leakage() {
     local level
     {
         table_head "leakage on vctrl"
+        echo ".options vntol=1e-7"
         echo "vsup vdd 0 {vdd}"
         echo "vdrive drive 0 {vdd}"
         echo "vforce vctrl 0 dc 0.35 ac 1"

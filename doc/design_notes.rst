@@ -1236,3 +1236,19 @@ the stop, and its cause is not found.
 The loop bench therefore falls back from 1.5 ps straight to 1 ps, and at
 ff it runs over 45 CPU-minutes (bench_cpu).
 
+2.57 Leakage operating point at ff
+----------------------------------
+
+In the CI run of commit a238e20 the leakage deck of the loop bench at ff and
+N = 10, with icp at 8.55789 uA from the run at 1 ps, gave NaN at every node
+in the operating point at 0.35 V, and ngspice stopped, so the loop bench
+failed at ff. The same deck with icp at 8.55792 uA, 8.558 uA or 8.56 uA
+converged, and the points at 0.30 V and 0.40 V converged at every icp. A
+reset before each point, gmin at 0.1 pS, abstol at 0.1 pA, itl1 at 500 or
+reltol at 1e-4 left the NaN. vntol at 0.1 uV, ten times tighter than
+ngspice's own, and noopiter each converged. With vntol at 0.1 uV the
+leakage decks of that run's model bench at tt, ss and ff and of its loop
+bench at tt and ss (both ratios) and at ff (N = 18) gave the currents of
+the default within 0.12 pA and the same capacitances to six digits. The
+deck now takes vntol at 0.1 uV.
+

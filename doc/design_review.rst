@@ -420,8 +420,12 @@ part that will.
        width and centre, and the loop bench's model step takes those that
        its own run measured. The model bench still uses the nominal window.
      - window bench (DR-19); loop bench at tt, ss and ff (model_error_pct,
-       model_gain_error_pct); the model bench's window and a ten-period
-       outage from lock are pending (window_model_bench)
+       model_gain_error_pct); the window deck holds ref low for ten
+       reference periods after its centred edges at band 13, and the ring
+       and tc run on and hit reads 0 at tt, ss and ff (signoff sim runs of
+       the window deck of commit a238e20). That deck has no pump, so vctrl
+       is held and not in a locked loop. The model bench's window is
+       pending (window_model_bench)
    * - DR-31
      - The transistor lock starts from a vctrl and band that the bench
        picks, not from the controller's close at vmid with the searched band.

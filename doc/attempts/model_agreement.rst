@@ -39,3 +39,13 @@ error. The table below gives each attempt.
      - CI run of commit 6caa0a1: 7.06% at tt, 13.15% at ss and 3.48% at
        ff.
      - Met at every corner.
+
+With the split run as the loop bench, the run from lock at N = 18 takes the
+band that the controller searches, which is band 15 at ss where the bench
+of attempt 3 had picked band 14. There the window is 0.376 T wide and
+centred 0.060 T late, so its opening lies 28.5 ps before the own edge, and
+the 30 ps early step reaches it. The transistors' second error is -13.1 ps
+against the model's -6.7 ps, and the row reads 21.40% at ss, against 6.98%
+at tt and 2.78% at ff (signoff sim runs of the split run of commit 963e4af
+as the loop bench, and the CI run of commit a238e20 at ss). No attempt on
+this has been made yet, and the row stands in `signoff/pending`.

@@ -170,7 +170,8 @@ specification and so is not part of `signoff run`. Their figures come from
 | window | width at bands 0, 8, 15, of the period (3/8 within 1/16) | 0.336, 0.337, 0.377 | 0.334, 0.333, 0.375 | 0.336, 0.339, 0.378 | 895032d |
 | window | centre at bands 0, 8, 15, of the period (within 1/16) | -0.011, +0.011, +0.045 | -0.006, +0.019, +0.064 | -0.016, +0.005, +0.032 | 895032d |
 | window | mux edge after the own edge for a reference T/4 late, ps | 19.4 | 25.4 | 15.5 | 895032d |
-| window | hit early, inside, late; ring, tc and hit through 4 missing periods | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | 895032d |
+| window | hit early, inside, late; ring, tc and hit through 10 missing periods | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | a238e20 |
+| window | CPU of the bench, s | 831 | 854 | 789 | a238e20 |
 | bandstep | period held until ld, largest change, % | 0.0065 | 0.0075 | 0.021 | 895032d |
 | bandstep | step at ld from band 7 to 8 and back, % | -8.21, +9.00 | -8.61, +9.46 | -7.85, +8.59 | 895032d |
 
