@@ -44,3 +44,11 @@ gives each attempt.
        0.44 as the error shrinks (N = 18), where the model's stays near
        0.69. The model resets the phase fully at every injection.
 
+
+With the split run as the loop bench (CI runs of commits a238e20 and
+84d1af1), G is 0.395 against 0.310 at tt (27.51%), 0.448 against 0.256
+at ss (75.49%) and 0.335 against 0.353 at ff (5.28%). At ss the controller
+searches band 15, where the 30 ps early step reaches the window's opening,
+and the transistors' second error of -13.1 ps against the first of
+29.2 ps overshoots further than at tt (`doc/attempts/model_agreement.rst`).
+The row stays in `signoff/pending` with two attempts recorded.
