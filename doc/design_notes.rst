@@ -1180,7 +1180,7 @@ and vctrl sits on the loop capacitor, where the table has ideal sources.
 
 A run started at the table's lock point would start 40 ps from lock at
 N = 18, and the model's settling run would start from a first error 40 ps
-off. The split run (benches/loop_split.sh) therefore runs the ring in the
+off. The split run (now the loop bench, benches/loop.sh) therefore runs the ring in the
 loop for 4.8 ns with the pump off from the table's lock point, scales the band's table by the ratio
 of the free-running period to the table's, and takes the fitted table's
 lock point as the start of its run from lock and as the model's line. In a

@@ -409,8 +409,8 @@ part that will.
      - logic bench, the close rule checked at every output change in cases
        codes_on_falling, lock_loss and impossible_search: 0 failures of 65;
        model known-answer tests of a held ring with and without injection;
-       the split run and whole close replay the controller's pins
-       (benches/loop_split.sh), not yet in CI
+       the loop and close benches replay the controller's pins
+       (benches/loop.sh), the loop bench in CI
    * - DR-30
      - The model's window is fixed at 13/16 to 19/16 of the ring's phase,
        while the cells close it on the mux output and centre it up to
@@ -430,32 +430,38 @@ part that will.
      - The transistor lock starts from a vctrl and band that the bench
        picks, not from the controller's close at vmid with the searched band.
      - serious
-     - The split run and the whole close (benches/loop_split.sh) take the
-       searched band and every pin change from the controller's own cold
-       start in Icarus (benches/close.sh), and pelmodel close starts the
-       Verilated controller from the searched band as a stored entry. The
-       whole close starts vctrl at vmid with preset on.
-     - hand runs at tt: whole close first error 99.6 ps against the model's
-       102.9 ps, lock 32 ns; settling run at N = 10 starts 9.9 ps from lock
-       (README, Section 2). Not yet the CI loop bench (split_run_ci)
+     - The loop bench (the split run) and the close bench
+       (benches/loop.sh) take the searched band and every pin change from
+       the controller's own cold start in Icarus (benches/close.sh), and
+       pelmodel close starts the Verilated controller from the searched
+       band as a stored entry. The whole close starts vctrl at vmid with
+       preset on.
+     - loop bench in CI (commit 8f4b904): start_error_ps 102.9 / 9.9 ps at
+       tt, 153.1 / 64.7 ps at ss and 89.6 / 99.9 ps at ff (N = 18 / 10), so
+       lock_start_error is pending at tt; lock_ns 44, 56 and 36 ns. Whole
+       close at N = 18 (signoff sim runs of commit a238e20): first error
+       99.6 ps at tt and 165.6 ps at ss, lock 32 and 52 ns (README,
+       Section 2.3)
    * - DR-32
      - model_agreement reads 100 times the difference of the loop gains, so
        it passes a transistor G from 0.14 to 0.54 against the model's 0.34.
      - serious
      - The locked row model_gain holds the two gains within 20%. The loop
        bench prints model_gain_error_pct from the same phase step.
-     - loop bench at tt, ss and ff (model_gain_error_pct): 30.4%, 31.6%
-       and 2.3% in the CI run of commit 6caa0a1, so the row is pending at
+     - loop bench at tt, ss and ff (model_gain_error_pct): 27.51%, 75.49%
+       and 5.28% in the CI run of commit 8f4b904, so the row is pending at
        tt and ss (doc/attempts/model_gain.rst)
    * - DR-33
      - The loop bench takes 5,522 to 6,050 CPU seconds a corner.
      - serious
-     - The split run is built (benches/loop_split.sh): the model's settling
-       run from the close with the line fitted to the ring in the loop, and
-       the transistors from the fitted lock point for 13 injections at
-       N = 10 and with the step at N = 18.
-     - hand runs of an earlier form at tt and ss: 2,578 and 2,155 CPU
-       seconds; not yet the CI loop bench (bench_cpu, split_run_ci)
+     - The loop bench is the split run (benches/loop.sh): the model's
+       settling run from the close with the line fitted to the ring in the
+       loop, and the transistors from the fitted lock point for 11
+       injections at N = 10 and 20 at N = 18 with the step at the eleventh.
+     - CI run of commit 8f4b904: the loop bench took 3,052, 2,776 and
+       4,547 CPU seconds at tt, ss and ff, over 45 CPU-minutes at every
+       corner (bench_cpu), and the signoff run's sum was 19,723 CPU seconds,
+       5.48 CPU-hours
    * - DR-34
      - Records cite branches and commits that are not in the repository.
      - minor

@@ -47,5 +47,5 @@ centred 0.060 T late, so its opening lies 28.5 ps before the own edge, and
 the 30 ps early step reaches it. The transistors' second error is -13.1 ps
 against the model's -6.7 ps, and the row reads 21.40% at ss, against 6.98%
 at tt and 2.78% at ff (signoff sim runs of the split run of commit 963e4af
-as the loop bench, and the CI run of commit a238e20 at ss). No attempt on
+as the loop bench, and the CI runs of commits a238e20 and 8f4b904). No attempt on
 this has been made yet, and the row stands in `signoff/pending`.

@@ -46,7 +46,7 @@ gives each attempt.
 
 
 With the split run as the loop bench (CI runs of commits a238e20 and
-84d1af1), G is 0.395 against 0.310 at tt (27.51%), 0.448 against 0.256
+8f4b904), G is 0.395 against 0.310 at tt (27.51%), 0.448 against 0.256
 at ss (75.49%) and 0.335 against 0.353 at ff (5.28%). At ss the controller
 searches band 15, where the 30 ps early step reaches the window's opening,
 and the transistors' second error of -13.1 ps against the first of
