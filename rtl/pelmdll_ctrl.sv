@@ -37,6 +37,7 @@ module pelmdll_ctrl #(
     output logic       pump_en,
     output logic       preset,
     output logic       pd,
+    output logic       clk_en,
 
     // Status
     output logic       lock,
@@ -292,5 +293,10 @@ module pelmdll_ctrl #(
     assign inj_en   = inj_en_ref & ~lost & ~gap;
     assign pump_en  = pump_en_ref & ~lost & ~gap;
     assign ref_lost = lost;
+
+    // The tile clock runs only while lock is flagged. The lock flag is
+    // cleared on every way out of RUN, so a ratio write, a close and a loss
+    // of lock stop the clock on the edge that leaves the locked state.
+    assign clk_en   = lock & ~lost & ~gap;
 
 endmodule
