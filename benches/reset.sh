@@ -28,7 +28,7 @@ iverilog -g2012 -Wall -o reset.vvp -s pelmdll_reset_tb "${files[@]}" "$testbench
 vvp -n reset.vvp > run.log 2>&1 || { cat run.log >&2; echo "reset: vvp failed" >&2; exit 1; }
 
 # Every figure must be there exactly once, as a whole number
-for figure in unknown_outputs cycles reset_value_errors readback_errors locks ref_losses; do
+for figure in unknown_outputs cycles reset_value_errors readback_errors locks clock_enables ref_losses; do
     count=$(grep -c -E "^$figure = [0-9]+$" run.log || true)
     [ "$count" = 1 ] || { cat run.log >&2; echo "reset: $figure missing or repeated" >&2; exit 1; }
     grep -E "^$figure = " run.log

@@ -44,6 +44,7 @@ module pelmdll_reset_tb;
     wire        pump_en;
     wire        preset;
     wire        pd;
+    wire        clk_en;
     wire        lock;
     wire        error;
     wire        ref_lost;
@@ -66,12 +67,14 @@ module pelmdll_reset_tb;
         .pump_en  (pump_en),
         .preset   (preset),
         .pd       (pd),
+        .clk_en   (clk_en),
         .lock     (lock),
         .error    (error),
         .ref_lost (ref_lost)
     );
 
-    wire [22:0] outputs = {prdata, ratio, band, inj_en, restart, pump_en, preset, pd, lock, error, ref_lost};
+    wire [23:0] outputs = {prdata, ratio, band, inj_en, restart, pump_en, preset, pd, clk_en, lock, error,
+                           ref_lost};
 
     // ==========================================================================
     // Toy line and sampler
@@ -119,9 +122,11 @@ module pelmdll_reset_tb;
     int   readback_errors  = 0;
     int   reset_value_errors = 0;
     int   locks            = 0;
+    int   clock_enables    = 0;
     int   losses           = 0;
     logic ref_stopped      = 1'b0;
     logic last_lock        = 1'b0;
+    logic last_clk_en      = 1'b0;
     logic last_ref_lost    = 1'b0;
 
     task automatic check_outputs;
@@ -130,9 +135,12 @@ module pelmdll_reset_tb;
                 unknown_outputs++;
         if (lock === 1'b1 && last_lock === 1'b0)
             locks++;
+        if (clk_en === 1'b1 && last_clk_en === 1'b0)
+            clock_enables++;
         if (ref_lost === 1'b1 && last_ref_lost === 1'b0)
             losses++;
         last_lock     = lock;
+        last_clk_en   = clk_en;
         last_ref_lost = ref_lost;
         cycles++;
     endtask
@@ -230,6 +238,7 @@ module pelmdll_reset_tb;
         if (restart !== 1'b1)  reset_value_errors++;
         if (inj_en !== 1'b1)   reset_value_errors++;
         if (pump_en !== 1'b0)  reset_value_errors++;
+        if (clk_en !== 1'b0)   reset_value_errors++;
         if (ratio !== 3'd0)    reset_value_errors++;
         if (band !== 4'd0)     reset_value_errors++;
         if (lock !== 1'b0)     reset_value_errors++;
@@ -274,6 +283,7 @@ module pelmdll_reset_tb;
         $display("reset_value_errors = %0d", reset_value_errors);
         $display("readback_errors = %0d", readback_errors);
         $display("locks = %0d", locks);
+        $display("clock_enables = %0d", clock_enables);
         $display("ref_losses = %0d", losses);
         $finish;
     end
