@@ -32,15 +32,16 @@ vvp -n close.vvp "+ratio=$ratio" "+line=$line_file" > close_run.log 2>&1 \
 
 # Output changes
 pins=$(grep -c '^pins' close_run.log || true)
-whole=$(grep -c -E '^pins( [0-9]+){8}$' close_run.log || true)
+whole=$(grep -c -E '^pins( [0-9]+){9}$' close_run.log || true)
 [ "$pins" -gt 0 ] || { echo "close: no pins lines" >&2; exit 1; }
 [ "$pins" = "$whole" ] || { echo "close: malformed pins lines in close_run.log" >&2; exit 1; }
 grep '^pins' close_run.log
 
-# Figures, each once. lock_ps is absent when lock has not risen by the stop.
-for figure in band_searched search_count close_ps pump_en_ps lock_ps; do
+# Figures, each once. lock_ps and clk_en_ps are absent when they have not
+# risen by the stop.
+for figure in band_searched search_count close_ps pump_en_ps lock_ps clk_en_ps; do
     count=$(grep -c -E "^$figure = [0-9]+$" close_run.log || true)
-    if [ "$count" = 0 ] && [ "$figure" = lock_ps ]; then
+    if [ "$count" = 0 ] && { [ "$figure" = lock_ps ] || [ "$figure" = clk_en_ps ]; }; then
         continue
     fi
     [ "$count" = 1 ] || { echo "close: $figure missing or repeated in close_run.log" >&2; exit 1; }

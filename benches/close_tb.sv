@@ -43,13 +43,15 @@ module pelmdll_close_tb;
     wire        pump_en;
     wire        preset;
     wire        pd;
+    wire        clk_en;
     wire        lock;
     wire        error;
     wire        ref_lost;
 
     pelmdll_ctrl dut (.\ref (ref_clock), .*);
 
-    wire [22:0] outputs = {prdata, ratio, band, inj_en, restart, pump_en, preset, pd, lock, error, ref_lost};
+    wire [23:0] outputs = {prdata, ratio, band, inj_en, restart, pump_en, preset, pd, clk_en, lock, error,
+                           ref_lost};
 
     // ==========================================================================
     // Plusargs
@@ -263,10 +265,12 @@ module pelmdll_close_tb;
     bit         released   = 1'b0;
     bit         closed     = 1'b0;
     bit         locked     = 1'b0;
+    bit         enabled    = 1'b0;
     longint     last_rise_ps;
     longint     close_ps   = -1;
     longint     pump_en_ps = -1;
     longint     lock_ps    = -1;
+    longint     clk_en_ps  = -1;
     logic [3:0] close_band;
 
     always @(posedge ref_clock)
@@ -294,6 +298,7 @@ module pelmdll_close_tb;
             close_band = band;
             closed     = 1'b0;
             locked     = 1'b0;
+            enabled    = 1'b0;
         end
 
     always @(posedge restart)
@@ -309,6 +314,12 @@ module pelmdll_close_tb;
         if (closed && !locked) begin
             lock_ps = $time;
             locked  = 1'b1;
+        end
+
+    always @(posedge clk_en)
+        if (closed && !enabled) begin
+            clk_en_ps = $time;
+            enabled   = 1'b1;
         end
 
     // ==========================================================================
@@ -328,8 +339,8 @@ module pelmdll_close_tb;
         released = 1'b1;
         if ($isunknown(outputs))
             $fatal(1, "close_tb: output X or Z at reset release (%b)", outputs);
-        $monitor("pins %0d %0d %0d %0d %0d %0d %0d %0d",
-                 $time, pd, restart, preset, inj_en, pump_en, ratio, band);
+        $monitor("pins %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                 $time, pd, restart, preset, inj_en, pump_en, ratio, band, clk_en);
 
         // The ref domain leaves reset two edges after rst_n, and a write
         // before that is lost. No band entry is valid after reset, so the
@@ -359,9 +370,12 @@ module pelmdll_close_tb;
         $display("search_count = %0d", search_count);
         $display("close_ps = %0d", close_ps);
         $display("pump_en_ps = %0d", pump_en_ps);
-        // lock_ps is left out when lock has not risen by the stop
+        // lock_ps and clk_en_ps are left out when they have not risen by
+        // the stop
         if (locked)
             $display("lock_ps = %0d", lock_ps);
+        if (enabled)
+            $display("clk_en_ps = %0d", clk_en_ps);
         $finish;
     end
 

@@ -120,7 +120,9 @@ for n in 18 10; do
     searched=$(figure band_searched "$output")
     close_ps=$(figure close_ps "$output")
     pump_en_ps=$(figure pump_en_ps "$output")
-    : "${searched:=none}" "${close_ps:=-1}" "${pump_en_ps:=-1}"
+    lock_ps=$(figure lock_ps "$output")
+    clk_en_ps=$(figure clk_en_ps "$output")
+    : "${searched:=none}" "${close_ps:=-1}" "${pump_en_ps:=-1}" "${lock_ps:=-1}" "${clk_en_ps:=-1}"
 
     check "N=$n searched band $searched is the rule's band $expected" \
         test "$expected" != none -a "$searched" = "$expected"
@@ -143,6 +145,15 @@ for n in 18 10; do
         $2 < close_time { last = $8 " " $9; next }
         { lines++; if ($8 " " $9 != ratio " " band) moved = 1 }
         END { exit !(close_time >= 0 && lines > 0 && last == ratio " " band && !moved) }' "$output"
+
+    check "N=$n clk_en rises with the lock flag after the close" \
+        test "$lock_ps" -gt "$pump_en_ps" -a "$pump_en_ps" -ge 0 -a "$clk_en_ps" = "$lock_ps"
+    check "N=$n clk_en low from reset to the lock flag, high from it" awk -v enable_time="$clk_en_ps" '
+        $1 != "pins" { next }
+        NF != 10 { bad = 1 }
+        $2 <  enable_time && $10 != 0 { bad = 1 }
+        $2 >= enable_time { after++; if ($10 != 1) bad = 1 }
+        END { exit !(enable_time > 0 && after > 0 && !bad) }' "$output"
 done
 
 # ==============================================================================
