@@ -106,6 +106,8 @@ void AnalogLoop::clear_records()
     cycles_.clear();
     errors_.clear();
     shortest_period_ = infinity;
+    gated_.shortest_period = infinity;
+    gated_.closed = gated_.opened = -infinity;
 }
 
 // ==============================================================================
@@ -234,6 +236,7 @@ void AnalogLoop::output_edge()
 {
     shortest_period_ = std::min(shortest_period_, time_ - last_output_);
     last_output_ = time_;
+    gate_edge();
     if (restart_held_)
         return;
 
@@ -306,6 +309,22 @@ void AnalogLoop::start(const Controls& controls)
 }
 
 // ==============================================================================
+// Gated tile clock
+// ==============================================================================
+
+void AnalogLoop::gate_edge()
+{
+    if (gated_.open != controls_.clk_en) {
+        gated_.open = controls_.clk_en;
+        (gated_.open ? gated_.opened : gated_.closed) = time_;
+    }
+    if (!gated_.open)
+        return;
+    gated_.shortest_period = std::min(gated_.shortest_period, time_ - gated_.last_edge);
+    gated_.last_edge = time_;
+}
+
+// ==============================================================================
 // Reference, sampler and PFD
 // ==============================================================================
 
@@ -343,6 +362,7 @@ void AnalogLoop::reference_edge(bool rising)
             if (bias_valid_ && !controls_.pd) {
                 shortest_period_ = std::min(shortest_period_, time_ - last_output_);
                 last_output_ = time_;
+                gate_edge();
             }
             phase_ = 0;
         }

@@ -31,6 +31,7 @@ struct Controls {
     bool pump_en = false;
     bool preset  = false;
     bool pd      = true;
+    bool clk_en  = false;
 };
 
 constexpr int ratio_codes = 5;
@@ -42,6 +43,16 @@ int ratio_of_code(int code);
 std::vector<std::pair<int, int>> ratio_changes();
 
 enum class Injection { injected, early, late, free };
+
+// Tile clock behind the buffer's glitch-free gate. The gate takes clk_en at
+// output edges only, as a gate that switches in the clock's low phase would.
+struct GatedClock {
+    bool   open            = false;
+    double last_edge       = -std::numeric_limits<double>::infinity();  // s, last clk_out edge
+    double shortest_period = std::numeric_limits<double>::infinity();   // s, since the records were cleared
+    double closed          = -std::numeric_limits<double>::infinity();  // s, first edge held back
+    double opened          = -std::numeric_limits<double>::infinity();  // s, first edge passed again
+};
 
 // One count of the counter, ended by its Nth output edge
 struct Cycle {
@@ -89,6 +100,7 @@ public:
     const std::vector<Cycle>&      cycles() const { return cycles_; }
     const std::vector<PhaseError>& errors() const { return errors_; }
     double shortest_period() const { return shortest_period_; }
+    const GatedClock& gated_clock() const { return gated_; }
     void   clear_records();
 
 private:
@@ -112,6 +124,7 @@ private:
     void close_window();
     void release();
     void pfd_set(bool up);
+    void gate_edge();
 
     const LineModel& line_;
     const PumpModel& pump_;
@@ -159,5 +172,6 @@ private:
     std::vector<double>     pending_own_;
     double last_output_    = -std::numeric_limits<double>::infinity();
     double shortest_period_ = std::numeric_limits<double>::infinity();
+    GatedClock gated_;
     long   events_ = 0;
 };

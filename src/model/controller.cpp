@@ -91,6 +91,7 @@ ControllerOutputs Controller::outputs() const
     result.controls.pump_en = top.pump_en;
     result.controls.preset  = top.preset;
     result.controls.pd      = top.pd;
+    result.controls.clk_en  = top.clk_en;
     result.read_data = top.prdata;
     result.lock      = top.lock;
     result.error     = top.error;

@@ -67,13 +67,25 @@ int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err
                            + format_number(calibrate_span * 1e6) + " us");
     system.run_until(system.time() + hold_span);
 
-    std::vector<double> relock;
+    std::vector<double> relock, clock_off, shortest_clock;
     for (const auto& change : ratio_changes()) {
         system.clear_records();
         double written = system.write(registers::ratio, change.second);
         system.run_until(written + relock_span);
         Relock found = measure_relock(system, written);
         std::string name = "relock_ns_" + ratio_name(change.first) + "_" + ratio_name(change.second);
+
+        // The gate must close after the write and open again before the end
+        const GatedClock& gated = system.loop().gated_clock();
+        if (gated.closed >= written && gated.opened > gated.closed && gated.open) {
+            clock_off.push_back(gated.opened - written);
+            shortest_clock.push_back(gated.shortest_period);
+        } else {
+            err << "pelmodel: change from N = " << ratio_of_code(change.first) << " to "
+                << ratio_of_code(change.second) << " gave no clock-off time, the gate "
+                << (gated.closed >= written ? "did not open again" : "never closed") << "\n";
+            complete = false;
+        }
         if (!found.time()) {
             err << "pelmodel: change from N = " << ratio_of_code(change.first) << " to "
                 << ratio_of_code(change.second) << " did not relock in "
@@ -105,6 +117,8 @@ int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err
     if (complete) {
         report.figure("relock_ns", relock[index_of_largest(relock)] * 1e9);
         report.figure("coldstart_us", coldstart[index_of_largest(coldstart)] * 1e6);
+        report.figure("clock_off_ns", clock_off[index_of_largest(clock_off)] * 1e9);
+        report.figure("shortest_clk_out_ps", shortest_clock[index_of_smallest(shortest_clock)] * 1e12);
     }
     report.figure("bw_min_mhz", bandwidth[index_of_smallest(bandwidth)] / 1e6);
     report.figure("bw_max_mhz", bandwidth[index_of_largest(bandwidth)] / 1e6);

@@ -35,7 +35,8 @@ void System::evaluate()
     const Controls& b = outputs_.controls;
     bool controls_changed = changes_.empty() || a.ratio != b.ratio || a.band != b.band
                          || a.inj_en != b.inj_en || a.restart != b.restart
-                         || a.pump_en != b.pump_en || a.preset != b.preset || a.pd != b.pd;
+                         || a.pump_en != b.pump_en || a.preset != b.preset || a.pd != b.pd
+                         || a.clk_en != b.clk_en;
     bool status_changed = now.lock != outputs_.lock || now.error != outputs_.error
                        || now.ref_lost != outputs_.ref_lost;
     outputs_ = now;
