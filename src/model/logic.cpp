@@ -33,6 +33,7 @@ constexpr double loss_limit      = 60e-9;    // s, disturbance to the lock flag'
 constexpr double reclose_limit   = 20e-9;    // s, lock flag's fall or a write to the restart
 constexpr double fail_hold_span  = 2e-6;     // s, watched after a loop is left open
 constexpr double edge_tolerance  = 1e-12;    // s, of a reference edge
+constexpr double jitter_limit    = 8e-12;    // s, the specification's deterministic jitter
 constexpr int    reset_periods   = 4;
 constexpr int    pump_settle     = 100;      // reference periods, PUMP_SETTLE_CYCLES
 constexpr int    load_periods    = 2;        // reference periods of restart at a close
@@ -164,6 +165,21 @@ std::optional<double> first_change(const System& system, double start,
     return record ? std::optional<double>(record->time) : std::nullopt;
 }
 
+// First change from start at which test turns true, the record before it
+// having been false
+std::optional<double> first_rise(const System& system, double start,
+                                 const std::function<bool(const ControllerOutputs&)>& test)
+{
+    bool before = true;
+    for (const OutputChange& change : system.changes()) {
+        bool now = test(change.outputs);
+        if (change.time >= start && now && !before)
+            return change.time;
+        before = now;
+    }
+    return std::nullopt;
+}
+
 std::string timeout_span()
 {
     return text(timeout_low * 1e6) + " to " + text(timeout_high * 1e6) + " us";
@@ -289,6 +305,74 @@ void expect_launch_edges(Case& item, const System& system, double start, int lea
                 codes >= least_codes, std::to_string(codes));
 }
 
+// clk_en column of the close table: high only in RUN with lock flagged, and
+// forced low with injection and pump by a reference loss
+bool clock_by_table(const ControllerOutputs& out)
+{
+    const Controls& controls = out.controls;
+    return out.lock && !out.ref_lost && !controls.pd && !controls.restart && !controls.preset
+        && controls.inj_en && controls.pump_en;
+}
+
+void expect_clock_rule(Case& item, const System& system, double from)
+{
+    int broken = 0, rises = 0;
+    bool before = true;
+    std::string first;
+    for (const OutputChange& change : system.changes()) {
+        if (change.time < from)
+            continue;
+        const ControllerOutputs& out = change.outputs;
+        rises += out.controls.clk_en && !before;
+        before = out.controls.clk_en;
+        if (out.controls.clk_en != clock_by_table(out) && broken++ == 0)
+            first = text(change.time * 1e9) + " ns (clk_en " + std::to_string(out.controls.clk_en)
+                  + ", lock " + std::to_string(out.lock) + ", preset " + std::to_string(out.controls.preset)
+                  + ", inj_en " + std::to_string(out.controls.inj_en) + ", pump_en "
+                  + std::to_string(out.controls.pump_en) + ")";
+    }
+    item.expect("clk_en column held at every output change", broken == 0,
+                std::to_string(broken) + " changes, first at " + first + ", " + std::to_string(rises)
+                + " rises");
+}
+
+// clk_en falls within limit of the cause, stays low until the lock flag
+// rises again and rises with it. Returns the time of that rise.
+std::optional<double> expect_gate_until_lock(Case& item, const System& system, double cause,
+                                             double limit, const std::string& what)
+{
+    auto fell = first_change(system, cause, [](const ControllerOutputs& out) { return !out.controls.clk_en; });
+    item.expect("clk_en low within " + text(limit * 1e9) + " ns of the " + what,
+                fell && *fell - cause <= limit + edge_tolerance, moment(fell, cause));
+    if (!fell)
+        return std::nullopt;
+    auto rose = first_rise(system, *fell, [](const ControllerOutputs& out) { return out.controls.clk_en; });
+    auto locked = first_rise(system, *fell, [](const ControllerOutputs& out) { return out.lock; });
+    item.expect("clk_en low until the lock flag and high with it", rose && locked && *rose == *locked,
+                moment(rose, cause) + " against lock at " + moment(locked, cause));
+    return rose;
+}
+
+// Tile clock over a ratio change written at written: the gate closes on the
+// write and opens at the first clk_out edge after the lock flag, and no
+// clk_out period is shorter than the locked period at the highest ratio
+// less the deterministic-jitter limit.
+void expect_gated_clock(Case& item, const System& system, double written, int highest_ratio)
+{
+    const double reference = system.reference_period();
+    auto rose = expect_gate_until_lock(item, system, written, reference, "write");
+    const GatedClock& gated = system.loop().gated_clock();
+    if (rose)
+        item.expect("gate closed after the write and opened at a clk_out edge within 0.8 ns of clk_en",
+                    gated.closed >= written && gated.opened >= *rose && gated.opened - *rose <= reference / 5,
+                    "closed " + moment(gated.closed, written) + " after the write, opened "
+                    + moment(gated.opened, *rose) + " after clk_en");
+    double locked_period = reference / highest_ratio;
+    item.expect("no clk_out period below " + text((locked_period - jitter_limit) * 1e12) + " ps",
+                gated.shortest_period >= locked_period - jitter_limit,
+                text(gated.shortest_period * 1e12) + " ps");
+}
+
 // Common end state of a loop that has relocked at the given ratio
 void expect_running(Case& item, System& system, int code)
 {
@@ -396,6 +480,7 @@ void relock(Case& item, System& system, const std::vector<int>& codes, int from,
     if (!codes.empty() && codes[to] >= 0)
         item.expect("stored band used", system.outputs().controls.band == codes[to],
                     std::to_string(system.outputs().controls.band));
+    expect_gated_clock(item, system, written, std::max(ratio_of_code(from), ratio_of_code(to)));
 }
 
 // The loop is closed once the pump runs, or once the mux takes ref outside a
@@ -437,6 +522,7 @@ void expect_close_rule(Case& item, const System& system, double from)
     item.expect("close rule held at every output change", broken == 0,
                 std::to_string(broken) + " changes, first at " + first);
     item.expect("at least one restart", restarts > 0, std::to_string(restarts));
+    expect_clock_rule(item, system, from);
 }
 
 // Checks of a search that failed: error, no lock, loop open at the preset
@@ -540,7 +626,7 @@ void expect_return(Case& item, System& system, const Outage& outage, double& sho
 
 // Loss of the reference for some periods, then its return
 void outage(Case& item, const ModelSetup& setup, int periods, bool stuck_high,
-            double& shortest, long& events)
+            double& shortest, double& shortest_clock, long& events)
 {
     System system(setup.line, setup.pump, setup.parameters);
     Outage dropped = lock_and_drop(item, system, periods, stuck_high);
@@ -558,6 +644,8 @@ void outage(Case& item, const ModelSetup& setup, int periods, bool stuck_high,
         item.expect("injection and pump off while lost", !controls.inj_en && !controls.pump_en);
     }
     expect_return(item, system, dropped, shortest);
+    expect_gate_until_lock(item, system, missed, gate_limit, "first missed edge");
+    shortest_clock = system.loop().gated_clock().shortest_period;
     if (periods <= 4)
         item.expect("no reference loss declared",
                     !first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; }));
@@ -599,6 +687,7 @@ void outage_gate(Case& item, const ModelSetup& setup, int periods, long& events)
 
     double shortest = 1;
     expect_return(item, system, dropped, shortest);
+    expect_gate_until_lock(item, system, missed, gate_limit, "first missed edge");
     item.expect("no reference loss declared",
                 !first_change(system, missed, [](const ControllerOutputs& out) { return out.ref_lost; }));
     int status = system.read(registers::status);
@@ -791,6 +880,7 @@ void lock_loss(Case& item, const ModelSetup& setup, long& events)
         return;
 
     system.run_until(*fell + return_limit);
+    expect_gate_until_lock(item, system, *fell, 0, "lock flag's fall");
     EdgeClock clock(system);
     auto restarted = first_record(system, *fell, [](const ControllerOutputs& out) { return out.controls.restart; });
     item.expect("restart within 20 ns of the loss", restarted && restarted->time - *fell <= reclose_limit,
@@ -1026,6 +1116,7 @@ void recover_order(Case& item, const ModelSetup& setup, int periods, long& event
     const double period = system.reference_period();
     double shortest = 1;
     expect_return(item, system, dropped, shortest);
+    expect_gate_until_lock(item, system, missed, gate_limit, "first missed edge");
     EdgeClock clock(system);
 
     auto off = first_change(system, missed, [](const ControllerOutputs& out) {
@@ -1125,6 +1216,43 @@ void codes_on_falling(Case& item, const ModelSetup& setup, long& events)
     events += system.events();
 }
 
+// ---- Gate over back-to-back ratio writes -------------------------------------------
+
+// Writes to N = 18, back to N = 10 during the preset and to N = 18 again
+// before lock. The gate stays closed from the first write to the last lock
+// flag, while the ring's period comes up to 20% short of the locked one.
+void gate_back_to_back(Case& item, const ModelSetup& setup, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    double release = start_up(system, 0, true);
+    bool locked = system.run_until([&] { return system.outputs().lock; }, release + calibrate_limit);
+    item.expect("lock after calibrate-all", locked);
+    system.run_until(system.time() + settle_span);
+
+    system.clear_records();
+    double first = system.write(registers::ratio, 4);
+    system.write(registers::ratio, 0);
+    system.run_until(system.time() + 5 * system.reference_period());
+    double last = system.write(registers::ratio, 4);
+    item.expect("lock flag low at the last write", !system.outputs().lock);
+    system.run_until(last + relock_span);
+
+    Relock found = measure_relock(system, last);
+    item.expect("relock within 200 ns of the last write", found.time() && *found.time() <= relock_limit,
+                relock_seen(found));
+    expect_running(item, system, 4);
+    expect_gated_clock(item, system, first, ratio_of_code(4));
+
+    int rises = 0;
+    bool before = true;
+    for (const OutputChange& change : system.changes()) {
+        rises += change.outputs.controls.clk_en && !before;
+        before = change.outputs.controls.clk_en;
+    }
+    item.expect("one rise of clk_en after the first write", rises == 1, std::to_string(rises));
+    events += system.events();
+}
+
 }  // namespace
 
 // ==============================================================================
@@ -1168,16 +1296,19 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
     events += refusal.events();
 
     double shortest_low = 0, shortest_high = 0, shortest_outage = 1;
+    double clock_low = 0, clock_high = 0, clock_outage = 1;
     const int lost_periods = static_cast<int>(outage_span * setup.parameters.reference_hz);
     bench.run("reference_loss_low",
-              [&](Case& item) { outage(item, setup, lost_periods, false, shortest_low, events); });
+              [&](Case& item) { outage(item, setup, lost_periods, false, shortest_low, clock_low, events); });
     bench.run("reference_loss_high",
-              [&](Case& item) { outage(item, setup, lost_periods, true, shortest_high, events); });
+              [&](Case& item) { outage(item, setup, lost_periods, true, shortest_high, clock_high, events); });
     for (int periods = 1; periods <= 8; ++periods) {
-        double shortest = 1;
-        bench.run("outage_" + std::to_string(periods),
-                  [&](Case& item) { outage(item, setup, periods, false, shortest, events); });
+        double shortest = 1, shortest_clock = 1;
+        bench.run("outage_" + std::to_string(periods), [&](Case& item) {
+            outage(item, setup, periods, false, shortest, shortest_clock, events);
+        });
         shortest_outage = std::min(shortest_outage, shortest);
+        clock_outage = std::min(clock_outage, shortest_clock);
     }
     bench.run("outage_gate", [&](Case& item) { outage_gate(item, setup, 2, events); });
 
@@ -1193,6 +1324,7 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
     bench.run("recover_order_gap", [&](Case& item) { recover_order(item, setup, 2, events); });
     bench.run("recover_order_lost", [&](Case& item) { recover_order(item, setup, lost_periods, events); });
     bench.run("codes_on_falling", [&](Case& item) { codes_on_falling(item, setup, events); });
+    bench.run("gate_back_to_back", [&](Case& item) { gate_back_to_back(item, setup, events); });
 
     bench.run("write_during_search", [&](Case& item) { write_during_search(item, setup); });
     int stored = codes.size() > 1 && codes[1] >= 0 ? codes[1] : 7;
@@ -1202,7 +1334,9 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
     report.figure("failures", bench.failures());
     report.figure("cases", bench.cases());
     for (const auto& shortest : {std::make_pair("loss_shortest_period_ps", std::min(shortest_low, shortest_high)),
-                                 std::make_pair("outage_shortest_period_ps", shortest_outage)})
+                                 std::make_pair("outage_shortest_period_ps", shortest_outage),
+                                 std::make_pair("loss_shortest_clk_out_ps", std::min(clock_low, clock_high)),
+                                 std::make_pair("outage_shortest_clk_out_ps", clock_outage)})
         if (shortest.second > 0 && shortest.second < 1)
             report.figure(shortest.first, shortest.second * 1e12);
     report.figure("events", events);
