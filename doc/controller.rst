@@ -63,6 +63,9 @@ the source. Verilator still names it ``ref`` in the C++ model.
    * - pd
      - out
      - bias power-down, all currents off
+   * - clk_en
+     - out
+     - tile clock enable, to the buffer's glitch-free gate
    * - lock
      - out
      - lock flag
@@ -74,8 +77,8 @@ the source. Verilator still names it ``ref`` in the C++ model.
      - reference lost, raised by the watchdog without waiting for ref
 
 Reset puts every output at a defined level: pd, preset, restart and inj_en
-high, pump_en, lock, error and ref_lost low, ratio and band 0, and prdata 0
-while psel is low. inj_en is high in reset because restart is (Section 4.1).
+high, pump_en, clk_en, lock, error and ref_lost low, ratio and band 0, and
+prdata 0 while psel is low. inj_en is high in reset because restart is (Section 4.1).
 
 2 Clock domains
 ===============
@@ -126,13 +129,14 @@ tc tree's insertion, must stay well under one line period. In the loop model
 tc rises at the Nth edge and falls half a count later, which leaves half a
 reference period. The tc domain arms the watchdog at the first change of the
 reference count after reset. From then on, 8 tc periods without a change
-raise lost. lost drives ref_lost and forces inj_en and pump_en low through a
-gate after their flops, so no reference edge is needed. A reference that is
+raise lost. lost drives ref_lost and forces inj_en, pump_en and clk_en low
+through a gate after their flops, so no reference edge is needed. A reference that is
 absent from reset on is not flagged, and the ref domain then stays in reset
 with pd high.
 
 While lock is flagged, a single tc period without a change raises gap, which
-forces inj_en and pump_en low through the same gate but leaves ref_lost low.
+forces inj_en, pump_en and clk_en low through the same gate but leaves
+ref_lost low.
 The loop then runs at the reference rate within its window, so such a period
 can only come from a missing reference edge. In the logic bench at N = 18,
 gap acts 14 ns after the first missed edge, while lost follows after about
@@ -228,15 +232,15 @@ first own edge comes N periods of the line later. inj_en falls on the rising
 edge that starts a search, so a search never runs injected, and otherwise
 on the falling edge.
 
-The outputs of each state are listed below. inj_en and pump_en are also
-forced low while lost or gap is high. The logic bench checks the rule of
-the first four columns at every output change in the cases
-codes_on_falling (OFF, BIAS, SEARCH, LOAD, RUN, SWITCH, RECOVER and
-SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
+The outputs of each state are listed below. inj_en, pump_en and clk_en are
+also forced low while lost or gap is high. The logic bench checks the rule
+of the restart, preset, inj_en, pump_en and clk_en columns at every output
+change in the cases codes_on_falling (OFF, BIAS, SEARCH, LOAD, RUN, SWITCH,
+RECOVER and SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 6 9 8 8 9 46
+   :widths: 14 6 9 8 8 9 10 36
 
    * - State
      - pd
@@ -244,12 +248,14 @@ SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
      - preset
      - inj_en
      - pump_en
+     - clk_en
      - ratio and band
    * - OFF
      - 1
      - 1
      - 1
      - 1
+     - 0
      - 0
      - selected ratio and its stored code
    * - BIAS
@@ -258,11 +264,13 @@ SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
      - 1
      - 1
      - 0
+     - 0
      - selected ratio and its stored code
    * - SEARCH
      - 0
      - 0
      - 1
+     - 0
      - 0
      - 0
      - ratio 0 (N = 10) and the trial code
@@ -272,6 +280,7 @@ SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
      - 1
      - 1
      - 0
+     - 0
      - selected ratio and its stored code
    * - RUN
      - 0
@@ -279,6 +288,7 @@ SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
      - 0
      - 1
      - 1
+     - lock flag
      - held
    * - SWITCH
      - 0
@@ -286,11 +296,13 @@ SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
      - 1
      - 1
      - 0
+     - 0
      - new ratio and its stored code
    * - OPEN, RECOVER, SETTLE, FAIL
      - 0
      - 0
      - 1
+     - 0
      - 0
      - 0
      - selected ratio and its stored code
@@ -301,9 +313,9 @@ search, 2 of restart and at least 11 to the lock flag, about 1.9 us.
 4.2 Ratio change
 ----------------
 
-A valid RATIO write while the loop runs clears the lock flag, turns the pump
-off, raises preset for two cycles (SWITCH) and puts the new ratio and its
-stored band on the outputs. Injection stays on, because the analog top takes
+A valid RATIO write while the loop runs clears the lock flag and clk_en,
+turns the pump off, raises preset for two cycles (SWITCH) and puts the new
+ratio and its stored band on the outputs. Injection stays on, because the analog top takes
 both codes together at its next load instant. The loop then runs again with
 the lock timeout restarted. If the entry of the new ratio is not valid, the
 loop opens and that ratio is searched first.
@@ -352,6 +364,54 @@ pump reference, which is clocked by ref, and relocks as on a ratio change,
 with a restart because the loop is open. A calibration cut by the loss
 starts again from ratio 0. If gap and lost are not cleared within
 LOCK_TIMEOUT_CYCLES, lock timeout is set and the loop stays open.
+
+4.6 Tile clock
+--------------
+
+clk_en enables the tile clock through the buffer's glitch-free gate. It is
+the lock flag, forced low by lost and gap without waiting for ref, as inj_en
+and pump_en are. It is therefore low from reset and in every state but RUN.
+It falls on the rising edge that leaves RUN or clears the lock flag in it,
+which a valid ratio write, a loss of lock, a calibration and a disable all
+do, stays low through every close (LOAD), and rises with the lock flag. A RATIO write reaches the sequencer one cycle after the edge
+that completes it, so clk_en falls half a period before the new codes leave.
+The buffer retimes clk_en in the line's clock domain and switches the gate
+only while the clock is low, so clk_en needs no timing against the line.
+
+The loop model gates its output edges the same way, taking clk_en at each
+output edge. Over a ratio change no clk_out period may be shorter than the
+locked period at the higher of the two ratios less the 8 ps
+deterministic-jitter limit, which the logic bench checks in every relock
+case and in gate_back_to_back. The model's figures on the project's
+synthetic tables (those of the logic bench) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Figure
+     - Value
+     - Run
+   * - clock_off_ns
+     - 92.2
+     - pelmodel figures, worst of the 20 ratio changes, RATIO write to the
+       first clk_out edge after clk_en rises
+   * - shortest_clk_out_ps
+     - 221.2
+     - pelmodel figures, over the same changes (176.9 ps without the gate)
+   * - loss_shortest_clk_out_ps
+     - 180.6
+     - pelmodel logic, reference lost low or stuck high
+   * - outage_shortest_clk_out_ps
+     - 221.7
+     - pelmodel logic, outages of 1 to 8 periods
+
+A reference stuck high clips the first windows early, and the gate closes
+only when gap acts, about 14 ns after the first missed edge at N = 18. The
+short periods of those first windows therefore reach clk_out, which is why
+loss_shortest_clk_out_ps lies 42 ps below the locked period. Any outage in
+lock also stops the clock until the relock after PUMP_SETTLE_CYCLES, about
+0.5 us from the return.
 
 5 Band search
 =============
@@ -467,8 +527,9 @@ refused ratio and its clear). The figures are listed below.
      - outputs not at their reset level at the end of reset
    * - readback_errors
      - wrong answers of the known register checks
-   * - locks, ref_losses
-     - rising edges of lock and ref_lost seen, to show how far the run got
+   * - locks, clock_enables, ref_losses
+     - rising edges of lock, clk_en and ref_lost seen, to show how far the
+       run got
    * - cpu_s
      - CPU seconds of the compile and the run
 
@@ -477,11 +538,13 @@ Icarus with ``benches/close_tb.sv``, on a line given by its period in each
 band at vdd/2, where preset holds vctrl through the search. tc runs at the
 line frequency over N while pd and restart are low, and hit follows inj_en
 and pump_en. The bench prints every change of pd, restart, preset, inj_en,
-pump_en, ratio and band from the release of reset, the searched band, and
-the times of the close and of pump_en. The loop bench replays those pin
+pump_en, ratio, band and clk_en from the release of reset, in that order on
+each pins line, the searched band, and the times of the close, of pump_en,
+of the lock flag (lock_ps) and of clk_en's rise (clk_en_ps), the last two
+only when the run reaches them. The loop bench replays those pin
 changes in its transistor decks, each a flop's clock-to-output of 50 ps
 after its edge, so that the lock run starts on the controller's own
 timeline. ``tests/close_test.sh`` holds the bench to the band that the
 search's rule gives on a toy line at N = 18 and 10, to the order of the
-close, and to refusing a line file with a band missing, repeated or
-garbled.
+close, to clk_en low until the lock flag and rising with it, and to
+refusing a line file with a band missing, repeated or garbled.
