@@ -146,6 +146,12 @@ void check_line_shape(const LineModel& line)
 
 LineModel read_line_model(const Table& table, double vdd, int only_band)
 {
+    return read_line_model(table, vdd, only_band < 0 ? std::vector<int>{}
+                                                     : std::vector<int>{only_band});
+}
+
+LineModel read_line_model(const Table& table, double vdd, const std::vector<int>& only_bands)
+{
     require_vdd(vdd);
     const std::vector<double>& codes  = named_column(table, "band", "line table");
     const std::vector<double>& vctrl  = named_column(table, "vctrl", "line table");
@@ -173,7 +179,9 @@ LineModel read_line_model(const Table& table, double vdd, int only_band)
     }
 
     for (int band = 0; band < model_bands; ++band) {
-        if (line.vctrl_[band].empty() && only_band >= 0 && band != only_band)
+        bool needed = only_bands.empty()
+                   || std::find(only_bands.begin(), only_bands.end(), band) != only_bands.end();
+        if (line.vctrl_[band].empty() && !needed)
             continue;
         if (line.vctrl_[band].empty())
             throw MeasureError("line table: " + band_label(band) + " is missing");
@@ -212,6 +220,66 @@ PumpModel read_pump_model(const Table& table, double vdd)
                                + format_number(pump.vctrl_[row])
                                + " V, where iup and idn are magnitudes");
     return pump;
+}
+
+// ---- Carry -------------------------------------------------------------------
+
+namespace {
+
+void require_carry(double carry, const std::string& what)
+{
+    if (!(std::fabs(carry) <= carry_limit))
+        throw MeasureError(what + ": carry " + format_number(carry) + " lies outside -"
+                           + format_number(carry_limit) + " to " + format_number(carry_limit));
+}
+
+}  // namespace
+
+CarryTable uniform_carry(double carry)
+{
+    require_carry(carry, "carry");
+    CarryTable table;
+    table.fill(carry);
+    return table;
+}
+
+CarryTable read_carry_table(const Table& table)
+{
+    const std::vector<double>& codes  = named_column(table, "band", "carry table");
+    const std::vector<double>& shares = named_column(table, "carry", "carry table");
+    if (table.rows() == 0)
+        throw MeasureError("carry table has no data row");
+
+    std::vector<std::pair<int, double>> listed;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        double code = std::round(codes[row]);
+        if (std::fabs(codes[row] - code) > 1e-9 || code < 0 || code >= model_bands)
+            throw MeasureError("carry table: data row " + std::to_string(row + 1) + ": band "
+                               + format_number(codes[row]) + " is not a code from 0 to 15");
+        int band = static_cast<int>(code);
+        require_carry(shares[row], "carry table: " + band_label(band));
+        for (const auto& entry : listed)
+            if (entry.first == band)
+                throw MeasureError("carry table: " + band_label(band) + " is listed twice");
+        listed.emplace_back(band, shares[row]);
+    }
+    std::sort(listed.begin(), listed.end());
+
+    CarryTable carry;
+    for (int band = 0; band < model_bands; ++band) {
+        auto above = std::find_if(listed.begin(), listed.end(),
+                                  [&](const auto& entry) { return entry.first >= band; });
+        if (above == listed.end())
+            carry[band] = listed.back().second;
+        else if (above == listed.begin() || above->first == band)
+            carry[band] = above->second;
+        else {
+            auto below = above - 1;
+            double share = double(band - below->first) / (above->first - below->first);
+            carry[band] = below->second + share * (above->second - below->second);
+        }
+    }
+    return carry;
 }
 
 // ---- Lookup ------------------------------------------------------------------

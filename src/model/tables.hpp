@@ -21,7 +21,8 @@ public:
     const std::vector<double>& periods(int band) const { return period_[band]; }
     double vdd() const { return vdd_; }
 
-    friend LineModel read_line_model(const Table& table, double vdd, int only_band);
+    friend LineModel read_line_model(const Table& table, double vdd,
+                                     const std::vector<int>& only_bands);
 
 private:
     std::array<std::vector<double>, model_bands> vctrl_;
@@ -46,9 +47,24 @@ private:
 // Lines whose first character is # are dropped before parsing.
 Table read_model_table(const std::string& path);
 
-// With only_band from 0 to 15, the table may hold that band alone
+// With only_band from 0 to 15, the table may hold that band alone, and with
+// only_bands those bands alone
 LineModel read_line_model(const Table& table, double vdd, int only_band = -1);
+LineModel read_line_model(const Table& table, double vdd, const std::vector<int>& only_bands);
 PumpModel read_pump_model(const Table& table, double vdd);
+
+// ---- Carry of the injection ----------------------------------------------------
+
+// Share of the injection's move that the next own edge keeps, per band
+using CarryTable = std::array<double, model_bands>;
+
+constexpr double carry_limit = 0.5;
+
+CarryTable uniform_carry(double carry);
+
+// Columns band and carry, with rows for some bands. Bands between two listed
+// ones are interpolated linearly, and those beyond the ends take the nearer end.
+CarryTable read_carry_table(const Table& table);
 
 // ---- Synthetic tables --------------------------------------------------------
 
