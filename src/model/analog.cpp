@@ -53,6 +53,7 @@ std::vector<std::pair<int, int>> ratio_changes()
 AnalogLoop::AnalogLoop(const LineModel& line, const PumpModel& pump,
                        const LoopParameters& parameters)
     : line_(line), pump_(pump), parameters_(parameters),
+      preset_level_(parameters.vdd / 2),
       window_opens_(1 + parameters.window_centre - parameters.window_width / 2),
       window_closes_(1 + parameters.window_centre + parameters.window_width / 2)
 {
@@ -71,6 +72,26 @@ AnalogLoop::AnalogLoop(const LineModel& line, const PumpModel& pump,
         throw MeasureError("window width " + format_number(parameters.window_width)
                            + " T and centre " + format_number(parameters.window_centre)
                            + " T: the width must lie in (0, 7/16] and hold the own edge");
+    for (double carry : parameters.carry)
+        if (!(std::fabs(carry) <= carry_limit))
+            throw MeasureError("carry " + format_number(carry) + " lies outside -"
+                               + format_number(carry_limit) + " to " + format_number(carry_limit));
+    double period = 1 / parameters.reference_hz;
+    if (!(std::fabs(parameters.release_step) < period)
+        || !(std::fabs(parameters.settled_offset) < period / 2)
+        || !(std::fabs(parameters.preset_step) < parameters.vdd))
+        throw MeasureError("release step " + format_number(parameters.release_step)
+                           + " s, settled offset " + format_number(parameters.settled_offset)
+                           + " s and preset step " + format_number(parameters.preset_step)
+                           + " V: each must lie within a reference period, half of one and "
+                             "vdd");
+}
+
+void AnalogLoop::set_preset_level(double vctrl)
+{
+    if (!(vctrl >= 0 && vctrl <= parameters_.vdd))
+        throw MeasureError("preset level " + format_number(vctrl) + " V lies outside 0 V to vdd");
+    preset_level_ = vctrl;
 }
 
 // ==============================================================================
@@ -141,6 +162,8 @@ AnalogLoop::Plan AnalogLoop::plan() const
             consider(at(1), Event::ring);
         }
     }
+    consider(up_due_, Event::pfd_up);
+    consider(down_due_, Event::pfd_down);
     consider(reset_time_, Event::pfd_reset);
     consider(bias_time_, Event::bias);
 
@@ -149,7 +172,7 @@ AnalogLoop::Plan AnalogLoop::plan() const
     double substep = infinity;
     if (pumped != 0)
         substep = std::min(longest_substep, largest_move * parameters_.cloop / std::fabs(pumped));
-    if (controls_.preset && std::fabs(vctrl_ - parameters_.vdd / 2) > preset_settled)
+    if (controls_.preset && std::fabs(vctrl_ - preset_level_) > preset_settled)
         substep = std::min(substep, parameters_.preset_tau / 10);
     consider(time_ + substep, Event::substep);
     return best;
@@ -175,10 +198,8 @@ void AnalogLoop::integrate(double until)
 
     double f_start = frequency();
     double vctrl = vctrl_ + current() * interval / parameters_.cloop;
-    if (controls_.preset) {
-        double vmid = parameters_.vdd / 2;
-        vctrl = vmid + (vctrl - vmid) * std::exp(-interval / parameters_.preset_tau);
-    }
+    if (controls_.preset)
+        vctrl = preset_level_ + (vctrl - preset_level_) * std::exp(-interval / parameters_.preset_tau);
     vctrl = std::clamp(vctrl, 0.0, parameters_.vdd);
 
     if (running())
@@ -211,6 +232,14 @@ void AnalogLoop::process(Event event)
     case Event::window_close:
         phase_ = window_done_ ? window_closes_ - offset_ : window_closes_;
         close_window();
+        break;
+    case Event::pfd_up:
+        up_due_ = infinity;
+        pfd_set(true);
+        break;
+    case Event::pfd_down:
+        down_due_ = infinity;
+        pfd_set(false);
         break;
     case Event::pfd_reset:
         up_ = down_ = false;
@@ -255,21 +284,36 @@ void AnalogLoop::load()
 
 // The ring restarts from the Nth output edge, while the window and the own
 // edge stay on the old phase, which runs offset_ ahead of the new one.
+//
+// An injection keeps the share c of its move into the next count, so the ring
+// restarts c times the move behind. The move is the error for an edge inside
+// the window and the reach of the clip outside it, because the carried charge
+// follows the jump that the mux makes.
 void AnalogLoop::nth_edge(Injection kind)
 {
     int ratio = count_;
+    double f_old = frequency();
+    double move = f_old > 0 ? (1 - phase_) / f_old : 0;
     offset_ = phase_;
     window_done_ = true;
+    ended_ratio_ = ratio;
     output_edge();
     phase_ = 0;
+
+    double carry = parameters_.carry[band_];
+    double f = frequency();
+    if (kind != Injection::free && carry != 0 && f > 0) {
+        phase_ = -carry * move * f;
+        offset_ -= phase_;
+    }
     cycles_.push_back({time_, ratio, kind});
 }
 
 void AnalogLoop::own_edge()
 {
     own_done_ = true;
-    pending_own_.push_back(time_);
-    pfd_set(false);
+    pending_own_.emplace_back(time_, window_done_ ? ended_ratio_ : count_);
+    pfd_input(false);
     if (!window_gates_ && !window_done_)
         nth_edge(Injection::free);
 }
@@ -295,6 +339,16 @@ void AnalogLoop::release()
     inj_latched_ = controls_.inj_en;
 }
 
+// The transistors' first count after the release runs longer than the table
+// gives, by the release step.
+void AnalogLoop::release_counter()
+{
+    release();
+    double f = frequency();
+    if (parameters_.release_step != 0 && f > 0)
+        phase_ = -parameters_.release_step * f;
+}
+
 void AnalogLoop::start(const Controls& controls)
 {
     controls_   = controls;
@@ -308,6 +362,17 @@ void AnalogLoop::start(const Controls& controls)
 // ==============================================================================
 // Reference, sampler and PFD
 // ==============================================================================
+
+// The PFD balances with the own edge the settled offset after the reference
+// edge, so the later of its inputs is taken that offset late.
+void AnalogLoop::pfd_input(bool up)
+{
+    double delay = up ? parameters_.settled_offset : -parameters_.settled_offset;
+    if (delay > 0 && controls_.pump_en)
+        (up ? up_due_ : down_due_) = time_ + delay;
+    else
+        pfd_set(up);
+}
 
 void AnalogLoop::pfd_set(bool up)
 {
@@ -325,16 +390,16 @@ void AnalogLoop::reference_edge(bool rising)
     if (!rising)
         return;
 
-    for (double own : pending_own_) {
+    for (const auto& [own, ratio] : pending_own_) {
         bool earlier = std::isfinite(last_rise_) && own - last_rise_ <= time_ - own;
         double reference = earlier ? last_rise_ : time_;
-        errors_.push_back({reference, own, own - reference});
+        errors_.push_back({reference, own, own - reference, ratio});
     }
     pending_own_.clear();
     last_rise_ = time_;
 
     hit_ = window_open_;
-    pfd_set(true);
+    pfd_input(true);
 
     // A held counter with injection on leaves the mux on ref, so the ring
     // follows it.
@@ -347,7 +412,7 @@ void AnalogLoop::reference_edge(bool rising)
             phase_ = 0;
         }
         if (release_pending_)
-            release();
+            release_counter();
         return;
     }
     if (window_open_ && window_gates_ && !window_done_)
@@ -369,7 +434,11 @@ void AnalogLoop::apply(const Controls& controls)
     }
     if (!controls.pump_en) {
         up_ = down_ = false;
-        reset_time_ = infinity;
+        reset_time_ = up_due_ = down_due_ = infinity;
+    }
+    if (old.preset && !controls.preset) {
+        preset_release_ = PresetRelease{time_, vctrl_};
+        vctrl_ = std::clamp(vctrl_ + parameters_.preset_step, 0.0, parameters_.vdd);
     }
     if (!window_open_)
         inj_latched_ = controls.inj_en;
@@ -393,7 +462,7 @@ void AnalogLoop::apply(const Controls& controls)
     // when restart falls with it, otherwise the next one.
     if (!controls.restart && old.restart) {
         if (reference_high_ && time_ == last_rise_)
-            release();
+            release_counter();
         else
             release_pending_ = true;
     }

@@ -7,6 +7,7 @@
 #include "tables.hpp"
 
 #include <limits>
+#include <optional>
 #include <utility>
 #include <vector>
 
@@ -20,6 +21,12 @@ struct LoopParameters {
     double preset_tau   = 1e-9;    // s, preset switch against the loop capacitor
     double window_width  = 0.375;  // of the output period
     double window_centre = 0;      // of the output period, after the own Nth edge
+
+    // Injection and close as the transistors make them
+    CarryTable carry{};            // share of an injection's move kept, per band
+    double release_step   = 0;     // s, first count after the counter's release, longer
+    double settled_offset = 0;     // s, own edge after ref where the PFD balances
+    double preset_step    = 0;     // V, vctrl step as preset falls
 };
 
 // Controller outputs as the analog top takes them
@@ -55,6 +62,13 @@ struct PhaseError {
     double reference;  // s
     double own;        // s
     double error;      // s, own - reference, positive when the line is late
+    int    ratio;      // N of the count that the own edge ends
+};
+
+// vctrl as preset last fell, before the preset step
+struct PresetRelease {
+    double time;   // s
+    double vctrl;  // V
 };
 
 class AnalogLoop {
@@ -72,6 +86,7 @@ public:
     // loaded the counter, with every control taken from controls.
     void start(const Controls& controls);
     void set_vctrl(double vctrl) { vctrl_ = vctrl; }
+    void set_preset_level(double vctrl);
     void set_reference_level(bool high) { reference_high_ = high; }
     void set_time(double time) { time_ = time; }
 
@@ -85,6 +100,9 @@ public:
     int    band() const { return band_; }
     int    ratio() const { return count_; }
     long   events() const { return events_; }
+    double preset_level() const { return preset_level_; }
+
+    const std::optional<PresetRelease>& preset_release() const { return preset_release_; }
 
     const std::vector<Cycle>&      cycles() const { return cycles_; }
     const std::vector<PhaseError>& errors() const { return errors_; }
@@ -92,7 +110,9 @@ public:
     void   clear_records();
 
 private:
-    enum class Event { none, ring, window_open, own_edge, window_close, pfd_reset, bias, substep };
+    enum class Event {
+        none, ring, window_open, own_edge, window_close, pfd_up, pfd_down, pfd_reset, bias, substep
+    };
 
     struct Plan {
         double time;
@@ -111,6 +131,8 @@ private:
     void own_edge();
     void close_window();
     void release();
+    void release_counter();
+    void pfd_input(bool up);
     void pfd_set(bool up);
 
     const LineModel& line_;
@@ -120,6 +142,7 @@ private:
 
     double time_  = 0;
     double vctrl_ = 0;
+    double preset_level_;
 
     // Bias
     bool   bias_valid_ = false;
@@ -144,6 +167,7 @@ private:
     bool   own_done_     = false;
     double offset_       = 0;      // old phase at the Nth output edge
     bool   inj_latched_  = false;
+    int    ended_ratio_  = 10;     // N of the count that the last Nth edge ended
 
     // Reference, sampler and PFD
     bool   reference_high_ = false;
@@ -152,11 +176,14 @@ private:
     bool   up_             = false;
     bool   down_           = false;
     double reset_time_     = std::numeric_limits<double>::infinity();
+    double up_due_         = std::numeric_limits<double>::infinity();
+    double down_due_       = std::numeric_limits<double>::infinity();
 
     // Records
     std::vector<Cycle>      cycles_;
     std::vector<PhaseError> errors_;
-    std::vector<double>     pending_own_;
+    std::vector<std::pair<double, int>> pending_own_;  // own edge and its count's N
+    std::optional<PresetRelease>        preset_release_;
     double last_output_    = -std::numeric_limits<double>::infinity();
     double shortest_period_ = std::numeric_limits<double>::infinity();
     long   events_ = 0;

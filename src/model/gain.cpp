@@ -59,12 +59,41 @@ double loop_gain(double reference_period, double kline, double icp, double cloop
     return reference_period * kline * icp / cloop;
 }
 
-double loop_bandwidth(double gain, double reference_hz)
+double dominant_root(double gain, double carry)
 {
     if (!(gain > 0 && gain < 1))
         throw MeasureError("loop gain " + format_number(gain)
                            + " is outside 0 to 1, where the loop settles without overshoot");
-    return reference_hz * std::log(1 / (1 - gain)) / two_pi;
+    if (!(std::fabs(carry) <= carry_limit))
+        throw MeasureError("carry " + format_number(carry) + " lies outside -"
+                           + format_number(carry_limit) + " to " + format_number(carry_limit));
+
+    double half = (1 + carry - gain) / 2;
+    double discriminant = half * half - carry;
+    if (discriminant < 0)
+        throw MeasureError("loop gain " + format_number(gain) + " with carry "
+                           + format_number(carry) + " has complex roots, so the errors ring");
+    double root = half >= 0 ? half + std::sqrt(discriminant) : half - std::sqrt(discriminant);
+    if (!(root > 0 && root < 1))
+        throw MeasureError("loop gain " + format_number(gain) + " with carry "
+                           + format_number(carry) + " has its dominant root at "
+                           + format_number(root) + ", outside 0 to 1");
+    return root;
+}
+
+// The bandwidth is the rate of the dominant root, f_ref ln(1/|z|) / (2 pi),
+// which is f_ref ln(1/(1 - G)) / (2 pi) at c = 0. The -3 dB point of the
+// sampled transfer from reference phase to output phase was not taken,
+// because it differs from that rate even at c = 0, so it would move the
+// bandwidth rows without any change of the loop.
+double loop_bandwidth(double gain, double carry, double reference_hz)
+{
+    return reference_hz * std::log(1 / dominant_root(gain, carry)) / two_pi;
+}
+
+double loop_bandwidth(double gain, double reference_hz)
+{
+    return loop_bandwidth(gain, 0, reference_hz);
 }
 
 LockPoint lock_point(const LineModel& line, const PumpModel& pump,
@@ -82,7 +111,8 @@ LockPoint lock_point(const LineModel& line, const PumpModel& pump,
     point.icp   = (pump.up(*vctrl) + pump.down(*vctrl)) / 2;
     point.gain  = loop_gain(1 / parameters.reference_hz, point.kline, point.icp,
                             parameters.cloop);
-    point.bandwidth = loop_bandwidth(point.gain, parameters.reference_hz);
+    point.carry = parameters.carry[band];
+    point.bandwidth = loop_bandwidth(point.gain, point.carry, parameters.reference_hz);
     return point;
 }
 

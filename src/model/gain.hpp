@@ -14,6 +14,7 @@ struct LockPoint {
     double kline     = 0;  // 1/V, -(dT/dvctrl) / T
     double icp       = 0;  // A, mean of up and down
     double gain      = 0;  // G
+    double carry     = 0;  // c of the band
     double bandwidth = 0;  // Hz
 };
 
@@ -28,6 +29,11 @@ std::optional<double> vctrl_for_lock(const LineModel& line, const LoopParameters
 
 double line_sensitivity(const LineModel& line, int band, double vctrl);
 double loop_gain(double reference_period, double kline, double icp, double cloop);
+
+// Dominant root of z^2 - (1 + c - G) z + c = 0, the characteristic equation
+// of e(k+1) = (1 + c - G) e(k) - c e(k-1)
+double dominant_root(double gain, double carry);
+double loop_bandwidth(double gain, double carry, double reference_hz);
 double loop_bandwidth(double gain, double reference_hz);
 
 LockPoint lock_point(const LineModel& line, const PumpModel& pump,

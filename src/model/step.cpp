@@ -78,3 +78,14 @@ StepResult step_response(const LineModel& line, const PumpModel& pump,
     result.events = loop.events();
     return result;
 }
+
+double own_gain(const StepResult& result)
+{
+    if (result.errors.size() < 2)
+        throw MeasureError("the loop gain of a step needs two errors, the run has "
+                           + std::to_string(result.errors.size()));
+    double first = result.errors[0].error;
+    if (first == 0)
+        throw MeasureError("the loop gain of a step needs a first error that is not 0");
+    return -result.errors[1].error / first;
+}

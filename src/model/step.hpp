@@ -30,3 +30,6 @@ struct StepResult {
 
 StepResult step_response(const LineModel& line, const PumpModel& pump,
                          const LoopParameters& parameters, const StepSettings& settings);
+
+// G read as -e2/e1 of a phase step, which is G - c with a carry c
+double own_gain(const StepResult& result);
