@@ -20,13 +20,14 @@ const char* const usage = R"(usage: pelmodel COMMAND [OPTIONS]
 Commands
   step      phase-error response of the closed loop to a step, from lock
   close     settling from the controller's close with a stored band
+  switch    relock after a ratio change from lock at another ratio
   figures   relock, cold start and bandwidth with the Verilated controller
   logic     self-checking bench of the controller around the model
   gain      lock point, loop gain and bandwidth of one band and ratio
   tables    write synthetic line and pump tables
   help      this text
 
-Model options (step, close, figures, logic, gain)
+Model options (step, close, switch, figures, logic, gain)
   --line FILE        line table, columns band vctrl period (s, 0 where the
                      ring stops, which is an error at 0.25 to 0.45 V)
   --pump FILE        pump table, columns vctrl iup idn (A, magnitudes)
@@ -40,9 +41,22 @@ Model options (step, close, figures, logic, gain)
   --preset-tau S     time constant of the preset switch, 1e-9
   --window-width W   injection window, of the output period, 0.375
   --window-centre C  window centre after the own Nth edge, of the period, 0
+  --carry C          share of each injection's move that the next own edge
+                     keeps, in every band, -0.5 to 0.5, 0
+  --carry-table FILE the same per band, columns band carry, rows for some
+                     bands; linear in band between them, the end rows held
+                     beyond them. Not with --carry.
 Table rows whose first character is # are comments. A column may stand
 anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
-step, close and gain need only the rows of their own band.
+step, close and gain need only the rows of their own band, switch those of
+its two bands.
+
+Close offsets (close, switch), each 0 unless given
+  --release-step-ps E   the first count after the counter's release lasts
+                        E ps longer than the line table gives
+  --settled-offset-ps S the PFD and pump balance with the own edge S ps after
+                        the reference edge, so the loop settles at S
+  --preset-step-mv D    vctrl steps by D mV as preset falls
 
 step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
       [--vctrl-start V, with --kind frequency in place of --error-ps]
@@ -53,11 +67,14 @@ step: --ratio N --band B --error-ps E [--kind phase|frequency] [--cycles 10]
              and the counter is released on a reference edge, so the first
              injection sees E. --vctrl-start V in place of --error-ps starts
              vctrl at V instead.
-  Prints vctrl_start_v, gain, then error_ps_1 to error_ps_K, the line's own
-  Nth edge minus the nearest reference edge at each injection (positive when
-  the line is late), then events.
+  A negative E is a late reference, with the own edge early.
+  Prints vctrl_start_v, gain_own (phase only, -error_ps_2 / error_ps_1 of
+  this run, G - c with a carry c), gain_static (T_ref k_line Icp / C_loop at
+  the lock point), then error_ps_1 to error_ps_K, the line's own Nth edge
+  minus the nearest reference edge at each injection (positive when the line
+  is late), then events. A phase step needs E other than 0 and 2 cycles.
 
-close: --ratio N --band B [--cycles 20]
+close: --ratio N --band B [--cycles 20] [close offsets]
   BAND entry (N - 10)/2 holds B and is valid, so the controller skips the
   search and closes from the preset at vmid. The run ends once the errors
   asked for are in, lock is flagged and the last 8 errors lie within 5 ps,
@@ -67,11 +84,31 @@ close: --ratio N --band B [--cycles 20]
   error_ps_1 to error_ps_K as step prints them, events and cpu_s. A missing
   lock figure or error is named on stderr.
 
+switch: --from-ratio A --from-band BA --ratio N --band B
+        [--preset-period-pct P] [--cycles 20] [close offsets]
+  BAND entries (A - 10)/2 and (N - 10)/2 hold BA and B and are valid. The
+  controller closes at A as close does, and the loop runs until lock is
+  flagged and the last 8 errors lie within 5 ps, or 200 reference periods.
+  A RATIO write to N then makes the controller's SWITCH: pump off, preset for
+  two cycles, both codes taken at the next load instant. Preset pulls vctrl
+  to vdd/2, or with P to where band B's period is 1 + P/100 times its period
+  at lock at N, a vmid P% off lock. The run ends as close's does, counted
+  from the write. Prints vctrl_preset_v (as preset falls, before the preset
+  step), vctrl_lock_v of B at N, first_error_ps and start_error_ps of the
+  first count at N, lock_ns and lock_flag_ns from the write, error_ps_1 to
+  error_ps_K of the counts at N, events and cpu_s. A missing figure is named
+  on stderr.
+
 figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
   per-ratio and per-change figures behind them, events and cpu_s.
 logic: runs every case, prints failures, cases, events and cpu_s, and names
   each failed case on stderr.
-gain: --ratio N --band B; prints vctrl_lock_v, kline_per_v, icp_ua, gain, bw_mhz.
+gain: --ratio N --band B; prints vctrl_lock_v, kline_per_v, icp_ua, gain
+  (T_ref k_line Icp / C_loop), carry, bw_mhz.
+figures and gain take the bandwidth from the dominant root z of
+  e(k+1) = (1 + c - G) e(k) - c e(k-1) as f_ref ln(1/z) / (2 pi), which is
+  f_ref ln(1/(1 - G)) / (2 pi) at c = 0; figures prints gain, carry and
+  bw_mhz for each ratio.
 tables: --line OUT --pump OUT [--vdd 0.7] [--kline 1.3] [--band0-hz 1.6e9]
   [--band-step 1.095] [--current 40e-6]; the line's period is
   exp(-kline (vctrl - 0.35)) / (band0-hz band-step^band), and each pump side
@@ -82,19 +119,23 @@ Model choices
   the pump and the preset move vctrl. The window is 3T/8 wide on the ring's
   own phase, centred on its Nth edge unless --window-width and
   --window-centre say otherwise; a reference edge inside it replaces
-  that edge, one outside is clipped to the nearer end. hit is the window
-  sampled at every rising reference edge. The PFD is tri-state, takes every
-  rising reference edge and the own Nth edge, and resets both sides
-  --pfd-reset after the second. Preset pulls vctrl to vdd/2 with
-  --preset-tau. pd stops the ring and the pump, and both stay off for
-  --bias-start after pd falls. A zero period stops the ring between its
-  neighbouring rows. restart holds the counter and passes ref to the ring;
-  its release takes effect on a rising reference edge, the one that made
-  it or else the next. Ratio and band are taken at each load instant, the
+  that edge, one outside is clipped to the nearer end. At each such
+  injection the next count starts c times the mux's move late (early for a
+  negative move), and the move is the error for an edge inside the window.
+  hit is the window sampled at every rising reference edge. The PFD is
+  tri-state, takes every rising reference edge and the own Nth edge, and
+  resets both sides --pfd-reset after the second. A settled offset S takes
+  the reference edge S late at the PFD (the own edge -S late for a negative
+  S). Preset pulls vctrl to vdd/2 with --preset-tau. pd stops the ring and
+  the pump, and both stay off for --bias-start after pd falls. A zero period
+  stops the ring between its neighbouring rows. restart holds the counter
+  and passes ref to the ring; its release takes effect on a rising reference
+  edge, the one that made it or else the next, and the release step delays
+  the ring from there. Ratio and band are taken at each load instant, the
   Nth output edge.
 
-Exit status: 0, 1 when figures, logic or close completed with a failed
-check, or 2 on any error.
+Exit status: 0, 1 when figures, logic, close or switch completed with a
+failed check, or 2 on any error.
 )";
 
 constexpr double picoseconds = 1e12;
@@ -151,6 +192,7 @@ int run_gain(const Arguments& arguments, std::ostream& out)
     report.figure("kline_per_v", point.kline);
     report.figure("icp_ua", point.icp * 1e6);
     report.figure("gain", point.gain);
+    report.figure("carry", point.carry);
     report.figure("bw_mhz", point.bandwidth / 1e6);
     return 0;
 }
@@ -177,6 +219,10 @@ int run_step(const Arguments& arguments, std::ostream& out)
     } else {
         settings.error = arguments.number("--error-ps") / picoseconds;
     }
+    if (settings.kind == StepKind::phase && settings.error == 0)
+        throw UsageError("a phase step needs an --error-ps that is not 0");
+    if (settings.kind == StepKind::phase && settings.cycles < 2)
+        throw UsageError("a phase step needs --cycles 2 at least for its gain");
 
     LockPoint point = lock_point(setup.line, setup.pump, setup.parameters, settings.band,
                                  settings.ratio);
@@ -184,7 +230,9 @@ int run_step(const Arguments& arguments, std::ostream& out)
 
     Report report(out);
     report.figure("vctrl_start_v", result.vctrl_start);
-    report.figure("gain", point.gain);
+    if (settings.kind == StepKind::phase)
+        report.figure("gain_own", own_gain(result));
+    report.figure("gain_static", point.gain);
     for (std::size_t cycle = 0; cycle < result.errors.size(); ++cycle)
         report.figure("error_ps_" + std::to_string(cycle + 1),
                       result.errors[cycle].error * picoseconds);
@@ -292,9 +340,17 @@ void Report::figure(const std::string& name, double value)
 const std::set<std::string> setup_options = {
     "--line", "--pump", "--vdd", "--cloop", "--leakage", "--bias-start",
     "--ref-hz", "--pfd-reset", "--preset-tau", "--window-width", "--window-centre",
+    "--carry", "--carry-table",
 };
 
 ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only_band)
+{
+    return load_setup(arguments, need_bias_start,
+                      only_band < 0 ? std::vector<int>{} : std::vector<int>{only_band});
+}
+
+ModelSetup load_setup(const Arguments& arguments, bool need_bias_start,
+                      const std::vector<int>& only_bands)
 {
     ModelSetup setup;
     LoopParameters& parameters = setup.parameters;
@@ -318,9 +374,21 @@ ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only
         throw UsageError("--window-width must lie in (0, 7/16] and --window-centre within "
                          "half of it");
 
+    if (arguments.has("--carry") && arguments.has("--carry-table"))
+        throw UsageError("--carry and --carry-table exclude each other");
+    if (arguments.has("--carry")) {
+        double carry = arguments.number("--carry");
+        if (!(std::fabs(carry) <= carry_limit))
+            throw UsageError("--carry must lie from -" + format_number(carry_limit) + " to "
+                             + format_number(carry_limit));
+        parameters.carry = uniform_carry(carry);
+    } else if (arguments.has("--carry-table")) {
+        parameters.carry = read_carry_table(read_model_table(arguments.text("--carry-table")));
+    }
+
     std::string line = arguments.text("--line");
     std::string pump = arguments.text("--pump");
-    setup.line = read_line_model(read_model_table(line), parameters.vdd, only_band);
+    setup.line = read_line_model(read_model_table(line), parameters.vdd, only_bands);
     setup.pump = read_pump_model(read_model_table(pump), parameters.vdd);
     return setup;
 }
@@ -355,7 +423,8 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
         if (found != controller_commands.end())
             return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
                                      out, err);
-        if (command == "figures" || command == "logic" || command == "close")
+        if (command == "figures" || command == "logic" || command == "close"
+            || command == "switch")
             throw UsageError(command + " needs the Verilated controller, which this program lacks");
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {

@@ -12,6 +12,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 // Raised for a wrong command line
 class UsageError : public std::runtime_error {
@@ -50,6 +51,8 @@ struct ModelSetup {
 
 extern const std::set<std::string> setup_options;
 ModelSetup load_setup(const Arguments& arguments, bool need_bias_start, int only_band = -1);
+ModelSetup load_setup(const Arguments& arguments, bool need_bias_start,
+                      const std::vector<int>& only_bands);
 
 // Commands that need the Verilated controller are handed in by the
 // program's main, so that the known-answer tests link without it.

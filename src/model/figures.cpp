@@ -25,9 +25,18 @@ std::string ratio_name(int code)
 
 double start_up(System& system, int ratio_code, bool calibrate, std::optional<int> band)
 {
-    double release = system.reset(reset_periods);
+    std::vector<std::pair<int, int>> entries;
     if (band)
-        system.write(registers::band0 + ratio_code, registers::band_valid | *band);
+        entries.emplace_back(ratio_code, *band);
+    return start_up(system, ratio_code, calibrate, entries);
+}
+
+double start_up(System& system, int ratio_code, bool calibrate,
+                const std::vector<std::pair<int, int>>& band_entries)
+{
+    double release = system.reset(reset_periods);
+    for (const auto& [code, band] : band_entries)
+        system.write(registers::band0 + code, registers::band_valid | band);
     system.write(registers::ratio, ratio_code);
     system.write(registers::control, registers::enable | (calibrate ? registers::calibrate : 0));
     return release;
@@ -98,6 +107,7 @@ int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err
         report.figure("band_" + ratio_name(code), band);
         report.figure("vctrl_lock_v_" + ratio_name(code), point.vctrl);
         report.figure("gain_" + ratio_name(code), point.gain);
+        report.figure("carry_" + ratio_name(code), point.carry);
         report.figure("bw_mhz_" + ratio_name(code), point.bandwidth / 1e6);
     }
     events += system.events();

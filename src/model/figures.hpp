@@ -17,5 +17,9 @@
 double start_up(System& system, int ratio_code, bool calibrate,
                 std::optional<int> band = std::nullopt);
 
+// As above, with a valid band entry stored for each (ratio code, band) pair
+double start_up(System& system, int ratio_code, bool calibrate,
+                const std::vector<std::pair<int, int>>& band_entries);
+
 int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err);
 int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err);

@@ -11,7 +11,8 @@
 int main(int argc, char** argv)
 {
     const std::map<std::string, Command> controller_commands = {
-        {"close",   {{"--ratio", "--band", "--cycles"}, run_close}},
+        {"close",   {close_options, run_close}},
+        {"switch",  {switch_options, run_switch}},
         {"figures", {{}, run_figures}},
         {"logic",   {{"--shifted-line"}, run_logic}},
     };
