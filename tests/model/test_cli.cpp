@@ -6,6 +6,7 @@
 
 #include "cli.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -119,7 +120,11 @@ void test_cli(Check& check)
                                           && step.figures.count("error_ps_11") == 0);
     check.near("step first error", step.figures["error_ps_1"], 30, 0.05);
     check.near("step second error", step.figures["error_ps_2"] / step.figures["error_ps_1"],
-               1 - step.figures["gain"], 0.01);
+               1 - step.figures["gain_static"], 0.01);
+    check.near("step static gain is the gain command's", step.figures["gain_static"],
+               gain.figures["gain"], 1e-9);
+    check.truth("frequency step prints no own gain", step.figures.count("gain_own") == 0);
+    check.truth("step prints no plain gain", step.figures.count("gain") == 0);
     check.truth("step stderr quiet", step.err.empty());
 
     // The same step given by its start vctrl, from a table of band 10 alone
@@ -156,6 +161,116 @@ void test_cli(Check& check)
     check.truth("phase step changes sign", late.figures["error_ps_2"] > 0);
     check.truth("phase step three errors", late.figures.count("error_ps_3") == 1
                                            && late.figures.count("error_ps_4") == 0);
+    check.near("phase step own gain", late.figures["gain_own"],
+               -late.figures["error_ps_2"] / late.figures["error_ps_1"], 1e-5);
+
+    // ---- Step and gain without a carry, as before it was modelled -----------------
+    // Figures of the synthetic table at N = 18 and band 11 from the model
+    // before the carry, the offsets and the own gain were added
+    struct Known {
+        const char* error_ps;
+        double      first;
+        double      second;
+        double      third;
+    };
+    for (Known known : {Known{"30", 29.9666, -9.03004, -6.33314},
+                        Known{"-30", -30, 9.07165, 6.33376}}) {
+        for (bool zero : {false, true}) {
+            std::vector<std::string> more{"--ratio", "18", "--band", "11", "--error-ps",
+                                          known.error_ps, "--cycles", "3"};
+            if (zero)
+                more.insert(more.end(), {"--carry", "0"});
+            Run old = run(with({"step"}, more));
+            std::string name = std::string("step of ") + known.error_ps + " ps"
+                             + (zero ? " with --carry 0" : "") + " as before";
+            check.equal((name + " status").c_str(), old.status, 0);
+            check.near((name + " first").c_str(), old.figures["error_ps_1"], known.first, 1e-4);
+            check.near((name + " second").c_str(), old.figures["error_ps_2"], known.second, 1e-4);
+            check.near((name + " third").c_str(), old.figures["error_ps_3"], known.third, 1e-4);
+            check.near((name + " static gain").c_str(), old.figures["gain_static"], 0.301379, 1e-6);
+        }
+    }
+    Run old_gain = run(with({"gain"}, {"--ratio", "18", "--band", "11"}));
+    check.near("bandwidth without a carry as before", old_gain.figures["bw_mhz"], 14.2701, 1e-4);
+    check.near("gain without a carry prints 0", old_gain.figures["carry"], 0, 0);
+
+    // ---- Carry ------------------------------------------------------------------------
+    // -e2/e1 of the step reads G - c; 2c or -c lie 0.1 away and fail.
+    for (const char* error : {"30", "-30"}) {
+        Run carried = run(with({"step"}, {"--ratio", "18", "--band", "11", "--error-ps", error,
+                                          "--cycles", "3", "--carry", "0.1"}));
+        std::string name = std::string("step of ") + error + " ps with carry 0.1";
+        check.equal((name + " status").c_str(), carried.status, 0);
+        check.near((name + " own gain is G - c").c_str(), carried.figures["gain_own"],
+                   carried.figures["gain_static"] - 0.1, 0.005);
+        check.near((name + " static gain unchanged").c_str(), carried.figures["gain_static"],
+                   0.301379, 1e-6);
+    }
+
+    const std::string carry_table = check.work_path("carry.dat");
+    write_text(carry_table, "# carry of the injection\nband carry\n12 0.1\n4 0.02\n");
+    struct Interpolated {
+        const char* ratio;
+        const char* band;
+        double      carry;
+    };
+    for (Interpolated item : {Interpolated{"18", "11", 0.09}, Interpolated{"10", "5", 0.03},
+                              Interpolated{"18", "15", 0.1}, Interpolated{"10", "4", 0.02}}) {
+        Run tabled = run(with({"gain"}, {"--ratio", item.ratio, "--band", item.band,
+                                         "--carry-table", carry_table}));
+        std::string name = std::string("carry table at band ") + item.band;
+        check.equal((name + " status").c_str(), tabled.status, 0);
+        check.near(name.c_str(), tabled.figures["carry"], item.carry, 1e-9);
+
+        // Dominant root of z^2 - (1 + c - G) z + c, worked here apart from the model
+        double g = tabled.figures["gain"], c = tabled.figures["carry"];
+        double root = ((1 + c - g) + std::sqrt((1 + c - g) * (1 + c - g) - 4 * c)) / 2;
+        check.near((name + " bandwidth").c_str(), tabled.figures["bw_mhz"],
+                   250 * std::log(1 / root) / (2 * M_PI), 1e-4);
+    }
+
+    // Garbled, empty or out-of-range carry tables, and both options at once
+    struct Refused {
+        const char* name;
+        const char* text;
+        const char* message;
+    };
+    for (Refused item : {Refused{"garbled", "band carry\n4 0.02\n12 high\n", "not a finite number"},
+                         Refused{"empty", "band carry\n", "no data rows"},
+                         Refused{"no carry column", "band share\n4 0.02\n", "missing column 'carry'"},
+                         Refused{"band 16", "band carry\n16 0.02\n", "not a code from 0 to 15"},
+                         Refused{"fractional band", "band carry\n4.5 0.02\n", "not a code from 0 to 15"},
+                         Refused{"repeated band", "band carry\n4 0.02\n4 0.03\n", "listed twice"},
+                         Refused{"carry 0.7", "band carry\n4 0.7\n", "lies outside -0.5 to 0.5"}}) {
+        std::string file = std::string("carry_") + item.name + ".dat";
+        std::replace(file.begin(), file.end(), ' ', '_');
+        const std::string path = check.work_path(file);
+        write_text(path, item.text);
+        Run refused = run(with({"step"}, {"--ratio", "18", "--band", "11", "--error-ps", "30",
+                                          "--carry-table", path}));
+        std::string name = std::string("carry table ") + item.name;
+        check.equal((name + " status").c_str(), refused.status, 2);
+        check.truth((name + " message").c_str(), holds(refused.err, item.message));
+        check.truth((name + " prints no figure").c_str(), refused.out.empty());
+    }
+    Run no_table = run(with({"gain"}, {"--ratio", "18", "--band", "11", "--carry-table",
+                                       check.work_path("no_such_carry.dat")}));
+    check.equal("missing carry table status", no_table.status, 2);
+    check.truth("missing carry table message", holds(no_table.err, "cannot open"));
+    Run both = run(with({"gain"}, {"--ratio", "18", "--band", "11", "--carry", "0.1",
+                                   "--carry-table", carry_table}));
+    check.equal("carry and carry table status", both.status, 2);
+    check.truth("carry and carry table message", holds(both.err, "exclude each other"));
+    Run large = run(with({"gain"}, {"--ratio", "18", "--band", "11", "--carry", "0.6"}));
+    check.equal("carry 0.6 status", large.status, 2);
+    Run zero_step = run(with({"step"}, {"--ratio", "18", "--band", "11", "--error-ps", "0"}));
+    check.equal("phase step of 0 ps status", zero_step.status, 2);
+    Run one_cycle = run(with({"step"}, {"--ratio", "18", "--band", "11", "--error-ps", "30",
+                                        "--cycles", "1"}));
+    check.equal("phase step of one cycle status", one_cycle.status, 2);
+    Run spaced = run(with({"step"}, {"--ratio", "18", "--band", "11", "--error-ps", "-30",
+                                     "--cycles", "2"}));
+    check.near("negative step as its own word", spaced.figures["error_ps_1"], -30, 1e-4);
 
     // ---- Errors -------------------------------------------------------------------
     const std::string garbled = check.work_path("garbled_line.dat");
@@ -192,6 +307,15 @@ void test_cli(Check& check)
     Run close = run(with({"close"}, {"--ratio", "18", "--band", "11"}));
     check.equal("close without the controller", close.status, 2);
     check.truth("close message", holds(close.err, "needs the Verilated controller"));
+    Run change = run(with({"switch"}, {"--from-ratio", "18", "--from-band", "11", "--ratio", "10",
+                                       "--band", "5"}));
+    check.equal("switch without the controller", change.status, 2);
+    check.truth("switch message", holds(change.err, "needs the Verilated controller"));
     check.equal("no command", run({}).status, 2);
-    check.equal("help", run({"help"}).status, 0);
+    Run help = run({"help"});
+    check.equal("help", help.status, 0);
+    for (const char* word : {"switch:", "--carry C", "--carry-table FILE", "--release-step-ps",
+                             "--settled-offset-ps", "--preset-step-mv", "--preset-period-pct",
+                             "gain_own", "gain_static"})
+        check.truth((std::string("help names ") + word).c_str(), holds(help.out, word));
 }

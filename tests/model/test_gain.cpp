@@ -25,6 +25,23 @@ void test_gain(Check& check)
     check.fails("bandwidth above G 1", [] { loop_bandwidth(1.2, 250e6); }, "outside 0 to 1");
     check.fails("bandwidth of a negative gain", [] { loop_bandwidth(-0.1, 250e6); }, "outside 0 to 1");
 
+    // ---- Bandwidth with a carry --------------------------------------------------
+    // Roots 0.6 and 0.1 give c = 0.06 and 1 + c - G = 0.7, so G = 0.36, and
+    // roots 0.7 and -0.05 give c = -0.035 and G = 0.315.
+    check.near("dominant root of 0.6 and 0.1", dominant_root(0.36, 0.06), 0.6, 1e-12);
+    check.near("dominant root of 0.7 and -0.05", dominant_root(0.315, -0.035), 0.7, 1e-12);
+    check.near("bandwidth of root 0.6", loop_bandwidth(0.36, 0.06, 250e6) / 1e6, 20.3251058, 1e-5);
+    check.near("bandwidth of root 0.7", loop_bandwidth(0.315, -0.035, 250e6) / 1e6, 14.1916451, 1e-5);
+    check.near("dominant root without a carry", dominant_root(0.3, 0), 0.7, 1e-15);
+    bool same = true;
+    for (double gain : {0.222, 0.3, 0.301379, 0.395, 0.6})
+        same = same && loop_bandwidth(gain, 0, 250e6) == loop_bandwidth(gain, 250e6)
+                    && loop_bandwidth(gain, 250e6) == 250e6 * std::log(1 / (1 - gain)) / (2 * M_PI);
+    check.truth("bandwidth at c 0 is exactly f_ref ln(1/(1 - G)) / (2 pi)", same);
+    check.fails("complex roots", [] { dominant_root(0.9, 0.1); }, "complex roots");
+    check.fails("carry beyond 0.5", [] { dominant_root(0.3, 0.6); }, "lies outside");
+    check.fails("carry with a gain above 1", [] { loop_bandwidth(1.1, 0.04, 250e6); }, "outside 0 to 1");
+
     // ---- Worst picks, unequal values in both orders --------------------------------
     check.equal("largest last", index_of_largest({120, 80, 180}), 2);
     check.equal("largest first", index_of_largest({180, 80, 120}), 0);

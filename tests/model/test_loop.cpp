@@ -453,6 +453,177 @@ void test_lock_point(Check& check)
                 "does not reach 4.5 GHz");
 }
 
+// ---- Carry of the injection ----------------------------------------------------
+
+LoopParameters with_carry(double cloop, double carry)
+{
+    LoopParameters result = parameters(cloop);
+    result.carry = uniform_carry(carry);
+    return result;
+}
+
+void test_carry(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+    const double gain = reference_period * kline * 40e-6 / 0.69e-12;
+
+    // A phase step gives e2 = (c - G) e1, so -e2/e1 reads G - c, and the
+    // third error follows e3 = (1 + c - G) e2 - c e1.
+    for (double carry : {0.05, 0.1}) {
+        for (double error : {20 * ps, -20 * ps}) {
+            StepSettings settings;
+            settings.ratio  = 18;
+            settings.band   = test_band;
+            settings.error  = error;
+            settings.cycles = 4;
+            StepResult plain   = step_response(line, pump, parameters(0.69e-12), settings);
+            StepResult carried = step_response(line, pump, with_carry(0.69e-12, carry), settings);
+
+            std::string name = label("carry", carry) + " E " + std::to_string(error / ps);
+            const auto& e = carried.errors;
+            check.near((name + " first error").c_str(), e[0].error / ps, error / ps, 0.05);
+            check.near((name + " own gain is G - c").c_str(), own_gain(carried), gain - carry,
+                       0.01 * gain);
+            check.near((name + " late stays late by c e").c_str(),
+                       (e[1].error - plain.errors[1].error) / ps, carry * e[0].error / ps,
+                       0.02 * carry * std::fabs(error) / ps);
+            check.near((name + " third error").c_str(), e[2].error / ps,
+                       ((1 + carry - gain) * e[1].error - carry * e[0].error) / ps,
+                       0.02 * std::fabs(e[2].error) / ps);
+        }
+    }
+
+    // Unpumped, a clipped injection moves the edge by the clip, and the next
+    // count keeps c of that move. The third count's edge is inside the
+    // window, and only its carry is left after it.
+    const double clip  = 3 * line_period() / 16;
+    const double carry = 0.1;
+    for (double error : {100 * ps, -100 * ps}) {
+        double sign = error > 0 ? 1 : -1;
+        StepResult result = step_response(line, pump, with_carry(0.69e-12, carry),
+                                          unpumped_step(error, 5));
+        std::string name = label("clipped carry", error / ps);
+        double second = error - sign * clip * (1 - carry);
+        double third  = second - sign * clip * (1 - carry);
+        check.near((name + " second error").c_str(), result.errors[1].error / ps, second / ps, 0.01);
+        check.near((name + " third error").c_str(), result.errors[2].error / ps, third / ps, 0.01);
+        check.near((name + " fourth error").c_str(), result.errors[3].error / ps,
+                   carry * third / ps, 0.01);
+        check.near((name + " fifth error").c_str(), result.errors[4].error / ps,
+                   carry * carry * third / ps, 0.01);
+    }
+
+    // A free ring is not injected, so nothing is carried
+    StepSettings settings = unpumped_step(100 * ps, 3);
+    settings.inject = false;
+    StepResult free = step_response(line, pump, with_carry(0.69e-12, carry), settings);
+    check.near("carry leaves a free ring alone", free.errors[2].error / ps, 100, 0.01);
+
+    check.fails("carry beyond 0.5", [&] {
+        LoopParameters wrong = parameters(0.69e-12);
+        wrong.carry[3] = 0.6;
+        AnalogLoop loop(line, pump, wrong);
+    }, "lies outside -0.5 to 0.5");
+    check.fails("own gain of one error", [] { own_gain(StepResult{}); }, "needs two errors");
+}
+
+// ---- Offsets of the close -------------------------------------------------------
+
+void test_offsets(Check& check)
+{
+    const LineModel line = linear_line();
+    const PumpModel pump = flat_pump(40e-6, 40e-6);
+    const double cloop = 0.69e-12;
+    Controls controls = closed();
+    controls.inj_en  = false;
+    controls.pump_en = false;
+
+    // The release step lengthens the first count after the counter's
+    // release, and only that count
+    for (double step : {20 * ps, -20 * ps}) {
+        LoopParameters settings = parameters(cloop);
+        settings.release_step = step;
+        AnalogLoop loop(line, pump, settings);
+        loop.set_vctrl(vmid);
+        Controls held = controls;
+        held.restart = true;
+        loop.start(held);
+        Reference reference(reference_hz, 1e-9, 0);
+        run_open(loop, reference, 5e-9);
+        loop.apply(controls);
+        run_open(loop, reference, 20e-9);
+        std::string name = label("release step", step / ps);
+        const auto& cycles = loop.cycles();
+        check.truth((name + " counts").c_str(), cycles.size() >= 2);
+        if (cycles.size() >= 2) {
+            check.near((name + " first count").c_str(), (cycles[0].time - 5e-9) / ps,
+                       (18 * line_period() + step) / ps, 0.01);
+            check.near((name + " second count").c_str(), (cycles[1].time - cycles[0].time) / ps,
+                       18 * line_period() / ps, 0.01);
+        }
+    }
+    {
+        LoopParameters settings = parameters(cloop);
+        settings.release_step = 20 * ps;
+        StepResult result = step_response(line, pump, settings, unpumped_step(30 * ps, 1));
+        check.near("release step leaves a start from lock alone", result.errors[0].error / ps, 30,
+                   0.01);
+    }
+
+    // The loop settles where the PFD balances, the settled offset after the
+    // reference edge
+    for (double offset : {3 * ps, -3 * ps, 0.0}) {
+        LoopParameters settings = parameters(cloop);
+        settings.settled_offset = offset;
+        Locked locked(line, pump, settings, 0);
+        locked.run(60 * reference_period);
+        std::string name = label("settled offset", offset / ps);
+        check.truth((name + " errors").c_str(), locked.loop.errors().size() > 50);
+        if (!locked.loop.errors().empty())
+            check.near(name.c_str(), locked.loop.errors().back().error / ps, offset / ps, 0.02);
+    }
+
+    // The preset step as preset falls, from the level that preset left
+    for (double step : {2e-3, -2e-3}) {
+        LoopParameters settings = parameters(cloop);
+        settings.preset_step = step;
+        Controls preset = closed();
+        preset.pump_en = false;
+        preset.preset  = true;
+        Locked locked(line, pump, settings, 0, preset);
+        locked.loop.set_vctrl(0.3);
+        locked.run(30e-9);
+        Controls released = preset;
+        released.preset = false;
+        locked.loop.apply(released);
+        std::string name = label("preset step", step * 1e3);
+        check.near((name + " jump").c_str(), (locked.loop.vctrl() - vmid) * 1e3, step * 1e3, 1e-6);
+        check.truth((name + " recorded").c_str(), locked.loop.preset_release().has_value());
+        if (locked.loop.preset_release())
+            check.near((name + " level before the step").c_str(),
+                       locked.loop.preset_release()->vctrl, vmid, 1e-6);
+    }
+
+    // A preset level other than vmid
+    {
+        Controls preset = closed();
+        preset.pump_en = false;
+        preset.preset  = true;
+        Locked locked(line, pump, parameters(cloop), 0, preset);
+        locked.loop.set_preset_level(0.3);
+        locked.run(30e-9);
+        check.near("preset to its level", locked.loop.vctrl(), 0.3, 1e-6);
+        check.fails("preset level above vdd", [&] { locked.loop.set_preset_level(0.8); },
+                    "outside 0 V to vdd");
+    }
+    check.fails("settled offset of half a reference period", [&] {
+        LoopParameters wrong = parameters(cloop);
+        wrong.settled_offset = 2e-9;
+        AnalogLoop loop(line, pump, wrong);
+    }, "settled offset");
+}
+
 }  // namespace
 
 void test_loop(Check& check)
@@ -463,4 +634,6 @@ void test_loop(Check& check)
     test_reference_loss(check);
     test_counter(check);
     test_lock_point(check);
+    test_carry(check);
+    test_offsets(check);
 }

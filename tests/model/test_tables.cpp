@@ -110,6 +110,19 @@ void test_tables(Check& check)
     check.fails("one band, not the one named", [&] { read_line_model(parse(one_band), vdd, 8); },
                 "band 8 is missing");
 
+    // Two bands alone, which switch accepts
+    std::string two_bands = one_band;
+    for (int step = 0; step <= 14; ++step) {
+        std::snprintf(row, sizeof row, "12 %.3f %.9e\n", 0.05 * step, 0.9e-9 - 1e-10 * 0.05 * step);
+        two_bands += row;
+    }
+    LineModel pair = read_line_model(parse(two_bands), vdd, std::vector<int>{12, 7});
+    check.near("two bands alone, the first", pair.period(7, 0.35) * 1e12, 1000 - 35, 1e-9);
+    check.near("two bands alone, the second", pair.period(12, 0.35) * 1e12, 900 - 35, 1e-9);
+    check.fails("two bands, one not there",
+                [&] { read_line_model(parse(two_bands), vdd, std::vector<int>{7, 11}); },
+                "band 11 is missing");
+
     // Comment lines of a file
     std::string commented = check.work_path("commented_pump.dat");
     write_text(commented, "# written by a generator\n" + pump_text);
@@ -177,4 +190,44 @@ void test_tables(Check& check)
                 "negative current");
     check.fails("pump short of vdd", [&] { read_pump_model(parse(pump_text), 0.735); },
                 "below vdd");
+
+    // ---- Carry tables ------------------------------------------------------------
+    // Bands 3 and 11 listed out of order: linear between them, held beyond
+    CarryTable carry = read_carry_table(parse("band carry\n11 0.06\n3 0.02\n"));
+    check.near("carry below the first band", carry[0], 0.02, 1e-12);
+    check.near("carry at a listed band", carry[3], 0.02, 1e-12);
+    check.near("carry between bands", carry[7], 0.04, 1e-12);
+    check.near("carry a quarter of the way", carry[5], 0.03, 1e-12);
+    check.near("carry at the last band", carry[11], 0.06, 1e-12);
+    check.near("carry beyond the last band", carry[15], 0.06, 1e-12);
+    CarryTable falling = read_carry_table(parse("carry band\n0.05 2\n-0.01 14\n"));
+    check.near("carry falling with band, columns swapped", falling[8], 0.02, 1e-12);
+    CarryTable single = read_carry_table(parse("band carry\n9 0.03\n"));
+    check.near("carry of one row in band 0", single[0], 0.03, 1e-12);
+    check.near("carry of one row in band 15", single[15], 0.03, 1e-12);
+    check.near("uniform carry", uniform_carry(-0.02)[6], -0.02, 1e-12);
+
+    check.fails("carry table empty", [&] { read_carry_table(parse("")); }, "empty file");
+    check.fails("carry table without rows", [&] { read_carry_table(parse("band carry\n")); },
+                "no data rows");
+    check.fails("carry table non-numeric",
+                [&] { read_carry_table(parse("band carry\n3 0.02\n11 some\n")); },
+                "is not a finite number");
+    check.fails("carry table missing column", [&] { read_carry_table(parse("band c\n3 0.02\n")); },
+                "missing column 'carry'");
+    check.fails("carry table band above 15",
+                [&] { read_carry_table(parse("band carry\n16 0.02\n")); }, "not a code from 0 to 15");
+    check.fails("carry table negative band",
+                [&] { read_carry_table(parse("band carry\n-1 0.02\n")); }, "not a code from 0 to 15");
+    check.fails("carry table fractional band",
+                [&] { read_carry_table(parse("band carry\n2.5 0.02\n")); }, "not a code from 0 to 15");
+    check.fails("carry table repeated band",
+                [&] { read_carry_table(parse("band carry\n3 0.02\n3 0.02\n")); }, "listed twice");
+    check.fails("carry table carry above 0.5",
+                [&] { read_carry_table(parse("band carry\n3 0.51\n")); }, "lies outside -0.5 to 0.5");
+    check.fails("carry table carry below -0.5",
+                [&] { read_carry_table(parse("band carry\n3 -0.51\n")); }, "lies outside -0.5 to 0.5");
+    check.fails("uniform carry above 0.5", [] { uniform_carry(0.6); }, "lies outside");
+    check.fails("carry table missing file",
+                [&] { read_model_table(check.work_path("no_such_carry.dat")); }, "cannot open");
 }
