@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# close_test.sh    Known answers of pelmodel close
+# close_test.sh    Known answers of pelmodel close and switch
 # ------------------------------------------------------------------------------
 set -uo pipefail
 
@@ -87,6 +87,27 @@ status() {
 first_error() {
     awk -v n="$1" -v f0="$band0_hz" -v b="$2" -v step="$band_step" -v t="$period_ns" \
         'BEGIN { printf "%.6f", (n / (f0 * step ^ b) * 1e9 - t) * 1e3 }'
+}
+
+# table PROGRAM [VARIABLE=VALUE ...]: runs an awk BEGIN program that can call
+# period(b, v), the synthetic line's period in ps between its 50 mV rows as
+# the model interpolates it
+table() {
+    local program=$1 pair
+    local assignments=()
+    shift
+    for pair in "$@"; do
+        assignments+=(-v "$pair")
+    done
+    awk -v k="$kline" -v f0="$band0_hz" -v step="$band_step" "${assignments[@]}" '
+        function row(b, v) { return exp(-k * (v - 0.35)) / (f0 * step ^ b) * 1e12 }
+        function period(b, v,    low) {
+            low = int(v / 0.05 + 1e-9)
+            if (low > 13) low = 13
+            return row(b, low * 0.05) + (v - low * 0.05) / 0.05 \
+                 * (row(b, low * 0.05 + 0.05) - row(b, low * 0.05))
+        }
+        BEGIN { '"$program"' }'
 }
 
 # ==============================================================================
@@ -185,8 +206,147 @@ for plan in "18 8 fast" "10 5 slow"; do
 done
 
 # ==============================================================================
+# Close offsets
+# ==============================================================================
+# Band 12 at N = 18 is fast, so its first own edge comes before any pump
+# current. The release step moves it by exactly the step. Preset falls 2 ns
+# after the close and the preset step then runs the rest of the count at
+# vmid + D, which moves the edge by (18 T - 2 ns) (T(vmid + D) / T - 1).
+
+base=$(figure first_error_ps n18_band12)
+for release in 10 -10; do
+    name=release_${release}
+    close_run "$name" --ratio 18 --band 12 --release-step-ps "$release" "${slow_model[@]}"
+    holds "$name status 0" "s == 0" s="$(status "$name")"
+    holds "$name first error moves by $release ps" "f - b - r <= 0.01 && b + r - f <= 0.01" \
+        f="$(figure first_error_ps "$name")" b="$base" r="$release"
+done
+
+for preset in 2 -2; do
+    name=preset_step_${preset}
+    close_run "$name" --ratio 18 --band 12 --preset-step-mv "$preset" "${slow_model[@]}"
+    shift_ps=$(table 'v = 0.35 + d / 1000; t = period(12, 0.35)
+                      printf "%.6f", (18 * t - 2000) * (period(12, v) / t - 1)' d="$preset")
+    holds "$name status 0" "s == 0" s="$(status "$name")"
+    holds "$name vctrl at vmid at the close" "v - $vdd / 2 <= 1e-6 && $vdd / 2 - v <= 1e-6" \
+        v="$(figure vctrl_close_v "$name")"
+    holds "$name first error moves by $shift_ps ps" "f - b - m <= 0.01 && b + m - f <= 0.01" \
+        f="$(figure first_error_ps "$name")" b="$base" m="$shift_ps"
+done
+
+# The loop settles where the PFD balances, at the settled offset
+for offset in 3 -3 0; do
+    name=settled_${offset}
+    close_run "$name" --ratio 10 --band 5 --cycles 60 --settled-offset-ps "$offset" "${slow_model[@]}"
+    holds "$name status 0" "s == 0" s="$(status "$name")"
+    holds "$name settles at $offset ps" "e - s <= 0.02 && s - e <= 0.02" \
+        e="$(figure error_ps_60 "$name")" s="$offset"
+done
+
+# ==============================================================================
+# Ratio change
+# ==============================================================================
+# The loop locks at the first ratio, then the write makes the controller's
+# SWITCH. Preset rises half a reference period into the last count at the
+# old ratio and holds vctrl at its level, with a 1 ps time constant here, so
+# the rest of that count runs T_A(level) / T_A(lock) - 1 slow, which leaves
+# the old own edge e_old from its reference edge. Beyond the window's reach
+# of 3/16 of the period the injection is clipped, and the rest of e_old
+# carries into the first count at the new ratio, which adds
+# N T_B(level) - T_ref. With P the level is where N T_B is (1 + P/100) T_ref.
+# The lock at the first ratio leaves up to 0.5 ps, so the first error is
+# held to 1 ps.
+
+switch_model=("${slow_model[@]}" --preset-tau 1e-12)
+
+switch_run() {
+    local name=$1
+    shift
+    "$model" switch "$@" > "$work/$name.out" 2> "$work/$name.err"
+    echo $? > "$work/$name.status"
+}
+
+for plan in "18 11 10 5 5" "18 11 10 5 -5" "10 5 18 11 5" "10 5 18 11 -5" "18 11 10 5 none" \
+            "10 5 18 11 none"; do
+    read -r from_ratio from_band ratio band percent <<< "$plan"
+    name=switch_n${from_ratio}_n${ratio}_${percent}
+    words=(--from-ratio "$from_ratio" --from-band "$from_band" --ratio "$ratio" --band "$band")
+    [ "$percent" = none ] || words+=(--preset-period-pct "$percent")
+    switch_run "$name" "${words[@]}" "${switch_model[@]}"
+    "$model" gain --ratio "$from_ratio" --band "$from_band" "${slow_model[@]}" > "$work/$name.gain" 2>&1 \
+        || fail "$name gain" "pelmodel gain failed"
+    from_lock=$(awk '$1 == "vctrl_lock_v" { print $3 }' "$work/$name.gain")
+    level=$(figure vctrl_preset_v "$name")
+    expected=$(table '
+        old   = 2000 * (period(a, level) / period(a, lock) - 1)
+        reach = 3 / 16 * period(a, level)
+        rest  = (old <= reach && -old <= reach) ? 0 : old - (old > 0 ? reach : -reach)
+        printf "%.4f", n * period(b, level) - 4000 + rest' \
+        a="$from_band" b="$band" n="$ratio" level="$level" lock="$from_lock")
+    first=$(figure first_error_ps "$name")
+
+    holds "$name status 0" "s == 0" s="$(status "$name")"
+    if [ "$percent" = none ]; then
+        holds "$name preset to vmid" "v - $vdd / 2 <= 1e-6 && $vdd / 2 - v <= 1e-6" v="$level"
+    else
+        holds "$name preset level $percent% off lock" \
+            "$(table 'printf "%d", (n * period(b, level) / 4000 - 1 - p / 100)^2 < 1e-10' \
+                n="$ratio" b="$band" level="$level" p="$percent")" level="$level"
+        holds "$name first error has the sign of $percent%" "f * p > 0" f="$first" p="$percent"
+        holds "$name start error at least ${percent#-}% of T_ref, less 1 ps" \
+            "(f < 0 ? -f : f) >= ${percent#-} * $period_ns * 10 - 1" f="$first"
+    fi
+    holds "$name first error $expected ps" "f - e <= 1 && e - f <= 1" f="$first" e="$expected"
+    holds "$name start error is its magnitude" "s == (f < 0 ? -f : f)" \
+        s="$(figure start_error_ps "$name")" f="$first"
+    holds "$name lock within 200 ns" "l > 0 && l <= 200" l="$(figure lock_ns "$name")"
+    holds "$name lock flag after 8 hits" "t >= 8 * $period_ns" t="$(figure lock_flag_ns "$name")"
+    holds "$name vctrl lock of the new band" "v > 0" v="$(figure vctrl_lock_v "$name")"
+    holds "$name first of the errors is the first error" "a == f" \
+        a="$(figure error_ps_1 "$name")" f="$first"
+    printed "$name twentieth error printed" error_ps_20 "$name"
+    absent "$name twenty errors by default" error_ps_21 "$name"
+done
+
+# ==============================================================================
 # Failures
 # ==============================================================================
+
+# A loop capacitor 29 times larger locks at N = 10 from its 9.9 ps start,
+# but not at N = 18 from 200 ps within 200 reference periods of the write.
+switch_run slow_switch --from-ratio 10 --from-band 5 --ratio 18 --band 11 --preset-period-pct 5 \
+    --line "$work/line.dat" --pump "$work/pump.dat" --vdd "$vdd" --cloop 20e-12 --leakage 0
+holds "slow switch status 1" "s == 1" s="$(status slow_switch)"
+absent "slow switch prints no lock_ns" lock_ns slow_switch
+holds "slow switch names the phase error on stderr" "m > 0" \
+    m="$(grep -c 'within 5 ps' "$work/slow_switch.err")"
+printed "slow switch prints its first error" first_error_ps slow_switch
+
+# One that cannot lock at the first ratio stops there
+switch_run no_first_lock --from-ratio 10 --from-band 5 --ratio 18 --band 11 \
+    --line "$work/line.dat" --pump "$work/pump.dat" --vdd "$vdd" --cloop 30e-12 --leakage 0
+holds "no first lock status 2" "s == 2" s="$(status no_first_lock)"
+holds "no first lock message" "m > 0" m="$(grep -c 'did not lock at N = 10' "$work/no_first_lock.err")"
+absent "no first lock prints no first error" first_error_ps no_first_lock
+
+switch_run same_ratio --from-ratio 18 --from-band 11 --ratio 18 --band 12 "${switch_model[@]}"
+holds "same ratio status 2" "s == 2" s="$(status same_ratio)"
+holds "same ratio message" "m > 0" m="$(grep -c 'must differ' "$work/same_ratio.err")"
+
+switch_run no_from_band --from-ratio 18 --ratio 10 --band 5 "${switch_model[@]}"
+holds "missing --from-band status 2" "s == 2" s="$(status no_from_band)"
+holds "missing --from-band message" "m > 0" m="$(grep -c -- '--from-band is required' "$work/no_from_band.err")"
+
+switch_run band_alone --from-ratio 10 --from-band 5 --ratio 18 --band 8 "${fast_model[@]}"
+holds "line without the first band status 2" "s == 2" s="$(status band_alone)"
+holds "line without the first band message" "m > 0" m="$(grep -c 'band 5 is missing' "$work/band_alone.err")"
+
+switch_run unreachable_level --from-ratio 18 --from-band 11 --ratio 10 --band 5 \
+    --preset-period-pct -90 "${switch_model[@]}"
+holds "preset level out of the table status 2" "s == 2" s="$(status unreachable_level)"
+holds "preset level out of the table message" "m > 0" \
+    m="$(grep -c 'has no vctrl where its period' "$work/unreachable_level.err")"
+
 
 # A loop capacitor 145 times larger: every window still holds its reference
 # edge, so lock is flagged, but G is 0.002 and the error cannot fall to 5 ps
