@@ -205,6 +205,20 @@ for plan in "18 8 fast" "10 5 slow"; do
         r="$(awk -v a="$(figure error_ps_2 "$name")" -v b="$first" 'BEGIN { print a / b }')" g="$gain"
 done
 
+# With a carry c the first injection keeps c of the first error, so the
+# second error is (1 - G + c) times the first, and the first is unchanged.
+name=settle_n10_band5_carry
+close_run "$name" --ratio 10 --band 5 --cycles 8 --carry 0.1 "${slow_model[@]}"
+"$model" gain --ratio 10 --band 5 "${slow_model[@]}" > "$work/$name.gain" 2>&1 \
+    || fail "$name gain" "pelmodel gain failed"
+gain=$(awk '$1 == "gain" { print $3 }' "$work/$name.gain")
+holds "$name status 0" "s == 0" s="$(status "$name")"
+holds "$name first error as without the carry" "a == b" a="$(figure first_error_ps "$name")" \
+    b="$(figure first_error_ps settle_n10_band5)"
+holds "$name second error falls by 1 - G + c" "r >= 1.1 - 1.1 * g && r <= 1.1 - 0.9 * g" \
+    r="$(awk -v a="$(figure error_ps_2 "$name")" -v b="$(figure first_error_ps "$name")" \
+        'BEGIN { print a / b }')" g="$gain"
+
 # ==============================================================================
 # Close offsets
 # ==============================================================================
