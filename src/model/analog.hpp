@@ -100,7 +100,6 @@ public:
     int    band() const { return band_; }
     int    ratio() const { return count_; }
     long   events() const { return events_; }
-    double preset_level() const { return preset_level_; }
 
     const std::optional<PresetRelease>& preset_release() const { return preset_release_; }
 

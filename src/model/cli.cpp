@@ -93,11 +93,11 @@ switch: --from-ratio A --from-band BA --ratio N --band B
   two cycles, both codes taken at the next load instant. Preset pulls vctrl
   to vdd/2, or with P to where band B's period is 1 + P/100 times its period
   at lock at N, a vmid P% off lock. The run ends as close's does, counted
-  from the write. Prints vctrl_preset_v (as preset falls, before the preset
-  step), vctrl_lock_v of B at N, first_error_ps and start_error_ps of the
-  first count at N, lock_ns and lock_flag_ns from the write, error_ps_1 to
-  error_ps_K of the counts at N, events and cpu_s. A missing figure is named
-  on stderr.
+  from the write. Prints vctrl_preset_v (as preset falls, before the
+  preset step), vctrl_from_lock_v of BA at A, vctrl_lock_v of B at N,
+  first_error_ps and start_error_ps of the first count at N, lock_ns and
+  lock_flag_ns from the write, error_ps_1 to error_ps_K of the counts at N,
+  events and cpu_s. A missing figure is named on stderr.
 
 figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
   per-ratio and per-change figures behind them, events and cpu_s.

@@ -173,8 +173,8 @@ int run_switch(const Arguments& arguments, std::ostream& out, std::ostream& err)
     ModelSetup setup = load_setup(arguments, false, std::vector<int>{from_band, band});
     read_offsets(arguments, setup.parameters);
     const LoopParameters& parameters = setup.parameters;
-    lock_point(setup.line, setup.pump, parameters, from_band, from_ratio);
-    LockPoint point = lock_point(setup.line, setup.pump, parameters, band, ratio);
+    LockPoint from_point = lock_point(setup.line, setup.pump, parameters, from_band, from_ratio);
+    LockPoint point      = lock_point(setup.line, setup.pump, parameters, band, ratio);
 
     // A vmid P% off lock is a preset level where the band's period is
     // (1 + P/100) times its period at lock
@@ -227,6 +227,7 @@ int run_switch(const Arguments& arguments, std::ostream& out, std::ostream& err)
         err << "pelmodel: preset did not fall" << span << "\n";
         complete = false;
     }
+    report.figure("vctrl_from_lock_v", from_point.vctrl);
     report.figure("vctrl_lock_v", point.vctrl);
     complete = report_settling(report, err, errors_after(system, written, ratio),
                                measure_relock(system, written), cycles, span)

@@ -315,6 +315,8 @@ for plan in "18 11 10 5 5" "18 11 10 5 -5" "10 5 18 11 5" "10 5 18 11 -5" "18 11
         s="$(figure start_error_ps "$name")" f="$first"
     holds "$name lock within 200 ns" "l > 0 && l <= 200" l="$(figure lock_ns "$name")"
     holds "$name lock flag after 8 hits" "t >= 8 * $period_ns" t="$(figure lock_flag_ns "$name")"
+    holds "$name lock of the first band is gain's" "v == l" v="$(figure vctrl_from_lock_v "$name")" \
+        l="$from_lock"
     holds "$name vctrl lock of the new band" "v > 0" v="$(figure vctrl_lock_v "$name")"
     holds "$name first of the errors is the first error" "a == f" \
         a="$(figure error_ps_1 "$name")" f="$first"
