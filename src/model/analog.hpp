@@ -7,6 +7,7 @@
 #include "tables.hpp"
 
 #include <limits>
+#include <optional>
 #include <utility>
 #include <vector>
 
@@ -20,6 +21,12 @@ struct LoopParameters {
     double preset_tau   = 1e-9;    // s, preset switch against the loop capacitor
     double window_width  = 0.375;  // of the output period
     double window_centre = 0;      // of the output period, after the own Nth edge
+
+    // Injection and close as the transistors make them
+    CarryTable carry{};            // share of an injection's move kept, per band
+    double release_step   = 0;     // s, first count after the counter's release, longer
+    double settled_offset = 0;     // s, own edge after ref where the PFD balances
+    double preset_step    = 0;     // V, vctrl step as preset falls
 };
 
 // Controller outputs as the analog top takes them
@@ -66,6 +73,13 @@ struct PhaseError {
     double reference;  // s
     double own;        // s
     double error;      // s, own - reference, positive when the line is late
+    int    ratio;      // N of the count that the own edge ends
+};
+
+// vctrl as preset last fell, before the preset step
+struct PresetRelease {
+    double time;   // s
+    double vctrl;  // V
 };
 
 class AnalogLoop {
@@ -83,6 +97,7 @@ public:
     // loaded the counter, with every control taken from controls.
     void start(const Controls& controls);
     void set_vctrl(double vctrl) { vctrl_ = vctrl; }
+    void set_preset_level(double vctrl);
     void set_reference_level(bool high) { reference_high_ = high; }
     void set_time(double time) { time_ = time; }
 
@@ -97,6 +112,8 @@ public:
     int    ratio() const { return count_; }
     long   events() const { return events_; }
 
+    const std::optional<PresetRelease>& preset_release() const { return preset_release_; }
+
     const std::vector<Cycle>&      cycles() const { return cycles_; }
     const std::vector<PhaseError>& errors() const { return errors_; }
     double shortest_period() const { return shortest_period_; }
@@ -104,7 +121,9 @@ public:
     void   clear_records();
 
 private:
-    enum class Event { none, ring, window_open, own_edge, window_close, pfd_reset, bias, substep };
+    enum class Event {
+        none, ring, window_open, own_edge, window_close, pfd_up, pfd_down, pfd_reset, bias, substep
+    };
 
     struct Plan {
         double time;
@@ -123,6 +142,8 @@ private:
     void own_edge();
     void close_window();
     void release();
+    void release_counter();
+    void pfd_input(bool up);
     void pfd_set(bool up);
     void gate_edge();
 
@@ -133,6 +154,7 @@ private:
 
     double time_  = 0;
     double vctrl_ = 0;
+    double preset_level_;
 
     // Bias
     bool   bias_valid_ = false;
@@ -157,6 +179,7 @@ private:
     bool   own_done_     = false;
     double offset_       = 0;      // old phase at the Nth output edge
     bool   inj_latched_  = false;
+    int    ended_ratio_  = 10;     // N of the count that the last Nth edge ended
 
     // Reference, sampler and PFD
     bool   reference_high_ = false;
@@ -165,11 +188,14 @@ private:
     bool   up_             = false;
     bool   down_           = false;
     double reset_time_     = std::numeric_limits<double>::infinity();
+    double up_due_         = std::numeric_limits<double>::infinity();
+    double down_due_       = std::numeric_limits<double>::infinity();
 
     // Records
     std::vector<Cycle>      cycles_;
     std::vector<PhaseError> errors_;
-    std::vector<double>     pending_own_;
+    std::vector<std::pair<double, int>> pending_own_;  // own edge and its count's N
+    std::optional<PresetRelease>        preset_release_;
     double last_output_    = -std::numeric_limits<double>::infinity();
     double shortest_period_ = std::numeric_limits<double>::infinity();
     GatedClock gated_;
