@@ -2,10 +2,10 @@
 * pelmdll.sp    Top level of the multiplying DLL
 * ------------------------------------------------------------------------------
 * Included by the benches. The controller's outputs arrive as the static pins
-* r0 to r2, band0 to band3, inj, rst, pump_en, preset and pd.
+* r0 to r2, band0 to band3, inj, rst, pump_en, preset, pd and clk_en.
 
 .subckt pelmdll vdd vss ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en
-+ preset pd clk_out tc hit
++ preset pd clk_en clk_out tc hit
 
 xbias vdd vss ref pd icp iline vmid bias
 xpfd  vdd vss refpd fb pump_en up upb dn dnb pfd
@@ -14,7 +14,7 @@ xcap  vdd vss vctrl vmid preset loopcap
 xline vdd vss ref vctrl iline band0 band1 band2 band3 win ld inj clk fb refpd
 + hit tap line
 xcnt  vdd vss tap r0 r1 r2 rst win ld tc counter
-xbuf  vdd vss clk clk_out buffer
+xbuf  vdd vss clk clk_en clk_out buffer
 
 Cw_icp icp vss {cwire}
 Cw_iline iline vss {cwire}
