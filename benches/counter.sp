@@ -52,6 +52,7 @@ xdb3  vdd 0 vdd   band3 driver
 xdinj vdd 0 0     inj   driver
 xdref vdd 0 0     ref   driver
 xdpd  vdd 0 0     pd    driver
+xdcke vdd 0 vdd clk_en driver
 Cw_r0    r0    0 {cwire}
 Cw_r1    r1    0 {cwire}
 Cw_r2    r2    0 {cwire}
@@ -63,6 +64,7 @@ Cw_band3 band3 0 {cwire}
 Cw_inj   inj   0 {cwire}
 Cw_ref   ref   0 {cwire}
 Cw_pd    pd    0 {cwire}
+Cw_clk_en clk_en 0 {cwire}
 
 * ==============================================================================
 * Line, counter and loads
@@ -75,7 +77,7 @@ iboost 0 iline dc 0
 xline vdd 0 ref vdd iline band0 band1 band2 band3 win ld inj clk fb refpd hit
 + tap line
 xcnt vdd 0 tap r0 r1 r2 rst win ld tc counter
-xbuf vdd 0 clk spine buffer
+xbuf vdd 0 clk clk_en spine buffer
 Cspine spine 0 {100f*cscale}
 Nrefp refn refpd vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ the PFD's input inverter
 Nrefn refn refpd 0 0 nmos_lvt l=20n nfin=2 nf=1     $ the PFD's input inverter

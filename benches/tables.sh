@@ -78,12 +78,13 @@ table_line_deck() {
         pin inj 0
         pin ref 0
         pin rst 0
+        pin clk_en 1
         echo "Iiline vdd iline pwl(0 0 0.2n $iline)"
         echo "vforce vctrl 0 pwl($source)"
         cat <<'EOF'
 xline vdd 0 ref vctrl iline band0 band1 band2 band3 win ld inj clk fb refpd hit tap line
 xcnt vdd 0 tap r0 r1 r2 rst win ldc tc counter
-xbuf vdd 0 clk spine buffer
+xbuf vdd 0 clk clk_en spine buffer
 Cspine spine 0 {100f*cscale}
 Cw_iline iline 0 {cwire}
 Cw_clk clk 0 {cwire}

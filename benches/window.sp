@@ -89,6 +89,7 @@ xdr0  vdd 0 0     r0    driver
 xdr1  vdd 0 0     r1    driver
 xdr2  vdd 0 inr2  r2    driver
 xdpd  vdd 0 0     pd    driver
+xdcke vdd 0 vdd clk_en driver
 xden  vdd 0 0     en    driver
 Cw_band0 band0 0 {cwire}
 Cw_band1 band1 0 {cwire}
@@ -101,6 +102,7 @@ Cw_r0    r0    0 {cwire}
 Cw_r1    r1    0 {cwire}
 Cw_r2    r2    0 {cwire}
 Cw_pd    pd    0 {cwire}
+Cw_clk_en clk_en 0 {cwire}
 Cw_en    en    0 {cwire}
 
 vctrl vctrl 0 0.35
@@ -116,7 +118,7 @@ Nicp icp icp 0 0 nmos_lvt l=20n nfin=8 nf=1       $ sinks icp, whose value does 
 xline vdd 0 ref vctrl iline band0 band1 band2 band3 win ld inj clk fb refpd hit
 + tap line
 xcnt vdd 0 tap r0 r1 r2 rst win ld tc counter
-xbuf vdd 0 clk spine buffer
+xbuf vdd 0 clk clk_en spine buffer
 Cspine spine 0 {100f*cscale}
 xpfd vdd 0 refpd fb en up upb dn dnb pfd
 Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2 nf=1  $ the controller's synchroniser input
