@@ -17,12 +17,12 @@ Npf q g a vdd pmos_lvt l=20n nfin=1 nf=1         $ keeper, off while the input g
 Cw_a a vss {cwire}
 .ends buffer_latch
 
-* ---- Input stage --------------------------------------------------------------
+* ---- Input stage -------------------------------------------------------------
 
 Np1  inb  in   vdd  vdd  pmos_lvt l=20n nfin=2 nf=1   $ 2 fins: the most the mux output may see
 Nn1  inb  in   vss  vss  nmos_lvt l=20n nfin=2 nf=1   $ 2 fins: the most the mux output may see
 
-* ---- Clock phases of the gate ---------------------------------------------------
+* ---- Clock phases of the gate ------------------------------------------------
 * The synchroniser runs two inverters behind ck, so its output changes well
 * after the gate latch has closed on inb.
 
@@ -33,7 +33,7 @@ Nncb ckb  ck   vss  vss  nmos_lvt l=20n nfin=2 nf=1   $ drives eight latch gates
 Npcd ckd  ckb  vdd  vdd  pmos_lvt l=20n nfin=2 nf=1   $ drives eight latch gates
 Nncd ckd  ckb  vss  vss  nmos_lvt l=20n nfin=2 nf=1   $ drives eight latch gates
 
-* ---- Synchroniser --------------------------------------------------------------
+* ---- Synchroniser ------------------------------------------------------------
 * Two rising-edge flip-flops on the gated clock's own edges, because en is
 * launched on a reference edge.
 
@@ -42,18 +42,18 @@ xs1  vdd vss m1  ckd ckb s1 s1b buffer_latch
 xm2  vdd vss s1  ckb ckd m2 m2b buffer_latch
 xs2  vdd vss m2  ckd ckb s2 s2b buffer_latch
 
-* ---- Gate ---------------------------------------------------------------------
+* ---- Gate --------------------------------------------------------------------
 * The latch is open while in is low, so enb changes only while inb holds the
 * gate's output low, and every pulse that passes is whole.
 
 xgl  vdd vss s2  inb ck  gq enb buffer_latch
 
-Npge gm   enb  vdd  vdd  pmos_lvt l=20n nfin=4 nf=2   $ 8 fins: stack of two, at the rail
-Npgc x    inb  gm   vdd  pmos_lvt l=20n nfin=4 nf=2   $ 8 fins: stack of two, at the output
-Nngc x    inb  vss  vss  nmos_lvt l=20n nfin=4 nf=1   $ 4 fins: falls as fast as the stack rises
+Npge gm   enb  vdd  vdd  pmos_lvt l=20n nfin=4 nf=2   $ 8 fins: stack of two, static input at the rail
+Npgc x    inb  gm   vdd  pmos_lvt l=20n nfin=4 nf=2   $ 8 fins: stack of two, rises as fast as x falls
+Nngc x    inb  vss  vss  nmos_lvt l=20n nfin=4 nf=1   $ 4 fins: fanout 4 into y
 Nnge x    enb  vss  vss  nmos_lvt l=20n nfin=1 nf=1   $ one fin, holds x low while the gate is shut
 
-* ---- Spine driver -------------------------------------------------------------
+* ---- Spine driver ------------------------------------------------------------
 
 Np3  y    x    vdd  vdd  pmos_lvt l=20n nfin=4 nf=7   $ 28 fins: fanout 5 into the driver
 Nn3  y    x    vss  vss  nmos_lvt l=20n nfin=4 nf=6   $ 24 fins: fanout 5 into the driver
