@@ -24,7 +24,8 @@ vrst rst 0 pwl(0 0 0.3n 0 0.32n {vdd} 5.1n {vdd} 5.12n 0)
 ven en 0 pwl(0 0 7n 0 7.02n {vdd})
 vpre preset 0 0
 vpd pd 0 0
-xtop vdd 0 ref r0 r1 r2 b0 b1 b2 b3 inj rst en preset pd clkout tc hit pelmdll
+vclken clk_en 0 {vdd}
+xtop vdd 0 ref r0 r1 r2 b0 b1 b2 b3 inj rst en preset pd clk_en clkout tc hit pelmdll
 Cspine clkout 0 {100f*cscale}
 * The .ic on vmid and regulated below is wrong under uic, because the supply
 * starts at 0 V (design notes, failure 2.21). The deck is kept as it was run.
