@@ -24,6 +24,15 @@ cd "$dir"
 spice_init
 table_levels
 
+# CPU of each stage, printed as it ends
+stage_start=0
+stage_cpu() {
+    child_cpu
+    awk -v name="$1" -v now="$cpu_now" -v start="$stage_start" \
+        'BEGIN { printf "%s_cpu_s = %.1f\n", name, now - start }'
+    stage_start=$cpu_now
+}
+
 # ==============================================================================
 # Bias start-up
 # ==============================================================================
@@ -112,6 +121,7 @@ cat bias.out
 icp=$(awk '$1 == "bias_icp_ua" { print $3 * 1e-6 }' bias.out)
 iline=$(awk '$1 == "bias_iline_ua" { print $3 * 1e-6 }' bias.out)
 bias_start=$(awk '$1 == "bias_start_ns" { print $3 * 1e-9 }' bias.out)
+stage_cpu bias
 
 # ==============================================================================
 # Line table
@@ -127,6 +137,12 @@ for band in $(seq 0 15); do table_band "$band" "$iline"; done
 # The model refuses a table whose period does not fall with vctrl or whose
 # bands are out of order, so the bench stops on either.
 
+# Transients of the table, stopped ones included, from line.runs
+awk 'NR > 1 { runs++; if ($5 == "stopped") stopped++; else span += $4; step = $3 }
+     END { printf "line_runs = %d\nline_stopped_runs = %d\nline_span_ns = %.1f\nline_step_ps = %.3f\n",
+               runs, stopped, span * 1e9, step * 1e12 }' line.runs
+stage_cpu line
+
 # ==============================================================================
 # Pump table
 # ==============================================================================
@@ -135,6 +151,7 @@ table_pump "$icp"
 awk '$1 == "0.350" { printf "pump_iup_ua = %.4f\npump_idn_ua = %.4f\npump_mid_mismatch_pct = %.3f\n",
         $2 * 1e6, $3 * 1e6, 200 * ($2 - $3) / ($2 + $3); found = 1 }
      END { if (!found) { print "model: the pump table has no row at 0.35 V" > "/dev/stderr"; exit 1 } }' pump.tab
+stage_cpu pump
 
 # ==============================================================================
 # Leakage and capacitance on vctrl
@@ -144,6 +161,7 @@ table_leakage "$icp" "$leakage_levels"
 grep -v '_a = \|_f = ' leakage.out
 leakage=$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)
 cloop=$(awk '$1 == "cloop_f" { print $3 }' leakage.out)
+stage_cpu leakage
 
 # ==============================================================================
 # Preset time constant
@@ -183,6 +201,7 @@ ngspice -b preset.sp > preset.log 2>&1 || { echo "model: ngspice failed on the p
 preset_tau=$(awk '$1 == "preset_row" && $2 > 0 { print $2 }' preset.log)
 [ -n "$preset_tau" ] || { echo "model: the preset deck gave no time constant, see preset.log" >&2; exit 1; }
 awk -v tau="$preset_tau" 'BEGIN { printf "preset_tau_ns = %.3f\n", tau * 1e9 }'
+stage_cpu preset
 
 # ==============================================================================
 # Loop model
@@ -198,6 +217,7 @@ cat figures.err >&2
 # their own, so that cpu_s is the whole bench's
 sed -e 's/^cpu_s = /model_cpu_s = /' -e 's/^events = /model_events = /' figures.out
 grep -q '^bw_min_mhz = ' figures.out || { echo "model: pelmodel printed no bandwidth" >&2; exit 1; }
+stage_cpu figures
 
 child_cpu
 echo "cpu_s = $(awk -v c="$cpu_now" 'BEGIN { printf "%.0f", c }')"

@@ -157,20 +157,30 @@ table_periods() {
 
 # Runs band B at SCALE, with the step cut by a third after each stop, at
 # most twice: table_run B SCALE ILINE. A cut step stays cut for the later
-# bands, because at ff every band stopped at 4 ps and ran at 2.7 ps.
+# bands, because at ff every band stopped at 4 ps and ran at 2.7 ps. Each
+# transient adds a row to line.runs with its CPU.
 step_cap=4e-12
 table_run() {
-    local band=$1 stop step tries
+    local band=$1 stop step tries started result
     table_plan "$2"
     read -r stop step < line.run
     step=$(awk -v s="$step" -v cap="$step_cap" 'BEGIN { print (s < cap ? s : cap) }')
+    [ -e line.runs ] || echo "band scale step stop result cpu_s" > line.runs
     for tries in 1 2 3; do
         table_line_deck "$band" "$stop" "$step" "$(cat line.pwl)" "$3"
         rm -f clk.dat
+        child_cpu
+        started=$cpu_now
+        result=stopped
         if ngspice -b "table$band.sp" > "table$band.log" 2>&1 && [ -s clk.dat ] \
             && awk -v stop="$stop" 'END { exit !($1 >= 0.999 * stop) }' clk.dat; then
-            return 0
+            result=ran
         fi
+        child_cpu
+        awk -v band="$band" -v scale="$2" -v step="$step" -v stop="$stop" -v result="$result" \
+            -v cpu="$cpu_now" -v started="$started" \
+            'BEGIN { printf "%d %s %s %s %s %.1f\n", band, scale, step, stop, result, cpu - started }' >> line.runs
+        [ "$result" = ran ] && return 0
         echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
         step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 2 / 3 }')
         step_cap=$step
