@@ -54,12 +54,21 @@ EOF
 # value, into the line's own input diode, as the bias's cascoded output
 # would drive it.
 #
-# Each level lasts 2.1 periods of an estimate plus 50 ps. Its period is the
+# Each level lasts 150 ps plus 1.6 periods of an estimate. Its period is the
 # mean of the whole periods between like crossings of half the supply, both
-# rising and falling, that start 0.4 estimated periods plus 50 ps after the
-# step and end inside the level. A level with fewer than three crossings is
-# run again with every level 1.6 times longer, at most twice, and one that
-# then shows no crossing at all counts as a stopped ring (period 0).
+# rising and falling, that start 150 ps plus 0.1 estimated periods after the
+# step and end inside the level. Above 0.15 V the period settles within
+# 150 ps of a step, and a window of 1.5 estimated periods holds three
+# crossings while the estimate is no shorter than the period, which the band
+# below ensures. A level with fewer than three crossings is run again with
+# every level 1.6 times longer, at most twice, and one that then shows no
+# crossing at all counts as a stopped ring (period 0).
+#
+# Below 0.2 V the levels are 0.1 V apart, because a straight line between
+# them stays within 2% of the period at tt and the loop goes there only when
+# it loses the reference. Note that below about 0.15 V the vctrl converter settles over
+# several nanoseconds, so the periods there depend on the time spent at
+# each level.
 #
 # The largest step is a fiftieth of the band's shortest estimated period,
 # but never over 4 ps: at 8 ps and more every run stopped on a time step too
@@ -120,8 +129,8 @@ table_plan() {
             for (k = n; k >= 1; --k) {
                 if (k < n) { source = source sprintf(" %.6g %s", t, level[k + 1])
                              source = source sprintf(" %.6g %s", t + 20e-12, level[k]) }
-                from = t + 50e-12 + 0.4 * scale * estimate[k]
-                end = t + 50e-12 + 2.1 * scale * estimate[k]
+                from = t + 150e-12 + 0.1 * scale * estimate[k]
+                end = from + 1.5 * scale * estimate[k]
                 printf "%s %.6g %.6g\n", level[k], from, end > "line.plan"
                 t = end }
             step = shortest / 50
@@ -190,11 +199,16 @@ table_run() {
 }
 
 # Generic estimate into line.generic: about 1.5 times the slowest band at
-# the typical corner, a plateau below 0.2 V and k_line 1.3 /V above
+# the typical corner, a plateau below 0.2 V and k_line 1.3 /V above. Its
+# levels are those of the line table, which takes every 0.1 V only below
+# 0.2 V.
 table_generic() {
     local level
     for level in $levels; do
-        awk -v v="$level" 'BEGIN { x = v > 0.2 ? v - 0.2 : 0; printf "%s %.4g\n", v, 1.5e-9 * exp(-1.3 * x) }'
+        awk -v v="$level" 'BEGIN {
+            tenths = v * 10
+            if (v < 0.2 - 1e-6 && (tenths - int(tenths + 0.5)) ^ 2 > 1e-6) exit
+            x = v > 0.2 ? v - 0.2 : 0; printf "%s %.4g\n", v, 1.5e-9 * exp(-1.3 * x) }'
     done > line.generic
 }
 
