@@ -66,9 +66,9 @@ EOF
 #
 # Below 0.2 V the levels are 0.1 V apart, because a straight line between
 # them stays within 2% of the period at tt and the loop goes there only when
-# it loses the reference. Note that below about 0.15 V the vctrl converter settles over
-# several nanoseconds, so the periods there depend on the time spent at
-# each level.
+# it loses the reference. Note that below about 0.15 V the vctrl converter
+# settles over several nanoseconds, so the periods there depend on the time
+# spent at each level.
 #
 # The largest step is a fiftieth of the band's shortest estimated period,
 # but never over 4 ps: at 8 ps and more every run stopped on a time step too
@@ -165,12 +165,14 @@ table_periods() {
 }
 
 # Runs band B at SCALE, with the step cut by a third after each stop, at
-# most twice: table_run B SCALE ILINE. A cut step stays cut for the later
-# bands, because at ff every band stopped at 4 ps and ran at 2.7 ps. Each
-# transient adds a row to line.runs with its CPU.
+# most twice: table_run B SCALE ILINE. Once two bands have stopped, the cut
+# step stays cut for the later bands, because at ff every band stopped at
+# 4 ps and ran at 2.7 ps, while at tt single bands stop. Each transient adds
+# a row to line.runs with its CPU.
 step_cap=4e-12
+step_stops=0
 table_run() {
-    local band=$1 stop step tries started result
+    local band=$1 stop step tries started result trouble
     table_plan "$2"
     read -r stop step < line.run
     step=$(awk -v s="$step" -v cap="$step_cap" 'BEGIN { print (s < cap ? s : cap) }')
@@ -190,9 +192,13 @@ table_run() {
             -v cpu="$cpu_now" -v started="$started" \
             'BEGIN { printf "%d %s %s %s %s %.1f\n", band, scale, step, stop, result, cpu - started }' >> line.runs
         [ "$result" = ran ] && return 0
-        echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
+
+        trouble=$(grep -o 'trouble with node "[^"]*"' "table$band.log" | tail -n 1)
+        echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s${trouble:+ ($trouble)}" >&2
+        cp "table$band.log" "table$band.stop$tries.log"
         step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 2 / 3 }')
-        step_cap=$step
+        step_stops=$((step_stops + 1))
+        [ "$step_stops" -lt 2 ] || step_cap=$step
     done
     echo "$bench: band $band did not run to its end, see table$band.log" >&2
     exit 1
