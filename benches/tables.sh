@@ -64,11 +64,12 @@ EOF
 # every level 1.6 times longer, at most twice, and one that then shows no
 # crossing at all counts as a stopped ring (period 0).
 #
-# Below 0.2 V the levels are 0.1 V apart, because a straight line between
-# them stays within 2% of the period at tt and the loop goes there only when
-# it loses the reference. Note that below about 0.15 V the vctrl converter
-# settles over several nanoseconds, so the periods there depend on the time
-# spent at each level.
+# Below 0.2 V the levels are 0.1 V apart, and above 0.6 V only vdd is
+# taken, where the vctrl converter saturates. A straight line across each
+# dropped level stays within 2% of its period at tt, and the loop goes there
+# only on a loss of reference or in acquisition. Note that below about
+# 0.15 V the converter settles over several nanoseconds, so the periods
+# there depend on the time spent at each level.
 #
 # The largest step is a fiftieth of the band's shortest estimated period,
 # but never over 4 ps: at 8 ps and more every run stopped on a time step too
@@ -206,14 +207,15 @@ table_run() {
 
 # Generic estimate into line.generic: about 1.5 times the slowest band at
 # the typical corner, a plateau below 0.2 V and k_line 1.3 /V above. Its
-# levels are those of the line table, which takes every 0.1 V only below
-# 0.2 V.
+# levels are those of the line table, which takes every 0.1 V below 0.2 V
+# and vdd alone above 0.6 V.
 table_generic() {
     local level
     for level in $levels; do
-        awk -v v="$level" 'BEGIN {
+        awk -v v="$level" -v vdd="$supply" 'BEGIN {
             tenths = v * 10
             if (v < 0.2 - 1e-6 && (tenths - int(tenths + 0.5)) ^ 2 > 1e-6) exit
+            if (v > 0.6 + 1e-6 && v < vdd - 1e-6) exit
             x = v > 0.2 ? v - 0.2 : 0; printf "%s %.4g\n", v, 1.5e-9 * exp(-1.3 * x) }'
     done > line.generic
 }
