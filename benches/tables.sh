@@ -71,10 +71,13 @@ EOF
 # 0.15 V the converter settles over several nanoseconds, so the periods
 # there depend on the time spent at each level.
 #
-# The largest step is a fiftieth of the band's shortest estimated period,
-# but never over 4 ps: at 8 ps and more every run stopped on a time step too
-# small in the supply ramp or the first cycles. A run that still stops is run
-# again with the step cut by a third, at most twice.
+# The largest step is a 75th of the band's shortest estimated period, but
+# never over 4 ps: at 8 ps and more every run stopped on a time step too
+# small in the supply ramp or the first cycles. A fiftieth was too coarse
+# for the loop's bandwidth, which takes the slope between levels. Band 11 at
+# tt came out 0.5 to 0.6% slow at 0.35 and 0.40 V with a 4 ps step against
+# a 1.33 ps run, and 0.2 to 0.3% slow at 2.67 ps. A run that still stops is
+# run again with the step cut by a fifth, at most three times.
 
 table_line_deck() {
     local band=$1 stop=$2 step=$3 source=$4 iline=$5
@@ -134,7 +137,7 @@ table_plan() {
                 end = from + 1.5 * scale * estimate[k]
                 printf "%s %.6g %.6g\n", level[k], from, end > "line.plan"
                 t = end }
-            step = shortest / 50
+            step = shortest / 75
             if (step > 4e-12) step = 4e-12
             print source > "line.pwl"
             printf "%.6g %.4g\n", t, step > "line.run" }' line.estimate
@@ -165,11 +168,11 @@ table_periods() {
         line.plan clk.dat > line.band
 }
 
-# Runs band B at SCALE, with the step cut by a third after each stop, at
-# most twice: table_run B SCALE ILINE. Once two bands have stopped, the cut
-# step stays cut for the later bands, because at ff every band stopped at
-# 4 ps and ran at 2.7 ps, while at tt single bands stop. Each transient adds
-# a row to line.runs with its CPU.
+# Runs band B at SCALE, with the step cut by a fifth after each stop, at
+# most three times: table_run B SCALE ILINE. Once two bands have stopped,
+# the cut step stays cut for the later bands, because at ff every band stops
+# at 4 ps in its first nanoseconds, while at tt single bands stop. Each
+# transient adds a row to line.runs with its CPU.
 step_cap=4e-12
 step_stops=0
 table_run() {
@@ -178,7 +181,7 @@ table_run() {
     read -r stop step < line.run
     step=$(awk -v s="$step" -v cap="$step_cap" 'BEGIN { print (s < cap ? s : cap) }')
     [ -e line.runs ] || echo "band scale step stop result cpu_s" > line.runs
-    for tries in 1 2 3; do
+    for tries in 1 2 3 4; do
         table_line_deck "$band" "$stop" "$step" "$(cat line.pwl)" "$3"
         rm -f clk.dat
         child_cpu
@@ -197,7 +200,7 @@ table_run() {
         trouble=$(grep -o 'trouble with node "[^"]*"' "table$band.log" | tail -n 1)
         echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s${trouble:+ ($trouble)}" >&2
         cp "table$band.log" "table$band.stop$tries.log"
-        step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 2 / 3 }')
+        step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 0.8 }')
         step_stops=$((step_stops + 1))
         [ "$step_stops" -lt 2 ] || step_cap=$step
     done
