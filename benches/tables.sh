@@ -57,12 +57,13 @@ EOF
 # Each level lasts 150 ps plus 1.6 periods of an estimate. Its period is the
 # mean of the whole periods between like crossings of half the supply, both
 # rising and falling, that start 150 ps plus 0.1 estimated periods after the
-# step and end inside the level. Above 0.15 V the period settles within
-# 150 ps of a step, and a window of 1.5 estimated periods holds three
-# crossings while the estimate is no shorter than the period, which the band
-# below ensures. A level with fewer than three crossings is run again with
-# every level 1.6 times longer, at most twice, and one that then shows no
-# crossing at all counts as a stopped ring (period 0).
+# step and end inside the level. From 150 ps after a step above 0.2 V the
+# period stays within about 0.3% of its settled value, which it reaches
+# after about 1 ns (band 11 at tt). A window of 1.5 estimated periods holds
+# three crossings while the estimate is no shorter than the period, which
+# the band below ensures. A level with fewer than three crossings is run
+# again with every level 1.6 times longer, at most twice, and one that then
+# shows no crossing at all counts as a stopped ring (period 0).
 #
 # Below 0.2 V the levels are 0.1 V apart, and above 0.6 V only vdd is
 # taken, where the vctrl converter saturates. A straight line across each
