@@ -13,7 +13,7 @@ model=$root/build/bin/pelmodel
 bench=model
 
 ratio=18
-bias_stop=300e-9
+bias_stop=240e-9
 settled_window=40e-9
 leakage_levels="0.30 0.35 0.40"
 
