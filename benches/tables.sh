@@ -54,17 +54,31 @@ EOF
 # value, into the line's own input diode, as the bias's cascoded output
 # would drive it.
 #
-# Each level lasts 2.1 periods of an estimate plus 50 ps. Its period is the
+# Each level lasts 150 ps plus 1.6 periods of an estimate. Its period is the
 # mean of the whole periods between like crossings of half the supply, both
-# rising and falling, that start 0.4 estimated periods plus 50 ps after the
-# step and end inside the level. A level with fewer than three crossings is
-# run again with every level 1.6 times longer, at most twice, and one that
-# then shows no crossing at all counts as a stopped ring (period 0).
+# rising and falling, that start 150 ps plus 0.1 estimated periods after the
+# step and end inside the level. From 150 ps after a step above 0.2 V the
+# period stays within about 0.3% of its settled value, which it reaches
+# after about 1 ns (band 11 at tt). A window of 1.5 estimated periods holds
+# three crossings while the estimate is no shorter than the period, which
+# the band below ensures. A level with fewer than three crossings is run
+# again with every level 1.6 times longer, at most twice, and one that then
+# shows no crossing at all counts as a stopped ring (period 0).
 #
-# The largest step is a fiftieth of the band's shortest estimated period,
-# but never over 4 ps: at 8 ps and more every run stopped on a time step too
-# small in the supply ramp or the first cycles. A run that still stops is run
-# again with the step cut by a third, at most twice.
+# Below 0.2 V the levels are 0.1 V apart, and above 0.6 V only vdd is
+# taken, where the vctrl converter saturates. A straight line across each
+# dropped level stays within 2% of its period at tt, and the loop goes there
+# only on a loss of reference or in acquisition. Note that below about
+# 0.15 V the converter settles over several nanoseconds, so the periods
+# there depend on the time spent at each level.
+#
+# The largest step is a 75th of the band's shortest estimated period, but
+# never over 4 ps: at 8 ps and more every run stopped on a time step too
+# small in the supply ramp or the first cycles. A fiftieth was too coarse
+# for the loop's bandwidth, which takes the slope between levels. Band 11 at
+# tt came out 0.5 to 0.6% slow at 0.35 and 0.40 V with a 4 ps step against
+# a 1.33 ps run, and 0.2 to 0.3% slow at 2.67 ps. A run that still stops is
+# run again with the step cut by a fifth, at most three times.
 
 table_line_deck() {
     local band=$1 stop=$2 step=$3 source=$4 iline=$5
@@ -121,11 +135,11 @@ table_plan() {
             for (k = n; k >= 1; --k) {
                 if (k < n) { source = source sprintf(" %.6g %s", t, level[k + 1])
                              source = source sprintf(" %.6g %s", t + 20e-12, level[k]) }
-                from = t + 50e-12 + 0.4 * scale * estimate[k]
-                end = t + 50e-12 + 2.1 * scale * estimate[k]
+                from = t + 150e-12 + 0.1 * scale * estimate[k]
+                end = from + 1.5 * scale * estimate[k]
                 printf "%s %.6g %.6g\n", level[k], from, end > "line.plan"
                 t = end }
-            step = shortest / 50
+            step = shortest / 75
             if (step > 4e-12) step = 4e-12
             print source > "line.pwl"
             printf "%.6g %.4g\n", t, step > "line.run" }' line.estimate
@@ -156,36 +170,58 @@ table_periods() {
         line.plan clk.dat > line.band
 }
 
-# Runs band B at SCALE, with the step cut by a third after each stop, at
-# most twice: table_run B SCALE ILINE. A cut step stays cut for the later
-# bands, because at ff every band stopped at 4 ps and ran at 2.7 ps.
+# Runs band B at SCALE, with the step cut by a fifth after each stop, at
+# most three times: table_run B SCALE ILINE. Once two bands have stopped,
+# the cut step stays cut for the later bands, because at ff every band stops
+# at 4 ps in its first nanoseconds, while at tt single bands stop. Each
+# transient adds a row to line.runs with its CPU.
 step_cap=4e-12
+step_stops=0
 table_run() {
-    local band=$1 stop step tries
+    local band=$1 stop step tries started result trouble
     table_plan "$2"
     read -r stop step < line.run
     step=$(awk -v s="$step" -v cap="$step_cap" 'BEGIN { print (s < cap ? s : cap) }')
-    for tries in 1 2 3; do
+    [ -e line.runs ] || echo "band scale step stop result cpu_s" > line.runs
+    for tries in 1 2 3 4; do
         table_line_deck "$band" "$stop" "$step" "$(cat line.pwl)" "$3"
         rm -f clk.dat
+        child_cpu
+        started=$cpu_now
+        result=stopped
         if ngspice -b "table$band.sp" > "table$band.log" 2>&1 && [ -s clk.dat ] \
             && awk -v stop="$stop" 'END { exit !($1 >= 0.999 * stop) }' clk.dat; then
-            return 0
+            result=ran
         fi
-        echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
-        step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 2 / 3 }')
-        step_cap=$step
+        child_cpu
+        awk -v band="$band" -v scale="$2" -v step="$step" -v stop="$stop" -v result="$result" \
+            -v cpu="$cpu_now" -v started="$started" \
+            'BEGIN { printf "%d %s %s %s %s %.1f\n", band, scale, step, stop, result, cpu - started }' >> line.runs
+        [ "$result" = ran ] && return 0
+
+        trouble=$(grep -o 'trouble with node "[^"]*"' "table$band.log" | tail -n 1)
+        echo "$bench: band $band stopped at $(tail -n 1 clk.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s${trouble:+ ($trouble)}" >&2
+        cp "table$band.log" "table$band.stop$tries.log"
+        step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 0.8 }')
+        step_stops=$((step_stops + 1))
+        [ "$step_stops" -lt 2 ] || step_cap=$step
     done
     echo "$bench: band $band did not run to its end, see table$band.log" >&2
     exit 1
 }
 
 # Generic estimate into line.generic: about 1.5 times the slowest band at
-# the typical corner, a plateau below 0.2 V and k_line 1.3 /V above
+# the typical corner, a plateau below 0.2 V and k_line 1.3 /V above. Its
+# levels are those of the line table, which takes every 0.1 V below 0.2 V
+# and vdd alone above 0.6 V.
 table_generic() {
     local level
     for level in $levels; do
-        awk -v v="$level" 'BEGIN { x = v > 0.2 ? v - 0.2 : 0; printf "%s %.4g\n", v, 1.5e-9 * exp(-1.3 * x) }'
+        awk -v v="$level" -v vdd="$supply" 'BEGIN {
+            tenths = v * 10
+            if (v < 0.2 - 1e-6 && (tenths - int(tenths + 0.5)) ^ 2 > 1e-6) exit
+            if (v > 0.6 + 1e-6 && v < vdd - 1e-6) exit
+            x = v > 0.2 ? v - 0.2 : 0; printf "%s %.4g\n", v, 1.5e-9 * exp(-1.3 * x) }'
     done > line.generic
 }
 
