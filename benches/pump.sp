@@ -109,6 +109,33 @@ let deck_rout_dn_mohm = 1e-6*(vc[hi] - vc[lo])/(idn[hi] - idn[lo])
 let deck_iup_ua = 1e6*iup[mid]
 let deck_idn_ua = 1e6*idn[mid]
 
+* ---- Mismatch over the lock range --------------------------------------------
+* The band search at vmid leaves lock within half a band step of vmid. A step
+* is 9.5% of the period at tt, and k_line is at least 1.05 /V over bands and
+* corners (design notes, 2.48), so half a step is at most 45 mV of vctrl. The
+* figure uses the expression of deck_mismatch_pct, and both ends must be
+* points of the sweep, so that no end is interpolated or left out.
+let lock_half   = 0.045
+let lock_low_v  = v(vdd)[0]/2 - lock_half
+let lock_high_v = v(vdd)[0]/2 + lock_half
+let lockwin     = (vc ge lock_low_v - 1e-4) and (vc le lock_high_v + 1e-4)
+let lock_points = mean(lockwin)*length(lockwin)
+let lock_ends   = 0
+let point = 0
+while point < length(vc)
+  if abs(vc[point] - lock_low_v) < 1e-4 or abs(vc[point] - lock_high_v) < 1e-4
+    let lock_ends = lock_ends + 1
+  end
+  let point = point + 1
+end
+let lock_sum = vecmin(iup + idn + 1 - lockwin)
+if lock_ends = 2 and lock_sum > 0
+  let mismatch_lock_range_pct = vecmax(200*abs(iup - idn)/(iup + idn)*lockwin)
+  print lock_low_v lock_high_v lock_points mismatch_lock_range_pct
+else
+  echo error: the sweep does not hold the lock range $&lock_low_v to $&lock_high_v V with current in both sides
+end
+
 let x_up_mv            = {$upplot}.x_up_mv
 let casc_up_margin_mv  = {$upplot}.casc_up_margin_mv
 let boost_up_margin_mv = {$upplot}.boost_up_margin_mv
