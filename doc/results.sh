@@ -13,13 +13,77 @@ run=${2:?usage: doc/results.sh VALUES.csv RUN}
 head -n 1 "$values" | tr -d '\r' | grep -q '^row,where,value,unit,netlist$' \
     || { echo "results: $values does not start with the columns of a values file" >&2; exit 1; }
 
-tr -d '\r' < "$values" | awk -F, -v run="$run" '
+# ==============================================================================
+# Source of each row
+# ==============================================================================
+# The values file names the netlist that a bench read, which for a command
+# bench says nothing of whether a figure came from transistors or from
+# pelmodel, so every row's source is listed here. A row missing from this
+# list stops the script.
+
+sources='
+range_low                     schematic
+range_high                    schematic
+band_overlap                  schematic
+pump_mismatch                 schematic
+pump_mismatch_mc              schematic
+static_phase_error            schematic
+deterministic_jitter          schematic
+power                         schematic
+relock                        model
+cold_start                    model
+random_jitter                 model
+bandwidth_low                 model
+bandwidth_high                model
+lock_typical                  model
+lock                          model
+lock_start_error              model
+model_agreement               schematic and model
+model_gain                    schematic and model
+range_low_wire2x              schematic
+range_high_wire2x             schematic
+band_overlap_wire2x           schematic
+pump_mismatch_wire2x          schematic
+static_phase_error_wire2x     schematic
+deterministic_jitter_wire2x   schematic
+logic_bench                   RTL with the model
+logic_bench_cases             RTL with the model
+logic_reset                   RTL
+flow_setup_slack              routed controller
+flow_hold_slack               routed controller
+flow_route                    routed controller
+relock_stretch                model
+random_jitter_stretch         model
+'
+
+# ==============================================================================
+# Table
+# ==============================================================================
+
+tr -d '\r' < "$values" | awk -F, -v run="$run" -v sources="$sources" '
+    BEGIN {
+        count = split(sources, lines, "\n")
+        for (k = 1; k <= count; ++k) {
+            if (lines[k] !~ /[^ ]/) continue
+            name = lines[k]; sub(/^ +/, "", name); sub(/ .*/, "", name)
+            text = lines[k]; sub(/^ *[^ ]+ +/, "", text); sub(/ +$/, "", text)
+            known[name] = text
+        }
+    }
     NR == 1 { next }
     NF != 5 { printf "results: line %d has %d fields\n", NR, NF > "/dev/stderr"; failed = 1; exit 1 }
+    !($1 in known) {
+        printf "results: row %s on line %d has no source in doc/results.sh\n", $1, NR > "/dev/stderr"
+        failed = 1; exit 1
+    }
+    $5 != "schematic" && $5 != "configured" {
+        printf "results: row %s on line %d comes from netlist %s, which the source list does not cover\n", \
+               $1, NR, $5 > "/dev/stderr"
+        failed = 1; exit 1
+    }
     {
         if (!($1 in seen)) { seen[$1] = 1; order[++rows] = $1 }
-        value[$1, $2] = $3; unit[$1] = $4; source[$1] = $5
-        if ($2 != "tt" && $2 != "ss" && $2 != "ff") other[$1] = $2
+        value[$1, $2] = $3; unit[$1] = $4
     }
     END {
         if (failed) exit 1
@@ -31,6 +95,6 @@ tr -d '\r' < "$values" | awk -F, -v run="$run" '
         for (k = 1; k <= rows; ++k) {
             name = order[k]
             tt = value[name, "tt"]; ss = value[name, "ss"]; ff = value[name, "ff"]
-            printf "| %s | %s | %s | %s | %s | %s |\n", name, unit[name], tt, ss, ff, source[name]
+            printf "| %s | %s | %s | %s | %s | %s |\n", name, unit[name], tt, ss, ff, known[name]
         }
     }'
