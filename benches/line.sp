@@ -280,9 +280,12 @@ while group < 2
         let const.failed = 1
         break
       end
-      let const.tnext = tnow + guess/10
-      if r1 > 0 and r1 + 1.02*guess > tnext
-        let const.tnext = r1 + 1.02*guess
+      let const.tnext = tnow + guess/2
+      if r2 > 0
+        let const.tnext = tnow + guess/10
+        if r1 + 1.02*guess > tnext
+          let const.tnext = r1 + 1.02*guess
+        end
       end
       delete all
       stop when time > $&tnext
