@@ -103,28 +103,26 @@ Cw_dnb   dnb   0 {cwire}
 * ==============================================================================
 * Measurement
 * ==============================================================================
-* The 64 readings are taken in two transients from power-up, one over bands
-* 0 to 7 and one over bands 8 to 15. vctrl holds each level while the band
-* steps up, or down at the next level, through the group, so every level
-* after the first starts in the band where the last one ended. After each
-* change the run stops at every expected rising edge of clk. A reading is
-* taken once two successive periods, and the current of the line's input
-* diode (iline) averaged over each of them, agree within 0.2%, and it is the
-* later period of that pair. This holds the first reading of a group until
-* the bias and the ring have started, however long that takes at the corner.
-* A reading that has not settled after 40 stops ends the bench with an error,
-* and its frequency stays 0 Hz, which the table reader refuses.
-* The largest step is 2 ps. Bands 0 to 7, whose periods are at least 0.3 ns,
-* run at 3 ps, which moved band 0 by 0.03% against 2 ps, while band 15 moved
-* by 0.3%. A transient that stops on a time step too small starts again from
-* power-up at the reading where it stopped, with the step cut by a third, at
-* most twice, and the stop is printed.
+* The 64 readings are taken in one transient from power-up. vctrl holds each
+* level while the band steps up through all 16 bands, or down at the next
+* level, so every level after the first starts in the band where the last
+* one ended. After each change the run stops at every expected rising edge
+* of clk. A reading is taken once two successive periods, and the current of
+* the line's input diode (iline) averaged over each of them, agree within
+* 0.2%, and it is the later period of that pair. This holds the first reading
+* until the bias and the ring have started, however long that takes at the
+* corner. A reading that has not settled after 40 stops ends the bench with
+* an error, and its frequency stays 0 Hz, which the table reader refuses.
+* The largest step is 2 ps. At 3 ps band 15 read 0.3% slow, and the run
+* stopped on a time step too small at ff. signoff voids a run on any such
+* stop, so a stop ends the bench at once.
 
 .control
 let tb0        = 0.95e-9
 let rstep      = 1.095
 let tolerance  = 0.002
 let most_stops = 40
+let maxstep    = 2e-12
 let supply = @vsup[dc]
 let half   = supply/2
 let levels = vector(4)
@@ -132,195 +130,148 @@ let levels[0] = 0.30
 let levels[1] = 0.35
 let levels[2] = 0.40
 let levels[3] = supply
-let results  = 0*vector(64)
-let startups = 0*vector(2)
-let firsts = vector(2)
-let lasts  = vector(2)
-let steps  = vector(2)
-let firsts[0] = 0
-let lasts[0]  = 7
-let steps[0]  = 3e-12
-let firsts[1] = 8
-let lasts[1]  = 15
-let steps[1]  = 2e-12
+let results = 0*vector(64)
 
-* Every name that outlives a transient is made here, in the constant plot,
-* and is set through const. afterwards, because a vector of the same name
-* made in a transient's plot would stand beside it.
-let failed   = 0
-let group    = 0
-let gfirst   = 0
-let glast    = 0
-let count    = 0
-let maxstep  = 0
-let restarts = 0
-let running  = 0
-let reading  = 0
-let guess    = 0
-let level    = 0
-let place    = 0
-let code     = 0
-let bit0     = 0
-let bit1     = 0
-let bit2     = 0
-let bit3     = 0
-let target   = 0
-let row      = 0
-let first    = 0
-let tnext    = 0
-let stops    = 0
-let settled  = 0
-let stopped  = 0
+* Every name that outlives a stop is made here, in the constant plot, and
+* is set through const. afterwards, because a vector of the same name made
+* in the transient's plot would stand beside it.
+let failed  = 0
+let reading = 0
+let startup = 0
+let guess   = tb0
+let level   = 0
+let place   = 0
+let code    = 0
+let bit0    = 0
+let bit1    = 0
+let bit2    = 0
+let bit3    = 0
+let target  = 0
+let row     = 0
+let first   = 0
+let tnext   = 0
+let stops   = 0
+let settled = 0
 
-while group < 2
-  let const.gfirst   = firsts[group]
-  let const.glast    = lasts[group]
-  let const.count    = glast - gfirst + 1
-  let const.maxstep  = steps[group]
-  let const.restarts = 0
-  let const.running  = 0
-  let const.reading  = 0
-  let const.guess    = tb0/rstep^gfirst
-  while reading < 4*count
+while reading < 64
 
-    * ---- Band and level of this reading ----
-    let const.level = floor(reading/count)
-    let const.place = reading - level*count
-    let const.code  = gfirst + place
-    if level = 1 or level = 3
-      let const.code = glast - place
+  * ---- Band and level of this reading ----
+  let const.level = floor(reading/16)
+  let const.place = reading - 16*level
+  let const.code  = place
+  if level = 1 or level = 3
+    let const.code = 15 - place
+  end
+  let const.bit0   = code - 2*floor(code/2)
+  let const.bit1   = floor(code/2) - 2*floor(code/4)
+  let const.bit2   = floor(code/4) - 2*floor(code/8)
+  let const.bit3   = floor(code/8)
+  let const.target = levels[level]
+  let const.row    = 16*level + code
+
+  * ---- Change ----
+  alter ebit0 gain = $&bit0
+  alter ebit1 gain = $&bit1
+  alter ebit2 gain = $&bit2
+  alter ebit3 gain = $&bit3
+
+  * delete also drops the saves, so they are given before the start.
+  delete all
+  if reading = 0
+    alter @vctrl[pwl] = [ 0 $&target 1 $&target ]
+    let const.tnext = guess/2
+    save clk vdd @n.xline.nil[ids]
+    stop when time > $&tnext
+    tran 1p 1u 0 $&maxstep uic
+    let const.first = 0
+  else
+    let const.first = length(time) - 1
+    let tnow = time[first]
+    if place = 0
+      let previous = levels[level - 1]
+      let tramp    = tnow + 20e-12
+      alter @vctrl[pwl] = [ 0 $&previous $&tnow $&previous $&tramp $&target ]
     end
-    let const.bit0   = code - 2*floor(code/2)
-    let const.bit1   = floor(code/2) - 2*floor(code/4)
-    let const.bit2   = floor(code/4) - 2*floor(code/8)
-    let const.bit3   = floor(code/8)
-    let const.target = levels[level]
-    let const.row    = 16*level + code
+    let const.tnext = tnow + guess/2
+    stop when time > $&tnext
+    resume
+  end
 
-    * ---- Change ----
-    alter ebit0 gain = $&bit0
-    alter ebit1 gain = $&bit1
-    alter ebit2 gain = $&bit2
-    alter ebit3 gain = $&bit3
-
-    * delete also drops the saves, so they are given again before each start.
-    delete all
-    if running = 0
-      alter @vctrl[pwl] = [ 0 $&target 1 $&target ]
-      let const.tnext = guess/2
-      save clk vdd @n.xline.nil[ids]
-      stop when time > $&tnext
-      tran 1p 1u 0 $&maxstep uic
-      let const.running = 1
-      let const.first   = 0
-    else
-      let const.first = length(time) - 1
-      let tnow = time[first]
-      if place = 0
-        let previous = levels[level - 1]
-        let tramp    = tnow + 20e-12
-        alter @vctrl[pwl] = [ 0 $&previous $&tnow $&previous $&tramp $&target ]
-      end
-      let const.tnext = tnow + guess/2
-      stop when time > $&tnext
-      resume
-    end
-
-    * ---- Wait for two periods that agree ----
-    let const.stops   = 0
-    let const.settled = 0
-    let const.stopped = 0
-    while settled = 0
-      let last = length(time) - 1
-      let tnow = time[last]
-      if tnow < tnext
-        let const.stopped = 1
-        break
-      end
-      let ts = time[first,last]
-      let vs = v(clk)
-      let vs = vs[first,last]
-      let is = @n.xline.nil[ids]
-      let is = is[first,last]
-      let m  = length(ts)
-      let ta = ts[0,m-2]
-      let tb = ts[1,m-1]
-      let va = vs[0,m-2]
-      let vb = vs[1,m-1]
-      let ia = is[0,m-2]
-      let ib = is[1,m-1]
-      let up = (va lt half) and (vb ge half)
-      let rises = up*(ta + (half - va)/(vb - va + 1 - up)*(tb - ta))
-      let r1 = vecmax(rises)
-      let r2 = vecmax(rises*(rises lt r1))
-      let r3 = vecmax(rises*(rises lt r2))
-      if r3 > 0
-        let p1 = r1 - r2
-        let p2 = r2 - r3
-        let w1 = (ta ge r2) and (tb le r1)
-        let w2 = (ta ge r3) and (tb le r2)
-        let a1 = mean(w1*(tb - ta)*(ia + ib))/mean(w1*(tb - ta))
-        let a2 = mean(w2*(tb - ta)*(ia + ib))/mean(w2*(tb - ta))
-        if abs(p1 - p2) <= tolerance*p1 and abs(a1 - a2) <= tolerance*abs(a1)
-          let const.results[row] = 1/p1
-          let const.guess   = p1
-          let const.settled = 1
-          if reading = 0
-            let const.startups[group] = r1
-          end
-          break
-        end
-      end
-      if r2 > 0
-        let const.guess = r1 - r2
-      end
-      let const.stops = stops + 1
-      if stops > most_stops
-        echo error: line bench: band $&code at vctrl $&target V did not settle within $&most_stops stops
-        let const.failed = 1
-        break
-      end
-      let const.tnext = tnow + guess/2
-      if r2 > 0
-        let const.tnext = tnow + guess/10
-        if r1 + 1.02*guess > tnext
-          let const.tnext = r1 + 1.02*guess
-        end
-      end
-      delete all
-      stop when time > $&tnext
-      resume
-    end
-    if failed = 1
+  * ---- Wait for two periods that agree ----
+  let const.stops   = 0
+  let const.settled = 0
+  while settled = 0
+    let last = length(time) - 1
+    let tnow = time[last]
+    if tnow < tnext
+      echo error: line bench: the transient stopped at $&tnow s, at band $&code and vctrl $&target V
+      let const.failed = 1
       break
     end
-
-    * ---- Restart after a stop ----
-    if stopped = 1
-      echo "line bench: the transient of bands $&gfirst to $&glast stopped at $&tnow s with a largest step of $&maxstep s, at band $&code and vctrl $&target V"
-      let const.restarts = restarts + 1
-      if restarts > 2
-        echo error: line bench: the transient of bands $&gfirst to $&glast stopped three times
-        let const.failed = 1
+    let ts = time[first,last]
+    let vs = v(clk)
+    let vs = vs[first,last]
+    let is = @n.xline.nil[ids]
+    let is = is[first,last]
+    let m  = length(ts)
+    let ta = ts[0,m-2]
+    let tb = ts[1,m-1]
+    let va = vs[0,m-2]
+    let vb = vs[1,m-1]
+    let ia = is[0,m-2]
+    let ib = is[1,m-1]
+    let up = (va lt half) and (vb ge half)
+    let rises = up*(ta + (half - va)/(vb - va + 1 - up)*(tb - ta))
+    let r1 = vecmax(rises)
+    let r2 = vecmax(rises*(rises lt r1))
+    let r3 = vecmax(rises*(rises lt r2))
+    if r3 > 0
+      let p1 = r1 - r2
+      let p2 = r2 - r3
+      let w1 = (ta ge r2) and (tb le r1)
+      let w2 = (ta ge r3) and (tb le r2)
+      let a1 = mean(w1*(tb - ta)*(ia + ib))/mean(w1*(tb - ta))
+      let a2 = mean(w2*(tb - ta)*(ia + ib))/mean(w2*(tb - ta))
+      if abs(p1 - p2) <= tolerance*p1 and abs(a1 - a2) <= tolerance*abs(a1)
+        let const.results[row] = 1/p1
+        let const.guess   = p1
+        let const.settled = 1
+        if reading = 0
+          let const.startup = r1
+        end
         break
       end
-      let const.maxstep = maxstep*2/3
-      let const.running = 0
-      destroy all
-    else
-      let const.reading = reading + 1
     end
+
+    * Stops fall just after the next expected edge, or every half of the
+    * guessed period until the ring has run two periods.
+    let const.tnext = tnow + guess/2
+    if r2 > 0
+      let const.guess = r1 - r2
+      let const.tnext = tnow + guess/10
+      if r1 + 1.02*guess > tnext
+        let const.tnext = r1 + 1.02*guess
+      end
+    end
+    let const.stops = stops + 1
+    if stops > most_stops
+      echo error: line bench: band $&code at vctrl $&target V did not settle within $&most_stops stops
+      let const.failed = 1
+      break
+    end
+    delete all
+    stop when time > $&tnext
+    resume
   end
   if failed = 1
     break
   end
-  destroy all
-  let const.group = group + 1
+  let const.reading = reading + 1
 end
+destroy all
 
-let startup_low_ns  = startups[0]*1e9
-let startup_high_ns = startups[1]*1e9
-print startup_low_ns startup_high_ns
+let startup_ns = startup*1e9
+print startup_ns
 
 * ---- CPU time ----------------------------------------------------------------
 * rusage in ngspice 45 prints elapsed time only, so the simulator's own CPU
