@@ -1252,3 +1252,182 @@ bench at tt and ss (both ratios) and at ff (N = 18) gave the currents of
 the default within 0.12 pA and the same capacitances to six digits. The
 deck now takes vntol at 0.1 uV.
 
+
+2.58 Line bench start-up at the slow-cold crossing
+--------------------------------------------------
+
+The line bench took the first reading of each band 1 ns plus a fifth of the
+hold after power-up. At ss, 0.665 V and -40 C the bias and the ring had not
+started by then, bands 5 to 15 read 0 Hz at vctrl 0.30 V, and pelmeas
+refused the table (design review, finding DR-46). Every reading now waits
+for a measured criterion instead of a fixed time. After each change of band
+or level the run stops at every expected rising edge of clk, and a reading
+is taken once two successive periods, and the current of the line's input
+diode (iline) averaged over each of them, agree within 0.2%. The reading is
+the later period of that pair. A reading that has not settled after 40
+stops raises an error, which voids the run, and its frequency stays 0 Hz.
+
+The first run at the crossing (signoff sim of commit a857ca6) read bands 0
+to 7 and then failed on band 8 at 0.30 V, which had not settled within 40
+stops. With no period seen yet, the bench stopped every tenth of the guessed
+period, so 40 stops covered only 1.8 ns of a start-up that takes about
+3 ns there. Until two rising edges have been seen it now waits half the
+guessed period between stops. The run of commit d7f6224 gave the figures
+below. They agree with the hand run of the review with 15 ns of start-up
+(1.13 to 5.00 GHz, at least 34.1% overlap at bands 14 and 15, band 4 at
+1.651, 1.789 and 1.928 GHz against 1.650, 1.788 and 1.928 GHz here), so
+the line meets row 1 at the crossing. Its first reading, band 0 at 0.30 V,
+settled 4.75 ns after power-up, against 3.10 ns at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Figure
+     - ss, 0.665 V, -40 C
+   * - fmin (GHz)
+     - 1.1317
+   * - fmax (GHz)
+     - 5.0002
+   * - Overlap (%), bands 14 and 15
+     - 34.17
+   * - k_line, all bands (/V)
+     - 1.244 to 1.616
+   * - Span (%)
+     - 13.27 to 17.57
+   * - Band 15 at vdd (GHz)
+     - 6.289
+   * - CPU (s)
+     - 679
+
+2.59 CPU time of the line bench
+-------------------------------
+
+The line bench took 1,236, 1,184 and 1,271 CPU seconds at tt, ss and ff in
+the CI run of commit 8f4b904. Its cost follows the number of time points:
+about 21 ms a point, 88% of it in evaluating the devices (rusage of a run
+of band 0), and at a largest step of 2 ps every band runs at that step. The
+old bench ran 16 transients from power-up, 115 ns in all, of which each
+band spent 1 ns starting, 0.25 ns after each step of vctrl and 2.6 periods
+at each level for a single period read. The new bench runs one transient,
+which starts once, steps the band at each level, and moves on as soon as a
+reading has settled, about 2.3 periods a reading.
+
+A larger step was tried first. At 5 ps and 10 ps a run of band 0 stopped
+on a time step too small at xdb0.mid, at 2.2 ns and during the supply ramp,
+and at 10 ps it stopped there with Gear integration and with trtol at 1 as
+well. At 3 ps the runs went through, but band 15 at 0.30 V read a period of
+196.5 to 196.7 ps, alternating from one period to the next, against
+195.95 ps at 2 ps, and band 0 read 744.4 ps against 744.2 ps. A bench with
+bands 0 to 7 at 3 ps in a transient of their own (commit cbb6f16) took
+650 s at tt and 706 s at ss, no less than one transient at 2 ps, and at ff
+its transient stopped on a time step too small at xdb0.mid at 15.5 ns,
+which voids a signoff run. The step is therefore 2 ps for every band, as
+before, and a stop ends the bench.
+
+The signoff sim runs of commit d7f6224 gave the figures below, beside those
+of the CI run of commit 8f4b904.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Corner
+     - fmin (GHz), new and CI
+     - fmax (GHz), new and CI
+     - Overlap (%), new and CI
+     - k_line (/V), new
+     - CPU (s), new and CI
+   * - tt
+     - 1.3438, 1.3437
+     - 5.7518, 5.7553
+     - 34.32, 34.67
+     - 1.200 to 1.558
+     - 663, 1,236
+   * - ss
+     - 1.0920, 1.0920
+     - 5.0052, 5.0030
+     - 23.52, 23.24
+     - 1.081 to 1.485
+     - 653, 1,184
+   * - ff
+     - 1.6539, 1.6538
+     - 6.5701, 6.5786
+     - 42.69, 42.91
+     - 1.303 to 1.612
+     - 578, 1,271
+
+fmin and fmax move by at most 0.13%, and the overlap by 1.0% of itself at
+tt, 1.2% at ss and 0.5% at ff. The CPU time is 47% to 55% lower, but above
+the 600 s aimed at for line and line2x at tt and ss.
+
+The counter on tap loads the ring by its state. In a run of band 15 at
+0.30 V at tt, one period in 18 was 1.3% long, and the periods after it
+were about 0.1% long and came back over some ten periods. In band 13 the
+periods before the counter's first count were 232.8 to 232.9 ps and those
+after it 233.0 to 233.1 ps. A single period therefore depends on where it
+falls in the count by up to 0.1%, which both benches read. Overlap
+magnifies it, because it divides the shared part of two spans, about 5% of
+the frequency, by the narrower span. The old bench read band 13 soon after
+power-up, before the first count, and the new one reads it later: band 13
+reads 0.03% lower at 0.30 V and 0.07% lower at 0.40 V, band 14 within
+0.02%, so the overlap of bands 13 and 14 at tt moves from 34.67% to 34.32%.
+A reading that averaged a whole count of 18 periods would remove this
+spread at about six times the cost.
+
+2.60 Pump mismatch over the lock range
+--------------------------------------
+
+At ss and N = 18 the loop locked at vctrl = 0.2974 V, under the 0.30 V
+where pump_mismatch is held (design review, finding DR-42). The band search
+at vmid leaves lock within half a band step of vmid. A step is 9.5% of the
+period at tt, and k_line is at least 1.05 /V over bands and corners (2.48),
+so half a step is at most 45 mV of vctrl. The pump bench therefore also
+prints the worst of abs(Iup - Idn) over their mean from vmid - 45 mV to
+vmid + 45 mV (mismatch_lock_range_pct) and the two ends (lock_low_v and
+lock_high_v). Both ends must be points of the 2.5 mV sweep, and with
+current in both sides, or the bench ends with an error. The figure is
+computed in the deck with the expression of deck_mismatch_pct, which
+matches pelmeas's mismatch_pct at every corner, because pelmeas pump prints
+a fixed set of figures. The search's resolution (1.6% at N = 10) is not in
+the 45 mV and would widen the range to about 60 mV. The signoff sim runs of
+commit d4d35d7 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 12
+
+   * - Corner
+     - Lock range (V)
+     - mismatch_lock_range_pct (%)
+     - mismatch_pct, 0.30 to 0.40 V (%)
+     - CPU (s)
+   * - tt
+     - 0.305 to 0.395
+     - 0.078
+     - 0.082
+     - 2.9
+   * - ss
+     - 0.2875 to 0.3775
+     - 0.163
+     - 0.140
+     - 2.6
+   * - ff
+     - 0.3225 to 0.4125
+     - 0.097
+     - 0.119
+     - 5.3
+
+2.61 Sources in the results table
+---------------------------------
+
+doc/results.sh labelled every row with the netlist column of the values
+file, which is "schematic" for every command bench, so relock, cold start
+and bandwidth read as schematic (design review, finding DR-43). The script
+now takes each row's source from its own list: the line, pump and loop
+transistor rows (spe, dj, power) are schematic, the model bench's rows and
+the loop bench's lock and lock_start_error are model, and model_agreement
+and model_gain are schematic and model. A row that is not in the list, or
+a netlist other than the schematic, stops the script. It was run on a small
+values file of its own and not on a sign-off run, so doc/results.md is
+still the table of the CI run of commit 8f4b904.
