@@ -1358,7 +1358,7 @@ of the CI run of commit 8f4b904.
      - 578, 1,271
 
 fmin and fmax move by at most 0.13%, and the overlap by 1.0% of itself at
-tt, 1.2% at ss and 0.5% at ff. The CPU time is 47% to 55% lower, but above
+tt, 1.2% at ss and 0.5% at ff. The CPU time is 45% to 55% lower, but above
 the 600 s aimed at for line and line2x at tt and ss.
 
 The counter on tap loads the ring by its state. In a run of band 15 at
@@ -1373,7 +1373,7 @@ power-up, before the first count, and the new one reads it later: band 13
 reads 0.03% lower at 0.30 V and 0.07% lower at 0.40 V, band 14 within
 0.02%, so the overlap of bands 13 and 14 at tt moves from 34.67% to 34.32%.
 A reading that averaged a whole count of 18 periods would remove this
-spread at about six times the cost.
+spread at about eight times the cost.
 
 2.60 Pump mismatch over the lock range
 --------------------------------------
