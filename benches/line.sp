@@ -268,6 +268,22 @@ while reading < 64
   end
   let const.reading = reading + 1
 end
+
+* ---- Edges against meas ----
+* The last two rising edges of the last reading are found again by meas, so
+* that an edge taken from the wrong side or the wrong sense ends the bench.
+if failed = 0
+  let edge_last = 0
+  let edge_prev = 0
+  let before = r1 - 1e-12
+  meas tran edge_last when v(clk)=$&half rise=last > /dev/null
+  meas tran edge_prev when v(clk)=$&half rise=last to=$&before > /dev/null
+  let edge_error_ps = 1e12*(abs(edge_last - r1) + abs(edge_prev - r2))
+  print edge_error_ps
+  if edge_error_ps > 0.01
+    echo error: line bench: meas finds the last edges at $&edge_last and $&edge_prev s against $&r1 and $&r2 s from the bench
+  end
+end
 destroy all
 
 let startup_ns = startup*1e9
