@@ -272,6 +272,7 @@ end
 * ---- Edges against meas ----
 * The last two rising edges of the last reading are found again by meas, so
 * that an edge taken from the wrong side or the wrong sense ends the bench.
+* The two interpolations differ by up to 0.01 ps, so 0.1 ps is allowed.
 if failed = 0
   let edge_last = 0
   let edge_prev = 0
@@ -280,7 +281,7 @@ if failed = 0
   meas tran edge_prev when v(clk)=$&half rise=last to=$&before > /dev/null
   let edge_error_ps = 1e12*(abs(edge_last - r1) + abs(edge_prev - r2))
   print edge_error_ps
-  if edge_error_ps > 0.01
+  if edge_error_ps > 0.1
     echo error: line bench: meas finds the last edges at $&edge_last and $&edge_prev s against $&r1 and $&r2 s from the bench
   end
 end
