@@ -1266,6 +1266,10 @@ is taken once two successive periods, and the current of the line's input
 diode (iline) averaged over each of them, agree within 0.2%. The reading is
 the later period of that pair. A reading that has not settled after 40
 stops raises an error, which voids the run, and its frequency stays 0 Hz.
+The last two rising edges of the last reading are found again by meas, and
+a difference of over 0.1 ps ends the bench. The two agreed within 0.005 ps
+at tt and 0.0096 ps at the crossing (commit beb40dc), and with the falling
+edge put in place of the rising one in a hand run the check read 680 ps.
 
 The first run at the crossing (signoff sim of commit a857ca6) read bands 0
 to 7 and then failed on band 8 at 0.30 V, which had not settled within 40
@@ -1359,7 +1363,10 @@ of the CI run of commit 8f4b904.
 
 fmin and fmax move by at most 0.13%, and the overlap by 1.0% of itself at
 tt, 1.2% at ss and 0.5% at ff. The CPU time is 45% to 55% lower, but above
-the 600 s aimed at for line and line2x at tt and ss.
+the 600 s aimed at for line and line2x at tt and ss. The same readings at
+tt (commit beb40dc, which adds only the edge check) took 601 s, so the CPU
+time of one deck varies by about 10% from run to run on this shared
+machine.
 
 The counter on tap loads the ring by its state. In a run of band 15 at
 0.30 V at tt, one period in 18 was 1.3% long, and the periods after it
