@@ -1363,10 +1363,10 @@ of the CI run of commit 8f4b904.
 
 fmin and fmax move by at most 0.13%, and the overlap by 1.0% of itself at
 tt, 1.2% at ss and 0.5% at ff. The CPU time is 45% to 55% lower, but above
-the 600 s aimed at for line and line2x at tt and ss. The same readings at
-tt (commit beb40dc, which adds only the edge check) took 601 s, so the CPU
-time of one deck varies by about 10% from run to run on this shared
-machine.
+the 600 s aimed at for line and line2x at tt and ss. The same readings,
+with only the edge check added, took 601 s at tt (commit beb40dc), 789 s
+at ss and 629 s at ff (commit cf1e992), so the CPU time of one deck varies
+by up to 20% from run to run on this shared machine.
 
 The counter on tap loads the ring by its state. In a run of band 15 at
 0.30 V at tt, one period in 18 was 1.3% long, and the periods after it
