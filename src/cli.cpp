@@ -4,6 +4,7 @@
 
 #include "cli.hpp"
 
+#include "fit.hpp"
 #include "line.hpp"
 #include "loop.hpp"
 #include "pump.hpp"
@@ -16,6 +17,8 @@
 #include <optional>
 #include <set>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace {
 
@@ -25,8 +28,16 @@ const char* const usage =
     "       pelmeas pick [FILE] --freq HZ --error-ps E\n"
     "       pelmeas loop [FILE] --ratio N --vdd V [--close T] [--errors OUT]\n"
     "                    [--release T [--preset-freq HZ]] [--until T]\n"
+    "                    [--settled FROM:TO[,FROM:TO...]]\n"
+    "       pelmeas fit FILE\n"
+    "       pelmeas carry [FILE] --vdd V --step T [--close T]\n"
     "--until T: the figures read the run up to T, and --errors writes every\n"
     "error of the whole run.\n"
+    "--settled: the whole reference cycles inside these spans (s), eight in\n"
+    "all, are the settled cycles in place of the last eight.\n"
+    "fit: columns cycle and error_ps after a phase step, about the settled\n"
+    "level; G and the carry c fitted together.\n"
+    "carry: a run with the pump off whose reference steps at T.\n"
     "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
 
 // Raised for a wrong command line, reported without a file name
@@ -135,6 +146,39 @@ private:
     std::ostream& err_;
 };
 
+// ---- Settled spans ---------------------------------------------------------
+
+// FROM:TO[,FROM:TO...] in seconds
+std::vector<std::pair<double, double>> parse_spans(const std::string& text)
+{
+    std::vector<std::pair<double, double>> spans;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        std::size_t comma = text.find(',', start);
+        std::string part = text.substr(start, comma == std::string::npos ? std::string::npos
+                                                                        : comma - start);
+        std::size_t colon = part.find(':');
+        if (colon == std::string::npos)
+            throw UsageError("--settled: '" + part + "' is not FROM:TO");
+        double bounds[2];
+        std::string sides[2] = {part.substr(0, colon), part.substr(colon + 1)};
+        for (int side = 0; side < 2; ++side) {
+            char* end = nullptr;
+            bounds[side] = std::strtod(sides[side].c_str(), &end);
+            if (sides[side].empty() || end != sides[side].c_str() + sides[side].size()
+                || !std::isfinite(bounds[side]))
+                throw UsageError("--settled: '" + sides[side] + "' is not a number");
+        }
+        if (!(bounds[0] < bounds[1]))
+            throw UsageError("--settled: " + part + " does not end after it starts");
+        spans.emplace_back(bounds[0], bounds[1]);
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return spans;
+}
+
 // ---- Subcommands -------------------------------------------------------------
 
 void run_line(const Arguments& arguments, Report& report)
@@ -203,6 +247,8 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
 
     if (arguments.has("--until"))
         settings.until = arguments.number("--until");
+    if (arguments.has("--settled"))
+        settings.settled_spans = parse_spans(arguments.options.at("--settled"));
 
     Table table = read_table(arguments.file);
     LoopFigures figures = measure_loop(table, settings);
@@ -263,9 +309,39 @@ void run_loop(const Arguments& arguments, Report& report, std::ostream& err)
         report.figure("first_period_ps", figures.first_period.value() * 1e12);
         report.figure("restart_min_period_ps", figures.restart_min_period.value() * 1e12);
         report.figure("shortest_period_ps", figures.shortest_period.value() * 1e12);
+        report.figure("shortest_clk_out_period_ps", figures.shortest_clk_out.value() * 1e12);
     }
     if (settings.preset_frequency)
         report.figure("first_period_error_pct", figures.first_period_error.value() * 100);
+}
+
+void run_fit(const Arguments& arguments, Report& report)
+{
+    StepFit fit = fit_step(read_step_errors(read_table(arguments.file)));
+    report.figure("gain_fit", fit.gain);
+    report.figure("carry_fit", fit.carry);
+    report.figure("gain_two", fit.gain_two);
+    report.figure("fit_residual_ps", fit.residual);
+    report.figure("fit_errors", fit.errors);
+}
+
+void run_carry(const Arguments& arguments, Report& report)
+{
+    LoopSettings settings;
+    settings.vdd        = arguments.number("--vdd");
+    settings.close_time = arguments.number("--close", 0.0);
+    double step_time    = arguments.number("--step");
+    if (!(settings.vdd > 0))
+        throw UsageError("--vdd must be positive");
+
+    CarryFigures figures = measure_carry(phase_errors(read_table(arguments.file), settings),
+                                         step_time);
+    report.figure("carry", figures.carry);
+    report.figure("carry_base_ps", figures.base * 1e12);
+    report.figure("carry_step_ps", figures.stepped * 1e12);
+    report.figure("carry_next_ps", figures.next * 1e12);
+    if (figures.settling)
+        report.figure("carry_settling_ps", *figures.settling * 1e12);
 }
 
 }  // namespace
@@ -288,7 +364,9 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
         {"pump", {"--lo", "--hi"}},
         {"pick", {"--freq", "--error-ps"}},
         {"loop", {"--ratio", "--vdd", "--close", "--errors", "--release", "--preset-freq",
-                  "--until"}},
+                  "--until", "--settled"}},
+        {"fit", {}},
+        {"carry", {"--vdd", "--close", "--step"}},
     };
     std::string command = argv[1];
     if (!allowed.count(command)) {
@@ -306,6 +384,10 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
             run_pump(arguments, report);
         else if (command == "pick")
             run_pick(arguments, report);
+        else if (command == "fit")
+            run_fit(arguments, report);
+        else if (command == "carry")
+            run_carry(arguments, report);
         else
             run_loop(arguments, report, err);
     } catch (const UsageError& error) {

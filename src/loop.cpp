@@ -24,6 +24,15 @@ struct Waveforms {
     std::vector<double> window_open;
     std::vector<double> window_close;
     std::vector<double> line_edge;  // lo rising
+    std::vector<double> clk_out;    // clk_out rising, where read
+};
+
+// Reference cycle of the settled span, with the mx edges injected at its ends
+struct Cycle {
+    double      start;
+    double      end;
+    std::size_t first;
+    std::size_t last;
 };
 
 // ---- Phase error and lock ----------------------------------------------------
@@ -73,33 +82,80 @@ void measure_errors(const Waveforms& waves, const LoopSettings& settings,
 
 // ---- Periods over the settled span -------------------------------------------
 
-// Index of the injected mx edge at each reference edge of the span
-std::vector<std::size_t> injected_edges(const Waveforms& waves,
-                                        const std::vector<double>& span)
+// Settled cycles: the last eight reference cycles of the run, or every
+// whole cycle inside the spans given, which must come to eight
+std::vector<Cycle> settled_span(const Waveforms& waves, const LoopSettings& settings)
 {
+    const std::vector<double>& reference = waves.reference;
+    std::vector<std::pair<std::size_t, std::size_t>> pairs;
+    if (settings.settled_spans.empty()) {
+        if (reference.size() < settled_cycles + 1)
+            throw MeasureError(std::to_string(reference.size())
+                               + " rising refpd crossings, "
+                               + std::to_string(settled_cycles + 1)
+                               + " needed for the settled span");
+        for (std::size_t k = reference.size() - settled_cycles - 1; k + 1 < reference.size(); ++k)
+            pairs.emplace_back(k, k + 1);
+    } else {
+        for (const auto& span : settings.settled_spans) {
+            if (!(span.first < span.second))
+                throw MeasureError("settled span from " + format_number(span.first * 1e9)
+                                   + " ns to " + format_number(span.second * 1e9)
+                                   + " ns is empty");
+            for (std::size_t k = 0; k + 1 < reference.size(); ++k)
+                if (reference[k] >= span.first && reference[k + 1] <= span.second)
+                    pairs.emplace_back(k, k + 1);
+        }
+        if (pairs.size() != settled_cycles)
+            throw MeasureError("the settled spans hold " + std::to_string(pairs.size())
+                               + " reference cycles, " + std::to_string(settled_cycles)
+                               + " needed");
+    }
+
     if (waves.output.empty())
         throw MeasureError("no rising mx crossing");
-    std::vector<std::size_t> injected;
-    for (double reference : span)
-        injected.push_back(nearest_index(waves.output, reference));
-    if (injected.back() == injected.front())
-        throw MeasureError("no mx period in the settled span");
-    return injected;
+    std::vector<Cycle> cycles;
+    for (const auto& pair : pairs) {
+        Cycle cycle{reference[pair.first], reference[pair.second],
+                    nearest_index(waves.output, reference[pair.first]),
+                    nearest_index(waves.output, reference[pair.second])};
+        if (cycle.last == cycle.first)
+            throw MeasureError("no mx period in the settled cycle from "
+                               + format_number(cycle.start * 1e9) + " ns");
+        cycles.push_back(cycle);
+    }
+    return cycles;
 }
 
-double mean_period(const Waveforms& waves, const std::vector<std::size_t>& injected)
+double mean_period(const Waveforms& waves, const std::vector<Cycle>& cycles)
 {
-    return (waves.output[injected.back()] - waves.output[injected.front()])
-         / (injected.back() - injected.front());
+    double span = 0;
+    std::size_t periods = 0;
+    for (const Cycle& cycle : cycles) {
+        span += waves.output[cycle.last] - waves.output[cycle.first];
+        periods += cycle.last - cycle.first;
+    }
+    return span / periods;
 }
 
-void measure_periods(const Waveforms& waves, const std::vector<double>& span,
-                     const std::vector<std::size_t>& injected,
+// Mean of a signal over the settled cycles
+double cycle_mean(const std::vector<double>& time, const std::vector<double>& values,
+                  const std::vector<Cycle>& cycles)
+{
+    double area = 0, length = 0;
+    for (const Cycle& cycle : cycles) {
+        area += integral(time, values, cycle.start, cycle.end);
+        length += cycle.end - cycle.start;
+    }
+    return area / length;
+}
+
+void measure_periods(const Waveforms& waves, const std::vector<Cycle>& cycles,
                      const LoopSettings& settings, LoopFigures& figures)
 {
     std::vector<int> counts;
-    for (std::size_t cycle = 0; cycle < settled_cycles; ++cycle)
-        counts.push_back(static_cast<int>(injected[cycle + 1] - injected[cycle]));
+    for (const Cycle& cycle : cycles)
+        counts.push_back(static_cast<int>(cycle.last - cycle.first));
     figures.periods_min = *std::min_element(counts.begin(), counts.end());
     figures.periods_max = *std::max_element(counts.begin(), counts.end());
     figures.count_ok = figures.periods_min == settings.ratio
@@ -109,26 +165,27 @@ void measure_periods(const Waveforms& waves, const std::vector<double>& span,
 
     // Period j of every cycle, the last one ending at the injected edge
     const int ratio = settings.ratio;
+    const double count = static_cast<double>(cycles.size());
     std::vector<double> average(ratio, 0.0);
-    double offset_sum = 0;
-    for (std::size_t cycle = 0; cycle < settled_cycles; ++cycle) {
+    double offset_sum = 0, reference_sum = 0;
+    for (const Cycle& cycle : cycles) {
         double others = 0;
         for (int j = 0; j < ratio; ++j) {
-            std::size_t edge = injected[cycle] + j;
+            std::size_t edge = cycle.first + j;
             double period = waves.output[edge + 1] - waves.output[edge];
-            average[j] += period / settled_cycles;
+            average[j] += period / count;
             if (j < ratio - 1)
                 others += period / (ratio - 1);
             else
                 offset_sum += period - others;
         }
+        reference_sum += cycle.end - cycle.start;
     }
 
-    figures.spe_signed = offset_sum / settled_cycles;
+    figures.spe_signed = offset_sum / count;
     figures.dj_pp = *std::max_element(average.begin(), average.end())
                   - *std::min_element(average.begin(), average.end());
-    double reference_period = (span.back() - span.front()) / settled_cycles;
-    figures.frequency = ratio / reference_period;
+    figures.frequency = ratio / (reference_sum / count);
 }
 
 // ---- Free-running ring after release -----------------------------------------
@@ -168,18 +225,32 @@ void measure_first_period(const Waveforms& waves, const LoopSettings& settings,
     for (auto edge = after; edge != waves.output.end() && edge + 1 != waves.output.end(); ++edge)
         shortest = std::min(shortest, *(edge + 1) - *edge);
     figures.shortest_period = shortest;
+
+    // clk_out behind the buffer, over the same stretch
+    auto out = std::upper_bound(waves.clk_out.begin(), waves.clk_out.end(), release);
+    if (waves.clk_out.end() - out < 2)
+        throw MeasureError(std::to_string(waves.clk_out.end() - out)
+                           + " rising clk_out crossings after release, 2 needed");
+    double shortest_out = *(out + 1) - *out;
+    for (auto edge = out; edge + 1 != waves.clk_out.end(); ++edge)
+        shortest_out = std::min(shortest_out, *(edge + 1) - *edge);
+    figures.shortest_clk_out = shortest_out;
+
     if (settings.preset_frequency)
         figures.first_period_error = *figures.first_period * *settings.preset_frequency - 1;
 }
 
 // ---- Injection window --------------------------------------------------------
 
-void measure_window(const Waveforms& waves, const std::vector<double>& span,
+void measure_window(const Waveforms& waves, const std::vector<Cycle>& cycles,
                     double mean_period, LoopFigures& figures)
 {
     std::vector<double> widths, centres;
     for (double open : waves.window_open) {
-        if (open < span.front() || open >= span.back())
+        bool inside = false;
+        for (const Cycle& cycle : cycles)
+            inside = inside || (open >= cycle.start && open < cycle.end);
+        if (!inside)
             continue;
         auto close = std::upper_bound(waves.window_close.begin(),
                                       waves.window_close.end(), open);
@@ -286,6 +357,8 @@ LoopFigures measure_loop(const Table& whole, const LoopSettings& settings)
     waves.window_open  = crossings(time, win, threshold, Edge::rising);
     waves.window_close = crossings(time, win, threshold, Edge::falling);
     waves.line_edge    = crossings(time, lo, threshold, Edge::rising);
+    if (settings.release_time)
+        waves.clk_out = crossings(time, table.column("clk_out"), threshold, Edge::rising);
     if (waves.reference.empty())
         throw MeasureError("no rising refpd crossing");
 
@@ -293,28 +366,17 @@ LoopFigures measure_loop(const Table& whole, const LoopSettings& settings)
     measure_errors(waves, settings, figures);
     measure_first_period(waves, settings, figures);
 
-    // The settled span is the last eight reference cycles
-    if (waves.reference.size() < settled_cycles + 1)
-        throw MeasureError(std::to_string(waves.reference.size())
-                           + " rising refpd crossings, "
-                           + std::to_string(settled_cycles + 1)
-                           + " needed for the settled span");
-    std::vector<double> span(waves.reference.end() - (settled_cycles + 1),
-                             waves.reference.end());
+    std::vector<Cycle> cycles = settled_span(waves, settings);
+    measure_periods(waves, cycles, settings, figures);
+    measure_window(waves, cycles, mean_period(waves, cycles), figures);
 
-    std::vector<std::size_t> injected = injected_edges(waves, span);
-    measure_periods(waves, span, injected, settings, figures);
-    measure_window(waves, span, mean_period(waves, injected), figures);
-
-    figures.hit_min     = minimum(time, hit, span.front(), span.back());
+    figures.hit_min = minimum(time, hit, cycles.front().start, cycles.front().end);
+    for (const Cycle& cycle : cycles)
+        figures.hit_min = std::min(figures.hit_min, minimum(time, hit, cycle.start, cycle.end));
     figures.hit_in_lock = figures.hit_min > threshold;
 
-    double charge = integral(time, ivdd, span.front(), span.back());
-    figures.power = settings.vdd * charge / (span.back() - span.front());
-
-    const std::vector<double>& vctrl = table.column("vctrl");
-    figures.vctrl_settled = integral(time, vctrl, span.front(), span.back())
-                          / (span.back() - span.front());
+    figures.power = settings.vdd * cycle_mean(time, ivdd, cycles);
+    figures.vctrl_settled = cycle_mean(time, table.column("vctrl"), cycles);
 
     // Pump reference current before the close, where the run has a close, and
     // in the settled span
@@ -322,8 +384,7 @@ LoopFigures measure_loop(const Table& whole, const LoopSettings& settings)
     if (settings.close_time > time.front())
         figures.icp_close = std::fabs(integral(time, icp, time.front(), settings.close_time))
                           / (settings.close_time - time.front());
-    figures.icp_settled = std::fabs(integral(time, icp, span.front(), span.back()))
-                        / (span.back() - span.front());
+    figures.icp_settled = std::fabs(cycle_mean(time, icp, cycles));
     return figures;
 }
 

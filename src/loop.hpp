@@ -8,6 +8,7 @@
 
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 struct LoopSettings {
@@ -21,6 +22,10 @@ struct LoopSettings {
 
     // End of the part of the run that the figures read, before a later step
     std::optional<double> until;  // s
+
+    // Spans whose whole reference cycles make the settled cycles, eight in
+    // all, in place of the last eight cycles of the run
+    std::vector<std::pair<double, double>> settled_spans;  // s
 };
 
 struct PhaseError {
@@ -56,6 +61,7 @@ struct LoopFigures {
     std::optional<double>   first_period_error;  // share, positive when slower
     std::optional<double>   restart_min_period;  // s, release to first injection
     std::optional<double>   shortest_period;     // s, release to the end of the run
+    std::optional<double>   shortest_clk_out;    // s, clk_out over the same stretch
     std::optional<double>   icp_close;           // A, before the close
     std::optional<double>   icp_settled;         // A, over the settled span
     double                  vctrl_settled = 0;   // V, over the settled span

@@ -37,8 +37,13 @@ std::string pump_text()
 
 }  // namespace
 
+// The step fit's tests run with the command line's, from here
+void test_fit(Check& check);
+
 void test_cli(Check& check)
 {
+    test_fit(check);
+
     const std::string pump_file = check.work_path("pump.dat");
     write_text(pump_file, pump_text());
 

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 
 namespace {
@@ -17,6 +18,7 @@ constexpr double ref_period  = 4e-9;
 constexpr double first_ref   = 2e-9;
 constexpr int    ref_edges   = 25;
 constexpr double mux_delay   = 3e-12;
+constexpr double clk_out_delay = 30e-12;
 constexpr double edge_time   = 20e-12;
 constexpr double stop_time   = 100e-9;
 constexpr double ps          = 1e-12;
@@ -93,6 +95,8 @@ struct Scenario {
     std::vector<double> widths{150, 150, 140, 150, 165, 150, 150, 150};
     std::vector<double> centres{0, 2, -3, 0, 10, 0, 0, -4};
 
+    std::vector<int> disturbed;  // cycles whose periods 3 and 4 trade 20 ps
+    int    pinched_cycle  = -1;  // clk_out edge 5 of this cycle comes 10 ps late
     int    dropped_cycle  = -1;  // an output edge removed from this cycle
     int    extra_cycle    = -1;  // an output edge added to this cycle
     int    missed_cycle   = -1;  // no line edge in this window
@@ -106,6 +110,7 @@ Table build(const Scenario& scenario)
 {
     std::vector<double> ref_rises, ref_falls, fb_rises, fb_falls;
     std::vector<double> mx_rises, mx_falls, lo_rises, lo_falls, win_rises, win_falls;
+    std::vector<double> out_rises, out_falls;
 
     for (int k = 0; k < ref_edges; ++k) {
         double reference = reference_edge(k);
@@ -121,7 +126,10 @@ Table build(const Scenario& scenario)
         double used = 0;
         for (int j = 0; j < ratio - 1; ++j) {
             double swing = j == 0 ? 2 : j == 1 ? -2 : 0;
-            double period = (400 + scenario.offsets[j] + (k % 2 ? swing : -swing)) * ps;
+            double trade = 0;
+            if (std::count(scenario.disturbed.begin(), scenario.disturbed.end(), k))
+                trade = j == 3 ? 20 : j == 4 ? -20 : 0;
+            double period = (400 + scenario.offsets[j] + trade + (k % 2 ? swing : -swing)) * ps;
             periods.push_back(period);
             used += period;
         }
@@ -133,6 +141,9 @@ Table build(const Scenario& scenario)
             if (!dropped) {
                 mx_rises.push_back(edge);
                 mx_falls.push_back(edge + (150 + 10 * j) * ps);
+                double pinch = k == scenario.pinched_cycle && j == 5 ? 10 * ps : 0;
+                out_rises.push_back(edge + clk_out_delay + pinch);
+                out_falls.push_back(edge + clk_out_delay + (150 + 10 * j) * ps);
             }
             if (k == scenario.extra_cycle && j == 4) {
                 mx_rises.push_back(edge + 250 * ps);
@@ -197,6 +208,7 @@ Table build(const Scenario& scenario)
 
     std::vector<std::pair<std::string, Pwl>> signals = {
         {"mx", logic(mx_rises, mx_falls)},
+        {"clk_out", logic(out_rises, out_falls)},
         {"refpd", scenario.reference_dead ? constant(0) : logic(ref_rises, ref_falls)},
         {"fb", logic(fb_rises, fb_falls)},
         {"win", logic(win_rises, win_falls)},
@@ -327,6 +339,54 @@ void test_loop(Check& check)
     check.near("runt is the shortest of the run", with_runt.shortest_period.value_or(0) / ps,
                152, 1e-6);
     check.truth("no shortest period without release", !loop.shortest_period.has_value());
+
+    // ---- clk_out behind the buffer ---------------------------------------------
+    // clk_out follows mx by 30 ps, so its shortest period is mx's injected
+    // 395 ps, until edge 5 of cycle 10 comes 10 ps late and leaves 389 ps.
+    check.near("shortest mx period", free_run.shortest_period.value_or(0) / ps, 395, 1e-6);
+    check.near("shortest clk_out period", free_run.shortest_clk_out.value_or(0) / ps, 395, 1e-6);
+    Scenario pinched;
+    pinched.pinched_cycle = 10;
+    LoopFigures pinch = measure_loop(build(pinched), released);
+    check.near("pinched clk_out period", pinch.shortest_clk_out.value_or(0) / ps, 389, 1e-6);
+    check.near("pinch leaves mx alone", pinch.shortest_period.value_or(0) / ps, 395, 1e-6);
+    LoopSettings release_late = released;
+    release_late.release_time = reference_edge(11) + 1e-9;
+    release_late.close_time   = reference_edge(12) + 0.5e-9;
+    check.near("pinch before release unread",
+               measure_loop(build(pinched), release_late).shortest_clk_out.value_or(0) / ps, 395, 1e-6);
+    Table no_out = build(nominal);
+    *std::find(no_out.names.begin(), no_out.names.end(), "clk_out") = "clk_in";
+    check.fails("missing clk_out", [&] { measure_loop(no_out, released); },
+                "missing column 'clk_out'");
+    check.truth("clk_out not needed without release", measure_loop(no_out, settings()).count_ok);
+
+    // ---- Settled cycles in two spans ------------------------------------------
+    // Cycles 18 to 20 trade 20 ps between periods 3 and 4, and the sampler and
+    // the supply peak in cycle 19. Cycles 12 to 16 and 21 to 23 leave them out.
+    Scenario disturbed;
+    disturbed.disturbed = {18, 19, 20};
+    disturbed.hit_dip   = 80e-9;
+    Table disturbed_run = build(disturbed);
+    LoopFigures last_eight = measure_loop(disturbed_run, settings());
+    check.near("disturbed cycles read: jitter grows", last_eight.dj_pp.value_or(0) / ps, 13, 1e-6);
+    check.truth("disturbed cycles read: sampler dip", !last_eight.hit_in_lock);
+    LoopSettings spans = settings();
+    spans.settled_spans = {{reference_edge(12) - 1e-9, reference_edge(17) + 1e-9},
+                           {reference_edge(21) - 1e-9, stop_time}};
+    LoopFigures apart = measure_loop(disturbed_run, spans);
+    check.near("spans: spe", apart.spe_signed.value_or(0) / ps, -50.0 / 9, 1e-6);
+    check.near("spans: dj", apart.dj_pp.value_or(0) / ps, 9, 1e-6);
+    check.near("spans: frequency", apart.frequency.value_or(0) / 1e9, 2.5, 1e-9);
+    check.truth("spans: sampler", apart.hit_in_lock);
+    check.near("spans: power", apart.power * 1e3, 3.5, 1e-9);
+    check.equal("spans: windows", apart.windows, 8);
+    check.near("spans: width mean", apart.width_mean.value_or(0), 168.75 / 400, 1e-9);
+    // vctrl 0.40 V to 61 ns, a ramp to 0.35 V at 62 ns, then 0.35 V: 11.775 V ns over 32 ns
+    check.near("spans: vctrl", apart.vctrl_settled, 11.775 / 32, 1e-9);
+    spans.settled_spans.back().first = reference_edge(22) - 1e-9;
+    check.fails("spans short of eight", [&] { measure_loop(disturbed_run, spans); },
+                "hold 7 reference cycles, 8 needed");
 
     // ---- Line early ------------------------------------------------------------
     Scenario early;
@@ -487,6 +547,28 @@ void test_loop(Check& check)
                -1.93875, 1e-5);
     check.near("printed restart shortest period",
                free_printed.figures["restart_min_period_ps"], 396, 1e-4);
+    const std::string disturbed_file = check.work_path("loop_disturbed.dat");
+    write_table(disturbed_file, build(disturbed));
+    char spans_text[128];
+    std::snprintf(spans_text, sizeof spans_text, "%.9g:%.9g,%.9g:%.9g",
+                  reference_edge(12) - 1e-9, reference_edge(17) + 1e-9,
+                  reference_edge(21) - 1e-9, stop_time);
+    Outcome spans_printed = run_command({"loop", disturbed_file, "--ratio", "10", "--vdd", "0.7",
+                                         "--settled", spans_text});
+    check.near("printed spans dj", spans_printed.figures["dj_pp_ps"], 9, 1e-5);
+    check.near("printed spans power", spans_printed.figures["power_mw"], 3.5, 1e-5);
+    Outcome one_bound = run_command({"loop", disturbed_file, "--ratio", "10", "--vdd", "0.7",
+                                     "--settled", "5e-8"});
+    check.truth("span without a colon", one_bound.err.find("'5e-8' is not FROM:TO") != std::string::npos);
+    Outcome reversed_span = run_command({"loop", disturbed_file, "--ratio", "10", "--vdd", "0.7",
+                                         "--settled", "6e-8:5e-8"});
+    check.truth("span that ends first", reversed_span.err.find("does not end after it starts") != std::string::npos);
+    Outcome garbled_span = run_command({"loop", disturbed_file, "--ratio", "10", "--vdd", "0.7",
+                                        "--settled", "5e-8:x"});
+    check.equal("garbled span status", garbled_span.status, 2);
+    check.truth("printed shortest clk_out", free_printed.figures.count("shortest_clk_out_period_ps") == 1);
+    check.near("printed shortest clk_out value", free_printed.figures["shortest_clk_out_period_ps"], 395, 1e-4);
+
     Outcome no_release = run_command({"loop", run_file, "--ratio", "10", "--vdd", "0.7",
                                       "--preset-freq", "2.5e9"});
     check.truth("preset frequency needs release",

@@ -1,0 +1,40 @@
+// ==============================================================================
+// fit.hpp    Loop gain and carry from a phase-step response
+// ==============================================================================
+
+#pragma once
+
+#include "loop.hpp"
+#include "table.hpp"
+
+#include <optional>
+#include <vector>
+
+// Errors after a phase step about the settled level, e_1 first, follow
+//   e_2     = (c - G) e_1
+//   e_(k+1) = (1 + c - G) e_k - c e_(k-1),  k >= 2
+struct StepFit {
+    double gain     = 0;  // G, fitted with the carry
+    double carry    = 0;  // c
+    double gain_two = 0;  // -e_2 / e_1
+    double residual = 0;  // rms over the fitted equations, in the errors' unit
+    int    errors   = 0;
+};
+
+StepFit fit_step(const std::vector<double>& errors);
+
+// Columns cycle, first, and error_ps, cycles consecutive whole numbers
+std::vector<double> read_step_errors(const Table& table);
+
+// Share of the error that the injection carries into the next cycle, from a
+// run with the pump off whose reference steps at step_time: the error at the
+// injection nearest that time and the next one, about the error before
+struct CarryFigures {
+    double carry   = 0;
+    double base    = 0;  // s
+    double stepped = 0;  // s, about the base
+    double next    = 0;  // s, about the base
+    std::optional<double> settling;  // s, base less the error before it
+};
+
+CarryFigures measure_carry(const std::vector<PhaseError>& errors, double step_time);
