@@ -35,8 +35,9 @@ const char* const usage =
     "error of the whole run.\n"
     "--settled: the whole reference cycles inside these spans (s), eight in\n"
     "all, are the settled cycles in place of the last eight.\n"
-    "fit: columns cycle and error_ps after a phase step, about the settled\n"
-    "level; G and the carry c fitted together.\n"
+    "fit: columns cycle and error_ps about the settled level, cycle 1 at a\n"
+    "phase step and -1 and 0, where given, before it; G, the carry c and\n"
+    "the level's offset fitted together.\n"
     "carry: a run with the pump off whose reference steps at T.\n"
     "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
 
@@ -321,6 +322,8 @@ void run_fit(const Arguments& arguments, Report& report)
     report.figure("gain_fit", fit.gain);
     report.figure("carry_fit", fit.carry);
     report.figure("gain_two", fit.gain_two);
+    report.figure("gain_two_raw", fit.gain_raw);
+    report.figure("fit_base_ps", fit.base);
     report.figure("fit_residual_ps", fit.residual);
     report.figure("fit_errors", fit.errors);
 }

@@ -24,6 +24,32 @@ std::vector<double> response(double gain, double carry, double first, int count)
     return errors;
 }
 
+StepFit fit_after(const std::vector<double>& errors)
+{
+    StepErrors given;
+    given.after = errors;
+    return fit_step(given);
+}
+
+// A loop that settles from a first error of 17.9 ps, with the reference
+// stepped by step at injection 7, then errors 5 to 16 about a level offset
+// by 1.5 ps from the settled one: e_(k+1) = f_k + c e_k less any step, and
+// the pump moves f by -G e at each injection.
+StepErrors settling_then_step(double gain, double carry, double step)
+{
+    std::vector<double> error{0, 17.9};
+    double frequency = -gain * error[1];
+    for (int k = 1; k < 16; ++k) {
+        error.push_back(frequency + carry * error[k] - (k + 1 == 7 ? step : 0));
+        frequency -= gain * error[k + 1];
+    }
+    StepErrors given;
+    given.before = {error[5] + 1.5, error[6] + 1.5};
+    for (int k = 7; k <= 16; ++k)
+        given.after.push_back(error[k] + 1.5);
+    return given;
+}
+
 bool apart(const StepFit& one, const StepFit& other)
 {
     return std::fabs(one.gain - other.gain) > 0.01 || std::fabs(one.carry - other.carry) > 0.01;
@@ -81,49 +107,78 @@ Table carry_run(const std::vector<double>& errors)
 void test_fit(Check& check)
 {
     // ---- Gain and carry fitted back -------------------------------------------
-    StepFit nominal = fit_step(response(0.3, 0.04, -20, 10));
+    StepFit nominal = fit_after(response(0.3, 0.04, -20, 10));
     check.near("fit gain", nominal.gain, 0.3, 1e-6);
     check.near("fit carry", nominal.carry, 0.04, 1e-6);
     check.near("fit gain from two errors", nominal.gain_two, 0.26, 1e-9);
     check.near("fit residual", nominal.residual, 0, 1e-9);
     check.equal("fit errors", nominal.errors, 10);
 
-    StepFit early = fit_step(response(0.3, 0.04, 20, 10));
+    StepFit early = fit_after(response(0.3, 0.04, 20, 10));
     check.near("fit early step gain", early.gain, 0.3, 1e-6);
     check.near("fit early step carry", early.carry, 0.04, 1e-6);
 
-    StepFit doubled = fit_step(response(0.6, 0.04, -20, 10));
+    StepFit doubled = fit_after(response(0.6, 0.04, -20, 10));
     check.near("fit doubled gain", doubled.gain, 0.6, 1e-6);
     check.truth("fit doubled gain apart", apart(doubled, nominal));
 
-    StepFit reversed = fit_step(response(0.3, -0.04, -20, 10));
+    StepFit reversed = fit_after(response(0.3, -0.04, -20, 10));
     check.near("fit carry of the other sign", reversed.carry, -0.04, 1e-6);
     check.near("fit gain with the other carry", reversed.gain, 0.3, 1e-6);
     check.truth("fit carry sign apart", apart(reversed, nominal));
 
     std::vector<double> swapped = response(0.3, 0.04, -20, 10);
     std::swap(swapped[2], swapped[3]);
-    StepFit swap = fit_step(swapped);
+    StepFit swap = fit_after(swapped);
     check.truth("fit swapped pair apart", apart(swap, nominal));
     check.truth("fit swapped pair residual", swap.residual > 0.1);
 
     std::vector<double> short_run = response(0.3, 0.04, -20, 4);
-    check.near("fit of four errors", fit_step(short_run).gain, 0.3, 1e-6);
+    check.near("fit of four errors", fit_after(short_run).gain, 0.3, 1e-6);
     short_run.pop_back();
-    check.fails("fit of three errors", [&] { fit_step(short_run); }, "3 errors after the step, 4 needed");
-    check.fails("fit from a zero error", [&] { fit_step({0, 1, 2, 3}); }, "first error after the step is zero");
+    check.fails("fit of three errors", [&] { fit_after(short_run); }, "3 errors after the step, 4 needed");
+    check.fails("fit from a zero error", [&] { fit_after({0, 1, 2, 3}); }, "first error after the step is zero");
+
+    // ---- Step into a loop still settling, about an offset level ---------------
+    StepErrors settling = settling_then_step(0.34, 0.04, 20);
+    StepFit through = fit_step(settling);
+    check.near("settling: gain", through.gain, 0.34, 1e-6);
+    check.near("settling: carry", through.carry, 0.04, 1e-6);
+    check.near("settling: offset", through.base, 1.5, 1e-6);
+    check.near("settling: gain of the step alone", through.gain_two, 0.30, 1e-6);
+    check.truth("settling: raw gain off", std::fabs(through.gain_raw - 0.30) > 0.05);
+    check.truth("settling: residual", through.residual < 1e-9);
+    StepErrors early_settling = settling_then_step(0.34, 0.04, -20);
+    check.near("settling, early step: gain", fit_step(early_settling).gain, 0.34, 1e-6);
+    StepErrors unsettled_unknown = settling;
+    unsettled_unknown.before.clear();
+    StepFit unknown_fit = fit_step(unsettled_unknown);
+    check.truth("settling without the errors before: fit off",
+                std::fabs(unknown_fit.gain - 0.34) > 0.005 || std::fabs(unknown_fit.gain_two - 0.30) > 0.005);
+    StepErrors one_before = settling;
+    one_before.before.pop_back();
+    check.fails("one error before the step", [&] { fit_step(one_before); }, "1 errors before the step");
 
     // ---- Files -----------------------------------------------------------------
     StepFit from_file = fit_step(read_step_errors(read_table(check.case_path("step_errors.dat"))));
+    check.near("file base", from_file.base, 0, 1e-6);
     check.near("file gain", from_file.gain, 0.3, 1e-6);
     check.near("file carry", from_file.carry, 0.04, 1e-6);
+    StepErrors with_before = read_step_errors(read_table(check.case_path("step_settling.dat")));
+    check.equal("file errors before the step", with_before.before.size(), 2);
+    check.near("file error at cycle -1", with_before.before.front(), 0.5, 0);
+    check.near("file error at cycle 0", with_before.before.back(), 0.3, 0);
+    check.equal("file errors after the step", with_before.after.size(), 5);
+    check.near("file first error after the step", with_before.after.front(), -19.8, 0);
     check.fails("file with a gap", [&] { read_step_errors(read_table(check.case_path("step_gap.dat"))); },
                 "cycle 4 at data row 3");
 
     Outcome printed = run_command({"fit", check.case_path("step_errors.dat")});
     check.equal("fit status", printed.status, 0);
     check.truth("fit stdout well formed", printed.well_formed);
-    check.equal("fit figure count", printed.figures.size(), 5);
+    check.equal("fit figure count", printed.figures.size(), 7);
+    check.near("printed gain_two_raw", printed.figures["gain_two_raw"], 0.26, 1e-6);
+    check.near("printed fit_base_ps", printed.figures["fit_base_ps"], 0, 1e-5);
     check.near("printed gain_fit", printed.figures["gain_fit"], 0.3, 1e-5);
     check.near("printed carry_fit", printed.figures["carry_fit"], 0.04, 1e-5);
     check.near("printed gain_two", printed.figures["gain_two"], 0.26, 1e-6);
