@@ -38,19 +38,30 @@ largest_steps="1.5p 1p"
 deck_close=1e-9
 launch=50e-12
 
-# Split run: injections of the run from lock at N = 10, whose last eight
-# cycles are read for the static phase error and the jitter. The runs from
-# lock settled within three injections at every corner, so eleven leave
-# eight settled cycles and one to spare. At N = 18 the
-# eight cycles before the phase step are read, and the reference edge of
-# step_injection and all after it come step_ps early, followed for ten
-# cycles for the model comparison.
-lock_injections=11
-step_ratio=18
-step_injection=11
+# Split run: both ratios run 16 injections from lock. The reference edge of
+# step_injection and all after it come step_ps late, so the own edge is early
+# and the error negative, and the ten errors from there are the model
+# comparison. A late step keeps to the window's late half, (width/2 + centre)
+# T, 44 to 55 ps at N = 18 over the corners, where an early one would reach
+# the opening at ss. The static phase error and the jitter are read over
+# eight settled reference cycles: the four that end at injections 3 to 6,
+# before the step, and the four that end at injections 13 to 16, once the
+# error is back within 2 ps of its settled level (printed, and flagged when
+# it is not). The larger step, outside the window, runs in the model only.
+step_injection=7
 step_cycles=10
-step_ps=30
-large_step_ps=60
+step_ps=20
+large_step_margin_ps=20
+settled_before="3 6"
+settled_after="13 16"
+settled_tolerance_ps=2
+
+# Carry run: the pump off, vctrl at the fitted lock point, and the reference
+# stepped step_ps late at injection carry_injection. The errors of
+# injections 1 to 3 settle the release step of up to 18 ps by c^2, under
+# 0.03 ps, and the carry is the share of the step that the next injection
+# keeps.
+carry_injection=4
 
 # Whole close: the run goes on for this many reference cycles past the lock
 # time of the model's settling run, once and a half
@@ -149,7 +160,11 @@ echo "settled: \$&icp_late \$&drift \$&iline_late \$&vmid_late"
 EOF
 } > bias.sp
 
+child_cpu
+bias_begin=$cpu_now
 simulate bias bias.dat "the bias run"
+child_cpu
+bias_cpu=$(awk -v begin="$bias_begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
 
 # icp over its last 40 ns, and its change from the 40 ns before, which must
 # stay below 0.1% for the bias to count as settled. iline feeds the model's
@@ -261,18 +276,21 @@ band_line() {
 # The deck carries the whole top level with the controller's pins replayed
 # from its close. The run starts from an operating point with the bias's slow
 # nodes at their settled values. restart holds win and ld high, so the inj
-# latch is open and the mux passes ref until the close. The reference of the
-# split run's step switches between two sources while both are low.
+# latch is open and the mux passes ref until the close. A stepped reference
+# (reference_step, the injection, set by the run) switches between two
+# sources while both are low.
+
+reference_step=""
 
 loop_circuit() {
     echo "* closed loop at $SIGNOFF_CORNER, N = $ratio, band $band"
     top
     supplies 0
     timeline_pins "$@"
-    if [ "$mode" = split ] && [ "$ratio" = "$step_ratio" ]; then
-        awk -v d="$deck_close" -v t="$reference_period" -v k="$step_injection" -v early="$step_ps" 'BEGIN {
+    if [ -n "$reference_step" ]; then
+        awk -v d="$deck_close" -v t="$reference_period" -v k="$reference_step" -v late="$step_ps" 'BEGIN {
             printf "vrefa refa 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)\n"
-            printf "vrefb refb 0 pulse(0 {vdd} %.6g 50p 50p 1.95n 4n)\n", 1e-9 - early * 1e-12
+            printf "vrefb refb 0 pulse(0 {vdd} %.6g 50p 50p 1.95n 4n)\n", 1e-9 + late * 1e-12
             printf "brefin refin 0 v = time < %.6g ? v(refa) : v(refb)\n", d + k * t - 0.5e-9 }'
     else
         echo "vrefin refin 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
@@ -419,13 +437,14 @@ loop_deck() {
     {
         loop_circuit "$@"
         echo ".include start.inc"
-        echo ".save v(xtop.clk) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
+        echo ".save v(xtop.clk) v(clk_out) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
         echo ".tran 1p $run_stop 0 $step"
         cat <<'EOF'
 .control
 run
 inventory
 let mx = v(xtop.clk)
+let clk_out = v(clk_out)
 let refpd = v(xtop.refpd)
 let fb = v(xtop.fb)
 let win = v(xtop.win)
@@ -436,7 +455,7 @@ let ivdd = -i(vsup)
 let icp = @n.xtop.xpump.nicp1[ids]
 set wr_vecnames
 set wr_singlescale
-wrdata loop.dat mx refpd fb win lo hit vctrl ivdd icp
+wrdata loop.dat mx clk_out refpd fb win lo hit vctrl ivdd icp
 .endc
 .end
 EOF
@@ -458,6 +477,7 @@ spice_steps() {
             return 0
         fi
         echo "loop: $what at N = $ratio stopped with a largest step of $step" >&2
+        mv "$name.log" "$name.$step.log"
     done
     echo "loop: $what at N = $ratio did not run to its end, see $name.log" >&2
     exit 1
@@ -482,23 +502,74 @@ run_loop() {
     cat loop.step >> figures.txt
 }
 
-# Run from lock: the fitted line's lock point, with preset held low because
-# vctrl starts there and not at vmid
-split_run() {
-    local injections=$lock_injections options=""
-    if [ "$ratio" = "$step_ratio" ]; then
-        injections=$(( step_injection + step_cycles - 1 ))
-        step_edge=$(awk -v d="$deck_close" -v k="$step_injection" -v t="$reference_period" \
-            'BEGIN { printf "%.6g", d + k * t }')
-        options="--until $(awk -v e="$step_edge" 'BEGIN { print e - 1e-9 }')"
-    fi
-    run_stop=$(awk -v d="$deck_close" -v k="$injections" -v t="$reference_period" \
-        'BEGIN { printf "%.6g", d + k * t + 1e-9 }')
+# vctrl of start.inc at the fitted line's lock point, for the runs from lock
+start_at_lock() {
     sed "s/^\.ic v(xtop\.vctrl)=.*/.ic v(xtop.vctrl)=$vlock/" start.inc > start_lock.inc
     grep -q "^\.ic v(xtop\.vctrl)=$vlock" start_lock.inc \
         || { echo "loop: no vctrl in the starting point at N = $ratio" >&2; exit 1; }
     mv start_lock.inc start.inc
-    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" "$options" preset=0
+}
+
+# Time of the reference edge of injection K: injection_time K
+injection_time() {
+    awk -v d="$deck_close" -v k="$1" -v t="$reference_period" 'BEGIN { printf "%.6g", d + k * t }'
+}
+
+# Run from lock: the fitted line's lock point, with preset held low because
+# vctrl starts there and not at vmid, and the step. Each settled span runs
+# from half a nanosecond before the injection that starts its first cycle.
+split_run() {
+    local injections=$(( step_injection + step_cycles - 1 )) spans="" first last pair
+    for pair in "$settled_before" "$settled_after"; do
+        read -r first last <<< "$pair"
+        spans="$spans${spans:+,}$(awk -v a="$(injection_time $(( first - 1 )))" -v b="$(injection_time "$last")" \
+            'BEGIN { printf "%.6g:%.6g", a - 0.5e-9, b + 0.5e-9 }')"
+    done
+    step_edge=$(injection_time "$step_injection")
+    run_stop=$(awk -v e="$(injection_time "$injections")" 'BEGIN { printf "%.6g", e + 1e-9 }')
+    reference_step=$step_injection
+    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" "--settled $spans" preset=0
+    reference_step=""
+}
+
+# ---- Carry --------------------------------------------------------------------
+# The share c of the error that an injection keeps into the next cycle, from
+# the loop with the pump off. vctrl holds at the fitted lock point on the
+# loop capacitor, so the errors settle at the ring's own drift, and the step
+# of the reference moves the error at carry_injection alone.
+
+carry_deck() {
+    loop_circuit preset=0 pump_en=0
+    echo ".include start.inc"
+    echo ".save v(xtop.refpd) v(xtop.fb)"
+    echo ".tran 1p $carry_stop 0 $1"
+    cat <<'EOF'
+.control
+run
+let refpd = v(xtop.refpd)
+let fb = v(xtop.fb)
+set wr_vecnames
+set wr_singlescale
+wrdata carry.dat refpd fb
+.endc
+.end
+EOF
+}
+
+carry_run() {
+    carry_stop=$(awk -v e="$(injection_time $(( carry_injection + 1 )))" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
+    reference_step=$carry_injection
+    spice_steps carry_deck carry "$carry_stop" "the carry run"
+    reference_step=""
+    "$measure" carry carry.dat --vdd "$supply" --close "$deck_close" \
+        --step "$(injection_time "$carry_injection")" > carry.out \
+        || { echo "loop: pelmeas failed on the carry run at N = $ratio" >&2; exit 1; }
+    carry_bench=$(awk '$1 == "carry" { print $3 }' carry.out)
+    [ -n "$carry_bench" ] || { echo "loop: the carry run at N = $ratio gave no carry" >&2; exit 1; }
+    {
+        awk '{ if ($1 == "carry") $1 = "carry_bench"; print }' carry.out
+        awk '{ print "carry_" $0 }' carry.step
+    } > carry.txt
 }
 
 # Whole close: vctrl at the bias's vmid with preset on, every pin as the
@@ -535,7 +606,18 @@ model_tables() {
     [ -n "$width" ] && [ -n "$centre" ] || { echo "loop: the run at N = $ratio measured no window" >&2; exit 1; }
     printf "model_window_width_frac = %s\nmodel_window_centre_frac = %s\n" "$width" "$centre" > window.txt
     common=(--line line_fit.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
-            --ratio "$ratio" --band "$band" --window-width "$width" --window-centre "$centre")
+            --ratio "$ratio" --band "$band" --window-width "$width" --window-centre "$centre"
+            $(model_carry))
+}
+
+# The carry bench's c as the model's option, once pelmodel takes it. Until
+# then the model resets the phase fully at each injection, and
+# model_carry_used reads 0.
+model_carry_option=--carry
+model_carry() {
+    if "$model" help 2>&1 | grep -q -- "$model_carry_option "; then
+        echo "$model_carry_option $carry_bench"
+    fi
 }
 
 # Settling run from the controller's close, into settle.txt
@@ -544,50 +626,97 @@ settling_run() {
         || { echo "loop: the model's settling run failed at N = $ratio" >&2; exit 1; }
 }
 
-# Phase step of the model comparison, at N = 18. The model takes the same
-# step from lock, and model_error_pct is the largest difference of the two
-# responses over ten cycles, over the step. The transistor errors are taken
-# from the mean of the four errors before the step, so that the static phase
-# error does not count as a difference. The larger step, outside the window,
-# runs in the model only and is recorded in step.txt. After a phase step the
-# injection takes out the phase, and the pump's charge leaves a frequency
-# error, so the second error is -G times the first in both.
+# Phase step of the model comparison at this ratio. The model takes the same
+# late step from lock, with the window that the run measured. The transistor
+# errors are taken about the mean of the four errors before the step (base),
+# and pelmeas fit takes the ten after it with the two before, because at
+# N = 10 the release step of the run from lock has not quite died out at the
+# step: it fits G and c with the settled level's offset from base, and its
+# gain_two is -e_2/e_1 of the step's own response, the errors about the
+# settled level less what the settling before the step goes on to. That is
+# gain_transistor, and the model's is -e_2/e_1 of its own run. model_error_pct
+# is the largest difference of the two responses over ten cycles, over the
+# step, with the transistor errors about the fitted settled level. The larger
+# step leaves the window by large_step_margin_ps and runs in the model only.
 model_step() {
-    "$model" step "${common[@]}" --kind phase --cycles 10 --error-ps "$step_ps" > step.out \
+    local period late_half large
+    period=$(awk -v n="$ratio" -v t="$reference_period" 'BEGIN { print t / n }')
+    late_half=$(awk -v w="$(awk '$1 == "model_window_width_frac" { print $3 }' window.txt)" \
+        -v c="$(awk '$1 == "model_window_centre_frac" { print $3 }' window.txt)" -v p="$period" \
+        'BEGIN { printf "%.3f", (w / 2 + c) * p * 1e12 }')
+    large=$(awk -v h="$late_half" -v m="$large_step_margin_ps" 'BEGIN { printf "%.0f", h + m }')
+    "$model" step "${common[@]}" --kind phase --cycles "$step_cycles" --error-ps "-$step_ps" > step.out \
         || { echo "loop: pelmodel step failed at N = $ratio" >&2; exit 1; }
-    "$model" step "${common[@]}" --kind phase --cycles 10 --error-ps "$large_step_ps" > large.out \
+    "$model" step "${common[@]}" --kind phase --cycles "$step_cycles" --error-ps "-$large" > large.out \
         || { echo "loop: pelmodel step of the larger step failed at N = $ratio" >&2; exit 1; }
 
-    awk -v edge="$step_edge" -v step="$step_ps" -v large="$large_step_ps" '
-        FILENAME == "step.out" && $1 ~ /^error_ps_/ { k = substr($1, 10) + 0; model[k] = $3; next }
-        FILENAME == "step.out" && $1 == "gain" { gain = $3; next }
-        FILENAME == "large.out" && $1 ~ /^error_ps_/ { k = substr($1, 10) + 0; wide[k] = $3; next }
-        FILENAME == "errors.dat" && FNR > 1 {
-            if ($1 < edge - 0.5e-9) { before[++early] = $2 * 1e12 }
-            else if (late < 10) late_error[++late] = $2 * 1e12 }
+    # Transistor errors by injection
+    awk -v d="$deck_close" -v t="$reference_period" 'FNR > 1 {
+            k = int(($1 - d) / t + 0.5); printf "%d %.6f\n", k, $2 * 1e12 }' errors.dat > injections.txt
+    awk -v first="${settled_before% *}" -v last="${settled_before#* }" -v at="$step_injection" \
+        -v cycles="$step_cycles" '
+        { error[$1] = $2 }
         END {
-            if (early < 4 || late < 10 || !(10 in model) || !(10 in wide)) {
-                printf "loop: the step comparison has %d errors before the step, %d after, or no model errors\n",
-                    early, late > "/dev/stderr"; exit 1 }
-            base = (before[early] + before[early - 1] + before[early - 2] + before[early - 3]) / 4
-            print "# phase step of " step " ps at N = 18, errors in ps" > "step.txt"
+            for (k = first; k <= last; ++k) {
+                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
+                base += error[k] / (last - first + 1) }
+            print "cycle error_ps"
+            for (k = at - 2; k < at + cycles; ++k) {
+                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
+                printf "%d %.6f\n", k - at + 1, error[k] - base }
+            printf "%.6f\n", base > "base.txt" }' injections.txt > transistor_step.dat \
+        || { echo "loop: the run at N = $ratio lacks errors around the step" >&2; exit 1; }
+    awk 'BEGIN { print "cycle error_ps" } $1 ~ /^error_ps_/ { print substr($1, 10), $3 }' step.out > model_step.dat
+    "$measure" fit transistor_step.dat > transistor_fit.txt \
+        || { echo "loop: pelmeas fit failed on the transistor step at N = $ratio" >&2; exit 1; }
+    "$measure" fit model_step.dat > model_fit.txt \
+        || { echo "loop: pelmeas fit failed on the model's step at N = $ratio" >&2; exit 1; }
+
+    awk -v step="$step_ps" -v large="$large" -v late_half="$late_half" -v cycles="$step_cycles" \
+        -v tolerance="$settled_tolerance_ps" -v after="${settled_after% *}" -v at="$step_injection" \
+        -v base="$(cat base.txt)" '
+        FILENAME == "transistor_fit.txt" { transistor[$1] = $3; next }
+        FILENAME == "model_fit.txt" { fitted[$1] = $3; next }
+        FILENAME == "step.out" && $1 ~ /^error_ps_/ { model[substr($1, 10) + 0] = $3; next }
+        FILENAME == "large.out" && $1 ~ /^error_ps_/ { wide[substr($1, 10) + 0] = $3; next }
+        FILENAME == "transistor_step.dat" && FNR > 1 && $1 >= 1 { own[$1 + 0] = $2; next }
+        END {
+            if (!(cycles in own) || !(cycles in model) || !(cycles in wide) || !("gain_two" in transistor) \
+                || !("gain_two" in fitted)) {
+                print "loop: the step comparison lacks errors or fits" > "/dev/stderr"; exit 1 }
+            settled = transistor["fit_base_ps"]
+            print "# late phase step of " step " ps, errors in ps about the settled level" > "step.txt"
             print "cycle transistor model difference larger_step_model" > "step.txt"
-            for (k = 1; k <= 10; ++k) {
-                own = late_error[k] - base; difference = own - model[k]
+            for (k = 1; k <= cycles; ++k) {
+                difference = own[k] - settled - model[k]
                 if (difference < 0) difference = -difference
-                if (difference > worst) { worst = difference; at = k }
-                printf "%d %.3f %.3f %.3f %.3f\n", k, own, model[k], difference, wide[k] > "step.txt" }
-            printf "step_ps = %s\nstep_base_ps = %.3f\nmodel_error_pct = %.2f\nmodel_error_cycle = %d\n",
-                step, base, 100 * worst / step, at
-            transistor = -(late_error[2] - base) / (late_error[1] - base)
-            printf "gain_model = %.4f\n", gain
-            printf "gain_transistor = %.4f\n", transistor
+                if (difference > worst) { worst = difference; worst_at = k }
+                printf "%d %.3f %.3f %.3f %.3f\n", k, own[k] - settled, model[k], difference, wide[k] > "step.txt"
+                if (k + at - 1 >= after - 1) {
+                    away = own[k] - settled; if (away < 0) away = -away
+                    if (away > late_settled) late_settled = away } }
+            gain = -model[2] / model[1]
             if (!(gain > 0)) { print "loop: the model gave no loop gain" > "/dev/stderr"; exit 1 }
-            difference = transistor - gain
+            difference = transistor["gain_two"] - gain
             if (difference < 0) difference = -difference
+            printf "step_ps = %s\nstep_base_ps = %.3f\nstep_window_late_half_ps = %.3f\n", step, base, late_half
+            printf "step_window_margin_ps = %.3f\n", late_half - step + base
+            printf "step_settled_error_ps = %.3f\n", late_settled
+            printf "gain_transistor = %.4f\ngain_transistor_raw = %.4f\n", transistor["gain_two"], transistor["gain_two_raw"]
+            printf "gain_model = %.4f\n", gain
+            printf "gain_fit_transistor = %.4f\ncarry_transistor = %.4f\n", transistor["gain_fit"], transistor["carry_fit"]
+            printf "fit_base_transistor_ps = %.3f\nfit_residual_transistor_ps = %.4f\n", settled, transistor["fit_residual_ps"]
+            printf "gain_fit_model = %.4f\ncarry_fit_model = %.4f\n", fitted["gain_fit"], fitted["carry_fit"]
+            printf "fit_residual_model_ps = %.4f\n", fitted["fit_residual_ps"]
             printf "model_gain_error_pct = %.2f\n", 100 * difference / gain
+            printf "model_error_pct = %.2f\nmodel_error_cycle = %d\n", 100 * worst / step, worst_at
             printf "large_step_ps = %s\nlarge_error_ps_2 = %.3f\nlarge_error_ps_10 = %.3f\n",
-                large, wide[2], wide[10] }' step.out large.out errors.dat > model.txt
+                large, wide[2], wide[cycles]
+            if (late_settled > tolerance)
+                printf "loop: the errors from injection %d on lie up to %.2f ps from the settled level, over %s ps\n",
+                    after - 1, late_settled, tolerance > "/dev/stderr" }' \
+        transistor_fit.txt model_fit.txt step.out large.out transistor_step.dat > model.txt
+    printf "model_carry_used = %s\n" "$([ -n "$(model_carry)" ] && echo 1 || echo 0)" >> model.txt
 }
 
 # ==============================================================================
@@ -597,31 +726,54 @@ model_step() {
 # figures carry the suffix _nN. The settling run's figures carry settle_ and
 # the transistor run's lock and first error inlock_ in the split run.
 
+# CPU of one stage into stages.txt: stage NAME FUNCTION [ARGUMENTS]
+stage() {
+    local name=$1 begin
+    shift
+    child_cpu
+    begin=$cpu_now
+    "$@"
+    child_cpu
+    awk -v name="$name" -v begin="$begin" -v now="$cpu_now" \
+        'BEGIN { printf "cpu_%s_s = %.0f\n", name, now - begin }' >> stages.txt
+}
+
 one_ratio() {
-    controller_close
-    band_line
-    starting_point "$vtable" preset=0
-    fit_line
+    : > stages.txt
+    stage controller_close controller_close
+    stage band_line band_line
+    stage starting_point starting_point "$vtable" preset=0
+    stage free_run fit_line
     if [ "$mode" = split ]; then
-        split_run
-        model_tables
-        settling_run
-        if [ "$ratio" = "$step_ratio" ]; then model_step; fi
+        start_at_lock
+        stage carry carry_run
+        stage transistor_run split_run
+        stage model_tables model_tables
+        stage model model_runs
     else
         table_leakage "$icp" "0.30 0.35 0.40"
         common=(--line line_fit.tab --pump pump.tab --vdd "$supply"
                 --cloop "$(awk '$1 == "cloop_f" { print $3 }' leakage.out)"
                 --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)"
                 --ratio "$ratio" --band "$band")
-        settling_run
-        close_run
+        stage model settling_run
+        stage transistor_run close_run
     fi
+}
+
+model_runs() {
+    settling_run
+    model_step
 }
 
 rm -rf n[0-9]* search
 mkdir -p search
 cp .spiceinit search/
+child_cpu
+vmid_begin=$cpu_now
 ( cd search && ratio=18 && vmid_line )
+child_cpu
+vmid_cpu=$(awk -v begin="$vmid_begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
 
 declare -A job
 for ratio in $ratios; do
@@ -635,12 +787,15 @@ for ratio in $ratios; do
 done
 
 # Figures of each ratio
+echo "cpu_bias_run_s = $bias_cpu"
+echo "cpu_vmid_line_s = $vmid_cpu"
 for ratio in $ratios; do
     suffix=_n$ratio
-    awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/fit.txt"
+    awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/fit.txt" "n$ratio/stages.txt"
     if [ "$mode" = split ]; then
         awk -v s="$suffix" '$1 == "start_error_ps" || $1 == "lock_ns" || $1 == "locked" || $1 == "cycles" {
                 $1 = "inlock_" $1 } { $1 = $1 s; print }' "n$ratio/figures.txt"
+        awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/carry.txt" "n$ratio/model.txt" "n$ratio/window.txt"
     else
         awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/figures.txt"
     fi
@@ -658,7 +813,8 @@ awk '/^Circuit Inventory/ { listing = 1; next }
            printf "devices = %d\ntransistors = %d\n", count, transistors }' loop.log
 cd ..
 
-# Worst of the ratios: worst FILE NAME max|min [PRINTED]
+# Worst of the ratios: worst FILE NAME max|min [PRINTED]. A ratio that
+# printed no such figure leaves the worst unprinted.
 worst() {
     local file=$1 name=$2 pick=$3 printed=${4:-$2} ratio value all=""
     for ratio in $ratios; do
@@ -683,8 +839,9 @@ if [ "$mode" = split ]; then
     worst figures.txt dj_pp_ps max
     worst settle.txt lock_ns max
     worst settle.txt start_error_ps min
-    awk '$1 == "power_mw" { print }' "n$step_ratio/figures.txt"
-    cat "n$step_ratio/model.txt" "n$step_ratio/window.txt"
+    worst model.txt model_error_pct max
+    worst model.txt model_gain_error_pct max
+    awk '$1 == "power_mw" { print }' n18/figures.txt
 fi
 
 child_cpu
