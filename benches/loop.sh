@@ -28,9 +28,11 @@ settle_cycles=100
 
 # Largest steps of the loop runs, tried in turn while ngspice stops on a time
 # step too small. 1.5 ps gave the phase errors of 1 ps within 0.03 ps from
-# the second injection on, at 0.7 times the CPU time, but stops at
-# xtop.xbias.run at ff within 5 ns. 1.25 ps is not tried, because at ff and
-# N = 18 it stopped only at 64.8 ns (design notes, 2.54 and 2.56).
+# the second injection on, at 0.7 times the CPU time. At ff the runs stopped
+# at 1.5 ps as tc rose before the first injection, because the outputs of the
+# controller's input gates on tc and hit carried no wire load: Newton diverged
+# there (tcb at 10 V), and ngspice named the first unconverged node,
+# xtop.xbias.run. Each now carries cwire as every local net does.
 largest_steps="1.5p 1p"
 
 # Controller's pins in the decks: the close falls on the reference edge at
@@ -93,6 +95,8 @@ Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2
 Nhitn hitb hit 0 0 nmos_lvt l=20n nfin=2
 Ntcp tcb tc vdd vdd pmos_lvt l=20n nfin=2
 Ntcn tcb tc 0 0 nmos_lvt l=20n nfin=2
+Cw_hitb hitb 0 {cwire}
+Cw_tcb tcb 0 {cwire}
 EOF
     drivers
 }
