@@ -730,16 +730,18 @@ model_step() {
 # figures carry the suffix _nN. The settling run's figures carry settle_ and
 # the transistor run's lock and first error inlock_ in the split run.
 
-# CPU of one stage into stages.txt: stage NAME FUNCTION [ARGUMENTS]
+# CPU of one stage into stages.txt: stage LABEL FUNCTION [ARGUMENTS]. The
+# locals have names of their own, because the functions that a stage calls
+# set name and begin without local.
 stage() {
-    local name=$1 begin
+    local stage_label=$1 stage_begin
     shift
     child_cpu
-    begin=$cpu_now
+    stage_begin=$cpu_now
     "$@"
     child_cpu
-    awk -v name="$name" -v begin="$begin" -v now="$cpu_now" \
-        'BEGIN { printf "cpu_%s_s = %.0f\n", name, now - begin }' >> stages.txt
+    awk -v label="$stage_label" -v begin="$stage_begin" -v now="$cpu_now" \
+        'BEGIN { printf "cpu_%s_s = %.0f\n", label, now - begin }' >> stages.txt
 }
 
 one_ratio() {
