@@ -731,8 +731,8 @@ model_step() {
 # the transistor run's lock and first error inlock_ in the split run.
 
 # CPU of one stage into stages.txt: stage LABEL FUNCTION [ARGUMENTS]. The
-# locals have names of their own, because the functions that a stage calls
-# set name and begin without local.
+# locals carry the stage's prefix, because table_leakage sets name without
+# local, and the label would otherwise read preset.
 stage() {
     local stage_label=$1 stage_begin
     shift
