@@ -89,7 +89,7 @@ top() {
 .include $root/top/pelmdll.sp
 .param cwire=0.15f
 .options method=trap
-xtop vdd 0 ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en preset pd clk_out tc hit pelmdll
+xtop vdd 0 ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en preset pd clk_en clk_out tc hit pelmdll
 Cspine clk_out 0 {100f*cscale}
 Nhitp hitb hit vdd vdd pmos_lvt l=20n nfin=2
 Nhitn hitb hit 0 0 nmos_lvt l=20n nfin=2
@@ -183,6 +183,13 @@ cat bias.out
 iline=$(awk '$1 == "bias_iline_ua" { print $3 * 1e-6 }' bias.out)
 icp=$(awk '$1 == "bias_icp_ua" { print $3 * 1e-6 }' bias.out)
 vmid=$(awk '$1 == "bias_vmid_v" { print $3 }' bias.out)
+
+# Preset of the loop capacitor at this corner: the model's time constant and
+# the step that the switch leaves on vctrl as it opens
+table_preset
+cat preset.out
+preset_tau=$(awk '$1 == "preset_tau_s" { print $3 }' preset.out)
+preset_step=$(awk '$1 == "preset_step_mv" { print $3 }' preset.out)
 
 # .ic lines for the slow nodes from the last row of the bias run
 seed=$(awk -v nodes="$slow_nodes" 'END {
@@ -286,11 +293,53 @@ band_line() {
 
 reference_step=""
 
+# Tile clock gate: open in the runs that start in lock, and in the whole
+# close shut from the start and driven by the lock flag of the run's own hits
+clock_gate=open
+
+# ---- Lock flag of the whole close ---------------------------------------------
+# clk_en rises with the lock flag of the run's own hits, not at the Icarus
+# run's lock time. The deck follows the controller's lock detector flop for
+# flop in XSPICE: hit through the two-flop synchroniser on ref, sampled from
+# the fourth rising edge of RUN on (LOCK_BLANK_CYCLES), the flag set by eight
+# hits in a row, and clk_en equal to the flag. Each flop switches a launch
+# delay after its edge, as the replayed pins do.
+
+lock_flag() {
+    awk -v close="$deck_close" -v t="$reference_period" -v launch="$launch" -v vdd="$supply" 'BEGIN {
+        sample = close + 3.5 * t
+        printf "vsamplein samplein 0 pwl(0 0 %.6g 0 %.6g {vdd})\n", sample, sample + 50e-12
+        printf "abridge [ref hit samplein] [ref_d hit_d sample_d] to_logic\n"
+        printf ".model to_logic adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1p fall_delay=1p)\n", vdd / 2, vdd / 2
+        printf ".model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=%.6g fall_delay=%.6g)\n", launch, launch
+        printf "aclear sample_d clear_d not_gate\n"
+        printf ".model not_gate d_inverter(rise_delay=1p fall_delay=1p)\n"
+        printf "async1 hit_d ref_d null null hit_first hit_first_b flop\n"
+        printf "async2 hit_first ref_d null null hit_seen hit_seen_b flop\n"
+        previous = "hit_seen"
+        for (k = 1; k <= 7; ++k) {
+            printf "ahits%d %s ref_d null clear_d hits%d hits%d_b flop\n", k, previous, k, k
+            previous = "hits" k; list = list " hits" k }
+        printf "aeight [hit_seen%s] eight and_gate\n", list
+        printf ".model and_gate d_and(rise_delay=1p fall_delay=1p)\n"
+        printf "aflag [eight lock] lock_next or_gate\n"
+        printf ".model or_gate d_or(rise_delay=1p fall_delay=1p)\n"
+        printf "alock lock_next ref_d null clear_d lock lock_b flop\n"
+        printf "alevel [lock] [clk_enin] to_level\n"
+        printf ".model to_level dac_bridge(out_low=0 out_high=%.4f t_rise=50p t_fall=50p)\n", vdd
+        printf "xdclk_en drive 0 clk_enin clk_en driver\n" }'
+}
+
 loop_circuit() {
     echo "* closed loop at $SIGNOFF_CORNER, N = $ratio, band $band"
     top
     supplies 0
     timeline_pins "$@"
+    case "$clock_gate" in
+        open) pin clk_en 1 ;;
+        shut) pin clk_en 0 ;;
+        flag) lock_flag ;;
+    esac
     if [ -n "$reference_step" ]; then
         awk -v d="$deck_close" -v t="$reference_period" -v k="$reference_step" -v late="$step_ps" 'BEGIN {
             printf "vrefa refa 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)\n"
@@ -583,10 +632,23 @@ close_run() {
     lock_ns=$(awk '$1 == "lock_ns" { print $3 }' settle.txt)
     run_stop=$(awk -v d="$deck_close" -v lock="$lock_ns" -v t="$reference_period" -v extra="$close_extra_cycles" \
         'BEGIN { cycles = int(1.5 * lock * 1e-9 / t + 0.999) + extra; printf "%.6g", d + cycles * t + 1e-9 }')
+    clock_gate=shut
     starting_point "$vmid"
+    clock_gate=flag
     run_loop "$(awk -v n="$ratio" -v t="$reference_period" -v e="$(awk '$1 == "first_error_ps" { print $3 }' settle.txt)" \
         'BEGIN { print n / (t + e * 1e-12) }')" ""
-    awk 'NR == 1 || NR % 20 == 2 { print $1, $8 }' loop.dat > vctrl.dat
+    awk 'NR == 1 || NR % 20 == 2 { print $1, $9 }' loop.dat > vctrl.dat
+    clock_gate=open
+
+    # Tile clock off from the close to the first rising edge of clk_out
+    awk -v close="$deck_close" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+        NR == 1 { for (k = 1; k <= NF; ++k) if ($k == "clk_out") column = k; next }
+        column && $1 > close && last != "" && last < half && $column >= half {
+            printf "clock_off_ns = %.3f\n", (time + (half - last) / ($column - last) * ($1 - time) - close) * 1e9
+            found = 1; exit }
+        column { time = $1; last = $column }
+        END { if (!found) { print "loop: clk_out never rose after the close" > "/dev/stderr"; exit 1 } }' \
+        loop.dat >> figures.txt || exit 1
 }
 
 # ==============================================================================
@@ -611,22 +673,23 @@ model_tables() {
     printf "model_window_width_frac = %s\nmodel_window_centre_frac = %s\n" "$width" "$centre" > window.txt
     common=(--line line_fit.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
             --ratio "$ratio" --band "$band" --window-width "$width" --window-centre "$centre"
-            $(model_carry))
+            --preset-tau "$preset_tau" --carry "$carry_bench")
 }
 
-# The carry bench's c as the model's option, once pelmodel takes it. Until
-# then the model resets the phase fully at each injection, and
-# model_carry_used reads 0.
-model_carry_option=--carry
-model_carry() {
-    if "$model" help 2>&1 | grep -q -- "$model_carry_option "; then
-        echo "$model_carry_option $carry_bench"
-    fi
+# Offsets of the close that the transistors have and the line table lacks:
+# the release step, the first error of the pump-off run from the fitted lock
+# point, and the preset switch's step as it opens, from the preset deck
+close_offsets() {
+    release_step=$(awk '$1 == "carry_first_ps" { print $3 }' carry.txt)
+    [ -n "$release_step" ] || { echo "loop: the carry run at N = $ratio gave no first error" >&2; exit 1; }
+    offsets=(--release-step-ps "$release_step" --preset-step-mv "$preset_step")
 }
 
-# Settling run from the controller's close, into settle.txt
+# Settling run from the controller's close, into settle.txt, with the
+# offsets of the close and any others given
 settling_run() {
-    "$model" close "${common[@]}" --cycles 20 > settle.txt \
+    close_offsets
+    "$model" close "${common[@]}" "${offsets[@]}" "$@" --cycles 20 > settle.txt \
         || { echo "loop: the model's settling run failed at N = $ratio" >&2; exit 1; }
 }
 
@@ -720,7 +783,6 @@ model_step() {
                 printf "loop: the errors from injection %d on lie up to %.2f ps from the settled level, over %s ps\n",
                     after - 1, late_settled, tolerance > "/dev/stderr" }' \
         transistor_fit.txt model_fit.txt step.out large.out transistor_step.dat > model.txt
-    printf "model_carry_used = %s\n" "$([ -n "$(model_carry)" ] && echo 1 || echo 0)" >> model.txt
 }
 
 # ==============================================================================
@@ -757,19 +819,28 @@ one_ratio() {
         stage model_tables model_tables
         stage model model_runs
     else
+        start_at_lock
+        stage carry carry_run
         table_leakage "$icp" "0.30 0.35 0.40"
         common=(--line line_fit.tab --pump pump.tab --vdd "$supply"
                 --cloop "$(awk '$1 == "cloop_f" { print $3 }' leakage.out)"
                 --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' leakage.out)"
-                --ratio "$ratio" --band "$band")
+                --ratio "$ratio" --band "$band" --preset-tau "$preset_tau" --carry "$carry_bench")
         stage model settling_run
         stage transistor_run close_run
     fi
 }
 
+# The step comes first, because its settled level, the base of the errors
+# before the step and the fitted offset from it, is the settling run's
+# settled offset
 model_runs() {
-    settling_run
     model_step
+    settled_offset=$(awk '$1 == "step_base_ps" { base = $3 } $1 == "fit_base_transistor_ps" { offset = $3 }
+        END { if (base == "" || offset == "") exit 1; printf "%.3f", base + offset }' model.txt) \
+        || { echo "loop: no settled level from the step at N = $ratio" >&2; exit 1; }
+    echo "settled_offset_ps = $settled_offset" >> model.txt
+    settling_run --settled-offset-ps "$settled_offset"
 }
 
 rm -rf n[0-9]* search
@@ -791,6 +862,82 @@ done
 for ratio in $ratios; do
     wait "${job[$ratio]}" || { echo "loop: the run at N = $ratio failed" >&2; exit 1; }
 done
+
+# ==============================================================================
+# Ratio change
+# ==============================================================================
+# The lock rows come from the first use, a ratio change. The model's
+# controller runs its own SWITCH from lock at the other ratio, with both
+# ratios' bands, fitted lines and windows. vmid can lie up to half a band
+# step from lock, so besides the natural start from vmid the preset level is
+# also taken half a band step to either side of the new band's lock point,
+# the worst starts that the band plan allows. Half a step is read from the
+# line alone at vdd/2: towards the slower band below on the slow side and
+# towards the faster band above on the fast side, and at an end band the
+# step on its one side serves both.
+
+half_step_pct() {
+    awk -v band="$1" -v side="$2" '$1 ~ /^[0-9]+$/ { period[$1] = $2 }
+        END {
+            neighbour = side > 0 ? band - 1 : band + 1
+            if (!(neighbour in period)) neighbour = side > 0 ? band + 1 : band - 1
+            if (!(band in period) || !(neighbour in period) || !(period[band] > 0) || !(period[neighbour] > 0)) {
+                printf "loop: no half band step at band %d\n", band > "/dev/stderr"; exit 1 }
+            ratio = period[neighbour] / period[band]
+            step = ratio > 1 ? ratio - 1 : 1 / ratio - 1
+            printf "%.3f", side * 50 * step }' search/vmid.txt
+}
+
+# switch_run FROM TO NAME [P]
+switch_run() {
+    local from=$1 to=$2 name=$3 percent=${4:-} options=()
+    [ -n "$percent" ] && options=(--preset-period-pct "$percent")
+    "$model" switch "${switch_common[@]}" --from-ratio "$from" --from-band "$(band_of "$from")" \
+        --ratio "$to" --band "$(band_of "$to")" "${options[@]}" --cycles 20 > "switch/$name.txt" \
+        2> "switch/$name.err" || { cat "switch/$name.err" >&2
+            echo "loop: the model's ratio change $name failed" >&2; exit 1; }
+}
+
+band_of() {
+    awk '$1 == "band_searched" { print $3 }' "n$1/fit.txt"
+}
+
+# Line rows of both bands, the carry of each, and the new ratio's own pump,
+# leakage, window and settled offset
+switch_setup() {
+    local to=$1 from=$2 width centre
+    { cat "n$to/line_fit.tab"
+      [ "$(band_of "$from")" = "$(band_of "$to")" ] || awk '!/^#/ && $1 != "band"' "n$from/line_fit.tab"; } \
+        > "switch/line_$to.tab"
+    { echo "band carry"
+      for ratio in $to $from; do
+          awk -v band="$(band_of "$ratio")" '$1 == "carry_bench" { print band, $3 }' "n$ratio/carry.txt"
+      done | sort -u -k1,1n; } > "switch/carry_$to.tab"
+    width=$(awk '$1 == "model_window_width_frac" { print $3 }' "n$to/window.txt")
+    centre=$(awk '$1 == "model_window_centre_frac" { print $3 }' "n$to/window.txt")
+    switch_common=(--line "switch/line_$to.tab" --pump "n$to/pump.tab" --vdd "$supply"
+                   --cloop "$(awk '$1 == "cloop_f" { print $3 }' "n$to/leakage.out")"
+                   --leakage "$(awk '$1 == "vctrl_leakage_a" { print $3 }' "n$to/leakage.out")"
+                   --window-width "$width" --window-centre "$centre" --preset-tau "$preset_tau"
+                   --carry-table "switch/carry_$to.tab" --preset-step-mv "$preset_step"
+                   --settled-offset-ps "$(awk '$1 == "settled_offset_ps" { print $3 }' "n$to/model.txt")")
+}
+
+if [ "$mode" = split ]; then
+    rm -rf switch
+    mkdir switch
+    child_cpu
+    switch_begin=$cpu_now
+    for to in $ratios; do
+        from=$(for ratio in $ratios; do [ "$ratio" = "$to" ] || echo "$ratio"; done)
+        switch_setup "$to" "$from"
+        switch_run "$from" "$to" "n${from}_n${to}_vmid"
+        switch_run "$from" "$to" "n${from}_n${to}_slow" "$(half_step_pct "$(band_of "$to")" 1)"
+        switch_run "$from" "$to" "n${from}_n${to}_fast" "$(half_step_pct "$(band_of "$to")" -1)"
+    done
+    child_cpu
+    switch_cpu=$(awk -v begin="$switch_begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
+fi
 
 # Figures of each ratio
 echo "cpu_bias_run_s = $bias_cpu"
@@ -839,12 +986,30 @@ worst() {
 }
 
 if [ "$mode" = split ]; then
-    # The rows of the transistors come from the run from lock, and lock and
-    # start error from the model's settling run
+    # The rows of the transistors come from the run from lock
     worst figures.txt spe_ps max
     worst figures.txt dj_pp_ps max
-    worst settle.txt lock_ns max
-    worst settle.txt start_error_ps min
+    for file in switch/*.txt; do
+        name=$(basename "$file" .txt)
+        awk -v name="$name" '$1 == "vctrl_preset_v" || $1 == "vctrl_lock_v" || $1 == "first_error_ps" \
+            || $1 == "lock_ns" || $1 == "lock_flag_ns" { print "switch_" $1 "_" name, "=", $3 }' "$file"
+    done
+    echo "cpu_switch_s = $switch_cpu"
+
+    # lock and start error from the ratio changes that start half a band step
+    # from lock, the worst of both signs and both ratios, and the natural
+    # start from vmid beside them
+    awk '
+        FILENAME ~ /_vmid/ && $1 == "start_error_ps" { natural = natural == "" || $3 < natural ? $3 : natural }
+        FILENAME ~ /_vmid/ && $1 == "lock_ns" { natural_lock = $3 > natural_lock ? $3 : natural_lock }
+        FILENAME !~ /_vmid/ && $1 == "start_error_ps" { ++starts; start = start == "" || $3 < start ? $3 : start }
+        FILENAME !~ /_vmid/ && $1 == "lock_ns" { ++locks; lock = $3 > lock ? $3 : lock }
+        END {
+            if (starts != 4 || locks != 4 || natural == "") {
+                print "loop: the ratio changes printed " starts " start errors and " locks " lock times of 4" > "/dev/stderr"
+                exit 1 }
+            printf "lock_ns = %s\nstart_error_ps = %s\nnatural_start_error_ps = %s\nnatural_lock_ns = %s\n",
+                lock, start, natural, natural_lock }' switch/*.txt || exit 1
     worst model.txt model_error_pct max
     worst model.txt model_gain_error_pct max
     awk '$1 == "power_mw" { print }' n18/figures.txt

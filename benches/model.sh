@@ -166,41 +166,10 @@ stage_cpu leakage
 # ==============================================================================
 # Preset time constant
 # ==============================================================================
-# The loop capacitor starts 0.1 V above vmid, where the preset switch has its
-# least gate drive, and preset rises at 0.5 ns. The model's time constant is
-# the time to 1/e of that error from preset's crossing of half the supply.
 
-{
-    table_head "preset of the loop capacitor"
-    echo "vsup vdd 0 {vdd}"
-    echo "vdrive drive 0 {vdd}"
-    echo "vmid vmid 0 {vdd/2}"
-    echo "vpresetin presetin 0 pwl(0 0 0.5n 0 0.53n {vdd})"
-    echo "xdpreset drive 0 presetin preset driver"
-    echo "xcap vdd 0 vctrl vmid preset loopcap"
-    echo "Cw_preset preset 0 {cwire}"
-    echo ".ic v(vctrl)={vdd/2 + 0.1}"
-    echo ".save v(vctrl) v(preset)"
-    echo ".tran 1p 30n 0 10p"
-    cat <<EOF
-.control
-run
-let half = $supply/2
-let target = half + 0.1*exp(-1)
-meas tran rise when v(preset)=\$&half rise=1
-meas tran fall when v(vctrl)=\$&target fall=1
-if rise > 0 and fall > rise
-  let tau = fall - rise
-  echo preset_row \$&tau
-end
-.endc
-.end
-EOF
-} > preset.sp
-ngspice -b preset.sp > preset.log 2>&1 || { echo "model: ngspice failed on the preset deck, see preset.log" >&2; exit 1; }
-preset_tau=$(awk '$1 == "preset_row" && $2 > 0 { print $2 }' preset.log)
-[ -n "$preset_tau" ] || { echo "model: the preset deck gave no time constant, see preset.log" >&2; exit 1; }
-awk -v tau="$preset_tau" 'BEGIN { printf "preset_tau_ns = %.3f\n", tau * 1e9 }'
+table_preset
+grep -v '^preset_tau_s ' preset.out
+preset_tau=$(awk '$1 == "preset_tau_s" { print $3 }' preset.out)
 stage_cpu preset
 
 # ==============================================================================

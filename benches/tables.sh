@@ -376,3 +376,51 @@ EOF
     awk '$1 == "cloop_f" && $3 > 0 { found = 1 } END { exit !found }' leakage.out \
         || { echo "$bench: no loop capacitance from the AC run" >&2; exit 1; }
 }
+
+# ==============================================================================
+# Preset of the loop capacitor
+# ==============================================================================
+# The loop capacitor starts 0.1 V above vmid, where the preset switch has its
+# least gate drive, and preset rises at 0.5 ns. The model's time constant is
+# the time to 1/e of that error from preset's crossing of half the supply.
+# preset falls again at 20 ns, and the step that its channel charge leaves on
+# vctrl is the mean over 22 to 24 ns less that over 19 to 20 ns. Prints the
+# figures into preset.out: table_preset
+
+table_preset() {
+    {
+        table_head "preset of the loop capacitor"
+        echo "vsup vdd 0 {vdd}"
+        echo "vdrive drive 0 {vdd}"
+        echo "vmid vmid 0 {vdd/2}"
+        echo "vpresetin presetin 0 pwl(0 0 0.5n 0 0.53n {vdd} 20n {vdd} 20.03n 0)"
+        echo "xdpreset drive 0 presetin preset driver"
+        echo "xcap vdd 0 vctrl vmid preset loopcap"
+        echo "Cw_preset preset 0 {cwire}"
+        echo ".ic v(vctrl)={vdd/2 + 0.1}"
+        echo ".save v(vctrl) v(preset)"
+        echo ".tran 1p 24n 0 10p"
+        cat <<EOF
+.control
+run
+let half = $supply/2
+let target = half + 0.1*exp(-1)
+meas tran rise when v(preset)=\$&half rise=1
+meas tran fall when v(vctrl)=\$&target fall=1
+meas tran held avg v(vctrl) from=19n to=20n
+meas tran released avg v(vctrl) from=22n to=24n
+if rise > 0 and fall > rise and held > 0 and released > 0
+  let tau = fall - rise
+  let step = released - held
+  echo preset_row \$&tau \$&step
+end
+.endc
+.end
+EOF
+    } > preset.sp
+    ngspice -b preset.sp > preset.log 2>&1 || { echo "$bench: ngspice failed on the preset deck, see preset.log" >&2; exit 1; }
+    awk '$1 == "preset_row" && $2 > 0 { found = 1
+            printf "preset_tau_s = %s\npreset_tau_ns = %.3f\npreset_step_mv = %.4f\n", $2, $2 * 1e9, $3 * 1e3 }
+         END { if (!found) exit 1 }' preset.log > preset.out \
+        || { echo "$bench: the preset deck gave no time constant or step, see preset.log" >&2; exit 1; }
+}

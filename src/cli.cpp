@@ -343,6 +343,7 @@ void run_carry(const Arguments& arguments, Report& report)
     report.figure("carry_base_ps", figures.base * 1e12);
     report.figure("carry_step_ps", figures.stepped * 1e12);
     report.figure("carry_next_ps", figures.next * 1e12);
+    report.figure("carry_first_ps", figures.first * 1e12);
     if (figures.settling)
         report.figure("carry_settling_ps", *figures.settling * 1e12);
 }

@@ -142,6 +142,7 @@ CarryFigures measure_carry(const std::vector<PhaseError>& errors, double step_ti
         throw MeasureError("no injection after the step at " + format_number(step_time * 1e9) + " ns");
 
     CarryFigures figures;
+    figures.first   = errors.front().error;
     figures.base    = errors[step - 1].error;
     figures.stepped = errors[step].error - figures.base;
     figures.next    = errors[step + 1].error - figures.base;

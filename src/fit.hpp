@@ -47,6 +47,7 @@ struct CarryFigures {
     double base    = 0;  // s
     double stepped = 0;  // s, about the base
     double next    = 0;  // s, about the base
+    double first   = 0;  // s, the first error after the close, the release step
     std::optional<double> settling;  // s, base less the error before it
 };
 

@@ -210,6 +210,7 @@ void test_fit(Check& check)
     check.near("carry step", carry.stepped / ps, -20.03, 1e-6);
     check.near("carry next", carry.next / ps, -0.8012, 1e-6);
     check.near("carry settling", carry.settling.value_or(0) / ps, -0.67, 1e-6);
+    check.near("carry first error", carry.first / ps, 17.9, 1e-6);
 
     std::vector<double> double_carry = errors;
     double_carry[4] = (2.03 - 0.08 * 20.03) * ps;
@@ -240,9 +241,11 @@ void test_fit(Check& check)
     check.truth("carry stdout well formed", carry_printed.well_formed);
     check.near("printed carry", carry_printed.figures["carry"], 0.04, 1e-5);
     check.near("printed carry_step_ps", carry_printed.figures["carry_step_ps"], -20.03, 1e-4);
+    check.near("printed carry_first_ps", carry_printed.figures["carry_first_ps"], 17.9, 1e-4);
     Outcome carry_late = run_command({"carry", run_file, "--vdd", "0.7", "--step", "17e-9",
                                       "--close", "6e-9"});
     check.near("carry after a close", carry_late.figures["carry"], 0.04, 1e-5);
+    check.near("first error after a close", carry_late.figures["carry_first_ps"], 2.7, 1e-4);
     Outcome carry_broken = run_command({"carry", check.case_path("small.dat"), "--vdd", "0.7",
                                         "--step", "17e-9"});
     check.equal("carry broken status", carry_broken.status, 2);
