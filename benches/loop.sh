@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
-# split: the settling run in the model from the controller's close, and the
-# transistor loop started in lock at N = 18 and 10. close: the whole
-# transistor close at N = 18 from the controller's close.
+# split: the transistor loop started in lock at N = 18 and 10 with a phase
+# step, the pump-off carry run, and the model's ratio changes and settling
+# run from the controller's close. close: the whole transistor close at
+# N = 18 from the controller's close, with the tile clock gated.
 mode=${1:-split}
 case "$mode" in
     split) ratios="18 10" ;;

@@ -1234,7 +1234,8 @@ device, alternates in sign from one step to the next by about 30 fV. Gear
 integration stops at the same time, so that ringing alone does not explain
 the stop, and its cause is not found.
 The loop bench therefore falls back from 1.5 ps straight to 1 ps, and at
-ff it runs over 45 CPU-minutes (bench_cpu).
+ff it runs over 45 CPU-minutes (bench_cpu). Note 2.72 gives the cause,
+found later.
 
 2.57 Leakage operating point at ff
 ----------------------------------
@@ -1438,3 +1439,175 @@ and model_gain are schematic and model. A row that is not in the list, or
 a netlist other than the schematic, stops the script. It was run on a small
 values file of its own and not on a sign-off run, so doc/results.md is
 still the table of the CI run of commit 8f4b904.
+
+2.62 Buffer delay read across the opening gate
+----------------------------------------------
+
+The buffer's gate opens two to three periods after power-up, so the tenth
+rise of clk_out in the buffer bench belonged to the twelfth input edge, and
+the delay read between the two tenth edges came out at 481 ps at tt. The
+delay is now measured from the tenth input edge to the next clk_out edge.
+
+2.63 Gate test window cut a clk_out edge
+----------------------------------------
+
+At ss a rise of clk_out crossed the start of the gate test's window at
+3.2 ns, so the rises counted from the samples and those found by meas
+differed by one, and one pulse could not be measured. The window now starts
+at 14 periods plus 28 ps, which falls in a low phase of clk_out at every
+corner and at both crossings.
+
+2.64 The buffer bench's 9 GHz check printed nothing
+---------------------------------------------------
+
+Vectors made after the first transient belong to its plot and are gone
+after the second, so the 9 GHz run found no supply level. It now reads its
+own.
+
+2.65 Gate without its latch
+---------------------------
+
+Two gates without the latch that is open while the clock is low were tried
+in the buffer bench at tt by hand. The synchronised enable fed straight into
+the NOR cut the first and last pulse of every burst (48 faults, shortest
+high time 74.2 ps, shortest period 184.1 ps), and the raw enable with no
+synchroniser gave 18 faults, a shortest high time of 20.1 ps and a shortest
+period of 136.2 ps. The gate therefore has the latch, and the synchroniser
+is clocked two inverters behind it, which leaves 11 to 20 ps of hold margin
+at tt, ss, ff and both crossings (hand runs).
+
+2.66 Line table CPU in the model bench
+--------------------------------------
+
+The model bench took 1,813 CPU seconds at tt in a signoff sim run of commit
+fb7ce21, 1,759 s of them in the line table. Each line transient ran at its
+largest step the whole way, so its CPU followed the simulated time. Each
+level lasted 2.1 estimated periods of an estimate that band 0 took 1.3 to
+1.7 times too long, there were 15 levels a band, and at tt band 0 stopped
+at 4 ps, so every band ran at 2.667 ps after 150 s spent on the stopped
+run. Each level now lasts 150 ps plus 1.6 estimated periods and is measured
+over 1.5 periods from 150 ps plus 0.1 periods after its step, the line is
+measured every 0.1 V below 0.2 V and only at vdd above 0.6 V (linear
+interpolation across each dropped level stays within 1.7% at tt), a cut
+step holds for the later bands only after a second stop, and the bias run
+ends at 240 ns. In signoff sim runs of commit a521dd2 and 1fb5757 the bench
+took 1,057 s at tt, 818 s at ss and 1,245 s at ff, with 44% fewer steps at
+tt, and relock, cold start and the bandwidths moved by at most 4.5%
+against the CI run of commit 8f4b904.
+
+2.67 Line transients stop at 4 ps
+---------------------------------
+
+The band-0 line transient at tt stops at 34.83 ns with a largest step of
+4 ps, reproducibly, with trouble at node xdband0.mid, the inner node of a
+bench driver, and it stops at 0.161 ns with Gear integration at 8 ps.
+Every stop in the model bench's runs at tt and ff names that node, whether
+the band-0 pin is high or low, so the name may only be the first node that
+ngspice checks. The cause is not found. The bench runs the band again with
+its step cut by a fifth, at most three times.
+
+2.68 The vctrl converter settles slowly below 0.15 V
+----------------------------------------------------
+
+After a step of vctrl from 0.35 V to 0.1 V the period of band 0 at tt creeps
+from 1,014 ps to 1,107 ps over 10 ns, as the converter's source node falls
+from 0.177 V to 0.098 V and its tail sits at 0.3 mV. A ring started at
+0.15 V runs at 1,420 ps at every level down to 0 V, where the sweep down
+from vdd reads 0.99 to 1.14 ns. The line table below 0.15 V therefore
+depends on how long each level lasts, and the steady period at 0 V is about
+25% longer than the table shows. Only acquisition and loss of reference
+reach those levels.
+
+2.69 A largest step of a fiftieth of the period was too coarse
+--------------------------------------------------------------
+
+Band 11 at tt ran 0.6% and 0.5% long at 0.40 V and 0.35 V with a 4 ps step
+against a reference run at 1.33 ps, and 0.2 to 0.3% long at 2.667 ps. The
+bandwidth comes from the slope between levels, so bw_min moved by -5.4%. The
+largest step is now a 75th of the shortest estimated period, and bw_min
+moves by -3.3%.
+
+2.70 The period rings after each level's step
+---------------------------------------------
+
+After a step to 0.35 V the period of band 11 at tt runs 260.08, 260.61,
+260.82, 260.47 and 260.15 ps and reaches 260.02 ps after about 3 ns, so a
+reading over one and a half periods carries about 0.3%. That is the rest
+of the -3.3% on bw_min at tt. A settling of 1 ns a level would cost about
+half as much CPU again, so it is not taken.
+
+2.71 Bias run step
+------------------
+
+At a 10 ps step the bias run stops at 1.03 ns at xbias.run, so it stays at
+5 ps. The 300 ns runs cut at 240 ns gave the same icp, iline and start-up
+time at tt, ss and ff, with a drift of at most 0.005% against the 0.1%
+allowed, so the run ends at 240 ns.
+
+2.72 Time step too small at ff, found
+-------------------------------------
+
+The stop of note 2.56 came as tc rose about 0.17 ns before the first
+injection (4.833 ns at N = 18) at a largest step of 1.5 ps, and at 1 ps at
+13.0 ns in the pump-off carry run. ngspice named xtop.xbias.run and
+brefin#branch, but these are only the first unconverged unknowns in its
+order. In the failed iterate the output of the loop bench's own input gate
+on tc (tcb) stood at 10 V. The gates that stand for the controller's inputs
+on tc and hit had bare outputs with no wire load. With cwire on both, every
+run of the loop bench at ff ran at 1.5 ps (signoff sim run of commit
+9b09867). With the kit's gate tunnelling turned off in both device types
+the run also passed, with either type alone it did not. The bias cell is
+not at fault.
+
+2.73 Step into a loop still settling
+------------------------------------
+
+At N = 10 the release step of the run from lock (14 to 18 ps) has not died
+out at the seventh injection, where the phase step now comes. Read about
+the mean of injections 3 to 6, -e2/e1 was 0.516 at ff and 0.476 at ss,
+where the step's own response gives 0.384 and 0.284. pelmeas fit therefore
+takes the two errors before the step and fits the settled level's offset
+together with G and c, gain_transistor is -e2/e1 of the step's own
+response, and model_error_pct is read about the fitted level.
+
+2.74 A largest step of 2 ps in the loop runs
+--------------------------------------------
+
+On the ff decks at N = 18 a largest step of 2 ps moved the carry from
+0.0486 to 0.0592, the static phase error from 3.08 to 3.64 ps and the
+jitter from 3.47 to 4.07 ps against 1.5 ps, so the loop runs stay at 1.5 ps.
+
+2.75 Stage timer label
+----------------------
+
+The CPU of the loop bench's model-table stage printed as cpu_preset_s,
+because table_leakage sets a variable name without local. The timer's own
+variables now carry a prefix of their own.
+
+2.76 Carry and the own edge's old phase
+---------------------------------------
+
+Starting the ring c times the error behind at an injection also moved the
+own-edge event of the count that had just ended, which is timed on the old
+phase, the new phase plus the offset of the injection. The offset is now
+reduced by the new start phase, so only the next count is delayed.
+
+2.77 Start error of a ratio change beyond half a band step
+----------------------------------------------------------
+
+SWITCH raises preset half a reference period into the last count at the
+old ratio. The rest of that count runs at the preset level in the old band,
+and beyond 3T/16 its edge is clipped, with the remainder carried into the
+first count at the new ratio. On the synthetic table a change from 18 to 10
+with the preset 5% slow starts at +347 ps and one from 10 to 18 at 5% fast
+at -312 ps, not at 200 ps. This is how the circuit behaves, and the
+model's known-answer test works the expected value out from the table.
+
+2.78 The preset time constant moves a ratio change's first error
+----------------------------------------------------------------
+
+The first count at the new ratio starts about 2 ns after preset rises, so
+with a preset time constant of 0.1 ns against 1 ps the first error of a
+ratio change moved by up to 10 ps. The loop bench now gives the model the
+time constant and the preset step that its own preset deck measures at the
+corner, as the model bench does.
