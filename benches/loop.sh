@@ -841,6 +841,12 @@ model_runs() {
         END { if (base == "" || offset == "") exit 1; printf "%.3f", base + offset }' model.txt) \
         || { echo "loop: no settled level from the step at N = $ratio" >&2; exit 1; }
     echo "settled_offset_ps = $settled_offset" >> model.txt
+
+    # Bandwidth of the searched band with the carry that the pump-off run
+    # measured, beside the model bench's, which takes no carry
+    "$model" gain "${common[@]}" | awk '$1 == "bw_mhz" { found = 1; print "bw_carry_mhz = " $3 }
+        END { if (!found) exit 1 }' >> model.txt \
+        || { echo "loop: pelmodel gain gave no bandwidth at N = $ratio" >&2; exit 1; }
     settling_run --settled-offset-ps "$settled_offset"
 }
 
