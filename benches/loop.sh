@@ -307,8 +307,8 @@ clock_gate=open
 # delay after its edge, as the replayed pins do.
 
 lock_flag() {
-    awk -v close="$deck_close" -v t="$reference_period" -v launch="$launch" -v vdd="$supply" 'BEGIN {
-        sample = close + 3.5 * t
+    awk -v closing="$deck_close" -v t="$reference_period" -v launch="$launch" -v vdd="$supply" 'BEGIN {
+        sample = closing + 3.5 * t
         printf "vsamplein samplein 0 pwl(0 0 %.6g 0 %.6g {vdd})\n", sample, sample + 50e-12
         printf "abridge [ref hit samplein] [ref_d hit_d sample_d] to_logic\n"
         printf ".model to_logic adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1p fall_delay=1p)\n", vdd / 2, vdd / 2
@@ -642,10 +642,10 @@ close_run() {
     clock_gate=open
 
     # Tile clock off from the close to the first rising edge of clk_out
-    awk -v close="$deck_close" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+    awk -v closing="$deck_close" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
         NR == 1 { for (k = 1; k <= NF; ++k) if ($k == "clk_out") column = k; next }
-        column && $1 > close && last != "" && last < half && $column >= half {
-            printf "clock_off_ns = %.3f\n", (time + (half - last) / ($column - last) * ($1 - time) - close) * 1e9
+        column && $1 > closing && last != "" && last < half && $column >= half {
+            printf "clock_off_ns = %.3f\n", (time + (half - last) / ($column - last) * ($1 - time) - closing) * 1e9
             found = 1; exit }
         column { time = $1; last = $column }
         END { if (!found) { print "loop: clk_out never rose after the close" > "/dev/stderr"; exit 1 } }' \
