@@ -437,8 +437,8 @@ part that will.
        band as a stored entry. The whole close starts vctrl at vmid with
        preset on.
      - loop bench in CI (commit 8f4b904): start_error_ps 102.9 / 9.9 ps at
-       tt, 153.1 / 64.7 ps at ss and 89.6 / 99.9 ps at ff (N = 18 / 10), so
-       lock_start_error is pending at tt; lock_ns 44, 56 and 36 ns. Whole
+       tt, 153.1 / 64.7 ps at ss and 89.6 / 99.9 ps at ff (N = 18 / 10).
+       The lock rows now come from the ratio change (DR-39). Whole
        close at N = 18 (signoff sim runs of commit a238e20): first error
        99.6 ps at tt and 165.6 ps at ss, lock 32 and 52 ns (README,
        Section 2.3)
@@ -449,8 +449,9 @@ part that will.
      - The locked row model_gain holds the two gains within 20%. The loop
        bench prints model_gain_error_pct from the same phase step.
      - loop bench at tt, ss and ff (model_gain_error_pct): 27.51%, 75.49%
-       and 5.28% in the CI run of commit 8f4b904, so the row is pending at
-       tt and ss (doc/attempts/model_gain.rst)
+       and 5.28% in the CI run of commit 8f4b904; with the late step and
+       the carry (DR-37) 12.96%, 3.63% and 1.05% in the CI run of commit
+       f03a83f, met (doc/attempts/model_gain.rst)
    * - DR-33
      - The loop bench takes 5,522 to 6,050 CPU seconds a corner.
      - serious
@@ -461,7 +462,8 @@ part that will.
      - CI run of commit 8f4b904: the loop bench took 3,052, 2,776 and
        4,547 CPU seconds at tt, ss and ff, over 45 CPU-minutes at every
        corner (bench_cpu), and the signoff run's sum was 19,723 CPU seconds,
-       5.48 CPU-hours
+       5.48 CPU-hours. In the CI run of commit f03a83f the loop bench took
+       3,829, 3,702 and 4,222 CPU seconds and the sum was 18,093 (DR-41)
    * - DR-34
      - Records cite branches and commits that are not in the repository.
      - minor
@@ -485,3 +487,120 @@ part that will.
        at its corner and gives the model the time to 1/e of that error
        (0.27 ns at tt in a hand run of the same deck).
      - model bench at tt, ss and ff (preset_tau_ns)
+
+6 Findings of the review of the split run
+=========================================
+
+The split run as the loop bench and the whole close from the controller's
+close were reviewed from their cells, benches, sequencer, model, README,
+notes and attempt records, with a rerun of the whole CI. The table lists
+each finding with the run that shows its fix, or the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-37
+     - The 30 ps early step reaches the window's opening at ss, so
+       model_gain reads the window, and the model's G was its static gain,
+       not the fall of its own errors.
+     - serious
+     - A 20 ps late step at the seventh injection at N = 18 and 10, which
+       the bench holds at least 10 ps inside the window's late half. The
+       model's G is -e2/e1 of its own step. A pump-off run of the loop from
+       the fitted lock point measures the carry c of the searched band at
+       the corner, which the model adds at every injection. pelmeas fit
+       fits G and c over the ten errors after the step, for the transistors
+       and the model.
+     - loop bench in CI (commit f03a83f): model_gain_error_pct 12.96, 3.63
+       and 1.05% at tt, ss and ff, model_error_pct 3.22,
+       4.27 and 2.56%, step margins to the window's edge of at
+       least 19.6 ps. The model bench's bandwidth rows take no carry
+       table yet (carry_model_bench); the loop bench prints the bandwidth of
+       its two bands with the measured carry (bw_carry_mhz)
+   * - DR-38
+     - The settling run starts from another first error than the whole
+       close.
+     - serious
+     - pelmodel close takes the counter's release step (the first error of
+       the pump-off run), the settled offset (the run from lock's settled
+       level) and the preset step as the switch opens (the preset deck, now
+       shared by the model and loop benches).
+     - whole close at tt against its settling run (README, Section 2.4):
+       first error 99.0 ps on transistors against 103.8 ps
+       in the model (signoff sim, commit eddd0fe). The closes at ss and ff with the offsets are not run
+       yet.
+   * - DR-39
+     - The lock rows come from the cold close, which starts 9.9 ps from
+       lock at tt and N = 10.
+     - serious
+     - The lock rows come from the model's ratio change with the
+       controller's own SWITCH, into N = 18 and into N = 10 from lock at the
+       other ratio, with the preset level half a band step either side of
+       the new lock point and from vmid.
+     - loop bench in CI: start_error_ps 179.4, 181.0 and
+       190.2 ps, lock_ns 96, 116 and 92 ns at tt,
+       ss and ff; natural_start_error_ps from vmid beside them. lock misses
+       at ss (doc/attempts/lock.rst)
+   * - DR-40
+     - The tile clock runs up to 13% fast while the loop settles.
+     - serious
+     - The buffer gates the clock glitch-free: clk_en from the controller
+       is retimed by two flip-flops on the gated clock and taken by a latch
+       that is open while the clock is low. The controller's clk_en is the
+       lock flag, low from reset, a ratio write, a close and a loss of lock
+       or reference (controller description, Sections 4.1 and 4.6).
+     - buffer bench at tt, ss and ff and at both crossings by hand: enable
+       walked over 16 phases at 4.5 GHz, no fault, shortest period 222.2 ps
+       (signoff sim runs of the buffer branch, commit dcc167c); logic bench
+       checks clk_en in every state, 0 failures of 66; model bench
+       clock_off_ns and shortest_clk_out_ps; whole close at tt with the
+       lock flag of its own hits (README, Section 2.4)
+   * - DR-41
+     - The 8 CPU-hour budget breaks once the doubled-wire runs, the
+       mismatch run, the flow and the faults are added.
+     - serious
+     - The ff stop at 1.5 ps is mended (wire load on the bench's tc and hit
+       gates, design notes, 2.72), the step comes at the seventh injection,
+       and the line and model benches take about half their CPU.
+     - README, Section 2.2: the CI run's sum and its projection with every
+       planned bench. The loop bench stays over 45 CPU-minutes a corner
+       (bench_cpu)
+   * - DR-42
+     - Lock at ss and N = 18 lies at 0.2974 V, outside the 0.30 to 0.40 V
+       where the pump is held.
+     - minor
+     - The pump bench also prints the mismatch over vmid less and plus
+       45 mV, half the largest band step over the lowest k_line.
+     - pump bench in CI: mismatch_lock_range_pct 0.078, 0.163 and 0.097% at tt, ss and ff
+   * - DR-43
+     - doc/results.md labels model rows as schematic.
+     - minor
+     - doc/results.sh names each row's source from its own list and stops
+       on a row it does not know.
+     - doc/results.md generated from the CI run (commit f03a83f)
+   * - DR-44
+     - The shortest period is measured at the mux, not at clk_out.
+     - minor
+     - The loop and close benches read clk_out too.
+     - loop bench in CI: shortest_clk_out_period_ps; whole close at tt
+   * - DR-45
+     - The counter has 2.4 to 2.8% speed margin at ss, and the hot fast
+       crossing is not run.
+     - minor
+     - None yet. The counter bench runs at the crossings with the other
+       blocks' shortest benches.
+     - pending (crossings)
+   * - DR-46
+     - The line bench takes its first reading before the bias and ring
+       settle at the slow-cold crossing.
+     - minor
+     - Every reading waits until two successive periods and iline agree
+       within 0.2%, with at most 40 waits.
+     - line bench at ss, 0.665 V and -40 C (signoff sim, commit d7f6224):
+       1.132 to 5.000 GHz, overlap 34.17% (design notes, 2.58)

@@ -25,11 +25,9 @@ table below gives each attempt.
        lines, carry, window, preset time constant, preset step and settled
        offset of the corner, from vmid and from half a band step either side
        (commit 25c484b).
-     - Hand run of the bench's ratio changes on the tables of a signoff sim
-       run of the loop bench at ss (commit 07adeba): 116 ns into N = 18
-       from the slow side (first error +313 ps, band 15), 96 ns from the
-       fast side, 88 ns from vmid. tt (signoff sim, commit 25c484b): 96 ns.
-       ff (hand run on the tables of commit 9b09867): 92 ns.
+     - CI run of commit f03a83f: at ss 116 ns into N = 18 from the slow
+       side (first error +315.8 ps, band 15), 96 ns from the fast side and
+       88 ns from vmid; the worst at tt is 96 ns and at ff 92 ns.
      - Missed at ss. Band 15 is the end band, so its half step is taken
        from the step to band 14, which is the largest at ss because the
        band capacitors grow with cscale 1.2. SWITCH raises preset half a

@@ -39,6 +39,14 @@ error. The table below gives each attempt.
      - CI run of commit 6caa0a1: 7.06% at tt, 13.15% at ss and 3.48% at
        ff.
      - Met at every corner.
+   * - 4
+     - A 20 ps late step at the seventh injection at N = 18 and 10, at least
+       10 ps inside the window, the model with the carry of the pump-off
+       run, and the transistor errors read about their fitted settled level
+       (commits a09a602, b421e54 and 25c484b).
+     - CI run of commit f03a83f, N = 18 / 10: 2.62 / 3.22% at tt,
+       4.27 / 3.69% at ss and 1.25 / 2.56% at ff.
+     - Met at every corner.
 
 With the split run as the loop bench, the run from lock at N = 18 takes the
 band that the controller searches, which is band 15 at ss where the bench
@@ -47,5 +55,5 @@ centred 0.060 T late, so its opening lies 28.5 ps before the own edge, and
 the 30 ps early step reaches it. The transistors' second error is -13.1 ps
 against the model's -6.7 ps, and the row reads 21.40% at ss, against 6.98%
 at tt and 2.78% at ff (signoff sim runs of the split run of commit 963e4af
-as the loop bench, and the CI runs of commits a238e20 and 8f4b904). No attempt on
-this has been made yet, and the row stands in `signoff/pending`.
+as the loop bench, and the CI runs of commits a238e20 and 8f4b904). Attempt
+4 moves the step to the window's late half, and the row is met since.

@@ -43,6 +43,21 @@ gives each attempt.
        ratio of each transistor error to the one before falls from 0.66 to
        0.44 as the error shrinks (N = 18), where the model's stays near
        0.69. The model resets the phase fully at every injection.
+   * - 3
+     - The step comes 20 ps late at the seventh injection at N = 18 and 10,
+       at least 10 ps inside the window's late half at every corner. The
+       model's G is -e2/e1 of its own run, not its static gain. A pump-off
+       run of the loop measures the carry of the searched band at the
+       corner, which the model adds at every injection, and pelmeas fit
+       fits G and c for both loops (commits a09a602, b421e54 and 25c484b).
+     - CI run of commit f03a83f, N = 18 / 10: 10.86 / 12.96% at tt,
+       3.63 / 2.47% at ss and 1.05 / 0.06% at ff. Without the model's
+       carry, signoff sim runs of commit 9b09867 at ff and 07adeba at ss
+       gave 13.18% and 12.49%.
+     - Met at every corner. The early step of attempts 1 and 2 read the
+       window's opening at ss, and the carry that the model lacked is
+       0.082 in band 13 at tt, where the fitted carries of the transistors
+       and the model are 0.114 and 0.082.
 
 
 With the split run as the loop bench (CI runs of commits a238e20 and
@@ -51,4 +66,5 @@ at ss (75.49%) and 0.335 against 0.353 at ff (5.28%). At ss the controller
 searches band 15, where the 30 ps early step reaches the window's opening,
 and the transistors' second error of -13.1 ps against the first of
 29.2 ps overshoots further than at tt (`doc/attempts/model_agreement.rst`).
-The row stays in `signoff/pending` with two attempts recorded.
+The row stood in `signoff/pending` with two attempts recorded until the
+third, and is met since.
