@@ -407,8 +407,9 @@ part that will.
        Section 4.1), followed by the RTL and the model. The cells pass ref
        while restart and inj are high (design notes, 2.50).
      - logic bench, the close rule checked at every output change in cases
-       codes_on_falling, lock_loss and impossible_search: 0 failures of 65;
-       model known-answer tests of a held ring with and without injection;
+       codes_on_falling, lock_loss and impossible_search: 0 failures of 65,
+       and with the clk_en column 0 failures of 66 (CI run of commit
+       f03a83f); model known-answer tests of a held ring with and without injection;
        the loop and close benches replay the controller's pins
        (benches/loop.sh), the loop bench in CI
    * - DR-30
