@@ -534,8 +534,9 @@ each finding with the run that shows its fix, or the part that will.
        shared by the model and loop benches).
      - whole close at tt against its settling run (README, Section 2.4):
        first error 99.0 ps on transistors against 103.8 ps
-       in the model (signoff sim, commit eddd0fe). The closes at ss and ff with the offsets are not run
-       yet.
+       in the model (signoff sim, commit eddd0fe), 165.0 against 159.6 ps
+       at ss and 87.3 against 82.6 ps at ff (commit b3bfa43), so ss lies
+       0.3 ps over the 5 ps aimed at (close_first_error)
    * - DR-39
      - The lock rows come from the cold close, which starts 9.9 ps from
        lock at tt and N = 10.

@@ -252,25 +252,26 @@ deck follows the controller's lock detector flop for flop in XSPICE (hit
 through the two-flop synchroniser, eight hits in a row from the fourth
 reference edge of RUN). The settling run beside it takes the carry, the
 release step and the preset step that the same bench measures. The table
-gives the tt run of commit eddd0fe, a `signoff sim` run made beside the CI
-run above, and the earlier runs at ss (commit a238e20) and ff (commit
-84d1af1), made before the gate, the carry and the offsets.
+gives the `signoff sim` runs of commit eddd0fe at tt, made beside the CI
+run above, and of commit b3bfa43 at ss and ff, made after it, whose code is that of
+f03a83f.
 
-| Figure, N = 18 | tt (eddd0fe) | ss (a238e20) | ff (84d1af1) |
+| Figure, N = 18 | tt | ss | ff |
 |---|---|---|---|
 | searched band | 13 | 15 | 11 |
-| size of the first error, transistors / settling run, ps | 99.0 / 103.8 | 165.6 / 153.1 | 90.1 / 89.6 |
-| lock, transistors / settling run, ns | 32 / 44 | 52 / 60 | 28 / 36 |
-| static phase error, deterministic jitter, ps | 3.92, 5.75 | 4.09, 4.84 | 3.37, 3.82 |
-| shortest period at the mux after release, ps | 207.6 | 193.0 | 201.1 |
-| shortest period at clk_out after release, ps | 218.2 | no gate | no gate |
-| clock-off time from the close to the first clk_out edge, ns | 60.8 | | |
-| power in lock, mW | 0.659 | | |
-| largest step, ps; CPU of the transistor run, s | 1.5; 2,170 | 1.5; 2,211 (bench) | 1; 3,469 (bench) |
+| size of the first error, transistors / settling run, ps | 99.0 / 103.8 | 165.0 / 159.6 | 87.3 / 82.6 |
+| lock, transistors / settling run, ns | 32 / 44 | 52 / 52 | 24 / 36 |
+| static phase error, deterministic jitter, ps | 3.92, 5.75 | 4.13, 4.87 | 3.36, 3.79 |
+| shortest period at the mux after release, ps | 207.6 | 193.0 | 199.5 |
+| shortest period at clk_out after release, ps | 218.2 | 216.7 | 218.8 |
+| clock-off time from the close to the first clk_out edge, ns | 60.8 | 64.8 | 60.7 |
+| power in lock, mW | 0.659 | 0.622 | 0.719 |
+| largest step, ps; CPU of the transistor run, s | 1.5; 2,170 | 1.5; 2,170 | 1.5; 1,914 |
 
-At tt the first error of the settling run lies 4.7 ps from the
-transistors', within the 5 ps aimed at. The closes at ss and ff have not
-been rerun with the gate, the carry and the offsets. The lock transient
+The first error of the settling run lies 4.8, 5.3 and 4.7 ps from the
+transistors' at tt, ss and ff, against the 5 ps aimed at, so ss lies
+0.3 ps over, and its cause is not traced (close_first_error in
+`signoff/pending`). The lock transient
 below comes from the tt run (`doc/lock_plot.gp`, `make lock-plot` after
 `make loop`).
 
@@ -284,7 +285,6 @@ below comes from the tt run (`doc/lock_plot.gp`, `make lock-plot` after
 - The model bench's relock, cold start and bandwidth use the nominal
   window of 3T/8 centred on the own edge (window_model_bench) and no carry
   (carry_model_bench).
-- The whole close with the gate was run at tt only.
 - No bench but the line and buffer benches has been run at the crossings
   of the ranges, apart from the hand runs named in `doc/design_notes.rst`.
 
