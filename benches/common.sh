@@ -4,6 +4,10 @@
 # Sourced after the bench sets bench (its name for messages). The functions
 # write deck lines to stdout, except where noted.
 
+# Wire load of every local net: 0.15 fF, or 0.3 fF in the doubled-wire runs,
+# whose bench sets cwire before it sources this file
+cwire=${cwire:-0.15f}
+
 # One thread and the kit's OSDI models for every ngspice run in this folder
 spice_init() {
     printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit

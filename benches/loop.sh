@@ -88,7 +88,7 @@ top() {
 .include $header
 .include $netlist
 .include $root/top/pelmdll.sp
-.param cwire=0.15f
+.param cwire=$cwire
 .options method=trap
 xtop vdd 0 ref r0 r1 r2 band0 band1 band2 band3 inj rst pump_en preset pd clk_en clk_out tc hit pelmdll
 Cspine clk_out 0 {100f*cscale}
@@ -131,7 +131,7 @@ slow_nodes="biasn biasp regulated gate gatemid gateout"
     echo "* bias at $SIGNOFF_CORNER"
     echo ".include $header"
     echo ".include $netlist"
-    echo ".param cwire=0.15f"
+    echo ".param cwire=$cwire"
     echo ".options method=trap"
     supplies 1n
     drivers
@@ -793,9 +793,7 @@ model_step() {
 # figures carry the suffix _nN. The settling run's figures carry settle_ and
 # the transistor run's lock and first error inlock_ in the split run.
 
-# CPU of one stage into stages.txt: stage LABEL FUNCTION [ARGUMENTS]. The
-# locals carry the stage's prefix, because table_leakage sets name without
-# local, and the label would otherwise read preset.
+# CPU of one stage into stages.txt: stage LABEL FUNCTION [ARGUMENTS]
 stage() {
     local stage_label=$1 stage_begin
     shift

@@ -17,7 +17,7 @@ table_head() {
     echo "* $1 at $SIGNOFF_CORNER"
     echo ".include $header"
     echo ".include $netlist"
-    echo ".param cwire=0.15f"
+    echo ".param cwire=$cwire"
     echo ".options method=trap"
     drivers
 }
@@ -329,7 +329,7 @@ EOF
 # 2.57). Prints the figures into leakage.out: table_leakage ICP LEVELS
 
 table_leakage() {
-    local level
+    local level name
     {
         table_head "leakage on vctrl"
         echo ".options vntol=1e-7"
