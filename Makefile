@@ -34,7 +34,7 @@ TEST_WORK    = $(BUILD)/test
 # Targets
 # ==============================================================================
 
-.PHONY: all test check loop loop-corners lock-plot clean
+.PHONY: all test check loop loop-corners lock-plot tables clean
 
 all: $(PELMEAS) model
 
@@ -76,6 +76,16 @@ loop-corners:
 lock-plot:
 	@command -v gnuplot > /dev/null || { echo "lock-plot: gnuplot is not installed" >&2; exit 2; }
 	gnuplot -e "run='$(BUILD)/close-tt/spec/close/tt/n18'; out='doc/lock_tt.png'" doc/lock_plot.gp
+
+# Results table and margin moves from the values of a signoff run, whose
+# folder and name are VALUES and RUN
+VALUES ?= $(BUILD)/signoff/pelmdll/spec/values.csv
+RUN ?= the signoff run of commit $(shell git rev-parse --short HEAD)
+tables:
+	doc/results.sh $(VALUES) "$(RUN)" > $(BUILD)/results.md
+	doc/margins.sh $(VALUES) signoff/pelmdll.limits.toml "$(RUN)" > $(BUILD)/margins.md
+	mv $(BUILD)/results.md doc/results.md
+	mv $(BUILD)/margins.md doc/margins.md
 
 # Only what this Makefile builds is removed, so signoff results under
 # build/signoff survive.
