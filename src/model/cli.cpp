@@ -22,12 +22,13 @@ Commands
   close     settling from the controller's close with a stored band
   switch    relock after a ratio change from lock at another ratio
   figures   relock, cold start and bandwidth with the Verilated controller
+  bands     band searched at each ratio by the controller's cold start
   logic     self-checking bench of the controller around the model
   gain      lock point, loop gain and bandwidth of one band and ratio
   tables    write synthetic line and pump tables
   help      this text
 
-Model options (step, close, switch, figures, logic, gain)
+Model options (step, close, switch, figures, bands, logic, gain)
   --line FILE        line table, columns band vctrl period (s, 0 where the
                      ring stops, which is an error at 0.25 to 0.45 V)
   --pump FILE        pump table, columns vctrl iup idn (A, magnitudes)
@@ -49,7 +50,10 @@ Model options (step, close, switch, figures, logic, gain)
 Table rows whose first character is # are comments. A column may stand
 anywhere, and extra columns are ignored. Each band's rows must rise in vctrl.
 step, close and gain need only the rows of their own band, switch those of
-its two bands.
+its two bands. For figures, bands and logic a band may hold one row at
+vdd/2 alone, where preset holds vctrl through the band search. Its period
+then serves the search only, and a close, a ratio change or a bandwidth in
+that band is an error.
 
 Close offsets (close, switch), each 0 unless given
   --release-step-ps E   the first count after the counter's release lasts
@@ -101,6 +105,10 @@ switch: --from-ratio A --from-band BA --ratio N --band B
 
 figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
   per-ratio and per-change figures behind them, events and cpu_s.
+bands: runs the cold start of each ratio as figures does, up to the load of
+  the searched code before the close, and prints band_searched_nN and
+  search_end_us_nN (from the release of reset) for N = 10 to 18, events and
+  cpu_s. A failed search is an error.
 logic: runs every case, prints failures, cases, events and cpu_s, and names
   each failed case on stderr.
 gain: --ratio N --band B; prints vctrl_lock_v, kline_per_v, icp_ua, gain
@@ -285,6 +293,18 @@ int run_tables(const Arguments& arguments)
     return 0;
 }
 
+// bands runs through the figures entry, which tells the two commands apart
+// by name, until the program's main hands it in under its own name.
+int run_bands_entry(int argc, const char* const* argv, std::ostream& out, std::ostream& err,
+                    const std::map<std::string, Command>& controller_commands)
+{
+    auto found = controller_commands.find("figures");
+    if (found == controller_commands.end())
+        throw UsageError("bands needs the Verilated controller, which this program lacks");
+    return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
+                             out, err);
+}
+
 }  // namespace
 
 // ==============================================================================
@@ -418,6 +438,9 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
         if (command == "tables")
             return run_tables(parse_arguments(argc, argv, {"--line", "--pump", "--vdd", "--kline",
                                                            "--band0-hz", "--band-step", "--current"}));
+
+        if (command == "bands" && !controller_commands.count("bands"))
+            return run_bands_entry(argc, argv, out, err, controller_commands);
 
         auto found = controller_commands.find(command);
         if (found != controller_commands.end())

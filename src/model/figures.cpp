@@ -42,8 +42,61 @@ double start_up(System& system, int ratio_code, bool calibrate,
     return release;
 }
 
+// ==============================================================================
+// Band search
+// ==============================================================================
+// Each ratio's cold start runs as in figures until restart has risen again
+// after the search and the searched code has left on the falling edge, and
+// stops at the next rising edge, a cycle before restart is released and
+// preset falls. The line table may then hold vdd/2 alone in every band.
+
+int run_bands(const Arguments& arguments, std::ostream& out, std::ostream&)
+{
+    std::clock_t cpu_start = std::clock();
+    ModelSetup setup = load_setup(arguments, true);
+    Report report(out);
+    long events = 0;
+
+    for (int code = 0; code < ratio_codes; ++code) {
+        System system(setup.line, setup.pump, setup.parameters);
+        double release = start_up(system, code, false);
+        bool searching = false;
+        int  loading   = 0;
+        bool loaded = system.run_until([&] {
+            const ControllerOutputs& outputs = system.outputs();
+            if (outputs.error)
+                return true;
+            if (!outputs.controls.pd && !outputs.controls.restart)
+                searching = true;
+            if (searching && outputs.controls.restart)
+                ++loading;
+            return loading == 2;
+        }, release + coldstart_span);
+        events += system.events();
+
+        std::string at = "the band search at N = " + std::to_string(ratio_of_code(code));
+        if (system.outputs().error)
+            throw MeasureError(at + " failed, with the controller's error flag set");
+        if (!loaded)
+            throw MeasureError(at + " did not end in " + format_number(coldstart_span * 1e6)
+                               + " us");
+        report.figure("band_searched_" + ratio_name(code), system.outputs().controls.band);
+        report.figure("search_end_us_" + ratio_name(code), (system.time() - release) * 1e6);
+    }
+    report.figure("events", events);
+    report.figure("cpu_s", double(std::clock() - cpu_start) / CLOCKS_PER_SEC);
+    return 0;
+}
+
+// ==============================================================================
+// Figures
+// ==============================================================================
+
 int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err)
 {
+    if (arguments.command == "bands")
+        return run_bands(arguments, out, err);
+
     std::clock_t cpu_start = std::clock();
     ModelSetup setup = load_setup(arguments, true);
     Report report(out);

@@ -15,7 +15,7 @@ constexpr int    bus_guard      = 8;     // reference periods a transfer may tak
 }  // namespace
 
 System::System(const LineModel& line, const PumpModel& pump, const LoopParameters& parameters)
-    : loop_(line, pump, parameters), reference_(parameters.reference_hz, first_rise, 0)
+    : line_(line), loop_(line, pump, parameters), reference_(parameters.reference_hz, first_rise, 0)
 {
     loop_.set_reference_level(reference_.level_before_start());
     controller_.set_reset(true);
@@ -40,10 +40,29 @@ void System::evaluate()
     bool status_changed = now.lock != outputs_.lock || now.error != outputs_.error
                        || now.ref_lost != outputs_.ref_lost;
     outputs_ = now;
+    if (controls_changed && !now.controls.pd && !now.controls.preset)
+        require_full_band(now.controls);
     if (controls_changed)
         loop_.apply(now.controls);
     if (controls_changed || status_changed)
         changes_.push_back({loop_.time(), now});
+}
+
+// With preset low the pump moves vctrl, so the band on the outputs and the
+// one the ring runs in need their rows from 0 V to vdd. A band that holds the
+// search level alone would otherwise be read as a constant period.
+void System::require_full_band(const Controls& controls) const
+{
+    for (int band : {controls.band, loop_.band()}) {
+        if (line_.full(band))
+            continue;
+        std::string level = line_.levels(band).empty()
+                          ? std::string("no row")
+                          : "vctrl " + format_number(line_.levels(band).front()) + " V alone";
+        throw MeasureError("the loop closes at N = " + std::to_string(ratio_of_code(controls.ratio))
+                           + " in band " + std::to_string(band) + ", for which the line table holds "
+                           + level + ", the band search's level; its rows from 0 V to vdd are needed");
+    }
 }
 
 void System::analog_event()

@@ -88,10 +88,12 @@ private:
     };
 
     void analog_event();
+    void require_full_band(const Controls& controls) const;
     void reference_edge(bool rising);
     void evaluate();
     void transfer(const Transfer& transfer);
 
+    const LineModel&  line_;
     AnalogLoop        loop_;
     Reference         reference_;
     Controller        controller_;

@@ -116,10 +116,13 @@ namespace {
 
 // Where two rows run, the period must fall as vctrl rises, and each band
 // must be faster than the band below at the same vctrl. A table that breaks
-// either would let the loop or the band search run the wrong way.
+// either would let the loop or the band search run the wrong way. Next to a
+// band of one row, the two bands are compared at its level.
 void check_line_shape(const LineModel& line)
 {
     for (int band = 0; band < model_bands; ++band) {
+        if (!line.full(band))
+            continue;
         const std::vector<double>& grid = line.vctrl(band);
         const std::vector<double>& values = line.periods(band);
         for (std::size_t row = 1; row < grid.size(); ++row)
@@ -128,18 +131,45 @@ void check_line_shape(const LineModel& line)
                                    + ": the period does not fall from vctrl "
                                    + format_number(grid[row - 1]) + " to " + format_number(grid[row])
                                    + " V");
-        if (band == 0 || line.vctrl(band - 1).empty() || grid.empty())
+    }
+
+    for (int band = 1; band < model_bands; ++band) {
+        if (line.levels(band).empty() || line.levels(band - 1).empty())
             continue;
+        std::vector<double> grid, faster;
+        if (line.full(band) && line.full(band - 1)) {
+            grid   = line.vctrl(band);
+            faster = line.periods(band);
+        } else {
+            grid   = {line.full(band) ? line.levels(band - 1).front() : line.levels(band).front()};
+            faster = {line.period(band, grid.front())};
+        }
+
         for (std::size_t row = 0; row < grid.size(); ++row) {
-            if (!(values[row] > 0))
+            if (!(faster[row] > 0))
                 continue;
             double below = line.period(band - 1, grid[row]);
-            if (below > 0 && !(values[row] < below))
+            if (below > 0 && !(faster[row] < below))
                 throw MeasureError("line table: " + band_label(band) + " is not faster than "
                                    + band_label(band - 1) + " at vctrl "
                                    + format_number(grid[row]) + " V");
         }
     }
+}
+
+// A band of one row serves the band search alone, so its row must lie at
+// vdd/2, where preset holds vctrl, and the ring must run there.
+void require_search_level(const LineModel& line, int band, bool full_needed)
+{
+    double level = line.levels(band).front();
+    std::string held = band_label(band) + " holds vctrl " + format_number(level) + " V alone";
+    if (full_needed)
+        throw MeasureError("line table: " + held + ", and this command needs its rows from 0 V to vdd");
+    if (std::fabs(level - line.vdd() / 2) > search_level_tolerance)
+        throw MeasureError("line table: " + held + ", but a band of one row serves the band "
+                           "search, which runs at vdd/2 = " + format_number(line.vdd() / 2) + " V");
+    if (!(line.period(band, level) > 0))
+        throw MeasureError("line table: " + held + ", where it does not run");
 }
 
 }  // namespace
@@ -185,6 +215,10 @@ LineModel read_line_model(const Table& table, double vdd, const std::vector<int>
             continue;
         if (line.vctrl_[band].empty())
             throw MeasureError("line table: " + band_label(band) + " is missing");
+        if (line.vctrl_[band].size() == 1) {
+            require_search_level(line, band, needed && !only_bands.empty());
+            continue;
+        }
         require_span(line.vctrl_[band], vdd, "line table: " + band_label(band));
         for (std::size_t row = 0; row < line.vctrl_[band].size(); ++row) {
             double level = line.vctrl_[band][row];
@@ -290,6 +324,13 @@ double LineModel::period(int band, double vctrl) const
     const std::vector<double>& values = period_[band];
     if (grid.empty())
         throw MeasureError("line table: " + band_label(band) + " is missing");
+    if (grid.size() == 1) {
+        if (std::fabs(vctrl - grid.front()) <= search_level_tolerance)
+            return values.front();
+        throw MeasureError("line table: " + band_label(band) + " holds vctrl "
+                           + format_number(grid.front()) + " V alone, for the band search, "
+                           "and the loop asks for its period at " + format_number(vctrl) + " V");
+    }
     std::size_t index = segment(grid, vctrl);
 
     // A stopped row at either end of the segment stops the ring.
@@ -297,6 +338,23 @@ double LineModel::period(int band, double vctrl) const
         return 0;
     double share = (vctrl - grid[index]) / (grid[index + 1] - grid[index]);
     return values[index] + share * (values[index + 1] - values[index]);
+}
+
+const std::vector<double>& LineModel::vctrl(int band) const
+{
+    if (vctrl_[band].empty())
+        throw MeasureError("line table: " + band_label(band) + " is missing");
+    if (!full(band))
+        throw MeasureError("line table: " + band_label(band) + " holds vctrl "
+                           + format_number(vctrl_[band].front()) + " V alone, for the band "
+                           "search, and its rows from 0 V to vdd are needed here");
+    return vctrl_[band];
+}
+
+const std::vector<double>& LineModel::periods(int band) const
+{
+    vctrl(band);
+    return period_[band];
 }
 
 double LineModel::frequency(int band, double vctrl) const

@@ -12,13 +12,23 @@
 
 constexpr int model_bands = 16;
 
-// Period of the line against vctrl for each band, 0 where the ring stops
+// V, how far vctrl may lie from the level of a band that holds one row
+constexpr double search_level_tolerance = 1e-4;
+
+// Period of the line against vctrl for each band, 0 where the ring stops.
+// A band may hold one row alone, at vdd/2, where preset holds vctrl through
+// the band search. Such a band answers at that level only, and any other use
+// of it is an error that names the band.
 class LineModel {
 public:
     double period(int band, double vctrl) const;     // s, 0 when stopped
     double frequency(int band, double vctrl) const;  // Hz, 0 when stopped
-    const std::vector<double>& vctrl(int band) const { return vctrl_[band]; }
-    const std::vector<double>& periods(int band) const { return period_[band]; }
+
+    // Rows from 0 V to vdd, refused for a band that holds the search level alone
+    const std::vector<double>& vctrl(int band) const;
+    const std::vector<double>& periods(int band) const;
+    bool   full(int band) const { return vctrl_[band].size() > 1; }
+    const std::vector<double>& levels(int band) const { return vctrl_[band]; }  // as held
     double vdd() const { return vdd_; }
 
     friend LineModel read_line_model(const Table& table, double vdd,
@@ -48,7 +58,8 @@ private:
 Table read_model_table(const std::string& path);
 
 // With only_band from 0 to 15, the table may hold that band alone, and with
-// only_bands those bands alone
+// only_bands those bands alone, each with its full rows. Without either,
+// every band must be present, and any band may hold the search level alone.
 LineModel read_line_model(const Table& table, double vdd, int only_band = -1);
 LineModel read_line_model(const Table& table, double vdd, const std::vector<int>& only_bands);
 PumpModel read_pump_model(const Table& table, double vdd);
