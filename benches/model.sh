@@ -124,26 +124,6 @@ bias_start=$(awk '$1 == "bias_start_ns" { print $3 * 1e-9 }' bias.out)
 stage_cpu bias
 
 # ==============================================================================
-# Line table
-# ==============================================================================
-# Every band in turn. The estimate of band 0 is deliberately long, and each
-# later band takes the periods of the band below, which is slower.
-
-table_generic
-table_line_start
-cp line.generic line.estimate
-for band in $(seq 0 15); do table_band "$band" "$iline"; done
-
-# The model refuses a table whose period does not fall with vctrl or whose
-# bands are out of order, so the bench stops on either.
-
-# Transients of the table, stopped ones included, from line.runs
-awk 'NR > 1 { runs++; if ($5 == "stopped") stopped++; else span += $4; step = $3 }
-     END { printf "line_runs = %d\nline_stopped_runs = %d\nline_span_ns = %.1f\nline_step_ps = %.3f\n",
-               runs, stopped, span * 1e9, step * 1e12 }' line.runs
-stage_cpu line
-
-# ==============================================================================
 # Pump table
 # ==============================================================================
 
@@ -171,6 +151,58 @@ table_preset
 grep -v '^preset_tau_s ' preset.out
 preset_tau=$(awk '$1 == "preset_tau_s" { print $3 }' preset.out)
 stage_cpu preset
+
+# ==============================================================================
+# Line table
+# ==============================================================================
+# The model reads a band away from vdd/2 only where the loop runs in it, so
+# the first pass takes every band at vdd/2 alone, where preset holds vctrl
+# through the band search. That is the model's preset level, not the bias's
+# vmid, which this bench does not measure. pelmodel bands then runs the
+# controller's own search on that table, and only the searched bands get
+# their rows from 0 V to vdd. A search on the merged table must give the
+# same bands, because a searched band's own run moves its period at vdd/2 by
+# up to 0.3%. A band that it gives besides gets its rows too, at most twice.
+
+line_begin=$stage_start
+model_common=(--pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage"
+              --bias-start "$bias_start" --preset-tau "$preset_tau")
+
+searched_bands() {
+    "$model" bands --line "$1" "${model_common[@]}" > bands.out 2> bands.err \
+        || { cat bands.err >&2; echo "model: pelmodel bands failed on $1" >&2; exit 1; }
+    [ "$(grep -c '^band_searched_n' bands.out)" -eq 5 ] \
+        || { echo "model: pelmodel bands printed no band for some ratio" >&2; exit 1; }
+    awk '$1 ~ /^band_searched_n/ { print $3 }' bands.out | sort -n -u
+}
+
+table_search_line "$iline"
+stage_cpu line_search
+
+full_bands=$(searched_bands search.tab)
+table_full_bands "$iline" $full_bands
+for round in 1 2 3; do
+    table_merge
+    searched=$(searched_bands line.tab)
+    extra=$(grep -vxF -f <(printf '%s\n' $full_bands) <<< "$searched" || true)
+    [ -n "$extra" ] || break
+    [ "$round" -lt 3 ] || { echo "model: the search still gives band $extra without its rows" >&2; exit 1; }
+    echo "model: the search on the merged table gives band $extra besides $full_bands" >&2
+    table_full_bands "$iline" $extra
+    full_bands="$full_bands $extra"
+done
+grep '^band_searched_n' bands.out
+
+# The model refuses a table whose period does not fall with vctrl or whose
+# bands are out of order, so the bench stops on either.
+
+# Transients of both passes, stopped ones included, from line.runs
+awk 'NR > 1 { runs++; if ($5 == "stopped") stopped++; else span += $4; step = $3 }
+     END { printf "line_runs = %d\nline_stopped_runs = %d\nline_span_ns = %.1f\nline_step_ps = %.3f\n",
+               runs, stopped, span * 1e9, step * 1e12 }' line.runs
+echo "line_full_bands = $(wc -w <<< "$full_bands")"
+stage_cpu line_full
+awk -v begin="$line_begin" -v now="$cpu_now" 'BEGIN { printf "line_cpu_s = %.1f\n", now - begin }'
 
 # ==============================================================================
 # Loop model

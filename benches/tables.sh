@@ -252,6 +252,70 @@ table_line_start() {
     echo "band vctrl period" >> line.tab
 }
 
+# ------------------------------------------------------------------------------
+# Line table in two passes
+# ------------------------------------------------------------------------------
+# The first pass runs every band at vdd/2 alone into search.tab, as the loop
+# bench's vmid_line does. Later passes give chosen bands their rows from 0 V
+# to vdd in full.tab, and table_merge writes line.tab with the full rows
+# where a band has them and its row at vdd/2 elsewhere.
+
+table_search_line() {
+    levels=$(awk -v v="$supply" 'BEGIN { printf "%.4f", v / 2 }')
+    table_generic
+    cp line.generic line.estimate
+    table_line_start
+    local band
+    for band in $(seq 0 15); do table_band "$band" "$1"; done
+    mv line.tab search.tab
+}
+
+# Estimate of band B from its period at vdd/2 in search.tab, into
+# line.estimate: table_full_estimate B [P]. With P, a band already in
+# full.tab, each level takes P's period scaled to B at vdd/2 and 10% longer,
+# which covers the slower ends of the faster bands. Without P, and where P
+# stops, it follows the generic shape, 30% longer, as the loop bench's band
+# line does.
+table_full_estimate() {
+    local band=$1 previous=${2:--1}
+    awk -v band="$band" -v previous="$previous" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+        FILENAME == "search.tab" { if ($1 == band) own = $3; if ($1 == previous) other = $3; next }
+        FILENAME == "full.tab" { if ($1 == previous) shape[$2] = $3; next }
+        { x = $1 > 0.2 ? $1 - 0.2 : 0
+          estimate = 1.3 * own * exp(-1.3 * (x - (half - 0.2)))
+          if (shape[$1] > 0 && other > 0) estimate = 1.1 * shape[$1] * own / other
+          printf "%s %.4g\n", $1, estimate }
+        END { if (!(own > 0)) { printf "%s: band %d has no period at vdd/2 in search.tab\n", bench, band > "/dev/stderr"; exit 1 } }' \
+        bench="$bench" search.tab full.tab line.generic > line.estimate
+}
+
+# Rows from 0 V to vdd of the bands B..., in ascending order, added to
+# full.tab: table_full_bands ILINE B...
+table_full_bands() {
+    local iline=$1 band previous=
+    shift
+    table_levels
+    table_generic
+    [ -e full.tab ] || { table_line_start; mv line.tab full.tab; }
+    for band in $(printf '%s\n' "$@" | sort -n -u); do
+        previous=$(awk -v band="$band" '$1 ~ /^[0-9]+$/ && $1 < band { last = $1 } END { print last }' full.tab)
+        table_full_estimate "$band" "$previous"
+        mv full.tab line.tab
+        table_band "$band" "$iline"
+        mv line.tab full.tab
+    done
+}
+
+# line.tab from search.tab and full.tab
+table_merge() {
+    table_line_start
+    awk 'FILENAME == "full.tab" { if ($1 ~ /^[0-9]+$/) { full[$1] = full[$1] $0 "\n" } next }
+         $1 ~ /^[0-9]+$/ { row[$1] = $0 }
+         END { for (band = 0; band < 16; ++band)
+                   if (band in full) printf "%s", full[band]; else if (band in row) print row[band] }' \
+        full.tab search.tab >> line.tab
+}
+
 # ==============================================================================
 # Pump table
 # ==============================================================================
