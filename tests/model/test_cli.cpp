@@ -72,6 +72,8 @@ void write_text(const std::string& path, const std::string& text)
 
 }  // namespace
 
+void test_bands(Check& check);
+
 void test_cli(Check& check)
 {
     const std::string line = check.work_path("line.dat");
@@ -318,4 +320,11 @@ void test_cli(Check& check)
                              "--settled-offset-ps", "--preset-step-mv", "--preset-period-pct",
                              "gain_own", "gain_static"})
         check.truth((std::string("help names ") + word).c_str(), holds(help.out, word));
+
+    // ---- Band search, through the program with the controller -------------------
+    check.truth("help names bands", holds(help.out, "bands: runs the cold start"));
+    Run bands = run(with({"bands"}, {"--bias-start", "1e-7"}));
+    check.equal("bands without the controller", bands.status, 2);
+    check.truth("bands message", holds(bands.err, "bands needs the Verilated controller"));
+    test_bands(check);
 }

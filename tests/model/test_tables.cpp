@@ -123,6 +123,69 @@ void test_tables(Check& check)
                 [&] { read_line_model(parse(two_bands), vdd, std::vector<int>{7, 11}); },
                 "band 11 is missing");
 
+    // ---- Bands of one row at vdd/2 ----------------------------------------------
+    // Band 5 full, every other band at 0.35 V alone, as the model bench's first
+    // pass leaves them
+    std::string search = "band vctrl period\n";
+    for (int band = 0; band < model_bands; ++band)
+        for (int step = 0; step <= 14; ++step) {
+            if (band != 5 && step != 7)
+                continue;
+            double vctrl = 0.05 * step;
+            std::snprintf(row, sizeof row, "%d %.4f %.9e\n", band, vctrl,
+                          1e-9 - band * 1e-12 - 1e-10 * vctrl);
+            search += row;
+        }
+    LineModel searched = read_line_model(parse(search), vdd);
+    check.truth("full band is full", searched.full(5));
+    check.truth("band of one row is not full", !searched.full(4) && !searched.full(15));
+    check.near("one row at its level", searched.period(3, 0.35) * 1e12, 997 - 35, 1e-9);
+    check.near("one row within the tolerance", searched.period(3, 0.35 + 0.9e-4) * 1e12,
+               997 - 35, 1e-9);
+    check.near("full band beside it", searched.period(5, 0.1) * 1e12, 995 - 10, 1e-9);
+    check.fails("one row away from its level", [&] { searched.period(3, 0.352); },
+                "band 3 holds vctrl 0.35 V alone, for the band search");
+    check.fails("one row just beyond the tolerance", [&] { searched.period(12, 0.35 - 1.1e-4); },
+                "band 12 holds vctrl 0.35 V alone");
+    check.fails("one row has no grid for a lock point", [&] { searched.vctrl(9); },
+                "band 9 holds vctrl 0.35 V alone");
+    check.fails("one row has no periods for a slope", [&] { searched.periods(0); },
+                "band 0 holds vctrl 0.35 V alone");
+    check.fails("one row where a command needs the band",
+                [&] { read_line_model(parse(search), vdd, std::vector<int>{5, 9}); },
+                "band 9 holds vctrl 0.35 V alone, and this command needs its rows");
+    check.near("one row beside the named full band",
+               read_line_model(parse(search), vdd, 5).period(5, 0.7) * 1e12, 995 - 70, 1e-9);
+    check.fails("one row away from vdd/2",
+                [&] { read_line_model(parse(replace(search, "7 0.3500", "7 0.3000")), vdd); },
+                "band 7 holds vctrl 0.3 V alone, but a band of one row serves the band search");
+    check.fails("one row at vdd/2 of another supply", [&] { read_line_model(parse(search), 0.665); },
+                "band 0 holds vctrl 0.35 V alone, but");
+    check.fails("one row stopped",
+                [&] { read_line_model(parse(replace(search, "7 0.3500 9.580000000e-10", "7 0.3500 0")), vdd); },
+                "band 7 holds vctrl 0.35 V alone, where it does not run");
+    check.fails("one row slower than the one row below",
+                [&] { read_line_model(parse(replace(search, "11 0.3500 9.54", "11 0.3500 9.56")), vdd); },
+                "band 11 is not faster than band 10 at vctrl 0.35 V");
+    check.fails("one row slower than the full band below",
+                [&] { read_line_model(parse(replace(search, "6 0.3500 9.59", "6 0.3500 9.60")), vdd); },
+                "band 6 is not faster than band 5 at vctrl 0.35 V");
+    check.fails("full band slower than the one row below",
+                [&] { read_line_model(parse(replace(search, "5 0.3500 9.60", "5 0.3500 9.62")), vdd); },
+                "band 5 is not faster than band 4 at vctrl 0.35 V");
+    check.fails("one row garbled",
+                [&] { read_line_model(parse(replace(search, "8 0.3500 9.57", "8 0.3500 9,57")), vdd); },
+                "is not a finite number");
+    check.fails("one row repeated",
+                [&] { read_line_model(parse(replace(search, "\n2 0.3500", "\n2 0.3500 9.63e-10\n2 0.3500")), vdd); },
+                "band 2: vctrl does not increase");
+    check.fails("two rows short of the full span",
+                [&] { read_line_model(parse(replace(search, "\n2 0.3500", "\n2 0.3000 9.73e-10\n2 0.3500")), vdd); },
+                "band 2 starts at vctrl 0.3 V, not at 0 V");
+    check.fails("one row missing",
+                [&] { read_line_model(parse(replace(search, "13 0.3500 9.520000000e-10\n", "")), vdd); },
+                "band 13 is missing");
+
     // Comment lines of a file
     std::string commented = check.work_path("commented_pump.dat");
     write_text(commented, "# written by a generator\n" + pump_text);
