@@ -1611,3 +1611,66 @@ with a preset time constant of 0.1 ns against 1 ps the first error of a
 ratio change moved by up to 10 ps. The loop bench now gives the model the
 time constant and the preset step that its own preset deck measures at the
 corner, as the model bench does.
+
+2.79 Line table of the searched bands alone
+-------------------------------------------
+
+The model bench took every band from 0 V to vdd, 1,117 to 1,372 CPU s of
+its 1,176 to 1,426 s a corner (CI run of commit f03a83f), although the model
+reads a band away from vdd/2 only where the loop runs in it. The table is
+now taken in two passes. The first runs every band at vdd/2 alone, as the
+loop bench's vmid_line does, and gave the same periods to the last printed
+digit at tt. pelmodel bands runs the controller's cold-start search on that
+table, and only the searched bands then get their rows from 0 V to vdd. A
+search on the merged table must give the same bands. A band of one row
+serves the search only, and pelmodel stops with an error naming the band on
+a close, a ratio change or a bandwidth in it. The level is vdd/2 and not
+the bias's vmid, because preset holds the model's vctrl at vdd/2.
+
+The CPU of the line table and of the whole bench in signoff sim runs of
+commit 3e93e8f is listed below, with the CI run of f03a83f beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - line_cpu_s, before and now
+     - cpu_s, before and now
+     - full bands
+   * - tt
+     - 1,207 and 426 (116 at vdd/2)
+     - 1,270 and 481
+     - 6, 8, 10, 11, 13
+   * - ss
+     - 1,118 and 422 (139 at vdd/2)
+     - 1,176 and 477
+     - 8, 10, 12, 13, 15
+
+The searched bands, relock_ns, coldstart_us and clock_off_ns did not move
+at either corner. At tt bw_min_mhz moved from 13.84 to 13.93 and bw_max_mhz
+from 16.58 to 16.26 (gain at N = 10 from 0.341 to 0.335), and three ratio
+changes into N = 12 and the cold start at N = 12 took one reference period
+longer. At ss bw_max_mhz moved from 13.82 to 13.79 and every other figure
+stayed within its rounding. The cause is the estimate that schedules each
+band's run. Before, every band took the periods of the band below, and now
+the first searched band takes the generic shape through its own period at
+vdd/2, 30% longer, and each later one the shape of the searched band below
+it, scaled and 10% longer. The level durations and the time step differ,
+so single rows moved by up to 0.5%, within the 0.3% that a reading over one
+and a half periods carries (note 2.70) and its neighbours'. Band 6 at tt
+moved by +0.21% at 0.40 V against at most 0.03% at 0.35 and 0.45 V, and
+k_line, the slope between rows 50 mV apart, fell by 2.9%. The bandwidth
+figures are therefore known to about 2% whichever schedule is taken, which
+matters at ff, where bw_max_mhz stood at 19.08 against the limit of 20 MHz.
+
+2.80 Searched code read a cycle early
+-------------------------------------
+
+pelmodel bands first stopped at the first rising reference edge with
+restart high after the search, and gave band 12 at N = 16 and 18 at tt
+against the 11 and 13 of the controller's own close. restart leaves on the
+rising edge and the codes on the falling edge after it, so the outputs
+still held the last trial code. bands now stops at the second rising edge
+with restart high, a cycle before restart is released and preset falls,
+and the tests hold it to the rule's band at every ratio.
