@@ -1627,8 +1627,9 @@ serves the search only, and pelmodel stops with an error naming the band on
 a close, a ratio change or a bandwidth in it. The level is vdd/2 and not
 the bias's vmid, because preset holds the model's vctrl at vdd/2.
 
-The CPU of the line table and of the whole bench in signoff sim runs of
-commit 3e93e8f is listed below, with the CI run of f03a83f beside it.
+The CPU of the line table and of the whole bench in signoff sim runs is
+listed below, with the CI run of f03a83f beside it. The tt run is of commit
+8a1972c and the ss and ff runs of 3e93e8f, which adds only tests to it.
 
 .. list-table::
    :header-rows: 1
@@ -1646,13 +1647,19 @@ commit 3e93e8f is listed below, with the CI run of f03a83f beside it.
      - 1,118 and 422 (139 at vdd/2)
      - 1,176 and 477
      - 8, 10, 12, 13, 15
+   * - ff
+     - 1,372 and 567 (207 at vdd/2)
+     - 1,426 and 629
+     - 4, 6, 8, 9, 11
 
 The searched bands, relock_ns, coldstart_us and clock_off_ns did not move
-at either corner. At tt bw_min_mhz moved from 13.84 to 13.93 and bw_max_mhz
+at any corner. At tt bw_min_mhz moved from 13.84 to 13.93 and bw_max_mhz
 from 16.58 to 16.26 (gain at N = 10 from 0.341 to 0.335), and three ratio
 changes into N = 12 and the cold start at N = 12 took one reference period
 longer. At ss bw_max_mhz moved from 13.82 to 13.79 and every other figure
-stayed within its rounding. The cause is the estimate that schedules each
+stayed within its rounding. At ff bw_min_mhz moved from 16.67 to 16.74 and
+bw_max_mhz from 19.08 to 19.11, and three ratio changes into N = 10 took one
+reference period less. The cause is the estimate that schedules each
 band's run. Before, every band took the periods of the band below, and now
 the first searched band takes the generic shape through its own period at
 vdd/2, 30% longer, and each later one the shape of the searched band below
@@ -1662,7 +1669,7 @@ and a half periods carries (note 2.70) and its neighbours'. Band 6 at tt
 moved by +0.21% at 0.40 V against at most 0.03% at 0.35 and 0.45 V, and
 k_line, the slope between rows 50 mV apart, fell by 2.9%. The bandwidth
 figures are therefore known to about 2% whichever schedule is taken, which
-matters at ff, where bw_max_mhz stood at 19.08 against the limit of 20 MHz.
+matters at ff, where bw_max_mhz stands at 19.11 against the limit of 20 MHz.
 
 2.80 Searched code read a cycle early
 -------------------------------------
