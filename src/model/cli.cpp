@@ -293,18 +293,6 @@ int run_tables(const Arguments& arguments)
     return 0;
 }
 
-// bands runs through the figures entry, which tells the two commands apart
-// by name, until the program's main hands it in under its own name.
-int run_bands_entry(int argc, const char* const* argv, std::ostream& out, std::ostream& err,
-                    const std::map<std::string, Command>& controller_commands)
-{
-    auto found = controller_commands.find("figures");
-    if (found == controller_commands.end())
-        throw UsageError("bands needs the Verilated controller, which this program lacks");
-    return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
-                             out, err);
-}
-
 }  // namespace
 
 // ==============================================================================
@@ -439,14 +427,11 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
             return run_tables(parse_arguments(argc, argv, {"--line", "--pump", "--vdd", "--kline",
                                                            "--band0-hz", "--band-step", "--current"}));
 
-        if (command == "bands" && !controller_commands.count("bands"))
-            return run_bands_entry(argc, argv, out, err, controller_commands);
-
         auto found = controller_commands.find(command);
         if (found != controller_commands.end())
             return found->second.run(parse_arguments(argc, argv, with_setup(found->second.options)),
                                      out, err);
-        if (command == "figures" || command == "logic" || command == "close"
+        if (command == "figures" || command == "bands" || command == "logic" || command == "close"
             || command == "switch")
             throw UsageError(command + " needs the Verilated controller, which this program lacks");
         throw UsageError("unknown command '" + command + "'");

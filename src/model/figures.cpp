@@ -94,9 +94,6 @@ int run_bands(const Arguments& arguments, std::ostream& out, std::ostream&)
 
 int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err)
 {
-    if (arguments.command == "bands")
-        return run_bands(arguments, out, err);
-
     std::clock_t cpu_start = std::clock();
     ModelSetup setup = load_setup(arguments, true);
     Report report(out);

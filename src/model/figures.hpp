@@ -21,7 +21,6 @@ double start_up(System& system, int ratio_code, bool calibrate,
 double start_up(System& system, int ratio_code, bool calibrate,
                 const std::vector<std::pair<int, int>>& band_entries);
 
-// figures also runs bands, when the command line names that command
 int run_figures(const Arguments& arguments, std::ostream& out, std::ostream& err);
 int run_bands(const Arguments& arguments, std::ostream& out, std::ostream& err);
 int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err);

@@ -14,6 +14,7 @@ int main(int argc, char** argv)
         {"close",   {close_options, run_close}},
         {"switch",  {switch_options, run_switch}},
         {"figures", {{}, run_figures}},
+        {"bands",   {{}, run_bands}},
         {"logic",   {{"--shifted-line"}, run_logic}},
     };
     return run_pelmodel(argc, argv, std::cout, std::cerr, controller_commands);
