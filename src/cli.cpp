@@ -194,6 +194,8 @@ void run_line(const Arguments& arguments, Report& report)
     report.figure("kline_max_per_v", figures.kline_max);
     report.figure("span_min_pct", figures.span_min_pct);
     report.figure("span_max_pct", figures.span_max_pct);
+    for (int code = 0; code < band_count; ++code)
+        report.figure("kline_band_" + std::to_string(code) + "_per_v", figures.kline[code]);
 }
 
 void run_pump(const Arguments& arguments, Report& report)

@@ -205,6 +205,7 @@ LineFigures measure_line(const LineTable& line)
         double kline = (band.at_high - band.at_low)
                      / ((band.v_high - band.v_low) * band.at_mid);
         double span = band.width() / band.span_low() * 100;
+        figures.kline[code] = kline;
         if (code == 0) {
             figures.kline_min = figures.kline_max = kline;
             figures.span_min_pct = figures.span_max_pct = span;

@@ -42,6 +42,7 @@ struct LineFigures {
     double                kline_max      = 0;
     double                span_min_pct   = 0;
     double                span_max_pct   = 0;
+    std::array<double, band_count> kline{};  // 1/V, each band over 0.30 to 0.40 V
 };
 
 struct BandPick {

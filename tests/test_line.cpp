@@ -76,6 +76,13 @@ Table without(Table table, int code, double vctrl = -1)
     return kept;
 }
 
+std::string file_of(Check& check, const std::string& name, const Table& table)
+{
+    std::string path = check.work_path(name);
+    write_table(path, table);
+    return path;
+}
+
 void check_pick(Check& check, const std::string& name, const BandPick& pick,
                 int band, double vlock, double vpreset)
 {
@@ -142,11 +149,15 @@ void test_line(Check& check)
     check.near("kline max", spread.kline_max, 1.5, 1e-9);
     check.near("span min", spread.span_min_pct, 11.6402116, 1e-5);
     check.near("span max", spread.span_max_pct, 16.2162162, 1e-5);
+    check.near("kline of band 7", spread.kline[7], 1.5, 1e-9);
+    check.near("kline of band 9", spread.kline[9], 1.1, 1e-9);
+    check.near("kline of band 8", spread.kline[8], 1.3, 1e-9);
 
     std::vector<double> falling_k = nominal_k;
     falling_k[10] = -1.3;
     LineFigures falling = measure(line_table(case_a, falling_k));
     check.near("kline negative when the band slows", falling.kline_min, -1.3, 1e-9);
+    check.near("kline of the falling band", falling.kline[10], -1.3, 1e-9);
     check.near("span of a falling band", falling.span_max_pct, 13.9037433, 1e-5);
 
     check.near("ftop at a lower vdd", measure(line_table(case_a, nominal_k, 0.665)).ftop / 1e9,
@@ -235,7 +246,7 @@ void test_line(Check& check)
     write_table(file, good);
     Outcome printed = run_command({"line", file});
     check.truth("line stdout well formed", printed.well_formed);
-    check.equal("line figure count", printed.figures.size(), 8);
+    check.equal("line figure count", printed.figures.size(), 8 + band_count);
     check.near("printed fmin_ghz", printed.figures["fmin_ghz"], 1.4025, 1e-5);
     check.near("printed fmax_ghz", printed.figures["fmax_ghz"], 6.00841, 1e-5);
     check.near("printed overlap_pct", printed.figures["overlap_pct"], 20.8846, 1e-4);
@@ -244,6 +255,12 @@ void test_line(Check& check)
     check.near("printed kline_max_per_v", printed.figures["kline_max_per_v"], 1.3, 1e-5);
     check.near("printed span_min_pct", printed.figures["span_min_pct"], 13.9037, 1e-4);
     check.near("printed span_max_pct", printed.figures["span_max_pct"], 13.9037, 1e-4);
+    check.near("printed kline_band_0_per_v", printed.figures["kline_band_0_per_v"], 1.3, 1e-5);
+    check.near("printed kline_band_15_per_v", printed.figures["kline_band_15_per_v"], 1.3, 1e-5);
+
+    Outcome spread_printed = run_command({"line", file_of(check, "line_spread.dat", line_table(case_a, spread_k))});
+    check.near("printed kline_band_7_per_v", spread_printed.figures["kline_band_7_per_v"], 1.5, 1e-5);
+    check.near("printed kline_band_9_per_v", spread_printed.figures["kline_band_9_per_v"], 1.1, 1e-5);
 
     char target[32];
     std::snprintf(target, sizeof target, "%.12g", case_a[8] * 1.055);
