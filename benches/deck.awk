@@ -1,0 +1,53 @@
+# ==============================================================================
+# deck.awk    A deck's own lines, as signoff reads them
+# ==============================================================================
+# Drops the title, comments, .end and the .include of cells/, and joins
+# continuation lines. With load set, the one .param cwire line takes it.
+
+function flush() {
+    if (held == "")
+        return
+    if (held ~ /^\.[Ii][Nn][Cc][A-Za-z]*[ \t]/) {
+        file = held
+        sub(/^\.[A-Za-z]+[ \t]+/, "", file)
+        gsub(/["\047]/, "", file)
+        if (file !~ /(^|\/)cells\/[A-Za-z0-9_]+\.sp$/) {
+            print name ": the deck includes " file ", which is not a cell" > "/dev/stderr"
+            failed = 1
+        }
+    } else if (tolower(held) != ".end") {
+        if (held ~ /^\.param[ \t]+cwire[ \t]*=/) {
+            if (load != "")
+                held = ".param cwire=" load
+            ++loads
+        }
+        print held
+    }
+    held = ""
+}
+
+NR == 1 && $0 !~ /^[ \t]*\./ { next }
+
+{
+    line = $0
+    sub(/^[ \t]+/, "", line)
+    sub(/[ \t\r]+$/, "", line)
+    if (line == "" || line ~ /^\*/)
+        next
+    sub(/[ \t]+(\$[ \t]|;).*$/, "", line)
+    if (line ~ /^\+/) {
+        held = held " " substr(line, 2)
+        next
+    }
+    flush()
+    held = line
+}
+
+END {
+    flush()
+    if (loads != 1) {
+        print name ": the deck holds " loads + 0 " lines .param cwire=, one needed" > "/dev/stderr"
+        failed = 1
+    }
+    exit failed
+}
