@@ -7,15 +7,18 @@
 #include "fit.hpp"
 #include "line.hpp"
 #include "loop.hpp"
+#include "mismatch.hpp"
 #include "pump.hpp"
 #include "table.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <optional>
 #include <set>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -31,6 +34,8 @@ const char* const usage =
     "                    [--settled FROM:TO[,FROM:TO...]]\n"
     "       pelmeas fit FILE\n"
     "       pelmeas carry [FILE] --vdd V --step T [--close T]\n"
+    "       pelmeas draw NETLIST --seed S --cells A[,B...] --out FILE [--sigma-mv MV]\n"
+    "       pelmeas mc [FILE] --runs N\n"
     "--until T: the figures read the run up to T, and --errors writes every\n"
     "error of the whole run.\n"
     "--settled: the whole reference cycles inside these spans (s), eight in\n"
@@ -39,6 +44,9 @@ const char* const usage =
     "phase step and -1 and 0, where given, before it; G, the carry c and\n"
     "the level's offset fitted together.\n"
     "carry: a run with the pump off whose reference steps at T.\n"
+    "draw: the netlist with delvtrand on every device of the named\n"
+    "subcircuits, MV (10) over sqrt(nfin nf) times a Gaussian draw of seed S.\n"
+    "mc: one row a seed of the pump bench's figures, summarised.\n"
     "FILE defaults to $SIGNOFF_DIR/SUBCOMMAND.dat.\n";
 
 // Raised for a wrong command line, reported without a file name
@@ -350,6 +358,68 @@ void run_carry(const Arguments& arguments, Report& report)
         report.figure("carry_settling_ps", *figures.settling * 1e12);
 }
 
+void run_draw(const Arguments& arguments, Report& report)
+{
+    DrawSettings settings;
+    double seed = arguments.number("--seed");
+    if (seed < 0 || seed > 9007199254740992.0 || seed != std::floor(seed))
+        throw UsageError("--seed must be a whole number from 0 to 2^53");
+    settings.seed          = static_cast<std::uint64_t>(seed);
+    settings.sigma_one_fin = arguments.number("--sigma-mv", 10) * 1e-3;
+    if (!(settings.sigma_one_fin > 0))
+        throw UsageError("--sigma-mv must be positive");
+    if (!arguments.has("--cells") || !arguments.has("--out"))
+        throw UsageError(std::string(arguments.has("--out") ? "--cells" : "--out") + " is required");
+
+    std::string list = arguments.options.at("--cells") + ",";
+    for (std::size_t start = 0, comma; (comma = list.find(',', start)) != std::string::npos;
+         start = comma + 1) {
+        if (comma == start)
+            throw UsageError("--cells: empty name in '" + arguments.options.at("--cells") + "'");
+        settings.cells.push_back(list.substr(start, comma - start));
+    }
+
+    std::ifstream input(arguments.file);
+    if (!input)
+        throw MeasureError("cannot open");
+    std::ostringstream text;
+    text << input.rdbuf();
+
+    DrawResult result = draw_netlist(text.str(), settings);
+    const std::string& out = arguments.options.at("--out");
+    std::ofstream output(out);
+    output << result.text;
+    output.close();
+    if (!output)
+        throw MeasureError("cannot write " + out);
+    report.figure("drawn_devices", result.devices);
+    report.figure("sigma_one_fin_mv", settings.sigma_one_fin * 1e3);
+}
+
+void run_mc(const Arguments& arguments, Report& report)
+{
+    double runs = arguments.number("--runs");
+    if (runs < 1 || runs > 100000 || runs != std::floor(runs))
+        throw UsageError("--runs must be a whole number from 1 to 100000");
+
+    MonteCarloFigures figures = summarise_runs(read_table(arguments.file), static_cast<int>(runs));
+    report.figure("mismatch_pct", figures.mismatch_worst);
+    report.figure("mismatch_mean_pct", figures.mismatch_mean);
+    report.figure("mismatch_sigma_pct", figures.mismatch_sigma);
+    report.figure("worst_seed", figures.worst_seed);
+    report.figure("signed_mean_pct", figures.signed_mean);
+    report.figure("signed_sigma_pct", figures.signed_sigma);
+    report.figure("icp_mean_ua", figures.icp_mean);
+    report.figure("icp_sigma_ua", figures.icp_sigma);
+    report.figure("casc_up_margin_min_mv", figures.casc_up_least);
+    report.figure("casc_dn_margin_min_mv", figures.casc_dn_least);
+    report.figure("boost_up_margin_min_mv", figures.boost_up_least);
+    report.figure("boost_dn_margin_min_mv", figures.boost_dn_least);
+    report.figure("margin_min_mv", figures.margin_least);
+    report.figure("margin_min_seed", figures.margin_seed);
+    report.figure("runs", figures.runs);
+}
+
 }  // namespace
 
 // ---- Entry -------------------------------------------------------------------
@@ -373,6 +443,8 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
                   "--until", "--settled"}},
         {"fit", {}},
         {"carry", {"--vdd", "--close", "--step"}},
+        {"draw", {"--seed", "--cells", "--out", "--sigma-mv"}},
+        {"mc", {"--runs"}},
     };
     std::string command = argv[1];
     if (!allowed.count(command)) {
@@ -394,6 +466,10 @@ int run_pelmeas(int argc, const char* const* argv, std::ostream& out, std::ostre
             run_fit(arguments, report);
         else if (command == "carry")
             run_carry(arguments, report);
+        else if (command == "draw")
+            run_draw(arguments, report);
+        else if (command == "mc")
+            run_mc(arguments, report);
         else
             run_loop(arguments, report, err);
     } catch (const UsageError& error) {

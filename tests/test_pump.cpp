@@ -33,8 +33,13 @@ const Current rising_down = [](double v) { return 40e-6 + 5e-6 * (v - 0.35); };
 
 }  // namespace
 
+// The mismatch run's draws and summary run with the pump's tests, from here
+void test_mismatch(Check& check);
+
 void test_pump(Check& check)
 {
+    test_mismatch(check);
+
     const PumpWindow window;
 
     // ---- Worst mismatch at the high end ---------------------------------------

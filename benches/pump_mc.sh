@@ -1,0 +1,179 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# pump_mc.sh    Pump bench over 32 fixed mismatch seeds
+# ==============================================================================
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+temperature=${SIGNOFF_TEMP:?}
+measure=$root/build/bin/pelmeas
+deck=$root/benches/pump.sp
+bench=pump_mc
+
+sigma_one_fin_mv=10
+reference_hz=250e6
+seeds="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32"
+
+[ -x "$measure" ] || { echo "$bench: $measure is not built" >&2; exit 2; }
+source "$root/benches/common.sh"
+source "$root/benches/deck.sh"
+spice_ready "$dir"
+cd "$dir"
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+# Each seed runs two decks on its drawn netlist. The first is the pump
+# bench's circuit with the bias cell in place of its ideal 10 uA on icp, and
+# finds the operating point alone. The second is the pump bench itself, with
+# its source on icp set to the current that the first found.
+#
+# The bias runs at DC as a whole cell. Its switched capacitor draws an
+# average of f_ref Cref v(regulated) from the regulated node, so it is
+# replaced there by a resistor of 1/(f_ref Cref), with ref held low: the
+# discharge switch then holds Cref empty and the charge switches are off.
+# This keeps the amplifier's offset, the source and output copies and the
+# line reference that biases the amplifier, at about 1.5 s a seed, where a
+# transient of the bias takes about 50 s. At tt the DC bias gives icp =
+# 10.04 uA against the 10.08 uA of the bias transient in the model bench.
+#
+# The sweeps run on the source because the bias doubled their CPU, almost
+# all of it in the operating point that starts each sweep. The current is
+# the same: icp feeds only the pump's input diode and gates, so its voltage
+# does not follow vctrl. The bias's iline output feeds a copy of the line's
+# 4-fin input diode.
+
+cref=$(awk '
+    tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
+    inside && tolower($1) == ".ends" { inside = 0 }
+    inside && tolower($1) == "cref" { print $4; found++ }
+    END { exit found != 1 }' "$netlist") \
+    || { echo "$bench: the netlist's bias cell holds no single Cref" >&2; exit 1; }
+cref=${cref#\{}
+cref=${cref%\}}
+
+feed=$(cat <<EOF
+xbias vdd 0 ref pd icpb iline vmidb bias
+vicpm icpb icp 0
+xref vdrv 0 0 ref drv
+xpd vdrv 0 0 pd drv
+rswitched xbias.regulated 0 {1/($reference_hz*($cref))}
+viline iline ilineload 0
+niline ilineload ilineload 0 0 nmos_lvt l=20n nfin=4
+cw_icpb icpb 0 {cwire}
+cw_ref ref 0 {cwire}
+cw_pd pd 0 {cwire}
+cw_iline iline 0 {cwire}
+cw_vmidb vmidb 0 {cwire}
+EOF
+)
+
+deck_body "$deck" "" > body.sp
+awk -v name="$bench" '
+    /^[Ii][Ii][Cc][Pp][ \t]/ { ++sources; if ($2 != "0" || $3 != "icp" || NF != 4) ++wrong }
+    END {
+        if (sources != 1 || wrong) {
+            print name ": the pump deck must hold one source Iicp from 0 to icp" > "/dev/stderr"
+            exit 1
+        }
+    }' body.sp
+
+awk -v feed="$feed" '
+    /^[Ii][Ii][Cc][Pp][ \t]/ { print feed; next }
+    tolower($1) == ".control" { exit }
+    { print }
+    END {
+        print ".control"
+        print "op"
+        print "let mc_icp_ua = 1e6*i(vicpm)"
+        print "print mc_icp_ua"
+        print ".endc"
+    }' body.sp > bias_body.sp
+
+# ==============================================================================
+# Seeds
+# ==============================================================================
+# Each seed draws every device of the pump and bias cells once, in netlist
+# order, with a sigma of 10 mV over sqrt(nfin nf). A seed that stops or
+# fails ends the bench.
+
+printf '%s\n' "seed mismatch_pct iup_ua idn_ua icp_ua casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv" > mc.dat
+
+figure() {
+    local value
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value != "") print value }' "$1")
+    [ -n "$value" ] || { echo "$bench: $1 holds no $2" >&2; exit 1; }
+    echo "$value"
+}
+
+# CPU of the draws with the bias points, and of the pump sweeps
+bias_cpu=0
+sweep_cpu=0
+child_cpu
+stage_start=$cpu_now
+
+for seed in $seeds; do
+    run=seed$seed
+    mkdir -p "$run"
+    "$measure" draw "$netlist" --seed "$seed" --cells pump,bias --sigma-mv "$sigma_one_fin_mv" \
+        --out "$run/cells.spice" > "$run/draw.log" 2>&1 \
+        || { cat "$run/draw.log" >&2; echo "$bench: draw of seed $seed failed" >&2; exit 1; }
+    {
+        echo "pump_mc bias of seed $seed"
+        echo ".include $header"
+        echo ".include $dir/$run/cells.spice"
+        cat bias_body.sp
+        echo ".end"
+    } > "$run/bias.sp"
+    (cd "$run" && stdbuf -oL ngspice -b bias.sp > bias.log 2>&1) \
+        || { echo "$bench: ngspice failed on the bias of seed $seed, see $run/bias.log" >&2; exit 1; }
+    check_log "$run/bias.log" "$temperature" nocpu
+    icp=$(figure "$run/bias.log" mc_icp_ua)
+    child_cpu
+    bias_cpu=$(awk -v sum="$bias_cpu" -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", sum + now - start }')
+    stage_start=$cpu_now
+
+    {
+        head -n 1 "$deck"
+        echo ".include $header"
+        echo ".include $dir/$run/cells.spice"
+        awk -v icp="$icp" '/^[Ii][Ii][Cc][Pp][ \t]/ { $4 = sprintf("%.10e", icp * 1e-6) } { print }' body.sp
+        echo ".end"
+    } > "$run/run.sp"
+    (cd "$run" && stdbuf -oL ngspice -b run.sp > run.log 2>&1) \
+        || { echo "$bench: ngspice failed at seed $seed, see $run/run.log" >&2; exit 1; }
+    check_log "$run/run.log" "$temperature"
+    "$measure" pump "$run/pump.dat" > "$run/post.log" 2>&1 \
+        || { cat "$run/post.log" >&2; echo "$bench: the pump figures of seed $seed failed" >&2; exit 1; }
+
+    row=$seed
+    for name in mismatch_pct iup_ua idn_ua; do
+        value=$(figure "$run/post.log" "$name")
+        row="$row $value"
+    done
+    row="$row $icp"
+    for name in casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
+        value=$(figure "$run/run.log" "$name")
+        row="$row $value"
+    done
+    echo "$row" >> mc.dat
+    child_cpu
+    sweep_cpu=$(awk -v sum="$sweep_cpu" -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", sum + now - start }')
+    stage_start=$cpu_now
+done
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+"$measure" mc mc.dat --runs "$(echo $seeds | wc -w)"
+echo "mc_sigma_one_fin_mv = $sigma_one_fin_mv"
+devices=$(figure seed1/draw.log drawn_devices)
+echo "mc_devices = $devices"
+echo "bias_cpu_s = $bias_cpu"
+echo "sweep_cpu_s = $sweep_cpu"
+child_cpu
+echo "cpu_s = $cpu_now"

@@ -1,0 +1,2 @@
+.subckt pair vdd vss a b
+N1 a a vss vss nmos_lvt l=20n nfin=1 nf=1
