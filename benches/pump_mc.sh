@@ -45,6 +45,11 @@ cd "$dir"
 # the same: icp feeds only the pump's input diode and gates, so its voltage
 # does not follow vctrl. The bias's iline output feeds a copy of the line's
 # 4-fin input diode.
+#
+# The sweeps start from the first deck's own operating point, which replaces
+# the values of the deck's .nodeset. With the deck's fixed values the first
+# point of the up sweep found no operating point at ff for seed 23, at icp of
+# 8.5 to 9.5 uA, though a sweep from 0.45 V down reached it.
 
 cref=$(awk '
     tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
@@ -81,7 +86,15 @@ awk -v name="$bench" '
         }
     }' body.sp
 
-awk -v feed="$feed" '
+# The nodes of the deck's .nodeset, whose values the first deck prints
+nodes=$(awk 'tolower($1) == ".nodeset" {
+        for (k = 2; k <= NF; ++k) { split($k, part, "="); printf "%s ", part[1] }
+        ++lines
+    }
+    END { exit lines != 1 }' body.sp) \
+    || { echo "$bench: the pump deck must hold one .nodeset line" >&2; exit 1; }
+
+awk -v feed="$feed" -v nodes="$nodes" '
     /^[Ii][Ii][Cc][Pp][ \t]/ { print feed; next }
     tolower($1) == ".control" { exit }
     { print }
@@ -89,7 +102,7 @@ awk -v feed="$feed" '
         print ".control"
         print "op"
         print "let mc_icp_ua = 1e6*i(vicpm)"
-        print "print mc_icp_ua"
+        print "print mc_icp_ua " nodes
         print ".endc"
     }' body.sp > bias_body.sp
 
@@ -132,6 +145,11 @@ for seed in $seeds; do
         || { echo "$bench: ngspice failed on the bias of seed $seed, see $run/bias.log" >&2; exit 1; }
     check_log "$run/bias.log" "$temperature" nocpu
     icp=$(figure "$run/bias.log" mc_icp_ua)
+    start=".nodeset"
+    for node in $nodes; do
+        value=$(figure "$run/bias.log" "$node")
+        start="$start $node=$value"
+    done
     child_cpu
     bias_cpu=$(awk -v sum="$bias_cpu" -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", sum + now - start }')
     stage_start=$cpu_now
@@ -140,7 +158,10 @@ for seed in $seeds; do
         head -n 1 "$deck"
         echo ".include $header"
         echo ".include $dir/$run/cells.spice"
-        awk -v icp="$icp" '/^[Ii][Ii][Cc][Pp][ \t]/ { $4 = sprintf("%.10e", icp * 1e-6) } { print }' body.sp
+        awk -v icp="$icp" -v start="$start" '
+            /^[Ii][Ii][Cc][Pp][ \t]/ { $4 = sprintf("%.10e", icp * 1e-6) }
+            tolower($1) == ".nodeset" { $0 = start }
+            { print }' body.sp
         echo ".end"
     } > "$run/run.sp"
     (cd "$run" && stdbuf -oL ngspice -b run.sp > run.log 2>&1) \
