@@ -24,32 +24,30 @@ spice_ready "$dir"
 cd "$dir"
 
 # ==============================================================================
-# Decks
+# Deck
 # ==============================================================================
-# Each seed runs two decks on its drawn netlist. The first is the pump
-# bench's circuit with the bias cell in place of its ideal 10 uA on icp, and
-# finds the operating point alone. The second is the pump bench itself, with
-# its source on icp set to the current that the first found.
+# The pump bench's own deck at its own 0.15 fF, with the bias cell in place
+# of its ideal 10 uA on icp, so that the bias's devices carry draws too.
 #
 # The bias runs at DC as a whole cell. Its switched capacitor draws an
 # average of f_ref Cref v(regulated) from the regulated node, so it is
 # replaced there by a resistor of 1/(f_ref Cref), with ref held low: the
 # discharge switch then holds Cref empty and the charge switches are off.
 # This keeps the amplifier's offset, the source and output copies and the
-# line reference that biases the amplifier, at about 1.5 s a seed, where a
-# transient of the bias takes about 50 s. At tt the DC bias gives icp =
+# line reference that biases the amplifier, at a few seconds a seed, where
+# a transient of the bias takes about 50 s. At tt the DC bias gives icp =
 # 10.04 uA against the 10.08 uA of the bias transient in the model bench.
+# The bias's iline output feeds a copy of the line's 4-fin input diode.
 #
-# The sweeps run on the source because the bias doubled their CPU, almost
-# all of it in the operating point that starts each sweep. The current is
-# the same: icp feeds only the pump's input diode and gates, so its voltage
-# does not follow vctrl. The bias's iline output feeds a copy of the line's
-# 4-fin input diode.
+# The bias stays in the sweeps, although it doubles their CPU. With an ideal
+# source set to each seed's icp, the first point of a sweep found no
+# operating point at ff for seeds 10 and 23 (icp of 8.3 to 9.5 uA), with or
+# without nodesets from the seed's own operating point, and with the bias
+# in the deck both converged (design notes, 2.80).
 #
-# The sweeps start from the first deck's own operating point, which replaces
-# the values of the deck's .nodeset. With the deck's fixed values the first
-# point of the up sweep found no operating point at ff for seed 23, at icp of
-# 8.5 to 9.5 uA, though a sweep from 0.45 V down reached it.
+# An operating point ahead of the sweeps reads icp through an ammeter. The
+# deck's own vectors made before its first sweep belong in the constant
+# plot, so the run returns there after it.
 
 cref=$(awk '
     tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
@@ -76,35 +74,29 @@ cw_vmidb vmidb 0 {cwire}
 EOF
 )
 
-deck_body "$deck" "" > body.sp
-awk -v name="$bench" '
-    /^[Ii][Ii][Cc][Pp][ \t]/ { ++sources; if ($2 != "0" || $3 != "icp" || NF != 4) ++wrong }
-    END {
-        if (sources != 1 || wrong) {
-            print name ": the pump deck must hold one source Iicp from 0 to icp" > "/dev/stderr"
-            exit 1
-        }
-    }' body.sp
-
-# The nodes of the deck's .nodeset, whose values the first deck prints
-nodes=$(awk 'tolower($1) == ".nodeset" {
-        for (k = 2; k <= NF; ++k) { split($k, part, "="); printf "%s ", part[1] }
-        ++lines
+deck_body "$deck" "" | awk -v feed="$feed" -v name="$bench" '
+    /^[Ii][Ii][Cc][Pp][ \t]/ {
+        if ($2 != "0" || $3 != "icp" || NF != 4) ++wrong
+        print feed
+        ++sources
+        next
     }
-    END { exit lines != 1 }' body.sp) \
-    || { echo "$bench: the pump deck must hold one .nodeset line" >&2; exit 1; }
-
-awk -v feed="$feed" -v nodes="$nodes" '
-    /^[Ii][Ii][Cc][Pp][ \t]/ { print feed; next }
-    tolower($1) == ".control" { exit }
-    { print }
-    END {
-        print ".control"
+    tolower($1) == ".control" {
+        print
         print "op"
         print "let mc_icp_ua = 1e6*i(vicpm)"
-        print "print mc_icp_ua " nodes
-        print ".endc"
-    }' body.sp > bias_body.sp
+        print "print mc_icp_ua"
+        print "setplot const"
+        ++controls
+        next
+    }
+    { print }
+    END {
+        if (sources != 1 || wrong || controls != 1) {
+            print name ": the pump deck must hold one source Iicp from 0 to icp and one .control" > "/dev/stderr"
+            exit 1
+        }
+    }' > body.sp
 
 # ==============================================================================
 # Seeds
@@ -122,12 +114,6 @@ figure() {
     echo "$value"
 }
 
-# CPU of the draws with the bias points, and of the pump sweeps
-bias_cpu=0
-sweep_cpu=0
-child_cpu
-stage_start=$cpu_now
-
 for seed in $seeds; do
     run=seed$seed
     mkdir -p "$run"
@@ -135,35 +121,13 @@ for seed in $seeds; do
         --out "$run/cells.spice" > "$run/draw.log" 2>&1 \
         || { cat "$run/draw.log" >&2; echo "$bench: draw of seed $seed failed" >&2; exit 1; }
     {
-        echo "pump_mc bias of seed $seed"
-        echo ".include $header"
-        echo ".include $dir/$run/cells.spice"
-        cat bias_body.sp
-        echo ".end"
-    } > "$run/bias.sp"
-    (cd "$run" && stdbuf -oL ngspice -b bias.sp > bias.log 2>&1) \
-        || { echo "$bench: ngspice failed on the bias of seed $seed, see $run/bias.log" >&2; exit 1; }
-    check_log "$run/bias.log" "$temperature" nocpu
-    icp=$(figure "$run/bias.log" mc_icp_ua)
-    start=".nodeset"
-    for node in $nodes; do
-        value=$(figure "$run/bias.log" "$node")
-        start="$start $node=$value"
-    done
-    child_cpu
-    bias_cpu=$(awk -v sum="$bias_cpu" -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", sum + now - start }')
-    stage_start=$cpu_now
-
-    {
         head -n 1 "$deck"
         echo ".include $header"
         echo ".include $dir/$run/cells.spice"
-        awk -v icp="$icp" -v start="$start" '
-            /^[Ii][Ii][Cc][Pp][ \t]/ { $4 = sprintf("%.10e", icp * 1e-6) }
-            tolower($1) == ".nodeset" { $0 = start }
-            { print }' body.sp
+        cat body.sp
         echo ".end"
     } > "$run/run.sp"
+
     (cd "$run" && stdbuf -oL ngspice -b run.sp > run.log 2>&1) \
         || { echo "$bench: ngspice failed at seed $seed, see $run/run.log" >&2; exit 1; }
     check_log "$run/run.log" "$temperature"
@@ -175,15 +139,11 @@ for seed in $seeds; do
         value=$(figure "$run/post.log" "$name")
         row="$row $value"
     done
-    row="$row $icp"
-    for name in casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
+    for name in mc_icp_ua casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
         value=$(figure "$run/run.log" "$name")
         row="$row $value"
     done
     echo "$row" >> mc.dat
-    child_cpu
-    sweep_cpu=$(awk -v sum="$sweep_cpu" -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", sum + now - start }')
-    stage_start=$cpu_now
 done
 
 # ==============================================================================
@@ -194,7 +154,5 @@ done
 echo "mc_sigma_one_fin_mv = $sigma_one_fin_mv"
 devices=$(figure seed1/draw.log drawn_devices)
 echo "mc_devices = $devices"
-echo "bias_cpu_s = $bias_cpu"
-echo "sweep_cpu_s = $sweep_cpu"
 child_cpu
 echo "cpu_s = $cpu_now"
