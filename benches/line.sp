@@ -205,7 +205,9 @@ while reading < 64
   while settled = 0
     let last = length(time) - 1
     let tnow = time[last]
-    if tnow < tnext
+    * A stop time goes to ngspice rounded to six digits, so a run that
+    * reached its stop can end up to 5e-6 of tnext short of it.
+    if tnow < tnext*(1 - 1e-5)
       echo error: line bench: the transient stopped at $&tnow s, at band $&code and vctrl $&target V
       let const.failed = 1
       break
