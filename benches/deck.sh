@@ -18,8 +18,9 @@ deck_body() {
         || { echo "$bench: could not read $1" >&2; exit 1; }
 }
 
-# The lines that void a deck bench void a command's run too:
-# check_log LOG TEMPERATURE
+# The lines that void a deck bench void a command's run too. A log of an
+# operating point alone, marked by a third word, holds no cpu_s:
+# check_log LOG TEMPERATURE [point]
 check_log() {
     local pattern used
     pattern='^[[:space:]]*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|^Warning(: (upper|lower) limit| from checkvalid| : IC on non-existent node)|Undefined parameter|Unable to open input file|no such command'
@@ -32,5 +33,5 @@ check_log() {
     [ -n "$used" ] || { echo "$bench: $1 shows no analysis" >&2; exit 1; }
     awk -v used="$used" -v corner="$2" 'BEGIN { exit !(used - corner < 0.01 && corner - used < 0.01) }' \
         || { echo "$bench: $1 ran at $used C, not $2 C" >&2; exit 1; }
-    grep -q '^cpu_s = ' "$1" || { echo "$bench: $1 holds no cpu_s" >&2; exit 1; }
+    [ -n "${3:-}" ] || grep -q '^cpu_s = ' "$1" || { echo "$bench: $1 holds no cpu_s" >&2; exit 1; }
 }

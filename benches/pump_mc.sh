@@ -39,15 +39,11 @@ cd "$dir"
 # 10.04 uA against the 10.08 uA of the bias transient in the model bench.
 # The bias's iline output feeds a copy of the line's 4-fin input diode.
 #
-# The bias stays in the sweeps, although it doubles their CPU. With an ideal
-# source set to each seed's icp, the first point of a sweep found no
-# operating point at ff for seeds 10 and 23 (icp of 8.3 to 9.5 uA), with or
-# without nodesets from the seed's own operating point, and with the bias
-# in the deck both converged (design notes, 2.80).
-#
-# An operating point ahead of the sweeps reads icp through an ammeter. The
-# deck's own vectors made before its first sweep belong in the constant
-# plot, so the run returns there after it.
+# The bias stays in the sweeps, and each seed's sweeps start from its own
+# operating point at vctrl = 0.35 V, given to every node of the two cells as
+# a nodeset. With an ideal source set to each seed's icp, and with the
+# deck's own nodesets, the first point of a sweep found no operating point
+# at ff for some seeds (design notes, 2.80).
 
 cref=$(awk '
     tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
@@ -81,15 +77,7 @@ deck_body "$deck" "" | awk -v feed="$feed" -v name="$bench" '
         ++sources
         next
     }
-    tolower($1) == ".control" {
-        print
-        print "op"
-        print "let mc_icp_ua = 1e6*i(vicpm)"
-        print "print mc_icp_ua"
-        print "setplot const"
-        ++controls
-        next
-    }
+    tolower($1) == ".control" { ++controls }
     { print }
     END {
         if (sources != 1 || wrong || controls != 1) {
@@ -97,6 +85,19 @@ deck_body "$deck" "" | awk -v feed="$feed" -v name="$bench" '
             exit 1
         }
     }' > body.sp
+
+# The first deck finds the operating point at the deck's own vctrl, and
+# reads icp through the ammeter.
+awk '
+    tolower($1) == ".control" { exit }
+    { print }
+    END {
+        print ".control"
+        print "op"
+        print "let mc_icp_ua = 1e6*i(vicpm)"
+        print "print all"
+        print ".endc"
+    }' body.sp > point_body.sp
 
 # ==============================================================================
 # Seeds
@@ -121,10 +122,29 @@ for seed in $seeds; do
         --out "$run/cells.spice" > "$run/draw.log" 2>&1 \
         || { cat "$run/draw.log" >&2; echo "$bench: draw of seed $seed failed" >&2; exit 1; }
     {
+        echo "pump_mc operating point of seed $seed"
+        echo ".include $header"
+        echo ".include $dir/$run/cells.spice"
+        cat point_body.sp
+        echo ".end"
+    } > "$run/point.sp"
+    (cd "$run" && stdbuf -oL ngspice -b point.sp > point.log 2>&1) \
+        || { echo "$bench: ngspice failed on the operating point of seed $seed, see $run/point.log" >&2; exit 1; }
+    check_log "$run/point.log" "$temperature" point
+    icp=$(figure "$run/point.log" mc_icp_ua)
+    awk '$2 == "=" && ($1 ~ /^(xdut|xbias)\.[^#]*$/ || $1 == "icp" || $1 == "icpb") {
+            printf "%s v(%s)=%s", (n++ % 6 ? "" : (n > 1 ? "\n" : "") ".nodeset"), $1, $3
+        }
+        END { if (n < 100) exit 1; print "" }' "$run/point.log" > "$run/point.nodeset" \
+        || { echo "$bench: the operating point of seed $seed gave too few nodes, see $run/point.log" >&2; exit 1; }
+
+    {
         head -n 1 "$deck"
         echo ".include $header"
         echo ".include $dir/$run/cells.spice"
-        cat body.sp
+        awk -v points="$run/point.nodeset" '
+            tolower($1) == ".nodeset" { while ((getline line < points) > 0) print line; next }
+            { print }' body.sp
         echo ".end"
     } > "$run/run.sp"
 
@@ -139,7 +159,8 @@ for seed in $seeds; do
         value=$(figure "$run/post.log" "$name")
         row="$row $value"
     done
-    for name in mc_icp_ua casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
+    row="$row $icp"
+    for name in casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
         value=$(figure "$run/run.log" "$name")
         row="$row $value"
     done
