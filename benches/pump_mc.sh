@@ -40,10 +40,13 @@ cd "$dir"
 # The bias's iline output feeds a copy of the line's 4-fin input diode.
 #
 # The bias stays in the sweeps, and each seed's sweeps start from its own
-# operating point at vctrl = 0.35 V, given to every node of the two cells as
-# a nodeset. With an ideal source set to each seed's icp, and with the
-# deck's own nodesets, the first point of a sweep found no operating point
-# at ff for some seeds (design notes, 2.80).
+# operating points at vctrl = 0.35 V, with up and with down steered to
+# vctrl, given to every node of the two cells as nodesets. Each nodeset
+# takes the value of the side that up_on and dn_on select, so the deck's
+# own change of side selects it too. With an ideal source set to each
+# seed's icp, with the deck's own nodesets, or with those of the up side in
+# both sweeps, the first point of a sweep found no operating point at ff
+# for some seeds (design notes, 2.80).
 
 cref=$(awk '
     tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
@@ -86,7 +89,7 @@ deck_body "$deck" "" | awk -v feed="$feed" -v name="$bench" '
         }
     }' > body.sp
 
-# The first deck finds the operating point at the deck's own vctrl, and
+# The first deck finds both operating points at the deck's own vctrl, and
 # reads icp through the ammeter.
 awk '
     tolower($1) == ".control" { exit }
@@ -95,6 +98,12 @@ awk '
         print ".control"
         print "op"
         print "let mc_icp_ua = 1e6*i(vicpm)"
+        print "print all"
+        print "echo mc_down_side"
+        print "alterparam up_on=0"
+        print "alterparam dn_on=1"
+        print "reset"
+        print "op"
         print "print all"
         print ".endc"
     }' body.sp > point_body.sp
@@ -132,11 +141,21 @@ for seed in $seeds; do
         || { echo "$bench: ngspice failed on the operating point of seed $seed, see $run/point.log" >&2; exit 1; }
     check_log "$run/point.log" "$temperature" point
     icp=$(figure "$run/point.log" mc_icp_ua)
-    awk '$2 == "=" && ($1 ~ /^(xdut|xbias)\.[^#]*$/ || $1 == "icp" || $1 == "icpb") {
-            printf "%s v(%s)=%s", (n++ % 6 ? "" : (n > 1 ? "\n" : "") ".nodeset"), $1, $3
+    awk '
+        $1 == "mc_down_side" { down = 1 }
+        $2 == "=" && ($1 ~ /^(xdut|xbias)\.[^#]*$/ || $1 == "icp" || $1 == "icpb") {
+            if (down) { low[$1] = $3; ++lows } else { high[$1] = $3; order[++count] = $1 }
         }
-        END { if (n < 100) exit 1; print "" }' "$run/point.log" > "$run/point.nodeset" \
-        || { echo "$bench: the operating point of seed $seed gave too few nodes, see $run/point.log" >&2; exit 1; }
+        END {
+            if (count < 100 || lows != count) exit 1
+            for (k = 1; k <= count; ++k) {
+                node = order[k]
+                if (!(node in low)) exit 1
+                printf "%s v(%s)={up_on*%s+dn_on*%s}", (k % 4 == 1 ? (k > 1 ? "\n" : "") ".nodeset" : ""), node, high[node], low[node]
+            }
+            print ""
+        }' "$run/point.log" > "$run/point.nodeset" \
+        || { echo "$bench: the operating points of seed $seed do not give every node on both sides, see $run/point.log" >&2; exit 1; }
 
     {
         head -n 1 "$deck"
