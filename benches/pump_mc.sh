@@ -40,13 +40,14 @@ cd "$dir"
 # The bias's iline output feeds a copy of the line's 4-fin input diode.
 #
 # The bias stays in the sweeps, and each seed's sweeps start from its own
-# operating points at vctrl = 0.35 V, with up and with down steered to
-# vctrl, given to every node of the two cells as nodesets. Each nodeset
-# takes the value of the side that up_on and dn_on select, so the deck's
-# own change of side selects it too. With an ideal source set to each
-# seed's icp, with the deck's own nodesets, or with those of the up side in
-# both sweeps, the first point of a sweep found no operating point at ff
-# for some seeds (design notes, 2.80).
+# solution at their first point, vctrl = 0.25 V, with up and with down
+# steered to vctrl, given to every node as nodesets. A first deck finds both
+# by sweeping vctrl down from the deck's 0.35 V, where the operating point
+# converges. Each nodeset takes the value of the side that up_on and dn_on
+# select, so the deck's own change of side selects it too. With an ideal
+# source set to each seed's icp, with the deck's own nodesets, or with
+# nodesets from 0.35 V, the first point of a sweep found no operating point
+# at ff for some seeds (design notes, 2.80).
 
 cref=$(awk '
     tolower($1) == ".subckt" && tolower($2) == "bias" { inside = 1; next }
@@ -89,22 +90,25 @@ deck_body "$deck" "" | awk -v feed="$feed" -v name="$bench" '
         }
     }' > body.sp
 
-# The first deck finds both operating points at the deck's own vctrl, and
-# reads icp through the ammeter.
+# The first deck sweeps each side from 0.35 to 0.25 V and writes every
+# vector, and reads icp through the ammeter.
 awk '
     tolower($1) == ".control" { exit }
     { print }
     END {
         print ".control"
-        print "op"
-        print "let mc_icp_ua = 1e6*i(vicpm)"
-        print "print all"
-        print "echo mc_down_side"
+        print "set wr_vecnames"
+        print "set wr_singlescale"
+        print "dc Vctl 0.35 0.25 -0.01"
+        print "wrdata point_up.dat all"
+        print "let icp_branch = i(vicpm)"
+        print "let mc_icp_ua = 1e6*icp_branch[0]"
+        print "print mc_icp_ua"
         print "alterparam up_on=0"
         print "alterparam dn_on=1"
         print "reset"
-        print "op"
-        print "print all"
+        print "dc Vctl 0.35 0.25 -0.01"
+        print "wrdata point_down.dat all"
         print ".endc"
     }' body.sp > point_body.sp
 
@@ -141,21 +145,23 @@ for seed in $seeds; do
         || { echo "$bench: ngspice failed on the operating point of seed $seed, see $run/point.log" >&2; exit 1; }
     check_log "$run/point.log" "$temperature" point
     icp=$(figure "$run/point.log" mc_icp_ua)
+    # Nodes held by sources, the sweep and the branch currents take no nodeset.
     awk '
-        $1 == "mc_down_side" { down = 1 }
-        $2 == "=" && ($1 ~ /^(xdut|xbias)\.[^#]*$/ || $1 == "icp" || $1 == "icpb") {
-            if (down) { low[$1] = $3; ++lows } else { high[$1] = $3; order[++count] = $1 }
-        }
+        FNR == 1 { side = (FILENAME ~ /down/); for (k = 1; k <= NF; ++k) name[side, k] = $k; width[side] = NF; next }
+        { for (k = 1; k <= NF; ++k) value[side, k] = $k; rows[side]++ }
         END {
-            if (count < 100 || lows != count) exit 1
-            for (k = 1; k <= count; ++k) {
-                node = order[k]
-                if (!(node in low)) exit 1
-                printf "%s v(%s)={up_on*%s+dn_on*%s}", (k % 4 == 1 ? (k > 1 ? "\n" : "") ".nodeset" : ""), node, high[node], low[node]
+            if (width[0] != width[1] || !rows[0] || !rows[1]) exit 1
+            for (k = 1; k <= width[0]; ++k) {
+                node = name[0, k]
+                if (node != name[1, k]) exit 1
+                if (node ~ /#|^v-sweep$|^(vdd|vdrv|vmid|vctrl|sup|supb|sdn|sdnb)$/) continue
+                if (value[0, 1] > 0.2501 || value[1, 1] > 0.2501) exit 1
+                printf "%s v(%s)={up_on*%s+dn_on*%s}", (n++ % 4 ? "" : (n > 1 ? "\n" : "") ".nodeset"), node, value[0, k], value[1, k]
             }
+            if (n < 100) exit 1
             print ""
-        }' "$run/point.log" > "$run/point.nodeset" \
-        || { echo "$bench: the operating points of seed $seed do not give every node on both sides, see $run/point.log" >&2; exit 1; }
+        }' "$run/point_up.dat" "$run/point_down.dat" > "$run/point.nodeset" \
+        || { echo "$bench: the sweeps to 0.25 V of seed $seed do not give every node on both sides, see $run/point.log" >&2; exit 1; }
 
     {
         head -n 1 "$deck"
