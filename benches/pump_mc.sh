@@ -113,13 +113,8 @@ awk '
     }' body.sp > point_body.sp
 
 # ==============================================================================
-# Seeds
+# Runs
 # ==============================================================================
-# Each seed draws every device of the pump and bias cells once, in netlist
-# order, with a sigma of 10 mV over sqrt(nfin nf). A seed that stops or
-# fails ends the bench.
-
-printf '%s\n' "seed mismatch_pct iup_ua idn_ua icp_ua casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv" > mc.dat
 
 figure() {
     local value
@@ -128,63 +123,121 @@ figure() {
     echo "$value"
 }
 
+# Nodesets of every node on both sides from one row of the two sweeps to
+# 0.25 V, the first (0.35 V) or the last (0.25 V): nodesets RUN ROW. Nodes
+# held by sources, the sweep and the branch currents take none.
+nodesets() {
+    awk -v row="$2" '
+        FNR == 1 { side = (FILENAME ~ /down/); for (k = 1; k <= NF; ++k) name[side, k] = $k; width[side] = NF; next }
+        row == "last" || !rows[side] { for (k = 1; k <= NF; ++k) value[side, k] = $k }
+        { rows[side]++ }
+        END {
+            target = (row == "last" ? 0.25 : 0.35)
+            if (width[0] != width[1] || !rows[0] || !rows[1]) exit 1
+            if (value[0, 1] - target > 1e-4 || target - value[0, 1] > 1e-4) exit 1
+            if (value[1, 1] - target > 1e-4 || target - value[1, 1] > 1e-4) exit 1
+            for (k = 1; k <= width[0]; ++k) {
+                node = name[0, k]
+                if (node != name[1, k]) exit 1
+                if (node ~ /#|^v-sweep$|^(vdd|vdrv|vmid|vctrl|sup|supb|sdn|sdnb)$/) continue
+                printf "%s v(%s)={up_on*%s+dn_on*%s}", (n++ % 4 ? "" : (n > 1 ? "\n" : "") ".nodeset"), node, value[0, k], value[1, k]
+            }
+            if (n < 100) exit 1
+            print ""
+        }' "$1/point_up.dat" "$1/point_down.dat" \
+        || { echo "$bench: the sweeps to 0.25 V in $1 do not give every node on both sides" >&2; exit 1; }
+}
+
+# RUN/FILE from BODY, with its .nodeset line replaced by the lines of
+# NODESETS where given: deck_with TITLE RUN BODY NODESETS FILE
+deck_with() {
+    {
+        echo "$1"
+        echo ".include $header"
+        echo ".include $dir/$2/cells.spice"
+        awk -v points="$4" '
+            tolower($1) == ".nodeset" { if (points == "") print; else while ((getline line < points) > 0) print line; next }
+            { print }' "$3"
+        echo ".end"
+    } > "$2/$5"
+}
+
+# Both decks of one run on RUN/cells.spice, the first starting from the
+# nodesets in START (none: the deck's own): one_run RUN START
+one_run() {
+    local run=$1 start=$2
+    deck_with "pump_mc sweeps to 0.25 V in $run" "$run" point_body.sp "$start" point.sp
+    (cd "$run" && stdbuf -oL ngspice -b point.sp > point.log 2>&1) \
+        || { echo "$bench: ngspice failed on the sweeps to 0.25 V in $run, see $run/point.log" >&2; exit 1; }
+    check_log "$run/point.log" "$temperature" point
+    nodesets "$run" last > "$run/point.nodeset"
+    stage point
+
+    deck_with "$(head -n 1 "$deck")" "$run" body.sp "$run/point.nodeset" run.sp
+    (cd "$run" && stdbuf -oL ngspice -b run.sp > run.log 2>&1) \
+        || { echo "$bench: ngspice failed in $run, see $run/run.log" >&2; exit 1; }
+    check_log "$run/run.log" "$temperature"
+    "$measure" pump "$run/pump.dat" > "$run/post.log" 2>&1 \
+        || { cat "$run/post.log" >&2; echo "$bench: the pump figures of $run failed" >&2; exit 1; }
+    stage sweep
+}
+
+# CPU of each stage, summed over the runs
+point_cpu=0
+sweep_cpu=0
+nominal_cpu=0
+child_cpu
+stage_start=$cpu_now
+stage() {
+    child_cpu
+    local spent
+    spent=$(awk -v now="$cpu_now" -v start="$stage_start" 'BEGIN { printf "%.3f", now - start }')
+    stage_start=$cpu_now
+    case $1 in
+        point)   point_cpu=$(awk -v a="$point_cpu" -v b="$spent" 'BEGIN { printf "%.3f", a + b }') ;;
+        sweep)   sweep_cpu=$(awk -v a="$sweep_cpu" -v b="$spent" 'BEGIN { printf "%.3f", a + b }') ;;
+    esac
+}
+
+# ==============================================================================
+# Nominal run
+# ==============================================================================
+# The undrawn cells, from the deck's own nodesets. Their solutions at
+# 0.35 V start every seed's sweeps to 0.25 V, which then converge without
+# gmin stepping, and their figures show what the bias alone moves.
+
+mkdir -p nominal
+cp "$netlist" nominal/cells.spice
+one_run nominal ""
+nodesets nominal first > nominal.nodeset
+nominal_cpu=$(awk -v a="$point_cpu" -v b="$sweep_cpu" 'BEGIN { printf "%.3f", a + b }')
+point_cpu=0
+sweep_cpu=0
+
+# ==============================================================================
+# Seeds
+# ==============================================================================
+# Each seed draws every device of the pump and bias cells once, in netlist
+# order, with a sigma of 10 mV over sqrt(nfin nf). A seed that stops or
+# fails ends the bench.
+
+printf '%s\n' "seed mismatch_pct iup_ua idn_ua icp_ua casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv" > mc.dat
+
 for seed in $seeds; do
     run=seed$seed
     mkdir -p "$run"
     "$measure" draw "$netlist" --seed "$seed" --cells pump,bias --sigma-mv "$sigma_one_fin_mv" \
         --out "$run/cells.spice" > "$run/draw.log" 2>&1 \
         || { cat "$run/draw.log" >&2; echo "$bench: draw of seed $seed failed" >&2; exit 1; }
-    {
-        echo "pump_mc operating point of seed $seed"
-        echo ".include $header"
-        echo ".include $dir/$run/cells.spice"
-        cat point_body.sp
-        echo ".end"
-    } > "$run/point.sp"
-    (cd "$run" && stdbuf -oL ngspice -b point.sp > point.log 2>&1) \
-        || { echo "$bench: ngspice failed on the operating point of seed $seed, see $run/point.log" >&2; exit 1; }
-    check_log "$run/point.log" "$temperature" point
-    icp=$(figure "$run/point.log" mc_icp_ua)
-    # Nodes held by sources, the sweep and the branch currents take no nodeset.
-    awk '
-        FNR == 1 { side = (FILENAME ~ /down/); for (k = 1; k <= NF; ++k) name[side, k] = $k; width[side] = NF; next }
-        { for (k = 1; k <= NF; ++k) value[side, k] = $k; rows[side]++ }
-        END {
-            if (width[0] != width[1] || !rows[0] || !rows[1]) exit 1
-            for (k = 1; k <= width[0]; ++k) {
-                node = name[0, k]
-                if (node != name[1, k]) exit 1
-                if (node ~ /#|^v-sweep$|^(vdd|vdrv|vmid|vctrl|sup|supb|sdn|sdnb)$/) continue
-                if (value[0, 1] > 0.2501 || value[1, 1] > 0.2501) exit 1
-                printf "%s v(%s)={up_on*%s+dn_on*%s}", (n++ % 4 ? "" : (n > 1 ? "\n" : "") ".nodeset"), node, value[0, k], value[1, k]
-            }
-            if (n < 100) exit 1
-            print ""
-        }' "$run/point_up.dat" "$run/point_down.dat" > "$run/point.nodeset" \
-        || { echo "$bench: the sweeps to 0.25 V of seed $seed do not give every node on both sides, see $run/point.log" >&2; exit 1; }
-
-    {
-        head -n 1 "$deck"
-        echo ".include $header"
-        echo ".include $dir/$run/cells.spice"
-        awk -v points="$run/point.nodeset" '
-            tolower($1) == ".nodeset" { while ((getline line < points) > 0) print line; next }
-            { print }' body.sp
-        echo ".end"
-    } > "$run/run.sp"
-
-    (cd "$run" && stdbuf -oL ngspice -b run.sp > run.log 2>&1) \
-        || { echo "$bench: ngspice failed at seed $seed, see $run/run.log" >&2; exit 1; }
-    check_log "$run/run.log" "$temperature"
-    "$measure" pump "$run/pump.dat" > "$run/post.log" 2>&1 \
-        || { cat "$run/post.log" >&2; echo "$bench: the pump figures of seed $seed failed" >&2; exit 1; }
+    one_run "$run" "$dir/nominal.nodeset"
 
     row=$seed
     for name in mismatch_pct iup_ua idn_ua; do
         value=$(figure "$run/post.log" "$name")
         row="$row $value"
     done
-    row="$row $icp"
+    value=$(figure "$run/point.log" mc_icp_ua)
+    row="$row $value"
     for name in casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
         value=$(figure "$run/run.log" "$name")
         row="$row $value"
@@ -200,5 +253,18 @@ done
 echo "mc_sigma_one_fin_mv = $sigma_one_fin_mv"
 devices=$(figure seed1/draw.log drawn_devices)
 echo "mc_devices = $devices"
+for name in mismatch_pct iup_ua idn_ua; do
+    value=$(figure nominal/post.log "$name")
+    echo "nominal_$name = $value"
+done
+value=$(figure nominal/point.log mc_icp_ua)
+echo "nominal_icp_ua = $value"
+for name in casc_up_margin_mv casc_dn_margin_mv boost_up_margin_mv boost_dn_margin_mv; do
+    value=$(figure nominal/run.log "$name")
+    echo "nominal_$name = $value"
+done
+echo "nominal_cpu_s = $nominal_cpu"
+echo "point_cpu_s = $point_cpu"
+echo "sweep_cpu_s = $sweep_cpu"
 child_cpu
 echo "cpu_s = $cpu_now"
