@@ -1611,3 +1611,177 @@ with a preset time constant of 0.1 ns against 1 ps the first error of a
 ratio change moved by up to 10 ps. The loop bench now gives the model the
 time constant and the preset step that its own preset deck measures at the
 corner, as the model bench does.
+
+2.79 Stop time of the line bench rounded to six digits
+------------------------------------------------------
+
+The line bench stops its transient at the next expected edge and ends with
+an error when the run has not reached that time. ngspice takes the stop
+time through a substitution that keeps six digits, so beyond 100 ns the run
+can stop up to 5e-6 of the intended time short of it, within one time step.
+line2x at ss stopped this way at 102.31 ns (band 4 at vdd), although the
+transient had not failed. The check now allows the rounding. No run of the
+line bench at 0.15 fF reached the error, so its figures do not change.
+
+2.80 First operating point of a drawn pump at ff
+------------------------------------------------
+
+In the mismatch run the first operating point of a pump sweep, at
+vctrl = 0.25 V, failed at ff for some seeds after gmin stepping, source
+stepping and the transient fallback, with singular matrices reported at
+the dump follower and at the steering inputs. The failures met are listed
+below, each with the first seed that showed it.
+
+- An ideal source on icp at the seed's bias current and the deck's own
+  nodesets: seed 23, at 8.50, 9.0 and 9.5 uA, but not at 8.3, 8.7 or 10 uA.
+- The same source with the deck's nodes set from the seed's operating
+  point at 0.35 V: seed 10, in the down sweep.
+- The bias cell in the deck and the deck's own nodesets: seed 6.
+- The bias cell in the deck and every node set from the up side's
+  solution at 0.35 V: seed 1, in the down sweep.
+- The same with each side's own solution at 0.35 V: seed 24.
+
+A sweep from 0.45 V down reached 0.25 V, so the operating point exists and
+only its search fails. Each seed now sweeps both sides from 0.35 V down to
+0.25 V in a first deck, starting from the nominal cells' solution at
+0.35 V, and the pump deck starts from nodesets of every node at 0.25 V,
+each taking the side that up_on and dn_on select. No operating point of a
+seed then needs gmin stepping, and the run costs 46 to 127 CPU s a corner.
+The pump bench's own nodesets are as fragile at ff, which a change of the
+pump can expose.
+
+2.81 Bands of the line with doubled wire loads
+----------------------------------------------
+
+With 0.3 fF on each local net the band steps grow from about 9.5% to 11.0
+to 12.5% and the spans of the fast bands shrink, because k_line falls to
+1.03 /V at band 15 at ss. At ss bands 14 and 15 overlap by 3.1% and
+band 15 reaches 4.348 GHz at 0.40 V, so band_overlap_wire2x and
+range_high_wire2x fail there (line2x, commit ef521d5). At tt the overlap is
+13.1% against 34.3% at 0.15 fF. The graded segment capacitors set the
+steps for the wire load of 0.15 fF, and the added wire load falls unevenly
+on the codes, while the fixed load of the stage slows the fastest band.
+The architecture asks for 15% at ss with doubled wire loads. The line cell
+is not changed here, and the fix, smaller steps or a band plan sized at
+0.3 fF with more speed at band 15, stays open.
+
+2.82 Pump current and up cascode margin in the mismatch run
+-----------------------------------------------------------
+
+The pump bench feeds icp from an ideal 10 uA at every corner, while the
+bias gives f_ref Cref v(regulated), which follows cscale and vdd: 10.04,
+11.25 and 8.51 uA at tt, ss and ff in the nominal run of pump_mc. At ss
+the larger current takes the up cascode's margin over 4kT/q from 13.4 mV
+to 7.3 mV, and over the 32 seeds down to -7.0 mV (seed 20), below zero in
+7 seeds. The draws move x_up from its nominal 106.0 mV to 96.2 to
+121.8 mV. The mismatch stays within 1.8% at ss. This is
+the case of DR-25. The pump cell is not changed here, and more headroom
+for the up cascode at ss stays open.
+
+2.83 Doubled-wire and mismatch figures
+--------------------------------------
+
+The doubled-wire benches line2x and pump2x run the line and pump decks with
+0.3 fF on each local net through ``benches/wire2x.sh``. pump_mc runs the pump
+deck at 0.15 fF over seeds 1 to 32, with every device of the pump and bias
+drawn by pelmeas draw (delvtrand of 10 mV over sqrt(nfin nf)) and the
+bias cell at DC in place of the ideal icp. The figures below come from
+signoff sim runs of line2x of commits fcbaeb6 (tt) and ef521d5 (ss), and
+of pump2x and pump_mc of commit a2cdaca, beside the line and pump benches
+of the CI run of commit f03a83f at 0.15 fF. The command script was checked
+against the deck bench with the pump alone: at 0.15 fF it gave a pump.dat
+identical to the pump bench's at tt. The line was not run through it at
+0.15 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure, limit
+     - tt, 0.15 fF
+     - tt, 0.3 fF
+     - ss, 0.15 fF
+     - ss, 0.3 fF
+     - ff, 0.15 fF
+   * - fmin (GHz), at most 2.5
+     - 1.344
+     - 0.960
+     - 1.092
+     - 0.778
+     - 1.654
+   * - fmax (GHz), at least 4.5
+     - 5.752
+     - 5.087
+     - 5.005
+     - 4.348
+     - 6.570
+   * - Overlap (%), at least 10
+     - 34.31
+     - 13.07
+     - 23.5
+     - 3.12
+     - 42.7
+   * - k_line over the bands (/V)
+     -
+     - 1.158 to 1.586
+     -
+     - 1.034 to 1.511
+     -
+   * - line2x CPU (s)
+     -
+     - 925
+     -
+     - 1,008
+     -
+
+The pump's figures are DC sweeps, so the wire capacitors carry no current
+and pump2x gives the same pump.dat as the pump bench at every corner:
+mismatch 0.082, 0.140 and 0.119% at tt, ss and ff against the 4% limit, in
+4.4, 5.4 and 5.4 CPU s. ff was not run for line2x.
+
+The mismatch run gave the figures below. The mismatch is the worst of the
+32 seeds over 0.30 to 0.40 V, and the signed mismatch is taken at 0.35 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - mismatch_pct, worst (seed), at most 4
+     - 2.288 (30)
+     - 1.781 (30)
+     - 2.966 (12)
+   * - Mean and sigma of the 32 (%)
+     - 0.843, 0.602
+     - 0.667, 0.453
+     - 1.125, 0.765
+   * - Signed mismatch at 0.35 V, mean and sigma (%)
+     - -0.101, 1.005
+     - -0.068, 0.748
+     - -0.086, 1.325
+   * - icp from the bias, nominal, mean and sigma (uA)
+     - 10.04, 10.05, 0.234
+     - 11.25, 11.24, 0.224
+     - 8.51, 8.51, 0.254
+   * - Nominal mismatch with the bias's icp (%)
+     - 0.082
+     - 0.121
+     - 0.135
+   * - Least cascode margin, up and down (mV)
+     - 91.5, 80.1
+     - -7.0, 12.1
+     - 172.7, 130.3
+   * - Least booster margin, up and down (mV)
+     - 75.7, 28.1
+     - 158.7, 54.5
+     - 18.7, 11.9
+   * - CPU (s)
+     - 59
+     - 46
+     - 127
+
+The signed sigma of 0.75 to 1.3% exceeds the 0.85% of the architecture's
+budget at tt and ff, and the worst of 32 stays within 4% at every corner.
