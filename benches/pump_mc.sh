@@ -42,9 +42,9 @@ cd "$dir"
 # The bias stays in the sweeps, and each seed's sweeps start from its own
 # solution at their first point, vctrl = 0.25 V, with up and with down
 # steered to vctrl, given to every node as nodesets. A first deck finds both
-# by sweeping vctrl down from the deck's 0.35 V, where the operating point
-# converges. Each nodeset takes the value of the side that up_on and dn_on
-# select, so the deck's own change of side selects it too. With an ideal
+# by sweeping vctrl down from the deck's 0.35 V, where it starts from the
+# nominal cells' solution. Each nodeset takes the value of the side that
+# up_on and dn_on select, so the deck's own change of side selects it too. With an ideal
 # source set to each seed's icp, with the deck's own nodesets, or with
 # nodesets from 0.35 V, the first point of a sweep found no operating point
 # at ff for some seeds (design notes, 2.80).
