@@ -18,9 +18,9 @@ deck_body() {
         || { echo "$bench: could not read $1" >&2; exit 1; }
 }
 
-# The lines that void a deck bench void a command's run too. A log of an
-# operating point alone, marked by a third word, holds no cpu_s:
-# check_log LOG TEMPERATURE [point]
+# The lines that void a deck bench void a command's run too. A log marked
+# by a third word comes from a deck of the command's own and holds no
+# cpu_s: check_log LOG TEMPERATURE [point]
 check_log() {
     local pattern used
     pattern='^[[:space:]]*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|^Warning(: (upper|lower) limit| from checkvalid| : IC on non-existent node)|Undefined parameter|Unable to open input file|no such command'
