@@ -1657,8 +1657,8 @@ With 0.3 fF on each local net the band steps grow from about 9.5% to 11.0
 to 12.5% and the spans of the fast bands shrink, because k_line falls to
 1.03 /V at band 15 at ss. At ss bands 14 and 15 overlap by 3.1% and
 band 15 reaches 4.348 GHz at 0.40 V, so band_overlap_wire2x and
-range_high_wire2x fail there (line2x, commit ef521d5). At tt the overlap is
-13.1% against 34.3% at 0.15 fF. The graded segment capacitors set the
+range_high_wire2x fail there (line2x, commit ef521d5). At tt and ff the
+overlap is 13.1 and 25.1% against 34.3 and 42.7% at 0.15 fF. The graded segment capacitors set the
 steps for the wire load of 0.15 fF, and the added wire load falls unevenly
 on the codes, while the fixed load of the stage slows the fastest band.
 The architecture asks for 15% at ss with doubled wire loads. The line cell
@@ -1686,7 +1686,8 @@ The doubled-wire benches line2x and pump2x run the line and pump decks with
 deck at 0.15 fF over seeds 1 to 32, with every device of the pump and bias
 drawn by pelmeas draw (delvtrand of 10 mV over sqrt(nfin nf)) and the
 bias cell at DC in place of the ideal icp. The figures below come from
-signoff sim runs of line2x of commits fcbaeb6 (tt) and ef521d5 (ss), and
+signoff sim runs of line2x of commits fcbaeb6 (tt), ef521d5 (ss) and
+d57107f (ff), and
 of pump2x and pump_mc of commit a2cdaca, beside the line and pump benches
 of the CI run of commit f03a83f at 0.15 fF. The command script was checked
 against the deck bench with the pump alone: at 0.15 fF it gave a pump.dat
@@ -1695,7 +1696,7 @@ identical to the pump bench's at tt. The line was not run through it at
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 25 12 13 12 13 12 13
 
    * - Figure, limit
      - tt, 0.15 fF
@@ -1703,41 +1704,47 @@ identical to the pump bench's at tt. The line was not run through it at
      - ss, 0.15 fF
      - ss, 0.3 fF
      - ff, 0.15 fF
+     - ff, 0.3 fF
    * - fmin (GHz), at most 2.5
      - 1.344
      - 0.960
      - 1.092
      - 0.778
      - 1.654
+     - 1.190
    * - fmax (GHz), at least 4.5
      - 5.752
      - 5.087
      - 5.005
      - 4.348
      - 6.570
+     - 5.917
    * - Overlap (%), at least 10
      - 34.31
      - 13.07
      - 23.5
      - 3.12
      - 42.7
+     - 25.14
    * - k_line over the bands (/V)
      -
      - 1.158 to 1.586
      -
      - 1.034 to 1.511
      -
+     - 1.263 to 1.643
    * - line2x CPU (s)
      -
      - 925
      -
      - 1,008
      -
+     - 828
 
 The pump's figures are DC sweeps, so the wire capacitors carry no current
 and pump2x gives the same pump.dat as the pump bench at every corner:
 mismatch 0.082, 0.140 and 0.119% at tt, ss and ff against the 4% limit, in
-4.4, 5.4 and 5.4 CPU s. ff was not run for line2x.
+4.4, 5.4 and 5.4 CPU s.
 
 The mismatch run gave the figures below. The mismatch is the worst of the
 32 seeds over 0.30 to 0.40 V, and the signed mismatch is taken at 0.35 V.
