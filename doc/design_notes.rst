@@ -1646,7 +1646,7 @@ only its search fails. Each seed now sweeps both sides from 0.35 V down to
 0.25 V in a first deck, starting from the nominal cells' solution at
 0.35 V, and the pump deck starts from nodesets of every node at 0.25 V,
 each taking the side that up_on and dn_on select. No operating point of a
-seed then needs gmin stepping, and the run costs 46 to 127 CPU s a corner.
+seed then needs gmin stepping, and the run costs 38 to 127 CPU s a corner.
 The pump bench's own nodesets are as fragile at ff, which a change of the
 pump can expose.
 
@@ -1688,7 +1688,7 @@ drawn by pelmeas draw (delvtrand of 10 mV over sqrt(nfin nf)) and the
 bias cell at DC in place of the ideal icp. The figures below come from
 signoff sim runs of line2x of commits fcbaeb6 (tt), ef521d5 (ss) and
 d57107f (ff), and
-of pump2x and pump_mc of commit a2cdaca, beside the line and pump benches
+of pump2x and pump_mc of commit fbcac62, beside the line and pump benches
 of the CI run of commit f03a83f at 0.15 fF. The command script was checked
 against the deck bench with the pump alone: at 0.15 fF it gave a pump.dat
 identical to the pump bench's at tt. The line was not run through it at
@@ -1744,7 +1744,7 @@ identical to the pump bench's at tt. The line was not run through it at
 The pump's figures are DC sweeps, so the wire capacitors carry no current
 and pump2x gives the same pump.dat as the pump bench at every corner:
 mismatch 0.082, 0.140 and 0.119% at tt, ss and ff against the 4% limit, in
-4.4, 5.4 and 5.4 CPU s.
+5.4, 2.5 and 4.1 CPU s.
 
 The mismatch run gave the figures below. The mismatch is the worst of the
 32 seeds over 0.30 to 0.40 V, and the signed mismatch is taken at 0.35 V.
@@ -1786,9 +1786,9 @@ The mismatch run gave the figures below. The mismatch is the worst of the
      - 158.7, 54.5
      - 18.7, 11.9
    * - CPU (s)
-     - 59
-     - 46
-     - 127
+     - 38
+     - 39
+     - 103
 
 The signed sigma of 0.75 to 1.3% exceeds the 0.85% of the architecture's
 budget at tt and ff, and the worst of 32 stays within 4% at every corner.
