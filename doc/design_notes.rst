@@ -1653,17 +1653,19 @@ pump can expose.
 2.81 Bands of the line with doubled wire loads
 ----------------------------------------------
 
-With 0.3 fF on each local net the band steps grow from about 9.5% to 11.0
-to 12.5% and the spans of the fast bands shrink, because k_line falls to
-1.03 /V at band 15 at ss. At ss bands 14 and 15 overlap by 3.1% and
-band 15 reaches 4.348 GHz at 0.40 V, so band_overlap_wire2x and
-range_high_wire2x fail there (line2x, commit ef521d5). At tt and ff the
-overlap is 13.1 and 25.1% against 34.3 and 42.7% at 0.15 fF. The graded segment capacitors set the
-steps for the wire load of 0.15 fF, and the added wire load falls unevenly
-on the codes, while the fixed load of the stage slows the fastest band.
-The architecture asks for 15% at ss with doubled wire loads. The line cell
-is not changed here, and the fix, smaller steps or a band plan sized at
-0.3 fF with more speed at band 15, stays open.
+With 0.3 fF on each local net the steps between bands at 0.35 V grow from
+8.6 to 9.4% to 9.2 to 12.1% at tt, and from 8.9 to 10.3% to 9.8 to 12.5%
+at ss, while the spans change little (band 15 at ss 11.4% against 11.7%).
+At ss bands 14 and 15 then overlap by 3.1%, and band 15 reaches 4.348 GHz
+at 0.40 V, so band_overlap_wire2x and range_high_wire2x fail there (line2x,
+commit ef521d5). At tt and ff the overlap is 13.1 and 25.1% against 34.3
+and 42.7% at 0.15 fF (CI run of commit f03a83f). Each band segment's
+switched node carries its own wire load beside a capacitor of 0.025 to
+0.224 fF, so the doubled wire load adds 0.15 fF to every segment switched
+on and nearly doubles the smallest ones, which set the steps of the fast
+bands. The architecture asks for 15% at ss with doubled wire loads.
+The line cell is not changed here, and the fix, steps sized with 0.3 fF
+and more speed at band 15, stays open.
 
 2.82 Pump current and up cascode margin in the mismatch run
 -----------------------------------------------------------
@@ -1674,8 +1676,8 @@ bias gives f_ref Cref v(regulated), which follows cscale and vdd: 10.04,
 the larger current takes the up cascode's margin over 4kT/q from 13.4 mV
 to 7.3 mV, and over the 32 seeds down to -7.0 mV (seed 20), below zero in
 7 seeds. The draws move x_up from its nominal 106.0 mV to 96.2 to
-121.8 mV. The mismatch stays within 1.8% at ss. This is
-the case of DR-25. The pump cell is not changed here, and more headroom
+121.8 mV. The mismatch stays within 1.8% at ss. This is the case of
+DR-25. The pump cell is not changed here, and more headroom
 for the up cascode at ss stays open.
 
 2.83 Doubled-wire and mismatch figures
@@ -1687,8 +1689,7 @@ deck at 0.15 fF over seeds 1 to 32, with every device of the pump and bias
 drawn by pelmeas draw (delvtrand of 10 mV over sqrt(nfin nf)) and the
 bias cell at DC in place of the ideal icp. The figures below come from
 signoff sim runs of line2x of commits fcbaeb6 (tt), ef521d5 (ss) and
-d57107f (ff), and
-of pump2x and pump_mc of commit fbcac62, beside the line and pump benches
+d57107f (ff), and of pump2x and pump_mc of commit fbcac62, beside the line and pump benches
 of the CI run of commit f03a83f at 0.15 fF. The command script was checked
 against the deck bench with the pump alone: at 0.15 fF it gave a pump.dat
 identical to the pump bench's at tt. The line was not run through it at
