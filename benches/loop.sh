@@ -7,12 +7,14 @@ set -euo pipefail
 # split: the transistor loop started in lock at N = 18 and 10 with a phase
 # step, the pump-off carry run, and the model's ratio changes and settling
 # run from the controller's close. close: the whole transistor close at
-# N = 18 from the controller's close, with the tile clock gated.
+# N = 18 from the controller's close, with the tile clock gated. wire2x: the
+# split run's runs from lock without the step, with the doubled wire load.
 mode=${1:-split}
 case "$mode" in
     split) ratios="18 10" ;;
     close) ratios="18" ;;
-    *) echo "loop: mode $mode is neither split nor close" >&2; exit 2 ;;
+    wire2x) ratios="18 10"; cwire=0.3f ;;
+    *) echo "loop: mode $mode is not split, close or wire2x" >&2; exit 2 ;;
 esac
 
 root=$(pwd)
@@ -34,7 +36,7 @@ settle_cycles=100
 # controller's input gates on tc and hit carried no wire load: Newton diverged
 # there (tcb at 10 V), and ngspice named the first unconverged node,
 # xtop.xbias.run. Each now carries cwire as every local net does.
-largest_steps="1.5p 1p"
+largest_steps="2p 1.5p 1p"
 
 # Controller's pins in the decks: the close falls on the reference edge at
 # deck_close, and each pin changes a flop's clock-to-output after its edge
@@ -58,6 +60,16 @@ large_step_margin_ps=20
 settled_before="3 6"
 settled_after="13 16"
 settled_tolerance_ps=2
+
+# Run from lock with the doubled wire load: no step, and the eight settled
+# cycles are those that end at injections 9 to 16. In the split run the
+# errors die by 0.55 to 0.66 a cycle, and at N = 10 the release step leaves
+# the injected period 4.7 to 6.2 ps from its settled offset at injection 3,
+# so cycles 3 to 10 would read the static phase error up to 1.8 ps low.
+# From injection 9 the mean lies within 0.2 ps. The errors over the span
+# are printed, and flagged when they spread wider than wire_tolerance_ps.
+settled_wire="9 16"
+wire_tolerance_ps=0.5
 
 # Carry run: the pump off, vctrl at the fitted lock point, and the reference
 # stepped step_ps late at injection carry_injection. The errors of
@@ -569,21 +581,54 @@ injection_time() {
     awk -v d="$deck_close" -v k="$1" -v t="$reference_period" 'BEGIN { printf "%.6g", d + k * t }'
 }
 
-# Run from lock: the fitted line's lock point, with preset held low because
-# vctrl starts there and not at vmid, and the step. Each settled span runs
-# from half a nanosecond before the injection that starts its first cycle.
-split_run() {
-    local injections=$(( step_injection + step_cycles - 1 )) spans="" first last pair
-    for pair in "$settled_before" "$settled_after"; do
+# Settled spans for pelmeas, each from half a nanosecond before the
+# injection that starts its first cycle: settled_spans "FIRST LAST" ...
+settled_spans() {
+    local spans="" first last pair
+    for pair in "$@"; do
         read -r first last <<< "$pair"
         spans="$spans${spans:+,}$(awk -v a="$(injection_time $(( first - 1 )))" -v b="$(injection_time "$last")" \
             'BEGIN { printf "%.6g:%.6g", a - 0.5e-9, b + 0.5e-9 }')"
     done
+    echo "$spans"
+}
+
+# Run from lock: the fitted line's lock point, with preset held low because
+# vctrl starts there and not at vmid, and the step. The run stops half a
+# nanosecond after its last injection, as the carry run does.
+split_run() {
+    local injections=$(( step_injection + step_cycles - 1 ))
     step_edge=$(injection_time "$step_injection")
-    run_stop=$(awk -v e="$(injection_time "$injections")" 'BEGIN { printf "%.6g", e + 1e-9 }')
+    run_stop=$(awk -v e="$(injection_time "$injections")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
     reference_step=$step_injection
-    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" "--settled $spans" preset=0
+    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
+        "--settled $(settled_spans "$settled_before" "$settled_after")" preset=0
     reference_step=""
+}
+
+# Run from lock with the doubled wire load, as the split run but without the
+# step, and the spread of its errors over the settled cycles
+wire_run() {
+    local first last
+    read -r first last <<< "$settled_wire"
+    run_stop=$(awk -v e="$(injection_time "$last")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
+    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
+        "--settled $(settled_spans "$settled_wire")" preset=0
+
+    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" \
+        -v tolerance="$wire_tolerance_ps" '
+        FNR > 1 { k = int(($1 - d) / t + 0.5); error[k] = $2 * 1e12 }
+        END {
+            for (k = first; k <= last; ++k) {
+                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
+                if (k == first || error[k] < low) low = error[k]
+                if (k == first || error[k] > high) high = error[k] }
+            printf "settled_first_error_ps = %.3f\nsettled_last_error_ps = %.3f\n", error[first], error[last]
+            printf "settled_spread_ps = %.3f\n", high - low
+            if (high - low > tolerance)
+                printf "loop: the errors of injections %d to %d spread over %.2f ps, over %s ps\n",
+                    first, last, high - low, tolerance > "/dev/stderr" }' errors.dat >> figures.txt \
+        || { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
 }
 
 # ---- Carry --------------------------------------------------------------------
@@ -817,6 +862,9 @@ one_ratio() {
         stage transistor_run split_run
         stage model_tables model_tables
         stage model model_runs
+    elif [ "$mode" = wire2x ]; then
+        start_at_lock
+        stage transistor_run wire_run
     else
         start_at_lock
         stage carry carry_run
@@ -957,7 +1005,7 @@ for ratio in $ratios; do
     else
         awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/figures.txt"
     fi
-    awk -v s="$suffix" '$1 != "events" && $1 != "cpu_s" && $1 !~ /^error_ps_/ {
+    [ "$mode" = wire2x ] || awk -v s="$suffix" '$1 != "events" && $1 != "cpu_s" && $1 !~ /^error_ps_/ {
             $1 = "settle_" $1 s; print }' "n$ratio/settle.txt"
 done
 
@@ -990,10 +1038,12 @@ worst() {
         printf "%s = %s\n", name, best }'
 }
 
-if [ "$mode" = split ]; then
+if [ "$mode" = split ] || [ "$mode" = wire2x ]; then
     # The rows of the transistors come from the run from lock
     worst figures.txt spe_ps max
     worst figures.txt dj_pp_ps max
+fi
+if [ "$mode" = split ]; then
     for file in switch/*.txt; do
         name=$(basename "$file" .txt)
         awk -v name="$name" '$1 == "vctrl_preset_v" || $1 == "vctrl_lock_v" || $1 == "first_error_ps" \
