@@ -66,11 +66,12 @@ settled_tolerance_ps=2
 
 # Run from lock with the doubled wire load: no step, and the eight settled
 # cycles are those that end at injections 9 to 16. In the split run the
-# errors die by 0.55 to 0.66 a cycle, and at N = 10 the release step leaves
-# the injected period 4.7 to 6.2 ps from its settled offset at injection 3,
-# so cycles 3 to 10 would read the static phase error up to 1.8 ps low.
-# From injection 9 the mean lies within 0.2 ps. The errors over the span
-# are printed, and flagged when they spread wider than wire_tolerance_ps.
+# offset of the injected period settles by about 0.5 a cycle at N = 18 and
+# 0.65 at N = 10, where the release step leaves it 4.6 to 6.2 ps from its
+# settled level at injection 3, so cycles 3 to 10 would read the static
+# phase error 1.6 to 2.2 ps low. Over injections 9 to 16 the mean lies
+# within 0.2 ps. The errors over the span are printed, and flagged when they
+# spread wider than wire_tolerance_ps.
 settled_wire="9 16"
 wire_tolerance_ps=0.5
 
