@@ -1611,3 +1611,127 @@ with a preset time constant of 0.1 ns against 1 ps the first error of a
 ratio change moved by up to 10 ps. The loop bench now gives the model the
 time constant and the preset step that its own preset deck measures at the
 corner, as the model bench does.
+
+2.79 Settled cycles of the runs from lock
+-----------------------------------------
+
+With the pump on, the release step of the run from lock dies by about 0.5
+a reference cycle at N = 18 and 0.65 at N = 10, far slower than the c^2 of
+the pump-off run. In the split runs of the CI run of commit f03a83f the
+offset of the injected period (the static phase error of one cycle) at
+N = 10 read +1.07, -0.46, -1.53 and -2.23 ps over the cycles that end at
+injections 3 to 6 at tt, and +1.81 to -2.69 ps at ss. Extrapolated from
+those four, it settles near -3.6, -4.4 and -3.7 ps at tt, ss and ff, while
+the cycles that end at injections 13 to 16 are still 0.1 to 0.6 ps above
+their settled level after the step. The split run's spe_ps_n10 (2.38, 2.62
+and 2.30 ps) is therefore the mean of cycles that have not settled, and at
+ss the settled offset at N = 10 (about 4.4 ps) lies above the printed
+worst of both ratios, 4.18 ps at N = 18.
+
+The following table gives the mean offset that a run without the step
+would read over two spans, projected from the same cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Settled (ps)
+     - Injections 3 to 10 (ps)
+     - Injections 9 to 16 (ps)
+   * - tt, N = 18
+     - -3.95
+     - -3.58
+     - -3.94
+   * - tt, N = 10
+     - -3.56
+     - -1.92
+     - -3.43
+   * - ss, N = 10
+     - -4.42
+     - -2.26
+     - -4.25
+   * - ff, N = 18
+     - -3.09
+     - -2.70
+     - -3.09
+   * - ff, N = 10
+     - -3.67
+     - -2.01
+     - -3.52
+
+The run at 0.3 fF (bench loop2x) therefore reads its eight settled cycles
+over injections 9 to 16, not 3 to 10, and stops half a nanosecond after
+injection 16. It prints the spread of the phase errors over those
+injections (settled_spread_ps) and flags a spread over 0.5 ps. The split
+run's own spans are unchanged, so its static phase error at N = 10 still
+reads low.
+
+2.80 A largest step of 2 ps in the loop runs at tt
+--------------------------------------------------
+
+The loop bench was run at tt with the largest steps 2, 1.5 and 1 ps (signoff
+sim run of commit 4023e73, every run at 2 ps) and compared with the CI run
+of commit f03a83f at 1.5 ps, whose decks are the same. The free-running
+period rose by 0.085% at N = 18 (line_fit 0.99389 against 0.99305), so the
+fitted lock point moved by 0.6 mV. The errors of the run from lock agreed
+within 0.045 ps at N = 18, but at N = 10 the first two moved by 0.17 and
+0.12 ps, the release step. The figures are compared below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.5 ps
+   * - spe_ps (N = 18, N = 10)
+     - 3.783, 2.378
+     - 3.779, 2.381
+   * - dj_pp_ps (N = 18, N = 10)
+     - 5.577, 2.445
+     - 5.565, 2.441
+   * - model_gain_error_pct (N = 18, N = 10)
+     - 12.09, 12.97
+     - 10.86, 12.96
+   * - model_error_pct (N = 18, N = 10)
+     - 2.87, 3.10
+     - 2.62, 3.22
+   * - carry_bench (N = 18, N = 10)
+     - 0.0812, -0.0217
+     - 0.0816, -0.0218
+   * - CPU of the runs from lock (s)
+     - 979, 948
+     - 1,221, 1,165
+   * - CPU of the carry runs (s)
+     - 338, 312
+     - 422, 403
+   * - cpu_s
+     - 3,120
+     - 3,829
+
+The static phase error and the jitter agreed within 0.02 ps, but the first
+errors at N = 10 and the model's gain error at N = 18 (1.2 points) did not
+keep within 0.1 ps and 1 point, and on the ff decks of note 2.74 the
+static phase error moved by 0.56 ps. The loop runs therefore stay at 1.5
+ps. The bench stopping half a nanosecond after the last injection instead
+of a whole one is kept, because no figure reads past it. Even at 2 ps the
+bench took 3,120 CPU seconds, over the 2,700 allowed, and part of the gain
+was a lighter machine: the line tables, which the step does not touch, took
+0.86 times their CPU of the CI run.
+
+2.81 Cuts of the carry and free-running runs not taken
+------------------------------------------------------
+
+A phase step at the third injection instead of the fourth would save about
+a fifth of the carry run. The pump-off errors do not settle by c^2 alone,
+though: from the second to the third injection they moved by -0.10, +1.23,
+-0.28, +0.33, -0.13 and +0.87 ps (tt, ss and ff, N = 18 and 10 in turn,
+CI run of commit f03a83f), against the 0.4 ps that a carry of 0.02 to 0.04
+leaves of the release step. With the step one injection earlier, the base
+would carry up to 1.2 ps of this settling, a carry error of 0.06 against
+carries of -0.02 to 0.08, so the step stays at the fourth injection.
+
+The free-running fit cannot come from the carry run, because the carry run
+starts at the fitted lock point. Started at the table's lock point instead,
+the ring runs 0.4 to 0.7% fast (line_fit 0.9930 to 0.9962), so the pump-off
+error drifts 15 to 28 ps a reference cycle, and the 20 ps step then leaves
+the window's early side, 34 ps before the own edge at N = 18.
