@@ -75,11 +75,22 @@ settled_tolerance_ps=2
 settled_wire="9 16"
 wire_tolerance_ps=0.5
 
+# At N = 18 the release step at 0.3 fF was 3.4 ps at tt, and the errors of
+# injections 3 to 16 kept within 0.05 ps of each other. The run at N = 18
+# therefore first stops after injection 10 and reads injections 3 to 10,
+# and runs again to injection 16 where those errors spread wider than
+# short_tolerance_ps. A spread of 0.1 ps leaves the mean within 0.1 ps of
+# the settled level for a settling of up to 0.65 a cycle.
+short_ratios="18"
+settled_wire_short="3 10"
+short_tolerance_ps=0.1
+
 # Carry run: the pump off, vctrl at the fitted lock point, and the reference
 # stepped step_ps late at injection carry_injection. The errors of
 # injections 1 to 3 settle the release step of up to 18 ps by c^2, under
-# 0.03 ps, and the carry is the share of the step that the next injection
-# keeps.
+# 0.03 ps, but other settling of up to 1.2 ps remains between the second and
+# third (design notes, 2.81). The carry is the share of the step that the
+# next injection keeps.
 carry_injection=4
 
 # Whole close: the run goes on for this many reference cycles past the lock
@@ -611,28 +622,54 @@ split_run() {
 }
 
 # Run from lock with the doubled wire load, as the split run but without the
-# step, and the spread of its errors over the settled cycles
-wire_run() {
+# step, over the span FIRST LAST: wire_span "FIRST LAST"
+wire_span() {
     local first last
-    read -r first last <<< "$settled_wire"
+    read -r first last <<< "$1"
     run_stop=$(awk -v e="$(injection_time "$last")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
     run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
-        "--settled $(settled_spans "$settled_wire")" preset=0
+        "--settled $(settled_spans "$1")" preset=0
+}
 
-    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" \
-        -v tolerance="$wire_tolerance_ps" '
+# Spread of the errors over the span into settled.txt, non-zero when it is
+# wider than TOLERANCE: settled_errors "FIRST LAST" TOLERANCE
+settled_errors() {
+    local first last
+    read -r first last <<< "$1"
+    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" -v tolerance="$2" '
         FNR > 1 { k = int(($1 - d) / t + 0.5); error[k] = $2 * 1e12 }
         END {
             for (k = first; k <= last; ++k) {
-                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
+                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 2 }
                 if (k == first || error[k] < low) low = error[k]
                 if (k == first || error[k] > high) high = error[k] }
+            printf "settled_first_injection = %d\n", first
             printf "settled_first_error_ps = %.3f\nsettled_last_error_ps = %.3f\n", error[first], error[last]
             printf "settled_spread_ps = %.3f\n", high - low
-            if (high - low > tolerance)
-                printf "loop: the errors of injections %d to %d spread over %.2f ps, over %s ps\n",
-                    first, last, high - low, tolerance > "/dev/stderr" }' errors.dat >> figures.txt \
-        || { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
+            exit (high - low > tolerance) }' errors.dat > settled.txt
+}
+
+wire_run() {
+    local status=0
+    if [[ " $short_ratios " == *" $ratio "* ]]; then
+        wire_span "$settled_wire_short"
+        settled_errors "$settled_wire_short" "$short_tolerance_ps" || status=$?
+        [ "$status" = 2 ] && { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
+        if [ "$status" = 0 ]; then
+            cat settled.txt >> figures.txt
+            return
+        fi
+        echo "loop: the errors of injections ${settled_wire_short/ / to } at N = $ratio spread" \
+             "$(awk '$1 == "settled_spread_ps" { print $3 }' settled.txt) ps, so the run goes on to injection ${settled_wire#* }" >&2
+        mv figures.txt figures_short.txt
+        status=0
+    fi
+    wire_span "$settled_wire"
+    settled_errors "$settled_wire" "$wire_tolerance_ps" || status=$?
+    [ "$status" = 2 ] && { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
+    [ "$status" = 0 ] || echo "loop: the errors of injections ${settled_wire/ / to } at N = $ratio spread" \
+        "$(awk '$1 == "settled_spread_ps" { print $3 }' settled.txt) ps, over $wire_tolerance_ps ps" >&2
+    cat settled.txt >> figures.txt
 }
 
 # ---- Carry --------------------------------------------------------------------
