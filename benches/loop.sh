@@ -70,20 +70,12 @@ settled_tolerance_ps=2
 # 0.65 at N = 10, where the release step leaves it 4.6 to 6.2 ps from its
 # settled level at injection 3, so cycles 3 to 10 would read the static
 # phase error 1.6 to 2.2 ps low. Over injections 9 to 16 the mean lies
-# within 0.2 ps. The errors over the span are printed, and flagged when they
-# spread wider than wire_tolerance_ps.
+# within 0.2 ps. At 0.3 fF the errors at N = 18 settled by injection 3 at
+# tt but spread 2.2 ps over injections 3 to 10 at ff, so both ratios read
+# injections 9 to 16. The errors over the span are printed, and flagged when
+# they spread wider than wire_tolerance_ps.
 settled_wire="9 16"
 wire_tolerance_ps=0.5
-
-# At N = 18 the release step at 0.3 fF was 3.4 ps at tt, and the errors of
-# injections 3 to 16 kept within 0.05 ps of each other. The run at N = 18
-# therefore first stops after injection 10 and reads injections 3 to 10,
-# and runs again to injection 16 where those errors spread wider than
-# short_tolerance_ps. A spread of 0.1 ps leaves the mean within 0.1 ps of
-# the settled level for a settling of up to 0.65 a cycle.
-short_ratios="18"
-settled_wire_short="3 10"
-short_tolerance_ps=0.1
 
 # Carry run: the pump off, vctrl at the fitted lock point, and the reference
 # stepped step_ps late at injection carry_injection. The errors of
@@ -622,54 +614,28 @@ split_run() {
 }
 
 # Run from lock with the doubled wire load, as the split run but without the
-# step, over the span FIRST LAST: wire_span "FIRST LAST"
-wire_span() {
+# step, and the spread of its errors over the settled cycles
+wire_run() {
     local first last
-    read -r first last <<< "$1"
+    read -r first last <<< "$settled_wire"
     run_stop=$(awk -v e="$(injection_time "$last")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
     run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
-        "--settled $(settled_spans "$1")" preset=0
-}
+        "--settled $(settled_spans "$settled_wire")" preset=0
 
-# Spread of the errors over the span into settled.txt, non-zero when it is
-# wider than TOLERANCE: settled_errors "FIRST LAST" TOLERANCE
-settled_errors() {
-    local first last
-    read -r first last <<< "$1"
-    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" -v tolerance="$2" '
+    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" \
+        -v tolerance="$wire_tolerance_ps" '
         FNR > 1 { k = int(($1 - d) / t + 0.5); error[k] = $2 * 1e12 }
         END {
             for (k = first; k <= last; ++k) {
-                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 2 }
+                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
                 if (k == first || error[k] < low) low = error[k]
                 if (k == first || error[k] > high) high = error[k] }
-            printf "settled_first_injection = %d\n", first
             printf "settled_first_error_ps = %.3f\nsettled_last_error_ps = %.3f\n", error[first], error[last]
             printf "settled_spread_ps = %.3f\n", high - low
-            exit (high - low > tolerance) }' errors.dat > settled.txt
-}
-
-wire_run() {
-    local status=0
-    if [[ " $short_ratios " == *" $ratio "* ]]; then
-        wire_span "$settled_wire_short"
-        settled_errors "$settled_wire_short" "$short_tolerance_ps" || status=$?
-        [ "$status" = 2 ] && { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
-        if [ "$status" = 0 ]; then
-            cat settled.txt >> figures.txt
-            return
-        fi
-        echo "loop: the errors of injections ${settled_wire_short/ / to } at N = $ratio spread" \
-             "$(awk '$1 == "settled_spread_ps" { print $3 }' settled.txt) ps, so the run goes on to injection ${settled_wire#* }" >&2
-        mv figures.txt figures_short.txt
-        status=0
-    fi
-    wire_span "$settled_wire"
-    settled_errors "$settled_wire" "$wire_tolerance_ps" || status=$?
-    [ "$status" = 2 ] && { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
-    [ "$status" = 0 ] || echo "loop: the errors of injections ${settled_wire/ / to } at N = $ratio spread" \
-        "$(awk '$1 == "settled_spread_ps" { print $3 }' settled.txt) ps, over $wire_tolerance_ps ps" >&2
-    cat settled.txt >> figures.txt
+            if (high - low > tolerance)
+                printf "loop: the errors of injections %d to %d spread over %.2f ps, over %s ps\n",
+                    first, last, high - low, tolerance > "/dev/stderr" }' errors.dat >> figures.txt \
+        || { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
 }
 
 # ---- Carry --------------------------------------------------------------------

@@ -1735,3 +1735,108 @@ starts at the fitted lock point. Started at the table's lock point instead,
 the ring runs 0.4 to 0.7% fast (line_fit 0.9930 to 0.9962), so the pump-off
 error drifts 15 to 28 ps a reference cycle, and the 20 ps step then leaves
 the window's early side, 34 ps before the own edge at N = 18.
+
+2.82 The loop at 0.3 fF wire load
+---------------------------------
+
+Bench loop2x runs the split run's runs from lock with cwire at 0.3 fF
+(``bash benches/loop.sh wire2x``), with its own bias run, line at vdd/2,
+controller's close, band table, starting point and free-running fit. It
+has no step, no carry run, no model and no ratio change. Its figures at tt
+(signoff sim run of commit c014dc4) and ff (commit 3663551, whose second
+run at N = 18 is the same as c014dc4's) are given below beside the split
+run's of the CI run of commit f03a83f. Both ratios read eight cycles over
+injections 9 to 16, where the split run reads injections 3 to 6 and 13 to
+16 around its step (note 2.79), so part of each move comes from the span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - tt, 0.15 fF
+     - tt, 0.3 fF
+     - ff, 0.15 fF
+     - ff, 0.3 fF
+   * - Searched band
+     - 13, 6
+     - 14, 9
+     - 11, 4
+     - 13, 7
+   * - Fitted lock point (V)
+     - 0.3310, 0.3518
+     - 0.3762, 0.3471
+     - 0.3509, 0.3506
+     - 0.3403, 0.3689
+   * - spe_ps
+     - 3.78, 2.38
+     - 2.76, 3.26
+     - 3.07, 2.30
+     - 2.14, 2.44
+   * - dj_pp_ps
+     - 5.56, 2.44
+     - 4.52, 3.31
+     - 3.46, 2.36
+     - 2.57, 2.48
+   * - Window width (T)
+     - 0.355, 0.339
+     - 0.364, 0.333
+     - 0.345, 0.339
+     - 0.352, 0.335
+   * - Window centre (T)
+     - 0.023, 0.048
+     - 0.040, 0.009
+     - 0.007, 0.018
+     - 0.010, 0.039
+   * - cpu_s
+     - 3,829
+     - 2,932
+     - 4,222
+     - 3,803
+
+The worst static phase error moved from 3.78 to 3.26 ps at tt (margin to
+5 ps from 1.22 to 1.74 ps) and from 3.07 to 2.44 ps at ff (1.93 to 2.56
+ps). The worst jitter moved from 5.56 to 4.52 ps at tt (margin to 8 ps
+from 2.44 to 3.48 ps) and from 3.46 to 2.57 ps at ff (4.54 to 5.43 ps). At
+ss the bench gives no figure (note 2.83). The cpu_s at ff holds 795 s of
+the first run at N = 18 described below, and without it comes to about
+3,000 s.
+
+The line at vdd/2 is 12.9% slower in band 15 and 39.8% slower in band 0
+at tt with the doubled load, so both ratios search one to three bands
+higher. At N = 18 the release step was 3.4 ps and the errors of injections
+3 to 16 kept within 0.05 ps, and injections 3 to 10 read spe and dj within
+0.02 ps of injections 9 to 16 on the same run. At N = 10 the release step
+was 16.1 ps and the offset of the injected period went from +3.34 ps at
+injection 3 to -3.38 ps at 16, so injections 9 to 16 read 0.12 ps below
+the last ones and injections 3 to 10 would have read 2.2 ps low. At ff the
+mean over injections 9 to 16 lay 0.02 ps (N = 18) and 0.11 ps (N = 10)
+below the last offset.
+
+A run at N = 18 that stopped after injection 10, and ran again to
+injection 16 only where the errors of injections 3 to 10 spread by more
+than 0.1 ps, was tried to save about 400 CPU seconds a corner (commit
+3663551). At ff the errors at N = 18 went from -2.85 ps at injection 3 to
+-0.62 ps at 10, a spread of 2.2 ps, so the second run followed and the
+first cost 795 s for nothing. Read over injections 3 to 10, that run gave
+a static phase error of 1.46 ps. Both ratios therefore run to injection
+16 and read injections 9 to 16.
+
+2.83 No band for N = 18 at ss with 0.3 fF
+-----------------------------------------
+
+At ss with the doubled wire load the controller's close at N = 18 searched
+bands 8, 12, 14 and 15 and raised error at 1,605 ns, so bench loop2x
+stopped without figures (signoff sim run of commit c014dc4). Band 15 of
+the line alone at vdd/2 (0.3325 V) runs at 247.0 ps against the 222.2 ps
+of 4.5 GHz, 14.8% slower than the 215.2 ps it has at 0.15 fF, which
+leaves the band plan 3.2% of margin there. At N = 10 the search found
+band 11 (385.4 ps at vdd/2 against 400 ps). The wire load is a large share
+of every stage's load, most of all in the slow bands, so the fast end of
+the line needs about 11% more speed at vdd/2 for the controller to find a
+band at ss with 0.3 fF, for example from stronger unstarved drive or fewer
+stages in the top bands. A search that accepts the top band when the
+band's table reaches the target above vdd/2 would instead lock about 0.08 V
+above vdd/2 by a k_line of 1.3 /V (an estimate, near 0.41 V), above the
+0.30 to 0.40 V where the pump's mismatch is held. The rows
+static_phase_error_wire2x and deterministic_jitter_wire2x fail at ss until
+then.
