@@ -36,9 +36,9 @@ settle_cycles=100
 # controller's input gates on tc and hit carried no wire load: Newton diverged
 # there (tcb at 10 V), and ngspice named the first unconverged node,
 # xtop.xbias.run. Each now carries cwire as every local net does. At tt a
-# largest step of 2 ps took 20% less CPU in the runs from lock, but moved the
-# first two errors at N = 10 by up to 0.17 ps and the model's gain error at
-# N = 18 by 1.2 points, so the runs stay at 1.5 ps.
+# largest step of 2 ps took about 12% less CPU in the runs from lock, but
+# moved the first two errors at N = 10 by up to 0.17 ps and the model's gain
+# error at N = 18 by 1.2 points, so the runs stay at 1.5 ps.
 largest_steps="1.5p 1p"
 
 # Controller's pins in the decks: the close falls on the reference edge at

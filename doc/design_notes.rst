@@ -1714,9 +1714,12 @@ keep within 0.1 ps and 1 point, and on the ff decks of note 2.74 the
 static phase error moved by 0.56 ps. The loop runs therefore stay at 1.5
 ps. The bench stopping half a nanosecond after the last injection instead
 of a whole one is kept, because no figure reads past it. Even at 2 ps the
-bench took 3,120 CPU seconds, over the 2,700 allowed, and part of the gain
-was a lighter machine: the line tables, which the step does not touch, took
-0.86 times their CPU of the CI run.
+bench took 3,120 CPU seconds, over the 2,700 allowed, and most of the gain
+against the CI run was a lighter machine. The bench at 1.5 ps with that
+stop (signoff sim run of commit 530c3d4 at tt) gave every error and figure
+of the CI run unchanged and took 3,358 s, with 1,097 and 1,093 s in the
+runs from lock and 326 and 317 s in the carry runs. Against it the 2 ps
+runs from lock took 11% less CPU and the carry runs none less.
 
 2.81 Cuts of the carry and free-running runs not taken
 ------------------------------------------------------
