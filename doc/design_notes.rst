@@ -1719,7 +1719,7 @@ against the CI run was a lighter machine. The bench at 1.5 ps with that
 stop (signoff sim run of commit 530c3d4 at tt) gave every error and figure
 of the CI run unchanged and took 3,358 s, with 1,097 and 1,093 s in the
 runs from lock and 326 and 317 s in the carry runs. Against it the 2 ps
-runs from lock took 11% less CPU and the carry runs none less.
+runs from lock took 12% less CPU and the carry runs none less.
 
 2.81 Cuts of the carry and free-running runs not taken
 ------------------------------------------------------
