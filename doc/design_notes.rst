@@ -1863,3 +1863,235 @@ The mismatch run gave the figures below. The mismatch is the worst of the
 
 The signed sigma of 0.75 to 1.3% exceeds the 0.85% of the architecture's
 budget at tt and ff, and the worst of 32 stays within 4% at every corner.
+
+2.86 Settled cycles of the runs from lock
+-----------------------------------------
+
+With the pump on, the release step of the run from lock dies by about 0.5
+a reference cycle at N = 18 and 0.65 at N = 10, far slower than the c^2 of
+the pump-off run. In the split runs of the CI run of commit f03a83f the
+offset of the injected period (the static phase error of one cycle) at
+N = 10 read +1.07, -0.46, -1.53 and -2.23 ps over the cycles that end at
+injections 3 to 6 at tt, and +1.81 to -2.69 ps at ss. Extrapolated from
+those four, it settles near -3.6, -4.4 and -3.7 ps at tt, ss and ff, while
+the cycles that end at injections 13 to 16 are still 0.1 to 0.6 ps above
+their settled level after the step. The split run's spe_ps_n10 (2.38, 2.62
+and 2.30 ps) is therefore the mean of cycles that have not settled, and at
+ss the settled offset at N = 10 (about 4.4 ps) lies above the printed
+worst of both ratios, 4.18 ps at N = 18.
+
+The following table gives the mean offset that a run without the step
+would read over two spans, projected from the same cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Settled (ps)
+     - Injections 3 to 10 (ps)
+     - Injections 9 to 16 (ps)
+   * - tt, N = 18
+     - -3.95
+     - -3.58
+     - -3.94
+   * - tt, N = 10
+     - -3.56
+     - -1.92
+     - -3.43
+   * - ss, N = 10
+     - -4.42
+     - -2.26
+     - -4.25
+   * - ff, N = 18
+     - -3.09
+     - -2.70
+     - -3.09
+   * - ff, N = 10
+     - -3.67
+     - -2.01
+     - -3.52
+
+The run at 0.3 fF (bench loop2x) therefore reads its eight settled cycles
+over injections 9 to 16, not 3 to 10, and stops half a nanosecond after
+injection 16. It prints the spread of the phase errors over those
+injections (settled_spread_ps) and flags a spread over 0.5 ps. The split
+run's own spans are unchanged, so its static phase error at N = 10 still
+reads low.
+
+2.87 A largest step of 2 ps in the loop runs at tt
+--------------------------------------------------
+
+The loop bench was run at tt with the largest steps 2, 1.5 and 1 ps (signoff
+sim run of commit 4023e73, every run at 2 ps) and compared with the CI run
+of commit f03a83f at 1.5 ps, whose decks are the same. The free-running
+period rose by 0.085% at N = 18 (line_fit 0.99389 against 0.99305), so the
+fitted lock point moved by 0.6 mV. The errors of the run from lock agreed
+within 0.045 ps at N = 18, but at N = 10 the first two moved by 0.17 and
+0.12 ps, the release step. The figures are compared below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.5 ps
+   * - spe_ps (N = 18, N = 10)
+     - 3.783, 2.378
+     - 3.779, 2.381
+   * - dj_pp_ps (N = 18, N = 10)
+     - 5.577, 2.445
+     - 5.565, 2.441
+   * - model_gain_error_pct (N = 18, N = 10)
+     - 12.09, 12.97
+     - 10.86, 12.96
+   * - model_error_pct (N = 18, N = 10)
+     - 2.87, 3.10
+     - 2.62, 3.22
+   * - carry_bench (N = 18, N = 10)
+     - 0.0812, -0.0217
+     - 0.0816, -0.0218
+   * - CPU of the runs from lock (s)
+     - 979, 948
+     - 1,221, 1,165
+   * - CPU of the carry runs (s)
+     - 338, 312
+     - 422, 403
+   * - cpu_s
+     - 3,120
+     - 3,829
+
+The static phase error and the jitter agreed within 0.02 ps, but the first
+errors at N = 10 and the model's gain error at N = 18 (1.2 points) did not
+keep within 0.1 ps and 1 point, and on the ff decks of note 2.74 the
+static phase error moved by 0.56 ps. The loop runs therefore stay at 1.5
+ps. The bench stopping half a nanosecond after the last injection instead
+of a whole one is kept, because no figure reads past it. Even at 2 ps the
+bench took 3,120 CPU seconds, over the 2,700 allowed, and most of the gain
+against the CI run was a lighter machine. The bench at 1.5 ps with that
+stop (signoff sim run of commit 530c3d4 at tt) gave every error and figure
+of the CI run unchanged and took 3,358 s, with 1,097 and 1,093 s in the
+runs from lock and 326 and 317 s in the carry runs. Against it the 2 ps
+runs from lock took 12% less CPU and the carry runs none less.
+
+2.88 Cuts of the carry and free-running runs not taken
+------------------------------------------------------
+
+A phase step at the third injection instead of the fourth would save about
+a fifth of the carry run. The pump-off errors do not settle by c^2 alone,
+though: from the second to the third injection they moved by -0.10, +1.23,
+-0.28, +0.33, -0.13 and +0.87 ps (tt, ss and ff, N = 18 and 10 in turn,
+CI run of commit f03a83f), against the 0.4 ps that a carry of 0.02 to 0.04
+leaves of the release step. With the step one injection earlier, the base
+would carry up to 1.2 ps of this settling, a carry error of 0.06 against
+carries of -0.02 to 0.08, so the step stays at the fourth injection.
+
+The free-running fit cannot come from the carry run, because the carry run
+starts at the fitted lock point. Started at the table's lock point instead,
+the ring runs 0.4 to 0.7% fast (line_fit 0.9930 to 0.9962), so the pump-off
+error drifts 15 to 28 ps a reference cycle, and the 20 ps step then leaves
+the window's early side, 34 ps before the own edge at N = 18.
+
+2.89 The loop at 0.3 fF wire load
+---------------------------------
+
+Bench loop2x runs the split run's runs from lock with cwire at 0.3 fF
+(``bash benches/loop.sh wire2x``), with its own bias run, line at vdd/2,
+controller's close, band table, starting point and free-running fit. It
+has no step, no carry run, no model and no ratio change. Its figures at tt
+(signoff sim run of commit c014dc4) and ff (commit 3663551, whose second
+run at N = 18 is the same as c014dc4's) are given below beside the split
+run's of the CI run of commit f03a83f. Both ratios read eight cycles over
+injections 9 to 16, where the split run reads injections 3 to 6 and 13 to
+16 around its step (note 2.86), so part of each move comes from the span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - tt, 0.15 fF
+     - tt, 0.3 fF
+     - ff, 0.15 fF
+     - ff, 0.3 fF
+   * - Searched band
+     - 13, 6
+     - 14, 9
+     - 11, 4
+     - 13, 7
+   * - Fitted lock point (V)
+     - 0.3310, 0.3518
+     - 0.3762, 0.3471
+     - 0.3509, 0.3506
+     - 0.3403, 0.3689
+   * - spe_ps
+     - 3.78, 2.38
+     - 2.76, 3.26
+     - 3.07, 2.30
+     - 2.14, 2.44
+   * - dj_pp_ps
+     - 5.56, 2.44
+     - 4.52, 3.31
+     - 3.46, 2.36
+     - 2.57, 2.48
+   * - Window width (T)
+     - 0.355, 0.339
+     - 0.364, 0.333
+     - 0.345, 0.339
+     - 0.352, 0.335
+   * - Window centre (T)
+     - 0.023, 0.048
+     - 0.040, 0.009
+     - 0.007, 0.018
+     - 0.010, 0.039
+   * - cpu_s
+     - 3,829
+     - 2,932
+     - 4,222
+     - 3,803
+
+The worst static phase error moved from 3.78 to 3.26 ps at tt (margin to
+5 ps from 1.22 to 1.74 ps) and from 3.07 to 2.44 ps at ff (1.93 to 2.56
+ps). The worst jitter moved from 5.56 to 4.52 ps at tt (margin to 8 ps
+from 2.44 to 3.48 ps) and from 3.46 to 2.57 ps at ff (4.54 to 5.43 ps). At
+ss the bench gives no figure (note 2.90). The cpu_s at ff holds 795 s of
+the first run at N = 18 described below, and without it comes to about
+3,000 s.
+
+The line at vdd/2 is 12.9% slower in band 15 and 39.8% slower in band 0
+at tt with the doubled load, so both ratios search one to three bands
+higher. At N = 18 the release step was 3.4 ps and the errors of injections
+3 to 16 kept within 0.05 ps, and injections 3 to 10 read spe and dj within
+0.02 ps of injections 9 to 16 on the same run. At N = 10 the release step
+was 16.1 ps and the offset of the injected period went from +3.34 ps at
+injection 3 to -3.38 ps at 16, so injections 9 to 16 read 0.12 ps below
+the last ones and injections 3 to 10 would have read 2.2 ps low. At ff the
+mean over injections 9 to 16 lay 0.02 ps (N = 18) and 0.11 ps (N = 10)
+below the last offset.
+
+A run at N = 18 that stopped after injection 10, and ran again to
+injection 16 only where the errors of injections 3 to 10 spread by more
+than 0.1 ps, was tried to save about 400 CPU seconds a corner (commit
+3663551). At ff the errors at N = 18 went from -2.85 ps at injection 3 to
+-0.62 ps at 10, a spread of 2.2 ps, so the second run followed and the
+first cost 795 s for nothing. Read over injections 3 to 10, that run gave
+a static phase error of 1.46 ps. Both ratios therefore run to injection
+16 and read injections 9 to 16.
+
+2.90 No band for N = 18 at ss with 0.3 fF
+-----------------------------------------
+
+At ss with the doubled wire load the controller's close at N = 18 searched
+bands 8, 12, 14 and 15 and raised error at 1,605 ns, so bench loop2x
+stopped without figures (signoff sim run of commit c014dc4). Band 15 of
+the line alone at vdd/2 (0.3325 V) runs at 247.0 ps against the 222.2 ps
+of 4.5 GHz, 14.8% slower than the 215.2 ps it has at 0.15 fF, which
+leaves the band plan 3.2% of margin there. At N = 10 the search found
+band 11 (385.4 ps at vdd/2 against 400 ps). The wire load is a large share
+of every stage's load, most of all in the slow bands, so the fast end of
+the line needs about 11% more speed at vdd/2 for the controller to find a
+band at ss with 0.3 fF, for example from stronger unstarved drive or fewer
+stages in the top bands. A search that accepts the top band when the
+band's table reaches the target above vdd/2 would instead lock about 0.08 V
+above vdd/2 by a k_line of 1.3 /V (an estimate, near 0.41 V), above the
+0.30 to 0.40 V where the pump's mismatch is held. The rows
+static_phase_error_wire2x and deterministic_jitter_wire2x fail at ss until
+then.
