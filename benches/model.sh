@@ -173,6 +173,93 @@ preset_tau=$(awk '$1 == "preset_tau_s" { print $3 }' preset.out)
 stage_cpu preset
 
 # ==============================================================================
+# Noise runs
+# ==============================================================================
+# Random jitter is an estimate from simulated sensitivities and device noise,
+# because ngspice has no periodic noise analysis and its devices are silent
+# in transient. At N = 18 the line runs in the band whose lock point lies
+# nearest vdd/2, which stands in for the band that the controller's search
+# picks there, with vctrl at that lock point. One kick run gives the line's
+# impulse sensitivity and the slopes of the timed gates, .noise at 24
+# states of the kicked stage along one period (24 points) gives its noise current, and
+# .noise at DC gives the line's shared bias, the bias block's iline, the pump
+# and each gate of the reference path and the buffer (noise.sh). pelmodel
+# jitter then shapes each source by the injection and the loop and
+# integrates it from 1 to 125 MHz.
+
+source "$root/benches/noise.sh"
+noise_ratio=18
+noise_points=24
+model_tables=(--line line.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage")
+
+noise_band=""
+for band in $(seq 0 15); do
+    "$model" gain --ratio "$noise_ratio" --band "$band" "${model_tables[@]}" > "gain$band.out" 2> /dev/null || continue
+    awk -v band="$band" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+        $1 == "vctrl_lock_v" { d = $3 - half; print band, (d < 0 ? -d : d), $3 }' "gain$band.out"
+done | sort -g -k2,2 | head -n 1 > noise.band
+read -r noise_band _ noise_vctrl < noise.band || true
+[ -n "$noise_band" ] || { echo "model: no band locks at N = $noise_ratio" >&2; exit 1; }
+echo "noise_band = $noise_band"
+echo "noise_vctrl_v = $noise_vctrl"
+
+# Kick run
+noise_period=$(awk -v n="$noise_ratio" 'BEGIN { printf "%.6e", 1 / (n * 250e6) }')
+noise_kick_plan "$noise_period"
+noise_stop=$(cat kick.stop)
+noise_kick_deck "$noise_band" "$noise_vctrl" "$iline" "$noise_stop"
+simulate kick kick.dat "the kick run"
+reached_end kick.dat "$noise_stop" "the kick run"
+stage_cpu noise_kick
+
+# .noise at DC states
+"$model" jitter-points --kicks kick.dat --kick-plan kick.plan --vdd "$supply" \
+    --points "$noise_points" > stage.points
+echo "source point frequency root_density" > spectra.tab
+echo "source point current" > gates.tab
+noise_rows() {
+    awk -v source="$1" -v point="$2" 'NR > 1 { print source, point, $1, $2 }' "$3" >> spectra.tab
+}
+while read -r point phase s2 s3 vbn vbp; do
+    [ "$point" = point ] && continue
+    noise_stage_deck "$point" "$noise_band" "$s2" "$s3" "$vbn" "$vbp"
+    noise_run "stage$point"
+    noise_rows 1 "$point" "stage$point.dat"
+done < stage.points
+noise_bias_deck bias_vctrl "$noise_vctrl" "$iline" vforce
+noise_run bias_vctrl
+noise_rows 2 0 bias_vctrl.dat
+noise_bias_deck bias_iline "$noise_vctrl" "$iline" Iiline
+noise_run bias_iline
+noise_rows 3 0 bias_iline.dat
+noise_iline_deck
+noise_run iline
+noise_rows 4 0 iline.dat
+noise_pump_deck "$noise_vctrl" "$icp"
+noise_run pump_noise
+noise_rows 5 0 pump_noise.dat
+noise_gate_decks
+for gate in 0 1 2 3; do
+    noise_run "gate_ref$gate"
+    noise_rows 6 "$gate" "gate_ref$gate.dat"
+    echo "6 $gate $(noise_held "gate_ref$gate")" >> gates.tab
+    noise_run "gate_buf$gate"
+    noise_rows 7 "$gate" "gate_buf$gate.dat"
+    echo "7 $gate $(noise_held "gate_buf$gate")" >> gates.tab
+done
+echo "iline_noise_ua = $(awk -v i="$(noise_held iline)" 'BEGIN { printf "%.4f", i * 1e6 }')"
+stage_cpu noise_dc
+
+# Estimate
+"$model" jitter --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
+    --kicks kick.dat --kick-plan kick.plan --stage-points stage.points --spectra spectra.tab \
+    --gates gates.tab --table phase_noise.tab > jitter.out \
+    || { echo "model: pelmodel jitter failed" >&2; exit 1; }
+cat jitter.out
+grep -q '^rj_ps = ' jitter.out || { echo "model: pelmodel printed no random jitter" >&2; exit 1; }
+stage_cpu noise_model
+
+# ==============================================================================
 # Loop model
 # ==============================================================================
 

@@ -4,6 +4,7 @@
 
 #include "cli.hpp"
 
+#include "estimate.hpp"
 #include "gain.hpp"
 #include "step.hpp"
 #include "tables.hpp"
@@ -25,6 +26,9 @@ Commands
   logic     self-checking bench of the controller around the model
   gain      lock point, loop gain and bandwidth of one band and ratio
   tables    write synthetic line and pump tables
+  jitter    random-jitter estimate from the noise runs of the model bench
+  jitter-points
+            states of the kicked stage along one period of the kick run
   help      this text
 
 Model options (step, close, switch, figures, logic, gain)
@@ -113,6 +117,30 @@ tables: --line OUT --pump OUT [--vdd 0.7] [--kline 1.3] [--band0-hz 1.6e9]
   [--band-step 1.095] [--current 40e-6]; the line's period is
   exp(-kline (vctrl - 0.35)) / (band0-hz band-step^band), and each pump side
   is flat but falls to zero over the last 0.1 V to its rail.
+
+jitter: --ratio N --band B --kicks FILE --kick-plan FILE --stage-points FILE
+        --spectra FILE --gates FILE [--stages 9] [--pfd-on S] [--cycles 32768]
+        [--seed 1] [--table OUT] and the model options
+  An estimate from simulated sensitivities and device noise, since ngspice
+  has no periodic noise analysis. --kicks is the kick run (time, v(clk), the
+  kicked stage's nodes and the timed gates' nodes), --kick-plan its kicks
+  (time charge). --stage-points holds point and phase of each .noise state of
+  the kicked stage, --spectra the .noise results (source point frequency
+  root_density, in unit/sqrt(Hz)) with source 1 stage, 2 and 3 the line's
+  bias referred to vctrl and to iline, 4 the bias block's iline, 5 the pump,
+  6 and 7 the gates of the reference path and the buffer, and --gates the
+  held current of each gate (source point current). The line's phase noise
+  comes from the impulse sensitivity h of the kicked node over its stages,
+  the bias's from k_line, the pump's from the PFD's on-time --pfd-on
+  (--pfd-reset unless given) over Icp, each gate's from its noise charge
+  over its edge's half swing. A seeded Monte Carlo of --cycles reference
+  periods runs each source through the injection (carry c) and the loop (G
+  at the lock point), and each is integrated from 1 to 125 MHz. Prints
+  rj_ps and each source's share, the sensitivity's figures, the flicker
+  corners, and writes the phase noise by source into --table.
+jitter-points: --kicks FILE --kick-plan FILE --vdd V --points K
+  Prints point, phase, s2, s3, vbn and vbp at K phases of the last whole
+  period before the first kick, phase 0 at clk's rising edge.
 
 Model choices
   The ring's rising edges are timed by integrating 1/T(band, vctrl) while
@@ -418,6 +446,11 @@ int run_pelmodel(int argc, const char* const* argv, std::ostream& out, std::ostr
         if (command == "tables")
             return run_tables(parse_arguments(argc, argv, {"--line", "--pump", "--vdd", "--kline",
                                                            "--band0-hz", "--band-step", "--current"}));
+
+        if (command == "jitter")
+            return run_jitter(parse_arguments(argc, argv, with_setup(jitter_options)), out);
+        if (command == "jitter-points")
+            return run_jitter_points(parse_arguments(argc, argv, jitter_point_options), out);
 
         auto found = controller_commands.find(command);
         if (found != controller_commands.end())

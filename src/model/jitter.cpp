@@ -12,14 +12,15 @@ namespace {
 
 constexpr double two_pi = 6.283185307179586;
 
-// Integral of a power law through (f0, s0) and (f1, s1) from a to b
+// Integral of a power law through (f0, s0) and (f1, s1) from a to b. The
+// powers are taken of b / f0 and a / f0, because two close offsets of a
+// measured spectrum can give a slope of several hundred.
 double power_law_area(double f0, double s0, double f1, double s1, double a, double b)
 {
     double slope = std::log(s1 / s0) / std::log(f1 / f0);
-    double scale = s0 / std::pow(f0, slope);
     if (std::fabs(slope + 1) < 1e-9)
-        return scale * std::log(b / a);
-    return scale / (slope + 1) * (std::pow(b, slope + 1) - std::pow(a, slope + 1));
+        return s0 * f0 * std::log(b / a);
+    return s0 * f0 / (slope + 1) * (std::pow(b / f0, slope + 1) - std::pow(a / f0, slope + 1));
 }
 
 }  // namespace
