@@ -20,42 +20,46 @@
 # win low, so that the receiver's edges can be timed.
 #
 # From noise_settle on, a triangular current pulse of 2 ps (a sixth of a
-# stage delay at 4.5 GHz) into s3 every noise_spacing periods shifts the
-# ring's phase. The noise_small_kicks carry noise_charge and step through one
-# period. Every third or fourth of them is followed by a kick of twice the
-# charge at the same phase, which checks that the shift is linear in the
-# charge. The model reads each shift from straight lines through clk's
-# rising edges before and after the kick. A shift at the edges' peak
-# sensitivity is about 2 ps for 50 aC, against a spread of about 50 fs in
-# the edges of an unkicked run.
+# stage delay at 4.5 GHz) into s3 shifts the ring's phase. The model reads
+# each shift from straight lines through clk's rising edges before the kick
+# and from the second edge after it, so the next kick must come after the
+# third edge. The noise_small_kicks carry noise_charge and follow each other
+# by noise_spacing periods. That keeps the third edge clear while the line
+# runs up to 12% slower than the lock period, and moves each kick on by the
+# golden section of a period, whose phases stay spread over the period when
+# the line's period differs from the lock period by a little. Every third
+# small kick but the first is followed four periods later, at its own phase,
+# by one of the noise_large_kicks of twice the charge, which checks that the
+# shift is linear in the charge. A shift at the peak sensitivity is about
+# 2 ps for 50 aC, against a spread of about 50 fs between the periods of an
+# unkicked stretch. A largest step of 3 ps gave the same peak sensitivity as
+# 2 ps at ss (3.99 against 3.90 x 10^4 s/C) at 80% of the CPU.
 
 noise_settle=2e-9
-noise_spacing=3
+noise_spacing=3.382
 noise_small_kicks=20
 noise_large_kicks=6
 noise_charge=50e-18
-noise_step=2e-12
+noise_step=3e-12
 
 # Kick times and charges into kick.plan, the source into kick.pwl, and the
 # stop time into kick.stop: noise_kick_plan PERIOD
 noise_kick_plan() {
     awk -v period="$1" -v settle="$noise_settle" -v spacing="$noise_spacing" \
         -v small="$noise_small_kicks" -v large="$noise_large_kicks" -v charge="$noise_charge" '
-        function kick(phase, q,    start) {
-            start = settle + (slot * spacing + phase) * period
+        function kick(start, q) {
             source = source sprintf(" %.6e 0 %.6e %.6e %.6e 0", start, start + 1e-12, q / 1e-12, start + 2e-12)
-            printf "%.6e %.6e\n", start + 1e-12, q > "kick.plan"
-            ++slot }
+            printf "%.6e %.6e\n", start + 1e-12, q > "kick.plan" }
         BEGIN {
             print "time charge" > "kick.plan"
-            source = "0 0"; slot = 0; doubled = 0
+            source = "0 0"; at = settle; doubled = 0
             for (k = 0; k < small; ++k) {
-                kick(k / small, charge)
-                if (doubled < large && int(k * large / small) == doubled && k * large % small < large) {
-                    kick(k / small, 2 * charge); ++doubled }
+                kick(at, charge)
+                if (k % 3 == 2 && doubled < large) { at += 4 * period; kick(at, 2 * charge); ++doubled }
+                at += spacing * period
             }
             print source > "kick.pwl"
-            printf "%.6e\n", settle + (slot * spacing + 2) * period > "kick.stop"
+            printf "%.6e\n", at + 2 * period > "kick.stop"
         }'
 }
 

@@ -206,7 +206,17 @@ Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses)
 
     double misfit = 0, product = 0, norm = 0;
     for (const auto& response : large) {
-        double expected = periodic_interpolate(sensitivity.phase, sensitivity.value, response.phase);
+        std::size_t nearest = 0;
+        double distance = 1;
+        for (std::size_t k = 0; k < small.size(); ++k) {
+            double apart = std::fabs(small[k].phase - response.phase);
+            apart = std::min(apart, 1 - apart);
+            if (apart < distance) {
+                distance = apart;
+                nearest = k;
+            }
+        }
+        double expected = sensitivity.value[nearest];
         double measured = response.shift / response.charge;
         misfit += (measured - expected) * (measured - expected) / large.size();
         product += measured * expected;

@@ -29,7 +29,7 @@ struct Sensitivity {
     double period    = 0;       // s
     double rms       = 0;       // s/C
     double mean      = 0;       // s/C
-    double linearity = 0;       // rms misfit of the larger kicks, of rms
+    double linearity   = 0;     // rms misfit of the larger kicks, of rms
     double large_ratio = 0;     // their sensitivity over the small kicks', fitted
 };
 
@@ -45,11 +45,11 @@ std::vector<double> level_crossings(const std::vector<double>& time,
 std::vector<KickResponse> kick_responses(const std::vector<double>& edges,
                                          const std::vector<Kick>& kicks);
 
-// The sensitivity over one period from the smallest kicks, and the misfit of
-// the larger ones to it. The misfit holds the error of interpolating a steep
-// sensitivity as well, so the least-squares ratio of the larger kicks'
-// sensitivity to the interpolated one is given beside it, 1 when the shift is
-// linear in the charge. Needs 8 small kicks at least.
+// The sensitivity over one period from the smallest kicks. Each larger kick
+// is compared with the small kick nearest to it in phase, as the rms misfit
+// of the two sensitivities over the rms sensitivity and as the least-squares
+// ratio of the larger kicks' sensitivity to the small ones', 1 when the
+// shift is linear in the charge. Needs 8 small kicks at least.
 Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses);
 
 // Linear in phase between the samples, across the period's end too
