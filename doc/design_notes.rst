@@ -1611,3 +1611,139 @@ with a preset time constant of 0.1 ns against 1 ps the first error of a
 ratio change moved by up to 10 ps. The loop bench now gives the model the
 time constant and the preset step that its own preset deck measures at the
 corner, as the model bench does.
+
+2.79 The counter's load hides the kicks of the impulse-sensitivity run
+------------------------------------------------------------------------
+
+The first kick run loaded the line as the line table does, with the counter
+on tap. At ss in band 15 two periods in every 18 came out 1.5 and 2.1 ps
+long, the counter's state-dependent load on the window taps, while a kick of
+20 aC moved the later edges by 1 to 100 fs. The kick run now leaves the
+counter out and holds win low through a driver, and its kicks carry 50 aC,
+which moves the edges by up to about 2 ps against a spread of about 50 fs
+between the periods of an unkicked stretch.
+
+2.80 A floating win in the kick run
+-----------------------------------
+
+With the counter left out, win was held by its wire load alone, and the
+periods still jumped by about 2 ps at irregular times. win now comes from a
+driver at vss, as every static pin of the benches does.
+
+2.81 .noise of the whole line is too slow for the model bench
+-------------------------------------------------------------
+
+A .noise run of the whole line at ss with the ring held at s2 and s3 took
+35 CPU s, of which 16 s went to its operating point (dynamic gmin stepping)
+and 18 s to eight frequencies. Twenty-four phase points would have cost
+about 800 s. The noise decks now take only the kicked stage, built from the
+line cell's own subcircuits line_stage4, line_cell and line_seg, which
+costs about 0.1 s a point, and the line's shared bias from the cell's lines
+between Rhtop and Cw_vbn. Both fail when the cell no longer holds them.
+
+2.82 Power-law integral of a measured spectrum overflowed
+----------------------------------------------------------
+
+Between two neighbouring bins of a Welch estimate the power law through
+them can have a slope of several hundred, and the area of jitter.cpp raised
+the offset itself to that power, which overflowed and gave NaN. It now
+raises the ratio of the offset to the segment's first offset.
+
+2.83 Table::column leaves out the first column
+-----------------------------------------------
+
+The table reader takes the first column as the scale of a wrdata file and
+never returns it by name, so the estimate's own tables, whose first column
+is a key (time, source, point), failed with a missing column. The estimate
+looks the first column up through the scale.
+
+2.84 Random jitter is an estimate
+---------------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the model bench gives random jitter as an estimate from
+simulated sensitivities and device noise, at N = 18 and 4.5 GHz, and never
+from the jitter of a run. The band is the one whose lock point at N = 18
+lies nearest vdd/2, which stands in for the band that the controller's
+search picks. The parts are listed below.
+
+* Line. One transient of the line alone (noise.sh) kicks s3 with 20
+  charges of 50 aC at phases a golden section of a period apart, and with 6
+  of 100 aC four periods after every third of them. The shift of clk's later
+  edges over the charge is the impulse sensitivity h. .noise at 24 DC
+  states of stage 3 along one period, with s2, s3, vbn and vbp held at the
+  kick run's voltages, gives the stage's noise current into s3, fitted as
+  flicker over f plus white at 10 kHz and 100 MHz. The free-running line's
+  fractional frequency noise is 9 <h^2 S_w> + 9 <h sqrt(S_f)>^2 / f, which
+  counts the two mux gates as two more line stages.
+* Shared bias. The line's converters and stage diodes, taken from the cell,
+  are referred to vctrl through vbp, and the bias block's iline through the
+  ratio of the two referrals. k_line turns both into frequency noise of the
+  whole line at once. Noise that only moves the pmos side (Npd, Nnm) is
+  counted as if it moved both sides, which overstates it.
+* Pump. .noise of the pump with both sides on vctrl at the lock point,
+  gated by the PFD's overlap (--pfd-reset, 35 ps) in each reference period:
+  the white part by the duty and the flicker part by its square, over Icp.
+  The noise of icp scales both sides alike and is left out.
+* Reference path and buffer. Each gate that times the rising edge of
+  clk_out is held with its output at vdd/2 and its input at the level that
+  drives that edge. Its noise charge over the edge's half swing, taken from
+  the kick run's slope, divided by its held current is its timing noise.
+  The mux's reference gate takes the slope of its line-side twin muxb. The
+  reference source is taken as clean.
+
+pelmodel jitter runs each source through the injection and the loop in a
+seeded Monte Carlo of 32,768 reference periods (seed 1). Each injection
+starts the ring at the reference edge plus c times the last error (c = 0
+in the model bench), the PFD sees the own Nth edge against the reference
+edge, and each comparison moves every later period by -(G / N) times its
+error, with G = T_ref k_line Icp / C_loop at the lock point. A numerically
+exact time-averaged spectrum was not taken, because the injection's restart
+makes the output cyclostationary with period N, and the per-edge recursion
+takes the restart, the carry and the loop just as the model's own
+equations do. Welch estimates with Hann windows of 16,384 edges give L(f) of
+each source, integrated from 1 to 125 MHz. Seeds 1 to 3 gave rj_ps within
+0.6% of each other, and 25 aC kicks gave h_rms within 2% of 50 aC kicks
+(12,895 against 13,157 s/C, runs of the noise section alone at ss in band
+15 with vctrl 0.2977 V). The pairs' linearity figure (isf_large_ratio)
+also holds each pair's phase offset, four periods times the line's period
+error, on the steep flanks of h, so it reads above 1 where the line runs
+off the lock period. The kick run costs about 110 to 125 CPU s at ss and
+the DC decks about 5 s.
+
+The estimate of the model bench at ss (signoff sim of commit 9e3ab99, band
+15, vctrl 0.302 V) is listed below against the budget of the architecture.
+
+=====================================  ==========  ========
+Source                                 Estimate    Budget
+=====================================  ==========  ========
+Line and mux after the injection       1.98 ps     1.0 ps
+Pump and bias through the loop         2.54 ps     0.5 ps
+  of which the pump                    0.24 ps
+  of which the line's shared bias      2.53 ps
+Reference receiver and mux ref path    0.12 ps     0.5 ps
+Buffer                                 0.03 ps     0.3 ps
+Root sum of squares (rj_ps)            3.22 ps     1.3 ps
+=====================================  ==========  ========
+
+The free-running line has -66.9 dBc/Hz at 1 MHz, and the locked output
+-109.5 dBc/Hz. The stage's flicker corner is 290 kHz, so the line's own
+noise is white in the band, while the shared bias has a corner of 234 kHz.
+
+2.85 The line's shared bias dominates the random jitter
+---------------------------------------------------------
+
+Row random_jitter is met at ss with 3.22 ps against 4 ps, but the stretch
+row misses 3 ps, and the line's shared bias alone gives 2.53 ps against
+the 0.5 ps budgeted for pump and bias. Noise on vbn and vbp moves all nine
+stages at once, so it adds coherently, while each stage's own noise adds
+with the others' in power. At 10 MHz the bias puts 12 nV/sqrt(Hz) on vbp
+(90 nV/sqrt(Hz) referred to vctrl): 4.7, 4.7 and 4.2 nV/sqrt(Hz) from the
+stage diodes Nnd, Nnm and Npd, and 2.4 to 2.9 nV/sqrt(Hz) each from the
+converters' output devices and input pairs and from the half-supply
+divider (.noise of the bias section at ss with vctrl 0.298 V and iline
+20 uA, per device). A fix is not made here, because the line cell is not
+part of the estimate: a capacitor from vbn and from vbp to their rails,
+sized against the bias's settling at a band change, or quieter diodes and
+converters would bring the bias share down. The stretch row needs it under
+about 2.2 ps with the rest unchanged.
