@@ -181,7 +181,7 @@ stage_cpu preset
 # nearest vdd/2, which stands in for the band that the controller's search
 # picks there, with vctrl at that lock point. One kick run gives the line's
 # impulse sensitivity and the slopes of the timed gates, .noise at 24
-# states of the kicked stage along one period (24 points) gives its noise current, and
+# states of the kicked stage along one period gives its noise current, and
 # .noise at DC gives the line's shared bias, the bias block's iline, the pump
 # and each gate of the reference path and the buffer (noise.sh). pelmodel
 # jitter then shapes each source by the injection and the loop and
@@ -207,9 +207,9 @@ echo "noise_vctrl_v = $noise_vctrl"
 noise_period=$(awk -v n="$noise_ratio" 'BEGIN { printf "%.6e", 1 / (n * 250e6) }')
 noise_kick_plan "$noise_period"
 noise_stop=$(cat kick.stop)
-noise_kick_deck "$noise_band" "$noise_vctrl" "$iline" "$noise_stop"
-simulate kick kick.dat "the kick run"
-reached_end kick.dat "$noise_stop" "the kick run"
+noise_kick_run "$noise_band" "$noise_vctrl" "$iline" "$noise_stop"
+echo "noise_kick_step_ps = $(awk -v s="$noise_kick_step" 'BEGIN { printf "%.3f", s * 1e12 }')"
+echo "noise_kick_stops = $noise_kick_stops"
 stage_cpu noise_kick
 
 # .noise at DC states

@@ -64,7 +64,7 @@ noise_kick_plan() {
 }
 
 noise_kick_deck() {
-    local band=$1 vctrl=$2 iline=$3 stop=$4
+    local band=$1 vctrl=$2 iline=$3 stop=$4 step=$5
     {
         table_head "impulse sensitivity of the line in band $band"
         echo "vsup vdd 0 pwl(0 0 0.2n {vdd})"
@@ -93,7 +93,7 @@ Cw_tap tap 0 {cwire}
 .save v(clk) v(xline.s2) v(xline.s3) v(xline.vbn) v(xline.vbp) v(xline.refb) v(xline.refr)
 + v(xline.muxb) v(xbuf.inb) v(xbuf.x) v(xbuf.y) v(spine)
 EOF
-        echo ".tran 1p $stop 0 $noise_step uic"
+        echo ".tran 1p $stop 0 $step uic"
         cat <<'EOF'
 .control
 run
@@ -104,6 +104,32 @@ wrdata kick.dat v(clk) v(xline.s2) v(xline.s3) v(xline.vbn) v(xline.vbp) v(xline
 .end
 EOF
     } > kick.sp
+}
+
+# Runs the kick deck to its end, with the largest step cut by a fifth after
+# each stop, at most three times, as the line table does: at tt the run
+# stopped at 1.6 ns with 3 ps on a time step too small at xdband0.mid, and
+# ran with 2.4 ps (design notes, 2.86). Sets noise_kick_step and
+# noise_kick_stops. noise_kick_run BAND VCTRL ILINE STOP
+
+noise_kick_run() {
+    local step=$noise_step tries
+    noise_kick_stops=0
+    for tries in 1 2 3 4; do
+        noise_kick_deck "$1" "$2" "$3" "$4" "$step"
+        rm -f kick.dat
+        if ngspice -b kick.sp > kick.log 2>&1 && [ -s kick.dat ] \
+            && awk -v stop="$4" 'END { exit !($1 >= 0.999 * stop) }' kick.dat; then
+            noise_kick_step=$step
+            return 0
+        fi
+        echo "$bench: the kick run stopped at $(tail -n 1 kick.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
+        cp kick.log "kick.stopped$tries.log"
+        noise_kick_stops=$tries
+        step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 0.8 }')
+    done
+    echo "$bench: the kick run did not reach its end, see kick.log" >&2
+    exit 1
 }
 
 # ==============================================================================

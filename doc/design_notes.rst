@@ -1747,3 +1747,15 @@ part of the estimate: a capacitor from vbn and from vbp to their rails,
 sized against the bias's settling at a band change, or quieter diodes and
 converters would bring the bias share down. The stretch row needs it under
 about 2.2 ps with the rest unchanged.
+
+2.86 The kick run stops at tt
+-----------------------------
+
+In the model bench at tt (signoff sim of commit 5ca30e8) the kick run of
+band 13 stopped at 1.62 ns on a time step too small at xdband0.mid with a
+largest step of 3 ps, before its first kick, and the whole bench failed. A
+wire load on every pin of the deck moved the stop to 2.29 ns, while a step
+of 2.4 ps ran through. This is the stop of note 2.67, whose cause is not
+found. The kick run is now retried with its step cut by a fifth, at most
+three times, as the line table is, and the bench prints the step that ran
+(noise_kick_step_ps) and the number of stops (noise_kick_stops).
