@@ -222,10 +222,15 @@ noise_stage_deck() {
 # ---- Shared bias of the line ----------------------------------------------------
 # The line's converters, its share of iline and its stage diodes, taken from
 # the cell between Rhtop and Cw_vbn, with vctrl and iline from sources. Their
-# noise on vbp moves every stage at once, as vctrl would, so it is referred
-# to vctrl (input vforce). A second run refers the same noise to iline
-# (input Iiline), and the ratio of the two is the gain from iline to vctrl
-# that carries the bias block's own iline noise into the line.
+# noise on vbn and vbp moves every stage at once, as vctrl would, so it is
+# referred to vctrl (input vforce). The output is vbn - vbp, which weighs
+# the sinks' and the sources' share of the stage current alike, assuming
+# like gm/I in the two stage diodes: noise that moves vbp alone (Npd, Nnm)
+# then counts half as much as vctrl's move of both sides, where vbp alone
+# as output counted it in full, 10% more at ss. A second run refers the
+# same noise to iline (input Iiline), and the ratio of the two is the gain
+# from iline to vctrl that carries the bias block's own iline noise into the
+# line.
 # noise_bias_deck NAME VCTRL ILINE INPUT
 
 noise_bias_deck() {
@@ -241,11 +246,11 @@ noise_bias_deck() {
         echo "vforce vctrl 0 dc $2 ac 1"
         echo "Iiline vdd iline dc $3 ac 1"
         echo "xbias vdd 0 vctrl iline vbn vbp noise_line_bias"
-        echo "Esense sense 0 vbp 0 1"
+        echo "Esense sense 0 vbn vbp 1"
         cat <<EOF
 .control
 op
-let held = v(vbp)
+let held = v(vbn) - v(vbp)
 echo held_current \$&held
 noise v(sense) $4 $noise_sweep
 setplot noise1

@@ -1677,10 +1677,13 @@ search picks. The parts are listed below.
   fractional frequency noise is 9 <h^2 S_w> + 9 <h sqrt(S_f)>^2 / f, which
   counts the two mux gates as two more line stages.
 * Shared bias. The line's converters and stage diodes, taken from the cell,
-  are referred to vctrl through vbp, and the bias block's iline through the
-  ratio of the two referrals. k_line turns both into frequency noise of the
-  whole line at once. Noise that only moves the pmos side (Npd, Nnm) is
-  counted as if it moved both sides, which overstates it.
+  are referred to vctrl through vbn - vbp, and the bias block's iline
+  through the ratio of the two referrals. k_line turns both into frequency
+  noise of the whole line at once. The difference weighs both sides of the
+  stage current alike if the two stage diodes have like gm/I, so noise that
+  moves only the pmos side (Npd, Nnm) counts half as much as a move of
+  vctrl. With vbp alone as output it counted in full, and the bias share at
+  ss came out 10% higher (2.53 ps, commit 9e3ab99).
 * Pump. .noise of the pump with both sides on vctrl at the lock point,
   gated by the PFD's overlap (--pfd-reset, 35 ps) in each reference period:
   the white part by the duty and the flicker part by its square, over Icp.
