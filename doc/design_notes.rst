@@ -1711,38 +1711,39 @@ each source, integrated from 1 to 125 MHz. Seeds 1 to 3 gave rj_ps within
 15 with vctrl 0.2977 V). The pairs' linearity figure (isf_large_ratio)
 also holds each pair's phase offset, four periods times the line's period
 error, on the steep flanks of h, so it reads above 1 where the line runs
-off the lock period. The kick run costs about 110 to 125 CPU s at ss and
+off the lock period. The kick run costs about 100 CPU s at ss and
 the DC decks about 5 s.
 
-The estimate of the model bench at ss (signoff sim of commit 9e3ab99, band
+The estimate of the model bench at ss (signoff sim of commit 0ddb170, band
 15, vctrl 0.302 V) is listed below against the budget of the architecture.
 
 =====================================  ==========  ========
 Source                                 Estimate    Budget
 =====================================  ==========  ========
 Line and mux after the injection       1.98 ps     1.0 ps
-Pump and bias through the loop         2.54 ps     0.5 ps
+Pump and bias through the loop         2.30 ps     0.5 ps
   of which the pump                    0.24 ps
-  of which the line's shared bias      2.53 ps
+  of which the line's shared bias      2.28 ps
 Reference receiver and mux ref path    0.12 ps     0.5 ps
 Buffer                                 0.03 ps     0.3 ps
-Root sum of squares (rj_ps)            3.22 ps     1.3 ps
+Root sum of squares (rj_ps)            3.04 ps     1.3 ps
 =====================================  ==========  ========
 
-The free-running line has -66.9 dBc/Hz at 1 MHz, and the locked output
--109.5 dBc/Hz. The stage's flicker corner is 290 kHz, so the line's own
-noise is white in the band, while the shared bias has a corner of 234 kHz.
+The free-running line has -67.5 dBc/Hz at 1 MHz, and the locked output
+-110.0 dBc/Hz. The stage's flicker corner is 290 kHz, so the line's own
+noise is white in the band, while the shared bias has a corner of 215 kHz.
+The noise runs took 106 CPU s of the bench's 1,189 s.
 
 2.85 The line's shared bias dominates the random jitter
 ---------------------------------------------------------
 
-Row random_jitter is met at ss with 3.22 ps against 4 ps, but the stretch
-row misses 3 ps, and the line's shared bias alone gives 2.53 ps against
+Row random_jitter is met at ss with 3.04 ps against 4 ps, but the stretch
+row misses 3 ps, and the line's shared bias alone gives 2.28 ps against
 the 0.5 ps budgeted for pump and bias. Noise on vbn and vbp moves all nine
 stages at once, so it adds coherently, while each stage's own noise adds
-with the others' in power. At 10 MHz the bias puts 12 nV/sqrt(Hz) on vbp
-(90 nV/sqrt(Hz) referred to vctrl): 4.7, 4.7 and 4.2 nV/sqrt(Hz) from the
-stage diodes Nnd, Nnm and Npd, and 2.4 to 2.9 nV/sqrt(Hz) each from the
+with the others' in power. At 10 MHz the bias puts 12 nV/sqrt(Hz) on vbp,
+81 nV/sqrt(Hz) referred to vctrl: 4.7, 4.7 and 4.2 nV/sqrt(Hz) on vbp from
+the stage diodes Nnd, Nnm and Npd, and 2.4 to 2.9 nV/sqrt(Hz) each from the
 converters' output devices and input pairs and from the half-supply
 divider (.noise of the bias section at ss with vctrl 0.298 V and iline
 20 uA, per device). A fix is not made here, because the line cell is not
