@@ -1732,7 +1732,10 @@ Root sum of squares (rj_ps)            3.04 ps     1.3 ps
 The free-running line has -67.5 dBc/Hz at 1 MHz, and the locked output
 -110.0 dBc/Hz. The stage's flicker corner is 290 kHz, so the line's own
 noise is white in the band, while the shared bias has a corner of 215 kHz.
-The noise runs took 106 CPU s of the bench's 1,189 s.
+The noise runs took 106 CPU s of the bench's 1,189 s. At tt (same commit,
+band 13, vctrl 0.336 V) the estimate is 2.83 ps, of which the line gives
+1.79 ps and the shared bias 2.18 ps, and the noise runs took 132 CPU s,
+the kick run at a step of 2.4 ps after one stop (2.86).
 
 2.85 The line's shared bias dominates the random jitter
 ---------------------------------------------------------
