@@ -1735,7 +1735,11 @@ noise is white in the band, while the shared bias has a corner of 215 kHz.
 The noise runs took 106 CPU s of the bench's 1,189 s. At tt (same commit,
 band 13, vctrl 0.336 V) the estimate is 2.83 ps, of which the line gives
 1.79 ps and the shared bias 2.18 ps, and the noise runs took 132 CPU s,
-the kick run at a step of 2.4 ps after one stop (2.86).
+the kick run at a step of 2.4 ps after one stop (2.86). At ff (band 11,
+vctrl 0.356 V) it is 2.59 ps, line 1.64 ps and shared bias 1.98 ps, but
+the kick run stopped three times and ran at 1.54 ps, so the noise runs took
+182 CPU s, over the 150 s aimed at, and the pairs' linearity ratio read
+0.19, which is not traced.
 
 2.85 The line's shared bias dominates the random jitter
 ---------------------------------------------------------
