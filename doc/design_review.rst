@@ -36,8 +36,11 @@ The table lists the findings of the review of the plan.
      - The line decodes the 4-bit code into 15 graded segments, each adding
        the band step of 9.5%. The three smallest steps are taken on fewer
        stages, because one segment switch alone adds more than that step.
-     - line bench (range_low, range_high, band_overlap) at tt; ss, ff and
-       line2x pending with the corners and doubled-wire runs
+     - line bench (range_low, range_high, band_overlap) at tt, ss and ff,
+       met; line2x at ss with doubled wire (CI run of commit 0ebaac0):
+       overlap 3.12% and band 15 at 4.348 GHz, both missed and pending,
+       because every segment's switched node carries its own wire load
+       (design notes, 2.83); attempt 1 in doc/attempts/line_wire2x.rst
    * - DR-2
      - The band search rejects end bands that pass the range rows, never
        counts code 0 and can stop a step off.
@@ -92,7 +95,9 @@ The table lists the findings of the review of the plan.
      - serious
      - Regulated cascodes with opposite-type boosters, each side above
        1 MOhm.
-     - pump bench (rout_up_mohm, rout_dn_mohm, mismatch_pct); pump_mc pending
+     - pump bench (rout_up_mohm, rout_dn_mohm, mismatch_pct); pump_mc over
+       32 seeds at tt, ss and ff: worst 2.29, 1.78 and 2.97% (CI run of
+       commit 0ebaac0)
    * - DR-8
      - At 125 C the cascode and booster left too little headroom.
      - serious
@@ -350,7 +355,10 @@ typical corner named in the README.
      - The up cascode has 13 mV over 4kT/q at ss.
      - minor
      - Not fixed yet.
-     - pending: pump bench at the crossings and pump_mc
+     - pump_mc prints the least margin over all draws (CI run of commit
+       0ebaac0): 28.1, -7.0 and 11.9 mV at tt, ss and ff, the up cascode
+       below zero in 7 of 32 seeds at ss with the bias's 11.24 uA
+       (pump_headroom_mc pending); the crossings pending
    * - DR-26
      - The counter was checked only at tt with an ideal clock.
      - minor

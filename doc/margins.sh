@@ -6,8 +6,10 @@
 # VALUES.csv is spec/values.csv of a signoff run, LIMITS.toml the locked
 # limits, and RUN names that run in the table's heading. A margin is the
 # distance from the figure to its limit, positive when the row is met, and
-# the move is the margin at 0.3 fF less that at 0.15 fF. A row or corner
-# without both figures stops the script.
+# the move is the margin at 0.3 fF less that at 0.15 fF. signoff leaves a
+# row out of the values file at every corner when one of its runs gave no
+# figure, and such a row says so in its cells. A row without a limit stops
+# the script.
 set -euo pipefail
 
 values=${1:?usage: doc/margins.sh VALUES.csv LIMITS.toml RUN}
@@ -49,9 +51,16 @@ tr -d '\r' < "$values" | awk -F, -v run="$run" -v rows="$rows" -v bounds="$bound
                 printf "margins: no limit for %s or %s\n", name[k], doubled > "/dev/stderr"; exit 1 }
             split("tt ss ff", corner, " ")
             for (c = 1; c <= 3; ++c) {
-                if (!((name[k], corner[c]) in seen) || !((doubled, corner[c]) in seen)) {
-                    printf "margins: %s or %s has no figure at %s\n", name[k], doubled, corner[c] > "/dev/stderr"; exit 1 }
-                single = value[name[k], corner[c]]; wide = value[doubled, corner[c]]
+                if (!((name[k], corner[c]) in seen)) {
+                    printf "margins: %s has no figure at %s\n", name[k], corner[c] > "/dev/stderr"; exit 1 }
+                single = value[name[k], corner[c]]
+                if (!((doubled, corner[c]) in seen)) {
+                    table = table sprintf("| %s | %s | %s %s %s | %.4g | %.4g | not in the values file | | |\n", name[k], corner[c],
+                        kind[name[k]] == "max" ? "at most" : "at least", limit[name[k]], unit[name[k]],
+                        single, margin(name[k], single))
+                    continue
+                }
+                wide = value[doubled, corner[c]]
                 table = table sprintf("| %s | %s | %s %s %s | %.4g | %.4g | %.4g | %.4g | %+.3g |\n", name[k], corner[c],
                     kind[name[k]] == "max" ? "at most" : "at least", limit[name[k]], unit[name[k]],
                     single, margin(name[k], single), wide, margin(doubled, wide),
