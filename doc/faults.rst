@@ -28,7 +28,7 @@ The table below lists the faults.
    * - line_kline_ratio.patch
      - cells/line.sp
      - bandwidth_high
-     - model, 600 to 1,000 CPU s a corner
+     - model, 500 to 1,000 CPU s a corner
    * - logic_loss_armed_at_close.patch
      - rtl/pelmdll_lock_detect.sv
      - logic_bench
