@@ -34,7 +34,7 @@ TEST_WORK    = $(BUILD)/test
 # Targets
 # ==============================================================================
 
-.PHONY: all test check loop loop-corners lock-plot tables clean
+.PHONY: all test check loop loop-corners lock-plot tables plots clean
 
 all: $(PELMEAS) model
 
@@ -86,6 +86,14 @@ tables:
 	doc/margins.sh $(VALUES) signoff/pelmdll.limits.toml "$(RUN)" > $(BUILD)/margins.md
 	mv $(BUILD)/results.md doc/results.md
 	mv $(BUILD)/margins.md doc/margins.md
+	doc/datasheet.sh $(VALUES) signoff/pelmdll.limits.toml "$(RUN)" doc/datasheet.rst
+
+# Plots of the datasheet from the spec folder of a signoff run, RUN_DIR
+RUN_DIR ?= $(BUILD)/signoff/pelmdll/spec
+plots:
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 2; }
+	gnuplot -e "run='$(RUN_DIR)'; out='doc/tuning_curves.png'" doc/tuning_plot.gp
+	gnuplot -e "run='$(RUN_DIR)'; out='doc/phase_noise_ss.png'" doc/phase_noise_plot.gp
 
 # Only what this Makefile builds is removed, so signoff results under
 # build/signoff survive.

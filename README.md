@@ -11,6 +11,8 @@ pump integrates the difference on a single loop capacitor whose voltage vctrl
 sets the delay of the line. The loop is first order. The tile clock leaves through a
 glitch-free gate in the buffer, which opens once the controller flags lock.
 
+The datasheet, with pins, registers, every row and the area, is `doc/datasheet.rst`.
+
 ## 1 Block diagram
 
 ```
