@@ -82,6 +82,7 @@ lock-plot:
 VALUES ?= $(BUILD)/signoff/pelmdll/spec/values.csv
 RUN ?= the signoff run of commit $(shell git rev-parse --short HEAD)
 tables:
+	@mkdir -p $(BUILD)
 	doc/results.sh $(VALUES) "$(RUN)" > $(BUILD)/results.md
 	doc/margins.sh $(VALUES) signoff/pelmdll.limits.toml "$(RUN)" > $(BUILD)/margins.md
 	mv $(BUILD)/results.md doc/results.md
