@@ -146,8 +146,9 @@ tables=$(tr -d '\r' < "$values" | awk -F, -v run="$run" -v sources="$sources" -v
         print ""
 
         print "Every binding row of the specification is listed below with its figures from"
-        print run ". A figure that misses its limit is marked, and \"no figure\" means that"
-        print "the bench printed none at that corner. A blank cell is a corner at which the row is not judged."
+        print run ". The bench is named before the dot of the bench figure."
+        print "A figure that misses its limit is marked, and \"no figure\" means that the bench"
+        print "printed none at that corner. A blank cell is a corner at which the row is not judged."
         print ""
         print ".. csv-table:: Binding rows"
         print "   :header: \"Row\", \"Bench figure\", \"Limit\", \"tt\", \"ss\", \"ff\", \"Source\", \"State\""
