@@ -2256,3 +2256,41 @@ of 2.4 ps ran through. This is the stop of note 2.67, whose cause is not
 found. The kick run is now retried with its step cut by a fifth, at most
 three times, as the line table is, and the bench prints the step that ran
 (noise_kick_step_ps) and the number of stops (noise_kick_stops).
+
+2.99 Looser tolerances give the loop runs no cut
+-------------------------------------------------
+
+The deck of the run from lock at N = 18 of the CI run of commit 0ebaac0 at
+tt was rerun by hand to 21.5 ns (five injections), side by side, with the
+options below. A run that differs from the first only in trtol gave every
+edge of the mux output, refpd and fb identical and still took 7% less CPU,
+so differences under about 7% are the machine's spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU (s)
+     - Largest move of an fb edge (ps)
+   * - largest step 1.5 ps, reltol 1e-3 (the bench's)
+     - 422
+     -
+   * - reltol 2e-3
+     - 380
+     - 0.039
+   * - reltol 3e-3
+     - 396
+     - 0.111
+   * - trtol 14
+     - 392
+     - 0
+   * - largest step 2 ps
+     - 318
+     - 3.52
+
+The tolerances save nothing beyond the spread. The 2 ps step took a quarter
+less CPU, but moved the fb edge of the first injection by 3.52 ps, and the
+move decayed by about 0.7 a cycle to 0.66 ps at the fifth, as the release
+step does, while refpd moved by at most 0.18 ps. The runs from lock stay at
+1.5 ps (note 2.87), and the loop bench's CPU stays over the 45 minutes
+allowed a bench at a corner (bench_cpu in the pending list).
