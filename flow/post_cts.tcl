@@ -1,0 +1,10 @@
+# ==============================================================================
+# post_cts.tcl    Two-corner timing repair after the clock tree
+# ==============================================================================
+
+set ::clock_tree_built 1
+read_sdc $::env(PELMDLL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
