@@ -38,10 +38,10 @@ export HOLD_SLACK_MARGIN  = 20
 
 # ---- Floorplan and placement ----------------------------------------------------
 
-export CORE_UTILIZATION   = 40
+export CORE_UTILIZATION   = 35
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.45
 
 # ---- Clock tree -----------------------------------------------------------------
 
