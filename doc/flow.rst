@@ -40,9 +40,9 @@ The ORFS variables set in ``flow/config.mk`` are listed below.
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
      - 30 ps, 20 ps
    * - CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN
-     - 40%, 1, 2 um
+     - 35%, 1, 2 um
    * - PLACE_DENSITY
-     - 0.60
+     - 0.45
    * - SKIP_CTS_REPAIR_TIMING
      - 1, the repair after the tree runs in ``flow/post_cts.tcl``
    * - POST_CTS_TCL
@@ -130,7 +130,7 @@ layout flat. They are listed below.
 3 Results
 =========
 
-The flow bench prints the figures below (signoff sim of commit 14d587b,
+The flow bench prints the figures below (signoff sim of commit 22eb0ee,
 ``signoff sim signoff/pelmdll.toml flow``). Slacks carry a derate of 1.05
 late and 0.95 early on the routed database with its extracted parasitics.
 
@@ -142,28 +142,30 @@ late and 0.95 early on the routed database with its extracted parasitics.
      - Value
      - Limit or note
    * - setup_slack_ns (slow corner)
-     - 0.431
+     - 0.4259
      - at least 0, path paddr to prdata
    * - hold_slack_ns (fast corner)
-     - 0.0124
-     - at least 0, reset removal at ``tc_sync.first[4]``
+     - 0.0149
+     - at least 0, path ``tc_sync.out[9]`` to ``band_search.start[9]``
    * - route_violations
      - 0
      - at most 0
    * - core_area_um2
-     - 541.68
+     - 619.71
      -
    * - cells
      - 2059
      - without fill, decap and tap cells
    * - cpu_s
-     - 618.92
+     - 548.77
      - the whole flow, its tools included
 
-The detailed router takes about two thirds of the time. Synthesis maps each
-falling-edge register with an inverter of its own on the clock, so the tree
-builder skips those one-sink nets (CTS-0041), and 158 hold buffers are added
-after the tree.
+The detailed router takes 177 s of the 315 s of wall time. At 40%
+utilisation and a placement density of 0.60 it took 234 s and the flow
+619 CPU s (commit 14d587b), with slacks within 6 ps of these. Synthesis maps
+each falling-edge register with an inverter of its own on the clock, so the
+tree builder skips those one-sink nets (CTS-0041), and 162 hold buffers are
+added after the tree.
 
 4 Planted fault
 ===============
@@ -171,6 +173,8 @@ after the tree.
 ``tests/faults/flow_false_path.patch`` drops the false path into
 ``watchdog.locked_sync.first``. The crossing from lock is then timed from a
 rising edge of ref to the falling edge of tc 125 ps later. The flow still
-ends, and on a patched copy the flow bench gives setup_slack_ns = -0.0649
-(hold 0.0135 ns, no route violation, cpu_s 484.9), so flow_setup_slack is
-missed, as the fault entry in ``signoff/pelmdll.toml`` expects.
+ends, and on a copy of commit 22eb0ee with the patch applied the flow bench
+gives setup_slack_ns = -0.0672 (hold 0.0145 ns, no route violation, cpu_s
+592.66), so flow_setup_slack is missed, as the fault entry in
+``signoff/pelmdll.toml`` expects. The repair after the tree shortens the data
+path but cannot move the clock edges, which leave too little time.
