@@ -2294,3 +2294,34 @@ move decayed by about 0.7 a cycle to 0.66 ps at the fifth, as the release
 step does, while refpd moved by at most 0.18 ps. The runs from lock stay at
 1.5 ps (note 2.87), and the loop bench's CPU stays over the 45 minutes
 allowed a bench at a corner (bench_cpu in the pending list).
+
+2.100 inj_en and preset timed from the wrong edge in the flow
+-------------------------------------------------------------
+
+The first SDC of the controller's flow put inj_en and preset with the
+outputs launched on the rising edge of ref, at an output delay of 1600 ps.
+Both come from registers on the falling edge (inj_late and preset), so
+they had only 400 and 114 ps of setup slack. They now sit with ratio, band
+and pump_en in the falling-edge group, at 1000 ps (signoff sim of the flow
+bench, commit 22eb0ee: setup slack 0.426 ns at the slow corner).
+
+2.101 The Gray crossing into tc cannot be repaired
+--------------------------------------------------
+
+With the false path into the tc domain's synchroniser of lock removed, the
+unrepaired path from the rising edge of ref to the falling edge of tc
+125 ps later misses by 142 ps. Repair brings it only to -65 ps, because
+the skew between the two clocks is not a path that repair can mend. The
+crossing relies on its synchroniser and its exception, and the planted
+flow fault removes exactly that exception (-0.067 ns, signoff sim of the
+flow bench on a patched copy of commit 22eb0ee).
+
+2.102 Falling-edge registers get a clock inverter each
+------------------------------------------------------
+
+Yosys maps each register on the falling edge of ref with a clock inverter
+of its own. The clock-tree builder skips these one-sink nets (CTS-0041),
+and the flow adds about 160 hold buffers after the tree. Timing is met
+(hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
+margin is thin, so a shared inverted clock is the first change to make if
+the controller grows.
