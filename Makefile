@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 1)
 # Objects compile in parallel to keep make test short. A run that also
 # cleans stays serial, so the clean cannot overtake the build, and so do the
 # sign-off targets, whose output must stream.
-ifeq ($(filter clean check loop loop-corners,$(MAKECMDGOALS)),)
+ifeq ($(filter clean check loop loop-corners crossings,$(MAKECMDGOALS)),)
 MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
 endif
 
@@ -34,7 +34,7 @@ TEST_WORK    = $(BUILD)/test
 # Targets
 # ==============================================================================
 
-.PHONY: all test check loop loop-corners lock-plot tables clean
+.PHONY: all test check loop loop-corners lock-plot tables clean crossings
 
 all: $(PELMEAS) model
 
@@ -86,6 +86,33 @@ tables:
 	doc/margins.sh $(VALUES) signoff/pelmdll.limits.toml "$(RUN)" > $(BUILD)/margins.md
 	mv $(BUILD)/results.md doc/results.md
 	mv $(BUILD)/margins.md doc/margins.md
+
+# Block benches at the two crossings, ss cold and ff hot at 0.665 V, with
+# the passives at the other end. signoff sim refuses --at for a parameter
+# that a deck names only inside its cells, so each bench is given only the
+# passives that its own deck names, and the others keep the corner's value.
+# Every run is made before a failed one stops the target.
+CROSSINGS         = $(BUILD)/crossings
+CROSS_BENCHES     = line bandstep window pfd pump loopcap counter bias buffer
+CROSS_SS          = --corner ss --at temp=-40 --at vdd=0.665
+CROSS_FF          = --corner ff --at temp=125 --at vdd=0.665
+PASSIVES_line     = cscale
+PASSIVES_bandstep = cscale
+PASSIVES_window   = cscale
+PASSIVES_counter  = cscale
+PASSIVES_buffer   = cscale
+PASSIVES_loopcap  = rscale
+crossings:
+	$(MAKE) all
+	@mkdir -p $(CROSSINGS)
+	git rev-parse --short HEAD > $(CROSSINGS)/commit
+	status=0; \
+	$(foreach bench,$(CROSS_BENCHES),\
+	signoff sim signoff/pelmdll.toml $(bench) $(CROSS_SS) $(foreach name,$(PASSIVES_$(bench)),--at $(name)=0.8) \
+	    --out $(CROSSINGS)/$(bench)-ss -j 1 || status=1; \
+	signoff sim signoff/pelmdll.toml $(bench) $(CROSS_FF) $(foreach name,$(PASSIVES_$(bench)),--at $(name)=1.2) \
+	    --out $(CROSSINGS)/$(bench)-ff -j 1 || status=1; ) \
+	exit $$status
 
 # Only what this Makefile builds is removed, so signoff results under
 # build/signoff survive.
