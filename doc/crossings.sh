@@ -6,8 +6,9 @@
 # CI_VALUES.csv is spec/values.csv of the CI run of commit 0ebaac0, CROSSINGS
 # the folder that make crossings fills (build/crossings), and OUTPUT the page
 # written (doc/crossings.md). The section "Findings" of an existing OUTPUT is
-# kept, because it is written by hand. A run folder that is missing stops the
-# script, and a run that printed no figure is shown as a miss.
+# kept, because it is written by hand. A run that is missing or unfinished,
+# or that printed no figure, is shown as a miss, and the script then exits
+# non-zero after writing the page.
 set -euo pipefail
 
 usage="usage: doc/crossings.sh CI_VALUES.csv [CROSSINGS] [OUTPUT]"
@@ -33,7 +34,12 @@ aims = {
     "pfd":     [("reset_ps", 30, 40, "PFD reset delay, architecture Section 4"),
                 ("en_off_ok", 1, None, "both outputs off while en is low")],
     "pump":    [("casc_up_margin_mv", 0, None, "up cascode over 4kT/q, DR-25"),
-                ("casc_dn_margin_mv", 0, None, "down cascode over 4kT/q, DR-25")],
+                ("casc_dn_margin_mv", 0, None, "down cascode over 4kT/q, DR-25"),
+                ("rout_up_mohm", 1, None, "output resistance, architecture Section 6"),
+                ("rout_dn_mohm", 1, None, "output resistance, architecture Section 6")],
+    "loopcap": [("leak_na", None, 5, "leakage onto vctrl, architecture Section 6"),
+                ("preset_ns", None, 8, "preset of two reference cycles"),
+                ("preset_high_ns", None, 8, "preset of two reference cycles")],
     "counter": [("speed_margin", 1, None, "divides 1.1 times band 15 at vdd, DR-26")],
     "window":  [(f"width_b{band}", 0.3125, 0.4375, "3T/8 within T/16") for band in (0, 8, 15, 13)]
              + [(f"centre_b{band}", -0.0625, 0.0625, "own edge within T/16") for band in (0, 8, 15, 13)]
@@ -85,14 +91,15 @@ def errors(path):
     return found
 
 runs = {}
+missing = []
 for bench in benches:
     for corner in ("ss", "ff"):
         run = os.path.join(folder, f"{bench}-{corner}")
-        if not os.path.isdir(run):
-            sys.exit(f"crossings: {run} is missing; run make crossings")
         logs = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "run.log")))
-        if len(logs) != 1:
-            sys.exit(f"crossings: {run} holds {len(logs)} run logs, not one")
+        if len(logs) != 1 or not os.path.exists(os.path.join(run, "spec", "values.csv")):
+            missing.append(f"{bench}-{corner}")
+            runs[(bench, corner)] = ({}, ["not run, or the run did not finish"], {"temp": "?", "vdd": "?"}, {})
+            continue
         figures = printed(logs[0])
         problems = errors(logs[0])
         post = os.path.join(os.path.dirname(logs[0]), "post.log")
@@ -146,11 +153,16 @@ for number_of_bench, bench in enumerate(benches, 1):
     for figure in row_names:
         if figure not in names:
             names.insert(0, figure)
+    checks = {figure: (low, high, source) for figure, low, high, source in aims.get(bench, [])}
+    names.sort(key=lambda name: 0 if (bench, name) in rows else 1 if name in checks else 2)
     lines.append(f"### 2.{number_of_bench} {bench}")
     lines.append("")
     for corner in ("ss", "ff"):
         figures, problems, settings, _ = runs[(bench, corner)]
         passives = ", ".join(f"{key} {settings[key]}" for key in ("cscale", "rscale") if key in settings)
+        if f"{bench}-{corner}" in missing:
+            lines.append(f"The {corner} crossing has no finished run.")
+            continue
         lines.append(f"The {corner} crossing ran at {settings['temp']} C and {settings['vdd']} V with {passives or 'no passive named in the deck'} (signoff sim of commit {commit}).")
         for problem in problems[:2]:
             lines.append(f"Its log reports `{problem}`.")
@@ -159,7 +171,6 @@ for number_of_bench, bench in enumerate(benches, 1):
     lines.append("")
     lines.append("| Figure | ss crossing | ff crossing | CI tt | CI ss | CI ff | Limit or aim | ss | ff |")
     lines.append("|---|---|---|---|---|---|---|---|---|")
-    checks = {figure: (low, high, source) for figure, low, high, source in aims.get(bench, [])}
     for name in names:
         cells = []
         for corner in ("ss", "ff"):
@@ -237,4 +248,6 @@ temporary = output + ".new"
 with open(temporary, "w") as handle:
     handle.write("\n".join(page).rstrip() + "\n")
 os.replace(temporary, output)
+if missing:
+    sys.exit("crossings: no finished run of " + ", ".join(missing))
 EOF
