@@ -40,6 +40,7 @@ aims = {
     "loopcap": [("leak_na", None, 5, "leakage onto vctrl, architecture Section 6"),
                 ("preset_ns", None, 8, "preset of two reference cycles"),
                 ("preset_high_ns", None, 8, "preset of two reference cycles")],
+    "bias":    [("startup_ns", None, 200, "bias start-up in the cold-start budget")],
     "counter": [("speed_margin", 1, None, "divides 1.1 times band 15 at vdd, DR-26")],
     "window":  [(f"width_b{band}", 0.3125, 0.4375, "3T/8 within T/16") for band in (0, 8, 15, 13)]
              + [(f"centre_b{band}", -0.0625, 0.0625, "own edge within T/16") for band in (0, 8, 15, 13)]
