@@ -143,13 +143,27 @@ The figures of both crossings are listed below, beside the corners of the CI run
 
 ### 2.8 bias
 
-The ss crossing has no finished run.
-The ff crossing has no finished run.
+The ss crossing ran at -40.0 C and 0.665 V with cscale 1.2, rscale 1.2 (signoff sim of commit dda9bcb).
+The ff crossing ran at 125.0 C and 0.665 V with cscale 0.8, rscale 0.8 (signoff sim of commit dda9bcb).
 
 The figures of both crossings are listed below, beside the corners of the CI run where the figure carries a row.
 
 | Figure | ss crossing | ff crossing | CI tt | CI ss | CI ff | Limit or aim | ss | ff |
 |---|---|---|---|---|---|---|---|---|
+| startup_ns | 113.1 | 49.11 |  |  |  | at most 200 (bias start-up in the cold-start budget) | met | met |
+| icp_ua | 11.34 | 7.707 |  |  |  |  |  |  |
+| iline_ua | 12.63 | 33.48 |  |  |  |  |  |  |
+| vmid_v | 0.3325 | 0.3325 |  |  |  |  |  |  |
+| icp_ripple_pct | 0.03882 | 0.2402 |  |  |  |  |  |  |
+| bias_supply_ua | 53.34 | 86.99 |  |  |  |  |  |  |
+| startup_leak_na | 1.018e-06 | 0.001899 |  |  |  |  |  |  |
+| startup_gate_mv | 3.74 | 3.433 |  |  |  |  |  |  |
+| pd_icp_na | 0.0001144 | 0.0005983 |  |  |  |  |  |  |
+| pd_iline_na | 0.0001126 | 0.000598 |  |  |  |  |  |  |
+| vmid_step_mv | 3.918 | 3.868 |  |  |  |  |  |  |
+| vmid_restore_ns | 0 | 0 |  |  |  |  |  |  |
+| vctrl_ramp_mv | -0.1896 | -2.381 |  |  |  |  |  |  |
+| cpu_s | 298.1 | 278.4 |  |  |  |  |  |  |
 
 ### 2.9 buffer
 
@@ -173,11 +187,9 @@ The figures that miss a row or an aim at a crossing are listed below.
 | window | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
 | pfd | ss, -40 C, 0.665 V | reset_ps | 78.16 | 30 to 40 (PFD reset delay, architecture Section 4) |
 | pfd | ff, 125 C, 0.665 V | reset_ps | 26.83 | 30 to 40 (PFD reset delay, architecture Section 4) |
-| bias | ss, -40 C, 0.665 V | run | none | not run, or the run did not finish |
-| bias | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
 | buffer | ss, -40 C, 0.665 V | run | none | not run, or the run did not finish |
 | buffer | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
 
 ## 3 Findings
 
-The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias, buffer, bandstep and window benches have no finished crossing run, and the resistors (and the cell capacitors of the pfd, pump, loopcap and bias benches) stayed at the corner's scale, so the passive part of the crossings is still open.
+The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer, bandstep and window benches have no finished crossing run, and the resistors (and the cell capacitors of the pfd, pump, loopcap and bias benches) stayed at the corner's scale, so the passive part of the crossings is still open.
