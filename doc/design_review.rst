@@ -115,7 +115,10 @@ The table lists the findings of the review of the plan.
        the model; cases lock_loss (lock lost by missed hits, then a restart
        and relock), close_timeout, change_timeout and double_timeout (the
        timeout 1 us after a close or a ratio write): 0 failures of 65
-       (signoff sim, commit 931de68)
+       (signoff sim, commit 931de68); the planted fault
+       logic_loss_armed_at_close, loss of lock armed at the close, fails
+       151 checks in 44 of 66 cases (signoff sim on a patched copy of
+       commit f33efb0, README, Section 2.9)
    * - DR-10
      - Loss of reference runs vctrl to vss; a reference stuck high shortens
        the injected period to 13T/16.
@@ -209,8 +212,11 @@ state of the part it concerns.
        and constrain their output delay in the flow.
      - logic bench, case codes_on_falling (28 ratio and band changes, each
        on a falling edge of ref): 0 failures of 65 (signoff sim, commit
-       931de68). The flow's output delay and a transistor case with one code
-       change at ld are pending
+       931de68). The flow constrains the output delay of ratio, band,
+       pump_en, inj_en and preset at 1000 ps from the falling edge (flow
+       bench, signoff sim of commit 22eb0ee: setup slack 0.426 ns at the
+       slow corner). A transistor case with one code change at ld is
+       pending
    * - R2-3
      - Enabling the PFD just after a reference edge makes it pair fb with
        the next reference edge and pump the wrong way.
@@ -450,7 +456,7 @@ part that will.
        The lock rows now come from the ratio change (DR-39). Whole
        close at N = 18 (signoff sim runs of commit a238e20): first error
        99.6 ps at tt and 165.6 ps at ss, lock 32 and 52 ns (README,
-       Section 2.3)
+       Section 2.7)
    * - DR-32
      - model_agreement reads 100 times the difference of the loop gains, so
        it passes a transistor G from 0.14 to 0.54 against the model's 0.34.
@@ -540,7 +546,7 @@ each finding with the run that shows its fix, or the part that will.
        the pump-off run), the settled offset (the run from lock's settled
        level) and the preset step as the switch opens (the preset deck, now
        shared by the model and loop benches).
-     - whole close at tt against its settling run (README, Section 2.4):
+     - whole close at tt against its settling run (README, Section 2.7):
        first error 99.0 ps on transistors against 103.8 ps
        in the model (signoff sim, commit eddd0fe), 165.0 against 159.6 ps
        at ss and 87.3 against 82.6 ps at ff (commit b3bfa43), so ss lies
@@ -570,7 +576,7 @@ each finding with the run that shows its fix, or the part that will.
        (signoff sim runs of the buffer branch, commit dcc167c); logic bench
        checks clk_en in every state, 0 failures of 66; model bench
        clock_off_ns and shortest_clk_out_ps; whole close at tt with the
-       lock flag of its own hits (README, Section 2.4)
+       lock flag of its own hits (README, Section 2.7)
    * - DR-41
      - The 8 CPU-hour budget breaks once the doubled-wire runs, the
        mismatch run, the flow and the faults are added.
@@ -578,8 +584,8 @@ each finding with the run that shows its fix, or the part that will.
      - The ff stop at 1.5 ps is mended (wire load on the bench's tc and hit
        gates, design notes, 2.72), the step comes at the seventh injection,
        and the line and model benches take about half their CPU.
-     - README, Section 2.2: the CI run's sum and its projection with every
-       planned bench. The loop bench stays over 45 CPU-minutes a corner
+     - README, Section 2.5: the CI run's sum with every bench, the flow and
+       the four faults. The loop bench stays over 45 CPU-minutes a corner
        (bench_cpu)
    * - DR-42
      - Lock at ss and N = 18 lies at 0.2974 V, outside the 0.30 to 0.40 V
@@ -605,7 +611,10 @@ each finding with the run that shows its fix, or the part that will.
      - minor
      - None yet. The counter bench runs at the crossings with the other
        blocks' shortest benches.
-     - pending (crossings)
+     - counter bench at the crossings (signoff sim of commit dda9bcb):
+       speed margin 1.139 at ss, -40 C and at least 1.031 at ff, 125 C,
+       0.665 V, where 9.06 GHz, the bench's highest clock, still divided
+       (doc/crossings.md)
    * - DR-46
      - The line bench takes its first reading before the bias and ring
        settle at the slow-cold crossing.
