@@ -21,40 +21,7 @@ head -n 1 "$values" | tr -d '\r' | grep -q '^row,where,value,unit,netlist$' \
 # pelmodel, so every row's source is listed here. A row missing from this
 # list stops the script.
 
-sources='
-range_low                     schematic
-range_high                    schematic
-band_overlap                  schematic
-pump_mismatch                 schematic
-pump_mismatch_mc              schematic
-static_phase_error            schematic
-deterministic_jitter          schematic
-power                         schematic
-relock                        model
-cold_start                    model
-random_jitter                 model
-bandwidth_low                 model
-bandwidth_high                model
-lock_typical                  model
-lock                          model
-lock_start_error              model
-model_agreement               schematic and model
-model_gain                    schematic and model
-range_low_wire2x              schematic
-range_high_wire2x             schematic
-band_overlap_wire2x           schematic
-pump_mismatch_wire2x          schematic
-static_phase_error_wire2x     schematic
-deterministic_jitter_wire2x   schematic
-logic_bench                   RTL with the model
-logic_bench_cases             RTL with the model
-logic_reset                   RTL
-flow_setup_slack              routed controller
-flow_hold_slack               routed controller
-flow_route                    routed controller
-relock_stretch                model
-random_jitter_stretch         model
-'
+sources=$(grep -v '^#' "$(dirname "$0")/sources.tab")
 
 # ==============================================================================
 # Table
