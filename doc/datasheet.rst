@@ -407,6 +407,35 @@ is missed at ss by the margin in the stretch table, because the shared bias
 of the line contributes more than its budget (design notes, Section 2.97).
 Stretch rows gate nothing.
 
+5.3 Loss of reference
+---------------------
+
+A reference that stops low lets the PFD hold its down output, so vctrl
+falls and the clock slows. A reference stuck high clips the first windows
+early, which shortens the injected period towards 13T/16 until the gap
+detector of the watchdog acts, about 14.5 ns after the first missed edge.
+The shortest periods seen in the logic bench's case reference_loss_high at
+N = 18, against 222.2 ps in lock, are given below. Both come from the model
+with the Verilated controller, not from transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Period
+     - Shortest
+     - Run
+   * - at the mux, injected period
+     - 179.3 ps
+     - signoff sim of the logic bench, commit 05a933e, against
+       0.97 x 13T/16 = 175.1 ps
+   * - at clk_out, with clk_en
+     - 180.6 ps
+     - pelmodel logic, commit 4c0a447
+
+clk_out is gated only once the gap detector acts, so the tile sees the
+short periods too (stuck_high_clk_out in ``signoff/pending``).
+
 6 Plots
 =======
 
