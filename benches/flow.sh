@@ -18,6 +18,9 @@ done
 
 export PELMDLL_ROOT=$root
 export PELMDLL_SDC=$root/flow/pelmdll_ctrl.sdc
+PELMDLL_RTL=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk rtl_sources)
+[ -n "$PELMDLL_RTL" ] || { echo "flow: rtl/rtl.mk lists no sources" >&2; exit 2; }
+export PELMDLL_RTL
 work=$dir/orfs
 results=$work/results/asap7/pelmdll_ctrl/base
 logs=$work/logs/asap7/pelmdll_ctrl/base

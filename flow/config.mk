@@ -1,7 +1,8 @@
 # ==============================================================================
 # config.mk    ORFS configuration of the controller
 # ==============================================================================
-# PELMDLL_ROOT is the project's root, exported by benches/flow.sh.
+# PELMDLL_ROOT, the project's root, and PELMDLL_RTL, the sources listed by
+# rtl/rtl.mk, are exported by benches/flow.sh.
 
 export DESIGN_NAME        = pelmdll_ctrl
 export DESIGN_NICKNAME    = pelmdll_ctrl
@@ -11,16 +12,7 @@ export ASAP7_USE_VT       = LVT
 # ---- Sources and constraints --------------------------------------------------
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(addprefix $(PELMDLL_ROOT)/, \
-                              rtl/pelmdll_sync.sv \
-                              rtl/pelmdll_reset_sync.sv \
-                              rtl/pelmdll_gray_counter.sv \
-                              rtl/pelmdll_watchdog.sv \
-                              rtl/pelmdll_lock_detect.sv \
-                              rtl/pelmdll_band_search.sv \
-                              rtl/pelmdll_regs.sv \
-                              rtl/pelmdll_sequencer.sv \
-                              rtl/pelmdll_ctrl.sv)
+export VERILOG_FILES      = $(addprefix $(PELMDLL_ROOT)/, $(PELMDLL_RTL))
 export SDC_FILE           = $(PELMDLL_ROOT)/flow/pelmdll_ctrl.sdc
 
 # SDC_FILE is unset when POST_CTS_TCL runs, so the hook reads this copy
