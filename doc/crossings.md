@@ -193,3 +193,23 @@ The figures that miss a row or an aim at a crossing are listed below.
 ## 3 Findings
 
 The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer, bandstep and window benches have no finished crossing run, and the resistors (and the cell capacitors of the pfd, pump, loopcap and bias benches) stayed at the corner's scale, so the passive part of the crossings is still open.
+
+### 3.1 Passives at the opposite end
+
+signoff sim keeps a passive at the corner's scale where the bench's own deck does not name it, so the decks of the crossing runs above were run again by `benches/passives.sh` with cscale and rscale both at the end opposite to the transistors (0.8 at ss, 1.2 at ff), everything else unchanged. The table gives those runs beside the signoff sim runs of the tables above, whose scales are given as cscale/rscale. The line bench is read by `pelmeas line` and the pump bench by `pelmeas pump`, as in signoff.
+
+| Bench, figure | ss crossing, signoff sim | ss crossing, 0.8/0.8 | ff crossing, signoff sim | ff crossing, 1.2/1.2 |
+|---|---|---|---|---|
+| line, fmin_ghz (at most 2.5) | 1.233 (0.8/1.2) | 1.687 | 1.524 (1.2/0.8) | 1.097 |
+| line, fmax_ghz (at least 4.5) | 4.999 | 6.246 | 6.457 | 5.100 |
+| line, overlap_pct (at least 10) | 38.67 | 34.64 | 33.30 | 33.79 |
+| line, k_line, /V | 1.244 to 1.596 | 1.057 to 1.427 | 1.127 to 1.506 | 1.338 to 1.688 |
+| pfd, reset_ps (30 to 40) | 78.16 (1.2/1.2) | 75.19 | 26.83 (0.8/0.8) | 27.06 |
+| pump, mismatch_pct (at most 4) | 0.056 (1.2/1.2) | 0.056 | 0.260 (0.8/0.8) | 0.260 |
+| pump, cascode margins up, down, mV | 95.2, 122.1 | 95.2, 122.1 | 32.0, 50.2 | 32.0, 50.2 |
+| loopcap, leak_na | 0.062 (1.2/0.8) | 0.062 | 0.571 (0.8/1.2) | 0.571 |
+| loopcap, preset from below and above, ns | 4.47, 6.21 | 2.98, 4.15 | 4.04, 4.79 | 6.06, 7.16 |
+| bias, icp_ua, iline_ua | 11.34, 12.63 (1.2/1.2) | 7.66, 21.84 | 7.71, 33.48 (0.8/0.8) | 11.23, 20.76 |
+| bias, startup_ns | 113.1 | 59.3 | 49.1 | 85.1 |
+
+Every row holds with the passives at the opposite end. iline follows rscale and icp follows the pump reference's capacitor, so the line's range moves by up to 1.25 GHz at its top between the two settings. The pump bench drives its own reference current, so its figures do not move. The PFD reset delay misses with either setting (crossing_pfd_reset). The counter and buffer cells hold no designed passive, so their runs were not repeated. These runs were made at commit c05a3d9 of a clone whose cells, benches and top equal those of dda9bcb, by hand and outside `make crossings`.
