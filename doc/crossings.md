@@ -35,23 +35,66 @@ The figures of both crossings are listed below, beside the corners of the CI run
 
 ### 2.2 bandstep
 
-The ss crossing has no finished run.
-The ff crossing has no finished run.
+The ss crossing ran at -40.0 C and 0.665 V with cscale 0.8, rscale 1.2 (signoff sim of commit dda9bcb).
+The ff crossing ran at 125.0 C and 0.665 V with cscale 1.2, rscale 0.8 (signoff sim of commit dda9bcb).
 
 The figures of both crossings are listed below, beside the corners of the CI run where the figure carries a row.
 
 | Figure | ss crossing | ff crossing | CI tt | CI ss | CI ff | Limit or aim | ss | ff |
 |---|---|---|---|---|---|---|---|---|
+| up_before_ps | 412.2 | 322.7 |  |  |  |  |  |  |
+| up_held_ps | 412.2 | 322.7 |  |  |  |  |  |  |
+| up_after_ps | 378.8 | 296.3 |  |  |  |  |  |  |
+| up_ld_ns | 2.896 | 0.9783 |  |  |  |  |  |  |
+| down_before_ps | 378.8 | 296.4 |  |  |  |  |  |  |
+| down_held_ps | 378.8 | 296.3 |  |  |  |  |  |  |
+| down_after_ps | 412.5 | 322.8 |  |  |  |  |  |  |
+| down_ld_ns | 2.599 | 4.535 |  |  |  |  |  |  |
+| held_shift_pct | 0.004851 | 0.0135 |  |  |  |  |  |  |
+| up_step_pct | -8.104 | -8.179 |  |  |  |  |  |  |
+| down_step_pct | 8.899 | 8.918 |  |  |  |  |  |  |
+| cpu_s | 222.8 | 235.4 |  |  |  |  |  |  |
 
 ### 2.3 window
 
-The ss crossing has no finished run.
-The ff crossing has no finished run.
+The ss crossing ran at -40.0 C and 0.665 V with cscale 0.8, rscale 1.2 (signoff sim of commit dda9bcb).
+Its log reports `Error: measure  open  when(WHEN) : out of interval`.
+Its log reports `error: no window measured at band 15`.
+The ff crossing ran at 125.0 C and 0.665 V with cscale 1.2, rscale 0.8 (signoff sim of commit dda9bcb).
 
 The figures of both crossings are listed below, beside the corners of the CI run where the figure carries a row.
 
 | Figure | ss crossing | ff crossing | CI tt | CI ss | CI ff | Limit or aim | ss | ff |
 |---|---|---|---|---|---|---|---|---|
+| hit_early | 1 | 0 |  |  |  | equal to 0 (no hit outside) | miss | met |
+| hit_inside | 0 | 1 |  |  |  | equal to 1 (hit inside) | miss | met |
+| hit_late | 0 | 0 |  |  |  | equal to 0 (no hit outside) | met | met |
+| outage_ring_ok | 1 | 1 |  |  |  | equal to 1 (ring runs through an outage) | met | met |
+| outage_tc_ok | 1 | 1 |  |  |  | equal to 1 (tc runs through an outage) | met | met |
+| outage_hit | 0 | 0 |  |  |  | equal to 0 (no hit in an outage) | met | met |
+| width_b0 |  | 0.3351 |  |  |  | 0.3125 to 0.4375 (3T/8 within T/16) | miss (no figure) | met |
+| width_b8 |  | 0.3338 |  |  |  | 0.3125 to 0.4375 (3T/8 within T/16) | miss (no figure) | met |
+| width_b15 |  | 0.3747 |  |  |  | 0.3125 to 0.4375 (3T/8 within T/16) | miss (no figure) | met |
+| width_b13 |  | 0.355 |  |  |  | 0.3125 to 0.4375 (3T/8 within T/16) | miss (no figure) | met |
+| centre_b0 |  | -0.006111 |  |  |  | -0.0625 to 0.0625 (own edge within T/16) | miss (no figure) | met |
+| centre_b8 |  | 0.01962 |  |  |  | -0.0625 to 0.0625 (own edge within T/16) | miss (no figure) | met |
+| centre_b15 |  | 0.05942 |  |  |  | -0.0625 to 0.0625 (own edge within T/16) | miss (no figure) | met |
+| centre_b13 |  | 0.03925 |  |  |  | -0.0625 to 0.0625 (own edge within T/16) | miss (no figure) | met |
+| fb_centred |  | 1 |  |  |  | equal to 1 (one fb edge a period) | miss (no figure) | met |
+| fb_early |  | 1 |  |  |  | equal to 1 (one fb edge a period) | miss (no figure) | met |
+| fb_late |  | 1 |  |  |  | equal to 1 (one fb edge a period) | miss (no figure) | met |
+| late_clip_ps | 21.95 | 19.43 |  |  |  |  |  |  |
+| late_clip | 0.08775 | 0.1014 |  |  |  |  |  |  |
+| cpu_s | 1124 | 975.7 |  |  |  |  |  |  |
+| period_b0_ps |  | 607.3 |  |  |  |  |  |  |
+| period_b8_ps |  | 296.3 |  |  |  |  |  |  |
+| period_b15_ps |  | 163.6 |  |  |  |  |  |  |
+| period_b13_ps |  | 191.6 |  |  |  |  |  |  |
+| offset_late_out |  | 0.2497 |  |  |  |  |  |  |
+| offset_early_out |  | -0.4131 |  |  |  |  |  |  |
+| offset_centred |  | -0.07097 |  |  |  |  |  |  |
+| offset_early |  | -0.1227 |  |  |  |  |  |  |
+| offset_late |  | 0.1309 |  |  |  |  |  |  |
 
 ### 2.4 pfd
 
@@ -167,13 +210,31 @@ The figures of both crossings are listed below, beside the corners of the CI run
 
 ### 2.9 buffer
 
-The ss crossing has no finished run.
-The ff crossing has no finished run.
+The ss crossing ran at -40.0 C and 0.665 V with cscale 0.8, rscale 1.2 (signoff sim of commit dda9bcb).
+The ff crossing ran at 125.0 C and 0.665 V with cscale 1.2, rscale 0.8 (signoff sim of commit dda9bcb).
 
 The figures of both crossings are listed below, beside the corners of the CI run where the figure carries a row.
 
 | Figure | ss crossing | ff crossing | CI tt | CI ss | CI ff | Limit or aim | ss | ff |
 |---|---|---|---|---|---|---|---|---|
+| rise_ps | 11.83 | 13.45 |  |  |  |  |  |  |
+| fall_ps | 10.95 | 12.15 |  |  |  |  |  |  |
+| delay_ps | 39.86 | 37.99 |  |  |  |  |  |  |
+| duty_pct | 51.31 | 51.15 |  |  |  |  |  |  |
+| buffer_power_uw | 212.8 | 315.7 |  |  |  |  |  |  |
+| input_cap_ff | 0.2008 | 0.2679 |  |  |  |  |  |  |
+| gate_edges_on | 16 | 16 |  |  |  |  |  |  |
+| gate_edges_off | 16 | 16 |  |  |  |  |  |  |
+| shortest_period_ps | 222.2 | 222.2 |  |  |  |  |  |  |
+| shortest_high_ps | 114 | 113.6 |  |  |  |  |  |  |
+| shortest_low_ps | 108.2 | 108.5 |  |  |  |  |  |  |
+| gate_faults | 0 | 0 |  |  |  |  |  |  |
+| latency_on_min_periods | 2.117 | 2.169 |  |  |  |  |  |  |
+| latency_on_max_periods | 3.06 | 3.107 |  |  |  |  |  |  |
+| latency_off_min_periods | 1.637 | 1.689 |  |  |  |  |  |  |
+| latency_off_max_periods | 2.576 | 2.626 |  |  |  |  |  |  |
+| pass_9ghz_edges | 20 | 20 |  |  |  |  |  |  |
+| cpu_s | 91.44 | 94.03 |  |  |  |  |  |  |
 
 ### 2.10 Misses
 
@@ -181,18 +242,26 @@ The figures that miss a row or an aim at a crossing are listed below.
 
 | Bench | Crossing | Figure | Value | Limit or aim |
 |---|---|---|---|---|
-| bandstep | ss, -40 C, 0.665 V | run | none | not run, or the run did not finish |
-| bandstep | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
-| window | ss, -40 C, 0.665 V | run | none | not run, or the run did not finish |
-| window | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
+| window | ss, -40 C, 0.665 V | hit_early | 1 | equal to 0 (no hit outside) |
+| window | ss, -40 C, 0.665 V | hit_inside | 0 | equal to 1 (hit inside) |
+| window | ss, -40 C, 0.665 V | width_b0 | none | 0.3125 to 0.4375 (3T/8 within T/16) |
+| window | ss, -40 C, 0.665 V | width_b8 | none | 0.3125 to 0.4375 (3T/8 within T/16) |
+| window | ss, -40 C, 0.665 V | width_b15 | none | 0.3125 to 0.4375 (3T/8 within T/16) |
+| window | ss, -40 C, 0.665 V | width_b13 | none | 0.3125 to 0.4375 (3T/8 within T/16) |
+| window | ss, -40 C, 0.665 V | centre_b0 | none | -0.0625 to 0.0625 (own edge within T/16) |
+| window | ss, -40 C, 0.665 V | centre_b8 | none | -0.0625 to 0.0625 (own edge within T/16) |
+| window | ss, -40 C, 0.665 V | centre_b15 | none | -0.0625 to 0.0625 (own edge within T/16) |
+| window | ss, -40 C, 0.665 V | centre_b13 | none | -0.0625 to 0.0625 (own edge within T/16) |
+| window | ss, -40 C, 0.665 V | fb_centred | none | equal to 1 (one fb edge a period) |
+| window | ss, -40 C, 0.665 V | fb_early | none | equal to 1 (one fb edge a period) |
+| window | ss, -40 C, 0.665 V | fb_late | none | equal to 1 (one fb edge a period) |
+| window | ss, -40 C, 0.665 V | run | none | Error: measure  open  when(WHEN) : out of interval |
 | pfd | ss, -40 C, 0.665 V | reset_ps | 78.16 | 30 to 40 (PFD reset delay, architecture Section 4) |
 | pfd | ff, 125 C, 0.665 V | reset_ps | 26.83 | 30 to 40 (PFD reset delay, architecture Section 4) |
-| buffer | ss, -40 C, 0.665 V | run | none | not run, or the run did not finish |
-| buffer | ff, 125 C, 0.665 V | run | none | not run, or the run did not finish |
 
 ## 3 Findings
 
-The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer, bandstep and window benches have no finished crossing run, and the resistors (and the cell capacitors of the pfd, pump, loopcap and bias benches) stayed at the corner's scale, so the passive part of the crossings is still open.
+The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer passes every gate check at both crossings (no gate fault, shortest period 222.2 ps), and the bandstep bench runs at both. The window bench runs at the fast-hot crossing with its widths and centres inside their aims, but at the slow-cold crossing its measure of the window opening at band 15 finds no rising edge of win after 1.4 ns, its hit checks read a hit early and none inside, and it gives no width or centre; the cause is not traced (crossing_window). The buffer, bandstep and window runs were made at commit c05a3d9 of a clone whose cells, benches and top equal those of dda9bcb. The resistors and most cell capacitors stayed at the corner's scale in the signoff sim runs, so Section 3.1 runs the decks again with the passives at the opposite end.
 
 ### 3.1 Passives at the opposite end
 
