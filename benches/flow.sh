@@ -16,6 +16,9 @@ for file in flow/config.mk flow/pelmdll_ctrl.sdc flow/post_cts.tcl flow/timing.t
     [ -f "$root/$file" ] || { echo "flow: $file is missing" >&2; exit 2; }
 done
 
+bench=flow
+source "$root/benches/common.sh"
+
 export PELMDLL_ROOT=$root
 export PELMDLL_SDC=$root/flow/pelmdll_ctrl.sdc
 PELMDLL_RTL=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk rtl_sources)
@@ -70,9 +73,6 @@ echo "route_violations = $violations"
 figure core_area_um2 timing_FF.log
 figure cells timing_FF.log
 
-# CPU of the flow and its tools. times must run in this shell, not in a
-# subshell, to see its children.
-times > cpu.times
-awk 'NR == 2 {
-    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-    printf "cpu_s = %.3f\n", 60 * user[1] + user[2] + 60 * kernel[1] + kernel[2] }' cpu.times
+# CPU of the flow and its tools
+child_cpu
+echo "cpu_s = $cpu_now"
