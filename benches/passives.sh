@@ -17,18 +17,20 @@ root=$(pwd)
 rm -rf "$out"
 mkdir -p "$out"
 cp "$from/run.sp" "$from/cells.spice" "$out/"
-printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$out/.spiceinit"
 sed -i -e "s/^\.param cscale=.*/.param cscale=$cscale/" -e "s/^\.param rscale=.*/.param rscale=$rscale/" "$out/run.sp"
 
 # Every setting of the deck must have moved
-for name in cscale rscale; do
-    value=$([ "$name" = cscale ] && echo "$cscale" || echo "$rscale")
+for setting in "cscale=$cscale" "rscale=$rscale"; do
+    name=${setting%%=*}
     grep -q "^\.param $name=" "$out/run.sp" || { echo "passives: run.sp sets no $name" >&2; exit 1; }
-    ! grep "^\.param $name=" "$out/run.sp" | grep -qv "=$value\$" \
+    ! grep "^\.param $name=" "$out/run.sp" | grep -qvx "\.param $setting" \
         || { echo "passives: run.sp keeps another $name" >&2; exit 1; }
 done
 
+bench=passives
+source "$root/benches/common.sh"
 cd "$out"
+spice_init
 ngspice -b run.sp > run.log 2>&1 || { echo "passives: ngspice failed, see $out/run.log" >&2; exit 1; }
 grep -q "^cpu_s = " run.log || { echo "passives: the deck printed no cpu_s, see $out/run.log" >&2; exit 1; }
 if [ -n "$post" ]; then
