@@ -156,7 +156,9 @@ The outputs leave on set edges of ref. restart and pd leave on the rising
 edge, so the counter is released a flop delay after the reference edge that
 closes the loop. ratio, band, inj_en, pump_en and preset leave on the falling
 edge. The codes then settle well before the counter's load instant, which
-follows a rising edge, and the PFD is enabled between reference edges.
+follows a rising edge, and the PFD is enabled between reference edges. The
+one exception is the preset of a ratio change, which rises on the rising
+edge whose injection loads the new codes (Section 4.2).
 
 3 Registers
 ===========
@@ -232,8 +234,10 @@ first own edge comes N periods of the line later. inj_en falls on the rising
 edge that starts a search, so a search never runs injected, and otherwise
 on the falling edge.
 
-The outputs of each state are listed below. inj_en, pump_en and clk_en are
-also forced low while lost or gap is high. The logic bench checks the rule
+The outputs of each state are listed below, as they stand after the falling
+edge in that state. The first half cycle of RUN after SWITCH has a row of
+its own, because preset rises on the rising edge that ends SWITCH. inj_en,
+pump_en and clk_en are also forced low while lost or gap is high. The logic bench checks the rule
 of the restart, preset, inj_en, pump_en and clk_en columns at every output
 change in the cases codes_on_falling (OFF, BIAS, SEARCH, LOAD, RUN, SWITCH,
 RECOVER and SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
@@ -293,11 +297,19 @@ RECOVER and SETTLE), lock_loss (OPEN) and impossible_search (FAIL).
    * - SWITCH
      - 0
      - 0
-     - 1
+     - 0
      - 1
      - 0
      - 0
      - new ratio and its stored code
+   * - RUN, first half cycle after SWITCH
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - held
    * - OPEN, RECOVER, SETTLE, FAIL
      - 0
      - 0
@@ -313,12 +325,23 @@ search, 2 of restart and at least 11 to the lock flag, about 1.9 us.
 4.2 Ratio change
 ----------------
 
-A valid RATIO write while the loop runs clears the lock flag and clk_en,
-turns the pump off, raises preset for two cycles (SWITCH) and puts the new
-ratio and its stored band on the outputs. Injection stays on, because the analog top takes
-both codes together at its next load instant. The loop then runs again with
-the lock timeout restarted. If the entry of the new ratio is not valid, the
-loop opens and that ratio is searched first.
+A valid RATIO write while the loop runs clears the lock flag and clk_en and
+enters SWITCH for one cycle. On its falling edge the pump is turned off and
+the new ratio and its stored band are put on the outputs. Injection stays on,
+because the analog top takes both codes together at its next load instant,
+which follows the injection at the rising edge that ends SWITCH. preset
+rises on that rising edge and falls half a cycle later, on the falling edge
+that turns the pump on again. The pump is therefore off for one reference
+period, and vctrl holds its lock point through the last count at the old
+ratio. The first count at the new ratio starts from vmid, where the band
+was searched, so its error is bounded by half a band step and the search's
+resolution. The loop then runs with the lock timeout restarted. If the entry
+of the new ratio is not valid, the loop opens and that ratio is searched
+first.
+
+The preset switch settles vctrl with a time constant of 0.454 ns at ss
+(preset run of the loop bench at ss, commit d07349a), so half a cycle
+leaves about 1.2% of the distance from the old lock point to vmid.
 
 A write during a single search abandons it. The new ratio is then closed
 with its stored code, or searched if that entry is not valid. During a calibration, during the bias wait and during a recovery the
@@ -433,14 +456,17 @@ always odd. If it was kept, the code above it is counted next, otherwise the
 code below it. The nearer of the two to the target is taken, and the slower
 one on a tie. Code 0 is counted whenever the target lies below code 1.
 
-An end code passes only while the target lies within half a band span
-beyond it. Code 15 fails when its count is further than that below the
-target, and code 0 when its count is further than that above it. When the
-last trial is 15 and was kept there is no code above, so that search stops
-after four counts. HALF_SPAN_COUNTS gives the half span in counts at the
-N = 18 target and scales with N. The default of 8 counts is 6.9%, half of the
-13.9% span. Interior codes never fail, because the band steps can exceed
-half a span at the slow corner once the count's own error is added.
+An end code passes only while the target lies within half a band step
+beyond it, the same bound that holds between two codes. The step is the
+difference of the two counts of the pair. When the last trial is 15 and
+was kept there is no code above, so code 14 is counted as its partner. Code
+15 fails when its count lies below the target by more than half its step to
+code 14, and code 0 when its count lies above the target by more than half
+its step to code 1. Every search therefore takes five counts. Interior codes
+never fail, because a target between two codes is always within half their
+step of the nearer one. With a count resolution of one count in either
+count, an end code can still pass with the target up to two counts beyond
+half its step, 1.7% at N = 18.
 
 6 Lock detector
 ===============
@@ -479,9 +505,6 @@ cycles of 4 ns.
    * - SEARCH_SETTLE_CYCLES
      - 4
      - settling of each trial code before its count
-   * - HALF_SPAN_COUNTS
-     - 8
-     - half band span in counts at the N = 18 target
    * - LOCK_HITS
      - 8
      - consecutive hits that flag lock

@@ -25,7 +25,8 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 
 # Codes, pump and injection enables and preset leave on the falling edge of
 # ref and must reach the analog top a quarter period before the next rising
-# edge, which loads them.
+# edge, which loads them. The preset of a ratio change rises on the rising
+# edge instead, and the same delay holds it with half a period to spare.
 set falling_outputs [get_ports {ratio* band* pump_en inj_en preset}]
 set rising_outputs  [get_ports {prdata* restart pd clk_en lock error ref_lost}]
 set_output_delay 1000 -clock ref $falling_outputs

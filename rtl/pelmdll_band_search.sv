@@ -5,9 +5,8 @@
 `timescale 1ns / 1ps
 
 module pelmdll_band_search #(
-    parameter int TC_BITS          = 10,
-    parameter int SETTLE_CYCLES    = 4,
-    parameter int HALF_SPAN_COUNTS = 8
+    parameter int TC_BITS       = 10,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -24,12 +23,10 @@ module pelmdll_band_search #(
 );
 
     // ==========================================================================
-    // Target and limit
+    // Target
     // ==========================================================================
 
-    // Counts are compared in fifths, so the target 6.4 N becomes 32 N. The
-    // half span is given in counts at the N = 18 target (115.2 counts) and
-    // scales with N.
+    // Counts are compared in fifths, so the target 6.4 N becomes 32 N
     localparam int COUNT_CYCLES = 64;
     localparam int SCALED_BITS  = TC_BITS + 4;
 
@@ -43,17 +40,9 @@ module pelmdll_band_search #(
     localparam logic [TIMER_BITS-1:0] COUNT_LAST = TIMER_BITS'(COUNT_CYCLES - 1);
     localparam logic signed [SCALED_BITS-1:0] FIVE = SCALED_BITS'(5);
 
-    function automatic logic signed [SCALED_BITS-1:0] half_span(input logic [2:0] code_of_ratio);
-        int n;
-        n = 10 + 2 * int'(code_of_ratio);
-        return SCALED_BITS'((HALF_SPAN_COUNTS * 5 * n + 9) / 18);
-    endfunction
-
     logic signed [SCALED_BITS-1:0] target;
-    logic signed [SCALED_BITS-1:0] limit;
 
     assign target = SCALED_BITS'(32 * (10 + 2 * int'(ratio)));
-    assign limit  = half_span(ratio);
 
     // ==========================================================================
     // State
@@ -86,7 +75,8 @@ module pelmdll_band_search #(
     logic [3:0]                    bit_next;
     logic                          pick_first;
     logic [3:0]                    best_code;
-    logic signed [SCALED_BITS-1:0] best_error;
+    logic signed [SCALED_BITS-1:0] pair_step;
+    logic signed [SCALED_BITS-1:0] best_abs;
     logic                          best_fails;
 
     // A faster band gives a higher count. A trial bit is kept when the count
@@ -103,11 +93,13 @@ module pelmdll_band_search #(
     // The fifth count decides between the pair, the slower code on a tie
     assign pick_first = first_code < trial ? first_abs <= error_abs : first_abs < error_abs;
     assign best_code  = pick_first ? first_code : trial;
-    assign best_error = pick_first ? first_error : error;
 
-    // An end code passes while the target lies within half a span beyond it
-    assign best_fails = (best_code == 4'd0  && best_error >  limit) ||
-                        (best_code == 4'd15 && best_error < -limit);
+    // An end code passes while the target lies within half the pair's step
+    // beyond it, the bound that holds between any two codes. Inside the pair
+    // the nearer code is never further than that.
+    assign pair_step  = first_error > error ? first_error - error : error - first_error;
+    assign best_abs   = pick_first ? first_abs : error_abs;
+    assign best_fails = (best_code == 4'd0 || best_code == 4'd15) && 2 * int'(best_abs) > int'(pair_step);
 
     // ==========================================================================
     // Sequence
@@ -163,18 +155,13 @@ module pelmdll_band_search #(
                                 trial         <= kept | bit_next;
                             end else if (step == 3'd3) begin
                                 // The last trial is odd, so its partner is the
-                                // code above when it was kept, else the one below.
+                                // code above when it was kept, else the one
+                                // below. Code 15 has none above, so code 14 is
+                                // counted to give the step beyond it.
                                 approximation <= kept;
                                 first_code    <= trial;
                                 first_error   <= error;
-                                if (keep && trial == 4'd15) begin
-                                    phase <= FINISHED;
-                                    done  <= 1'b1;
-                                    pass  <= !(error < -limit);
-                                    code  <= trial;
-                                end else begin
-                                    trial <= keep ? trial + 1'b1 : trial - 1'b1;
-                                end
+                                trial         <= keep && trial != 4'd15 ? trial + 1'b1 : trial - 1'b1;
                             end else begin
                                 phase <= FINISHED;
                                 done  <= 1'b1;

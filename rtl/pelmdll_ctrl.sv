@@ -8,7 +8,6 @@ module pelmdll_ctrl #(
     parameter int BIAS_SETTLE_CYCLES   = 100,
     parameter int PUMP_SETTLE_CYCLES   = 100,
     parameter int SEARCH_SETTLE_CYCLES = 4,
-    parameter int HALF_SPAN_COUNTS     = 8,
     parameter int LOCK_HITS            = 8,
     parameter int LOSS_MISSES          = 4,
     parameter int LOCK_TIMEOUT_CYCLES  = 250,
@@ -253,9 +252,8 @@ module pelmdll_ctrl #(
     );
 
     pelmdll_band_search #(
-        .TC_BITS          (TC_BITS),
-        .SETTLE_CYCLES    (SEARCH_SETTLE_CYCLES),
-        .HALF_SPAN_COUNTS (HALF_SPAN_COUNTS)
+        .TC_BITS       (TC_BITS),
+        .SETTLE_CYCLES (SEARCH_SETTLE_CYCLES)
     ) band_search (
         .clk      (\ref ),
         .rst_n    (ref_rst_n),

@@ -9,8 +9,7 @@ module pelmdll_sequencer #(
     parameter int PUMP_SETTLE_CYCLES  = 100,
     parameter int LOCK_TIMEOUT_CYCLES = 250,
     parameter int LOCK_BLANK_CYCLES   = 3,
-    parameter int LOAD_CYCLES         = 2,
-    parameter int PRESET_CYCLES       = 2
+    parameter int LOAD_CYCLES         = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -72,14 +71,13 @@ module pelmdll_sequencer #(
     endfunction
 
     localparam int TIMER_MAX  = max_of(max_of(BIAS_SETTLE_CYCLES, PUMP_SETTLE_CYCLES),
-                                       max_of(LOCK_TIMEOUT_CYCLES, max_of(LOAD_CYCLES, PRESET_CYCLES)));
+                                       max_of(LOCK_TIMEOUT_CYCLES, LOAD_CYCLES));
     localparam int TIMER_BITS = $clog2(TIMER_MAX + 1);
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST    = TIMER_BITS'(BIAS_SETTLE_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] PUMP_LAST    = TIMER_BITS'(PUMP_SETTLE_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST = TIMER_BITS'(LOCK_TIMEOUT_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] LOAD_LAST    = TIMER_BITS'(LOAD_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] PRESET_LAST  = TIMER_BITS'(PRESET_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] BLANK        = TIMER_BITS'(LOCK_BLANK_CYCLES);
 
     // ==========================================================================
@@ -117,6 +115,9 @@ module pelmdll_sequencer #(
     logic                  same_state_restart;
     logic                  inj_late;
     logic                  inj_allowed;
+    logic                  preset_late;
+    logic                  preset_load;
+    logic                  switching;
     logic                  selected_valid;
     logic                  missing;
     logic [3:0]            selected_code;
@@ -246,6 +247,8 @@ module pelmdll_sequencer #(
                         end
                     end
 
+                // One cycle: the new codes leave on its falling edge and are
+                // loaded after the injection at its end.
                 SWITCH:
                     if (cal_pending)
                         dispatch = 1'b1;
@@ -254,7 +257,7 @@ module pelmdll_sequencer #(
                             same_state_restart = 1'b1;
                         else
                             dispatch = 1'b1;
-                    end else if (timer == PRESET_LAST)
+                    end else
                         state_next = RUN;
 
                 FAIL:
@@ -308,6 +311,7 @@ module pelmdll_sequencer #(
             pd           <= 1'b1;
             restart      <= 1'b1;
             inj_allowed  <= 1'b1;
+            preset_load  <= 1'b0;
         end else begin
             state        <= state_next;
             timer        <= timer_restart ? '0 : (&timer ? timer : timer + 1'b1);
@@ -320,6 +324,7 @@ module pelmdll_sequencer #(
             pd           <= state_next == OFF;
             restart      <= state_next == OFF || state_next == BIAS || state_next == LOAD;
             inj_allowed  <= state_next != SEARCH;
+            preset_load  <= state == SWITCH && state_next == RUN;
         end
     end
 
@@ -334,15 +339,17 @@ module pelmdll_sequencer #(
     // while the loop runs, so a band register write waits for the next close.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            inj_late <= 1'b1;
-            pump_en <= 1'b0;
-            preset  <= 1'b1;
-            ratio   <= '0;
-            band    <= '0;
+            inj_late    <= 1'b1;
+            pump_en     <= 1'b0;
+            preset_late <= 1'b1;
+            switching   <= 1'b0;
+            ratio       <= '0;
+            band        <= '0;
         end else begin
-            inj_late <= restart || state == RUN || state == SWITCH;
-            pump_en <= state == RUN;
-            preset  <= state != RUN;
+            inj_late    <= restart || state == RUN || state == SWITCH;
+            pump_en     <= state == RUN;
+            preset_late <= state != RUN && state != SWITCH;
+            switching   <= state == SWITCH;
             if (state == SEARCH) begin
                 ratio <= '0;
                 band  <= search_trial;
@@ -359,6 +366,12 @@ module pelmdll_sequencer #(
     // other controls do, except into a search, where it falls on the rising
     // edge that releases the counter, so a search never starts injected.
     assign inj_en = inj_late & inj_allowed;
+
+    // On a ratio change the old ratio's last count runs with vctrl held at its
+    // own lock point. Preset rises only on the rising edge that ends SWITCH,
+    // whose injection loads the new codes, and falls with the pump's return
+    // half a period later, so the pump is off for one reference period.
+    assign preset = preset_late | (preset_load & switching);
 
     // ==========================================================================
     // Search, lock detector and status

@@ -56,7 +56,7 @@ expected_band() {
     }
 
     function search(step, approximation, trial, first_code, first_error,
-                    ideal, count, error, keep, kept, pick_first, best, best_error) {
+                    ideal, count, error, keep, kept, pick_first, best, pair) {
         ideal = 256e-9 / (10 * period[trial])
         for (count = lowest(ideal - slack); count <= highest(ideal + slack); count++) {
             error = 5 * count - target
@@ -64,18 +64,16 @@ expected_band() {
             kept  = keep ? trial : approximation
             if (step < 3)
                 search(step + 1, kept, kept + 2 ^ (2 - step))
-            else if (step == 3 && keep && trial == 15)
-                outcome(15, error < -limit)
             else if (step == 3)
-                search(4, kept, keep ? trial + 1 : trial - 1, trial, error)
+                search(4, kept, keep && trial != 15 ? trial + 1 : trial - 1, trial, error)
             else {
                 if (first_code < trial)
                     pick_first = magnitude(first_error) <= magnitude(error)
                 else
                     pick_first = magnitude(first_error) < magnitude(error)
-                best       = pick_first ? first_code : trial
-                best_error = pick_first ? first_error : error
-                outcome(best, (best == 0 && best_error > limit) || (best == 15 && best_error < -limit))
+                best = pick_first ? first_code : trial
+                pair = magnitude(first_error - error)
+                outcome(best, (best == 0 || best == 15) && 2 * magnitude(pick_first ? first_error : error) > pair)
             }
         }
     }
@@ -85,7 +83,6 @@ expected_band() {
 
     END {
         target = 32 * n
-        limit  = int((8 * 5 * n + 9) / 18)
         slack  = 0.01
         search(0, 0, 8)
         answers = 0

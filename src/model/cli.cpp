@@ -89,23 +89,27 @@ close: --ratio N --band B [--cycles 20] [close offsets]
   or 200 reference periods after the close. Prints close_ns from the
   release of reset, vctrl_close_v, vctrl_lock_v, first_error_ps,
   start_error_ps (its magnitude), lock_ns and lock_flag_ns from the close,
-  error_ps_1 to error_ps_K as step prints them, events and cpu_s. A missing
-  lock figure or error is named on stderr.
+  lock_overshoots (sign changes of the error up to the first of the last
+  errors within 5 ps), error_ps_1 to error_ps_K as step prints them, events
+  and cpu_s. A missing lock figure or error is named on stderr.
 
 switch: --from-ratio A --from-band BA --ratio N --band B
         [--preset-period-pct P] [--cycles 20] [close offsets]
   BAND entries (A - 10)/2 and (N - 10)/2 hold BA and B and are valid. The
   controller closes at A as close does, and the loop runs until lock is
   flagged and the last 8 errors lie within 5 ps, or 200 reference periods.
-  A RATIO write to N then makes the controller's SWITCH: pump off, preset for
-  two cycles, both codes taken at the next load instant. Preset pulls vctrl
-  to vdd/2, or with P to where band B's period is 1 + P/100 times its period
-  at lock at N, a vmid P% off lock. The run ends as close's does, counted
-  from the write. Prints vctrl_preset_v (as preset falls, before the
-  preset step), vctrl_from_lock_v of BA at A, vctrl_lock_v of B at N,
-  first_error_ps and start_error_ps of the first count at N, lock_ns and
-  lock_flag_ns from the write, error_ps_1 to error_ps_K of the counts at N,
-  events and cpu_s. A missing figure is named on stderr.
+  A RATIO write to N then makes the controller's SWITCH: the pump off for
+  one cycle, both codes taken at the next load instant, and preset from that
+  instant for half a cycle, so the last count at A runs at its own lock
+  point. Preset pulls vctrl to vdd/2, or with P to where band B's period is
+  1 + P/100 times its period at lock at N, a vmid P% off lock. The run ends
+  as close's does, counted from the write. Prints vctrl_preset_v (as preset
+  falls, before the preset step), vctrl_from_lock_v of BA at A,
+  vctrl_lock_v of B at N, from_last_error_ps of the last count at A,
+  first_error_ps and start_error_ps of the first count at N, lock_ns,
+  lock_overshoots and lock_flag_ns from the write, error_ps_1 to error_ps_K
+  of the counts at N, events and cpu_s. A missing figure is named on
+  stderr.
 
 figures: prints relock_ns, coldstart_us, bw_min_mhz, bw_max_mhz, the
   per-ratio and per-change figures behind them, events and cpu_s.

@@ -6,6 +6,7 @@
 
 #include "figures.hpp"
 #include "gain.hpp"
+#include "step.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -80,6 +81,7 @@ bool report_settling(Report& report, std::ostream& err, const std::vector<double
     }
     if (found.settled) {
         report.figure("lock_ns", *found.settled * 1e9);
+        report.figure("lock_overshoots", overshoots(errors, lock_tolerance));
     } else {
         err << "pelmodel: the phase error did not stay within " << lock_tolerance * picoseconds
             << " ps for " << settled_errors << " errors" << span << "\n";
@@ -229,6 +231,13 @@ int run_switch(const Arguments& arguments, std::ostream& out, std::ostream& err)
     }
     report.figure("vctrl_from_lock_v", from_point.vctrl);
     report.figure("vctrl_lock_v", point.vctrl);
+    std::vector<double> old_errors = errors_after(system, written, from_ratio);
+    if (!old_errors.empty()) {
+        report.figure("from_last_error_ps", old_errors.back() * picoseconds);
+    } else {
+        err << "pelmodel: no count at N = " << from_ratio << " ended after the write\n";
+        complete = false;
+    }
     complete = report_settling(report, err, errors_after(system, written, ratio),
                                measure_relock(system, written), cycles, span)
             && complete;

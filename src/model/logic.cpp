@@ -37,6 +37,7 @@ constexpr double jitter_limit    = 8e-12;    // s, the specification's determini
 constexpr int    reset_periods   = 4;
 constexpr int    pump_settle     = 100;      // reference periods, PUMP_SETTLE_CYCLES
 constexpr int    load_periods    = 2;        // reference periods of restart at a close
+constexpr int    timeout_cycles  = 250;      // LOCK_TIMEOUT_CYCLES
 
 // A relock from the preset overshoots in frequency by up to 2%, as every
 // ratio change does, so the shortest period allowed is 3% below the clip's
@@ -465,6 +466,40 @@ void calibrate_all(Case& item, System& system, const ModelSetup& setup, std::vec
     item.expect("STATUS lock only", status == registers::locked, hex(status));
 }
 
+// SWITCH pins: the codes and the pump's fall on the falling edge after the
+// write, preset from the next rising edge, whose injection loads the codes,
+// and preset's fall with the pump's return half a period later. The last
+// count at the old ratio runs at its own lock point.
+void expect_switch_pins(Case& item, const System& system, double written, int from)
+{
+    const double period = system.reference_period();
+    EdgeClock clock(system);
+    auto codes = first_change(system, written, [&](const ControllerOutputs& out) {
+        return out.controls.ratio != from;
+    });
+    auto pump_off = first_change(system, written, [](const ControllerOutputs& out) { return !out.controls.pump_en; });
+    auto preset = first_change(system, written, [](const ControllerOutputs& out) { return out.controls.preset; });
+    if (!item.expect("codes, pump fall and preset after the write", codes && pump_off && preset))
+        return;
+    auto pump_on = first_change(system, *pump_off, [](const ControllerOutputs& out) { return out.controls.pump_en; });
+    auto released = first_change(system, *preset, [](const ControllerOutputs& out) { return !out.controls.preset; });
+    item.expect("codes and pump fall together on a falling edge of ref",
+                *codes == *pump_off && clock.falling(*codes), moment(pump_off, *codes));
+    item.expect("preset from the next rising edge", std::fabs(*preset - *codes - period / 2) < edge_tolerance,
+                moment(preset, *codes));
+    item.expect("preset falls as the pump returns, one period after its fall",
+                pump_on && released && *pump_on == *released
+                    && std::fabs(*pump_on - *pump_off - period) < edge_tolerance,
+                moment(pump_on, *pump_off) + " and " + moment(released, *pump_off));
+
+    std::optional<double> last;
+    for (const PhaseError& error : system.loop().errors())
+        if (error.own > written && error.ratio == ratio_of_code(from))
+            last = error.error;
+    item.expect("last count at the old ratio within 5 ps", last && std::fabs(*last) <= lock_tolerance,
+                last ? text(*last * 1e12) + " ps" : "none");
+}
+
 void relock(Case& item, System& system, const std::vector<int>& codes, int from, int to)
 {
     item.expect("locked at N = " + std::to_string(ratio_of_code(from)) + " before the change",
@@ -481,6 +516,7 @@ void relock(Case& item, System& system, const std::vector<int>& codes, int from,
         item.expect("stored band used", system.outputs().controls.band == codes[to],
                     std::to_string(system.outputs().controls.band));
     expect_gated_clock(item, system, written, std::max(ratio_of_code(from), ratio_of_code(to)));
+    expect_switch_pins(item, system, written, from);
 }
 
 // The loop is closed once the pump runs, or once the mux takes ref outside a
@@ -798,11 +834,14 @@ std::vector<SearchCase> search_cases()
         // Code 0 is counted whenever the target lies below code 1
         {"search_code_0_n10",            0,  0.00, {8, 4, 2, 1, 0},  0, true},
         {"search_below_code_1_n10",      0,  0.75, {8, 4, 2, 1, 0},  1, true},
-        // Within half a span beyond an end code it passes, further it fails
-        {"search_below_code_0_n12",      1, -0.45, {8, 4, 2, 1, 0},  0, true},
-        {"search_past_code_0_n10",       0, -1.20, {8, 4, 2, 1, 0},  0, false},
-        {"search_beyond_code_15_n18",    4, 15.45, {8, 12, 14, 15}, 15, true},
-        {"search_past_code_15_n16",      3, 16.30, {8, 12, 14, 15}, 15, false},
+        // Within half a band step beyond an end code it passes, further it
+        // fails. Code 14 is counted after a kept code 15 for the step.
+        {"search_below_code_0_n12",      1, -0.40, {8, 4, 2, 1, 0},      0, true},
+        {"search_half_step_past_0_n12",  1, -0.60, {8, 4, 2, 1, 0},      0, false},
+        {"search_past_code_0_n10",       0, -1.20, {8, 4, 2, 1, 0},      0, false},
+        {"search_beyond_code_15_n18",    4, 15.40, {8, 12, 14, 15, 14}, 15, true},
+        {"search_half_step_past_15_n18", 4, 15.60, {8, 12, 14, 15, 14}, 15, false},
+        {"search_past_code_15_n16",      3, 16.30, {8, 12, 14, 15, 14}, 15, false},
         // The nearer code of the pair, with the last trial kept or not
         {"search_nearer_lower_odd_n14",  2,  9.25, {8, 12, 10, 9, 10},  9, true},
         {"search_nearer_upper_odd_n14",  2,  9.75, {8, 12, 10, 9, 10}, 10, true},
@@ -1183,6 +1222,60 @@ void recover_order(Case& item, const ModelSetup& setup, int periods, long& event
     events += system.events();
 }
 
+// ---- Lock timeout in RECOVER ----------------------------------------------------
+
+// The reference comes back at a twentieth of its rate, one period kept in
+// every twenty. Each gap outlasts the watchdog's 8 tc periods, so lost is
+// raised again before every edge that the ref domain sees, and RECOVER times
+// out on its own slow clock. The loop stays open in FAIL once the reference
+// is whole again, until a RATIO write closes it.
+constexpr int sparse_share = 20;
+
+void recover_timeout(Case& item, const ModelSetup& setup, int periods, long& events)
+{
+    System system(setup.line, setup.pump, setup.parameters);
+    Outage dropped = lock_and_drop(item, system, periods, false);
+    const double period = system.reference_period();
+    const double sparse = sparse_share * period;
+    const int kept = timeout_cycles + 20;
+    for (int index = 0; index < kept; ++index) {
+        double rise = dropped.back + index * sparse;
+        system.add_outage(rise + period - 0.1e-9, rise + sparse - 0.1e-9);
+    }
+    const double whole = dropped.back + kept * sparse;
+    system.run_until(whole + fail_hold_span);
+
+    auto timed_out = first_change(system, dropped.back, [](const ControllerOutputs& out) { return out.error; });
+    item.expect("error raised after " + std::to_string(timeout_cycles) + " cycles of the slow reference",
+                timed_out && *timed_out - dropped.back >= (timeout_cycles - 2) * sparse
+                    && *timed_out - dropped.back <= (timeout_cycles + 4) * sparse,
+                timed_out ? text((*timed_out - dropped.back) / sparse) + " slow cycles" : "never");
+    auto closing = [](const ControllerOutputs& out) {
+        return out.controls.restart || out.controls.pump_en || out.controls.clk_en || out.lock;
+    };
+    auto opened = first_change(system, dropped.edge, [&](const ControllerOutputs& out) { return !closing(out); });
+    auto closed = opened ? first_change(system, *opened, closing) : std::nullopt;
+    item.expect("loop open and lock cleared within 4 slow cycles of the return",
+                opened && *opened <= dropped.back + 4 * sparse, moment(opened, dropped.back));
+    item.expect("no restart, pump, clk_en or lock after that", !closed, moment(closed, dropped.back));
+    const ControllerOutputs& open = system.outputs();
+    item.expect("loop open with preset high and the error flag",
+                !open.controls.inj_en && !open.controls.pump_en && open.controls.preset && open.error);
+    int status = system.read(registers::status);
+    int flags = registers::timeout | registers::reference_lost | registers::lock_lost;
+    item.expect("STATUS lock timeout, reference lost and lock lost", (status & flags) == flags, hex(status));
+
+    system.write(registers::control, registers::enable | registers::clear);
+    system.clear_records();
+    double written = system.write(registers::ratio, 4);
+    system.run_until(written + return_limit);
+    Relock found = measure_relock(system, written);
+    item.expect("relock within 2 us of a RATIO write", found.time() && *found.time() <= return_limit,
+                relock_seen(found));
+    expect_running(item, system, 4);
+    events += system.events();
+}
+
 // ---- Launch edge of the codes ------------------------------------------------------
 
 // Calibrate-all, ratio changes, a band write while running and an outage.
@@ -1218,7 +1311,7 @@ void codes_on_falling(Case& item, const ModelSetup& setup, long& events)
 
 // ---- Gate over back-to-back ratio writes -------------------------------------------
 
-// Writes to N = 18, back to N = 10 during the preset and to N = 18 again
+// Writes to N = 18, back to N = 10 at once and to N = 18 again
 // before lock. The gate stays closed from the first write to the last lock
 // flag, while the ring's period comes up to 20% short of the locked one.
 void gate_back_to_back(Case& item, const ModelSetup& setup, long& events)
@@ -1323,6 +1416,7 @@ int run_logic(const Arguments& arguments, std::ostream& out, std::ostream& err)
     bench.run("relock_unsearched_n18_n12", [&](Case& item) { relock_unsearched(item, setup, 4, 1, events); });
     bench.run("recover_order_gap", [&](Case& item) { recover_order(item, setup, 2, events); });
     bench.run("recover_order_lost", [&](Case& item) { recover_order(item, setup, lost_periods, events); });
+    bench.run("recover_timeout", [&](Case& item) { recover_timeout(item, setup, lost_periods, events); });
     bench.run("codes_on_falling", [&](Case& item) { codes_on_falling(item, setup, events); });
     bench.run("gate_back_to_back", [&](Case& item) { gate_back_to_back(item, setup, events); });
 

@@ -7,6 +7,8 @@
 #include "gain.hpp"
 #include "reference.hpp"
 
+#include <cmath>
+
 namespace {
 
 constexpr int guard_periods = 4;  // reference periods a cycle may take
@@ -88,4 +90,20 @@ double own_gain(const StepResult& result)
     if (first == 0)
         throw MeasureError("the loop gain of a step needs a first error that is not 0");
     return -result.errors[1].error / first;
+}
+
+int overshoots(const std::vector<double>& errors, double tolerance)
+{
+    std::size_t settled = errors.size();
+    while (settled > 0 && std::fabs(errors[settled - 1]) <= tolerance)
+        --settled;
+    int crossings = 0, sign = 0;
+    for (std::size_t index = 0; index < settled; ++index) {
+        if (std::fabs(errors[index]) <= tolerance)
+            continue;
+        int now = errors[index] > 0 ? 1 : -1;
+        crossings += sign != 0 && now != sign;
+        sign = now;
+    }
+    return crossings;
 }

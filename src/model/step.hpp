@@ -33,3 +33,8 @@ StepResult step_response(const LineModel& line, const PumpModel& pump,
 
 // G read as -e2/e1 of a phase step, which is G - c with a carry c
 double own_gain(const StepResult& result);
+
+// Overshoots through zero before the errors settle: sign changes between
+// successive errors beyond the tolerance, up to the first of the last run
+// of errors within it
+int overshoots(const std::vector<double>& errors, double tolerance);

@@ -261,15 +261,15 @@ done
 # Ratio change
 # ==============================================================================
 # The loop locks at the first ratio, then the write makes the controller's
-# SWITCH. Preset rises half a reference period into the last count at the
-# old ratio and holds vctrl at its level, with a 1 ps time constant here, so
-# the rest of that count runs T_A(level) / T_A(lock) - 1 slow, which leaves
-# the old own edge e_old from its reference edge. Beyond the window's reach
-# of 3/16 of the period the injection is clipped, and the rest of e_old
-# carries into the first count at the new ratio, which adds
-# N T_B(level) - T_ref. With P the level is where N T_B is (1 + P/100) T_ref.
-# The lock at the first ratio leaves up to 0.5 ps, so the first error is
-# held to 1 ps.
+# SWITCH. The pump is off from the falling edge after the write, and preset
+# rises only on the next rising edge, whose injection loads the new codes,
+# so the last count at the old ratio ends at its own lock point. Preset
+# holds vctrl at its level, with a 1 ps time constant here, and the first
+# count at the new ratio gives N T_B(level) - T_ref. With P the level is
+# where N T_B is (1 + P/100) T_ref. A late own edge comes after the
+# reference edge, and the up current moves it earlier by k I e^2 / (2 C) at
+# most, as at the close. The lock at the first ratio leaves up to 0.5 ps,
+# so the errors are held to 1 ps beyond that.
 
 switch_model=("${slow_model[@]}" --preset-tau 1e-12)
 
@@ -291,12 +291,9 @@ for plan in "18 11 10 5 5" "18 11 10 5 -5" "10 5 18 11 5" "10 5 18 11 -5" "18 11
         || fail "$name gain" "pelmodel gain failed"
     from_lock=$(awk '$1 == "vctrl_lock_v" { print $3 }' "$work/$name.gain")
     level=$(figure vctrl_preset_v "$name")
-    expected=$(table '
-        old   = 2000 * (period(a, level) / period(a, lock) - 1)
-        reach = 3 / 16 * period(a, level)
-        rest  = (old <= reach && -old <= reach) ? 0 : old - (old > 0 ? reach : -reach)
-        printf "%.4f", n * period(b, level) - 4000 + rest' \
-        a="$from_band" b="$band" n="$ratio" level="$level" lock="$from_lock")
+    expected=$(table 'printf "%.4f", n * period(b, level) - 4000' b="$band" n="$ratio" level="$level")
+    pumped=$(awk -v e="$expected" -v k="$kline" -v i="$current" -v c="$cloop" \
+        'BEGIN { print (e > 0 ? k * i * (e * 1e-12) ^ 2 / (2 * c) * 1e12 : 0) }')
     first=$(figure first_error_ps "$name")
 
     holds "$name status 0" "s == 0" s="$(status "$name")"
@@ -307,10 +304,14 @@ for plan in "18 11 10 5 5" "18 11 10 5 -5" "10 5 18 11 5" "10 5 18 11 -5" "18 11
             "$(table 'printf "%d", (n * period(b, level) / 4000 - 1 - p / 100)^2 < 1e-10' \
                 n="$ratio" b="$band" level="$level" p="$percent")" level="$level"
         holds "$name first error has the sign of $percent%" "f * p > 0" f="$first" p="$percent"
-        holds "$name start error at least ${percent#-}% of T_ref, less 1 ps" \
-            "(f < 0 ? -f : f) >= ${percent#-} * $period_ns * 10 - 1" f="$first"
+        holds "$name start error at least ${percent#-}% of T_ref, less the pump and 1 ps" \
+            "(f < 0 ? -f : f) >= ${percent#-} * $period_ns * 10 - p - 1" f="$first" p="$pumped"
     fi
-    holds "$name first error $expected ps" "f - e <= 1 && e - f <= 1" f="$first" e="$expected"
+    holds "$name first error $expected ps, less up to $pumped ps of pump" \
+        "f - e <= 1 && e - p - f <= 1" f="$first" e="$expected" p="$pumped"
+    holds "$name last count at N = $from_ratio at its lock point" "e <= 1 && e >= -1" \
+        e="$(figure from_last_error_ps "$name")"
+    printed "$name overshoots printed" lock_overshoots "$name"
     holds "$name start error is its magnitude" "s == (f < 0 ? -f : f)" \
         s="$(figure start_error_ps "$name")" f="$first"
     holds "$name lock within 200 ns" "l > 0 && l <= 200" l="$(figure lock_ns "$name")"

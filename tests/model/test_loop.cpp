@@ -624,10 +624,28 @@ void test_offsets(Check& check)
     }, "settled offset");
 }
 
+// Known rings: the first is the ratio change of DR-47 at ss, which crosses
+// twice before it settles. Errors within the tolerance, on either side, are
+// no overshoot.
+void test_overshoots(Check& check)
+{
+    const std::vector<double> ring = {315, 461, 478, 377, 192, -37, -192, -287, -315, -268, -144,
+                                      22, 103, 147, 151, 90, 30, 4, -2, 1, 3, -4, 2};
+    check.equal("ring through zero twice", overshoots(ring, 5), 2);
+    check.equal("monotone fall", overshoots({100, 50, 20, 4, 2, -1, 1}, 5), 0);
+    check.equal("one overshoot, settled across zero", overshoots({-100, 30, -4, 2}, 5), 1);
+    check.equal("dip within the tolerance", overshoots({100, -3, 50, 2, 1}, 5), 0);
+    check.equal("alternating, never settled", overshoots({10, -10, 10, -10}, 5), 3);
+    check.equal("no errors", overshoots({}, 5), 0);
+    check.equal("tolerance taken, not 0", overshoots({20, -6, 6, -4}, 5), 2);
+    check.equal("wider tolerance", overshoots({20, -6, 6, -4}, 7), 0);
+}
+
 }  // namespace
 
 void test_loop(Check& check)
 {
+    test_overshoots(check);
     test_settling(check);
     test_clip(check);
     test_pump(check);
