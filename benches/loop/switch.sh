@@ -8,24 +8,34 @@
 # ==============================================================================
 # The lock rows come from the first use, a ratio change. The model's
 # controller runs its own SWITCH from lock at the other ratio, with both
-# ratios' bands, fitted lines and windows. vmid can lie up to half a band
-# step from lock, so besides the natural start from vmid the preset level is
-# also taken half a band step to either side of the new band's lock point,
-# the worst starts that the band plan allows. Half a step is read from the
-# line alone at vdd/2: towards the slower band below on the slow side and
-# towards the faster band above on the fast side, and at an end band the
-# step on its one side serves both.
-
-half_step_pct() {
-    awk -v band="$1" -v side="$2" '$1 ~ /^[0-9]+$/ { period[$1] = $2 }
+# ratios' bands, fitted lines and windows. The old ratio's last count runs
+# at its own lock point, and the new count starts from the preset. Besides
+# the natural start from vmid, the preset level is taken at the band
+# search's acceptance bound on either side of the new band's lock point, the
+# worst starts that the band plan allows.
+#
+# The bound is the search's own rule on the counts of the line alone at
+# vdd/2, c = 64 T_ref / (10 T), each of which can land on either whole
+# number next to its ideal value. Between two codes the target is taken up
+# to the midpoint of their counts, plus one count. Beyond an end code it is
+# taken up to half the step to the code beside, plus two counts, because
+# that step is itself read from two counts. The slow side looks towards the
+# faster code above, and the fast side towards the slower code below.
+acceptance_pct() {
+    awk -v band="$1" -v side="$2" -v period_ref="$reference_period" '
+        $1 ~ /^[0-9]+$/ && $2 > 0 { count[$1] = 64 * period_ref / (10 * $2) }
         END {
-            neighbour = side > 0 ? band - 1 : band + 1
-            if (!(neighbour in period)) neighbour = side > 0 ? band + 1 : band - 1
-            if (!(band in period) || !(neighbour in period) || !(period[band] > 0) || !(period[neighbour] > 0)) {
-                printf "loop: no half band step at band %d\n", band > "/dev/stderr"; exit 1 }
-            ratio = period[neighbour] / period[band]
-            step = ratio > 1 ? ratio - 1 : 1 / ratio - 1
-            printf "%.3f", side * 50 * step }' search/vmid.txt
+            if (!(band in count) || !((band + 1) in count || (band - 1) in count)) {
+                printf "loop: no band step at band %d\n", band > "/dev/stderr"; exit 1 }
+            if (side > 0 && (band + 1) in count)
+                target = (count[band] + count[band + 1]) / 2 + 1
+            else if (side > 0)
+                target = count[band] + (count[band] - count[band - 1]) / 2 + 2
+            else if ((band - 1) in count)
+                target = (count[band - 1] + count[band]) / 2 - 1
+            else
+                target = count[band] - (count[band + 1] - count[band]) / 2 - 2
+            printf "%.3f", 100 * (target / count[band] - 1) }' search/vmid.txt
 }
 
 # switch_run FROM TO NAME [P]
@@ -73,9 +83,13 @@ ratio_changes() {
     for to in $ratios; do
         from=$(for ratio in $ratios; do [ "$ratio" = "$to" ] || echo "$ratio"; done)
         switch_setup "$to" "$from"
+        slow=$(acceptance_pct "$(band_of "$to")" 1) || exit 1
+        fast=$(acceptance_pct "$(band_of "$to")" -1) || exit 1
+        echo "$slow" > "switch/n${from}_n${to}_slow.pct"
+        echo "$fast" > "switch/n${from}_n${to}_fast.pct"
         switch_run "$from" "$to" "n${from}_n${to}_vmid"
-        switch_run "$from" "$to" "n${from}_n${to}_slow" "$(half_step_pct "$(band_of "$to")" 1)"
-        switch_run "$from" "$to" "n${from}_n${to}_fast" "$(half_step_pct "$(band_of "$to")" -1)"
+        switch_run "$from" "$to" "n${from}_n${to}_slow" "$slow"
+        switch_run "$from" "$to" "n${from}_n${to}_fast" "$fast"
     done
     child_cpu
     switch_cpu=$(awk -v begin="$switch_begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
@@ -85,23 +99,27 @@ ratio_changes() {
 ratio_change_figures() {
     for file in switch/*.txt; do
         name=$(basename "$file" .txt)
+        [ -f "switch/$name.pct" ] && echo "switch_start_pct_$name = $(cat "switch/$name.pct")"
         awk -v name="$name" '$1 == "vctrl_preset_v" || $1 == "vctrl_lock_v" || $1 == "first_error_ps" \
-            || $1 == "lock_ns" || $1 == "lock_flag_ns" { print "switch_" $1 "_" name, "=", $3 }' "$file"
+            || $1 == "from_last_error_ps" || $1 == "lock_ns" || $1 == "lock_overshoots" \
+            || $1 == "lock_flag_ns" { print "switch_" $1 "_" name, "=", $3 }' "$file"
     done
     echo "cpu_switch_s = $switch_cpu"
 
-    # lock and start error from the ratio changes that start half a band step
-    # from lock, the worst of both signs and both ratios, and the natural
-    # start from vmid beside them
+    # lock, its overshoots and the start error from the ratio changes that
+    # start at the search's acceptance bound, the worst of both signs and
+    # both ratios, and the natural start from vmid beside them
     awk '
         FILENAME ~ /_vmid/ && $1 == "start_error_ps" { natural = natural == "" || $3 < natural ? $3 : natural }
         FILENAME ~ /_vmid/ && $1 == "lock_ns" { natural_lock = $3 > natural_lock ? $3 : natural_lock }
         FILENAME !~ /_vmid/ && $1 == "start_error_ps" { ++starts; start = start == "" || $3 < start ? $3 : start }
         FILENAME !~ /_vmid/ && $1 == "lock_ns" { ++locks; lock = $3 > lock ? $3 : lock }
+        FILENAME !~ /_vmid/ && $1 == "lock_overshoots" { ++counted; overshoots = $3 > overshoots ? $3 : overshoots }
         END {
-            if (starts != 4 || locks != 4 || natural == "") {
-                print "loop: the ratio changes printed " starts " start errors and " locks " lock times of 4" > "/dev/stderr"
+            if (starts != 4 || locks != 4 || counted != 4 || natural == "") {
+                print "loop: the ratio changes printed " starts " start errors, " locks " lock times and " \
+                    counted " overshoot counts of 4" > "/dev/stderr"
                 exit 1 }
-            printf "lock_ns = %s\nstart_error_ps = %s\nnatural_start_error_ps = %s\nnatural_lock_ns = %s\n",
-                lock, start, natural, natural_lock }' switch/*.txt || exit 1
+            printf "lock_ns = %s\nlock_overshoots = %d\nstart_error_ps = %s\nnatural_start_error_ps = %s\nnatural_lock_ns = %s\n",
+                lock, overshoots, start, natural, natural_lock }' switch/*.txt || exit 1
 }
