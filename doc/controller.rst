@@ -335,7 +335,9 @@ that turns the pump on again. The pump is therefore off for one reference
 period, and vctrl holds its lock point through the last count at the old
 ratio. The first count at the new ratio starts from vmid, where the band
 was searched, so its error is bounded by half a band step and the search's
-resolution. The loop then runs with the lock timeout restarted. If the entry
+resolution. The loop then runs with the lock timeout restarted. Every relock
+case of the logic bench checks these pin times and that the last count at
+the old ratio ends within 5 ps of its reference edge. If the entry
 of the new ratio is not valid, the loop opens and that ratio is searched
 first.
 

@@ -2325,3 +2325,59 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 (hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
+
+2.110 The old ratio's last count ran at the preset level
+---------------------------------------------------------
+
+SWITCH raised preset on the falling edge after a ratio write, half a cycle
+before the injection that loads the new codes, so the last count at the old
+ratio ran its second half at the preset level. With the slow start of the
+change from N = 10 to 18 at ss that count ran 12.5% slow, and the first
+error at N = 18 was +315.8 ps, which settled in 116 ns (loop bench at ss,
+commit d07349a). Preset now rises on the rising edge that ends SWITCH,
+whose injection loads the codes, and falls half a cycle later with the
+pump's return, so the pump is off for one period. The last count at N = 10
+now ends 0.15 ps from its reference edge, and the same change, started
+further out at the search's bound, settles in 76 ns (ratio changes of the
+loop bench rerun on those inputs with commit 834e1d3, doc/attempts/lock.rst).
+
+2.111 The band search took an end code half a span out
+-------------------------------------------------------
+
+The search passed code 15 with its count up to HALF_SPAN_COUNTS (8 counts
+at N = 18, 6.9%) below the target, and code 0 likewise, while between two
+codes the target is never more than half their step from the nearer one.
+At band 15 that let the target lie 7.46% beyond the band, from where the
+model locked in 128 ns (design review, Section 7.1). The end code is now
+held to half its step to the code beside, read from the two counts, and
+code 14 is counted after a kept code 15, so every search takes five counts.
+The logic cases search_below_code_0_n12 and search_beyond_code_15_n18
+(0.4 of a step beyond) pass, and search_half_step_past_0_n12 and
+search_half_step_past_15_n18 (0.6 of a step) raise the search error (logic
+bench, commit b653791: 0 failures in 69 cases).
+
+2.112 The clipped acquisition crosses zero twice
+------------------------------------------------
+
+From a start at the search's bound the errors of a ratio change cross zero
+twice before they settle in four of the six changes at ss, and from vmid
+into N = 18 as well (doc/attempts/lock.rst, attempt 2). While the error lies
+outside the window each injection corrects only the window's reach, 28.7
+and 55.0 ps at ss and N = 18, so the phase integrates the frequency error
+and each crossing sheds about twice the reach. Neither the pump's gain nor
+a window of 7T/16 changes the count. A restart without the preset two
+counts after the change (attempt 3) drops the wound-up phase and leaves at
+most one crossing with lock in 80 ns, but it changes the ratio change of
+the architecture and is kept as a patch until it is reviewed.
+
+2.113 A restart with the pump on pumps vctrl up
+-----------------------------------------------
+
+The first cut of attempt 3 raised restart from RUN on a rising edge while
+pump_en fell only on the falling edge after it. The held ring gives the PFD
+no own edge, so the up output stayed on for those 2 ns, which lifts vctrl
+by about 0.11 V at 45 uA into 0.83 pF, and the first error after the restart was -503 ps from a start
+of 1% (pelmodel switch into N = 18 at ss on the lines and pump of the loop
+bench at ss of commit d07349a, nominal window, no carry). The pump now falls
+half a cycle before the restart, as it does before every close.
+
