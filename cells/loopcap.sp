@@ -18,6 +18,6 @@ Cloop     vctrl    vss      {0.69p*cscale}
 * cancels the channel charge that it releases when preset falls, which steps
 * vctrl down by 0.6 to 1.2 mV.
 
-Nswn      vctrl    preset   vmid  vss  nmos_lvt l=20n nfin=12 nf=4  $ 48 fins: preset from 0.1 V above vmid under 8 ns at ss
+Nswn      vctrl    preset   vmid  vss  nmos_lvt l=20n nfin=12 nf=4  $ 48 fins: 0.1 V above vmid to 1.2 mV in the 2 ns preset of a ratio change at ss
 
 .ends loopcap
