@@ -418,12 +418,13 @@ synthetic tables (those of the logic bench) are listed below.
      - Value
      - Run
    * - clock_off_ns
-     - 92.2
-     - pelmodel figures, worst of the 20 ratio changes, RATIO write to the
-       first clk_out edge after clk_en rises
+     - 88.2
+     - pelmodel figures at commit b653791, worst of the 20 ratio changes,
+       RATIO write to the first clk_out edge after clk_en rises
    * - shortest_clk_out_ps
      - 221.2
-     - pelmodel figures, over the same changes (176.9 ps without the gate)
+     - pelmodel figures at commit b653791, over the same changes (176.9 ps
+       without the gate at commit ecd1e18, not rerun since)
    * - loss_shortest_clk_out_ps
      - 180.6
      - pelmodel logic, reference lost low or stuck high
@@ -455,7 +456,7 @@ Four successive-approximation counts start at code 8. A trial bit is kept
 when its count is at or below the target, so the four steps end on the
 highest code whose count does not exceed the target. The last trial is
 always odd. If it was kept, the code above it is counted next, otherwise the
-code below it. The nearer of the two to the target is taken, and the slower
+code below it, and after a kept code 15 code 14. The nearer of the two to the target is taken, and the slower
 one on a tie. Code 0 is counted whenever the target lies below code 1.
 
 An end code passes only while the target lies within half a band step
