@@ -106,6 +106,14 @@ ratio_change_figures() {
     done
     echo "cpu_switch_s = $switch_cpu"
 
+    # The old ratio's last count must end at its own lock point, or the
+    # start of the new count is not the one the change claims
+    awk '$1 == "from_last_error_ps" { ++seen; if ($3 > 5 || $3 < -5) {
+            printf "loop: %s: the last count at the old ratio ended %s ps from lock\n", FILENAME, $3 > "/dev/stderr"
+            bad = 1 } }
+        END { if (seen != 6) { print "loop: " seen " of 6 ratio changes printed the old ratio'"'"'s last error" > "/dev/stderr"; exit 1 }
+              exit bad }' switch/*.txt || exit 1
+
     # lock, its overshoots and the start error from the ratio changes that
     # start at the search's acceptance bound, the worst of both signs and
     # both ratios, and the natural start from vmid beside them
