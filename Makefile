@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 1)
 # Objects compile in parallel to keep make test short. A run that also
 # cleans stays serial, so the clean cannot overtake the build, and so do the
 # sign-off targets, whose output must stream.
-ifeq ($(filter clean check loop loop-corners crossings,$(MAKECMDGOALS)),)
+ifeq ($(filter clean check loop loop-corners crossings timing gap-phase,$(MAKECMDGOALS)),)
 MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
 endif
 
@@ -34,7 +34,7 @@ TEST_WORK    = $(BUILD)/test
 # Targets
 # ==============================================================================
 
-.PHONY: all test check loop loop-corners lock-plot tables plots clean crossings
+.PHONY: all test check loop loop-corners lock-plot tables plots clean crossings timing gap-phase
 
 all: $(PELMEAS) model
 
@@ -76,6 +76,23 @@ loop-corners:
 lock-plot:
 	@command -v gnuplot > /dev/null || { echo "lock-plot: gnuplot is not installed" >&2; exit 2; }
 	gnuplot -e "run='$(BUILD)/close-tt/spec/close/tt/n18'; out='doc/lock_tt.png'" doc/lock_plot.gp
+
+# tc's edges at the three corners, and the gap detector's sampling timed on
+# the routed controller of FLOW_RUN (a flow bench run folder) with them
+TIMING   = $(BUILD)/timing
+FLOW_RUN ?= $(BUILD)/flow/spec/flow/tt
+timing:
+	$(MAKE) all
+	@mkdir -p $(TIMING)
+	git rev-parse --short HEAD > $(TIMING)/commit
+	status=0; \
+	for corner in tt ss ff; do \
+	    signoff sim signoff/pelmdll.toml tcphase --corner $$corner --out $(TIMING)/tcphase-$$corner -j 1 || status=1; \
+	done; \
+	exit $$status
+
+gap-phase:
+	bash benches/gap_phase.sh $(FLOW_RUN) $(TIMING)
 
 # Results table and margin moves from the values of a signoff run, whose
 # folder and name are VALUES and RUN
