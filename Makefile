@@ -77,10 +77,15 @@ lock-plot:
 	@command -v gnuplot > /dev/null || { echo "lock-plot: gnuplot is not installed" >&2; exit 2; }
 	gnuplot -e "run='$(BUILD)/close-tt/spec/close/tt/n18'; out='doc/lock_tt.png'" doc/lock_plot.gp
 
-# tc's edges at the three corners, and the gap detector's sampling timed on
-# the routed controller of FLOW_RUN (a flow bench run folder) with them
-TIMING   = $(BUILD)/timing
-FLOW_RUN ?= $(BUILD)/flow/spec/flow/tt
+# The controller's timing on transistors: tc's edges at the three corners,
+# then at the typical corner the ratio write with late codes and the
+# reference outage, whole or, with RECOVER=recover_check, cut to three
+# periods past the outage's start.
+# gap-phase times the gap detector's sampling on the routed controller of
+# FLOW_RUN (a flow bench run folder) with tc's edges of those runs.
+TIMING         = $(BUILD)/timing
+RECOVER        ?= recover
+FLOW_RUN       ?= $(BUILD)/flow/spec/flow/tt
 timing:
 	$(MAKE) all
 	@mkdir -p $(TIMING)
@@ -89,6 +94,8 @@ timing:
 	for corner in tt ss ff; do \
 	    signoff sim signoff/pelmdll.toml tcphase --corner $$corner --out $(TIMING)/tcphase-$$corner -j 1 || status=1; \
 	done; \
+	signoff sim signoff/pelmdll.toml codes --corner tt --out $(TIMING)/codes-tt -j 1 || status=1; \
+	signoff sim signoff/pelmdll.toml $(RECOVER) --corner tt --out $(TIMING)/$(RECOVER)-tt -j 1 || status=1; \
 	exit $$status
 
 gap-phase:
