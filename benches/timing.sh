@@ -278,7 +278,7 @@ run_cpu=$(awk -v begin="$run_begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", no
 awk -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
     NR == 1 { for (k = 2; k <= NF; ++k) { name[k] = $k; sub(/^v\(/, "", name[k]); sub(/\)$/, "", name[k]) }; next }
     NR > 2 { for (k = 2; k <= NF; ++k) if (name[k] != "xtop.vctrl" && (last[k] - half) * ($k - half) < 0)
-        printf "%s %.6e %s\n", name[k], time + (half - last[k]) / ($k - last[k]) * ($1 - time), $k > half ? "rise" : "fall" }
+        printf "%s %.6e %s\n", name[k], time + (half - last[k]) / ($k - last[k]) * ($1 - time), ($k > half) ? "rise" : "fall" }
     NR > 1 { time = $1; for (k = 2; k <= NF; ++k) last[k] = $k }' timing.dat | sort -g -k2 > crossings.txt
 [ -s crossings.txt ] || { echo "timing: no crossing in timing.dat" >&2; exit 1; }
 
@@ -298,8 +298,19 @@ awk -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
         $1 == "tc" && $3 == "fall" && waiting && $2 < until && $2 - edge < t / 2 { lag = ($2 - edge) * 1e12; waiting = 0
             if (count == 0 || lag < low) low = lag; if (count == 0 || lag > high) high = lag; ++count }
         $1 == "tc" && $3 == "fall" { waiting = 0 }
-        END { if (count < 2) { print "timing: fewer than two tc falls after a reference edge" > "/dev/stderr"; exit 1 }
-              printf "tc_fall_lag_min_ps = %.1f\ntc_fall_lag_max_ps = %.1f\ntc_falls = %d\n", low, high, count }' crossings.txt
+        $1 == "ref" && $3 == "rise" && $2 < until { edge_in = $2; passing = 1 }
+        $1 == "xtop.clk" && $3 == "rise" && passing { delay = ($2 - edge_in) * 1e12; passing = 0
+            if (delay < 100 && (mux == "" || delay > mux)) mux = delay }
+        END { if (count < 2 || mux == "") { print "timing: fewer than two tc falls or no injected edge after a reference edge" > "/dev/stderr"; exit 1 }
+              printf "tc_fall_lag_min_ps = %.1f\ntc_fall_lag_max_ps = %.1f\ntc_falls = %d\n", low, high, count
+              printf "injected_edge_delay_ps = %.1f\n", mux }' crossings.txt
+
+    # The same lag at every reference edge from the write or outage on, where
+    # the ring may take a clipped edge
+    awk -v from="$(event_time "$anchor")" -v t="$reference_period" '
+        $1 == "ref" && $3 == "rise" && $2 > from { edge = $2; waiting = 1 }
+        $1 == "tc" && $3 == "fall" && waiting && $2 - edge < t / 2 { printf "tc_fall_lag_at_%.0fns_ps = %.1f\n", edge * 1e9, ($2 - edge) * 1e12 }
+        $1 == "tc" && $3 == "fall" { waiting = 0 }' crossings.txt
 } > figures.txt
 
 if [ "$mode" = codes ]; then
