@@ -2325,3 +2325,26 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 (hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
+
+2.140 A clipped edge moves tc's fall ahead of the reference count
+-----------------------------------------------------------------
+
+The gap detector samples the reference count on the falling edge of tc,
+about one line period after the Nth edge at the mux. In lock that edge is
+the injected reference edge, and the routed controller leaves 76.1, 46.1 and
+91.0 ps of margin at tt, ss and ff at N = 18 (gap-phase on the flow bench
+run of commit d07349a with the tcphase runs of commit 729e85c). When the
+reference falls after the window's end, the window clips the edge, so tc
+falls earlier by the clip. After the ratio write of the codes run the ring
+at N = 18 ran fast at vmid and tc fell 187.9 and 166.9 ps after the
+reference edges at 25 and 29 ns, against about 228 ps in lock, the
+tcphase lag at the locked period plus the 20.1 ps of the injected edge
+(codes bench at tt, commit da702d3). There the lock flag was low and the detector
+disarmed. With lock flagged, a miss whose reference arrives more than the
+margin after the window's end would leave one tc period without a change of
+the count, raise gap and open the loop for a whole recovery, although loss
+of lock needs four misses. The cause is that the detector is armed by the
+lock flag alone. Gating it with the last hit, or sampling the count a line
+period later, would remove the case. Two silent tc periods would too, but
+would let an outage of one period pass. The controller is not changed
+here.
