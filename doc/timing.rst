@@ -3,7 +3,7 @@ pelmdll controller timing on transistors
 ==========================================
 
 The controller meets the analog top at three instants that its own benches
-time against ideal models only. The gap detector samples the reference count
+time only against the loop model and the flow's exceptions. The gap detector samples the reference count
 on the falling edge of tc, which the counter cell sets. The counter and the
 line take ratio and band at the load instant, from codes that the controller
 launches on the falling edge of ref. After a reference outage the controller
