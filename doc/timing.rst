@@ -286,9 +286,9 @@ gives. The deck times are listed below.
    * - 573
      - lock flag of the Icarus run, whose hit follows inj_en and pump_en
 
-The whole run ends four periods after that lock flag, at 589 ns, and checks
-the order of the pins and that hit is high after each of the last eight
-reference edges. Only its first 21 ns were run (recover_check, three periods
+The whole run ends four periods after that lock flag, at 589 ns. It prints
+the time of each pin's first change from the outage on, and whether hit is
+high after each of the last eight reference edges. Only its first 21 ns were run (recover_check, three periods
 past the outage's start). The figures of that run are listed below (signoff
 sim of recover_check at tt, commit da702d3).
 
