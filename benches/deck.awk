@@ -2,7 +2,9 @@
 # deck.awk    A deck's own lines, as signoff reads them
 # ==============================================================================
 # Drops the title, comments, .end and the .include of cells/, and joins
-# continuation lines. With load set, the one .param cwire line takes it.
+# continuation lines. With load set, the one .param cwire line takes it, and
+# with levels set, the one level plan of a control block takes those levels,
+# each stepped up through the bands.
 
 function flush() {
     if (held == "")
@@ -21,9 +23,23 @@ function flush() {
                 held = ".param cwire=" load
             ++loads
         }
+        if (levels != "" && held ~ /^compose[ \t]+levels[ \t]/) {
+            held = "compose levels values " levels
+            ++plans
+        }
+        if (levels != "" && held ~ /^compose[ \t]+downward[ \t]/) {
+            held = "compose downward values" upward
+            ++directions
+        }
         print held
     }
     held = ""
+}
+
+BEGIN {
+    count = split(levels, parts)
+    for (k = 1; k <= count; ++k)
+        upward = upward " 0"
 }
 
 NR == 1 && $0 !~ /^[ \t]*\./ { next }
@@ -47,6 +63,10 @@ END {
     flush()
     if (loads != 1) {
         print name ": the deck holds " loads + 0 " lines .param cwire=, one needed" > "/dev/stderr"
+        failed = 1
+    }
+    if (levels != "" && (plans != 1 || directions != 1)) {
+        print name ": the deck holds " plans + 0 " lines compose levels and " directions + 0 " lines compose downward, one each needed" > "/dev/stderr"
         failed = 1
     }
     exit failed

@@ -12,9 +12,10 @@ spice_ready() {
 }
 
 # The deck's own lines as signoff reads them, with cwire set to LOAD, or
-# left as it is for an empty LOAD: deck_body DECK LOAD
+# left as it is for an empty LOAD, and the level plan of its control block
+# set to LEVELS where given: deck_body DECK LOAD [LEVELS]
 deck_body() {
-    awk -v load="$2" -v name="$bench" -f "$root/benches/deck.awk" "$1" \
+    awk -v load="$2" -v levels="${3:-}" -v name="$bench" -f "$root/benches/deck.awk" "$1" \
         || { echo "$bench: could not read $1" >&2; exit 1; }
 }
 

@@ -127,12 +127,16 @@ let most_stops = 40
 let maxstep    = 2e-12
 let supply = @vsup[dc]
 let half   = supply/2
-let levels = vector(4)
-let levels[0] = 0.30
-let levels[1] = 0.35
-let levels[2] = 0.40
-let levels[3] = supply
-let results = 0*vector(64)
+
+* ---- Level plan ----
+* The band steps down at a level marked in downward, so that each level
+* starts in the band where the last one ended. line2x replaces both lines
+* through wire2x.sh, and a new plan must keep them to one line each.
+compose levels   values 0.30 0.35 0.40 $&supply
+compose downward values 0 1 0 1
+let level_count = length(levels)
+let readings    = 16*level_count
+let results     = 0*vector(readings)
 
 * Every name that outlives a stop is made here, in the constant plot, and
 * is set through const. afterwards, because a vector of the same name made
@@ -155,13 +159,13 @@ let tnext   = 0
 let stops   = 0
 let settled = 0
 
-while reading < 64
+while reading < readings
 
   * ---- Band and level of this reading ----
   let const.level = floor(reading/16)
   let const.place = reading - 16*level
   let const.code  = place
-  if level = 1 or level = 3
+  if downward[level] = 1
     let const.code = 15 - place
   end
   let const.bit0   = code - 2*floor(code/2)
@@ -307,13 +311,13 @@ else
 end
 
 setplot new
-let index = vector(64)
+let index = vector(const.readings)
 setscale index
 let band = index - 16*floor(index/16)
-let vctrl = vector(64)
+let vctrl = vector(const.readings)
 let freq = const.results
 let entry = 0
-while entry < 64
+while entry < const.readings
   let vctrl[entry] = const.levels[floor(entry/16)]
   let entry = entry + 1
 end

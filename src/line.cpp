@@ -110,13 +110,14 @@ double Band::width() const
 
 // ---- Reading -----------------------------------------------------------------
 
-LineTable read_line_table(const Table& table, bool partial)
+LineTable read_line_table(const Table& table, bool partial, LineLevels levels)
 {
     const std::vector<double>& codes     = table.column("band");
     const std::vector<double>& vctrl     = table.column("vctrl");
     const std::vector<double>& frequency = table.column("freq");
 
     LineTable line;
+    line.levels = levels;
     line.vdd = *std::max_element(vctrl.begin(), vctrl.end());
     for (std::size_t row = 0; row < table.rows(); ++row) {
         int code = band_code(codes[row]);
@@ -139,8 +140,10 @@ LineTable read_line_table(const Table& table, bool partial)
 
         double unused;
         band.at_low  = frequency_at(band, code, vctrl_low, band.v_low);
-        band.at_mid  = frequency_at(band, code, vctrl_mid, unused);
         band.at_high = frequency_at(band, code, vctrl_high, band.v_high);
+        if (levels == LineLevels::range)
+            continue;
+        band.at_mid  = frequency_at(band, code, vctrl_mid, unused);
         band.at_top  = frequency_at(band, code, line.vdd, unused);
     }
     return line;
@@ -198,22 +201,28 @@ LineFigures measure_line(const LineTable& line)
             figures.overlap_pct = overlap;
     }
 
-    // Per-band sensitivity and span
+    // Per-band span
+    for (int code = 0; code < band_count; ++code) {
+        double span = bands[code].width() / bands[code].span_low() * 100;
+        if (code == 0)
+            figures.span_min_pct = figures.span_max_pct = span;
+        figures.span_min_pct = std::min(figures.span_min_pct, span);
+        figures.span_max_pct = std::max(figures.span_max_pct, span);
+    }
+    if (line.levels == LineLevels::range)
+        return figures;
+
+    // Per-band sensitivity
     figures.ftop = bands[band_count - 1].at_top;
     for (int code = 0; code < band_count; ++code) {
         const Band& band = bands[code];
         double kline = (band.at_high - band.at_low)
                      / ((band.v_high - band.v_low) * band.at_mid);
-        double span = band.width() / band.span_low() * 100;
         figures.kline[code] = kline;
-        if (code == 0) {
+        if (code == 0)
             figures.kline_min = figures.kline_max = kline;
-            figures.span_min_pct = figures.span_max_pct = span;
-        }
-        figures.kline_min    = std::min(figures.kline_min, kline);
-        figures.kline_max    = std::max(figures.kline_max, kline);
-        figures.span_min_pct = std::min(figures.span_min_pct, span);
-        figures.span_max_pct = std::max(figures.span_max_pct, span);
+        figures.kline_min = std::min(figures.kline_min, kline);
+        figures.kline_max = std::max(figures.kline_max, kline);
     }
     return figures;
 }

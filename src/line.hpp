@@ -12,6 +12,10 @@
 
 constexpr int band_count = 16;
 
+// A range table holds 0.30 and 0.40 V alone, which give the range and
+// overlap figures; the full table adds 0.35 V and vdd for k_line and ftop.
+enum class LineLevels { full, range };
+
 struct Band {
     std::vector<double> vctrl;      // increasing
     std::vector<double> frequency;  // Hz
@@ -31,14 +35,15 @@ struct LineTable {
     std::array<Band, band_count> bands;
     std::array<bool, band_count> present{};
     double vdd = 0;
+    LineLevels levels = LineLevels::full;
 };
 
 struct LineFigures {
     double                fmin           = 0;  // Hz
     double                fmax           = 0;
     std::optional<double> overlap_pct;
-    double                ftop           = 0;
-    double                kline_min      = 0;  // 1/V
+    double                ftop           = 0;  // full tables alone
+    double                kline_min      = 0;  // 1/V, full tables alone
     double                kline_max      = 0;
     double                span_min_pct   = 0;
     double                span_max_pct   = 0;
@@ -54,6 +59,7 @@ struct BandPick {
 
 // A partial table may leave bands out; the band pick then looks only at
 // the bands it holds.
-LineTable   read_line_table(const Table& table, bool partial = false);
+LineTable   read_line_table(const Table& table, bool partial = false,
+                            LineLevels levels = LineLevels::full);
 LineFigures measure_line(const LineTable& line);
 BandPick    pick_band(const LineTable& line, double target, double error_ps);

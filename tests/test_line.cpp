@@ -59,14 +59,15 @@ LineFigures measure(const Table& table)
     return measure_line(read_line_table(table));
 }
 
-// Drops the rows of one band, or one vctrl point of it
+// Drops the rows of one band, or one vctrl point of it, or of every band
+// for a code below 0
 Table without(Table table, int code, double vctrl = -1)
 {
     Table kept = table;
     for (auto& column : kept.columns)
         column.clear();
     for (std::size_t row = 0; row < table.rows(); ++row) {
-        bool drop = table.columns[1][row] == code
+        bool drop = (code < 0 || table.columns[1][row] == code)
                  && (vctrl < 0 || std::fabs(table.columns[2][row] - vctrl) < 1e-9);
         if (drop)
             continue;
@@ -163,8 +164,25 @@ void test_line(Check& check)
     check.near("ftop at a lower vdd", measure(line_table(case_a, nominal_k, 0.665)).ftop / 1e9,
                case_a[15] * (1 + 1.3 * 0.315) / 1e9, 1e-9);
 
-    // ---- Broken tables ---------------------------------------------------------
+    // ---- Range tables ----------------------------------------------------------
     Table good = line_table(case_a, nominal_k);
+    Table range_only = without(without(good, -1, 0.35), -1, 0.7);
+    check.equal("range table rows", int(range_only.rows()), 2 * band_count);
+    LineFigures range = measure_line(read_line_table(range_only, false, LineLevels::range));
+    check.near("range fmin as full", range.fmin, a.fmin, 1e-3);
+    check.near("range fmax as full", range.fmax, a.fmax, 1e-3);
+    check.near("range overlap as full", range.overlap_pct.value_or(0), a.overlap_pct.value_or(-1), 1e-12);
+    check.near("range span min as full", range.span_min_pct, a.span_min_pct, 1e-12);
+    check.near("range span max as full", range.span_max_pct, a.span_max_pct, 1e-12);
+    check.near("range table gives no kline", range.kline_max, 0, 0);
+    check.near("range table gives no ftop", range.ftop, 0, 0);
+    check.fails("range table read as full", [&] { read_line_table(range_only); },
+                "band 0 has no row at vctrl 0.35 V");
+    check.fails("range table without 0.40 V",
+                [&] { read_line_table(without(range_only, 4, 0.40), false, LineLevels::range); },
+                "band 4 has no row at vctrl 0.4 V");
+
+    // ---- Broken tables ---------------------------------------------------------
     check.fails("missing band", [&] { read_line_table(without(good, 9)); }, "band 9 is missing");
     check.fails("missing vctrl point", [&] { read_line_table(without(good, 3, 0.35)); },
                 "band 3 has no row at vctrl 0.35 V");
