@@ -217,75 +217,87 @@ awk -v begin="$line_begin" -v now="$cpu_now" 'BEGIN { printf "line_cpu_s = %.1f\
 # and each gate of the reference path and the buffer (noise.sh). pelmodel
 # jitter then shapes each source by the injection and the loop and
 # integrates it from 1 to 125 MHz.
+#
+# Rows random_jitter and random_jitter_stretch are judged at ss alone, so the
+# noise runs are made at ss alone, and at tt and ff the bench prints no rj
+# figure.
 
 source "$root/benches/noise.sh"
+noise_corner=ss
 noise_ratio=18
 noise_points=24
 model_tables=(--line line.tab --pump pump.tab --vdd "$supply" --cloop "$cloop" --leakage "$leakage")
 
-noise_band=$(awk -v name="band_searched_n$noise_ratio" '$1 == name { print $3 }' bands.out)
-[ -n "$noise_band" ] || { echo "model: no searched band at N = $noise_ratio" >&2; exit 1; }
-noise_vctrl=$("$model" gain --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
-                  | awk '$1 == "vctrl_lock_v" { print $3 }')
-[ -n "$noise_vctrl" ] || { echo "model: band $noise_band has no lock point at N = $noise_ratio" >&2; exit 1; }
-echo "noise_band = $noise_band"
-echo "noise_vctrl_v = $noise_vctrl"
+noise_estimate() {
+    noise_band=$(awk -v name="band_searched_n$noise_ratio" '$1 == name { print $3 }' bands.out)
+    [ -n "$noise_band" ] || { echo "model: no searched band at N = $noise_ratio" >&2; exit 1; }
+    noise_vctrl=$("$model" gain --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
+                      | awk '$1 == "vctrl_lock_v" { print $3 }')
+    [ -n "$noise_vctrl" ] || { echo "model: band $noise_band has no lock point at N = $noise_ratio" >&2; exit 1; }
+    echo "noise_band = $noise_band"
+    echo "noise_vctrl_v = $noise_vctrl"
 
-# Kick run
-noise_period=$(awk -v n="$noise_ratio" 'BEGIN { printf "%.6e", 1 / (n * 250e6) }')
-noise_kick_plan "$noise_period"
-noise_stop=$(cat kick.stop)
-noise_kick_run "$noise_band" "$noise_vctrl" "$iline" "$noise_stop"
-echo "noise_kick_step_ps = $(awk -v s="$noise_kick_step" 'BEGIN { printf "%.3f", s * 1e12 }')"
-echo "noise_kick_stops = $noise_kick_stops"
-stage_cpu noise_kick
+    # Kick run
+    noise_period=$(awk -v n="$noise_ratio" 'BEGIN { printf "%.6e", 1 / (n * 250e6) }')
+    noise_kick_run "$noise_band" "$noise_vctrl" "$iline" "$noise_period"
+    echo "noise_ring_period_ps = $(awk -v p="$noise_ring" 'BEGIN { printf "%.3f", p * 1e12 }')"
+    echo "noise_kick_step_ps = $(awk -v s="$noise_kick_step" 'BEGIN { printf "%.3f", s * 1e12 }')"
+    echo "noise_kick_stops = $noise_kick_stops"
+    stage_cpu noise_kick
 
-# .noise at DC states
-"$model" jitter-points --kicks kick.dat --kick-plan kick.plan --vdd "$supply" \
-    --points "$noise_points" > stage.points
-echo "source point frequency root_density" > spectra.tab
-echo "source point current" > gates.tab
-noise_rows() {
-    awk -v source="$1" -v point="$2" 'NR > 1 { print source, point, $1, $2 }' "$3" >> spectra.tab
+    # .noise at DC states
+    "$model" jitter-points --kicks kick.dat --kick-plan kick.plan --vdd "$supply" \
+        --points "$noise_points" > stage.points
+    echo "source point frequency root_density" > spectra.tab
+    echo "source point current" > gates.tab
+    noise_rows() {
+        awk -v source="$1" -v point="$2" 'NR > 1 { print source, point, $1, $2 }' "$3" >> spectra.tab
+    }
+    while read -r point phase s2 s3 vbn vbp; do
+        [ "$point" = point ] && continue
+        noise_stage_deck "$point" "$noise_band" "$s2" "$s3" "$vbn" "$vbp"
+        noise_run "stage$point"
+        noise_rows 1 "$point" "stage$point.dat"
+    done < stage.points
+    noise_bias_deck bias_vctrl "$noise_vctrl" "$iline" vforce
+    noise_run bias_vctrl
+    noise_rows 2 0 bias_vctrl.dat
+    noise_bias_deck bias_iline "$noise_vctrl" "$iline" Iiline
+    noise_run bias_iline
+    noise_rows 3 0 bias_iline.dat
+    noise_iline_deck
+    noise_run iline
+    noise_rows 4 0 iline.dat
+    noise_pump_deck "$noise_vctrl" "$icp"
+    noise_run pump_noise
+    noise_rows 5 0 pump_noise.dat
+    noise_gate_decks
+    for gate in 0 1 2 3; do
+        noise_run "gate_ref$gate"
+        noise_rows 6 "$gate" "gate_ref$gate.dat"
+        echo "6 $gate $(noise_held "gate_ref$gate")" >> gates.tab
+        noise_run "gate_buf$gate"
+        noise_rows 7 "$gate" "gate_buf$gate.dat"
+        echo "7 $gate $(noise_held "gate_buf$gate")" >> gates.tab
+    done
+    echo "iline_noise_ua = $(awk -v i="$(noise_held iline)" 'BEGIN { printf "%.4f", i * 1e6 }')"
+    stage_cpu noise_dc
+
+    # Estimate
+    "$model" jitter --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
+        --kicks kick.dat --kick-plan kick.plan --stage-points stage.points --spectra spectra.tab \
+        --gates gates.tab --table phase_noise.tab > jitter.out \
+        || { echo "model: pelmodel jitter failed" >&2; exit 1; }
+    cat jitter.out
+    grep -q '^rj_ps = ' jitter.out || { echo "model: pelmodel printed no random jitter" >&2; exit 1; }
+    stage_cpu noise_model
 }
-while read -r point phase s2 s3 vbn vbp; do
-    [ "$point" = point ] && continue
-    noise_stage_deck "$point" "$noise_band" "$s2" "$s3" "$vbn" "$vbp"
-    noise_run "stage$point"
-    noise_rows 1 "$point" "stage$point.dat"
-done < stage.points
-noise_bias_deck bias_vctrl "$noise_vctrl" "$iline" vforce
-noise_run bias_vctrl
-noise_rows 2 0 bias_vctrl.dat
-noise_bias_deck bias_iline "$noise_vctrl" "$iline" Iiline
-noise_run bias_iline
-noise_rows 3 0 bias_iline.dat
-noise_iline_deck
-noise_run iline
-noise_rows 4 0 iline.dat
-noise_pump_deck "$noise_vctrl" "$icp"
-noise_run pump_noise
-noise_rows 5 0 pump_noise.dat
-noise_gate_decks
-for gate in 0 1 2 3; do
-    noise_run "gate_ref$gate"
-    noise_rows 6 "$gate" "gate_ref$gate.dat"
-    echo "6 $gate $(noise_held "gate_ref$gate")" >> gates.tab
-    noise_run "gate_buf$gate"
-    noise_rows 7 "$gate" "gate_buf$gate.dat"
-    echo "7 $gate $(noise_held "gate_buf$gate")" >> gates.tab
-done
-echo "iline_noise_ua = $(awk -v i="$(noise_held iline)" 'BEGIN { printf "%.4f", i * 1e6 }')"
-stage_cpu noise_dc
 
-# Estimate
-"$model" jitter --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
-    --kicks kick.dat --kick-plan kick.plan --stage-points stage.points --spectra spectra.tab \
-    --gates gates.tab --table phase_noise.tab > jitter.out \
-    || { echo "model: pelmodel jitter failed" >&2; exit 1; }
-cat jitter.out
-grep -q '^rj_ps = ' jitter.out || { echo "model: pelmodel printed no random jitter" >&2; exit 1; }
-stage_cpu noise_model
+if [ "$SIGNOFF_CORNER" = "$noise_corner" ]; then
+    noise_estimate
+else
+    echo "model: no random-jitter estimate at $SIGNOFF_CORNER, because its rows are judged at $noise_corner alone"
+fi
 
 # ==============================================================================
 # Loop model

@@ -28,12 +28,17 @@
 # runs up to 12% slower than the lock period, and moves each kick on by the
 # golden section of a period, whose phases stay spread over the period when
 # the line's period differs from the lock period by a little. Every third
-# small kick but the first is followed four periods later, at its own phase,
-# by one of the noise_large_kicks of twice the charge, which checks that the
-# shift is linear in the charge. A shift at the peak sensitivity is about
-# 2 ps for 50 aC, against a spread of about 50 fs between the periods of an
-# unkicked stretch. A largest step of 3 ps gave the same peak sensitivity as
-# 2 ps at ss (3.99 against 3.90 x 10^4 s/C) at 80% of the CPU.
+# small kick but the first is followed by one of the noise_large_kicks of
+# twice the charge, which checks that the shift is linear in the charge.
+# The pair must sit at one phase of the cycle, so the larger kick follows
+# four of the line's own periods later, measured beforehand by a run of the
+# same deck without kicks (the ring run) up to noise_ring_stop. Four lock
+# periods put it up to half a period away where the line runs off the lock
+# period, on the steep flanks of the sensitivity. A shift at the peak
+# sensitivity is about 2 ps for 50 aC, against a spread of about 50 fs
+# between the periods of an unkicked stretch. A largest step of 3 ps gave
+# the same peak sensitivity as 2 ps at ss (3.99 against 3.90 x 10^4 s/C) at
+# 80% of the CPU.
 
 noise_settle=2e-9
 noise_spacing=3.382
@@ -41,11 +46,14 @@ noise_small_kicks=20
 noise_large_kicks=6
 noise_charge=50e-18
 noise_step=3e-12
+noise_ring_stop=3e-9
+noise_ring_periods=8
 
 # Kick times and charges into kick.plan, the source into kick.pwl, and the
-# stop time into kick.stop: noise_kick_plan PERIOD
+# stop time into kick.stop. PERIOD is the lock period and RING the line's
+# own: noise_kick_plan PERIOD RING
 noise_kick_plan() {
-    awk -v period="$1" -v settle="$noise_settle" -v spacing="$noise_spacing" \
+    awk -v period="$1" -v ring="$2" -v settle="$noise_settle" -v spacing="$noise_spacing" \
         -v small="$noise_small_kicks" -v large="$noise_large_kicks" -v charge="$noise_charge" '
         function kick(start, q) {
             source = source sprintf(" %.6e 0 %.6e %.6e %.6e 0", start, start + 1e-12, q / 1e-12, start + 2e-12)
@@ -55,7 +63,7 @@ noise_kick_plan() {
             source = "0 0"; at = settle; doubled = 0
             for (k = 0; k < small; ++k) {
                 kick(at, charge)
-                if (k % 3 == 2 && doubled < large) { at += 4 * period; kick(at, 2 * charge); ++doubled }
+                if (k % 3 == 2 && doubled < large) { at += 4 * ring; kick(at, 2 * charge); ++doubled }
                 at += spacing * period
             }
             print source > "kick.pwl"
@@ -63,8 +71,10 @@ noise_kick_plan() {
         }'
 }
 
+# noise_kick_deck NAME BAND VCTRL ILINE STOP STEP SOURCE writes NAME.sp,
+# which writes NAME.dat
 noise_kick_deck() {
-    local band=$1 vctrl=$2 iline=$3 stop=$4 step=$5
+    local name=$1 band=$2 vctrl=$3 iline=$4 stop=$5 step=$6 source=$7
     {
         table_head "impulse sensitivity of the line in band $band"
         echo "vsup vdd 0 pwl(0 0 0.2n {vdd})"
@@ -78,7 +88,7 @@ noise_kick_deck() {
         echo "xdref drive 0 refin ref driver"
         echo "Iiline vdd iline pwl(0 0 0.2n $iline)"
         echo "vforce vctrl 0 pwl(0 {vdd} 0.6n {vdd} 0.62n $vctrl)"
-        echo "Ikick 0 xline.s3 pwl($(cat kick.pwl))"
+        echo "Ikick 0 xline.s3 pwl($source)"
         cat <<'EOF'
 xline vdd 0 ref vctrl iline band0 band1 band2 band3 win ld inj clk fb refpd hit tap line
 xbuf vdd 0 clk clk_en spine buffer
@@ -94,41 +104,71 @@ Cw_tap tap 0 {cwire}
 + v(xline.muxb) v(xbuf.inb) v(xbuf.x) v(xbuf.y) v(spine)
 EOF
         echo ".tran 1p $stop 0 $step uic"
-        cat <<'EOF'
+        cat <<EOF
 .control
 run
 set wr_vecnames
 set wr_singlescale
-wrdata kick.dat v(clk) v(xline.s2) v(xline.s3) v(xline.vbn) v(xline.vbp) v(xline.refb) v(xline.refr) v(xline.muxb) v(xbuf.inb) v(xbuf.x) v(xbuf.y) v(spine)
+wrdata $name.dat v(clk) v(xline.s2) v(xline.s3) v(xline.vbn) v(xline.vbp) v(xline.refb) v(xline.refr) v(xline.muxb) v(xbuf.inb) v(xbuf.x) v(xbuf.y) v(spine)
 .endc
 .end
 EOF
-    } > kick.sp
+    } > "$name.sp"
 }
 
-# Runs the kick deck to its end, with the largest step cut by a fifth after
-# each stop, at most three times, as the line table does: at tt the run
-# stopped at 1.6 ns with 3 ps on a time step too small at xdband0.mid, and
-# ran with 2.4 ps (design notes, 2.98). Sets noise_kick_step and
-# noise_kick_stops. noise_kick_run BAND VCTRL ILINE STOP
+# Mean period of the last noise_ring_periods rising edges of clk in a run's
+# data, in s: noise_ring_period DATA
+noise_ring_period() {
+    awk -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" -v count="$noise_ring_periods" '
+        NR == 1 { next }
+        NR > 2 && last < half && $2 >= half { edge[++edges] = tlast + (half - last) / ($2 - last) * ($1 - tlast) }
+        { tlast = $1; last = $2 }
+        END {
+            if (edges <= count) exit 1
+            printf "%.6e\n", (edge[edges] - edge[edges - count]) / count }' "$1"
+}
+
+# Runs a deck of noise_kick_deck to STOP with the largest step STEP, and
+# keeps the log of a run that stops short: noise_transient NAME STOP STEP TRY
+noise_transient() {
+    rm -f "$1.dat"
+    if ngspice -b "$1.sp" > "$1.log" 2>&1 && [ -s "$1.dat" ] \
+        && awk -v stop="$2" 'END { exit !($1 >= 0.999 * stop) }' "$1.dat"; then
+        return 0
+    fi
+    echo "$bench: the $1 run stopped at $(tail -n 1 "$1.dat" 2>/dev/null | awk '{ print $1 }') s with a largest step of $3 s" >&2
+    cp "$1.log" "$1.stopped$4.log"
+    return 1
+}
+
+# Runs the ring run, plans the kicks on its period and runs the kick deck to
+# its end. Both runs take the same largest step, which is cut by a fifth
+# after a stop of either, at most three times, as the line table does: at
+# tt the kick run stopped at 1.6 ns with 3 ps on a time step too small at
+# xdband0.mid, and ran with 2.4 ps (design notes, 2.98). Sets
+# noise_kick_step, noise_kick_stops and noise_ring.
+# noise_kick_run BAND VCTRL ILINE PERIOD
 
 noise_kick_run() {
-    local step=$noise_step tries
+    local step=$noise_step tries stop
     noise_kick_stops=0
     for tries in 1 2 3 4; do
-        noise_kick_deck "$1" "$2" "$3" "$4" "$step"
-        rm -f kick.dat
-        if ngspice -b kick.sp > kick.log 2>&1 && [ -s kick.dat ] \
-            && awk -v stop="$4" 'END { exit !($1 >= 0.999 * stop) }' kick.dat; then
-            noise_kick_step=$step
-            return 0
+        noise_kick_deck ring "$1" "$2" "$3" "$noise_ring_stop" "$step" "0 0"
+        if noise_transient ring "$noise_ring_stop" "$step" "$tries"; then
+            noise_ring=$(noise_ring_period ring.dat) \
+                || { echo "$bench: the ring run shows fewer than $noise_ring_periods periods of clk" >&2; exit 1; }
+            noise_kick_plan "$4" "$noise_ring"
+            stop=$(cat kick.stop)
+            noise_kick_deck kick "$1" "$2" "$3" "$stop" "$step" "$(cat kick.pwl)"
+            if noise_transient kick "$stop" "$step" "$tries"; then
+                noise_kick_step=$step
+                return 0
+            fi
         fi
-        echo "$bench: the kick run stopped at $(tail -n 1 kick.dat 2>/dev/null | awk '{ print $1 }') s with a largest step of $step s" >&2
-        cp kick.log "kick.stopped$tries.log"
         noise_kick_stops=$tries
         step=$(awk -v s="$step" 'BEGIN { printf "%.4g", s * 0.8 }')
     done
-    echo "$bench: the kick run did not reach its end, see kick.log" >&2
+    echo "$bench: the ring and kick runs did not reach their end, see ring.log and kick.log" >&2
     exit 1
 }
 

@@ -392,6 +392,7 @@ int run_jitter(const Arguments& arguments, std::ostream& out)
     report.figure("isf_kicks", double(kicks.size()));
     report.figure("isf_linearity_pct", 100 * sensitivity.linearity);
     report.figure("isf_large_ratio", sensitivity.large_ratio);
+    report.figure("isf_pair_gap", sensitivity.pair_gap);
     report.figure("isf_period_ps", sensitivity.period * ps);
     double stage_corner = 0;
     for (const auto& fit : point_noise)

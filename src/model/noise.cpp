@@ -16,6 +16,11 @@ namespace {
 constexpr double two_pi = 6.283185307179586;
 constexpr int    cycle_grid = 1000;
 
+// Largest phase gap of a larger kick from its small one, of a period. A
+// small kick's own shift of 2 ps at the peak moves the pair by 0.9% at
+// 4.5 GHz, while the 20 small kicks lie about 5% apart.
+constexpr double pair_gap_limit = 0.02;
+
 // Least-squares line through (index, time), evaluated at one index
 double line_at(const std::vector<double>& edges, std::size_t first, std::size_t count, double at)
 {
@@ -173,9 +178,19 @@ Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses)
     for (const auto& response : responses)
         smallest = std::min(smallest, response.charge);
 
-    std::vector<KickResponse> small, large;
-    for (const auto& response : responses)
-        (response.charge < smallest * 1.001 ? small : large).push_back(response);
+    // Each larger kick pairs with the small kick before it, which the plan
+    // puts a whole number of the line's periods earlier, at the same phase
+    std::vector<KickResponse> small, large, partner;
+    for (const auto& response : responses) {
+        if (response.charge < smallest * 1.001) {
+            small.push_back(response);
+            continue;
+        }
+        if (small.empty())
+            throw MeasureError("a larger kick comes before any small kick to pair with");
+        large.push_back(response);
+        partner.push_back(small.back());
+    }
     if (small.size() < 8)
         throw MeasureError("the sensitivity needs 8 kicks of the smallest charge, there are "
                            + std::to_string(small.size()));
@@ -205,18 +220,16 @@ Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses)
         throw MeasureError("the kicks moved no edge");
 
     double misfit = 0, product = 0, norm = 0;
-    for (const auto& response : large) {
-        std::size_t nearest = 0;
-        double distance = 1;
-        for (std::size_t k = 0; k < small.size(); ++k) {
-            double apart = std::fabs(small[k].phase - response.phase);
-            apart = std::min(apart, 1 - apart);
-            if (apart < distance) {
-                distance = apart;
-                nearest = k;
-            }
-        }
-        double expected = sensitivity.value[nearest];
+    for (std::size_t k = 0; k < large.size(); ++k) {
+        const KickResponse& response = large[k];
+        double apart = std::fabs(partner[k].phase - response.phase);
+        apart = std::min(apart, 1 - apart);
+        if (apart > pair_gap_limit)
+            throw MeasureError("a larger kick lies " + format_number(apart)
+                               + " of a period from the phase of its small kick, over "
+                               + format_number(pair_gap_limit));
+        sensitivity.pair_gap = std::max(sensitivity.pair_gap, apart);
+        double expected = partner[k].shift / partner[k].charge;
         double measured = response.shift / response.charge;
         misfit += (measured - expected) * (measured - expected) / large.size();
         product += measured * expected;

@@ -31,6 +31,7 @@ struct Sensitivity {
     double mean      = 0;       // s/C
     double linearity   = 0;     // rms misfit of the larger kicks, of rms
     double large_ratio = 0;     // their sensitivity over the small kicks', fitted
+    double pair_gap    = 0;     // largest phase gap of a pair, of a period
 };
 
 // Crossings of a level by linear interpolation, rising or falling
@@ -46,10 +47,11 @@ std::vector<KickResponse> kick_responses(const std::vector<double>& edges,
                                          const std::vector<Kick>& kicks);
 
 // The sensitivity over one period from the smallest kicks. Each larger kick
-// is compared with the small kick nearest to it in phase, as the rms misfit
-// of the two sensitivities over the rms sensitivity and as the least-squares
-// ratio of the larger kicks' sensitivity to the small ones', 1 when the
-// shift is linear in the charge. Needs 8 small kicks at least.
+// is compared with the small kick before it, which must lie within 0.02 of
+// a period of its phase, as the rms misfit of the two sensitivities over
+// the rms sensitivity and as the least-squares ratio of the larger kicks'
+// sensitivity to the small ones', 1 when the shift is linear in the charge.
+// Needs 8 small kicks at least, and a small kick before the first larger.
 Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses);
 
 // Linear in phase between the samples, across the period's end too

@@ -8,6 +8,7 @@
 #include "jitter.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <random>
 #include <sstream>
@@ -95,6 +96,20 @@ void test_sensitivity(Check& check)
                 "too close");
     check.fails("kick without edges after it",
                 [&] { kick_responses(edges, {{edges.back() - 1e-12, 5e-17}}); }, "lacks two");
+    check.near("pairs at the same phase", sensitivity.pair_gap, 0, 1e-9);
+
+    // A larger kick is judged against its own small kick, never a neighbour
+    std::vector<KickResponse> moved = kick_responses(edges, kicks);
+    for (auto& response : moved)
+        if (response.charge > 60e-18)
+            response.phase = std::fmod(response.phase + 0.03, 1.0);
+    check.fails("a pair apart in phase", [&] { impulse_sensitivity(moved); },
+                "of a period from the phase of its small kick");
+    std::vector<KickResponse> leading = kick_responses(edges, kicks);
+    std::rotate(leading.begin(), leading.begin() + 2, leading.end());
+    check.equal("a larger kick leads the list", leading.front().charge > 60e-18, true);
+    check.fails("a larger kick first", [&] { impulse_sensitivity(leading); }, "before any small kick");
+
     std::vector<KickResponse> few(bent.begin(), bent.begin() + 6);
     check.fails("too few small kicks", [&] { impulse_sensitivity(few); }, "needs 8");
 }
