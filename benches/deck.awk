@@ -4,7 +4,7 @@
 # Drops the title, comments, .end and the .include of cells/, and joins
 # continuation lines. With load set, the one .param cwire line takes it, and
 # with levels set, the one level plan of a control block takes those levels,
-# each stepped up through the bands.
+# each stepped through the bands in the deck's own direction for its place.
 
 function flush() {
     if (held == "")
@@ -27,8 +27,13 @@ function flush() {
             held = "compose levels values " levels
             ++plans
         }
-        if (levels != "" && held ~ /^compose[ \t]+downward[ \t]/) {
-            held = "compose downward values" upward
+        if (levels != "" && held ~ /^compose[ \t]+downward[ \t]+values[ \t]/) {
+            split(held, words)
+            held = "compose downward values"
+            for (k = 1; k <= count; ++k)
+                held = held " " words[k + 3]
+            if (words[count + 3] == "")
+                ++short
             ++directions
         }
         print held
@@ -38,8 +43,6 @@ function flush() {
 
 BEGIN {
     count = split(levels, parts)
-    for (k = 1; k <= count; ++k)
-        upward = upward " 0"
 }
 
 NR == 1 && $0 !~ /^[ \t]*\./ { next }
@@ -67,6 +70,10 @@ END {
     }
     if (levels != "" && (plans != 1 || directions != 1)) {
         print name ": the deck holds " plans + 0 " lines compose levels and " directions + 0 " lines compose downward, one each needed" > "/dev/stderr"
+        failed = 1
+    }
+    if (short) {
+        print name ": the deck gives fewer directions than the " count " levels asked for" > "/dev/stderr"
         failed = 1
     }
     exit failed

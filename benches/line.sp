@@ -130,8 +130,8 @@ let half   = supply/2
 
 * ---- Level plan ----
 * The band steps down at a level marked in downward, so that each level
-* starts in the band where the last one ended. line2x replaces both lines
-* through wire2x.sh, and a new plan must keep them to one line each.
+* starts in the band where the last one ended. line2x keeps the first three
+* levels through wire2x.sh, so both lists must stay on one line each.
 compose levels   values 0.30 0.35 0.40 $&supply
 compose downward values 0 1 0 1
 let level_count = length(levels)

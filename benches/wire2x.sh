@@ -11,8 +11,10 @@
 # subcommand that the deck bench runs after it, with its options.
 #
 # --levels gives a deck with a level plan (the line bench's) those vctrl
-# levels alone, each stepped up through the bands. line2x takes 0.30 and
-# 0.40 V, the two levels that its rows read.
+# levels alone, each stepped through the bands as the deck steps the level
+# in its place. line2x takes 0.30, 0.35 and 0.40 V, the line bench's first
+# three levels, so that its readings at 0.30 and 0.40 V, which its rows use,
+# have the same history as in a run of all four.
 set -euo pipefail
 
 levels=""

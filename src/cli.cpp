@@ -26,7 +26,7 @@
 namespace {
 
 const char* const usage =
-    "usage: pelmeas line [FILE] [--levels full|range]\n"
+    "usage: pelmeas line [FILE] [--levels full|below-vdd]\n"
     "       pelmeas pump [FILE] [--lo V] [--hi V]\n"
     "       pelmeas pick [FILE] --freq HZ --error-ps E\n"
     "       pelmeas loop [FILE] --ratio N --vdd V [--close T] [--errors OUT]\n"
@@ -43,8 +43,8 @@ const char* const usage =
     "fit: columns cycle and error_ps about the settled level, cycle 1 at a\n"
     "phase step and -1 and 0, where given, before it; G, the carry c and\n"
     "the level's offset fitted together.\n"
-    "line --levels range: a table at 0.30 and 0.40 V alone, which gives\n"
-    "the range, overlap and span figures but no k_line or ftop.\n"
+    "line --levels below-vdd: a table at 0.30, 0.35 and 0.40 V alone, which\n"
+    "gives every figure but ftop.\n"
     "carry: a run with the pump off whose reference steps at T.\n"
     "draw: the netlist with delvtrand on every device of the named\n"
     "subcircuits, MV (10) over sqrt(nfin nf) times a Gaussian draw of seed S.\n"
@@ -197,10 +197,10 @@ void run_line(const Arguments& arguments, Report& report)
     LineLevels levels = LineLevels::full;
     if (arguments.has("--levels")) {
         const std::string& name = arguments.options.at("--levels");
-        if (name == "range")
-            levels = LineLevels::range;
+        if (name == "below-vdd")
+            levels = LineLevels::below_vdd;
         else if (name != "full")
-            throw UsageError("--levels: '" + name + "' is neither full nor range");
+            throw UsageError("--levels: '" + name + "' is neither full nor below-vdd");
     }
 
     LineFigures figures = measure_line(read_line_table(read_table(arguments.file), false, levels));
@@ -208,16 +208,14 @@ void run_line(const Arguments& arguments, Report& report)
     report.figure("fmax_ghz", figures.fmax / 1e9);
     report.figure("overlap_pct", figures.overlap_pct,
                   "no band meets 2.5 to 4.5 GHz");
-    if (levels == LineLevels::full) {
+    if (levels == LineLevels::full)
         report.figure("ftop_ghz", figures.ftop / 1e9);
-        report.figure("kline_min_per_v", figures.kline_min);
-        report.figure("kline_max_per_v", figures.kline_max);
-    }
+    report.figure("kline_min_per_v", figures.kline_min);
+    report.figure("kline_max_per_v", figures.kline_max);
     report.figure("span_min_pct", figures.span_min_pct);
     report.figure("span_max_pct", figures.span_max_pct);
-    if (levels == LineLevels::full)
-        for (int code = 0; code < band_count; ++code)
-            report.figure("kline_band_" + std::to_string(code) + "_per_v", figures.kline[code]);
+    for (int code = 0; code < band_count; ++code)
+        report.figure("kline_band_" + std::to_string(code) + "_per_v", figures.kline[code]);
 }
 
 void run_pump(const Arguments& arguments, Report& report)

@@ -140,11 +140,10 @@ LineTable read_line_table(const Table& table, bool partial, LineLevels levels)
 
         double unused;
         band.at_low  = frequency_at(band, code, vctrl_low, band.v_low);
-        band.at_high = frequency_at(band, code, vctrl_high, band.v_high);
-        if (levels == LineLevels::range)
-            continue;
         band.at_mid  = frequency_at(band, code, vctrl_mid, unused);
-        band.at_top  = frequency_at(band, code, line.vdd, unused);
+        band.at_high = frequency_at(band, code, vctrl_high, band.v_high);
+        if (levels == LineLevels::full)
+            band.at_top = frequency_at(band, code, line.vdd, unused);
     }
     return line;
 }
@@ -201,28 +200,23 @@ LineFigures measure_line(const LineTable& line)
             figures.overlap_pct = overlap;
     }
 
-    // Per-band span
-    for (int code = 0; code < band_count; ++code) {
-        double span = bands[code].width() / bands[code].span_low() * 100;
-        if (code == 0)
-            figures.span_min_pct = figures.span_max_pct = span;
-        figures.span_min_pct = std::min(figures.span_min_pct, span);
-        figures.span_max_pct = std::max(figures.span_max_pct, span);
-    }
-    if (line.levels == LineLevels::range)
-        return figures;
-
-    // Per-band sensitivity
-    figures.ftop = bands[band_count - 1].at_top;
+    // Per-band sensitivity and span
+    if (line.levels == LineLevels::full)
+        figures.ftop = bands[band_count - 1].at_top;
     for (int code = 0; code < band_count; ++code) {
         const Band& band = bands[code];
         double kline = (band.at_high - band.at_low)
                      / ((band.v_high - band.v_low) * band.at_mid);
+        double span = band.width() / band.span_low() * 100;
         figures.kline[code] = kline;
-        if (code == 0)
+        if (code == 0) {
             figures.kline_min = figures.kline_max = kline;
-        figures.kline_min = std::min(figures.kline_min, kline);
-        figures.kline_max = std::max(figures.kline_max, kline);
+            figures.span_min_pct = figures.span_max_pct = span;
+        }
+        figures.kline_min    = std::min(figures.kline_min, kline);
+        figures.kline_max    = std::max(figures.kline_max, kline);
+        figures.span_min_pct = std::min(figures.span_min_pct, span);
+        figures.span_max_pct = std::max(figures.span_max_pct, span);
     }
     return figures;
 }

@@ -12,9 +12,9 @@
 
 constexpr int band_count = 16;
 
-// A range table holds 0.30 and 0.40 V alone, which give the range and
-// overlap figures; the full table adds 0.35 V and vdd for k_line and ftop.
-enum class LineLevels { full, range };
+// A table below vdd holds 0.30, 0.35 and 0.40 V alone, which give every
+// figure but ftop.
+enum class LineLevels { full, below_vdd };
 
 struct Band {
     std::vector<double> vctrl;      // increasing
@@ -34,7 +34,7 @@ struct Band {
 struct LineTable {
     std::array<Band, band_count> bands;
     std::array<bool, band_count> present{};
-    double vdd = 0;
+    double vdd = 0;  // largest vctrl of the table
     LineLevels levels = LineLevels::full;
 };
 
@@ -43,7 +43,7 @@ struct LineFigures {
     double                fmax           = 0;
     std::optional<double> overlap_pct;
     double                ftop           = 0;  // full tables alone
-    double                kline_min      = 0;  // 1/V, full tables alone
+    double                kline_min      = 0;  // 1/V
     double                kline_max      = 0;
     double                span_min_pct   = 0;
     double                span_max_pct   = 0;

@@ -79,7 +79,7 @@ void test_cli(Check& check)
     check.truth("missing file stdout empty", missing.out.empty());
     Outcome levels = run_command({"line", absent, "--levels", "mid"});
     check.equal("unknown line levels status", levels.status, 2);
-    check.truth("unknown line levels message", holds(levels.err, "neither full nor range"));
+    check.truth("unknown line levels message", holds(levels.err, "neither full nor below-vdd"));
 
     Outcome garbled = run_command({"loop", check.case_path("wrong_count.dat"), "--ratio", "10",
                            "--vdd", "0.7"});

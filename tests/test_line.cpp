@@ -164,23 +164,21 @@ void test_line(Check& check)
     check.near("ftop at a lower vdd", measure(line_table(case_a, nominal_k, 0.665)).ftop / 1e9,
                case_a[15] * (1 + 1.3 * 0.315) / 1e9, 1e-9);
 
-    // ---- Range tables ----------------------------------------------------------
+    // ---- Tables below vdd -------------------------------------------------------
     Table good = line_table(case_a, nominal_k);
-    Table range_only = without(without(good, -1, 0.35), -1, 0.7);
-    check.equal("range table rows", int(range_only.rows()), 2 * band_count);
-    LineFigures range = measure_line(read_line_table(range_only, false, LineLevels::range));
-    check.near("range fmin as full", range.fmin, a.fmin, 1e-3);
-    check.near("range fmax as full", range.fmax, a.fmax, 1e-3);
-    check.near("range overlap as full", range.overlap_pct.value_or(0), a.overlap_pct.value_or(-1), 1e-12);
-    check.near("range span min as full", range.span_min_pct, a.span_min_pct, 1e-12);
-    check.near("range span max as full", range.span_max_pct, a.span_max_pct, 1e-12);
-    check.near("range table gives no kline", range.kline_max, 0, 0);
-    check.near("range table gives no ftop", range.ftop, 0, 0);
-    check.fails("range table read as full", [&] { read_line_table(range_only); },
-                "band 0 has no row at vctrl 0.35 V");
-    check.fails("range table without 0.40 V",
-                [&] { read_line_table(without(range_only, 4, 0.40), false, LineLevels::range); },
-                "band 4 has no row at vctrl 0.4 V");
+    Table below = without(good, -1, 0.7);
+    check.equal("table below vdd rows", int(below.rows()), 3 * band_count);
+    LineFigures short_of_vdd = measure_line(read_line_table(below, false, LineLevels::below_vdd));
+    check.near("below vdd fmin as full", short_of_vdd.fmin, a.fmin, 1e-3);
+    check.near("below vdd fmax as full", short_of_vdd.fmax, a.fmax, 1e-3);
+    check.near("below vdd overlap as full", short_of_vdd.overlap_pct.value_or(0),
+               a.overlap_pct.value_or(-1), 1e-12);
+    check.near("below vdd kline max as full", short_of_vdd.kline_max, a.kline_max, 1e-12);
+    check.near("below vdd span min as full", short_of_vdd.span_min_pct, a.span_min_pct, 1e-12);
+    check.near("below vdd gives no ftop", short_of_vdd.ftop, 0, 0);
+    check.fails("table below vdd without 0.35 V",
+                [&] { read_line_table(without(below, 4, 0.35), false, LineLevels::below_vdd); },
+                "band 4 has no row at vctrl 0.35 V");
 
     // ---- Broken tables ---------------------------------------------------------
     check.fails("missing band", [&] { read_line_table(without(good, 9)); }, "band 9 is missing");
