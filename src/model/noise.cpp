@@ -21,6 +21,11 @@ constexpr int    cycle_grid = 1000;
 // 4.5 GHz, while the 20 small kicks lie about 5% apart.
 constexpr double pair_gap_limit = 0.02;
 
+// Fitted ratio of the larger kicks' sensitivity to the small ones' beyond
+// which the shift is taken as not linear in the charge
+constexpr double large_ratio_low  = 0.8;
+constexpr double large_ratio_high = 1.25;
+
 // Least-squares line through (index, time), evaluated at one index
 double line_at(const std::vector<double>& edges, std::size_t first, std::size_t count, double at)
 {
@@ -237,6 +242,11 @@ Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses)
     }
     sensitivity.linearity = std::sqrt(misfit) / sensitivity.rms;
     sensitivity.large_ratio = norm > 0 ? product / norm : 0;
+    if (!(sensitivity.large_ratio >= large_ratio_low && sensitivity.large_ratio <= large_ratio_high))
+        throw MeasureError("the larger kicks' sensitivity is " + format_number(sensitivity.large_ratio)
+                           + " times the small kicks' at the same phases, outside "
+                           + format_number(large_ratio_low) + " to " + format_number(large_ratio_high)
+                           + ", so the shift is not linear in the charge");
     return sensitivity;
 }
 

@@ -50,8 +50,9 @@ std::vector<KickResponse> kick_responses(const std::vector<double>& edges,
 // is compared with the small kick before it, which must lie within 0.02 of
 // a period of its phase, as the rms misfit of the two sensitivities over
 // the rms sensitivity and as the least-squares ratio of the larger kicks'
-// sensitivity to the small ones', 1 when the shift is linear in the charge.
-// Needs 8 small kicks at least, and a small kick before the first larger.
+// sensitivity to the small ones', 1 when the shift is linear in the charge,
+// which must lie within 0.8 to 1.25. Needs 8 small kicks at least, and a
+// small kick before the first larger.
 Sensitivity impulse_sensitivity(const std::vector<KickResponse>& responses);
 
 // Linear in phase between the samples, across the period's end too

@@ -87,9 +87,15 @@ void test_sensitivity(Check& check)
     for (auto& response : bent)
         if (response.charge > 60e-18)
             response.shift *= 2;
-    check.truth("a nonlinear shift shows as misfit", impulse_sensitivity(bent).linearity > 0.2);
-    check.near("a shift twice the linear one gives a ratio of 2", impulse_sensitivity(bent).large_ratio,
-               2, 0.02);
+    check.fails("a shift twice the linear one", [&] { impulse_sensitivity(bent); },
+                "2 times the small kicks' at the same phases");
+    std::vector<KickResponse> slight = kick_responses(bent_edges, bent_kicks);
+    for (auto& response : slight)
+        if (response.charge > 60e-18)
+            response.shift *= 1.2;
+    check.truth("a slight nonlinearity shows as misfit", impulse_sensitivity(slight).linearity > 0.05);
+    check.near("a shift 1.2 times the linear one gives its ratio", impulse_sensitivity(slight).large_ratio,
+               1.2, 0.01);
 
     check.fails("kicks too close",
                 [&] { kick_responses(edges, {{edges[5] + 1e-12, 5e-17}, {edges[6] + 1e-12, 5e-17}}); },
