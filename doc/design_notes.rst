@@ -2325,3 +2325,116 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 (hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
+
+2.120 line2x ran a level that its rows never read
+-------------------------------------------------
+
+line2x ran the whole line deck at 0.3 fF, 16 bands at each of 0.30, 0.35,
+0.40 V and vdd, while range_low_wire2x, range_high_wire2x and
+band_overlap_wire2x read each band only at 0.30 and 0.40 V. A run of those
+two levels alone at ss (signoff sim of commit 889b8b2, 691 CPU s) gave
+range_low 0.777586 GHz as before, but range_high 4.34874 against 4.3483 GHz
+and band_overlap 3.246 against 3.116%. Its readings at 0.40 V started from
+band 15 at 0.30 V instead of band 0 at 0.35 V, and earlier in the
+transient. A reading ends once two periods agree within 0.2%, and the deck
+carries the counter, whose load on the window taps moves some periods in
+every N, so a reading can keep a trace of the run before it. Band 14 at
+0.40 V read 0.014%
+faster, which moved the overlap of bands 14 and 15, a difference of two
+close frequencies, by 0.13 points.
+
+The line deck now takes its levels and the direction of each level's band
+sweep from one line each, and ``wire2x.sh --levels`` keeps the first levels
+that it names. line2x keeps 0.30, 0.35 and 0.40 V and leaves out vdd, the
+last level, so every reading that it takes has the history of a full run,
+and ``pelmeas line --levels below-vdd`` gives every figure but ftop. The
+line bench keeps its four levels. The rows' figures at ss are listed below,
+from the CI run of commit 15f971c with all four levels and from a signoff
+sim of commit 34614aa with three. k_line over the bands spans 1.034 to
+1.510 /V in the second, as in the CI run of commit 0ebaac0.
+
+=====================  ===============  ===============
+Figure at ss           Four levels      Three levels
+=====================  ===============  ===============
+range_low_wire2x       0.777586 GHz     0.777586 GHz
+range_high_wire2x      4.3483 GHz       4.3483 GHz
+band_overlap_wire2x    3.11617%         3.11617%
+cpu_s                  1,263            1,081
+=====================  ===============  ===============
+
+2.121 The kick pairs of the random-jitter estimate were compared across phases
+-------------------------------------------------------------------------------
+
+Each larger kick of the kick run came four lock periods after a small kick
+and was compared with the small kick nearest to it in phase. The line in
+the kick run does not run at the lock period, so the pair lay four times
+the period error apart, plus the small kick's own shift, and on the flanks
+of its peaks h changes by a factor of two or more within 0.07 of a period
+(13,534 and 36,766 s/C at phases 0.096 and 0.164 at ss). The ratio
+isf_large_ratio therefore measured the slope of h as much as any
+nonlinearity, and nothing bounded it. At ss the line ran at 221.85 ps
+against 222.22 ps, the pairs lay up to 0.0138 of a period apart, and the
+ratio read 1.151 with a misfit of 25.7% (signoff sim of commit d07349a).
+
+A ring run of the kick deck without kicks now measures the line's own
+period over its last 8 periods before 3 ns, and each larger kick follows
+its small kick by four of those periods. pelmodel compares each larger kick
+with the small kick before it, refuses a pair more than 0.02 of a period
+apart and a fitted ratio outside 0.8 to 1.25, and prints the largest gap
+(isf_pair_gap). The gap left is the small kick's own shift. At ss (two
+signoff sims of commit 03b1022) the ring ran at 221.860 ps, the largest gap
+was 0.0030 of a period, the ratio 0.958 and the misfit 10.8%, and both runs
+gave every one of their 114 figures, the kick run's waveform and the phase
+noise table alike.
+
+2.122 The linearity figures that moved came from runs of different code
+-----------------------------------------------------------------------
+
+The README gave isf_large_ratio as 1.10, 1.13 and 0.19 at ss, tt and ff,
+and the CI run of commit 15f971c printed 1.151, 1.127 and 0.766 with the
+same rj_ps. The model bench at ss of commit d07349a, whose cells, model
+bench and pelmodel equal those of 15f971c, printed 1.15124 and rj_ps
+3.02274 again. The 0.19 at ff is the figure of the runs of commit 0ddb170
+(note 2.96), which took the band nearest vdd/2 from a line table of one
+pass (8a1972c brought in the two passes) and ran the kick run at a largest
+step of 1.54 ps after three stops. The old ratio followed the pairs' offset
+on the flanks of h, so any change to the kick run's period moved it, while
+rj_ps, an average of h over the period, moved by under 1%. No run of one
+commit has been seen to differ.
+
+Moving the larger kicks moved every later small kick by the change in the
+larger kick's shift. Because 20 small kicks sample peaks of h about 0.05
+of a period wide, h_rms fell from 13,036 to 12,274 s/C and rj_ps from
+3.023 to 2.939 ps at ss with the line unchanged (commits d07349a and
+03b1022). random_jitter_stretch (3 ps) now reads met, by the sampling of h
+and not by any change in the design. A finer sampling of h with more small
+kicks was not run.
+
+2.123 The line fault reran the model bench at every corner
+----------------------------------------------------------
+
+line_kline_ratio is caught by bandwidth_high, which is judged at every
+corner, so the faults check reran the whole model bench three times
+(2,640 CPU s in the CI run of commit 15f971c). The noise runs of the
+random-jitter estimate now run at ss alone, so the reruns at tt and ff
+leave them out. The patched line gives rj_ps 2.84 ps at ss (signoff sim of
+commit d07349a), so random_jitter, judged at ss alone, cannot catch this
+fault. A noise slip in the line cell was tried for it: the half-vdd divider
+of the starving bias at 10Meg a side instead of 100k, which keeps vhalf at
+DC. The model bench stopped at ss (commit 03b1022), because vhalf, charged
+through 5 MOhm, had not settled in the line table's runs, every period at
+vdd/2 read 11 to 37% long, and the band search at N = 16 failed. A stop is
+no catch, so the line fault stays on bandwidth_high.
+
+The patched copy still fails bandwidth_high at tt and ff, as listed below
+(signoff sims on patched copies of commit 1962abf at tt and ff and of
+commit d07349a at ss, whose bandwidth figures do not depend on the noise
+runs). The line table, not the noise runs, takes most of the bench's CPU,
+so the three reruns fall only from 2,640 to about 2,330 CPU s.
+
+==================  ===============  ===============  ===============
+Figure              tt               ss               ff
+==================  ===============  ===============  ===============
+bw_max_mhz (clean)  23.80 (16.26)    19.84 (13.79)    28.08 (19.11)
+cpu_s (CI rerun)    660 (869)        651 (703)        1,018 (1,068)
+==================  ===============  ===============  ===============

@@ -28,7 +28,7 @@ The table below lists the faults.
    * - line_kline_ratio.patch
      - cells/line.sp
      - bandwidth_high
-     - model, 500 to 1,000 CPU s a corner
+     - model, 650 to 1,050 CPU s a corner
    * - logic_loss_armed_at_close.patch
      - rtl/pelmdll_lock_detect.sv
      - logic_bench
@@ -136,6 +136,13 @@ bandwidth_high is missed at tt and ff and met at ss, 0.16 MHz under its
 limit, because ss has the lowest gain of the three. The other rows of the
 model bench (relock, cold_start, random_jitter and their stretch rows) were
 met at every corner in these runs.
+
+The model bench now makes its noise runs at ss alone. On patched copies of
+commit 1962abf, bw_max_mhz is 23.80 MHz at tt (cpu_s 660) and 28.08 MHz at
+ff (cpu_s 1,018), as above. At ss the patched line gives rj_ps 2.84 ps
+(signoff sim of commit d07349a), so random_jitter, which is judged at ss
+alone and would need one rerun, does not catch this fault (design notes,
+2.123).
 
 4 Logic: loss of lock armed at the close
 ----------------------------------------
