@@ -2348,19 +2348,25 @@ sweep from one line each, and ``wire2x.sh --levels`` keeps the first levels
 that it names. line2x keeps 0.30, 0.35 and 0.40 V and leaves out vdd, the
 last level, so every reading that it takes has the history of a full run,
 and ``pelmeas line --levels below-vdd`` gives every figure but ftop. The
-line bench keeps its four levels. The rows' figures at ss are listed below,
-from the CI run of commit 15f971c with all four levels and from a signoff
-sim of commit 34614aa with three. k_line over the bands spans 1.034 to
-1.510 /V in the second, as in the CI run of commit 0ebaac0.
+line bench keeps its four levels, and at ss (signoff sim of commit
+ab292d5) it gave 1.092, 5.00508 GHz and 23.5186% as before, at 948 CPU s.
+The rows' figures are listed below, from the CI run of commit 15f971c with
+all four levels and from signoff sims with three (commit 34614aa at ss,
+ab292d5 at tt and ff, whose benches are the same). Every figure came out
+the same, and k_line over the bands at ss spans 1.034 to 1.510 /V, as in
+the CI run of commit 0ebaac0.
 
-=====================  ===============  ===============
-Figure at ss           Four levels      Three levels
-=====================  ===============  ===============
-range_low_wire2x       0.777586 GHz     0.777586 GHz
-range_high_wire2x      4.3483 GHz       4.3483 GHz
-band_overlap_wire2x    3.11617%         3.11617%
-cpu_s                  1,263            1,081
-=====================  ===============  ===============
+=========================  ====================  ====================  ====================
+Figure, four / three       tt                    ss                    ff
+=========================  ====================  ====================  ====================
+range_low_wire2x, GHz      0.959516 / 0.959516   0.777586 / 0.777586   1.19019 / 1.19019
+range_high_wire2x, GHz     5.08702 / 5.08702     4.3483 / 4.3483       5.91734 / 5.91734
+band_overlap_wire2x, %     13.0655 / 13.0655     3.11617 / 3.11617     25.1372 / 25.1372
+cpu_s                      1,097 / 1,078         1,263 / 1,081         969 / 766
+=========================  ====================  ====================  ====================
+
+The vdd level is the fastest of the four, so it saves less than a quarter
+of the bench's CPU, 404 s over the three corners.
 
 2.121 The kick pairs of the random-jitter estimate were compared across phases
 -------------------------------------------------------------------------------
