@@ -2,7 +2,9 @@
 # deck.awk    A deck's own lines, as signoff reads them
 # ==============================================================================
 # Drops the title, comments, .end and the .include of cells/, and joins
-# continuation lines. With load set, the one .param cwire line takes it.
+# continuation lines. With load set, the one .param cwire line takes it, and
+# with levels set, the one level plan of a control block takes those levels,
+# each stepped through the bands in the deck's own direction for its place.
 
 function flush() {
     if (held == "")
@@ -21,9 +23,26 @@ function flush() {
                 held = ".param cwire=" load
             ++loads
         }
+        if (levels != "" && held ~ /^compose[ \t]+levels[ \t]/) {
+            held = "compose levels values " levels
+            ++plans
+        }
+        if (levels != "" && held ~ /^compose[ \t]+downward[ \t]+values[ \t]/) {
+            split(held, words)
+            held = "compose downward values"
+            for (k = 1; k <= count; ++k)
+                held = held " " words[k + 3]
+            if (words[count + 3] == "")
+                ++short
+            ++directions
+        }
         print held
     }
     held = ""
+}
+
+BEGIN {
+    count = split(levels, parts)
 }
 
 NR == 1 && $0 !~ /^[ \t]*\./ { next }
@@ -47,6 +66,14 @@ END {
     flush()
     if (loads != 1) {
         print name ": the deck holds " loads + 0 " lines .param cwire=, one needed" > "/dev/stderr"
+        failed = 1
+    }
+    if (levels != "" && (plans != 1 || directions != 1)) {
+        print name ": the deck holds " plans + 0 " lines compose levels and " directions + 0 " lines compose downward, one each needed" > "/dev/stderr"
+        failed = 1
+    }
+    if (short) {
+        print name ": the deck gives fewer directions than the " count " levels asked for" > "/dev/stderr"
         failed = 1
     }
     exit failed

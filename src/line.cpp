@@ -110,13 +110,14 @@ double Band::width() const
 
 // ---- Reading -----------------------------------------------------------------
 
-LineTable read_line_table(const Table& table, bool partial)
+LineTable read_line_table(const Table& table, bool partial, LineLevels levels)
 {
     const std::vector<double>& codes     = table.column("band");
     const std::vector<double>& vctrl     = table.column("vctrl");
     const std::vector<double>& frequency = table.column("freq");
 
     LineTable line;
+    line.levels = levels;
     line.vdd = *std::max_element(vctrl.begin(), vctrl.end());
     for (std::size_t row = 0; row < table.rows(); ++row) {
         int code = band_code(codes[row]);
@@ -141,7 +142,8 @@ LineTable read_line_table(const Table& table, bool partial)
         band.at_low  = frequency_at(band, code, vctrl_low, band.v_low);
         band.at_mid  = frequency_at(band, code, vctrl_mid, unused);
         band.at_high = frequency_at(band, code, vctrl_high, band.v_high);
-        band.at_top  = frequency_at(band, code, line.vdd, unused);
+        if (levels == LineLevels::full)
+            band.at_top = frequency_at(band, code, line.vdd, unused);
     }
     return line;
 }
@@ -199,7 +201,8 @@ LineFigures measure_line(const LineTable& line)
     }
 
     // Per-band sensitivity and span
-    figures.ftop = bands[band_count - 1].at_top;
+    if (line.levels == LineLevels::full)
+        figures.ftop = bands[band_count - 1].at_top;
     for (int code = 0; code < band_count; ++code) {
         const Band& band = bands[code];
         double kline = (band.at_high - band.at_low)

@@ -59,14 +59,15 @@ LineFigures measure(const Table& table)
     return measure_line(read_line_table(table));
 }
 
-// Drops the rows of one band, or one vctrl point of it
+// Drops the rows of one band, or one vctrl point of it, or of every band
+// for a code below 0
 Table without(Table table, int code, double vctrl = -1)
 {
     Table kept = table;
     for (auto& column : kept.columns)
         column.clear();
     for (std::size_t row = 0; row < table.rows(); ++row) {
-        bool drop = table.columns[1][row] == code
+        bool drop = (code < 0 || table.columns[1][row] == code)
                  && (vctrl < 0 || std::fabs(table.columns[2][row] - vctrl) < 1e-9);
         if (drop)
             continue;
@@ -163,8 +164,23 @@ void test_line(Check& check)
     check.near("ftop at a lower vdd", measure(line_table(case_a, nominal_k, 0.665)).ftop / 1e9,
                case_a[15] * (1 + 1.3 * 0.315) / 1e9, 1e-9);
 
-    // ---- Broken tables ---------------------------------------------------------
+    // ---- Tables below vdd -------------------------------------------------------
     Table good = line_table(case_a, nominal_k);
+    Table below = without(good, -1, 0.7);
+    check.equal("table below vdd rows", int(below.rows()), 3 * band_count);
+    LineFigures short_of_vdd = measure_line(read_line_table(below, false, LineLevels::below_vdd));
+    check.near("below vdd fmin as full", short_of_vdd.fmin, a.fmin, 1e-3);
+    check.near("below vdd fmax as full", short_of_vdd.fmax, a.fmax, 1e-3);
+    check.near("below vdd overlap as full", short_of_vdd.overlap_pct.value_or(0),
+               a.overlap_pct.value_or(-1), 1e-12);
+    check.near("below vdd kline max as full", short_of_vdd.kline_max, a.kline_max, 1e-12);
+    check.near("below vdd span min as full", short_of_vdd.span_min_pct, a.span_min_pct, 1e-12);
+    check.near("below vdd gives no ftop", short_of_vdd.ftop, 0, 0);
+    check.fails("table below vdd without 0.35 V",
+                [&] { read_line_table(without(below, 4, 0.35), false, LineLevels::below_vdd); },
+                "band 4 has no row at vctrl 0.35 V");
+
+    // ---- Broken tables ---------------------------------------------------------
     check.fails("missing band", [&] { read_line_table(without(good, 9)); }, "band 9 is missing");
     check.fails("missing vctrl point", [&] { read_line_table(without(good, 3, 0.35)); },
                 "band 3 has no row at vctrl 0.35 V");

@@ -8,6 +8,7 @@
 #include "jitter.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <random>
 #include <sstream>
@@ -86,15 +87,35 @@ void test_sensitivity(Check& check)
     for (auto& response : bent)
         if (response.charge > 60e-18)
             response.shift *= 2;
-    check.truth("a nonlinear shift shows as misfit", impulse_sensitivity(bent).linearity > 0.2);
-    check.near("a shift twice the linear one gives a ratio of 2", impulse_sensitivity(bent).large_ratio,
-               2, 0.02);
+    check.fails("a shift twice the linear one", [&] { impulse_sensitivity(bent); },
+                "2 times the small kicks' at the same phases");
+    std::vector<KickResponse> slight = kick_responses(bent_edges, bent_kicks);
+    for (auto& response : slight)
+        if (response.charge > 60e-18)
+            response.shift *= 1.2;
+    check.truth("a slight nonlinearity shows as misfit", impulse_sensitivity(slight).linearity > 0.05);
+    check.near("a shift 1.2 times the linear one gives its ratio", impulse_sensitivity(slight).large_ratio,
+               1.2, 0.01);
 
     check.fails("kicks too close",
                 [&] { kick_responses(edges, {{edges[5] + 1e-12, 5e-17}, {edges[6] + 1e-12, 5e-17}}); },
                 "too close");
     check.fails("kick without edges after it",
                 [&] { kick_responses(edges, {{edges.back() - 1e-12, 5e-17}}); }, "lacks two");
+    check.near("pairs at the same phase", sensitivity.pair_gap, 0, 1e-9);
+
+    // A larger kick is judged against its own small kick, never a neighbour
+    std::vector<KickResponse> moved = kick_responses(edges, kicks);
+    for (auto& response : moved)
+        if (response.charge > 60e-18)
+            response.phase = std::fmod(response.phase + 0.03, 1.0);
+    check.fails("a pair apart in phase", [&] { impulse_sensitivity(moved); },
+                "of a period from the phase of its small kick");
+    std::vector<KickResponse> leading = kick_responses(edges, kicks);
+    std::rotate(leading.begin(), leading.begin() + 2, leading.end());
+    check.equal("a larger kick leads the list", leading.front().charge > 60e-18, true);
+    check.fails("a larger kick first", [&] { impulse_sensitivity(leading); }, "before any small kick");
+
     std::vector<KickResponse> few(bent.begin(), bent.begin() + 6);
     check.fails("too few small kicks", [&] { impulse_sensitivity(few); }, "needs 8");
 }
