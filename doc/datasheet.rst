@@ -407,7 +407,66 @@ is missed at ss by the margin in the stretch table, because the shared bias
 of the line contributes more than its budget (design notes, Section 2.97).
 Stretch rows gate nothing.
 
-5.3 Loss of reference
+5.3 Ratio change
+----------------
+
+A RATIO write clears the lock flag, and clk_en falls with it. The buffer
+holds clk_out low from the next low phase of the clock until the loop has
+relocked at the new ratio and lock is flagged, so the tile sees a
+clock-off time instead of the acquisition. The clock-off time runs from the
+write to the first clk_out edge after clk_en rises. The model bench takes
+each of the 20 changes between the five ratios in turn, after
+calibrate-all, and prints the longest clock-off time and the shortest
+clk_out period over them, but not the clock-off time of each change. Those
+figures are listed below, with those of the whole transistor close at
+N = 18, timed from the controller's close to the first clk_out edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 36
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - clock-off time, longest of the 20 ratio changes
+     - 92.3 ns
+     - 92.2 ns
+     - 84.3 ns
+     - model bench (clock_off_ns), CI run of commit 0ebaac0
+   * - shortest clk_out period over the 20 ratio changes
+     - 221.7 ps
+     - 222.1 ps
+     - 222.1 ps
+     - model bench (shortest_clk_out_ps), CI run of commit 0ebaac0
+   * - clock-off time from the close, transistors, N = 18
+     - 60.8 ns
+     - 64.8 ns
+     - 60.7 ns
+     - close bench (clock_off_ns), signoff sim of commit eddd0fe at tt
+       and b3bfa43 at ss and ff
+   * - shortest clk_out period after the close, transistors
+     - 218.2 ps
+     - 216.7 ps
+     - 218.8 ps
+     - close bench, the same runs
+   * - shortest period at the mux after the close, ungated
+     - 207.6 ps
+     - 193.0 ps
+     - 199.5 ps
+     - close bench, the same runs
+
+The model bench's figures come from the model on the line and pump tables
+that the same bench measures at its corner. Neither the cells, the model,
+the controller nor the model bench changed between commit 0ebaac0 and the
+CI run of commit 15f971c whose rows are tabled above, and the relock row of
+that run (92, 92 and 84 ns) lies 0.2 to 0.3 ns below the clock-off times,
+the time that clk_out takes to start once lock is flagged. The mux periods
+show what the tile would see with the gate held open in acquisition
+(restart_runt in ``signoff/pending``).
+
+5.4 Loss of reference
 ---------------------
 
 A reference that stops low lets the PFD hold its down output, so vctrl
@@ -416,7 +475,11 @@ early, which shortens the injected period towards 13T/16 until the gap
 detector of the watchdog acts, about 14.5 ns after the first missed edge.
 The shortest periods seen in the logic bench's case reference_loss_high at
 N = 18, against 222.2 ps in lock, are given below. Both come from the model
-with the Verilated controller, not from transistors.
+with the Verilated controller, not from transistors, and both run on the
+logic bench's own tables, not on those of a corner: a synthetic line of 16
+bands 9.5% apart with k_line of 1.3 /V and a 40 uA pump, with the design's
+0.69 pF loop capacitor, a 100 ns bias start and 5 nA of leakage
+(``benches/logic.sh``). No bench at a corner runs a reference stuck high.
 
 .. list-table::
    :header-rows: 1
