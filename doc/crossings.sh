@@ -47,7 +47,15 @@ aims = {
              + [(name, 1, 1, "one fb edge a period") for name in ("fb_centred", "fb_early", "fb_late")]
              + [("hit_early", 0, 0, "no hit outside"), ("hit_inside", 1, 1, "hit inside"),
                 ("hit_late", 0, 0, "no hit outside"), ("outage_ring_ok", 1, 1, "ring runs through an outage"),
-                ("outage_tc_ok", 1, 1, "tc runs through an outage"), ("outage_hit", 0, 0, "no hit in an outage")],
+                ("outage_tc_ok", 1, 1, "tc runs through an outage"), ("outage_hit", 0, 0, "no hit in an outage")]
+             + [("inj_toggles_inside", 1, 1, "each inj change reaches the line inside its window"),
+                ("inj_off_kept", 1, 1, "inj falling inside a window keeps its injection, DR-12"),
+                ("inj_off_taken", 1, 1, "the next window passes the own edge"),
+                ("inj_on_kept", 1, 1, "inj rising inside a window injects nothing there, DR-12"),
+                ("inj_on_taken", 1, 1, "the next window injects"),
+                ("inj_shortest", 0.9, None, "no clk period below 0.9 T through the toggles"),
+                ("late_ld_clean", 1, 1, "one band code a count after a code change at a late injection"),
+                ("late_ld_shortest", 0.9, None, "no clk period below 0.9 T after the code change")],
 }
 crossing_names = {"ss": "ss, -40 C, 0.665 V", "ff": "ff, 125 C, 0.665 V"}
 
