@@ -492,8 +492,8 @@ while run < 6
       end
 
       * shortest clk periods, through the toggles and after the codes
-      let shortest_inj  = 1
-      let shortest_code = 1
+      let shortest_inj  = 10
+      let shortest_code = 10
       let p0 = (p0b - p0a)/6
       let previous = -1
       let at = refs[1] - period13
