@@ -2325,3 +2325,21 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 (hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
+
+2.130 Window bench measured before its ring had settled
+-------------------------------------------------------
+
+The window bench released the counter at 1.2 ns, read the first window
+from 1.4 ns, ended each free run 11.5 estimated periods after release, and
+sent the first reference edge at 1.5 ns. At ss, 0.665 V and -40 C with
+cscale 0.8 the ring settles later: band 0 at 4.06 ns, band 15 at 2.33 ns
+and band 13 at 2.44 ns, taken as the line bench takes it (two successive
+periods, and the current of the line's input diode averaged over each,
+within 0.2%). The free run at band 15 therefore ended at 3.56 ns before
+its first window, and the references of the injected run came while the
+bias was still rising, which put its cases at the wrong phase (a hit
+early and none inside). Every run now holds rst with inj low until that
+test is met, then releases rst, or raises inj and sends the reference
+three periods later. The crossing then gives every width and centre
+inside its aim (signoff sim of the window bench at commit ab0cdee; block
+benches at the crossings, Section 3.2), and the figures at tt did not move.

@@ -261,11 +261,11 @@ The figures that miss a row or an aim at a crossing are listed below.
 
 ## 3 Findings
 
-The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer passes every gate check at both crossings (no gate fault, shortest period 222.2 ps), and the bandstep bench runs at both. The window bench runs at the fast-hot crossing with its widths and centres inside their aims, but at the slow-cold crossing its measure of the window opening at band 15 finds no rising edge of win after 1.4 ns, its hit checks read a hit early and none inside, and it gives no width or centre; the cause is not traced (crossing_window). The buffer, bandstep and window runs were made at commit c05a3d9 of a clone whose cells, benches and top equal those of dda9bcb. The resistors and most cell capacitors stayed at the corner's scale in the signoff sim runs, so Section 3.1 runs the decks again with the passives at the opposite end.
+The line holds its rows at both crossings, 1.233 to 4.999 GHz with 38.7% overlap at ss and -40 C, and 1.524 to 6.457 GHz with 33.3% at ff and 125 C, and its k_line stays within 1.13 to 1.60 /V. The pump's mismatch stays within 0.29%, with both cascodes at least 32 mV over 4kT/q and both output resistances above 2 MOhm, and the loop capacitor presets within 6.3 ns and leaks at most 0.57 nA. The counter divides 1.1 times band 15 at vdd at both crossings, but at ff and 125 C band 15 runs at 7.99 GHz and the highest clock the bench drives is only 3.1% above the 8.79 GHz required. The PFD reset delay is the only figure that misses, at 78.2 ps cold and 26.8 ps hot against 30 to 40 ps, because its starved rise speeds up with temperature. The bias cell starts within 113 ns and gives icp of 11.3 uA cold and 7.7 uA hot. The buffer passes every gate check at both crossings (no gate fault, shortest period 222.2 ps), and the bandstep bench runs at both. The window bench runs at the fast-hot crossing with its widths and centres inside their aims. At the slow-cold crossing the bench of commit dda9bcb measured before its ring had settled, so it found no rising edge of win at band 15, read a hit early and none inside, and gave no width or centre; Section 3.2 gives that crossing again with the bench that waits for its ring. The buffer, bandstep and window runs were made at commit c05a3d9 of a clone whose cells, benches and top equal those of dda9bcb. The resistors and most cell capacitors stayed at the corner's scale in the signoff sim runs, so Section 3.1 runs the decks again with the passives at the opposite end.
 
 ### 3.1 Passives at the opposite end
 
-signoff sim keeps a passive at the corner's scale where the bench's own deck does not name it, so the decks of the crossing runs above were run again by `benches/passives.sh` with cscale and rscale both at the end opposite to the transistors (0.8 at ss, 1.2 at ff), everything else unchanged. The table gives those runs beside the signoff sim runs of the tables above, whose scales are given as cscale/rscale. The line bench is read by `pelmeas line` and the pump bench by `pelmeas pump`, as in signoff.
+signoff sim keeps a passive at the corner's scale where the bench's own deck does not name it, so the decks of the crossing runs above were run again by `benches/passives.sh` with cscale and rscale both at the end opposite to the transistors (0.8 at ss, 1.2 at ff), everything else unchanged. The table gives those runs beside the signoff sim runs of the tables above, whose scales are given as cscale/rscale. The line bench is read by `pelmeas line` and the pump bench by `pelmeas pump`, as in signoff. Since commit 5f1df8b `benches/passives.sh` finds that post step itself, in the bench's own entry of `signoff/pelmdll.toml`, and runs it on the rescaled deck.
 
 | Bench, figure | ss crossing, signoff sim | ss crossing, 0.8/0.8 | ff crossing, signoff sim | ff crossing, 1.2/1.2 |
 |---|---|---|---|---|
@@ -282,3 +282,29 @@ signoff sim keeps a passive at the corner's scale where the bench's own deck doe
 | bias, startup_ns | 113.1 | 59.3 | 49.1 | 85.1 |
 
 Every row holds with the passives at the opposite end. iline follows rscale and icp follows the pump reference's capacitor, so the line's range moves by up to 1.25 GHz at its top between the two settings. The pump bench drives its own reference current, so its figures do not move. The PFD reset delay misses with either setting (crossing_pfd_reset). The counter and buffer cells hold no designed passive, so their runs were not repeated. These runs were made at commit c05a3d9 of a clone whose cells, benches and top equal those of dda9bcb, by hand and outside `make crossings`.
+
+### 3.2 Window bench after its start-up wait
+
+The window bench of commit dda9bcb released the counter at 1.2 ns and sent the first reference edge at 1.5 ns. At ss, 0.665 V and -40 C with cscale 0.8 the ring settles later than that, so the free run at band 15 ended before its first window and the injected runs took their references while the bias was still rising (design notes, 2.130). Since commit b11e0f0 every run of the bench holds rst with inj low until two successive periods, and the current of the line's input diode averaged over each, agree within 0.2%, the line bench's own test, and only then releases rst or sends the reference. The same commit adds a run at band 13 and N = 10 in which inj falls inside one window and rises inside a later one (DR-12), and the band pins step from 13 to 8 as a reference 0.05 T inside the window's end reaches the mux, so that the injected edge and ld come almost together. The run at the slow-cold crossing by `signoff sim signoff/pelmdll.toml window --corner ss --at temp=-40 --at vdd=0.665 --at cscale=0.8` is listed below beside the run at tt. The fast-hot crossing was not run again with this bench.
+
+| Figure | ss crossing, ab0cdee | tt, b11e0f0 | Aim | ss crossing |
+|---|---|---|---|---|
+| settled at bands 0, 8, 15, 13, ns | 4.06, 2.83, 2.33, 2.44 | 3.06, 1.82, 1.52, 1.66 |  |  |
+| width at bands 0, 8, 15, 13, of the period | 0.337, 0.342, 0.377, 0.357 | 0.336, 0.336, 0.377, 0.356 | 0.3125 to 0.4375 | met |
+| centre at bands 0, 8, 15, 13, of the period | -0.011, +0.013, +0.046, +0.027 | -0.011, +0.011, +0.045, +0.027 | -0.0625 to 0.0625 | met |
+| period at bands 0, 8, 15, 13, ps | 747.0, 378.8, 212.3, 247.3 | 686.6, 337.9, 184.2, 216.7 |  |  |
+| fb edges a period, centred, early, late | 1, 1, 1 | 1, 1, 1 | 1 each | met |
+| mux edge after the window's end for a reference T/4 late, ps | 21.96 | 19.40 |  |  |
+| hit early, inside, late | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
+| ring, tc and hit through 10 missing periods | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | met |
+| inj changes inside their windows | 1 | 1 | 1 | met |
+| inj falls inside a window: that window injects, the next does not | 1, 1 | 1, 1 | 1, 1 | met |
+| inj rises inside a window: that window does not inject, the next does | 1, 1 | 1, 1 | 1, 1 | met |
+| shortest clk period through the inj changes, of the period | 0.987 | 0.990 | at least 0.9 | met |
+| reference before the window's end at the code change, ps | 17.3 | 16.3 |  |  |
+| period step of the first and second count after the change, and band 8 against band 13, % | 52.57, 53.05, 53.04 | 55.36, 55.80, 55.81 |  |  |
+| one band code a count after the change | 1 | 1 | 1 | met |
+| shortest clk period after the change, of the band 13 period | 1.116 | 1.000 (capped at one period by b11e0f0) | at least 0.9 | met |
+| cpu_s | 1,666 | 1,587 |  |  |
+
+Both runs take band 8 from the count that starts at the late injection, whose periods lie within 0.5 points of the next count's, and no clk period is shortened by an inj change inside a window. A run of the deck before the run that toggles inj was added, which was not committed, took 1,270 CPU s at the slow-cold crossing with the same figures for every other case, so that run costs about 400 CPU s a corner, against 1,124 s for the whole bench of commit dda9bcb there. The pump deck of that crossing, run again by `benches/passives.sh` of commit ab0cdee with both scales at 0.8, was read by its own post step and gave mismatch_pct 0.0563 and output resistances of 6.43 and 9.29 MOhm, as in Section 3.1.
