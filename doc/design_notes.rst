@@ -2342,4 +2342,8 @@ early and none inside). Every run now holds rst with inj low until that
 test is met, then releases rst, or raises inj and sends the reference
 three periods later. The crossing then gives every width and centre
 inside its aim (signoff sim of the window bench at commit ab0cdee; block
-benches at the crossings, Section 3.2), and the figures at tt did not move.
+benches at the crossings, Section 3.2). At tt (commit b11e0f0), ss and ff
+(commit ab0cdee) the widths and centres at bands 0, 8 and 15, the clipped
+edge and the hit and outage checks are those of commit 895032d within
+0.001 T and 0.1 ps. The centre of band 15 at ss stays at +0.064 T, outside
+T/16 as before (window_centre).
