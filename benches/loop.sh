@@ -46,43 +46,45 @@ largest_steps="1.5p 1p"
 deck_close=1e-9
 launch=50e-12
 
-# Split run: both ratios run 16 injections from lock. The reference edge of
-# step_injection and all after it come step_ps late, so the own edge is early
-# and the error negative, and the ten errors from there are the model
-# comparison. A late step keeps to the window's late half, (width/2 + centre)
-# T, 44 to 55 ps at N = 18 over the corners, where an early one would reach
-# the opening at ss. The static phase error and the jitter are read over
-# eight settled reference cycles: the four that end at injections 3 to 6,
-# before the step, and the four that end at injections 13 to 16, once the
-# error is back within 2 ps of its settled level (printed, and flagged when
-# it is not). The larger step, outside the window, runs in the model only.
-step_injection=7
+# Runs from lock: each starts from the state saved at the end of its
+# lead-in (benches/loop/carry.sh), so the counter's release step, which dies
+# by only 0.5 to 0.65 a cycle with the pump on, is gone before it starts.
+# The errors count from injection 0, the first reference edge of the run.
+#
+# Split run: injections 0 to 14. The reference edge of step_injection and all
+# after it come step_ps late, so the own edge is early and the error
+# negative, and the ten errors from there are the model comparison. A late
+# step keeps to the window's late half, (width/2 + centre) T, 44 to 55 ps at
+# N = 18 over the corners, where an early one would reach the opening at ss.
+# The static phase error and the jitter are read over eight reference
+# cycles: the four that end at injections 1 to 4, before the step, and the
+# four that end at injections 11 to 14, once the error is back within 2 ps
+# of its settled level (printed, and flagged when it is not). The larger
+# step, outside the window, runs in the model only.
+step_injection=5
 step_cycles=10
 step_ps=20
 large_step_margin_ps=20
-settled_before="3 6"
-settled_after="13 16"
+settled_before="1 4"
+settled_after="11 14"
 settled_tolerance_ps=2
 
-# Run from lock with the doubled wire load: no step, and the eight settled
-# cycles are those that end at injections 9 to 16. In the split run the
-# offset of the injected period settles by about 0.5 a cycle at N = 18 and
-# 0.65 at N = 10, where the release step leaves it 4.6 to 6.2 ps from its
-# settled level at injection 3, so cycles 3 to 10 would read the static
-# phase error 1.6 to 2.2 ps low. Over injections 9 to 16 the mean lies
-# within 0.2 ps. At 0.3 fF the errors at N = 18 settled by injection 3 at
-# tt but spread 2.2 ps over injections 3 to 10 at ff, so both ratios read
-# injections 9 to 16. The errors over the span are printed, and flagged when
-# they spread wider than wire_tolerance_ps.
-settled_wire="9 16"
-wire_tolerance_ps=0.5
+# Run from lock with the doubled wire load: no step, injections 0 to 9, and
+# the eight cycles that end at injections 2 to 9. pelmeas needs ten errors.
+# Its lead-in has lead_injections injections and no step.
+settled_wire="2 9"
+lead_injections=3
 
-# Carry run: the pump off, vctrl at the fitted lock point, and the reference
-# stepped step_ps late at injection carry_injection. The errors of
-# injections 1 to 3 settle the release step of up to 18 ps by c^2, under
-# 0.03 ps, but other settling of up to 1.2 ps remains between the second and
-# third (design notes, 2.88). The carry is the share of the step that the
-# next injection keeps.
+# The errors over each span of settled cycles are printed with their spread,
+# which is flagged over settled_spread_ps
+settled_spread_ps=0.5
+
+# Carry run: the lead-in of the split run, with the pump off, vctrl at the
+# fitted lock point, and the reference stepped step_ps late at injection
+# carry_injection. The errors of injections 1 to 3 settle the release step of
+# up to 18 ps by c^2, under 0.03 ps, but other settling of up to 1.2 ps
+# remains between the second and third (design notes, 2.88). The carry is
+# the share of the step that the next injection keeps.
 carry_injection=4
 
 # Whole close: the run goes on for this many reference cycles past the lock
@@ -142,6 +144,7 @@ one_ratio() {
         stage model model_runs
     elif [ "$mode" = wire2x ]; then
         start_at_lock
+        stage lead_in lead_in "$lead_injections"
         stage transistor_run wire_run
     else
         start_at_lock

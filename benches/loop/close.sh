@@ -68,15 +68,17 @@ timeline_pins() {
 # Whole close: vctrl at the bias's vmid with preset on, every pin as the
 # controller drives it, and a stop past the model's lock time
 close_run() {
-    local lock_ns
+    local lock_ns first_error release preset_hz
     lock_ns=$(awk '$1 == "lock_ns" { print $3 }' settle.txt)
+    first_error=$(awk '$1 == "first_error_ps" { print $3 }' settle.txt)
     run_stop=$(awk -v d="$deck_close" -v lock="$lock_ns" -v t="$reference_period" -v extra="$close_extra_cycles" \
         'BEGIN { cycles = int(1.5 * lock * 1e-9 / t + 0.999) + extra; printf "%.6g", d + cycles * t + 1e-9 }')
+    release=$(awk -v d="$deck_close" -v l="$launch" 'BEGIN { print d + l }')
+    preset_hz=$(awk -v n="$ratio" -v t="$reference_period" -v e="$first_error" 'BEGIN { print n / (t + e * 1e-12) }')
     clock_gate=shut
     starting_point "$vmid"
     clock_gate=flag
-    run_loop "$(awk -v n="$ratio" -v t="$reference_period" -v e="$(awk '$1 == "first_error_ps" { print $3 }' settle.txt)" \
-        'BEGIN { print n / (t + e * 1e-12) }')" ""
+    run_loop "--close $pump_time --release $release --preset-freq $preset_hz"
     awk 'NR == 1 || NR % 20 == 2 { print $1, $9 }' loop.dat > vctrl.dat
     clock_gate=open
 

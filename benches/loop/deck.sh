@@ -51,6 +51,10 @@ supplies() {
 
 reference_step=""
 
+# Starting state of a loop run: start.inc, the operating point, or lock.inc,
+# the state saved at the end of the lead-in
+state=start.inc
+
 # Tile clock gate: open in the runs that start in lock, and in the whole
 # close shut from the start and driven by the lock flag of the run's own hits
 clock_gate=open
@@ -92,7 +96,11 @@ loop_circuit() {
     echo "* closed loop at $SIGNOFF_CORNER, N = $ratio, band $band"
     top
     supplies 0
-    timeline_pins "$@"
+    if [ "$state" = lock.inc ]; then
+        lock_pins "$@"
+    else
+        timeline_pins "$@"
+    fi
     case "$clock_gate" in
         open) pin clk_en 1 ;;
         shut) pin clk_en 0 ;;
@@ -216,4 +224,82 @@ spice_steps() {
     done
     echo "loop: $what at N = $ratio did not run to its end, see $name.log" >&2
     exit 1
+}
+
+# ==============================================================================
+# Saved lock state
+# ==============================================================================
+# The runs from lock start from every node of the lead-in, a pump-off run of
+# the same deck through the close, written at its end and read back as .ic
+# lines, so that the counter's release step has died out before they start.
+# The counter, the band latches and the drivers keep their state in their
+# nodes. XSPICE flops cannot be set by .ic, so the deck with the lock flag
+# never starts from it.
+#
+# The lead-in ends exactly one nanosecond before a reference edge, the phase
+# at which every loop deck starts, so the run from lock continues it with the
+# reference unchanged from 1 ns. Its .save lines hold the nodes of the
+# starting point and nothing else, because ngspice would keep every vector,
+# and ngspice's echo gives each node to six digits, 1 uV or better.
+
+state_chunk=40
+
+# .save lines of the starting point's nodes
+state_saves() {
+    awk -F'[()]' '/^\.ic v\(/ { printf ".save v(%s)\n", $2 }' start.inc
+}
+
+# Control lines that echo every node at the last point as "state NODE VALUE"
+state_echo() {
+    echo "let last = length(time) - 1"
+    echo "let state_end = time[last]"
+    echo 'echo "state_time $&state_end"'
+    awk -F'[()]' -v chunk="$state_chunk" '/^\.ic v\(/ {
+            list = list " " $2
+            if (++count % chunk == 0) { block(list); list = "" } }
+        function block(names) {
+            print "foreach node" names
+            print "let value = v($node)[last]"
+            print "echo \"state $node $&value\""
+            print "end" }
+        END { if (list != "") block(list) }' start.inc
+}
+
+# lock.inc from the state lines of NAME.log, which must cover every node of
+# the starting point at the stop STOP: state_read NAME STOP
+state_read() {
+    awk -v stop="$2" '
+        FILENAME == "start.inc" { if ($0 ~ /^\.ic v\(/) ++nodes; next }
+        $1 == "state_time" { time = $2 }
+        $1 == "state" && NF == 3 { printf ".ic v(%s)=%s\n", $2, $3; ++found }
+        END {
+            if (!(time >= 0.999 * stop && time <= 1.001 * stop)) {
+                printf "loop: the lead-in ended at %s s, not at %s s\n", time, stop > "/dev/stderr"; exit 1 }
+            if (found != nodes) {
+                printf "loop: the lead-in wrote %d of %d nodes\n", found, nodes > "/dev/stderr"; exit 1 } }' \
+        start.inc "$1.log" > lock.inc \
+        || { echo "loop: no saved state at N = $ratio, see $1.log" >&2; exit 1; }
+}
+
+# Pins of a run from the saved state: every pin at the level of the close's
+# last pins line, in lock, unless held. lock_pins [PIN=LEVEL ...]
+lock_pins() {
+    awk -v holds="$*" '
+        BEGIN {
+            n = split("pd rst preset inj pump_en r0 r1 r2 band0 band1 band2 band3", pin, " ")
+            count = split(holds, hold, " ")
+            for (k = 1; k <= count; ++k) { split(hold[k], part, "="); held[part[1]] = part[2] } }
+        $1 == "pins" {
+            found = 1
+            level["pd"] = $3; level["rst"] = $4; level["preset"] = $5
+            level["inj"] = $6; level["pump_en"] = $7
+            for (b = 0; b < 3; ++b) level["r" b] = int($8 / 2 ^ b) % 2
+            for (b = 0; b < 4; ++b) level["band" b] = int($9 / 2 ^ b) % 2 }
+        END {
+            if (!found) { print "loop: close.txt has no pins lines" > "/dev/stderr"; exit 1 }
+            for (k = 1; k <= n; ++k) {
+                name = pin[k]
+                if (name in held) level[name] = held[name]
+                printf "v%sin %sin 0 %s\n", name, name, level[name] ? "{vdd}" : 0
+                printf "xd%s drive 0 %sin %s driver\n", name, name, name } }' close.txt
 }

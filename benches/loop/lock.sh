@@ -78,7 +78,7 @@ loop_deck() {
     shift
     {
         loop_circuit "$@"
-        echo ".include start.inc"
+        echo ".include $state"
         echo ".save v(xtop.clk) v(clk_out) v(xtop.refpd) v(xtop.fb) v(xtop.win) v(xtop.xline.lo) v(hit) v(xtop.vctrl) i(vsup) @n.xtop.xpump.nicp1[ids]"
         echo ".tran 1p $run_stop 0 $step"
         cat <<'EOF'
@@ -104,20 +104,18 @@ EOF
     }
 }
 
-# Runs the loop to run_stop and measures it: run_loop PRESET_HZ
-# "PELMEAS OPTIONS" [PIN=LEVEL ...]
+# Runs the loop to run_stop and measures it: run_loop "PELMEAS OPTIONS"
+# [PIN=LEVEL ...]
 run_loop() {
-    local preset_hz=$1 options=$2
-    shift 2
+    local options=$1
+    shift
     child_cpu
     local begin=$cpu_now
     spice_steps loop_deck loop "$run_stop" "the loop run" "$@"
     child_cpu
     loop_cpu=$(awk -v begin="$begin" -v now="$cpu_now" 'BEGIN { printf "%.0f", now - begin }')
 
-    "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" --close "$pump_time" \
-        --release "$(awk -v d="$deck_close" -v l="$launch" 'BEGIN { print d + l }')" \
-        --preset-freq "$preset_hz" $options --errors errors.dat > figures.txt \
+    "$measure" loop loop.dat --ratio "$ratio" --vdd "$supply" $options --errors errors.dat > figures.txt \
         || { echo "loop: pelmeas failed on the run at N = $ratio" >&2; exit 1; }
     echo "loop_cpu_s = $loop_cpu" >> figures.txt
     cat loop.step >> figures.txt
@@ -148,40 +146,60 @@ settled_spans() {
     echo "$spans"
 }
 
-# Run from lock: the fitted line's lock point, with preset held low because
-# vctrl starts there and not at vmid, and the step. The run stops half a
-# nanosecond after its last injection, as the carry run does.
+# Run from lock: the saved state, every pin at its level in lock and the
+# step. The errors count from injection 0, the first reference edge at 1 ns,
+# and the run stops half a nanosecond after its last injection, as the
+# lead-in's carry does.
+from_lock_options() {
+    printf -- "--close %s --settled %s" \
+        "$(awk -v e="$(injection_time 0)" 'BEGIN { printf "%.6g", e - 0.5e-9 }')" "$(settled_spans "$@")"
+}
+
 split_run() {
     local injections=$(( step_injection + step_cycles - 1 ))
     step_edge=$(injection_time "$step_injection")
     run_stop=$(awk -v e="$(injection_time "$injections")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
     reference_step=$step_injection
-    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
-        "--settled $(settled_spans "$settled_before" "$settled_after")" preset=0
+    state=lock.inc
+    run_loop "$(from_lock_options "$settled_before" "$settled_after")"
+    state=start.inc
     reference_step=""
+    settled_errors "$settled_spread_ps" "$settled_before"
+    settled_errors "" "$settled_after"
 }
 
 # Run from lock with the doubled wire load, as the split run but without the
-# step, and the spread of its errors over the settled cycles
+# step, from the state of a lead-in without the step
 wire_run() {
     local first last
     read -r first last <<< "$settled_wire"
     run_stop=$(awk -v e="$(injection_time "$last")" 'BEGIN { printf "%.6g", e + 0.5e-9 }')
-    run_loop "$(awk -v n="$ratio" -v f="$reference_hz" 'BEGIN { print n * f }')" \
-        "--settled $(settled_spans "$settled_wire")" preset=0
+    state=lock.inc
+    run_loop "$(from_lock_options "$settled_wire")"
+    state=start.inc
+    settled_errors "$settled_spread_ps" "$settled_wire"
+}
 
-    awk -v d="$deck_close" -v t="$reference_period" -v first="$first" -v last="$last" \
-        -v tolerance="$wire_tolerance_ps" '
+# Error of every injection that ends a settled cycle, and the spread of each
+# span, flagged where it exceeds TOLERANCE unless that is empty:
+# settled_errors TOLERANCE "FIRST LAST" ...
+settled_errors() {
+    local tolerance=$1
+    shift
+    awk -v d="$deck_close" -v t="$reference_period" -v spans="$*" -v tolerance="$tolerance" '
         FNR > 1 { k = int(($1 - d) / t + 0.5); error[k] = $2 * 1e12 }
         END {
-            for (k = first; k <= last; ++k) {
-                if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
-                if (k == first || error[k] < low) low = error[k]
-                if (k == first || error[k] > high) high = error[k] }
-            printf "settled_first_error_ps = %.3f\nsettled_last_error_ps = %.3f\n", error[first], error[last]
-            printf "settled_spread_ps = %.3f\n", high - low
-            if (high - low > tolerance)
-                printf "loop: the errors of injections %d to %d spread over %.2f ps, over %s ps\n",
-                    first, last, high - low, tolerance > "/dev/stderr" }' errors.dat >> figures.txt \
+            count = split(spans, bound, " ")
+            for (s = 1; s < count; s += 2) {
+                first = bound[s]; last = bound[s + 1]
+                for (k = first; k <= last; ++k) {
+                    if (!(k in error)) { printf "loop: no error at injection %d\n", k > "/dev/stderr"; exit 1 }
+                    printf "settled_error_ps_%d = %.3f\n", k, error[k]
+                    if (k == first || error[k] < low) low = error[k]
+                    if (k == first || error[k] > high) high = error[k] }
+                printf "settled_spread_ps_%d_%d = %.3f\n", first, last, high - low
+                if (tolerance != "" && high - low > tolerance)
+                    printf "loop: the errors of injections %d to %d spread over %.2f ps, over %s ps\n",
+                        first, last, high - low, tolerance > "/dev/stderr" } }' errors.dat >> figures.txt \
         || { echo "loop: the run at N = $ratio lacks errors over the settled cycles" >&2; exit 1; }
 }

@@ -48,9 +48,9 @@ settling_run() {
 # Phase step of the model comparison at this ratio. The model takes the same
 # late step from lock, with the window that the run measured. The transistor
 # errors are taken about the mean of the four errors before the step (base),
-# and pelmeas fit takes the ten after it with the two before, because at
-# N = 10 the release step of the run from lock has not quite died out at the
-# step: it fits G and c with the settled level's offset from base, and its
+# and pelmeas fit takes the ten after it with the two before, because the
+# pump-on loop still settles from the lead-in's pump-off level at the step:
+# it fits G and c with the settled level's offset from base, and its
 # gain_two is -e_2/e_1 of the step's own response, the errors about the
 # settled level less what the settling before the step goes on to. That is
 # gain_transistor, and the model's is -e_2/e_1 of its own run. model_error_pct
