@@ -192,7 +192,7 @@ echo "cpu_bias_run_s = $bias_cpu"
 echo "cpu_vmid_line_s = $vmid_cpu"
 for ratio in $ratios; do
     suffix=_n$ratio
-    awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/fit.txt" "n$ratio/stages.txt"
+    awk -v s="$suffix" '{ $1 = $1 s; print }' "n$ratio/fit.txt" "n$ratio/lead.txt" "n$ratio/stages.txt"
     if [ "$mode" = split ]; then
         awk -v s="$suffix" '$1 == "start_error_ps" || $1 == "lock_ns" || $1 == "locked" || $1 == "cycles" {
                 $1 = "inlock_" $1 } { $1 = $1 s; print }' "n$ratio/figures.txt"

@@ -31,6 +31,43 @@ EOF
     echo ".end"
 }
 
+# The lead-in holds vctrl at the fitted table's lock point, where its errors
+# settle a few picoseconds from the pump-on loop's level (-2.5 against
+# +0.4 ps at ss, N = 18), which the pump-on loop would then reach by only
+# 1 - G a cycle. vctrl of the saved state is therefore moved by the settled
+# pump-off error of injection lead_level over k_line T_ref, the fitted
+# table's, so that an ideal phase detector would hold it, and the run from
+# lock starts within the detector's own offset of its level (design notes,
+# 2.104).
+lead_level=3
+
+# Error of the lead-in at injection lead_level, fb less refpd at half the
+# supply, in lead.txt, and vctrl of lock.inc moved by it
+state_to_lock() {
+    awk -v at="$(injection_time "$lead_level")" -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+        NR == 1 { for (k = 1; k <= NF; ++k) column[$k] = k; next }
+        {
+            r = $column["refpd"]; f = $column["fb"]
+            if (NR > 2 && lastr < half && r >= half) {
+                edge = time + (half - lastr) / (r - lastr) * ($1 - time)
+                if (edge > at - 0.5e-9 && edge < at + 0.5e-9) reference = edge }
+            if (NR > 2 && lastf < half && f >= half) {
+                edge = time + (half - lastf) / (f - lastf) * ($1 - time)
+                if (edge > at - 0.5e-9 && edge < at + 0.5e-9) { feedback = edge; ++edges } }
+            time = $1; lastr = r; lastf = f }
+        END {
+            if (reference == "" || edges != 1) exit 1
+            printf "lead_error_ps = %.3f\n", (feedback - reference) * 1e12 }' lead.dat > lead.txt \
+        || { echo "loop: the lead-in at N = $ratio has no error at injection $lead_level" >&2; exit 1; }
+    awk -v e="$(awk '$1 == "lead_error_ps" { print $3 }' lead.txt)" -v k="$kline_lock" -v t="$reference_period" \
+        'BEGIN { printf "vctrl_shift_mv = %.4f\n", e * 1e-12 / (k * t) * 1e3 }' >> lead.txt
+    awk -v shift="$(awk '$1 == "vctrl_shift_mv" { print $3 }' lead.txt)" -F'=' '
+        $1 == ".ic v(xtop.vctrl)" { printf "%s=%.6f\n", $1, $2 + shift * 1e-3; moved = 1; next } { print }
+        END { if (!moved) exit 1 }' lock.inc > lock_moved.inc \
+        || { echo "loop: no vctrl in the saved state at N = $ratio" >&2; exit 1; }
+    mv lock_moved.inc lock.inc
+}
+
 # Lead-in of INJECTIONS injections, with the reference stepped at
 # reference_step where it is set: lead_in INJECTIONS. It stops one
 # nanosecond before the next reference edge, late by the step where there
@@ -42,6 +79,7 @@ lead_in() {
         'BEGIN { printf "%.6g", e - 1e-9 + late * 1e-12 }')
     spice_steps lead_in_deck lead "$lead_stop" "the lead-in"
     state_read lead "$lead_stop"
+    state_to_lock
 }
 
 # ==============================================================================

@@ -64,9 +64,12 @@ EOF
 
     awk -v fit="$fit" '/^#/ || $1 == "band" { print; next } { printf "%s %s %.6e\n", $1, $2, $3 * fit }' \
         line.tab > line_fit.tab
-    vlock=$("$model" gain --line line_fit.tab --pump pump.tab --vdd "$supply" --cloop 1e-12 --leakage 0 \
-                --ratio "$ratio" --band "$band" | awk '$1 == "vctrl_lock_v" { print $3 }')
-    [ -n "$vlock" ] || { echo "loop: the fitted line has no lock point at N = $ratio" >&2; exit 1; }
+    "$model" gain --line line_fit.tab --pump pump.tab --vdd "$supply" --cloop 1e-12 --leakage 0 \
+        --ratio "$ratio" --band "$band" > fit_gain.out
+    vlock=$(awk '$1 == "vctrl_lock_v" { print $3 }' fit_gain.out)
+    kline_lock=$(awk '$1 == "kline_per_v" { print $3 }' fit_gain.out)
+    [ -n "$vlock" ] && [ -n "$kline_lock" ] \
+        || { echo "loop: the fitted line has no lock point or k_line at N = $ratio" >&2; exit 1; }
     printf "band_searched = %s\nvctrl_table_lock_v = %s\nline_fit = %s\nvctrl_start_v = %s\n" \
         "$band" "$vtable" "$fit" "$vlock" > fit.txt
 }
