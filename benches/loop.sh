@@ -47,9 +47,10 @@ deck_close=1e-9
 launch=50e-12
 
 # Runs from lock: each starts from the state saved at the end of its
-# lead-in (benches/loop/carry.sh), so the counter's release step, which dies
-# by only 0.5 to 0.65 a cycle with the pump on, is gone before it starts.
-# The errors count from injection 0, the first reference edge of the run.
+# pump-off lead-in, with vctrl moved to the pump-on level (design notes,
+# 2.103 and 2.104). The counter's release step, which dies by only 0.5 to
+# 0.7 a cycle with the pump on, is gone before the run starts. The errors
+# count from injection 0, the first reference edge of the run.
 #
 # Split run: injections 0 to 14. The reference edge of step_injection and all
 # after it come step_ps late, so the own edge is early and the error

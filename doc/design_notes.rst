@@ -2325,3 +2325,67 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 (hold slack 0.015 ns at the fast corner with the 5% derate), but the hold
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
+
+2.103 Runs from lock started from a saved lock state
+----------------------------------------------------
+
+The runs from lock started at the fitted lock point as the controller's
+close, so each carried the counter's release step: a first error of -8.72
+and +9.93 ps at ss for N = 18 and 10, which the pump turned into a vctrl
+offset that died by 0.5 to 0.7 a cycle. At N = 10 the errors still read
+-9.11, -6.24, -4.08 and -2.67 ps at injections 2 to 5 (signoff sim of the
+loop bench at ss, commit d07349a), and sixteen injections were needed to
+read eight cycles around the step (note 2.86).
+
+Each run from lock now starts from the state at the end of a lead-in, a
+pump-off run of the same deck through the close. With the pump off, vctrl
+holds and the release step dies by the carry c at each injection. The
+split run's lead-in is its carry run, which now runs to one nanosecond
+before the reference edge after injection 5 (24.02 ns, the step's 20 ps
+included). loop2x has a lead-in of three injections without a step
+(16 ns). The state is the value of every node of the starting point (838
+at ss) at the lead-in's last point, read back as .ic lines, with every pin
+at the level of the close's last pins line. The reference keeps its phase,
+from 1 ns, and the errors count from injection 0, the first reference edge
+of the run. The split run then runs injections 0 to 14 with the step at 5
+and reads cycles 1 to 4 and 11 to 14, and loop2x runs injections 0 to 9
+and reads cycles 2 to 9, because pelmeas needs ten errors.
+
+ngspice keeps every vector of a transient unless .save lines restrict it,
+so the lead-in saves refpd, fb and the 838 nodes alone (98 MB at ss), and
+a foreach over the node names echoes each node at the last point. The
+echo gives six digits, 1 uV or better on every node. XSPICE flops cannot
+be set by .ic, so the whole close with its lock flag never starts from a
+saved state.
+
+A short run of the deck from the saved state at ss, N = 18, was checked by
+hand before the long runs (decks of commit a932b65 on the inputs of the
+run of commit d07349a above). vctrl, vmid, iline and icp held their saved
+values within 1 uV over the first 0.9 ns, the bias's switched nodes
+regulated and gate moved by 1.4 and 3.2 mV as they do in each reference
+cycle, the ring's periods were 222.19 ps as in lock, and the error of
+injection 0 was -2.505 ps against the lead-in's -2.524 ps at injection 3.
+The lead-in's own errors (-8.708, -2.238 and -2.524 ps) agree with the
+carry run of commit d07349a within 0.02 ps.
+
+2.104 vctrl of the saved state at the pump-on level
+---------------------------------------------------
+
+With vctrl at the fitted table's lock point, the lead-in's errors settle at
+-2.52 ps at ss for N = 18 and -5.39 ps for N = 10, while the pump-on loop
+settles near +0.3 and -0.4 ps. The difference is the fit's own error of
+about half a millivolt of vctrl. Run from that state with the pump on, the
+errors at N = 18 went -2.51, -1.62, -1.03, -0.60, -0.29, -0.08, +0.07,
++0.17, +0.25 and +0.32 ps over injections 0 to 9, about 0.72 a cycle, so
+cycles 2 to 9 spread over 1.34 ps (hand run of commit a932b65).
+
+vctrl of the saved state is therefore moved by the lead-in's settled error
+e at injection 3 over k_line T_ref, with k_line of the fitted table at its
+lock point, so that an ideal phase detector would hold the state. The run
+then starts within the detector's own offset of its level. With vctrl
+moved by -0.486 mV by hand, the errors at N = 18 went -1.93 ps at
+injection 0, whose cycle was already under way, then +0.50, +0.28 and
++0.36 ps (same inputs). The bench prints the error and the move
+(lead_error_ps, vctrl_shift_mv) and the errors of every settled cycle
+with the spread of each span (settled_error_ps_K, settled_spread_ps_A_B),
+and flags a spread over 0.5 ps before the step or in loop2x.
