@@ -2389,3 +2389,99 @@ injection 0, whose cycle was already under way, then +0.50, +0.28 and
 (lead_error_ps, vctrl_shift_mv) and the errors of every settled cycle
 with the spread of each span (settled_error_ps_K, settled_spread_ps_A_B),
 and flags a spread over 0.5 ps before the step or in loop2x.
+
+2.105 The split run from the saved state at ss
+----------------------------------------------
+
+The loop bench at ss was run on commit 02da934 beside a run of the same
+bench on commit d07349a, whose runs from lock start at the close. Both
+decks and inputs are the same up to the lead-in: the bias, the line at
+vdd/2, the searched bands (15 and 8), the band tables, the fitted lock
+points, and the carry runs, whose figures agree to the last digit. The
+table gives the figures of both runs, N = 18 and N = 10, and the CPU of
+each stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - Commit d07349a, from the close
+     - Commit 02da934, from the saved state
+   * - Errors of the cycles before the step (ps)
+     - -0.06 to +0.30, -6.24 to -1.76
+     - +0.71 to +0.46, +1.35 to +0.24
+   * - Errors of the cycles after the step (ps)
+     - +1.34 to +0.81, +0.50 to +0.02
+     - +1.36 to +0.82, +0.60 to +0.05
+   * - spe_ps
+     - 4.18, 2.62
+     - 4.37, 4.88
+   * - dj_pp_ps
+     - 4.91, 2.71
+     - 5.10, 4.97
+   * - G, transistors, -e_2/e_1
+     - 0.305, 0.284
+     - 0.306, 0.286
+   * - G, model
+     - 0.295, 0.277
+     - 0.295, 0.277
+   * - G and c fitted, transistors
+     - 0.242, -0.063; 0.303, 0.019
+     - 0.241, -0.065; 0.303, 0.015
+   * - G and c fitted, model
+     - 0.280, -0.016; 0.309, 0.032
+     - 0.280, -0.016; 0.309, 0.032
+   * - model_gain_error_pct
+     - 3.63, 2.47
+     - 3.72, 3.35
+   * - model_error_pct
+     - 4.27, 3.69
+     - 3.94, 3.43
+   * - Margin of the step to the window's end (ps)
+     - 35.1, 51.6
+     - 35.5, 55.9
+   * - CPU of the carry run or lead-in (s)
+     - 425, 416
+     - 525, 484
+   * - CPU of the run from lock (s)
+     - 1,389, 1,404
+     - 1,201, 1,167
+   * - cpu_s of the bench
+     - 4,286
+     - 4,051
+
+The loop gains, carries and the model's agreement agree within 0.004 in G
+and c and 0.9 points in the gain error. The four cycles after the step
+are the same cycles of the step's tail in both runs (6 to 9 after it).
+At N = 18 the release step of the old run died within a cycle and both
+runs read nearly settled cycles before the step, so the static phase
+error and jitter moved by 0.19 ps. At N = 10 the old run read cycles still
+2 to 6 ps below their level, and the static phase error rose from 2.62 to
+4.88 ps and the jitter from 2.71 to 4.97 ps: the old figures were low
+because they were read before the loop settled, as note 2.86 found (about
+4.4 ps settled). The new before-span still falls from +1.35 to +0.24 ps
+(note 2.106), so 4.88 ps is itself about half a picosecond high. The
+worst static phase error at ss is now 4.88 ps at N = 10, within the 5 ps
+limit by 0.12 ps.
+
+The runs from lock took 13 to 17% less CPU, but the lead-in ran 2.5 ns
+longer than the old carry run and saves 838 nodes, and took 14 to 24%
+more, so the bench fell by 235 s (5.5%) and stays over the 2,700 s
+allowed a bench at a corner.
+
+2.106 The pump enabled after injection 0 of a run from lock
+-----------------------------------------------------------
+
+The state is saved one nanosecond before a reference edge, so three
+quarters of the cycle that ends at injection 0 ran at the lead-in's vctrl
+and its error keeps three quarters of the pump-off error (-1.90 ps at
+N = 18 and -4.06 ps at N = 10 at ss). With the pump on from the start, the
+loop took that error as its own and moved vctrl by G times it, so the
+errors overshot to +0.71 and +1.35 ps at injection 1 and fell from there
+by 1 - G a cycle (note 2.105). pump_en now rises at pump_time, 2 ns after
+injection 0 as after the controller's close, and stays high. Run by hand
+from the saved states at ss with this deck (commit 02da934 with the change,
+on the inputs of the loop bench's run of commit d07349a), the errors of
+injections 1 to 3 were -0.02, -0.04 and +0.12 ps at N = 18 and +0.02,
+-0.06 and -0.09 ps at N = 10, against +0.50, +0.28, +0.36 and +1.35,
++0.81, +0.47 ps with the pump on from the start.

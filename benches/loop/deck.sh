@@ -282,9 +282,12 @@ state_read() {
 }
 
 # Pins of a run from the saved state: every pin at the level of the close's
-# last pins line, in lock, unless held. lock_pins [PIN=LEVEL ...]
+# last pins line, in lock, unless held. pump_en rises at pump_time, as after
+# the controller's close, because the cycle that ends at injection 0 ran
+# three quarters at the lead-in's vctrl and its error is not the run's own.
+# lock_pins [PIN=LEVEL ...]
 lock_pins() {
-    awk -v holds="$*" '
+    awk -v holds="$*" -v pump="$pump_time" '
         BEGIN {
             n = split("pd rst preset inj pump_en r0 r1 r2 band0 band1 band2 band3", pin, " ")
             count = split(holds, hold, " ")
@@ -300,6 +303,9 @@ lock_pins() {
             for (k = 1; k <= n; ++k) {
                 name = pin[k]
                 if (name in held) level[name] = held[name]
-                printf "v%sin %sin 0 %s\n", name, name, level[name] ? "{vdd}" : 0
+                if (name == "pump_en" && level[name] && !(name in held))
+                    printf "v%sin %sin 0 pwl(0 0 %.6g 0 %.6g {vdd})\n", name, name, pump, pump + 50e-12
+                else
+                    printf "v%sin %sin 0 %s\n", name, name, level[name] ? "{vdd}" : 0
                 printf "xd%s drive 0 %sin %s driver\n", name, name, name } }' close.txt
 }
