@@ -2483,5 +2483,6 @@ injection 0 as after the controller's close, and stays high. Run by hand
 from the saved states at ss with this deck (commit 02da934 with the change,
 on the inputs of the loop bench's run of commit d07349a), the errors of
 injections 1 to 3 were -0.02, -0.04 and +0.12 ps at N = 18 and +0.02,
--0.06 and -0.09 ps at N = 10, against +0.50, +0.28, +0.36 and +1.35,
-+0.81, +0.47 ps with the pump on from the start.
+-0.06 and -0.09 ps at N = 10, against +0.71, +0.41, +0.46 and +1.35,
++0.81, +0.47 ps with the pump on from the start in the bench run of
+commit 02da934.
