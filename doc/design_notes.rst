@@ -2486,3 +2486,46 @@ injections 1 to 3 were -0.02, -0.04 and +0.12 ps at N = 18 and +0.02,
 -0.06 and -0.09 ps at N = 10, against +0.71, +0.41, +0.46 and +1.35,
 +0.81, +0.47 ps with the pump on from the start in the bench run of
 commit 02da934.
+
+2.107 loop2x from the saved state at tt
+---------------------------------------
+
+loop2x was run at tt on the bench code of commit 6ffcba7, with the pump on
+from the start of each run from lock (before note 2.106). Its lead-ins
+settled at -1.31 and -4.44 ps at N = 18 and 10, and vctrl was moved by
+-0.277 and -0.757 mV. The table gives its figures beside the CI run of
+commit 15f971c, which read injections 9 to 16 of a run from the close.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - CI run of commit 15f971c
+     - Commit 6ffcba7, from the saved state
+   * - Searched band
+     - 14, 9
+     - 14, 9
+   * - Errors of injections 0 to 9 (ps)
+     -
+     - -0.98, +0.20, -0.02 to -0.44; -3.29, +1.21, +0.70 to -0.13
+   * - spe_ps
+     - 2.76, 3.26
+     - 2.94, 3.67
+   * - dj_pp_ps
+     - 4.52, 3.31
+     - 4.70, 3.71
+   * - CPU of the lead-in, and of the run from lock (s)
+     -
+     - 330 and 790, 313 and 739
+   * - cpu_s of the bench
+     - 3,410
+     - 2,958
+
+At N = 10 the overshoot of note 2.106 left the errors of cycles 2 to 9
+falling from +0.70 to -0.13 ps, a spread of 0.83 ps, so 3.67 ps reads
+about 0.4 ps high, as 4.88 ps does at ss. The bench took 452 s less CPU
+than in the CI run, but a signoff sim run of the old bench at tt (commit
+c014dc4, note 2.89) took 2,932 s on a lighter machine, so the cut against
+a like load is about 15% in each ratio's transistor runs (1,120 and 1,052
+s against about 1,320 s), and loop2x stays over 2,700 s. The deck with the
+pump enabled after injection 0 was not run through loop2x.
