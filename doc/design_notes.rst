@@ -2523,9 +2523,10 @@ commit 15f971c, which read injections 9 to 16 of a run from the close.
 
 At N = 10 the overshoot of note 2.106 left the errors of cycles 2 to 9
 falling from +0.70 to -0.13 ps, a spread of 0.83 ps, so 3.67 ps reads
-about 0.4 ps high, as 4.88 ps does at ss. The bench took 452 s less CPU
-than in the CI run, but a signoff sim run of the old bench at tt (commit
-c014dc4, note 2.89) took 2,932 s on a lighter machine, so the cut against
-a like load is about 15% in each ratio's transistor runs (1,120 and 1,052
-s against about 1,320 s), and loop2x stays over 2,700 s. The deck with the
+about 0.4 ps high, as 4.88 ps does at ss. The CPU of a bench moves with
+the machine's load (note 2.99). Against the CI run the bench took 452 s
+less, and against a signoff sim run of the old bench on a lighter machine
+(commit c014dc4, 2,932 s, note 2.89) about the same. The simulated time of
+each ratio's transistor runs fell from 65.5 ns to 16 plus 37.5 ns, 18%
+less, and loop2x stays over the 2,700 s allowed. The deck with the
 pump enabled after injection 0 was not run through loop2x.
