@@ -2529,4 +2529,7 @@ less, and against a signoff sim run of the old bench on a lighter machine
 (commit c014dc4, 2,932 s, note 2.89) about the same. The simulated time of
 each ratio's transistor runs fell from 65.5 ns to 16 plus 37.5 ns, 18%
 less, and loop2x stays over the 2,700 s allowed. The deck with the
-pump enabled after injection 0 was not run through loop2x.
+pump enabled after injection 0 was not run through loop2x. Run by hand
+from the saved state of the N = 10 run above for three injections with
+that deck (commit c7d425c), it gave +0.07, +0.01 and -0.05 ps at
+injections 1 to 3, against +1.21, +0.70 and +0.39 ps.
