@@ -2533,3 +2533,18 @@ pump enabled after injection 0 was not run through loop2x. Run by hand
 from the saved state of the N = 10 run above for three injections with
 that deck (commit c7d425c), it gave +0.07, +0.01 and -0.05 ps at
 injections 1 to 3, against +1.21, +0.70 and +0.39 ps.
+
+The loop bench at ss on commit 403630b, whose decks are those of commit
+c7d425c, then read settled cycles before the step: the errors of
+injections 1 to 4 were -0.02, -0.04, +0.13 and +0.22 ps at N = 18 and
++0.03, -0.06, -0.09 and -0.11 ps at N = 10 (spreads 0.25 and 0.13 ps).
+It gave spe_ps 4.14 and 4.48 ps, dj_pp_ps 4.89 and 4.58 ps, G of the
+transistors 0.305 and 0.285, G and c fitted 0.242, -0.063 and 0.302,
+0.016, model_gain_error_pct 3.50 and 3.11 and model_error_pct 4.41 and
+2.26, against 4.18, 2.62, 4.91, 2.71, 0.305, 0.284, 0.242, -0.063, 0.303,
+0.019, 3.63, 2.47, 4.27 and 3.69 in the run of commit d07349a. The worst
+static phase error at ss is 4.48 ps, at N = 10, the settled figure that
+note 2.86 foresaw. The bench took 4,240 CPU s against 4,286 s, on a
+heavier machine (the bias and vdd/2 line runs took 91 and 178 s against 67
+and 155 s): the lead-ins 626 and 623 s, the runs from lock 1,104 and
+1,103 s.
