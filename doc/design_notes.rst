@@ -2543,3 +2543,226 @@ benches at the crossings, Section 3.2). At tt (commit b11e0f0), ss and ff
 edge and the hit and outage checks are those of commit 895032d within
 0.001 T and 0.1 ps. The centre of band 15 at ss stays at +0.064 T, outside
 T/16 as before (window_centre).
+
+2.103 Runs from lock started from a saved lock state
+----------------------------------------------------
+
+The runs from lock started at the fitted lock point as the controller's
+close, so each carried the counter's release step: a first error of -8.72
+and +9.93 ps at ss for N = 18 and 10, which the pump turned into a vctrl
+offset that died by 0.5 to 0.7 a cycle. At N = 10 the errors still read
+-9.11, -6.24, -4.08 and -2.67 ps at injections 2 to 5 (signoff sim of the
+loop bench at ss, commit d07349a), and sixteen injections were needed to
+read eight cycles around the step (note 2.86).
+
+Each run from lock now starts from the state at the end of a lead-in, a
+pump-off run of the same deck through the close. With the pump off, vctrl
+holds and the release step dies by the carry c at each injection. The
+split run's lead-in is its carry run, which now runs to one nanosecond
+before the reference edge after injection 5 (24.02 ns, the step's 20 ps
+included). loop2x has a lead-in of three injections without a step
+(16 ns). The state is the value of every node of the starting point (838
+at ss) at the lead-in's last point, read back as .ic lines, with every pin
+at the level of the close's last pins line. The reference keeps its phase,
+from 1 ns, and the errors count from injection 0, the first reference edge
+of the run. The split run then runs injections 0 to 14 with the step at 5
+and reads cycles 1 to 4 and 11 to 14, and loop2x runs injections 0 to 9
+and reads cycles 2 to 9, because pelmeas needs ten errors.
+
+ngspice keeps every vector of a transient unless .save lines restrict it,
+so the lead-in saves refpd, fb and the 838 nodes alone (98 MB at ss), and
+a foreach over the node names echoes each node at the last point. The
+echo gives six digits, 1 uV or better on every node. XSPICE flops cannot
+be set by .ic, so the whole close with its lock flag never starts from a
+saved state.
+
+A short run of the deck from the saved state at ss, N = 18, was checked by
+hand before the long runs (decks of commit a932b65 on the inputs of the
+run of commit d07349a above). vctrl, vmid, iline and icp held their saved
+values within 1 uV over the first 0.9 ns, the bias's switched nodes
+regulated and gate moved by 1.4 and 3.2 mV as they do in each reference
+cycle, the ring's periods were 222.19 ps as in lock, and the error of
+injection 0 was -2.505 ps against the lead-in's -2.524 ps at injection 3.
+The lead-in's own errors (-8.708, -2.238 and -2.524 ps) agree with the
+carry run of commit d07349a within 0.02 ps.
+
+2.104 vctrl of the saved state at the pump-on level
+---------------------------------------------------
+
+With vctrl at the fitted table's lock point, the lead-in's errors settle at
+-2.52 ps at ss for N = 18 and -5.39 ps for N = 10, while the pump-on loop
+settles near +0.3 and -0.4 ps. The difference is the fit's own error of
+about half a millivolt of vctrl. Run from that state with the pump on, the
+errors at N = 18 went -2.51, -1.62, -1.03, -0.60, -0.29, -0.08, +0.07,
++0.17, +0.25 and +0.32 ps over injections 0 to 9, about 0.72 a cycle, so
+cycles 2 to 9 spread over 1.34 ps (hand run of commit a932b65).
+
+vctrl of the saved state is therefore moved by the lead-in's settled error
+e at injection 3 over k_line T_ref, with k_line of the fitted table at its
+lock point, so that an ideal phase detector would hold the state. The run
+then starts within the detector's own offset of its level. With vctrl
+moved by -0.486 mV by hand, the errors at N = 18 went -1.93 ps at
+injection 0, whose cycle was already under way, then +0.50, +0.28 and
++0.36 ps (same inputs). The bench prints the error and the move
+(lead_error_ps, vctrl_shift_mv) and the errors of every settled cycle
+with the spread of each span (settled_error_ps_K, settled_spread_ps_A_B),
+and flags a spread over 0.5 ps before the step or in loop2x.
+
+2.105 The split run from the saved state at ss
+----------------------------------------------
+
+The loop bench at ss was run on commit 02da934 beside a run of the same
+bench on commit d07349a, whose runs from lock start at the close. Both
+decks and inputs are the same up to the lead-in: the bias, the line at
+vdd/2, the searched bands (15 and 8), the band tables, the fitted lock
+points, and the carry runs, whose figures agree to the last digit. The
+table gives the figures of both runs, N = 18 and N = 10, and the CPU of
+each stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - Commit d07349a, from the close
+     - Commit 02da934, from the saved state
+   * - Errors of the cycles before the step (ps)
+     - -0.06 to +0.30, -6.24 to -1.76
+     - +0.71 to +0.46, +1.35 to +0.24
+   * - Errors of the cycles after the step (ps)
+     - +1.34 to +0.81, +0.50 to +0.02
+     - +1.36 to +0.82, +0.60 to +0.05
+   * - spe_ps
+     - 4.18, 2.62
+     - 4.37, 4.88
+   * - dj_pp_ps
+     - 4.91, 2.71
+     - 5.10, 4.97
+   * - G, transistors, -e_2/e_1
+     - 0.305, 0.284
+     - 0.306, 0.286
+   * - G, model
+     - 0.295, 0.277
+     - 0.295, 0.277
+   * - G and c fitted, transistors
+     - 0.242, -0.063; 0.303, 0.019
+     - 0.241, -0.065; 0.303, 0.015
+   * - G and c fitted, model
+     - 0.280, -0.016; 0.309, 0.032
+     - 0.280, -0.016; 0.309, 0.032
+   * - model_gain_error_pct
+     - 3.63, 2.47
+     - 3.72, 3.35
+   * - model_error_pct
+     - 4.27, 3.69
+     - 3.94, 3.43
+   * - Margin of the step to the window's end (ps)
+     - 35.1, 51.6
+     - 35.5, 55.9
+   * - CPU of the carry run or lead-in (s)
+     - 425, 416
+     - 525, 484
+   * - CPU of the run from lock (s)
+     - 1,389, 1,404
+     - 1,201, 1,167
+   * - cpu_s of the bench
+     - 4,286
+     - 4,051
+
+The loop gains, carries and the model's agreement agree within 0.004 in G
+and c and 0.9 points in the gain error. The four cycles after the step
+are the same cycles of the step's tail in both runs (6 to 9 after it).
+At N = 18 the release step of the old run died within a cycle and both
+runs read nearly settled cycles before the step, so the static phase
+error and jitter moved by 0.19 ps. At N = 10 the old run read cycles still
+2 to 6 ps below their level, and the static phase error rose from 2.62 to
+4.88 ps and the jitter from 2.71 to 4.97 ps: the old figures were low
+because they were read before the loop settled, as note 2.86 found (about
+4.4 ps settled). The new before-span still falls from +1.35 to +0.24 ps
+(note 2.106), so 4.88 ps is itself about half a picosecond high. The
+worst static phase error at ss is now 4.88 ps at N = 10, within the 5 ps
+limit by 0.12 ps.
+
+The runs from lock took 13 to 17% less CPU, but the lead-in ran 2.5 ns
+longer than the old carry run and saves 838 nodes, and took 14 to 24%
+more, so the bench fell by 235 s (5.5%) and stays over the 2,700 s
+allowed a bench at a corner.
+
+2.106 The pump enabled after injection 0 of a run from lock
+-----------------------------------------------------------
+
+The state is saved one nanosecond before a reference edge, so three
+quarters of the cycle that ends at injection 0 ran at the lead-in's vctrl
+and its error keeps three quarters of the pump-off error (-1.90 ps at
+N = 18 and -4.06 ps at N = 10 at ss). With the pump on from the start, the
+loop took that error as its own and moved vctrl by G times it, so the
+errors overshot to +0.71 and +1.35 ps at injection 1 and fell from there
+by 1 - G a cycle (note 2.105). pump_en now rises at pump_time, 2 ns after
+injection 0 as after the controller's close, and stays high. Run by hand
+from the saved states at ss with this deck (commit 02da934 with the change,
+on the inputs of the loop bench's run of commit d07349a), the errors of
+injections 1 to 3 were -0.02, -0.04 and +0.12 ps at N = 18 and +0.02,
+-0.06 and -0.09 ps at N = 10, against +0.71, +0.41, +0.46 and +1.35,
++0.81, +0.47 ps with the pump on from the start in the bench run of
+commit 02da934.
+
+2.107 loop2x from the saved state at tt
+---------------------------------------
+
+loop2x was run at tt on the bench code of commit 6ffcba7, with the pump on
+from the start of each run from lock (before note 2.106). Its lead-ins
+settled at -1.31 and -4.44 ps at N = 18 and 10, and vctrl was moved by
+-0.277 and -0.757 mV. The table gives its figures beside the CI run of
+commit 15f971c, which read injections 9 to 16 of a run from the close.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (N = 18, N = 10)
+     - CI run of commit 15f971c
+     - Commit 6ffcba7, from the saved state
+   * - Searched band
+     - 14, 9
+     - 14, 9
+   * - Errors of injections 0 to 9 (ps)
+     -
+     - -0.98, +0.20, -0.02 to -0.44; -3.29, +1.21, +0.70 to -0.13
+   * - spe_ps
+     - 2.76, 3.26
+     - 2.94, 3.67
+   * - dj_pp_ps
+     - 4.52, 3.31
+     - 4.70, 3.71
+   * - CPU of the lead-in, and of the run from lock (s)
+     -
+     - 330 and 790, 313 and 739
+   * - cpu_s of the bench
+     - 3,410
+     - 2,958
+
+At N = 10 the overshoot of note 2.106 left the errors of cycles 2 to 9
+falling from +0.70 to -0.13 ps, a spread of 0.83 ps, so 3.67 ps reads
+about 0.4 ps high, as 4.88 ps does at ss. The CPU of a bench moves with
+the machine's load (note 2.99). Against the CI run the bench took 452 s
+less, and against a signoff sim run of the old bench on a lighter machine
+(commit c014dc4, 2,932 s, note 2.89) about the same. The simulated time of
+each ratio's transistor runs fell from 65.5 ns to 16 plus 37.5 ns, 18%
+less, and loop2x stays over the 2,700 s allowed. The deck with the
+pump enabled after injection 0 was not run through loop2x. Run by hand
+from the saved state of the N = 10 run above for three injections with
+that deck (commit c7d425c), it gave +0.07, +0.01 and -0.05 ps at
+injections 1 to 3, against +1.21, +0.70 and +0.39 ps.
+
+The loop bench at ss on commit 403630b, whose decks are those of commit
+c7d425c, then read settled cycles before the step: the errors of
+injections 1 to 4 were -0.02, -0.04, +0.13 and +0.22 ps at N = 18 and
++0.03, -0.06, -0.09 and -0.11 ps at N = 10 (spreads 0.25 and 0.13 ps).
+It gave spe_ps 4.14 and 4.48 ps, dj_pp_ps 4.89 and 4.58 ps, G of the
+transistors 0.305 and 0.285, G and c fitted 0.242, -0.063 and 0.302,
+0.016, model_gain_error_pct 3.50 and 3.11 and model_error_pct 4.41 and
+2.26, against 4.18, 2.62, 4.91, 2.71, 0.305, 0.284, 0.242, -0.063, 0.303,
+0.019, 3.63, 2.47, 4.27 and 3.69 in the run of commit d07349a. The worst
+static phase error at ss is 4.48 ps, at N = 10, the settled figure that
+note 2.86 foresaw. The bench took 4,240 CPU s against 4,286 s, on a
+heavier machine (the bias and vdd/2 line runs took 91 and 178 s against 67
+and 155 s): the lead-ins 626 and 623 s, the runs from lock 1,104 and
+1,103 s.
