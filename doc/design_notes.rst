@@ -2325,225 +2325,6 @@ and the flow adds about 160 hold buffers after the tree. Timing is met
 margin is thin, so a shared inverted clock is the first change to make if
 the controller grows.
 
-2.110 The old ratio's last count ran at the preset level
----------------------------------------------------------
-
-SWITCH raised preset on the falling edge after a ratio write, half a cycle
-before the injection that loads the new codes, so the last count at the old
-ratio ran its second half at the preset level. With the slow start of the
-change from N = 10 to 18 at ss that count ran 12.5% slow, and the first
-error at N = 18 was +315.8 ps, which settled in 116 ns (loop bench at ss,
-commit d07349a). Preset now rises on the rising edge that ends SWITCH,
-whose injection loads the codes, and falls half a cycle later with the
-pump's return, so the pump is off for one period. The last count at N = 10
-now ends 0.15 ps from its reference edge, and the same change, started
-further out at the search's bound, settles in 76 ns (ratio changes of the
-loop bench rerun on those inputs with commit 834e1d3, doc/attempts/lock.rst).
-
-2.111 The band search took an end code half a span out
--------------------------------------------------------
-
-The search passed code 15 with its count up to HALF_SPAN_COUNTS (8 counts
-at N = 18, 6.9%) below the target, and code 0 likewise, while between two
-codes the target is never more than half their step from the nearer one.
-At band 15 that let the target lie 7.46% beyond the band, from where the
-model locked in 128 ns (design review, Section 7.1). The end code is now
-held to half its step to the code beside, read from the two counts, and
-code 14 is counted after a kept code 15, so every search takes five counts.
-The logic cases search_below_code_0_n12 and search_beyond_code_15_n18
-(0.4 of a step beyond) pass, and search_half_step_past_0_n12 and
-search_half_step_past_15_n18 (0.6 of a step) raise the search error (logic
-bench, commit b653791: 0 failures in 69 cases).
-
-2.112 The clipped acquisition crosses zero twice
-------------------------------------------------
-
-From a start at the search's bound the errors of a ratio change cross zero
-twice before they settle in four of the six changes at ss, and from vmid
-into N = 18 as well (doc/attempts/lock.rst, attempt 2). While the error lies
-outside the window each injection corrects only the window's reach, 28.7
-and 55.0 ps at ss and N = 18, so the phase integrates the frequency error
-and each crossing sheds about twice the reach. Neither the pump's gain nor
-a window of 7T/16 changes the count. A restart without the preset two
-counts after the change (attempt 3) drops the wound-up phase and leaves at
-most one crossing with lock in 80 ns, but it changes the ratio change of
-the architecture and is kept as a patch until it is reviewed.
-
-2.113 A restart with the pump on pumps vctrl up
------------------------------------------------
-
-The first cut of attempt 3 raised restart from RUN on a rising edge while
-pump_en fell only on the falling edge after it. The held ring gives the PFD
-no own edge, so the up output stayed on for those 2 ns, which lifts vctrl
-by about 0.11 V at 45 uA into 0.83 pF, and the first error after the restart was -503 ps from a start
-of 1% (pelmodel switch into N = 18 at ss on the lines and pump of the loop
-bench at ss of commit d07349a, nominal window, no carry). The pump now falls
-half a cycle before the restart, as it does before every close.
-
-2.140 A clipped edge moves tc's fall ahead of the reference count
------------------------------------------------------------------
-
-The gap detector samples the reference count on the falling edge of tc,
-about one line period after the Nth edge at the mux. In lock that edge is
-the injected reference edge, and the routed controller leaves 76.1, 46.1 and
-91.0 ps of margin at tt, ss and ff at N = 18 (gap-phase on the flow bench
-run of commit d07349a with the tcphase runs of commit 729e85c). When the
-reference falls after the window's end, the window clips the edge, so tc
-falls earlier by the clip. After the ratio write of the codes run the ring
-at N = 18 ran fast at vmid and tc fell 187.9 and 166.9 ps after the
-reference edges at 25 and 29 ns, against about 228 ps in lock, the
-tcphase lag at the locked period plus the 20.1 ps of the injected edge
-(codes bench at tt, commit da702d3). There the lock flag was low and the detector
-disarmed. With lock flagged, a miss whose reference arrives more than the
-margin after the window's end would leave one tc period without a change of
-the count, raise gap and open the loop for a whole recovery, although loss
-of lock needs four misses. The cause is that the detector is armed by the
-lock flag alone. Gating it with the last hit, or sampling the count a line
-period later, would remove the case. Two silent tc periods would too, but
-would let an outage of one period pass. The controller is not changed
-here.
-
-2.120 line2x ran a level that its rows never read
--------------------------------------------------
-
-line2x ran the whole line deck at 0.3 fF, 16 bands at each of 0.30, 0.35,
-0.40 V and vdd, while range_low_wire2x, range_high_wire2x and
-band_overlap_wire2x read each band only at 0.30 and 0.40 V. A run of those
-two levels alone at ss (signoff sim of commit 889b8b2, 691 CPU s) gave
-range_low 0.777586 GHz as before, but range_high 4.34874 against 4.3483 GHz
-and band_overlap 3.246 against 3.116%. Its readings at 0.40 V started from
-band 15 at 0.30 V instead of band 0 at 0.35 V, and earlier in the
-transient. A reading ends once two periods agree within 0.2%, and the deck
-carries the counter, whose load on the window taps moves some periods in
-every N, so a reading can keep a trace of the run before it. Band 14 at
-0.40 V read 0.014%
-faster, which moved the overlap of bands 14 and 15, a difference of two
-close frequencies, by 0.13 points.
-
-The line deck now takes its levels and the direction of each level's band
-sweep from one line each, and ``wire2x.sh --levels`` keeps the first levels
-that it names. line2x keeps 0.30, 0.35 and 0.40 V and leaves out vdd, the
-last level, so every reading that it takes has the history of a full run,
-and ``pelmeas line --levels below-vdd`` gives every figure but ftop. The
-line bench keeps its four levels, and at ss (signoff sim of commit
-ab292d5) it gave 1.092, 5.00508 GHz and 23.5186% as before, at 948 CPU s.
-The rows' figures are listed below, from the CI run of commit 15f971c with
-all four levels and from signoff sims with three (commit 34614aa at ss,
-ab292d5 at tt and ff, whose benches are the same). Every figure came out
-the same, and k_line over the bands at ss spans 1.034 to 1.510 /V, as in
-the CI run of commit 0ebaac0.
-
-=========================  ====================  ====================  ====================
-Figure, four / three       tt                    ss                    ff
-=========================  ====================  ====================  ====================
-range_low_wire2x, GHz      0.959516 / 0.959516   0.777586 / 0.777586   1.19019 / 1.19019
-range_high_wire2x, GHz     5.08702 / 5.08702     4.3483 / 4.3483       5.91734 / 5.91734
-band_overlap_wire2x, %     13.0655 / 13.0655     3.11617 / 3.11617     25.1372 / 25.1372
-cpu_s                      1,097 / 1,078         1,263 / 1,081         969 / 766
-=========================  ====================  ====================  ====================
-
-The vdd level is the fastest of the four, so it saves less than a quarter
-of the bench's CPU, 404 s over the three corners.
-
-2.121 The kick pairs of the random-jitter estimate were compared across phases
--------------------------------------------------------------------------------
-
-Each larger kick of the kick run came four lock periods after a small kick
-and was compared with the small kick nearest to it in phase. The line in
-the kick run does not run at the lock period, so the pair lay four times
-the period error apart, plus the small kick's own shift, and on the flanks
-of its peaks h changes by a factor of two or more within 0.07 of a period
-(13,534 and 36,766 s/C at phases 0.096 and 0.164 at ss). The ratio
-isf_large_ratio therefore measured the slope of h as much as any
-nonlinearity, and nothing bounded it. At ss the line ran at 221.85 ps
-against 222.22 ps, the pairs lay up to 0.0138 of a period apart, and the
-ratio read 1.151 with a misfit of 25.7% (signoff sim of commit d07349a).
-
-A ring run of the kick deck without kicks now measures the line's own
-period over its last 8 periods before 3 ns, and each larger kick follows
-its small kick by four of those periods. pelmodel compares each larger kick
-with the small kick before it, refuses a pair more than 0.02 of a period
-apart and a fitted ratio outside 0.8 to 1.25, and prints the largest gap
-(isf_pair_gap). The gap left is the small kick's own shift. At ss (two
-signoff sims of commit 03b1022) the ring ran at 221.860 ps, the largest gap
-was 0.0030 of a period, the ratio 0.958 and the misfit 10.8%, and both runs
-gave every one of their 114 figures, the kick run's waveform and the phase
-noise table alike.
-
-2.122 The linearity figures that moved came from runs of different code
------------------------------------------------------------------------
-
-The README gave isf_large_ratio as 1.10, 1.13 and 0.19 at ss, tt and ff,
-and the CI run of commit 15f971c printed 1.151, 1.127 and 0.766 with the
-same rj_ps. The model bench at ss of commit d07349a, whose cells, model
-bench and pelmodel equal those of 15f971c, printed 1.15124 and rj_ps
-3.02274 again. The 0.19 at ff is the figure of the runs of commit 0ddb170
-(note 2.96), which took the band nearest vdd/2 from a line table of one
-pass (8a1972c brought in the two passes) and ran the kick run at a largest
-step of 1.54 ps after three stops. The old ratio followed the pairs' offset
-on the flanks of h, so any change to the kick run's period moved it, while
-rj_ps, an average of h over the period, moved by under 1%. No run of one
-commit has been seen to differ.
-
-Moving the larger kicks moved every later small kick by the change in the
-larger kick's shift. Because 20 small kicks sample peaks of h about 0.05
-of a period wide, h_rms fell from 13,036 to 12,274 s/C and rj_ps from
-3.023 to 2.939 ps at ss with the line unchanged (commits d07349a and
-03b1022). random_jitter_stretch (3 ps) now reads met, by the sampling of h
-and not by any change in the design. A finer sampling of h with more small
-kicks was not run.
-
-2.123 The line fault reran the model bench at every corner
-----------------------------------------------------------
-
-line_kline_ratio is caught by bandwidth_high, which is judged at every
-corner, so the faults check reran the whole model bench three times
-(2,640 CPU s in the CI run of commit 15f971c). The noise runs of the
-random-jitter estimate now run at ss alone, so the reruns at tt and ff
-leave them out. The patched line gives rj_ps 2.84 ps at ss (signoff sim of
-commit d07349a), so random_jitter, judged at ss alone, cannot catch this
-fault. A noise slip in the line cell was tried for it: the half-vdd divider
-of the starving bias at 10Meg a side instead of 100k, which keeps vhalf at
-DC. The model bench stopped at ss (commit 03b1022), because vhalf, charged
-through 5 MOhm, had not settled in the line table's runs, every period at
-vdd/2 read 11 to 37% long, and the band search at N = 16 failed. A stop is
-no catch, so the line fault stays on bandwidth_high.
-
-The patched copy still fails bandwidth_high at tt and ff, as listed below
-(signoff sims on patched copies of commit 1962abf at tt and ff and of
-commit d07349a at ss, whose bandwidth figures do not depend on the noise
-runs). The line table, not the noise runs, takes most of the bench's CPU,
-so the three reruns fall only from 2,640 to about 2,330 CPU s.
-
-==================  ===============  ===============  ===============
-Figure              tt               ss               ff
-==================  ===============  ===============  ===============
-bw_max_mhz (clean)  23.80 (16.26)    19.84 (13.79)    28.08 (19.11)
-cpu_s (CI rerun)    660 (869)        651 (703)        1,018 (1,068)
-==================  ===============  ===============  ===============
-
-2.130 Window bench measured before its ring had settled
--------------------------------------------------------
-
-The window bench released the counter at 1.2 ns, read the first window
-from 1.4 ns, ended each free run 11.5 estimated periods after release, and
-sent the first reference edge at 1.5 ns. At ss, 0.665 V and -40 C with
-cscale 0.8 the ring settles later: band 0 at 4.06 ns, band 15 at 2.33 ns
-and band 13 at 2.44 ns, taken as the line bench takes it (two successive
-periods, and the current of the line's input diode averaged over each,
-within 0.2%). The free run at band 15 therefore ended at 3.56 ns before
-its first window, and the references of the injected run came while the
-bias was still rising, which put its cases at the wrong phase (a hit
-early and none inside). Every run now holds rst with inj low until that
-test is met, then releases rst, or raises inj and sends the reference
-three periods later. The crossing then gives every width and centre
-inside its aim (signoff sim of the window bench at commit ab0cdee; block
-benches at the crossings, Section 3.2). At tt (commit b11e0f0), ss and ff
-(commit ab0cdee) the widths and centres at bands 0, 8 and 15, the clipped
-edge and the hit and outage checks are those of commit 895032d within
-0.001 T and 0.1 ps. The centre of band 15 at ss stays at +0.064 T, outside
-T/16 as before (window_centre).
-
 2.103 Runs from lock started from a saved lock state
 ----------------------------------------------------
 
@@ -2766,3 +2547,222 @@ note 2.86 foresaw. The bench took 4,240 CPU s against 4,286 s, on a
 heavier machine (the bias and vdd/2 line runs took 91 and 178 s against 67
 and 155 s): the lead-ins 626 and 623 s, the runs from lock 1,104 and
 1,103 s.
+
+2.110 The old ratio's last count ran at the preset level
+---------------------------------------------------------
+
+SWITCH raised preset on the falling edge after a ratio write, half a cycle
+before the injection that loads the new codes, so the last count at the old
+ratio ran its second half at the preset level. With the slow start of the
+change from N = 10 to 18 at ss that count ran 12.5% slow, and the first
+error at N = 18 was +315.8 ps, which settled in 116 ns (loop bench at ss,
+commit d07349a). Preset now rises on the rising edge that ends SWITCH,
+whose injection loads the codes, and falls half a cycle later with the
+pump's return, so the pump is off for one period. The last count at N = 10
+now ends 0.15 ps from its reference edge, and the same change, started
+further out at the search's bound, settles in 76 ns (ratio changes of the
+loop bench rerun on those inputs with commit 834e1d3, doc/attempts/lock.rst).
+
+2.111 The band search took an end code half a span out
+-------------------------------------------------------
+
+The search passed code 15 with its count up to HALF_SPAN_COUNTS (8 counts
+at N = 18, 6.9%) below the target, and code 0 likewise, while between two
+codes the target is never more than half their step from the nearer one.
+At band 15 that let the target lie 7.46% beyond the band, from where the
+model locked in 128 ns (design review, Section 7.1). The end code is now
+held to half its step to the code beside, read from the two counts, and
+code 14 is counted after a kept code 15, so every search takes five counts.
+The logic cases search_below_code_0_n12 and search_beyond_code_15_n18
+(0.4 of a step beyond) pass, and search_half_step_past_0_n12 and
+search_half_step_past_15_n18 (0.6 of a step) raise the search error (logic
+bench, commit b653791: 0 failures in 69 cases).
+
+2.112 The clipped acquisition crosses zero twice
+------------------------------------------------
+
+From a start at the search's bound the errors of a ratio change cross zero
+twice before they settle in four of the six changes at ss, and from vmid
+into N = 18 as well (doc/attempts/lock.rst, attempt 2). While the error lies
+outside the window each injection corrects only the window's reach, 28.7
+and 55.0 ps at ss and N = 18, so the phase integrates the frequency error
+and each crossing sheds about twice the reach. Neither the pump's gain nor
+a window of 7T/16 changes the count. A restart without the preset two
+counts after the change (attempt 3) drops the wound-up phase and leaves at
+most one crossing with lock in 80 ns, but it changes the ratio change of
+the architecture and is kept as a patch until it is reviewed.
+
+2.113 A restart with the pump on pumps vctrl up
+-----------------------------------------------
+
+The first cut of attempt 3 raised restart from RUN on a rising edge while
+pump_en fell only on the falling edge after it. The held ring gives the PFD
+no own edge, so the up output stayed on for those 2 ns, which lifts vctrl
+by about 0.11 V at 45 uA into 0.83 pF, and the first error after the restart was -503 ps from a start
+of 1% (pelmodel switch into N = 18 at ss on the lines and pump of the loop
+bench at ss of commit d07349a, nominal window, no carry). The pump now falls
+half a cycle before the restart, as it does before every close.
+
+2.120 line2x ran a level that its rows never read
+-------------------------------------------------
+
+line2x ran the whole line deck at 0.3 fF, 16 bands at each of 0.30, 0.35,
+0.40 V and vdd, while range_low_wire2x, range_high_wire2x and
+band_overlap_wire2x read each band only at 0.30 and 0.40 V. A run of those
+two levels alone at ss (signoff sim of commit 889b8b2, 691 CPU s) gave
+range_low 0.777586 GHz as before, but range_high 4.34874 against 4.3483 GHz
+and band_overlap 3.246 against 3.116%. Its readings at 0.40 V started from
+band 15 at 0.30 V instead of band 0 at 0.35 V, and earlier in the
+transient. A reading ends once two periods agree within 0.2%, and the deck
+carries the counter, whose load on the window taps moves some periods in
+every N, so a reading can keep a trace of the run before it. Band 14 at
+0.40 V read 0.014%
+faster, which moved the overlap of bands 14 and 15, a difference of two
+close frequencies, by 0.13 points.
+
+The line deck now takes its levels and the direction of each level's band
+sweep from one line each, and ``wire2x.sh --levels`` keeps the first levels
+that it names. line2x keeps 0.30, 0.35 and 0.40 V and leaves out vdd, the
+last level, so every reading that it takes has the history of a full run,
+and ``pelmeas line --levels below-vdd`` gives every figure but ftop. The
+line bench keeps its four levels, and at ss (signoff sim of commit
+ab292d5) it gave 1.092, 5.00508 GHz and 23.5186% as before, at 948 CPU s.
+The rows' figures are listed below, from the CI run of commit 15f971c with
+all four levels and from signoff sims with three (commit 34614aa at ss,
+ab292d5 at tt and ff, whose benches are the same). Every figure came out
+the same, and k_line over the bands at ss spans 1.034 to 1.510 /V, as in
+the CI run of commit 0ebaac0.
+
+=========================  ====================  ====================  ====================
+Figure, four / three       tt                    ss                    ff
+=========================  ====================  ====================  ====================
+range_low_wire2x, GHz      0.959516 / 0.959516   0.777586 / 0.777586   1.19019 / 1.19019
+range_high_wire2x, GHz     5.08702 / 5.08702     4.3483 / 4.3483       5.91734 / 5.91734
+band_overlap_wire2x, %     13.0655 / 13.0655     3.11617 / 3.11617     25.1372 / 25.1372
+cpu_s                      1,097 / 1,078         1,263 / 1,081         969 / 766
+=========================  ====================  ====================  ====================
+
+The vdd level is the fastest of the four, so it saves less than a quarter
+of the bench's CPU, 404 s over the three corners.
+
+2.121 The kick pairs of the random-jitter estimate were compared across phases
+-------------------------------------------------------------------------------
+
+Each larger kick of the kick run came four lock periods after a small kick
+and was compared with the small kick nearest to it in phase. The line in
+the kick run does not run at the lock period, so the pair lay four times
+the period error apart, plus the small kick's own shift, and on the flanks
+of its peaks h changes by a factor of two or more within 0.07 of a period
+(13,534 and 36,766 s/C at phases 0.096 and 0.164 at ss). The ratio
+isf_large_ratio therefore measured the slope of h as much as any
+nonlinearity, and nothing bounded it. At ss the line ran at 221.85 ps
+against 222.22 ps, the pairs lay up to 0.0138 of a period apart, and the
+ratio read 1.151 with a misfit of 25.7% (signoff sim of commit d07349a).
+
+A ring run of the kick deck without kicks now measures the line's own
+period over its last 8 periods before 3 ns, and each larger kick follows
+its small kick by four of those periods. pelmodel compares each larger kick
+with the small kick before it, refuses a pair more than 0.02 of a period
+apart and a fitted ratio outside 0.8 to 1.25, and prints the largest gap
+(isf_pair_gap). The gap left is the small kick's own shift. At ss (two
+signoff sims of commit 03b1022) the ring ran at 221.860 ps, the largest gap
+was 0.0030 of a period, the ratio 0.958 and the misfit 10.8%, and both runs
+gave every one of their 114 figures, the kick run's waveform and the phase
+noise table alike.
+
+2.122 The linearity figures that moved came from runs of different code
+-----------------------------------------------------------------------
+
+The README gave isf_large_ratio as 1.10, 1.13 and 0.19 at ss, tt and ff,
+and the CI run of commit 15f971c printed 1.151, 1.127 and 0.766 with the
+same rj_ps. The model bench at ss of commit d07349a, whose cells, model
+bench and pelmodel equal those of 15f971c, printed 1.15124 and rj_ps
+3.02274 again. The 0.19 at ff is the figure of the runs of commit 0ddb170
+(note 2.96), which took the band nearest vdd/2 from a line table of one
+pass (8a1972c brought in the two passes) and ran the kick run at a largest
+step of 1.54 ps after three stops. The old ratio followed the pairs' offset
+on the flanks of h, so any change to the kick run's period moved it, while
+rj_ps, an average of h over the period, moved by under 1%. No run of one
+commit has been seen to differ.
+
+Moving the larger kicks moved every later small kick by the change in the
+larger kick's shift. Because 20 small kicks sample peaks of h about 0.05
+of a period wide, h_rms fell from 13,036 to 12,274 s/C and rj_ps from
+3.023 to 2.939 ps at ss with the line unchanged (commits d07349a and
+03b1022). random_jitter_stretch (3 ps) now reads met, by the sampling of h
+and not by any change in the design. A finer sampling of h with more small
+kicks was not run.
+
+2.123 The line fault reran the model bench at every corner
+----------------------------------------------------------
+
+line_kline_ratio is caught by bandwidth_high, which is judged at every
+corner, so the faults check reran the whole model bench three times
+(2,640 CPU s in the CI run of commit 15f971c). The noise runs of the
+random-jitter estimate now run at ss alone, so the reruns at tt and ff
+leave them out. The patched line gives rj_ps 2.84 ps at ss (signoff sim of
+commit d07349a), so random_jitter, judged at ss alone, cannot catch this
+fault. A noise slip in the line cell was tried for it: the half-vdd divider
+of the starving bias at 10Meg a side instead of 100k, which keeps vhalf at
+DC. The model bench stopped at ss (commit 03b1022), because vhalf, charged
+through 5 MOhm, had not settled in the line table's runs, every period at
+vdd/2 read 11 to 37% long, and the band search at N = 16 failed. A stop is
+no catch, so the line fault stays on bandwidth_high.
+
+The patched copy still fails bandwidth_high at tt and ff, as listed below
+(signoff sims on patched copies of commit 1962abf at tt and ff and of
+commit d07349a at ss, whose bandwidth figures do not depend on the noise
+runs). The line table, not the noise runs, takes most of the bench's CPU,
+so the three reruns fall only from 2,640 to about 2,330 CPU s.
+
+==================  ===============  ===============  ===============
+Figure              tt               ss               ff
+==================  ===============  ===============  ===============
+bw_max_mhz (clean)  23.80 (16.26)    19.84 (13.79)    28.08 (19.11)
+cpu_s (CI rerun)    660 (869)        651 (703)        1,018 (1,068)
+==================  ===============  ===============  ===============
+
+2.130 Window bench measured before its ring had settled
+-------------------------------------------------------
+
+The window bench released the counter at 1.2 ns, read the first window
+from 1.4 ns, ended each free run 11.5 estimated periods after release, and
+sent the first reference edge at 1.5 ns. At ss, 0.665 V and -40 C with
+cscale 0.8 the ring settles later: band 0 at 4.06 ns, band 15 at 2.33 ns
+and band 13 at 2.44 ns, taken as the line bench takes it (two successive
+periods, and the current of the line's input diode averaged over each,
+within 0.2%). The free run at band 15 therefore ended at 3.56 ns before
+its first window, and the references of the injected run came while the
+bias was still rising, which put its cases at the wrong phase (a hit
+early and none inside). Every run now holds rst with inj low until that
+test is met, then releases rst, or raises inj and sends the reference
+three periods later. The crossing then gives every width and centre
+inside its aim (signoff sim of the window bench at commit ab0cdee; block
+benches at the crossings, Section 3.2). At tt (commit b11e0f0), ss and ff
+(commit ab0cdee) the widths and centres at bands 0, 8 and 15, the clipped
+edge and the hit and outage checks are those of commit 895032d within
+0.001 T and 0.1 ps. The centre of band 15 at ss stays at +0.064 T, outside
+T/16 as before (window_centre).
+
+2.140 A clipped edge moves tc's fall ahead of the reference count
+-----------------------------------------------------------------
+
+The gap detector samples the reference count on the falling edge of tc,
+about one line period after the Nth edge at the mux. In lock that edge is
+the injected reference edge, and the routed controller leaves 76.1, 46.1 and
+91.0 ps of margin at tt, ss and ff at N = 18 (gap-phase on the flow bench
+run of commit d07349a with the tcphase runs of commit 729e85c). When the
+reference falls after the window's end, the window clips the edge, so tc
+falls earlier by the clip. After the ratio write of the codes run the ring
+at N = 18 ran fast at vmid and tc fell 187.9 and 166.9 ps after the
+reference edges at 25 and 29 ns, against about 228 ps in lock, the
+tcphase lag at the locked period plus the 20.1 ps of the injected edge
+(codes bench at tt, commit da702d3). There the lock flag was low and the detector
+disarmed. With lock flagged, a miss whose reference arrives more than the
+margin after the window's end would leave one tc period without a change of
+the count, raise gap and open the loop for a whole recovery, although loss
+of lock needs four misses. The cause is that the detector is armed by the
+lock flag alone. Gating it with the last hit, or sampling the count a line
+period later, would remove the case. Two silent tc periods would too, but
+would let an outage of one period pass. The controller is not changed
+here.

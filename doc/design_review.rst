@@ -49,7 +49,8 @@ The table lists the findings of the review of the plan.
      - logic bench, cases cold_start_n10 to cold_start_n18 and calibrate_all
        (the band found for each ratio locks at 0.30 to 0.40 V) and
        impossible_search (a target more than half a span beyond code 15 raises
-       the error and leaves the loop open): 0 failures of 43 (signoff sim,
+       the error and leaves the loop open; the bound is half a band step
+       since DR-47): 0 failures of 43 (signoff sim,
        commit 05a933e), in the model with synthetic tables; cases search_*
        (targets at code 0, within and just past half a span beyond codes 0
        and 15, the nearer code of the pair and the slower code on a tie): 0
@@ -623,3 +624,124 @@ each finding with the run that shows its fix, or the part that will.
        within 0.2%, with at most 40 waits.
      - line bench at ss, 0.665 V and -40 C (signoff sim, commit d7f6224):
        1.132 to 5.000 GHz, overlap 34.17% (design notes, 2.58)
+
+7 Findings of the review of the built specification
+===================================================
+
+The whole built specification was reviewed from its cells, sequencer, band
+search, loop and model benches, model, fault patches, crossings and
+datasheet, with runs of the model's ratio change, a reduced deck of the
+phase-detector paths over 32 seeds and a rerun of the whole CI. The
+findings concern margin. The table lists each with the run that shows its
+fix, or the work that takes it and the pending key that holds it until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-47
+     - The lock run's slow start presets the old band too, so the old
+       ratio's last count runs 12.5% slow and the errors ring through zero
+       (116 ns at ss), and the band search accepts an end band half a span
+       beyond it.
+     - serious
+     - The band search takes an end code only within half a band step of
+       it. SWITCH lasts one cycle: the codes change and the pump stops on
+       the falling edge, and preset rises on the rising edge whose
+       injection loads the codes, so the old ratio's last count runs at
+       its own lock point. The loop bench starts each change at the
+       search's own acceptance bound on both sides and prints
+       lock_overshoots (design notes, 2.110 to 2.113).
+     - logic bench: searches 0.4 of a step past codes 0 and 15 pass and
+       0.6 raise the error, 0 failures of 69 cases (signoff sim, commit
+       65abd4b); ratio changes at ss on the loop bench's inputs of commit
+       d07349a rerun with commit 834e1d3: worst 92 ns, four of six crossing
+       zero twice (lock_overshoots pending, three attempts in
+       doc/attempts/lock.rst); lock at every corner in the CI run
+   * - DR-48
+     - The bandwidth rows leave out the carry, which at ff would lift fast
+       bands past 20 MHz.
+     - serious
+     - Taken by the line's rework for layout: the carry's source in the
+       line is removed and what remains is tabled into the model bench.
+     - pending: carry_model_bench
+   * - DR-49
+     - The static phase error has no room for path mismatch, and the
+       mux's output gate adds 1.0 to 1.5 ps of its own.
+     - serious
+     - Taken by the line's rework for layout: a symmetric mux output gate
+       and a 32-seed run of the PFD, refpd, fb and mux devices at each
+       corner. The settled reading of N = 10 now gives 4.48 ps at ss
+       (DR-51), which leaves less room than before.
+     - pending: path_mismatch_mc
+   * - DR-50
+     - With doubled wire the fast end of the line collapses, and N = 18
+       gets no band at ss.
+     - serious
+     - Taken by the line's rework for layout: two-stage segments with
+       capacitors large beside their wire, replica stages that copy their
+       ring stage, the fixed tap delay compensated and the counter's
+       margin restored.
+     - pending: range_high_wire2x, band_overlap_wire2x,
+       static_phase_error_wire2x, deterministic_jitter_wire2x
+   * - DR-51
+     - The sign-off's CPU overrun is structural: 32,349 CPU s against
+       28,800, and the loop bench over 45 CPU-minutes a corner.
+     - serious
+     - The runs from lock start from a state saved at the end of a
+       pump-off lead-in, with vctrl moved to the pump-on level, so no
+       release step dies out: 14 injections in the split run and 10 in
+       loop2x, and the N = 10 figures are read settled. line2x drops the
+       vdd level that its rows never read, the model bench makes its
+       noise runs at ss alone, and the line fault's reruns follow
+       (design notes, 2.103 to 2.107 and 2.120 to 2.123). The loop
+       bench still runs over 45 CPU-minutes a corner, because the
+       lead-in grows as the runs from lock shrink.
+     - loop bench at ss (signoff sim of commit 403630b): spe 4.14 and
+       4.48 ps, G and c within 0.004 of the old run; CPU of the CI run in
+       README Section 2.5; bench_cpu and ci_time pending
+   * - DR-52
+     - A reference stuck high passes one 180.6 ps period to the tile.
+     - minor
+     - Taken by the line's rework: the mux arms its reference side only
+       after the reference has fallen since the last injection.
+     - pending: stuck_high_clk_out
+   * - DR-53
+     - The window bench's crossing miss comes from the bench, which
+       stops band 15 before the ring starts.
+     - minor
+     - Every transient of the window bench holds rst and waits by the
+       line bench's test until two periods and the bias current agree
+       within 0.2% (design notes, 2.130).
+     - window bench at ss, -40 C, 0.665 V, cscale 0.8 (signoff sim,
+       commit ab0cdee): widths 0.337, 0.342, 0.377 and centres -0.011,
+       +0.013, +0.046 at bands 0, 8 and 15, hits 0, 1, 0; tt, ss and ff
+       as at commit 895032d
+   * - DR-54
+     - The random-jitter linearity check compares kicks at different
+       phases and cannot fail, and the line's shared bias gives more
+       jitter than the line.
+     - minor
+     - Each larger kick is placed four of the line's own periods after
+       its small kick, at the same phase, and a pair ratio outside 0.8 to
+       1.25 stops the estimate (design notes, 2.121 and 2.122). The quiet
+       bias is taken by the line's rework.
+     - model bench at ss, two runs of commit 03b1022 with identical
+       figures: pair ratio 0.958, largest pair gap 0.0030 of a period;
+       random_jitter_stretch pending
+   * - DR-55
+     - The datasheet omits the clock-off time and the basis of its
+       stuck-reference figures, and passives.sh ran no post step.
+     - minor
+     - Datasheet Section 5.3 gives the clock-off time of the ratio
+       changes and of the close, and Section 5.4 says its stuck-reference
+       periods come from the logic bench's own tables. passives.sh runs
+       each bench's own post step from signoff/pelmdll.toml.
+     - datasheet from the CI run; passives.sh on the pump deck at ss,
+       -40 C (commit ab0cdee): 0.056%

@@ -5,7 +5,8 @@ Planted faults
 -----------------------
 
 Three deliberate test bugs check that the sign-off rows see a broken
-circuit or controller. Each is a patch under tests/faults/ and has its
+circuit or controller, and a fourth, which removes a timing exception of
+the controller's flow, is described with the flow. Each is a patch under tests/faults/ and has its
 [[fault]] entry at the end of signoff/pelmdll.toml. signoff applies the
 patch to a copy of the project, reruns the row named by the entry at every
 corner and requires a passing item to fail. A bench that stops or prints no

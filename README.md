@@ -44,14 +44,17 @@ of both in `tests/`.
 The loop bench is the specification's split run, started as the controller
 closes. The controller's own cold start runs in Icarus on the line measured
 at vdd/2 in all 16 bands, which gives the searched band and every pin change
-of the close. The transistor loop runs from the fitted lock point with the
-controller's pins replayed for 16 injections at N = 18 and at N = 10, with
-the reference stepped 20 ps late at the seventh. A pump-off run of the same
-loop measures the carry of each searched band. pelmodel then runs the same
-step for the model comparison, the settling run from the controller's
-close, and the lock run of the first use: a ratio change with the
-controller's own SWITCH, into N = 18 and into N = 10, from vmid and from
-half a band step either side of the new lock point. The tile clock passes a
+of the close. A pump-off run of the transistor loop from the fitted lock
+point, with the controller's pins replayed, measures the carry of each
+searched band and serves as the lead-in: every node at its end is read
+back, with vctrl moved to the pump-on level, and the run from lock
+continues from that state for injections 0 to 14 at N = 18 and at N = 10,
+with the reference stepped 20 ps late at the fifth. No release step has to
+die out first. pelmodel then runs the same step for the model comparison,
+the settling run from the controller's close, and the lock run of the
+first use: a ratio change with the controller's own SWITCH, into N = 18
+and into N = 10, from vmid and from the band search's own acceptance bound
+on either side of the new lock point. The tile clock passes a
 glitch-free gate in the buffer, which the controller's clk_en opens once
 lock is flagged. Because no analog block is drawn on ASAP7, the line, pump
 and loop benches run again with the wire load of every local net doubled
@@ -66,7 +69,7 @@ whole `signoff run` of `.ci/run` on a clean clone of commit 15f971c on
 of the benches that it shares with the CI run of commit 0ebaac0 came out
 the same. The loop rows take the worst of N = 18 and N = 10, and
 lock and lock_start_error the worst of the four ratio changes that start
-half a band step from lock. Figures marked "schematic" come from
+at the band search's acceptance bound. Figures marked "schematic" come from
 transistors with 0.15 fF on each local net, "model" from pelmodel with
 tables measured by ngspice at that corner in the same bench. Nothing is
 extracted, because no analog block is drawn on ASAP7. `doc/results.md`
@@ -113,13 +116,19 @@ The loop bench runs one bias run and one preset deck, then both ratios side
 by side. For each ratio it measures the searched band from 0 V to vdd, and
 a 4.8 ns free run of the loop with the pump off gives the ratio of the
 ring's period in the loop to the line alone's (line fit), which scales the
-band's table for the model. The run from lock starts at the fitted table's
-lock point with preset held low and the tile clock's gate open. Every loop
-deck replays the pins of the Icarus close, each 50 ps after its edge, at a
-largest step of 1.5 ps, which now runs at every corner (design notes,
-2.72). The static phase error and the jitter are read over the cycles that
-end at injections 3 to 6 and 13 to 16. The table gives the bench's figures
-of each ratio from the same CI run.
+band's table for the model. The carry run starts at the fitted table's
+lock point with preset held low, the pump off and the tile clock's gate
+open, and runs through the counter's release to one nanosecond before the
+reference edge after its fifth injection. Its state at that point, every
+node of the deck, starts the run from lock, with vctrl moved by the
+carry run's settled error over k_line T_ref so that the pump-on loop
+starts at its own level, and the pump is enabled after injection 0
+(design notes, 2.103 to 2.106). Every loop deck replays the pins of the
+Icarus close, each 50 ps after its edge, at a largest step of 1.5 ps. The
+static phase error and the jitter are read over the cycles that end at
+injections 1 to 4 and 11 to 14, and the errors of each are printed with
+their spread. The table gives the bench's figures of each ratio from the
+same CI run.
 
 | Figure, N = 18 / N = 10 | tt | ss | ff |
 |---|---|---|---|
@@ -197,10 +206,13 @@ With the gate, the worst clock-off time over the 20 ratio changes is 92.3,
 
 line2x and pump2x run the line and pump decks unchanged but for cwire,
 which `benches/wire2x.sh` sets to 0.3 fF as it assembles the deck the way
-signoff does, and loop2x is mode wire2x of `benches/loop.sh`: the bias run,
-the controller's close, the fitted line and one run from lock at N = 18 and
-10 without the step, read over the eight cycles that end at injections 9 to
-16. The table gives each figure of rows 1 to 4 at 0.15 and at 0.3 fF, its
+signoff does. line2x runs the levels 0.30, 0.35 and 0.40 V and leaves out
+vdd, which no row of its own reads; it gave every row figure of the
+four-level run to the last digit at tt, ss and ff (design notes, 2.120).
+loop2x is mode wire2x of `benches/loop.sh`: the bias run, the controller's
+close, the fitted line, a pump-off lead-in of three injections, and one run
+from its saved state at N = 18 and 10 without the step, injections 0 to 9,
+read over the eight cycles that end at injections 2 to 9. The table gives each figure of rows 1 to 4 at 0.15 and at 0.3 fF, its
 margin to the specification's limit (positive where met) and the move, all
 from the CI run of commit 0ebaac0. `doc/margins.sh` made it from that run's
 values (`doc/margins.md`); signoff leaves a row out of the values file when
@@ -239,10 +251,7 @@ controller's search raises its error and loop2x gives no figure there
 (2.90). Attempt 1 put each segment on two stages with a larger capacitor
 and gave 4.713 GHz and 27.4% at ss with 0.3 fF, but it moved the window's
 centre at band 15 outside T/16 and was not run through the loop, so it is
-kept as a patch (`doc/attempts/line_wire2x.rst`). Where loop2x runs, spe
-and dj fall with the heavier load, in part because it reads settled cycles
-that the loop bench does not reach at N = 10 (spe_settled_n10 in
-`signoff/pending`). Its windows at N = 18 and 10 are 0.364 / 0.333 T wide
+kept as a patch (`doc/attempts/line_wire2x.rst`). Its windows at N = 18 and 10 are 0.364 / 0.333 T wide
 with centres +0.040 / +0.009 T at tt and 0.352 / 0.335 T with +0.010 /
 +0.039 T at ff, against 0.355 / 0.339 T and +0.023 / +0.048 T at 0.15 fF
 at tt. k_line over the bands spans 1.158 to 1.586, 1.034 to 1.510 and
@@ -367,10 +376,13 @@ specification and so is not part of `signoff run`. Their figures come from
 | bias | pump reference `icp_ua`, line reference `iline_ua` | 10.10, 20.00 | 11.28, 21.73 | 8.57, 20.69 | b662d3d |
 | bias | vctrl shift over the supply ramp `vctrl_ramp_mv` | -0.60 | -0.89 | -0.44 | 05a933e |
 | counter | band 15 at vdd, and the highest input divided at N = 18 and 10, GHz | 7.32, 8.85 | 6.09, 6.86 | 8.64, 10.93 | 88ca3fe |
-| window | width at bands 0, 8, 15, of the period (3/8 within 1/16) | 0.336, 0.337, 0.377 | 0.334, 0.333, 0.375 | 0.336, 0.339, 0.378 | 895032d |
-| window | centre at bands 0, 8, 15, of the period (within 1/16) | -0.011, +0.011, +0.045 | -0.006, +0.019, +0.064 | -0.016, +0.005, +0.032 | 895032d |
-| window | mux edge after the own edge for a reference T/4 late, ps | 19.4 | 25.4 | 15.5 | 895032d |
-| window | hit early, inside, late; ring, tc and hit through 10 missing periods | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | a238e20 |
+| window | width at bands 0, 8, 15, of the period (3/8 within 1/16) | 0.336, 0.336, 0.377 | 0.334, 0.333, 0.375 | 0.336, 0.339, 0.377 | b11e0f0, ab0cdee |
+| window | centre at bands 0, 8, 15, of the period (within 1/16) | -0.011, +0.011, +0.045 | -0.006, +0.019, +0.064 | -0.016, +0.005, +0.032 | b11e0f0, ab0cdee |
+| window | mux edge after the own edge for a reference T/4 late, ps | 19.40 | 25.38 | 15.54 | b11e0f0, ab0cdee |
+| window | hit early, inside, late; ring, tc and hit through 10 missing periods | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | 0, 1, 0; 1, 1, 0 | b11e0f0, ab0cdee |
+| window | inj falling and rising inside a window act at the next window; one band code a count after a code change at a late injection | met; met | met; met | met; met | b11e0f0, ab0cdee |
+| tcphase | tc's fall after the Nth edge at the locked period of N = 18, ps | 207.6 | 224.3 | 196.0 | 729e85c |
+| codes | ratio write from lock at N = 10 to 18 with the codes 1000 ps before ref rises: one load instant, shortest mux and clk_out period, ps | 1; 216.5, 399.8 | | | 80bbc71 |
 | bandstep | step at ld from band 7 to 8 and back, % | -8.21, +9.00 | -8.61, +9.46 | -7.85, +8.59 | 895032d |
 | buffer | enable walked over 16 phases at 4.5 GHz: gate faults, shortest period ps | 0, 222.19 | 0, 222.20 | 0, 222.20 | dcc167c |
 | buffer | shortest high and low time with the gate, ps | 113.97, 108.21 | 113.58, 108.62 | 114.08, 108.12 | dcc167c |
@@ -378,8 +390,17 @@ specification and so is not part of `signoff run`. Their figures come from
 | buffer | delay, ps; power with the spine, uW; input capacitance, fF | 36.8; 290; 0.232 | 51.3; 299; 0.207 | 27.7; 281; 0.273 | dcc167c |
 | buffer | edges passed of 20 at 9 GHz with en high | 20 | 20 | 20 | dcc167c |
 
-The window, bandstep and counter benches were not rerun with the gate in
-the buffer. The line bench at tt with it moved no band by more than 0.017%
+The window bench waits for its bias and ring by the line bench's own test
+before it releases rst or sends the reference (design notes, 2.130), and
+at the slow-cold crossing (ss, 0.665 V, -40 C, cscale 0.8) it now gives
+widths of 0.337, 0.342 and 0.377 and centres of -0.011, +0.013 and +0.046
+of the period at bands 0, 8 and 15 (signoff sim of commit ab0cdee), where
+it gave no figure before. The tcphase and codes benches and the gap
+detector's timing are described in `doc/timing.rst`: in lock the routed
+controller's reference count reaches the gap synchroniser 76.1, 46.1 and
+91.0 ps before tc falls at tt, ss and ff. The codes run was made with the
+one-cycle SWITCH of Section 2.1. The bandstep and counter benches were not
+rerun with the gate in the buffer. The line bench at tt with it moved no band by more than 0.017%
 (signoff sim of commit 80c36e6). At the slow-cold crossing (ss, 0.665 V,
 -40 C) the line bench gives 1.132 to 5.000 GHz with 34.17% overlap
 (signoff sim of commit d7f6224, design notes 2.58), and the buffer bench by
@@ -511,8 +532,11 @@ draws the lock transient of the tt run into `doc/lock_tt.png` with gnuplot.
 `make crossings` runs the block benches at the two crossings, `make tables
 VALUES=... RUN=...` writes the results, margins and the datasheet's tables
 from a run's `values.csv`, and `make plots RUN_DIR=...` draws the tuning
-curves and the phase noise by source with gnuplot. Neither CI nor the two
-commands need these.
+curves and the phase noise by source with gnuplot. `make timing` runs the
+tcphase bench at tt, ss and ff and the codes and recover benches at tt
+(RECOVER=recover_check for the recover deck's 21 ns check), and `make
+gap-phase FLOW_RUN=...` times the gap detector on a flow run
+(`doc/timing.rst`). Neither CI nor the two commands need these.
 
 `.ci/run` installs what is missing, checks the kit and the tools, runs
 `make check` and prints `signoff/pending`.
@@ -524,10 +548,10 @@ commands need these.
 | `cells/` | pfd, pump, loopcap, line, counter, bias, buffer |
 | `top/pelmdll.sp` | top level, included by the benches |
 | `rtl/` | controller, one SystemVerilog module a file, with its lint and synthesis scripts |
-| `benches/` | block benches (plain ngspice decks), the command benches `model.sh` (with the noise runs of `noise.sh`), `loop.sh` (split run, doubled-wire run and whole close), `wire2x.sh` (a deck bench at 0.3 fF), `pump_mc.sh`, `flow.sh` (the controller's flow), `passives.sh` (a crossing run again with its passives at the other end), `logic.sh` and `reset.sh`, the controller's Icarus close `close.sh` with `close_tb.sv`, and their shared parts `common.sh`, `tables.sh`, `deck.sh` and `deck.awk` |
+| `benches/` | block benches (plain ngspice decks), the command benches `model.sh` (with the noise runs of `noise.sh`), `loop.sh` (split run, doubled-wire run and whole close, with its runs in `benches/loop/`), `timing.sh` with `timing_tb.sv` (codes and recover runs), `gap_phase.sh`, `wire2x.sh` (a deck bench at 0.3 fF), `pump_mc.sh`, `flow.sh` (the controller's flow), `passives.sh` (a crossing run again with its passives at the other end), `logic.sh` and `reset.sh`, the controller's Icarus close `close.sh` with `close_tb.sv`, and their shared parts `common.sh`, `tables.sh`, `deck.sh` and `deck.awk` |
 | `src/`, `src/model/`, `tests/` | measurement code `pelmeas`, loop model `pelmodel`, and their known-answer tests |
-| `flow/` | OpenROAD-flow-scripts configuration of the controller, its SDC and Tcl hooks |
+| `flow/` | OpenROAD-flow-scripts configuration of the controller, its SDC and Tcl hooks, and `gap_phase.tcl` |
 | `tests/faults/` | the four planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
-| `doc/` | datasheet (`datasheet.rst`, tables by `datasheet.sh`, area by `area.sh`, plots by `tuning_plot.gp`, `phase_noise_plot.gp` and `layout_png.py`), flow, faults and crossings (`flow.rst`, `faults.rst`, `crossings.md` by `crossings.sh`), controller, design review, design notes, attempt records (`doc/attempts/`), the results table, margin moves and phase noise of a run (`results.md`, `margins.md`, `phase_noise_ss.md`) and their generators (`results.sh`, `margins.sh`, `phase_noise.sh`, `make tables`), the lock transient of the whole close at tt (`lock_tt.png`) and its gnuplot script (`lock_plot.gp`) |
+| `doc/` | datasheet (`datasheet.rst`, tables by `datasheet.sh`, area by `area.sh`, plots by `tuning_plot.gp`, `phase_noise_plot.gp` and `layout_png.py`), flow, faults and crossings (`flow.rst`, `faults.rst`, `crossings.md` by `crossings.sh`), controller (`controller.rst`) and its timing on transistors (`timing.rst`), design review, design notes, attempt records (`doc/attempts/`), the results table, margin moves and phase noise of a run (`results.md`, `margins.md`, `phase_noise_ss.md`) and their generators (`results.sh`, `margins.sh`, `phase_noise.sh`, `make tables`), the lock transient of the whole close at tt (`lock_tt.png`) and its gnuplot script (`lock_plot.gp`) |
 | `dev/` | behavioural stand-ins used only while closing the first loop |
