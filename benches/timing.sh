@@ -30,13 +30,9 @@ model=$root/build/bin/pelmodel
 # Settings
 # ==============================================================================
 
-# Those of benches/loop.sh that its sourced parts read
-reference_hz=250e6
-reference_period=4e-9
-settle_cycles=100
-largest_steps="1.5p 1p"
-deck_close=1e-9
-launch=50e-12
+# Those of the loop decks, and the split run's step, which the sourced parts
+# read
+source "$root/benches/loop/settings.sh"
 step_ps=20
 
 from_ratio=10
