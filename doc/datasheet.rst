@@ -431,15 +431,15 @@ N = 18, timed from the controller's close to the first clk_out edge.
      - ff
      - Run
    * - clock-off time, longest of the 20 ratio changes
-     - 92.3 ns
-     - 92.2 ns
      - 84.3 ns
-     - model bench (clock_off_ns), CI run of commit 0ebaac0
+     - 88.2 ns
+     - 76.3 ns
+     - model bench (clock_off_ns), CI run of commit 4c476eb
    * - shortest clk_out period over the 20 ratio changes
+     - 222.0 ps
      - 221.7 ps
-     - 222.1 ps
-     - 222.1 ps
-     - model bench (shortest_clk_out_ps), CI run of commit 0ebaac0
+     - 222.2 ps
+     - model bench (shortest_clk_out_ps), CI run of commit 4c476eb
    * - clock-off time from the close, transistors, N = 18
      - 60.8 ns
      - 64.8 ns
@@ -458,11 +458,11 @@ N = 18, timed from the controller's close to the first clk_out edge.
      - close bench, the same runs
 
 The model bench's figures come from the model on the line and pump tables
-that the same bench measures at its corner. Neither the cells, the model,
-the controller nor the model bench changed between commit 0ebaac0 and the
-CI run of commit 15f971c whose rows are tabled above, and the relock row of
-that run (92, 92 and 84 ns) lies 0.2 to 0.3 ns below the clock-off times,
-the time that clk_out takes to start once lock is flagged. The mux periods
+that the same bench measures at its corner, with the one-cycle SWITCH that
+presets vctrl from the load instant. The relock row of the same run (84,
+88 and 76 ns) lies 0.2 to 0.3 ns below the clock-off times, the time that
+clk_out takes to start once lock is flagged. The close bench was not rerun
+with that SWITCH, which a close does not pass through. The mux periods
 show what the tile would see with the gate held open in acquisition
 (restart_runt in ``signoff/pending``).
 

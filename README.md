@@ -134,19 +134,24 @@ same CI run.
 |---|---|---|---|
 | searched band | 13 / 6 | 15 / 8 | 11 / 4 |
 | line fit, free period in the loop over the line alone's | 0.9930 / 0.9940 | 0.9945 / 0.9950 | 0.9937 / 0.9962 |
-| run from lock: vctrl at the start, V | 0.3310 / 0.3518 | 0.2977 / 0.3439 | 0.3509 / 0.3506 |
-| run from lock: first error (release step), ps | -1.9 / +18.3 | -8.7 / +9.9 | +4.3 / +14.4 |
+| fitted lock point, vctrl at the carry run's start, V | 0.3310 / 0.3518 | 0.2977 / 0.3439 | 0.3509 / 0.3506 |
+| carry run's settled error, ps, and the move of vctrl to the pump-on level, mV | -2.52, -0.470 / -1.28, -0.219 | -2.54, -0.533 / -5.39, -0.992 | -0.49, -0.085 / -1.27, -0.203 |
+| spread of the errors read before and after the step, ps | 0.62, 0.62 / 0.27, 0.48 | 0.25, 0.53 / 0.13, 0.54 | 0.44, 0.40 / 0.41, 0.45 |
 | window width, of the period | 0.355 / 0.339 | 0.376 / 0.333 | 0.345 / 0.339 |
-| window centre, of the period | +0.023 / +0.048 | +0.059 / +0.021 | +0.007 / +0.018 |
-| margin of the 20 ps late step to the window's end, ps | 24.4 / 64.4 | 35.1 / 51.6 | 19.6 / 53.5 |
-| shortest period at the mux, at clk_out, N = 18, ps | 213.4, 213.1 | 212.8, 212.2 | 213.8, 213.5 |
-| power in lock, mW | 0.659 / 0.527 | 0.622 / 0.493 | 0.718 / 0.579 |
-| transistor run from lock `loop_cpu_s`, s | 1459 / 1395 | 1399 / 1358 | 1421 / 1391 |
+| window centre, of the period | +0.023 / +0.048 | +0.060 / +0.021 | +0.007 / +0.018 |
+| margin of the 20 ps late step to the window's end, ps | 25.1 / 66.9 | 35.0 / 55.2 | 20.2 / 55.3 |
+| power in lock, mW | 0.658 / 0.527 | 0.622 / 0.492 | 0.718 / 0.579 |
+| CPU of the carry run and of the run from lock, s | 619, 1,390 / 595, 1,339 | 605, 1,309 / 590, 1,259 | 621, 1,399 / 539, 1,315 |
 
-In the run from lock the gate is open from the start, so clk_out sees the
-counter's release and the step, and its shortest period lies under the
-locked period less 8 ps there. In use the gate stays shut until lock is
-flagged (Section 2.7).
+The runs from lock no longer contain the counter's release, so the
+shortest period after release comes from the whole close alone (Section
+2.7). At tt the errors at N = 18 spread 0.62 ps over the cycles read,
+over the 0.5 ps that the bench flags, because the error still rose from
++0.07 to +0.69 ps over injections 1 to 3; the static phase error of
+4.12 ps there is read over them. At ss and N = 10 the settled reading
+gives 4.48 ps, where the run from the close read 2.62 ps before the
+errors settled (design notes, 2.105 and 2.106), and that is now the
+worst static phase error, 0.52 ps inside the limit.
 
 The model comparison below comes from the same run. G is the fall of the
 second error against the first after the step, each loop's own. The carry
@@ -157,40 +162,47 @@ the ten errors after the step, for the transistors and for the model.
 
 | Figure, N = 18 / N = 10 | tt | ss | ff |
 |---|---|---|---|
-| G, transistors | 0.209 / 0.378 | 0.305 / 0.284 | 0.299 / 0.386 |
+| G, transistors | 0.206 / 0.381 | 0.305 / 0.285 | 0.300 / 0.393 |
 | G, model | 0.235 / 0.335 | 0.295 / 0.277 | 0.295 / 0.385 |
-| model_gain_error_pct | 10.86 / 12.96 | 3.63 / 2.47 | 1.05 / 0.06 |
-| model_error_pct | 2.62 / 3.22 | 4.27 / 3.69 | 1.25 / 2.56 |
+| model_gain_error_pct | 12.01 / 13.69 | 3.50 / 3.11 | 1.81 / 2.30 |
+| model_error_pct | 2.30 / 4.29 | 4.41 / 2.26 | 1.22 / 1.92 |
 | carry of the pump-off run | 0.082 / -0.022 | -0.016 / 0.032 | 0.048 / -0.005 |
-| G and c fitted, transistors | 0.324, 0.114 / 0.336, -0.043 | 0.242, -0.063 / 0.303, 0.019 | 0.349, 0.048 / 0.359, -0.028 |
-| G and c fitted, model | 0.317, 0.082 / 0.313, -0.022 | 0.280, -0.016 / 0.309, 0.032 | 0.332, 0.036 / 0.370, -0.017 |
-| bandwidth of the band with its carry (bw_carry_mhz), MHz | 17.53 / 15.79 | 11.63 / 14.74 | 19.36 / 18.90 |
+| G and c fitted, transistors | 0.322, 0.114 / 0.337, -0.045 | 0.242, -0.063 / 0.302, 0.016 | 0.349, 0.048 / 0.361, -0.034 |
+| G and c fitted, model | 0.317, 0.082 / 0.313, -0.022 | 0.280, -0.016 / 0.309, 0.032 | 0.331, 0.036 / 0.369, -0.017 |
+| bandwidth of the band with its carry (bw_carry_mhz), MHz | 17.52 / 15.78 | 11.63 / 14.74 | 19.31 / 18.85 |
 
 The model bench's bandwidth rows take no carry yet (carry_model_bench in
 `signoff/pending`). With the measured carry the searched bands at ff run at
-19.4 and 18.9 MHz, against 17.3 MHz without it at N = 18, close to the
-20 MHz limit.
+19.3 and 18.9 MHz, close to the 20 MHz limit.
 
 The lock run is the first use. Each ratio change starts in lock at the other
-ratio, and the table gives its first error and its lock time (until the
-error enters and stays within 5 ps), from the same run. "Slow" and "fast"
-preset vctrl half a band step to either side of the new band's lock point,
-the worst start that the band plan allows, and "vmid" is the natural start.
+ratio, and the controller's one-cycle SWITCH changes the codes and stops
+the pump on the falling edge after the write, then raises preset on the
+rising edge whose injection loads the codes, so the old ratio's last count
+runs at its own lock point (`doc/controller.rst`). The table gives each
+change's start, first error, lock time (until the error enters and stays
+within 5 ps) and the times the error crosses zero before lock
+(lock_overshoots), from the same run. "Slow" and "fast" preset vctrl at the
+band search's own acceptance bound on either side of the new band's lock
+point, the worst start that the search lets through, and "vmid" is the
+natural start.
 
-| Change, start | tt | ss | ff |
+| Change, start: start %, first error ps, lock ns, overshoots | tt | ss | ff |
 |---|---|---|---|
-| 10 to 18, slow: first error ps, lock ns | +259.3, 96 | +315.8, 116 | +190.2, 92 |
-| 10 to 18, fast | -179.4, 96 | -181.0, 96 | -195.5, 88 |
-| 10 to 18, vmid | -103.2, 48 | -152.4, 88 | -91.5, 48 |
-| 18 to 10, slow | +184.2, 60 | +188.1, 56 | +209.5, 48 |
-| 18 to 10, fast | -254.2, 72 | -294.0, 84 | -203.9, 52 |
-| 18 to 10, vmid | +10.6, 28 | +45.2, 44 | -97.0, 28 |
+| 10 to 18, slow | +5.27, +188.6, 80, 3 | +5.83, +178.6, 76, 2 | +5.21, +202.0, 80, 3 |
+| 10 to 18, fast | -4.90, -188.4, 72, 2 | -4.99, -198.7, 92, 2 | -4.80, -182.1, 68, 2 |
+| 10 to 18, vmid | vmid, -102.5, 52, 1 | vmid, -157.1, 60, 2 | vmid, -83.4, 44, 1 |
+| 18 to 10, slow | +6.15, +237.9, 48, 1 | +6.49, +259.4, 68, 2 | +5.81, +224.5, 56, 1 |
+| 18 to 10, fast | -5.80, -206.2, 48, 1 | -5.90, -178.7, 52, 1 | -5.45, -207.2, 52, 1 |
+| 18 to 10, vmid | vmid, +20.0, 20, 0 | vmid, +88.4, 32, 0 | vmid, -90.5, 40, 0 |
 
-At ss the change into band 15 at N = 18 from the slow side takes 116 ns
-(doc/attempts/lock.rst). The settling run from the controller's cold close
-is printed beside these (settle_ figures): its first error is -103.8 /
-+29.9 ps at tt, -159.6 / +75.9 ps at ss and -82.6 / -80.0 ps at ff, and it
-locks in 44 / 8, 52 / 28 and 36 / 32 ns.
+The lock row is met at every corner, at 80, 92 and 80 ns. The errors still
+cross zero up to three times before they settle, because outside the window
+each injection corrects only the window's reach (lock_overshoots in
+`signoff/pending`, `doc/attempts/lock.rst`). The settling run from the
+controller's cold close is printed beside these (settle_ figures): its
+first error is -103.8 / +29.9 ps at tt, -159.6 / +75.9 ps at ss and -82.6 /
+-80.0 ps at ff, and it locks in 44 / 8, 52 / 28 and 36 / 32 ns.
 
 The model bench measures every band of the line at vdd/2, lets pelmodel's
 own band search pick each ratio's band, and measures those bands from 0 V
@@ -198,9 +210,9 @@ to vdd (every 0.1 V below 0.2 V, every 50 mV to 0.6 V, and vdd), then the
 pump, the bias start-up, the preset and the leakage on vctrl at its
 corner, and runs pelmodel. The preset time constant is 0.270, 0.454 and
 0.147 ns and the preset step -0.64, -0.47 and -0.93 mV at tt, ss and ff.
-With the gate, the worst clock-off time over the 20 ratio changes is 92.3,
-92.2 and 84.3 ns and the shortest clk_out period 221.7, 222.1 and 222.1 ps
-(CI run of commit 0ebaac0).
+With the gate, the worst clock-off time over the 20 ratio changes is 84.3,
+88.2 and 76.3 ns and the shortest clk_out period 222.0, 221.7 and 222.2 ps
+at tt, ss and ff (CI run of commit 4c476eb).
 
 ### 2.2 Doubled wire loads
 
@@ -291,36 +303,44 @@ its noise current, and .noise at DC gives the line's shared bias, the
 pump, the reference path and the buffer. pelmodel jitter shapes each
 source by the injection and the loop in a seeded Monte Carlo of 32,768
 reference periods and integrates it from 1 to 125 MHz (design notes, 2.96).
-The table gives each source's share from the CI run of commit 0ebaac0; the
-row judges ss.
+The model bench makes these noise runs at ss alone, where random_jitter
+and random_jitter_stretch are judged, so random jitter at tt and ff is not
+estimated. Each larger kick is placed four of the line's own periods after
+its small kick, at the same phase of the cycle, and the estimate stops if
+a pair lies more than 0.02 of a period apart or their ratio outside 0.8 to
+1.25 (design notes, 2.121). The table gives each source's share from the
+CI run of commit 4c476eb, beside the CI run of commit 0ebaac0, whose
+larger kicks fell at other phases than their small kicks.
 
-| Source | tt | ss | ff | Budget of the architecture |
-|---|---|---|---|---|
-| line and mux after the injection (rj_line_ps) | 1.79 | 1.96 | 1.61 | 1.0 |
-| pump (rj_pump_ps) | 0.29 | 0.24 | 0.34 | 0.5 with the bias |
-| line's shared bias (rj_bias_ps) | 2.16 | 2.28 | 1.98 | |
-| reference path (rj_reference_ps) | 0.08 | 0.12 | 0.05 | 0.5 |
-| buffer (rj_buffer_ps) | 0.02 | 0.03 | 0.01 | 0.3 |
-| total (rj_ps), ps | 2.83 | 3.02 | 2.57 | 1.3 |
+| Source | ss | ss, old kick plan (0ebaac0) | Budget of the architecture |
+|---|---|---|---|
+| line and mux after the injection (rj_line_ps) | 1.83 | 1.96 | 1.0 |
+| pump (rj_pump_ps) | 0.24 | 0.24 | 0.5 with the bias |
+| line's shared bias (rj_bias_ps) | 2.28 | 2.28 | |
+| reference path (rj_reference_ps) | 0.12 | 0.12 | 0.5 |
+| buffer (rj_buffer_ps) | 0.03 | 0.03 | 0.3 |
+| total (rj_ps), ps | 2.94 | 3.02 | 1.3 |
+| ratio of larger to small kicks at one phase (isf_large_ratio) | 0.958 | 1.151, across phases | |
 
-random_jitter is met at ss with 0.98 ps of margin to 4 ps, and the stretch
-row misses 3 ps by 0.02 ps. The line's shared bias dominates: noise on vbn
-and vbp moves all nine stages at once (design notes, 2.97). The phase noise
-by source at ss is tabulated below in dBc/Hz, from the same run
-(`doc/phase_noise.sh`, `doc/phase_noise_ss.md`).
+random_jitter is met at ss with 1.06 ps of margin to 4 ps. The stretch
+row reads 2.94 ps, 0.06 ps inside 3 ps, but the line itself did not
+change: the larger kicks now move the later small kicks' phases, and 20
+small kicks sample peaks of the sensitivity about 0.05 of a period wide,
+so the estimate's own spread is larger than that margin and
+random_jitter_stretch stays listed (design notes, 2.122). The line's
+shared bias dominates: noise on vbn and vbp moves all nine stages at once
+(design notes, 2.97). Two runs of the same commit at ss gave every figure
+identical (2.121). The phase noise by source at ss is tabulated below in
+dBc/Hz, from the same run (`doc/phase_noise.sh`, `doc/phase_noise_ss.md`).
 
 | Offset, MHz | Line | Pump | Line bias | Reference path | Buffer | Total | Line free-running |
 |---|---|---|---|---|---|---|---|
-| 1 | -114.4 | -118.5 | -113.1 | -132.7 | -146.3 | -110.0 | -67.5 |
-| 3.16 | -113.1 | -119.2 | -111.8 | -133.1 | -146.0 | -108.9 | -77.8 |
-| 10 | -110.4 | -121.1 | -109.1 | -132.7 | -146.7 | -106.5 | -87.9 |
-| 31.6 | -108.8 | -128.3 | -107.5 | -132.4 | -146.3 | -105.1 | -98.0 |
-| 100 | -109.2 | -136.6 | -107.9 | -134.4 | -146.3 | -105.5 | -108.0 |
-| 125 | -109.9 | -138.0 | -108.6 | -135.9 | -146.4 | -106.2 | -109.9 |
-
-The kick run's linearity check is weak: 25 and 50 aC kicks agreed within
-2% in h_rms at ss, but the pairs' ratio (isf_large_ratio) reads 1.10, 1.13
-and 0.19 at ss, tt and ff, and the low ff figure is not traced.
+| 1 | -115.0 | -118.5 | -113.1 | -132.7 | -146.3 | -110.2 | -67.7 |
+| 3.16 | -113.7 | -119.2 | -111.8 | -133.1 | -146.0 | -109.1 | -78.1 |
+| 10 | -111.0 | -121.1 | -109.1 | -132.7 | -146.8 | -106.8 | -88.2 |
+| 31.6 | -109.4 | -128.3 | -107.5 | -132.4 | -146.3 | -105.3 | -98.2 |
+| 100 | -109.8 | -136.6 | -107.9 | -134.4 | -146.3 | -105.8 | -108.2 |
+| 125 | -110.5 | -138.0 | -108.6 | -135.9 | -146.4 | -106.4 | -110.2 |
 
 ### 2.5 CPU time
 
