@@ -605,7 +605,8 @@ each finding with the run that shows its fix, or the part that will.
      - The shortest period is measured at the mux, not at clk_out.
      - minor
      - The loop and close benches read clk_out too.
-     - loop bench in CI: shortest_clk_out_period_ps; whole close at tt
+     - close bench (shortest_clk_out_period_ps) at tt, ss and ff; the runs
+       from lock no longer contain the release since DR-51
    * - DR-45
      - The counter has 2.4 to 2.8% speed margin at ss, and the hot fast
        crossing is not run.
@@ -661,9 +662,10 @@ then.
      - logic bench: searches 0.4 of a step past codes 0 and 15 pass and
        0.6 raise the error, 0 failures of 69 cases (signoff sim, commit
        65abd4b); ratio changes at ss on the loop bench's inputs of commit
-       d07349a rerun with commit 834e1d3: worst 92 ns, four of six crossing
-       zero twice (lock_overshoots pending, three attempts in
-       doc/attempts/lock.rst); lock at every corner in the CI run
+       d07349a rerun with commit 834e1d3: worst 92 ns; CI run of commit
+       4c476eb: lock 80, 92 and 80 ns at tt, ss and ff, met, but up to three
+       crossings of zero (lock_overshoots pending, three attempts in
+       doc/attempts/lock.rst)
    * - DR-48
      - The bandwidth rows leave out the carry, which at ff would lift fast
        bands past 20 MHz.
@@ -704,8 +706,10 @@ then.
        bench still runs over 45 CPU-minutes a corner, because the
        lead-in grows as the runs from lock shrink.
      - loop bench at ss (signoff sim of commit 403630b): spe 4.14 and
-       4.48 ps, G and c within 0.004 of the old run; CPU of the CI run in
-       README Section 2.5; bench_cpu and ci_time pending
+       4.48 ps, G and c within 0.004 of the old run; the CI run of commit
+       4c476eb took 30,086 CPU s for its benches, the loop bench 4,538 to
+       5,093 s a corner (README Section 2.5, doc/attempts/bench_cpu.rst);
+       bench_cpu and ci_time pending
    * - DR-52
      - A reference stuck high passes one 180.6 ps period to the tile.
      - minor
