@@ -436,9 +436,10 @@ deck follows the controller's lock detector flop for flop in XSPICE (hit
 through the two-flop synchroniser, eight hits in a row from the fourth
 reference edge of RUN). The settling run beside it takes the carry, the
 release step and the preset step that the same bench measures. The table
-gives the `signoff sim` runs of commit eddd0fe at tt, made beside the CI
-run above, and of commit b3bfa43 at ss and ff, made after it, whose code is that of
-f03a83f.
+gives the `signoff sim` runs of commit eddd0fe at tt and of commit b3bfa43
+at ss and ff, whose code is that of f03a83f. The close bench was not rerun
+with the saved lock state or the one-cycle SWITCH: a close passes through
+neither, but its loop deck parts moved into `benches/loop/`.
 
 | Figure, N = 18 | tt | ss | ff |
 |---|---|---|---|
@@ -525,8 +526,11 @@ what it ran (crossing_passives).
 - loop2x gives no figure at ss, where the line with 0.3 fF has no band for
   N = 18. The line's attempt 1 was run on the line, line2x, window and
   counter benches alone, not through the loop or the model.
-- The loop bench reads its static phase error and jitter at N = 10 before
-  the errors settle (spe_settled_n10).
+- The close bench, the counter and bandstep benches and the crossings were
+  not rerun in the CI run of commit 4c476eb, and the whole outage run of
+  the recover bench (about 13,600 CPU s) was not run (recover_order).
+- At tt the loop bench's errors at N = 18 spread 0.62 ps over the cycles
+  read before the step, over the 0.5 ps that it flags (Section 2.1).
 - The model bench's relock, cold start and bandwidth use the nominal
   window of 3T/8 centred on the own edge (window_model_bench) and no carry
   (carry_model_bench), and its random-jitter estimate takes no carry.
