@@ -284,12 +284,17 @@ noise_estimate() {
     stage_cpu noise_dc
 
     # Estimate
-    "$model" jitter --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
-        --kicks kick.dat --kick-plan kick.plan --stage-points stage.points --spectra spectra.tab \
-        --gates gates.tab --table phase_noise.tab > jitter.out \
-        || { echo "model: pelmodel jitter failed" >&2; exit 1; }
-    cat jitter.out
-    grep -q '^rj_ps = ' jitter.out || { echo "model: pelmodel printed no random jitter" >&2; exit 1; }
+    # A refused estimate, such as a kick pair outside its linearity bound,
+    # leaves the random-jitter rows without a figure, which signoff fails,
+    # while the loop's own figures below are still printed.
+    if "$model" jitter --ratio "$noise_ratio" --band "$noise_band" "${model_tables[@]}" \
+           --kicks kick.dat --kick-plan kick.plan --stage-points stage.points --spectra spectra.tab \
+           --gates gates.tab --table phase_noise.tab > jitter.out; then
+        cat jitter.out
+        grep -q '^rj_ps = ' jitter.out || { echo "model: pelmodel printed no random jitter" >&2; exit 1; }
+    else
+        echo "model: pelmodel jitter failed, so the bench prints no random-jitter figure" >&2
+    fi
     stage_cpu noise_model
 }
 
