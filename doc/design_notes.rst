@@ -2722,6 +2722,20 @@ bw_max_mhz (clean)  23.80 (16.26)    19.84 (13.79)    28.08 (19.11)
 cpu_s (CI rerun)    660 (869)        651 (703)        1,018 (1,068)
 ==================  ===============  ===============  ===============
 
+2.124 A refused jitter estimate hid the line fault at ss
+-------------------------------------------------------
+
+In the faults check of the CI run of commit 4c476eb the patched line
+(line_kline_ratio) read a ratio of 1.447 between its larger and small
+kicks at ss, outside the 0.8 to 1.25 of note 2.121, so pelmodel refused
+the random-jitter estimate. The model bench stopped on it before the
+loop's figures, gave no bandwidth at ss, and signoff took the fault as not
+caught, although bandwidth_high failed at tt and ff (23.80 and 28.08 MHz).
+The bench now goes on to the loop's figures when the estimate is refused
+and prints no random-jitter figure, so random_jitter and its stretch row
+have no value and signoff fails them. The estimate's own checks are
+unchanged.
+
 2.130 Window bench measured before its ring had settled
 -------------------------------------------------------
 

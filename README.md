@@ -345,37 +345,48 @@ dBc/Hz, from the same run (`doc/phase_noise.sh`, `doc/phase_noise_ss.md`).
 ### 2.5 CPU time
 
 Every bench prints its CPU seconds. The table gives those of the CI run of
-commit 15f971c. Its whole `.ci/run` took 104.5 minutes (15:00 to 16:44),
-15.5 minutes inside CI's two hours, not the 30 minutes aimed at: the spec
-check took 4,476 s of wall time and the faults check 1,775 s after it. The
-benches printed 29,139 CPU seconds and the faults' reruns 3,210 more, 32,349
-CPU seconds in all, 8.99 CPU-hours against the 8 allowed, with loop2x at ss
-stopped early by its failed close (its CPU is not printed). The loop and
-loop2x benches run over the 45 CPU-minutes allowed a bench at a corner.
-Both budgets stand in `signoff/pending` (bench_cpu and ci_time).
+commit 4c476eb, beside the CI run of commit 15f971c before the runs from
+the saved lock state. Its whole `.ci/run` took 6,084 s (101.4 minutes, from
+01:34 to 03:16), 18.6 minutes inside CI's two hours and over the 75
+minutes aimed at: the spec check took 4,448 s of wall time and the faults
+check 1,617 s after it. The benches printed 30,086 CPU seconds and the
+faults' reruns about 3,030 more, about 33,100 CPU seconds in all, 9.2
+CPU-hours against the 6 allowed. The loop and loop2x benches run over the
+45 CPU-minutes allowed a bench at a corner. Both budgets stand in
+`signoff/pending` (bench_cpu and ci_time), and `doc/attempts/bench_cpu.rst`
+records the attempts.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| line | 890 | 1,004 | 785 |
-| line2x | 1,097 | 1,263 | 969 |
-| pump, pump2x | 3, 3 | 4, 3 | 6, 5 |
-| pump_mc (32 seeds) | 47 | 47 | 138 |
-| model (bias, tables, noise runs, pelmodel) | 757 | 670 | 1,011 |
-| loop (bias run, vmid line, two ratios, carry runs, model) | 4,361 | 4,161 | 4,743 |
-| loop2x (bias run, vmid line, two runs from lock) | 3,410 | not printed | 3,232 |
-| flow (no corners) | 526 | | |
-| logic, reset (one run each) | under 1 | | |
-| fault line_kline_ratio (model bench) | 869 | 703 | 1,068 |
-| fault flow_false_path (flow bench) | 557 | | |
-| faults pump_down_cascode, logic_loss_armed_at_close | 5, under 1 | 3 | 5 |
+That run's faults check failed: on the patched line the kick run's larger
+kicks read 1.447 times the small ones at ss, so pelmodel refused the
+random-jitter estimate, the model bench stopped and gave no bandwidth at
+ss, and a bench that gives no figure is no catch. The model bench now goes
+on to the loop's figures when the estimate is refused, and prints no
+random-jitter figure, which signoff fails (design notes, 2.124). A
+signoff sim of the model bench at ss on a patched copy of commit d4163b6
+is given in Section 2.9.
+
+| Bench | tt | ss | ff | Commit 15f971c |
+|---|---|---|---|---|
+| line | 1,070 | 1,166 | 969 | 890, 1,004, 785 |
+| line2x (three levels) | 978 | 1,106 | 805 | 1,097, 1,263, 969 |
+| pump, pump2x | 6, 3 | 5, 4 | 6, 6 | |
+| pump_mc (32 seeds) | 43 | 39 | 153 | 47, 47, 138 |
+| model (bias, tables, noise runs at ss alone, pelmodel) | 701 | 837 | 825 | 757, 670, 1,011 |
+| loop (bias run, vmid line, two ratios, carry runs, model) | 4,724 | 4,538 | 5,093 | 4,361, 4,161, 4,743 |
+| loop2x (bias run, vmid line, two lead-ins and runs from lock) | 3,121 | not printed | 3,264 | 3,410, not printed, 3,232 |
+| flow (no corners) | 623 | | | 526 |
+| logic, reset (one run each) | under 1 | | | |
+| fault line_kline_ratio (model bench) | 804 | about 770, stopped | 809 | 869, 703, 1,068 |
+| fault flow_false_path (flow bench) | 623 | | | 557 |
+| faults pump_down_cascode, logic_loss_armed_at_close | 9, under 1 | 5 | 6 | |
 
 signoff ran up to 12 ngspice processes at once on the 8 cores, because the
-loop benches run both ratios side by side, and the CPU times read high under
-that load (the loop bench took 3,358 s at tt in a quieter run of commit
-530c3d4). Looser tolerances saved nothing beyond the machine's spread, and
-a largest step of 2 ps moved the first errors by up to 3.5 ps (design notes,
-2.87 and 2.99), so the cuts must come from the loop runs' length or from
-running one bench's ratios in one deck.
+loop benches run both ratios side by side, and the CPU times read 10 to 20%
+high under that load: the loop bench at ss took 4,240 s in a quieter run
+of the same code (design notes, 2.105), against 4,538 s here. The runs
+from lock shrank by 12 to 20%, but the carry run that serves as their
+lead-in grew by 2.5 ns and saves every node, so the loop bench gained
+little (`doc/attempts/bench_cpu.rst`).
 
 ### 2.6 Block benches
 
@@ -502,8 +513,8 @@ Section 2.5.
 | Patch | What it breaks | Caught by | Figure on the patched copy (clean) |
 |---|---|---|---|
 | `pump_down_cascode.patch` | the down cascode keeps 16 of its 256 fins, so the down output resistance falls to a tenth of the up side's | pump_mismatch, pump bench | 12.06, 18.52, 7.07% at tt, ss, ff (0.082, 0.140, 0.119) |
-| `line_kline_ratio.patch` | the line's vctrl converter at 7.5k instead of 10k, k_line up by a third with the bands unchanged | bandwidth_high, model bench | bw_max 23.80, 19.84, 28.08 MHz (16.26, 13.79, 19.11) |
-| `logic_loss_armed_at_close.patch` | loss of lock armed at the close instead of after lock (DR-9) | logic_bench | 151 failed checks in 44 of 66 cases (0) |
+| `line_kline_ratio.patch` | the line's vctrl converter at 7.5k instead of 10k, k_line up by a third with the bands unchanged | bandwidth_high, model bench | bw_max 23.80 and 28.08 MHz at tt and ff in the CI run's faults check of commit 4c476eb, SSFAULT (16.26, 13.79, 19.11) |
+| `logic_loss_armed_at_close.patch` | loss of lock armed at the close instead of after lock (DR-9) | logic_bench | 185 failed checks on a patched copy of commit b653791 (0 of 69 cases clean) |
 | `flow_false_path.patch` | the false path into the synchroniser that carries lock into tc removed | flow_setup_slack, flow bench | -0.067 ns (0.426) |
 
 ### 2.10 Crossings
