@@ -611,19 +611,18 @@ um2 and 2,059 cells, before the one-cycle SWITCH added its cells.
 8 What is not met
 =================
 
-The CI run of commit 15f971c leaves the following rows unmet, and each stands in
+The CI run of commit 4c476eb leaves the following rows unmet, and each stands in
 ``signoff/pending`` with its figures and attempts:
 
-- lock at ss, where the ratio change into band 15 at N = 18 from half a
-  band step slow settles in 116 ns against 100 ns;
 - range_high_wire2x and band_overlap_wire2x at ss, where the line with
   0.3 fF reaches 4.348 GHz with 3.12% overlap;
 - static_phase_error_wire2x and deterministic_jitter_wire2x, which have no
-  figure at ss;
-- the stretch row random_jitter_stretch at ss.
+  figure at ss.
 
-The same run took 32,349 CPU seconds with its faults, over the 8 CPU-hours
-allowed, and 104.5 minutes of CI's two hours (bench_cpu and ci_time in
-``signoff/pending``).
+The stretch row random_jitter_stretch reads 2.94 ps at ss and stays listed
+(Section 5.2). The lock row is met at every corner, but its acquisition
+crosses zero up to three times (lock_overshoots). The same run took about
+33,100 CPU seconds with its faults, over the 6 CPU-hours allowed, and 101.4
+minutes of CI's two hours (bench_cpu and ci_time in ``signoff/pending``).
 
 No release is cut while a binding row stands in ``signoff/pending``.
