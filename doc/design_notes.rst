@@ -2734,7 +2734,9 @@ caught, although bandwidth_high failed at tt and ff (23.80 and 28.08 MHz).
 The bench now goes on to the loop's figures when the estimate is refused
 and prints no random-jitter figure, so random_jitter and its stretch row
 have no value and signoff fails them. The estimate's own checks are
-unchanged.
+unchanged. signoff sims of the model bench at ss on commit d4163b6 gave
+the CI run's figures on the clean copy (rj_ps 2.939 ps, bw_max 13.79 MHz)
+and bw_max 19.84 MHz with no rj figure on a patched one.
 
 2.130 Window bench measured before its ring had settled
 -------------------------------------------------------

@@ -361,9 +361,12 @@ kicks read 1.447 times the small ones at ss, so pelmodel refused the
 random-jitter estimate, the model bench stopped and gave no bandwidth at
 ss, and a bench that gives no figure is no catch. The model bench now goes
 on to the loop's figures when the estimate is refused, and prints no
-random-jitter figure, which signoff fails (design notes, 2.124). A
-signoff sim of the model bench at ss on a patched copy of commit d4163b6
-is given in Section 2.9.
+random-jitter figure, which signoff fails (design notes, 2.124). signoff
+sims of the model bench at ss on commit d4163b6 gave the CI run's figures
+clean (rj_ps 2.939 ps, bw_max 13.79 MHz, 778 CPU s) and, on a patched
+copy, bw_max 19.84 MHz with random_jitter unmeasured (787 CPU s), so every
+corner gives bandwidth_high a value. The whole faults check was not run
+again.
 
 | Bench | tt | ss | ff | Commit 15f971c |
 |---|---|---|---|---|
@@ -513,7 +516,7 @@ Section 2.5.
 | Patch | What it breaks | Caught by | Figure on the patched copy (clean) |
 |---|---|---|---|
 | `pump_down_cascode.patch` | the down cascode keeps 16 of its 256 fins, so the down output resistance falls to a tenth of the up side's | pump_mismatch, pump bench | 12.06, 18.52, 7.07% at tt, ss, ff (0.082, 0.140, 0.119) |
-| `line_kline_ratio.patch` | the line's vctrl converter at 7.5k instead of 10k, k_line up by a third with the bands unchanged | bandwidth_high, model bench | bw_max 23.80 and 28.08 MHz at tt and ff in the CI run's faults check of commit 4c476eb, SSFAULT (16.26, 13.79, 19.11) |
+| `line_kline_ratio.patch` | the line's vctrl converter at 7.5k instead of 10k, k_line up by a third with the bands unchanged | bandwidth_high, model bench | bw_max 23.80 and 28.08 MHz at tt and ff in the CI run's faults check of commit 4c476eb, and 19.84 MHz at ss with no random-jitter figure in a signoff sim on a patched copy of commit d4163b6 (16.26, 13.79, 19.11) |
 | `logic_loss_armed_at_close.patch` | loss of lock armed at the close instead of after lock (DR-9) | logic_bench | 185 failed checks on a patched copy of commit b653791 (0 of 69 cases clean) |
 | `flow_false_path.patch` | the false path into the synchroniser that carries lock into tc removed | flow_setup_slack, flow bench | -0.067 ns (0.426) |
 
