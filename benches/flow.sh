@@ -12,7 +12,7 @@ for tool in openroad yosys make klayout; do
 done
 : "${FLOW_HOME:?flow: FLOW_HOME is not set}"
 [ -f "$FLOW_HOME/platforms/asap7/config.mk" ] || { echo "flow: no asap7 platform in FLOW_HOME" >&2; exit 2; }
-for file in flow/config.mk flow/pelmdll_ctrl.sdc flow/post_cts.tcl flow/timing.tcl; do
+for file in flow/config.mk flow/pelmdll_ctrl.sdc flow/post_cts.tcl flow/timing.tcl flow/routed.tcl; do
     [ -f "$root/$file" ] || { echo "flow: $file is missing" >&2; exit 2; }
 done
 

@@ -9,7 +9,6 @@ set corner  $::env(TIMING_CORNER)
 set results $::env(FLOW_RESULTS)
 set lag     $::env(TC_LAG_PS)
 set lead    $::env(TC_LEAD_PS)
-set lib_dir $::env(FLOW_HOME)/platforms/asap7/lib/NLDM
 
 foreach value [list $lag $lead] {
     if {![string is double -strict $value] || $value <= 0 || $value >= 2000} {
@@ -18,26 +17,10 @@ foreach value [list $lag $lead] {
     }
 }
 
-# ---- Liberty of the one corner ---------------------------------------------------
+# ---- Liberty and routed database -------------------------------------------------
 
-foreach family {AO INVBUF OA SEQ SIMPLE} {
-    set found [glob -nocomplain $lib_dir/asap7sc7p5t_${family}_LVT_${corner}_nldm_*.lib*]
-    if {[llength $found] != 1} {
-        puts stderr "gap_phase: expected one $family library at $corner, found [llength $found]"
-        exit 1
-    }
-    read_liberty [lindex $found 0]
-}
-
-# ---- Routed database and parasitics ----------------------------------------------
-
-foreach file [list $results/6_final.odb $results/6_final.spef] {
-    if {![file exists $file]} {
-        puts stderr "gap_phase: $file is missing"
-        exit 1
-    }
-}
-read_db $results/6_final.odb
+source [file join [file dirname [info script]] routed.tcl]
+read_routed gap_phase $corner $results
 read_spef $results/6_final.spef
 
 # ---- Clocks in lock ----------------------------------------------------------------

@@ -5,28 +5,11 @@
 
 set corner  $::env(TIMING_CORNER)
 set results $::env(FLOW_RESULTS)
-set lib_dir $::env(FLOW_HOME)/platforms/asap7/lib/NLDM
 
-# ---- Liberty of the one corner ---------------------------------------------------
+# ---- Liberty and routed database -------------------------------------------------
 
-foreach family {AO INVBUF OA SEQ SIMPLE} {
-    set found [glob -nocomplain $lib_dir/asap7sc7p5t_${family}_LVT_${corner}_nldm_*.lib*]
-    if {[llength $found] != 1} {
-        puts stderr "timing: expected one $family library at $corner, found [llength $found]"
-        exit 1
-    }
-    read_liberty [lindex $found 0]
-}
-
-# ---- Routed database and parasitics ----------------------------------------------
-
-foreach file [list $results/6_final.odb $results/6_final.spef] {
-    if {![file exists $file]} {
-        puts stderr "timing: $file is missing"
-        exit 1
-    }
-}
-read_db $results/6_final.odb
+source [file join [file dirname [info script]] routed.tcl]
+read_routed timing $corner $results
 set ::clock_tree_built 1
 read_sdc $::env(PELMDLL_SDC)
 read_spef $results/6_final.spef
