@@ -591,7 +591,7 @@ gap-phase FLOW_RUN=...` times the gap detector on a flow run
 | `rtl/` | controller, one SystemVerilog module a file, with its lint and synthesis scripts |
 | `benches/` | block benches (plain ngspice decks), the command benches `model.sh` (with the noise runs of `noise.sh`), `loop.sh` (split run, doubled-wire run and whole close, with its runs in `benches/loop/`), `timing.sh` with `timing_tb.sv` (codes and recover runs), `gap_phase.sh`, `wire2x.sh` (a deck bench at 0.3 fF), `pump_mc.sh`, `flow.sh` (the controller's flow), `passives.sh` (a crossing run again with its passives at the other end), `logic.sh` and `reset.sh`, the controller's Icarus close `close.sh` with `close_tb.sv`, and their shared parts `common.sh`, `tables.sh`, `deck.sh` and `deck.awk` |
 | `src/`, `src/model/`, `tests/` | measurement code `pelmeas`, loop model `pelmodel`, and their known-answer tests |
-| `flow/` | OpenROAD-flow-scripts configuration of the controller, its SDC and Tcl hooks, and `gap_phase.tcl` |
+| `flow/` | OpenROAD-flow-scripts configuration of the controller, its SDC and Tcl hooks, and `gap_phase.tcl` with `routed.tcl`, which it shares with the slack timing |
 | `tests/faults/` | the four planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
 | `doc/` | datasheet (`datasheet.rst`, tables by `datasheet.sh`, area by `area.sh`, plots by `tuning_plot.gp`, `phase_noise_plot.gp` and `layout_png.py`), flow, faults and crossings (`flow.rst`, `faults.rst`, `crossings.md` by `crossings.sh`), controller (`controller.rst`) and its timing on transistors (`timing.rst`), design review, design notes, attempt records (`doc/attempts/`), the results table, margin moves and phase noise of a run (`results.md`, `margins.md`, `phase_noise_ss.md`) and their generators (`results.sh`, `margins.sh`, `phase_noise.sh`, `make tables`), the lock transient of the whole close at tt (`lock_tt.png`) and its gnuplot script (`lock_plot.gp`) |
