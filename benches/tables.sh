@@ -146,22 +146,35 @@ table_plan() {
 }
 
 # Periods of the levels from clk.dat and line.plan into line.band (level
-# period crossings)
+# period crossings). The ring's first periods run long while its bias comes
+# up, and at ss, -40 C they fell inside the first level's window: band 9 at
+# vdd/2 read 404.2 ps against 367.7 ps settled, and band 15 at vdd 171.2 ps
+# against 159.1 ps, above its 161.4 ps at 0.6 V. No crossing is taken before
+# the first rising one whose period lies within settled_pct of the next, or
+# where the record holds no such pair, before the second rising one. A
+# first level left with too few crossings is run again longer.
+settled_pct=0.5
 table_periods() {
-    awk -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" '
+    awk -v half="$(awk -v v="$supply" 'BEGIN { print v / 2 }')" -v tolerance="$settled_pct" '
         FNR == NR { n++; level[n] = $1; from[n] = $2; end[n] = $3; next }
         FNR == 1 { next }
         { if (FNR > 2 && (last < half) != ($2 < half)) {
               edge[++count] = tlast + (half - last) / ($2 - last) * ($1 - tlast)
-              rising[count] = $2 >= half }
+              rising[count] = $2 >= half
+              if (rising[count]) rise[++rises] = edge[count] }
           tlast = $1; last = $2 }
         END {
+            started = rises >= 2 ? rise[2] : 0
+            for (r = 1; r + 2 <= rises; ++r) {
+                p = rise[r + 1] - rise[r]; q = rise[r + 2] - rise[r + 1]
+                if ((q - p) ^ 2 <= (tolerance / 100 * p) ^ 2) { started = rise[r]; break } }
             for (k = n; k >= 1; --k) {
                 inside = 0; span = 0; periods = 0
+                opens = from[k] > started ? from[k] : started
                 for (direction = 0; direction <= 1; ++direction) {
                     first = 0; seen = 0
                     for (e = 1; e <= count; ++e)
-                        if (rising[e] == direction && edge[e] >= from[k] && edge[e] <= end[k]) {
+                        if (rising[e] == direction && edge[e] >= opens && edge[e] <= end[k]) {
                             if (!seen) first = edge[e]
                             final = edge[e]; ++seen }
                     inside += seen

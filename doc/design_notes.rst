@@ -2782,3 +2782,35 @@ lock flag alone. Gating it with the last hit, or sampling the count a line
 period later, would remove the case. Two silent tc periods would too, but
 would let an outage of one period pass. The controller is not changed
 here.
+
+2.150 Line tables read the ring's start-up at ss, -40 C
+-------------------------------------------------------
+
+The loop bench run at ss, 0.665 V and -40 C with cscale and rscale 1.2
+stopped before any loop run. Its line at vdd/2 read band 15 at 295.2 ps,
+so the controller's search at N = 18 raised its error, and band 9 at
+404.2 ps, where band 9's full table gave 386.9 and 358.7 ps at 0.30 and
+0.35 V. Each table run starts the ring from a supply ramp, and at this corner the
+first rising crossing of clk comes at 0.92 ns in band 9, where the level's
+window opens at 0.79 ns. The first period (404.2 ps against 367.7 ps
+settled) therefore fell inside the window, and the search table of vdd/2,
+whose only level is also the first, read it in every band. In a full table
+the first level is vdd, and band 15 read 174.8 ps there against 161.8 ps at
+0.6 V, because its first two periods (215.1 and 171.2 ps against 159.1 ps)
+fell inside the window. pelmodel refuses such a table, since the loop
+would run the wrong way above 0.6 V.
+
+A table run now takes no crossing before the first rising one whose period
+lies within 0.5% of the next, or, where the record holds no such pair,
+before the second rising one. A first level left with fewer than three
+crossings is run again longer, as a level that misses them always was. At
+the cold corner the search table then reads band 9 at 367.6 ps, band 8 at
+402.1 ps and band 15 at 217.4 ps, so N = 10 searches band 8 and N = 18 band
+15, and band 15 reads 159.7 ps at vdd. The search tables of all 16 bands at
+tt, ss and ff and the full tables of bands 13, 15 and 11 there (the bench's
+own table functions run alone on the cells of commit 466143e) are identical
+with and without the change.
+
+The starting point then stopped on its first warmer try, because the
+header gives the temperature as -40.0 and the shell's integer arithmetic
+refused it. The warmer temperatures are now summed in awk.

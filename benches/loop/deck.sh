@@ -188,7 +188,8 @@ starting_point() {
         return
     fi
     for offset in $offsets; do
-        local warm=$(( nominal + offset ))
+        local warm
+        warm=$(awk -v nominal="$nominal" -v offset="$offset" 'BEGIN { print nominal + offset }')
         if start_op warm "$warm" "" "$level" try "$@"; then
             node_lines warm .nodeset
             if start_op start "" warm.inc "$level" try "$@"; then
