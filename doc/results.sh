@@ -50,7 +50,7 @@ tr -d '\r' < "$values" | awk -F, -v run="$run" -v sources="$sources" '
     }
     {
         if (!($1 in seen)) { seen[$1] = 1; order[++rows] = $1 }
-        value[$1, $2] = $3; unit[$1] = $4
+        split($2, where, " "); value[$1, where[1]] = $3; unit[$1] = $4
     }
     END {
         if (failed) exit 1
