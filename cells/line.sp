@@ -45,15 +45,22 @@ Cw_m2 m2 vss {cwire}
 
 * Mux output: y = !(a & b & hold). hold only keeps y high while the mux
 * changes sides, so its pmos is one fin and adds little to the edges of a and b.
+* The pull-down is split into two half-width stacks with a and b swapped, so
+* the injected and the own edge each charge one inner node as y rises. With a
+* above b in a single stack the own edge alone charged m1, which held it
+* behind the injected edge.
 .subckt line_mux_out vdd vss a b hold y
 Npa y a vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
 Npb y b vdd vdd pmos_lvt l=20n nfin=4 nf=1       $ mux gate inside the ring, kept fast
 Nph y hold vdd vdd pmos_lvt l=20n nfin=1 nf=1    $ one fin: holds a level, times no edge
-Nna y a m1 vss nmos_lvt l=20n nfin=6 nf=1        $ stack of three at three times the fins
-Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 nf=1       $ stack of three at three times the fins
-Nnh m2 hold vss vss nmos_lvt l=20n nfin=6 nf=1   $ static during an edge, so at the rail end
+Nna1 y a m1 vss nmos_lvt l=20n nfin=3 nf=1       $ half of the stack, a on top
+Nnb1 m1 b m2 vss nmos_lvt l=20n nfin=3 nf=1      $ half of the stack, a on top
+Nnb2 y b m3 vss nmos_lvt l=20n nfin=3 nf=1       $ half of the stack, b on top
+Nna2 m3 a m2 vss nmos_lvt l=20n nfin=3 nf=1      $ half of the stack, b on top
+Nnh m2 hold vss vss nmos_lvt l=20n nfin=6 nf=1   $ static during an edge, shared by both halves
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
+Cw_m3 m3 vss {cwire}
 .ends line_mux_out
 
 .subckt line_nand3 vdd vss a b c y
@@ -439,7 +446,9 @@ Cw_lo lo vss {cwire}
 * fb is gated by win stretched by one slow inverter. A longer stretch caught
 * the next own edge after a late reference, and the PFD took it for a new fb.
 * hit is the sampler's bit and refseen, which samples refr as the window
-* closes, so a window without a reference edge clears hit.
+* closes, so a window without a reference edge clears hit. The sampler's
+* clock loads refpd, so a copy of it loads fb as well, and the PFD sees like
+* edges on its two inputs.
 
 xrb   vdd vss s6 rb line_inv
 xr1   vdd vss rb r1 vbp vbn on1 on2 on3 on4 on5 on6 on7 b3b on9 on10 on11 on12
@@ -459,6 +468,7 @@ xfbg  vdd vss winb windb fbgate line_nand2
 xfbn  vdd vss lo fbgate fbn line_nand2
 xfbo  vdd vss fbn fb line_inv
 xhit  vdd vss win refpd hitq line_tspc
+xfbld vdd vss win fb fbldq line_tspc
 xseen vdd vss refr winb refseen line_tspc
 xhitn vdd vss hitq refseen hitn line_nand2
 xhito vdd vss hitn hit line_inv
@@ -474,6 +484,7 @@ Cw_windb   windb   vss {cwire}
 Cd_windb   windb   vss {3f*cscale}
 Cw_fbgate  fbgate  vss {cwire}
 Cw_hitq    hitq    vss {cwire}
+Cw_fbldq   fbldq   vss {cwire}
 Cw_refseen refseen vss {cwire}
 Cw_hitn    hitn    vss {cwire}
 
