@@ -288,7 +288,11 @@ Every figure is taken at the three sign-off corners below, as set in
      - 0.8
 
 The other ends of each range (ss cold, ff hot at low supply, passives at the
-opposite end) are covered by the crossing runs in ``doc/crossings.md``.
+opposite end) are covered for the block benches by the crossing runs in
+``doc/crossings.md``. Of the loop rows, only the static phase error is also
+judged at ss, -40 C, 0.665 V with cscale and rscale 1.2, by the loop bench
+(row static_phase_error_ss_cold, Section 5). The loop was not run at ff,
+125 C, 0.665 V.
 
 5 Characteristics
 =================

@@ -2814,3 +2814,35 @@ with and without the change.
 The starting point then stopped on its first warmer try, because the
 header gives the temperature as -40.0 and the shell's integer arithmetic
 refused it. The warmer temperatures are now summed in awk.
+
+2.151 Static phase error at the slow corner's cold end
+------------------------------------------------------
+
+The static phase error grows with gate delay, and the gates are slowest at
+ss, 0.665 V and -40 C, which none of the three corners takes. The loop
+bench there (row static_phase_error_ss_cold, cscale and rscale 1.2) gave
+4.945 and 4.521 ps at N = 10 and 18 with the cells of commit 43e7fdb, 0.055
+ps inside the limit, with the injected period short at both ratios. Two
+paths of the line were unlike their twins, and both made the injected
+period short:
+
+- The hit sampler's clock input, four devices of two fins, loaded refpd,
+  while fb carried the PFD's input alone, so refpd's edge came later and
+  slower than fb's for like edges at the line. The loop then placed the
+  own edge late against the reference.
+- In the mux's output gate the injected edge (a) sat at the top of the
+  nmos stack and the own edge (b) in the middle. As the own edge raised
+  clk, the top device was on and clk also charged the stack's inner node,
+  so the own edge reached clk later than the injected edge did.
+
+A copy of the sampler, clocked by fb, now loads fb as the sampler loads
+refpd, and the output gate's pull-down is two half-width stacks with a and
+b swapped around a shared hold device, so each edge charges one inner node
+of half the width. From 0.2 V up the ring runs 0.3 to 0.8% faster (full
+tables of bands 13, 15 and 11 at tt, ss and ff, the bench's own table
+functions run alone), and line2x at ss gives
+4.374 GHz and 3.22% against 4.348 GHz and 3.12% before (signoff sim of
+line2x at ss with the new cells), so neither listed miss worsens. At the
+cold end the loop bench on the cells and benches of commit 2bb9f73 gives
+0.769 and 0.377 ps at N = 10 and 18, deterministic jitter 0.917 and
+2.130 ps, lock 84 ns, model_agreement 2.03% and model_gain 7.12%.

@@ -677,10 +677,9 @@ then.
      - The static phase error has no room for path mismatch, and the
        mux's output gate adds 1.0 to 1.5 ps of its own.
      - serious
-     - Taken by the line's rework for layout: a symmetric mux output gate
-       and a 32-seed run of the PFD, refpd, fb and mux devices at each
-       corner. The settled reading of N = 10 now gives 4.48 ps at ss
-       (DR-51), which leaves less room than before.
+     - The mux's output gate is symmetric, and fb carries the load of the
+       hit sampler's clock as refpd does (design notes, 2.151). The 32-seed
+       run of the PFD, refpd, fb and mux devices is not built.
      - pending: path_mismatch_mc
    * - DR-50
      - With doubled wire the fast end of the line collapses, and N = 18
@@ -749,3 +748,24 @@ then.
        each bench's own post step from signoff/pelmdll.toml.
      - datasheet from the CI run; passives.sh on the pump deck at ss,
        -40 C (commit ab0cdee): 0.056%
+
+8 Faults found after the reviews
+================================
+
+The table lists a fault that a run found after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F-1
+     - Static phase error 4.945 ps at ss, -40 C, 0.665 V, 0.055 ps
+       inside 5 ps.
+     - minor
+     - Matched PFD input loads and a symmetric mux output gate.
+     - static_phase_error_ss_cold, loop bench (design notes, 2.151)

@@ -533,16 +533,28 @@ and 0.260%. The PFD reset delay leaves its 30 to 40 ps, at 78.2 and
 where the bench's own deck names it, so most passives kept the corner's
 scale in those runs; `benches/passives.sh` runs the same decks again with
 both scales at the opposite end, and `doc/crossings.md`, Section 3, gives
-what it ran (crossing_passives).
+what it ran (crossing_passives). These block benches ran on the cells of
+commit dda9bcb and were not run again with the line's symmetric mux output
+gate.
+
+Of the loop rows, the static phase error is also judged at ss, -40 C,
+0.665 V with cscale and rscale 1.2, where the gates are slowest (row
+static_phase_error_ss_cold in `signoff/pelmdll.toml`). signoff runs the
+whole loop bench there, and every loop figure of that run is printed. The
+loop was not run at ff, 125 C, 0.665 V.
 
 ### 2.11 What was not run
 
 - loop2x gives no figure at ss, where the line with 0.3 fF has no band for
   N = 18. The line's attempt 1 was run on the line, line2x, window and
   counter benches alone, not through the loop or the model.
-- The close bench, the counter and bandstep benches and the crossings were
-  not rerun in the CI run of commit 4c476eb, and the whole outage run of
-  the recover bench (about 13,600 CPU s) was not run (recover_order).
+- The window, tcphase, counter and bandstep benches, the codes and close
+  runs and the line's block benches at the crossings carry the line but
+  no row, so the CI run leaves them out, and they were not rerun with the
+  line's symmetric mux output gate and the load on fb of commit 2bb9f73.
+  Their figures in Sections 2.6, 2.7 and 2.10 are those of the commits
+  named there. The whole outage run of the
+  recover bench (about 13,600 CPU s) was not run (recover_order).
 - At tt the loop bench's errors at N = 18 spread 0.62 ps over the cycles
   read before the step, over the 0.5 ps that it flags (Section 2.1).
 - The model bench's relock, cold start and bandwidth use the nominal
