@@ -2845,4 +2845,16 @@ functions run alone), and line2x at ss gives
 line2x at ss with the new cells), so neither listed miss worsens. At the
 cold end the loop bench on the cells and benches of commit 2bb9f73 gives
 0.769 and 0.377 ps at N = 10 and 18, deterministic jitter 0.917 and
-2.130 ps, lock 84 ns, model_agreement 2.03% and model_gain 7.12%.
+2.130 ps, lock 84 ns, model_agreement 2.03% and model_gain 7.12%, and the
+CI run of commit 9a31218 gives the same figures there.
+
+The two paths were unlike at every corner, so the fix moves the three
+corners too. In the CI run of commit 9a31218 the worst static phase error
+of N = 18 and 10 is 0.01, 0.71 and 0.30 ps at tt, ss and ff, against 4.12,
+4.48 and 3.38 ps in the CI run of commit 4c476eb, and the deterministic
+jitter 1.28, 1.23 and 0.43 ps against 5.94, 4.89 and 3.81 ps. The rows
+that moved the other way stay inside their limits: lock at tt and ff
+84 ns against 80 ns, relock at ss 92 ns against 88 ns, and bandwidth_high
+at ff 19.24 MHz against 19.11 MHz. The random
+jitter estimate at ss reads 3.03 ps against 2.94 ps, inside the 4 ps limit
+but over the 3 ps of its stretch row (random_jitter_stretch).

@@ -47,6 +47,22 @@ The table below gives each attempt.
        gains and carries did not move, but the budgets are still missed.
        The lead-in eats what the shorter runs save, and the machine's
        load inflates every CPU figure of a whole run by 10 to 20%.
+   * - 3
+     - signoff run with twice as many jobs as cores (16 here), so that the
+       loop bench at ss, -40 C, whose row is the project's own and which
+       signoff starts after every row of the locked limits, starts with
+       the others, and each fault's rerun takes four jobs instead of two
+       (``bench_cpu_3.patch``). The CI run of commit 9a31218 without it
+       took 7,394 s, the spec check 5,646 s and the faults check 1,731 s.
+     - CI run of commit b806265 (this change on commit 9a31218): the loop
+       bench at ss, -40 C started 12 minutes in instead of 46, but up to
+       22 ngspice runs shared the 8 cores, the loop bench at tt and ss
+       printed 5,850 and 5,540 CPU s against 4,985 and 4,682 s, and at ff
+       and at ss, -40 C it ran past its 90-minute time-out, so the spec
+       check ended ERROR after 6,131 s. The run was stopped in its faults
+       check.
+     - Not kept. More jobs than cores only stretch every bench, and the
+       loop bench's 90 minutes leave no room for that.
 
 1 What is left
 --------------
