@@ -63,6 +63,21 @@ The table below gives each attempt.
        check.
      - Not kept. More jobs than cores only stretch every bench, and the
        loop bench's 90 minutes leave no room for that.
+   * - 4
+     - The row static_phase_error_ss_cold moved from signoff/pelmdll.toml
+       into a rows file that the configuration includes ahead of the
+       locked limits, so that its loop bench would start with the run
+       (``bench_cpu_4.patch``). A toy configuration of three command
+       benches that sleep, whose limits file was not named
+       ``*.limits.toml``, started the row of the first included file first.
+     - CI run of commit b34295a (this change on commit 2b15adf), stopped
+       after 23 minutes: the benches started in the order of the locked
+       rows, line, pump, pump_mc, loop at tt, ss and ff, model, line2x,
+       pump2x and loop2x at tt, and no run at ss, -40 C had begun.
+       signoff's configuration reader merges an included file whose name
+       ends in ``.limits.toml`` ahead of the others, whatever the order of
+       the includes.
+     - Not kept. A row of the project's own starts after every locked row.
 
 1 What is left
 --------------

@@ -400,7 +400,9 @@ d07349a (design notes, 2.105), against 4,538 s in the CI run of commit
 4c476eb. Attempt 3 in `doc/attempts/bench_cpu.rst` ran the same tree with twice
 as many jobs as cores, so that the row at ss, -40 C would start early: the
 loop bench at ff and at ss, -40 C then ran past its 90-minute time-out,
-and the change is kept only as a patch.
+and the change is kept only as a patch. Attempt 4 put that row in a file
+included ahead of the locked limits, and signoff still started every
+locked row's bench first.
 
 ### 2.6 Block benches
 
