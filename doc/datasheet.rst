@@ -630,7 +630,9 @@ The stretch row random_jitter_stretch reads 3.03 ps at ss, over its 3 ps,
 and stays listed (Section 5.2). The lock row is met at every corner, but
 its acquisition crosses zero up to three times (lock_overshoots). The same
 run took 38,900 CPU seconds with its faults, over the 6 CPU-hours allowed,
-and 123.2 minutes, over CI's two hours (bench_cpu and ci_time in
-``signoff/pending``).
+and 123.2 minutes, over CI's two hours; the CI run of commit 4904fd7, with
+the same cells and benches and the same figures, took 33,384 CPU seconds
+and 107.7 minutes, within CI's two hours but over the 75 minutes aimed at
+(bench_cpu and ci_time in ``signoff/pending``).
 
 No release is cut while a binding row stands in ``signoff/pending``.

@@ -359,36 +359,43 @@ dBc/Hz, from the same run (`doc/phase_noise.sh`, `doc/phase_noise_ss.md`).
 ### 2.5 CPU time
 
 Every bench prints its CPU seconds. The table gives those of the CI run of
-commit 9a31218, beside the CI run of commit 4c476eb, whose line had the
-former mux output gate and which had no row at ss, -40 C. The whole
-`.ci/run` of commit 9a31218 took 7,394 s (123.2 minutes, from 01:48 to
-03:52), 3.2 minutes over CI's two hours and over the 75 minutes aimed at:
-the spec check took 5,646 s of wall time and the faults check 1,731 s
-after it, and it ended SIGNOFF OPEN, every failure pending. signoff starts
-the benches in the order of their rows, and the project's own row at ss,
--40 C comes after every row of the locked limits, so its loop bench began
-46 minutes into the run and ended the spec check 48 minutes later; the
-faults check then reran the line fault's model bench at its three corners
-with two jobs. The benches printed 35,924 CPU seconds and the faults'
-reruns 2,975 more, 38,900 CPU seconds in all, 10.8 CPU-hours against the
-6 allowed. The loop and loop2x benches run over the 45 CPU-minutes allowed
-a bench at a corner. Both budgets stand in `signoff/pending` (bench_cpu
+commit 4904fd7, beside the CI run of commit 9a31218, whose cells, benches
+and configuration are the same (the commits between them change only
+documents). Both ended SIGNOFF OPEN with every failure pending, and every
+figure of the rows and faults came out the same in both.
+
+The whole `.ci/run` of commit 4904fd7 took 6,462 s (107.7 minutes, from
+07:19 to 09:07 on 2026-12-26), within CI's two hours but over the 75
+minutes aimed at: the spec check took 4,970 s of wall time and the faults
+check 1,476 s after it. signoff starts the benches in the order of their
+rows, and the project's own row at ss, -40 C comes after every row of the
+locked limits, so its loop bench began 38 minutes into the run and ended
+the spec check 44 minutes later; the faults check then reran the line
+fault's model bench at its three corners with two jobs. The benches
+printed 30,766 CPU seconds and the faults' reruns 2,618 more, 33,384 CPU
+seconds in all, 9.3 CPU-hours against the 6 allowed. The loop and loop2x
+benches run over the 45 CPU-minutes allowed a bench at a corner. The CI
+run of commit 9a31218 took 7,394 s (123.2 minutes, 5,646 s for the spec
+check, the row at ss, -40 C begun 46 minutes in, and 1,731 s for the
+faults) and printed 38,900 CPU seconds for the same runs, so the same code
+reads 14% fewer CPU seconds and 13% less wall time from one run to the
+next on this machine. Both budgets stand in `signoff/pending` (bench_cpu
 and ci_time), and `doc/attempts/bench_cpu.rst` records the attempts.
 
-| Bench | tt | ss | ff | ss, -40 C | Commit 4c476eb, tt, ss, ff |
+| Bench | tt | ss | ff | ss, -40 C | Commit 9a31218, tt, ss, ff, ss, -40 C |
 |---|---|---|---|---|---|
-| line | 1,097 | 1,241 | 986 | | 1,070, 1,166, 969 |
-| line2x (three levels) | 1,036 | 1,163 | 950 | | 978, 1,106, 805 |
-| pump, pump2x | 6, 5 | 4, 4 | 8, 6 | | 6, 5, 6 and 3, 4, 6 |
-| pump_mc (32 seeds) | 49 | 50 | 154 | | 43, 39, 153 |
-| model (bias, tables, noise runs at ss alone, pelmodel) | 744 | 892 | 937 | | 701, 837, 825 |
-| loop (bias run, vmid line, two ratios, carry runs, model) | 4,985 | 4,682 | 5,380 | 4,750 | 4,724, 4,538, 5,093 |
-| loop2x (bias run, vmid line, two lead-ins and runs from lock) | 3,201 | not printed | 3,005 | | 3,121, not printed, 3,264 |
-| flow (no corners) | 587 | | | | 623 |
+| line | 897 | 995 | 793 | | 1,097, 1,241, 986 |
+| line2x (three levels) | 877 | 987 | 761 | | 1,036, 1,163, 950 |
+| pump, pump2x | 3, 3 | 3, 2 | 5, 4 | | 6, 4, 8 and 5, 4, 6 |
+| pump_mc (32 seeds) | 39 | 36 | 117 | | 49, 50, 154 |
+| model (bias, tables, noise runs at ss alone, pelmodel) | 582 | 703 | 728 | | 744, 892, 937 |
+| loop (bias run, vmid line, two ratios, carry runs, model) | 4,105 | 3,901 | 4,439 | 4,482 | 4,985, 4,682, 5,380, 4,750 |
+| loop2x (bias run, vmid line, two lead-ins and runs from lock) | 2,861 | not printed | 2,933 | | 3,201, not printed, 3,005 |
+| flow (no corners) | 508 | | | | 587 |
 | logic, reset (one run each) | under 1 | | | | under 1 |
-| fault line_kline_ratio (model bench) | 684 | 691 | 1,044 | | 804, about 770 (stopped), 809 |
-| fault flow_false_path (flow bench) | 540 | | | | 623 |
-| faults pump_down_cascode, logic_loss_armed_at_close | 5, under 1 | 5 | 7 | | 9 and under 1, 5, 6 |
+| fault line_kline_ratio (model bench) | 662 | 658 | 808 | | 684, 691, 1,044 |
+| fault flow_false_path (flow bench) | 477 | | | | 540 |
+| faults pump_down_cascode, logic_loss_armed_at_close | 5, under 1 | 3 | 6 | | 5 and under 1, 5, 7 |
 
 loop2x at ss prints no CPU figure, because the controller's close finds no
 band at N = 18 there and the bench stops (Section 2.2). signoff ran eight
@@ -397,7 +404,8 @@ side, so up to 12 ngspice runs, and the CPU times read 10 to 20% high
 under that load: the
 loop bench at ss took 4,240 s in a quieter run of the code of commit
 d07349a (design notes, 2.105), against 4,538 s in the CI run of commit
-4c476eb. Attempt 3 in `doc/attempts/bench_cpu.rst` ran the same tree with twice
+4c476eb. Attempt 3 in `doc/attempts/bench_cpu.rst` ran the code of commit
+9a31218 with twice
 as many jobs as cores, so that the row at ss, -40 C would start early: the
 loop bench at ff and at ss, -40 C then ran past its 90-minute time-out,
 and the change is kept only as a patch. Attempt 4 put that row in a file
