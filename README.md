@@ -400,11 +400,12 @@ and ci_time), and `doc/attempts/bench_cpu.rst` records the attempts.
 loop2x at ss prints no CPU figure, because the controller's close finds no
 band at N = 18 there and the bench stops (Section 2.2). signoff ran eight
 benches at once on the 8 cores, the loop benches with both ratios side by
-side, so up to 12 ngspice runs, and the CPU times read 10 to 20% high
-under that load: the
-loop bench at ss took 4,240 s in a quieter run of the code of commit
-d07349a (design notes, 2.105), against 4,538 s in the CI run of commit
-4c476eb. Attempt 3 in `doc/attempts/bench_cpu.rst` ran the code of commit
+side, so up to 12 ngspice runs. The CPU times of one code vary from run to
+run by more than that load explains: the loop bench at ss printed 4,682 s
+in the CI run of commit 9a31218 and 3,901 s in that of commit 4904fd7,
+both with the same jobs side by side, while an earlier code took 4,240 s in a quieter
+run (commit d07349a, design notes, 2.105) against 4,538 s in the CI run of
+commit 4c476eb. Attempt 3 in `doc/attempts/bench_cpu.rst` ran the code of commit
 9a31218 with twice
 as many jobs as cores, so that the row at ss, -40 C would start early: the
 loop bench at ff and at ss, -40 C then ran past its 90-minute time-out,
